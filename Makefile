@@ -1,0 +1,32 @@
+# ISETWIN: sign-off, tests and longer sweeps
+
+PYTHON  ?= python3
+VENV    := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all signoff test venv build sim-% clean
+
+all: signoff
+
+venv: $(VENV)/.done
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install -q numpy scipy matplotlib pytest
+	$(VENV)/bin/pip install -q --no-deps -e .
+	touch $@
+
+build: venv
+
+test: venv
+	$(VENV)/bin/python -m pytest -q tests
+
+signoff: build
+	signoff run signoff/isetwin.toml
+
+# one bench at one corner while designing, e.g. make sim-lock CORNER=tt
+CORNER ?= tt
+sim-%: build
+	signoff sim signoff/isetwin.toml $* --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,123 @@
+* clkmux: 4:1 clock mux behind copies of the selector's retiming delay
+.subckt clkmux a an b bn sel pol out vdd vss
+
+* matched delay of each clock input
+Xda a a_d vdd vss clkmux_match
+Xdan an an_d vdd vss clkmux_match
+Xdb b b_d vdd vss clkmux_match
+Xdbn bn bn_d vdd vss clkmux_match
+
+* decode
+Xseln sel sel_n vdd vss clkmux_inv
+Xpoln pol pol_n vdd vss clkmux_inv
+Xena sel pol en_a vdd vss clkmux_nor2
+Xenan sel pol_n en_an vdd vss clkmux_nor2
+Xenb sel_n pol en_b vdd vss clkmux_nor2
+Xenbn sel_n pol_n en_bn vdd vss clkmux_nor2
+Xdia sel_n pol_n dis_a vdd vss clkmux_nand2
+Xdian sel_n pol dis_an vdd vss clkmux_nand2
+Xdib sel pol_n dis_b vdd vss clkmux_nand2
+Xdibn sel pol dis_bn vdd vss clkmux_nand2
+
+* tristate inverters onto one node with a keeper
+* The decode turns the old input off one inverter before it turns the new one on. The keeper
+* holds the level in that gap, and the new input has the same level by then.
+Xta a_d mix en_a dis_a vdd vss clkmux_tri
+Xtan an_d mix en_an dis_an vdd vss clkmux_tri
+Xtb b_d mix en_b dis_b vdd vss clkmux_tri
+Xtbn bn_d mix en_bn dis_bn vdd vss clkmux_tri
+Npo out mix vdd vdd pmos_lvt l=20n nfin=4 ; 4 fins: drives outbuf
+Nno out mix vss vss nmos_lvt l=20n nfin=3 ; 3 fins: as Npo
+Npk mix out vdd vdd pmos_rvt l=40n nfin=1 ; weak keeper
+Nnk mix out vss vss nmos_rvt l=40n nfin=1 ; weak keeper
+
+Cw_a_d a_d vss {cwire*wire_scale}
+Cw_an_d an_d vss {cwire*wire_scale}
+Cw_b_d b_d vss {cwire*wire_scale}
+Cw_bn_d bn_d vss {cwire*wire_scale}
+Cw_sel_n sel_n vss {cwire*wire_scale}
+Cw_pol_n pol_n vss {cwire*wire_scale}
+Cw_en_a en_a vss {cwire*wire_scale}
+Cw_en_an en_an vss {cwire*wire_scale}
+Cw_en_b en_b vss {cwire*wire_scale}
+Cw_en_bn en_bn vss {cwire*wire_scale}
+Cw_dis_a dis_a vss {cwire*wire_scale}
+Cw_dis_an dis_an vss {cwire*wire_scale}
+Cw_dis_b dis_b vss {cwire*wire_scale}
+Cw_dis_bn dis_bn vss {cwire*wire_scale}
+Cw_mix mix vss {cwire*wire_scale}
+Cw_out out vss {cwire*wire_scale}
+.ends clkmux
+
+* copy of the path from a selector clock pin to this mux's decode
+* Same stages and gates as the selector: half the sample offset, the resolve stages, the flop's
+* clock buffers, slave gate and output, the output gate and buffers, and one decode gate.
+.subckt clkmux_match in out vdd vss
+Xs1 in s1 vdd vss clkmux_stage r=2k
+Xs2 s1 s2 vdd vss clkmux_stage r=40k
+Xs3 s2 s3 vdd vss clkmux_stage r=40k
+Xc1 s3 c1 vdd vss clkmux_inv
+Xc2 c1 c2 vdd vss clkmux_inv
+Nnt1 c2 vdd lt vss nmos_lvt l=20n nfin=2 ; slave gate, always on
+Npt1 c2 vss lt vdd pmos_lvt l=20n nfin=2 ; slave gate, always on
+Xq lt q vdd vss clkmux_inv
+Nnt2 q vdd x vss nmos_lvt l=20n nfin=1 ; output gate, always on
+Npt2 q vss x vdd pmos_lvt l=20n nfin=1 ; output gate, always on
+Xb1 x y vdd vss clkmux_inv
+Xb2 y z vdd vss clkmux_inv
+Xdec z vss out vdd vss clkmux_nor2
+Cw_s1 s1 vss {cwire*wire_scale}
+Cw_s2 s2 vss {cwire*wire_scale}
+Cw_s3 s3 vss {cwire*wire_scale}
+Cw_c1 c1 vss {cwire*wire_scale}
+Cw_c2 c2 vss {cwire*wire_scale}
+Cw_lt lt vss {cwire*wire_scale}
+Cw_q q vss {cwire*wire_scale}
+Cw_x x vss {cwire*wire_scale}
+Cw_y y vss {cwire*wire_scale}
+Cw_z z vss {cwire*wire_scale}
+.ends clkmux_match
+
+* gates of the mux
+.subckt clkmux_inv a y vdd vss
+Np y a vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: as the selector's
+Nn y a vss vss nmos_lvt l=20n nfin=2 ; 2 fins: as Np
+.ends clkmux_inv
+
+* delay stage as the selector's
+.subckt clkmux_stage a y vdd vss r=8k
+Np1 w0 a vdd vdd pmos_lvt l=20n nfin=1 ; as the selector's
+Nn1 w0 a vss vss nmos_lvt l=20n nfin=1 ; as Np1
+Rd w0 w1 {r*rscale}
+Nc vss w1 vss vss nmos_rvt l=20n nfin=8 ; as the selector's stage capacitor
+Np2 y w1 vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins: threshold that matches rise and fall
+Nn2 y w1 vss vss nmos_lvt l=20n nfin=2 ; 2 fins: next stage or clock buffer and wire
+Cw_w0 w0 vss {cwire*wire_scale}
+Cw_w1 w1 vss {cwire*wire_scale}
+.ends clkmux_stage
+
+.subckt clkmux_nor2 a b y vdd vss
+Npa m a vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins: stack of two
+Npb y b m vdd pmos_lvt l=20n nfin=3 ; 3 fins: as Npa
+Nna y a vss vss nmos_lvt l=20n nfin=1 ; 1 fin: one gate and wire
+Nnb y b vss vss nmos_lvt l=20n nfin=1 ; 1 fin: as Nna
+Cw_m m vss {cwire*wire_scale}
+.ends clkmux_nor2
+
+.subckt clkmux_nand2 a b y vdd vss
+Npa y a vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: one gate and wire
+Npb y b vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: as Npa
+Nna y a m vss nmos_lvt l=20n nfin=2 ; 2 fins: stack of two
+Nnb m b vss vss nmos_lvt l=20n nfin=2 ; 2 fins: as Nna
+Cw_m m vss {cwire*wire_scale}
+.ends clkmux_nand2
+
+* tristate inverter, data next to the rails
+.subckt clkmux_tri a y en dis vdd vss
+Npa m a vdd vdd pmos_lvt l=20n nfin=4 ; 4 fins: stack of two into the output stage
+Npe y dis m vdd pmos_lvt l=20n nfin=4 ; 4 fins: as Npa
+Nne y en n vss nmos_lvt l=20n nfin=3 ; 3 fins: stack of two into the output stage
+Nna n a vss vss nmos_lvt l=20n nfin=3 ; 3 fins: as Nne
+Cw_m m vss {cwire*wire_scale}
+Cw_n n vss {cwire*wire_scale}
+.ends clkmux_tri

@@ -1,0 +1,1 @@
+"""ISETWIN loop model and waveform measurements."""

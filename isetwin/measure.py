@@ -1,0 +1,176 @@
+"""Waveform measurements for the ISETWIN benches."""
+
+from pathlib import Path
+
+import numpy as np
+
+EDGES = ("rise", "fall", "both")
+
+
+def read_table(path, need=()):
+    """Read an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines()]
+    lines = [fields for fields in lines if fields]
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+
+    names = lines[0]
+    if len(set(names)) != len(names):
+        raise ValueError(f"{path}: repeated column names {names} (wr_singlescale not set?)")
+    if len(lines) < 2:
+        raise ValueError(f"{path}: header but no data")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a number in {fields}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: nan or inf in the data")
+
+    missing = [name for name in need if name not in names]
+    if missing:
+        raise ValueError(f"{path}: missing columns {missing}, have {names}")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def _trace(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise ValueError(f"time and signal differ in shape: {t.shape} and {v.shape}")
+    if t.size < 2:
+        raise ValueError("fewer than two samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("nan or inf in the waveform")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time goes backwards")
+    return t, v
+
+
+def _nearest(edges, others):
+    """Index into sorted others of the entry nearest each of edges."""
+    if others.size == 1:
+        return np.zeros(edges.size, dtype=int)
+    right = np.clip(np.searchsorted(others, edges), 1, others.size - 1)
+    left = right - 1
+    later = np.abs(others[right] - edges) < np.abs(others[left] - edges)
+    return np.where(later, right, left)
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times where v crosses level, linearly interpolated between samples."""
+    if edge not in EDGES:
+        raise ValueError(f"edge must be one of {EDGES}, not {edge!r}")
+    t, v = _trace(t, v)
+    before, after = v[:-1], v[1:]
+
+    # A sample that sits exactly on the level counts once, at that sample.
+    found = []
+    if edge in ("rise", "both"):
+        found.append(np.flatnonzero((before < level) & (after >= level)))
+    if edge in ("fall", "both"):
+        found.append(np.flatnonzero((before >= level) & (after < level)))
+    index = np.sort(np.concatenate(found))
+
+    t0, t1 = t[index], t[index + 1]
+    v0, v1 = v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def periods(t, v, level, edge="rise"):
+    return np.diff(crossings(t, v, level, edge))
+
+
+def half_periods(t, v, level):
+    return np.diff(crossings(t, v, level, "both"))
+
+
+def frequency(t, v, level, start=0.0):
+    """Mean frequency over the whole periods after start, in Hz."""
+    edges = crossings(t, v, level, "rise")
+    edges = edges[edges >= start]
+    count = edges.size - 1
+    if count < 2:
+        raise ValueError(f"{max(count, 0)} whole periods after {start:g} s, need 2")
+    return count / (edges[-1] - edges[0])
+
+
+def phase_errors(t, ref, fb, level):
+    """Feedback minus reference rising-edge time, paired within half a reference period."""
+    ref_edges = crossings(t, ref, level, "rise")
+    fb_edges = crossings(t, fb, level, "rise")
+    if ref_edges.size < 2:
+        raise ValueError(f"{ref_edges.size} reference edges, need 2 to know its period")
+    if fb_edges.size == 0:
+        raise ValueError("no feedback edge")
+    window = 0.5 * np.median(np.diff(ref_edges))
+
+    errors = fb_edges[_nearest(ref_edges, fb_edges)] - ref_edges
+
+    paired = np.abs(errors) < window
+    if not np.any(paired):
+        raise ValueError("no feedback edge within half a reference period of any reference edge")
+    return ref_edges[paired], errors[paired]
+
+
+def switchover_periods(t, out, healthy, t_fault, period, level, tolerance, settle=2):
+    """Output periods from t_fault to the first output edge after which out tracks healthy.
+
+    From that edge to the end every output rising edge must lie within tolerance of a
+    healthy rising edge and every healthy edge in that span must have its output edge,
+    over at least `settle` output edges. healthy must already carry the path delay.
+    """
+    if period <= 0 or tolerance <= 0:
+        raise ValueError("period and tolerance must be positive")
+    out_edges = crossings(t, out, level, "rise")
+    healthy_edges = crossings(t, healthy, level, "rise")
+    out_edges = out_edges[out_edges >= t_fault]
+    if out_edges.size == 0 or healthy_edges.size == 0:
+        raise ValueError("no output or healthy edge after the fault")
+
+    def matched(edges, others):
+        return np.abs(others[_nearest(edges, others)] - edges) <= tolerance
+
+    out_ok = matched(out_edges, healthy_edges)
+
+    # healthy edges with no output edge, inside the span the output covers
+    inside = (healthy_edges >= t_fault) & (healthy_edges <= out_edges[-1] + tolerance)
+    orphans = healthy_edges[inside][~matched(healthy_edges[inside], out_edges)]
+
+    bad = np.flatnonzero(~out_ok)
+    first = 0 if bad.size == 0 else bad[-1] + 1
+    if orphans.size:
+        first = max(first, int(np.searchsorted(out_edges, orphans[-1])))
+    if out_edges.size - first < settle:
+        raise ValueError("output never settles onto the healthy clock")
+    return (out_edges[first] - t_fault) / period
+
+
+def band_overlap(bands):
+    """Lowest f_min, highest f_max and least adjacent-band overlap in % of the narrower span."""
+    bands = np.asarray(bands, dtype=float)
+    if bands.ndim != 2 or bands.shape[1] != 2 or bands.shape[0] < 2:
+        raise ValueError("need at least two (f_min, f_max) pairs")
+    if not np.all(np.isfinite(bands)):
+        raise ValueError("nan or inf in the band table")
+    f_min, f_max = bands[:, 0], bands[:, 1]
+    if np.any(f_max <= f_min):
+        raise ValueError("a band with f_max not above f_min")
+
+    # A table that does not rise with code would read as a huge overlap, so refuse it.
+    centre = 0.5 * (f_min + f_max)
+    if np.any(np.diff(centre) <= 0):
+        raise ValueError("bands do not rise with code")
+
+    span = f_max - f_min
+    narrower = np.minimum(span[:-1], span[1:])
+    overlap = 100.0 * (f_max[:-1] - f_min[1:]) / narrower
+    return float(f_min.min()), float(f_max.max()), float(overlap.min())

@@ -1,0 +1,274 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from isetwin import measure
+
+CASES = Path(__file__).parent / "cases"
+
+
+def square(t, period, delay=0.0, duty=0.5, edge=10e-12, vdd=0.7):
+    """Trapezoid clock, rising through vdd/2 at delay + k*period."""
+    phase = np.mod(t - delay + edge / 2, period)
+    high = duty * period
+    v = np.clip(phase / edge, 0, 1)
+    v = np.where(phase > high, np.clip(1 - (phase - high) / edge, 0, 1), v)
+    return vdd * v
+
+
+def timebase(stop, step=1e-12):
+    return np.arange(0.0, stop, step)
+
+
+# read_table
+
+def write(tmp_path, text, name="out.txt"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_read_table_ngspice_file():
+    table = measure.read_table(CASES / "wrdata_rc.txt", need=["v(a)", "v(b)"])
+    assert list(table) == ["time", "v(a)", "v(b)"]
+    assert table["time"].size == 71
+    assert table["time"][-1] == pytest.approx(300e-12)
+    rise = measure.crossings(table["time"], table["v(a)"], 0.35, "rise")
+    fall = measure.crossings(table["time"], table["v(a)"], 0.35, "fall")
+    assert rise == pytest.approx([30e-12], abs=1e-15)
+    assert fall == pytest.approx([150e-12], abs=1e-15)
+
+
+def test_read_table_written(tmp_path):
+    t = np.linspace(0, 1e-9, 11)
+    lines = [" time            v(clk)          i(vdd)"]
+    lines += [f" {x: .8e} {2 * x: .8e} {-x: .8e} " for x in t]
+    table = measure.read_table(write(tmp_path, "\n".join(lines) + "\n"))
+    assert np.allclose(table["time"], t)
+    assert np.allclose(table["v(clk)"], 2 * t)
+    assert np.allclose(table["i(vdd)"], -t)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "   \n\n",
+    " time v(a)\n",
+    " time v(a)\n 0 1\n 1e-12\n",
+    " time v(a)\n 0 1\n 1e-12 1 2\n",
+    " time v(a)\n 0 1\n 1e-12 high\n",
+    " time v(a)\n 0 1\n 1e-12 nan\n",
+    " time v(a) time v(b)\n 0 1 0 2\n",
+])
+def test_read_table_garbled(tmp_path, text):
+    with pytest.raises(ValueError):
+        measure.read_table(write(tmp_path, text))
+
+
+def test_read_table_missing_file(tmp_path):
+    with pytest.raises(ValueError):
+        measure.read_table(tmp_path / "absent.txt")
+
+
+def test_read_table_missing_column():
+    with pytest.raises(ValueError, match="v\\(c\\)"):
+        measure.read_table(CASES / "wrdata_rc.txt", need=["v(a)", "v(c)"])
+
+
+# crossings and periods
+
+def test_crossings_sine():
+    f, phase = 3.0e9, 0.6
+    t = timebase(3e-9, 0.5e-12)
+    v = 0.35 + 0.3 * np.sin(2 * np.pi * f * t + phase)
+    rise = measure.crossings(t, v, 0.35, "rise")
+    fall = measure.crossings(t, v, 0.35, "fall")
+    shift = phase / (2 * np.pi)
+    assert rise == pytest.approx((np.arange(1, rise.size + 1) - shift) / f, abs=0.05e-12)
+    assert fall == pytest.approx((np.arange(fall.size) + 0.5 - shift) / f, abs=0.05e-12)
+
+
+def test_crossings_edges_not_swapped():
+    t = timebase(2e-9)
+    v = square(t, 400e-12, delay=50e-12, duty=0.25)
+    rise = measure.crossings(t, v, 0.35, "rise")
+    fall = measure.crossings(t, v, 0.35, "fall")
+    both = measure.crossings(t, v, 0.35, "both")
+    assert rise[:3] == pytest.approx([50e-12, 450e-12, 850e-12], abs=1e-15)
+    assert fall[:3] == pytest.approx([150e-12, 550e-12, 950e-12], abs=1e-15)
+    assert np.all(np.diff(both) > 0)
+    assert both.size == rise.size + fall.size
+
+
+def test_crossing_on_a_sample_counts_once():
+    t = np.arange(6) * 1e-12
+    v = np.array([0.0, 0.35, 0.7, 0.35, 0.0, 0.0])
+    assert measure.crossings(t, v, 0.35, "rise") == pytest.approx([1e-12])
+    assert measure.crossings(t, v, 0.35, "fall") == pytest.approx([3.5e-12])
+
+
+def test_crossings_bad_input():
+    t = timebase(1e-9)
+    with pytest.raises(ValueError):
+        measure.crossings(t, t[:-1], 0.35)
+    with pytest.raises(ValueError):
+        measure.crossings(t, t, 0.35, edge="up")
+    with pytest.raises(ValueError):
+        measure.crossings(t[::-1], t, 0.35)
+
+
+def test_periods_and_half_periods():
+    t = timebase(3e-9)
+    v = square(t, 300e-12, delay=20e-12, duty=0.3)
+    assert measure.periods(t, v, 0.35) == pytest.approx(np.full(9, 300e-12), abs=1e-15)
+    assert measure.periods(t, v, 0.35, "fall") == pytest.approx(np.full(9, 300e-12), abs=1e-15)
+    halves = measure.half_periods(t, v, 0.35)
+    assert halves[0::2] == pytest.approx(np.full(halves[0::2].size, 90e-12), abs=1e-15)
+    assert halves[1::2] == pytest.approx(np.full(halves[1::2].size, 210e-12), abs=1e-15)
+
+
+# frequency
+
+def test_frequency_after_start():
+    t = timebase(6e-9)
+    slow = square(t, 500e-12, delay=10e-12)
+    fast = square(t, 250e-12, delay=10e-12)
+    v = np.where(t < 2.9e-9, slow, fast)
+    assert measure.frequency(t, v, 0.35, start=3e-9) == pytest.approx(4.0e9, rel=1e-6)
+    assert measure.frequency(t, slow, 0.35) == pytest.approx(2.0e9, rel=1e-6)
+
+
+def test_frequency_too_few_periods():
+    t = timebase(1e-9)
+    v = square(t, 400e-12, delay=300e-12)
+    assert measure.crossings(t, v, 0.35).size == 2
+    with pytest.raises(ValueError):
+        measure.frequency(t, v, 0.35)
+    with pytest.raises(ValueError):
+        measure.frequency(t, np.zeros_like(t), 0.35)
+
+
+# phase errors
+
+@pytest.mark.parametrize("offset", [25e-12, -40e-12, 1.5e-9])
+def test_phase_errors_sign(offset):
+    t = timebase(40e-9, 2e-12)
+    ref = square(t, 4e-9, delay=2e-9, edge=20e-12)
+    fb = square(t, 4e-9, delay=2e-9 + offset, edge=20e-12)
+    times, errors = measure.phase_errors(t, ref, fb, 0.35)
+    assert times[:2] == pytest.approx([2e-9, 6e-9], abs=1e-15)
+    assert errors == pytest.approx(np.full(errors.size, offset), abs=1e-15)
+    assert errors.size >= 8
+
+
+def test_phase_errors_ramp():
+    t = timebase(40e-9, 2e-12)
+    ref = square(t, 4e-9, delay=2e-9, edge=20e-12)
+    # feedback period 1 % long, so each edge falls 40 ps further behind
+    fb = square(t, 4.04e-9, delay=2e-9, edge=20e-12)
+    _, errors = measure.phase_errors(t, ref, fb, 0.35)
+    assert np.diff(errors) == pytest.approx(np.full(errors.size - 1, 40e-12), abs=1e-14)
+
+
+def test_phase_errors_no_pair():
+    t = timebase(20e-9, 2e-12)
+    ref = square(t, 4e-9, delay=2e-9, edge=20e-12)
+    with pytest.raises(ValueError):
+        measure.phase_errors(t, ref, np.zeros_like(t), 0.35)
+    with pytest.raises(ValueError):
+        measure.phase_errors(t, np.zeros_like(t), ref, 0.35)
+
+
+# switchover
+
+T = 250e-12
+
+
+def handover(t, t_switch, skew):
+    """Output on clock A until t_switch, then on healthy clock B that runs skew later."""
+    clock_a = square(t, T, delay=30e-12)
+    clock_b = square(t, T, delay=30e-12 + skew)
+    return np.where(t < t_switch, clock_a, clock_b), clock_b
+
+
+def test_switchover_counts_periods():
+    t = timebase(5e-9, 0.5e-12)
+    t_fault = 1.0e-9
+    out, healthy = handover(t, 1.45e-9, 100e-12)
+    periods = measure.switchover_periods(t, out, healthy, t_fault, T, 0.35, 5e-12)
+    # B is high at the 1450 ps handover, which makes a stray edge, so B's edge at 1630 ps is the answer
+    assert periods == pytest.approx((1.63e-9 - t_fault) / T, abs=1e-3)
+
+
+def test_switchover_already_aligned():
+    t = timebase(3e-9, 0.5e-12)
+    clock = square(t, T, delay=30e-12)
+    periods = measure.switchover_periods(t, clock, clock, 1.0e-9, T, 0.35, 5e-12)
+    assert periods == pytest.approx(30e-12 / T, abs=1e-3)
+
+
+def test_switchover_takes_the_lasting_alignment():
+    t = timebase(5e-9, 0.5e-12)
+    t_fault = 1.0e-9
+    out, healthy = handover(t, 1.9e-9, 100e-12)
+    # a lone edge of A that happens to line up with B before the handover
+    lucky = square(t, T, delay=130e-12)
+    out = np.where((t > 1.3e-9) & (t < 1.5e-9), lucky, out)
+    periods = measure.switchover_periods(t, out, healthy, t_fault, T, 0.35, 5e-12)
+    assert periods == pytest.approx((2.13e-9 - t_fault) / T, abs=1e-3)
+
+
+def test_switchover_missing_edge_is_not_settled():
+    t = timebase(5e-9, 0.5e-12)
+    t_fault = 1.0e-9
+    out, healthy = handover(t, 1.2e-9, 100e-12)
+    # output held high through B's edge at 2630 ps, every output edge still on a B edge
+    out = np.where((t > 2.4e-9) & (t < 2.8e-9), 0.7, out)
+    periods = measure.switchover_periods(t, out, healthy, t_fault, T, 0.35, 5e-12)
+    assert periods == pytest.approx((2.88e-9 - t_fault) / T, abs=1e-3)
+
+
+def test_switchover_never_settles():
+    t = timebase(4e-9, 0.5e-12)
+    clock_a = square(t, T, delay=30e-12)
+    clock_b = square(t, T, delay=130e-12)
+    with pytest.raises(ValueError):
+        measure.switchover_periods(t, clock_a, clock_b, 1e-9, T, 0.35, 5e-12)
+    with pytest.raises(ValueError):
+        measure.switchover_periods(t, np.zeros_like(t), clock_b, 1e-9, T, 0.35, 5e-12)
+
+
+# band overlap
+
+def test_band_overlap_known():
+    bands = [(2.0e9, 2.4e9), (2.3e9, 2.8e9), (2.76e9, 3.3e9)]
+    f_low, f_high, least = measure.band_overlap(bands)
+    assert f_low == 2.0e9
+    assert f_high == 3.3e9
+    # pair 0-1: 0.1/0.4 = 25 %, pair 1-2: 0.04/0.5 = 8 %
+    assert least == pytest.approx(8.0)
+
+
+def test_band_overlap_worst_in_either_place():
+    first = [(2.0e9, 2.22e9), (2.2e9, 2.5e9), (2.4e9, 2.7e9)]
+    last = [(2.0e9, 2.3e9), (2.2e9, 2.5e9), (2.48e9, 2.7e9)]
+    assert measure.band_overlap(first)[2] == pytest.approx(100 * 0.02 / 0.22)
+    assert measure.band_overlap(last)[2] == pytest.approx(100 * 0.02 / 0.22)
+
+
+def test_band_overlap_gap_is_negative():
+    _, _, least = measure.band_overlap([(2.0e9, 2.2e9), (2.3e9, 2.6e9)])
+    assert least == pytest.approx(-50.0)
+
+
+@pytest.mark.parametrize("bands", [
+    [(2.0e9, 2.4e9)],
+    [],
+    [(2.0e9, 2.4e9), (2.6e9, 2.5e9)],
+    [(2.3e9, 2.8e9), (2.0e9, 2.4e9)],
+    [(2.0e9, 2.4e9, 1.0), (2.3e9, 2.8e9, 1.0)],
+    [(2.0e9, float("nan")), (2.3e9, 2.8e9)],
+])
+def test_band_overlap_garbled(bands):
+    with pytest.raises(ValueError):
+        measure.band_overlap(bands)
