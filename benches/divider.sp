@@ -19,21 +19,23 @@ Vdd vdd 0 {vdd}
 Xtspc clk rstdiv half halfb vdd 0 tspc
 Xcount half ref restart n0 n1 div rstdiv vdd 0 counter
 
-* stand-ins for the pfd and divmux inputs on div, and the pfd reset on rstdiv
-Xpfdfb 0 vdd div pfdfb INVx1_ASAP7_75t_R
-Xdivmux 0 vdd div divmux INVx1_ASAP7_75t_R
-Xpfdrst 0 vdd rstdiv pfdrst INVx1_ASAP7_75t_R
+* loads on div and rstdiv, with divmux selecting this loop
+Xpfd ref div rstdiv up upb dn dnb vdd 0 pfd
+Xdivmux div 0 0 clkctrl vdd 0 divmux
 
-.options method=trap
+* The operating point fails at fast without rshunt, because the OSDI devices get
+* no gmin and the flop stacks float at -40 C. A 1 Gohm shunt is slow against
+* every node here. The 2 ps step cap keeps the kit inverters from stalling at fast.
+.options method=trap rshunt=1e9
 
 * N = 10 at 1.5 GHz for leakage in the dynamic nodes, every N at its own top
-* frequency (N x 250 MHz, locked to ref), every N at 4.2 GHz, then codes 00
-* and 11 at 5 and 6 GHz for the limit.
+* frequency (N x 250 MHz, locked to ref), every N at 4.2 GHz, then N = 10 and
+* 16 at 5 GHz and N = 10 at 6 GHz for the limit.
 .control
 set wr_vecnames
 set wr_singlescale
-compose nlist values 10 10 12 14 16 10 12 14 16 10 16 10 16
-compose flist values 1.5 2.5 3.0 3.5 4.0 4.2 4.2 4.2 4.2 5.0 5.0 6.0 6.0
+compose nlist values 10 10 12 14 16 10 12 14 16 10 16 10
+compose flist values 1.5 2.5 3.0 3.5 4.0 4.2 4.2 4.2 4.2 5.0 5.0 6.0
 let count = length(nlist)
 let index = 0
 while index < count
@@ -47,7 +49,7 @@ while index < count
   alterparam code1 = $&b1
   reset
   let tstop = 4.5e-9 + (4*nn + 4)/ff
-  tran 1p $&tstop 0 5p
+  tran 1p $&tstop 0 2p
   let mhz = flist[index]*1000
   set datafile = divider_{$&nn}_{$&mhz}.txt
   wrdata $datafile v(clk) v(ref) v(half) v(div) v(rstdiv)

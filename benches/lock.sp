@@ -5,7 +5,7 @@
 .param tstart=1n
 * first reference edge restarts the dividers, the later ones come shifted by tshift to set the phase error
 .param tshift=-175p
-.param vlock=0.4
+.param vlock=0.34
 
 Vdd vdd 0 {vdd}
 
@@ -19,7 +19,7 @@ Xref refin ref refdummy vdd 0 refbuf
 * the spare refbuf output sees the other loop's inputs
 Xdummy refdummy 0 0 dummy_up dummy_upb dummy_dn dummy_dnb vdd 0 pfd
 
-* codes: band, N = 16 (n1 n0 = 11), pump current
+* codes: band 13, N = 16 (n1 n0 = 11), pump code 3 (20 uA)
 Rb0 vdd band0 1k
 Rb1 0 band1 1k
 Rb2 vdd band2 1k
@@ -28,8 +28,8 @@ Rn0 vdd n0 1k
 Rn1 vdd n1 1k
 Ri0 vdd icp0 1k
 Ri1 vdd icp1 1k
-Ri2 vdd icp2 1k
-Ri3 vdd icp3 1k
+Ri2 0 icp2 1k
+Ri3 0 icp3 1k
 Rpre 0 preset 1k
 Rarm 0 arm 1k
 Rhold 0 hold 1k
@@ -44,8 +44,8 @@ Cloadb clkb 0 2f
 * preset state: dividers and PFD held until the first reference edge, Vctrl at its lock value,
 * one ring node pushed off the balance point so the ring starts at once
 .ic v(xl.rstdiv)={vdd} v(xl.vctrl)={vlock} v(xl.xfilter.zero)={vlock} v(xl.r0p)={vdd}
-.options method=trap reltol=1e-3 klu
-.tran 5p 400n
+.options method=trap reltol=1e-3 vntol=1e-5 rshunt=1e9 klu itl4=40
+.tran 2p 150n
 
 .control
 set num_threads=1

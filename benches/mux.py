@@ -50,7 +50,10 @@ def through_switch(table):
     anchor = source[source > 0.3e-9][0]
     delay = np.median([(edge - anchor) % PERIOD for edge in early])
     shifted = np.interp(t - delay, t, table[after])
-    periods = switchover_periods(t, out, shifted, FAULT, PERIOD, level, TOLERANCE)
+
+    # drop the last few ps, where an output edge may have its partner beyond the record
+    inside = t <= t[-1] - 2 * TOLERANCE
+    periods = switchover_periods(t[inside], out[inside], shifted[inside], FAULT, PERIOD, level, TOLERANCE)
 
     ctrl_edges = crossings(t, table["v(clk_ctrl)"], level, "both")
     ctrl = np.diff(ctrl_edges[ctrl_edges > 0.5e-9])
@@ -70,7 +73,9 @@ def main():
         slowest.append(periods)
         ctrl_shortest.append(ctrl)
 
-    second = read_table(run / "mux_second.txt", need=["v(sel)", "v(hold_a)"])
+    second = read_table(run / "mux_second.txt", need=["v(sel)", "v(hold_a)", "v(clk_ctrl)"])
+    ctrl_edges = crossings(second["time"], second["v(clk_ctrl)"], LEVEL, "both")
+    ctrl_shortest.append(np.diff(ctrl_edges[ctrl_edges > 0.5e-9]).min())
     print(f"half_min_pct = {100 * min(shortest) / PERIOD:.1f}")
     print(f"half_max_pct = {100 * max(longest) / PERIOD:.1f}")
     print(f"switch_periods = {max(slowest):.2f}")

@@ -11,9 +11,9 @@ Xian 0 vdd ans clkb_a INVx2_ASAP7_75t_R
 Xib 0 vdd bs clk_b INVx2_ASAP7_75t_R
 Xibn 0 vdd bns clkb_b INVx2_ASAP7_75t_R
 
-* divided clocks, rising with a loop clock edge and falling after the handover
-Vdas das 0 PULSE({vdd} 0 {tclk} 20p 20p {tdiv/2-20p} {tdiv})
-Vdbs dbs 0 PULSE({vdd} 0 {tclk+phase} 20p 20p {tdiv/2-20p} {tdiv})
+* divided clocks, falling once before the fault so that divmux starts on A
+Vdas das 0 PULSE(0 {vdd} {0.3n} 20p 20p {tdiv/2-20p} {tdiv})
+Vdbs dbs 0 PULSE(0 {vdd} {0.3n+phase} 20p 20p {tdiv/2-20p} {tdiv})
 Xida 0 vdd das div_a INVx1_ASAP7_75t_R
 Xidb 0 vdd dbs div_b INVx1_ASAP7_75t_R
 
@@ -42,18 +42,20 @@ Xsel ckf_a upw_a dnw_a arm_a ckf_b upw_b dnw_b arm_b clk_a clk_b release_a relea
 Xmux clk_a clkb_a clk_b clkb_b sel pol tile vdd 0 clkmux
 Xdivmux div_a div_b sel clk_ctrl vdd 0 divmux
 
-* tile buffer stand-in into 50 fF, and the logic's clock pin
-Xbuf1 0 vdd tile tile_n INVx3_ASAP7_75t_R
-Xbuf2 0 vdd tile_n clk_out INVx6_ASAP7_75t_R
+* tile buffer into 50 fF, and the logic's clock pin
+Xout tile clk_out vdd 0 outbuf
 Cload clk_out 0 50f
 Xctrl 0 vdd clk_ctrl ctrl_n INVx2_ASAP7_75t_R
 
-* The operating point of the latches does not converge, so every run starts powered up from zero.
+* The operating point does not converge with these kit inverters, so every run starts powered
+* up from zero, with divmux already on A as in lock.
+.ic v(xdivmux.xfa.s)=0 v(xdivmux.en_a)={vdd} v(xdivmux.xfb.s)={vdd} v(xdivmux.en_b)=0
 .options method=trap
 .tran 2p 5n uic
 
-* phase of B over one period, in eighths and at the two offsets where an edge of A meets the
-* sample, with a fault on A after lock; then B faulting 1 ns after A at one offset
+* Phase of B over one period, in eighths and near the two offsets where an edge of A meets the
+* sample, with a fault on A after lock. Then B faults 1 ns after A, in a run long enough for
+* divmux to hand clk_ctrl over to B.
 .control
 set wr_vecnames
 set wr_singlescale
@@ -72,7 +74,7 @@ end
 alterparam phase = 62.5p
 alterparam tsecond = 2.2n
 reset
-run
+tran 2p 12n uic
 wrdata mux_second.txt v(clk_out) v(clk_a) v(clkb_a) v(clk_b) v(clkb_b) v(sel) v(pol) v(clk_ctrl) v(hold_a) v(hold_b)
 .endc
 .end

@@ -1,24 +1,24 @@
-* pump: current by code, UP/DN mismatch over vctrl, preset level, leakage in hold
-.param code=15 vc=0.35 rsense=10 poff=0 ppre=0
+* pump: current by code, UP/DN mismatch over vctrl, preset level, hold leakage
+.param code=15 vc=0.35 rsense=10 poff=0 ppre=0 pulses=1
 .param tedge=20p
 
 Vdd vdd 0 {vdd}
 
 * switch requests through kit inverters, 20 ps edges
 * both on 6.0 to 6.5 ns, UP alone 8.0 to 9.0 ns
-Vup_s up_s 0 pwl(0 {vdd} 6n {vdd} {6n+tedge} 0 6.5n 0 {6.5n+tedge} {vdd} 8n {vdd} {8n+tedge} 0 9n 0 {9n+tedge} {vdd})
-Vupb_s upb_s 0 pwl(0 0 6n 0 {6n+tedge} {vdd} 6.5n {vdd} {6.5n+tedge} 0 8n 0 {8n+tedge} {vdd} 9n {vdd} {9n+tedge} 0)
-Vdn_s dn_s 0 pwl(0 {vdd} 6n {vdd} {6n+tedge} 0 6.5n 0 {6.5n+tedge} {vdd})
-Vdnb_s dnb_s 0 pwl(0 0 6n 0 {6n+tedge} {vdd} 6.5n {vdd} {6.5n+tedge} 0)
+Vup_s up_s 0 pwl(0 {vdd} 6n {vdd} {6n+tedge} {vdd*(1-pulses)} 6.5n {vdd*(1-pulses)} {6.5n+tedge} {vdd} 8n {vdd} {8n+tedge} {vdd*(1-pulses)} 9n {vdd*(1-pulses)} {9n+tedge} {vdd})
+Vupb_s upb_s 0 pwl(0 0 6n 0 {6n+tedge} {vdd*pulses} 6.5n {vdd*pulses} {6.5n+tedge} 0 8n 0 {8n+tedge} {vdd*pulses} 9n {vdd*pulses} {9n+tedge} 0)
+Vdn_s dn_s 0 pwl(0 {vdd} 6n {vdd} {6n+tedge} {vdd*(1-pulses)} 6.5n {vdd*(1-pulses)} {6.5n+tedge} {vdd})
+Vdnb_s dnb_s 0 pwl(0 0 6n 0 {6n+tedge} {vdd*pulses} 6.5n {vdd*pulses} {6.5n+tedge} 0)
 Xiup 0 vdd up_s up INVx2_ASAP7_75t_R
 Xiupb 0 vdd upb_s upb INVx2_ASAP7_75t_R
 Xidn 0 vdd dn_s dn INVx2_ASAP7_75t_R
 Xidnb 0 vdd dnb_s dnb INVx2_ASAP7_75t_R
 
-* static controls through 1 kohm
-Voff off_s 0 {poff*vdd}
+* controls through 1 kohm; off and preset step at 0.5 ns because the cold operating point with off high does not converge
+Voff off_s 0 pwl(0 0 0.5n 0 {0.5n+tedge} {poff*vdd})
 Roff off_s off 1k
-Vpre pre_s 0 {ppre*vdd}
+Vpre pre_s 0 pwl(0 0 0.5n 0 {0.5n+tedge} {ppre*vdd})
 Rpre pre_s preset 1k
 Vi0 i0_s 0 {vdd*(code%2)}
 Vi1 i1_s 0 {vdd*(floor(code/2)%2)}
@@ -72,31 +72,32 @@ echo "icp_min_ua = $&icp_min_ua"
 echo "icp_max_ua = $&icp_max_ua"
 echo "mismatch_max_pct = $&worst"
 
-* hold: vctrl through 1 Mohm, leakage from the drop
+* hold: current into vctrl with off high; gear, because trap leaves a step-to-step ringing in a source current
+option method=gear
 alterparam code = 15
 alterparam poff = 1
-alterparam rsense = 1e6
 alterparam vc = 0.25
 reset
-op
-let leak_low = 1e9 * abs(v(vcs) - v(vctrl)) / 1e6
-set leak_low = $&leak_low
+tran 10p 4n
+meas tran ileak avg i(vc) from=2n to=4n
+set leak_low = $&ileak
 destroy all
 alterparam vc = 0.5
 reset
-op
-let leak_high = 1e9 * abs(v(vcs) - v(vctrl)) / 1e6
-let leak_na = max(leak_high, $leak_low)
+tran 10p 4n
+meas tran ileak avg i(vc) from=2n to=4n
+let leak_na = 1e9 * max(abs(ileak), abs($leak_low))
 echo "leak_na = $&leak_na"
 destroy all
 
-* preset with vctrl left to the pump and filter
+* preset with vctrl left to the pump and filter, no switch requests
 alterparam poff = 0
 alterparam ppre = 1
 alterparam rsense = 1e12
+alterparam pulses = 0
 reset
-op
-let preset_v = v(vctrl)
+tran 0.1n 1u
+let preset_v = v(vctrl)[length(vctrl)-1]
 echo "preset_v = $&preset_v"
 .endc
 .end

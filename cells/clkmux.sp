@@ -89,11 +89,13 @@ Nn y a vss vss nmos_lvt l=20n nfin=2 ; 2 fins: as Np
 Np1 w0 a vdd vdd pmos_lvt l=20n nfin=1 ; as the selector's
 Nn1 w0 a vss vss nmos_lvt l=20n nfin=1 ; as Np1
 Rd w0 w1 {r*rscale}
-Nc vss w1 vss vss nmos_rvt l=20n nfin=8 ; as the selector's stage capacitor
-Np2 y w1 vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins: threshold that matches rise and fall
+Ncp wl w1 vdd vdd pmos_rvt l=20n nfin=4 ; load inverter as the selector's stage capacitor
+Ncn wl w1 vss vss nmos_rvt l=20n nfin=4 ; as Ncp
+Np2 y w1 vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: threshold that matches rise and fall
 Nn2 y w1 vss vss nmos_lvt l=20n nfin=2 ; 2 fins: next stage or clock buffer and wire
 Cw_w0 w0 vss {cwire*wire_scale}
 Cw_w1 w1 vss {cwire*wire_scale}
+Cw_wl wl vss {cwire*wire_scale}
 .ends clkmux_stage
 
 .subckt clkmux_nor2 a b y vdd vss

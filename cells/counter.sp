@@ -1,28 +1,30 @@
 * counter: divide by 5 to 8 after the tspc, with restart synchronised to ref
 
-* Static C2MOS flop, rising edge of ck, rst high clears q. The output node of
-* the slave is qb, so loading qb is safe.
+* Static C2MOS flop on the rising edge of ck, rst high clears q. The slave's
+* own storage node is qb, so qb can be loaded like q.
 .subckt counter_dffr d ck ckb rst q qb vdd vss
 * master, open while ck is low
-Nmp1 mp1 d vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: master input, sets the setup time
+* 2-fin stacks keep the setup time short, 1-fin keepers only hold
+Nmp1 mp1 d vdd vdd pmos_lvt l=20n nfin=2
 Nmp2 mb ck mp1 vdd pmos_lvt l=20n nfin=2
 Nmn2 mb ckb mn1 vss nmos_lvt l=20n nfin=2
 Nmn1 mn1 d vss vss nmos_lvt l=20n nfin=2
-Nmrp1 mrp1 rst vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: nor drives the slave input and keeper
+Nmrp1 mrp1 rst vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: series pull-up of the nor
 Nmrp2 m mb mrp1 vdd pmos_lvt l=20n nfin=2
 Nmrn1 m mb vss vss nmos_lvt l=20n nfin=1
 Nmrn2 m rst vss vss nmos_lvt l=20n nfin=1
-Nmkp1 mkp1 m vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: keepers only hold
+Nmkp1 mkp1 m vdd vdd pmos_lvt l=20n nfin=1
 Nmkp2 mb ckb mkp1 vdd pmos_lvt l=20n nfin=1
 Nmkn2 mb ck mkn1 vss nmos_lvt l=20n nfin=1
 Nmkn1 mkn1 m vss vss nmos_lvt l=20n nfin=1
 
 * slave, open while ck is high
+* 2-fin stacks as in the master, the output gate sized for three gate loads
 Nsp1 sp1 m vdd vdd pmos_lvt l=20n nfin=2
 Nsp2 qb ckb sp1 vdd pmos_lvt l=20n nfin=2
 Nsn2 qb ck sn1 vss nmos_lvt l=20n nfin=2
 Nsn1 sn1 m vss vss nmos_lvt l=20n nfin=2
-Nsrp1 srp1 rst vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins: q drives two gates and the keeper
+Nsrp1 srp1 rst vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins: series pull-up of the nor
 Nsrp2 q qb srp1 vdd pmos_lvt l=20n nfin=3
 Nsrn1 q qb vss vss nmos_lvt l=20n nfin=2
 Nsrn2 q rst vss vss nmos_lvt l=20n nfin=1
@@ -50,7 +52,8 @@ Cw_qb qb vss {cwire*wire_scale}
 * The same flop with an active-low set in place of the reset.
 .subckt counter_dffs d ck ckb setb q qb vdd vss
 * master, open while ck is low
-Nmp1 mp1 d vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: master input, sets the setup time
+* 2-fin stacks keep the setup time short, 1-fin keepers only hold
+Nmp1 mp1 d vdd vdd pmos_lvt l=20n nfin=2
 Nmp2 mb ck mp1 vdd pmos_lvt l=20n nfin=2
 Nmn2 mb ckb mn1 vss nmos_lvt l=20n nfin=2
 Nmn1 mn1 d vss vss nmos_lvt l=20n nfin=2
@@ -58,17 +61,18 @@ Nmsp1 m mb vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: nand pull-ups in parallel
 Nmsp2 m setb vdd vdd pmos_lvt l=20n nfin=1
 Nmsn2 m mb msn1 vss nmos_lvt l=20n nfin=2 ; 2 fins: series pull-down
 Nmsn1 msn1 setb vss vss nmos_lvt l=20n nfin=2
-Nmkp1 mkp1 m vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: keepers only hold
+Nmkp1 mkp1 m vdd vdd pmos_lvt l=20n nfin=1
 Nmkp2 mb ckb mkp1 vdd pmos_lvt l=20n nfin=1
 Nmkn2 mb ck mkn1 vss nmos_lvt l=20n nfin=1
 Nmkn1 mkn1 m vss vss nmos_lvt l=20n nfin=1
 
 * slave, open while ck is high
+* 2-fin stacks as in the master, the output gate sized for three gate loads
 Nsp1 sp1 m vdd vdd pmos_lvt l=20n nfin=2
 Nsp2 qb ckb sp1 vdd pmos_lvt l=20n nfin=2
 Nsn2 qb ck sn1 vss nmos_lvt l=20n nfin=2
 Nsn1 sn1 m vss vss nmos_lvt l=20n nfin=2
-Nssp1 q qb vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: q drives two gates and the keeper
+Nssp1 q qb vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: parallel pull-up of the nand
 Nssp2 q setb vdd vdd pmos_lvt l=20n nfin=1
 Nssn2 q qb ssn1 vss nmos_lvt l=20n nfin=2
 Nssn1 ssn1 setb vss vss nmos_lvt l=20n nfin=2
@@ -93,9 +97,10 @@ Cw_q q vss {cwire*wire_scale}
 Cw_qb qb vss {cwire*wire_scale}
 .ends
 
-* The state runs from 3-code up to 7 and reloads, so its top bit is the output.
-* It counts on the falling edge of clk and restarts from 4, which puts the
-* first div edge about N ring periods after the releasing ref edge.
+* The state counts up from 8 - N/2 (the inverted code) to 7 and reloads, and
+* its top bit is div. It counts on the falling edge of clk and is held at 4, so
+* the first div rising edge after a restart lands within one ring period
+* before the next ref edge, plus the synchroniser and divider delays.
 .subckt counter clk ref restart n0 n1 div rstdiv vdd vss
 
 * restart synchroniser on ref
@@ -115,13 +120,16 @@ Ncin ckn clk vss vss nmos_lvt l=20n nfin=2
 Ncbp ckp ckn vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins: as ckn
 Ncbn ckp ckn vss vss nmos_lvt l=20n nfin=2
 
-* state flops, 4 while held
+* state flops, held at 4 (div high)
 X0 d0 ckn ckp rstdiv q0 q0b vdd vss counter_dffr
 X1 d1 ckn ckp rstdiv q1 q1b vdd vss counter_dffr
 X2 d2 ckn ckp rstn q2 q2b vdd vss counter_dffs
 
+* next-state logic
+* Minimum sizes with 2-fin series stacks, as the counter still counts at 3 GHz at slow.
+
 * carry p = q1 & q0
-Npbp1 pb q1 vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: internal logic, hundreds of ps of slack
+Npbp1 pb q1 vdd vdd pmos_lvt l=20n nfin=1
 Npbp2 pb q0 vdd vdd pmos_lvt l=20n nfin=1
 Npbn1 pb q1 pbn vss nmos_lvt l=20n nfin=2
 Npbn2 pbn q0 vss vss nmos_lvt l=20n nfin=2

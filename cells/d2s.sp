@@ -2,34 +2,35 @@
 .subckt d2s inp inn out outb vdd vss
 
 * two mirror-load amplifiers with swapped inputs, so both ring nodes see the same load
-Nta ta vdd vss vss nmos_lvt l=20n nfin=2
-Na1 ma inn ta vss nmos_slvt l=20n nfin=3
-Na2 aa inp ta vss nmos_slvt l=20n nfin=3
-Nma ma ma vdd vdd pmos_slvt l=20n nfin=3
-Nmao aa ma vdd vdd pmos_slvt l=20n nfin=3
-Ntb tb vdd vss vss nmos_lvt l=20n nfin=2
-Nb1 mb inp tb vss nmos_slvt l=20n nfin=3
-Nb2 ab inn tb vss nmos_slvt l=20n nfin=3
-Nmb mb mb vdd vdd pmos_slvt l=20n nfin=3
-Nmbo ab mb vdd vdd pmos_slvt l=20n nfin=3
+Nta ta vdd vss vss nmos_lvt l=20n nfin=2 ; 2 fins: about 40 uA with the source near 0.25 V
+Na1 ma inn ta vss nmos_slvt l=20n nfin=3 ; 3 fins: gain above 3 at the ring's 0.54 V common mode
+Na2 aa inp ta vss nmos_slvt l=20n nfin=3 ; as Na1
+Nma ma ma vdd vdd pmos_slvt l=20n nfin=3 ; 3 fins: mirror diode near 0.3 V
+Nmao aa ma vdd vdd pmos_slvt l=20n nfin=3 ; as Nma
+Ntb tb vdd vss vss nmos_lvt l=20n nfin=2 ; as Nta
+Nb1 mb inp tb vss nmos_slvt l=20n nfin=3 ; as Na1
+Nb2 ab inn tb vss nmos_slvt l=20n nfin=3 ; as Na1
+Nmb mb mb vdd vdd pmos_slvt l=20n nfin=3 ; as Nma
+Nmbo ab mb vdd vdd pmos_slvt l=20n nfin=3 ; as Nma
 
 * restore to full swing
-Nia1 ba aa vdd vdd pmos_lvt l=20n nfin=2
-Nia2 ba aa vss vss nmos_lvt l=20n nfin=2
-Nib1 bb ab vdd vdd pmos_lvt l=20n nfin=2
-Nib2 bb ab vss vss nmos_lvt l=20n nfin=2
+Nia1 ba aa vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: light load on the amplifier output
+Nia2 ba aa vss vss nmos_lvt l=20n nfin=2 ; 2 fins: trip point near the amplifier's mid-swing
+Nib1 bb ab vdd vdd pmos_lvt l=20n nfin=2 ; as Nia1
+Nib2 bb ab vss vss nmos_lvt l=20n nfin=2 ; as Nia2
 
 * weak cross-coupled pair pulls ba and bb to cross at mid-rail
-Nxp1 ba bb vdd vdd pmos_lvt l=20n nfin=1
-Nxn1 ba bb vss vss nmos_lvt l=20n nfin=1
-Nxp2 bb ba vdd vdd pmos_lvt l=20n nfin=1
-Nxn2 bb ba vss vss nmos_lvt l=20n nfin=1
+* One fin keeps it from latching against the restoring inverters.
+Nxp1 ba bb vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: half the restoring inverter
+Nxn1 ba bb vss vss nmos_lvt l=20n nfin=1 ; 1 fin: as Nxp1
+Nxp2 bb ba vdd vdd pmos_lvt l=20n nfin=1 ; as Nxp1
+Nxn2 bb ba vss vss nmos_lvt l=20n nfin=1 ; as Nxn1
 
 * output drivers
-Nop out bb vdd vdd pmos_lvt l=20n nfin=4
-Non out bb vss vss nmos_lvt l=20n nfin=3
-Nobp outb ba vdd vdd pmos_lvt l=20n nfin=4
-Nobn outb ba vss vss nmos_lvt l=20n nfin=3
+Nop out bb vdd vdd pmos_lvt l=20n nfin=4 ; 4 fins: tspc clock input in under 15 ps
+Non out bb vss vss nmos_lvt l=20n nfin=3 ; 3 fins: balances Nop's rise
+Nobp outb ba vdd vdd pmos_lvt l=20n nfin=4 ; as Nop
+Nobn outb ba vss vss nmos_lvt l=20n nfin=3 ; as Non
 
 * wire load
 Cw_ta ta vss {cwire*wire_scale}

@@ -2,56 +2,56 @@
 .subckt pfd ref fb rst up upb dn dnb vdd vss
 
 * UP flop
-Nup_set1 qupn ref upset vss nmos_lvt l=20n nfin=2
-Nup_set2 upset uparm vss vss nmos_lvt l=20n nfin=2
-Nup_rst qup rsti vss vss nmos_lvt l=20n nfin=3
-Nup_l1 qupn qup vss vss nmos_lvt l=20n nfin=1
-Npup_l1 qupn qup vdd vdd pmos_lvt l=20n nfin=1
-Nup_l2 qup qupn vss vss nmos_lvt l=20n nfin=1
-Npup_l2 qup qupn vdd vdd pmos_lvt l=20n nfin=1
-Npup_a1 upa1 ref vdd vdd pmos_lvt l=20n nfin=1
-Npup_a2 upa2 qup upa1 vdd pmos_lvt l=20n nfin=1
-Npup_a3 uparm rsti upa2 vdd pmos_lvt l=20n nfin=1
-Nup_a1 uparm qup vss vss nmos_lvt l=20n nfin=1
-Nup_a2 uparm rsti vss vss nmos_lvt l=20n nfin=1
-Nup_o1 up qupn vss vss nmos_lvt l=20n nfin=2
-Npup_o1 up qupn vdd vdd pmos_lvt l=20n nfin=2
-Nup_o2 upb qup vss vss nmos_lvt l=20n nfin=2
-Npup_o2 upb qup vdd vdd pmos_lvt l=20n nfin=2
+Nup_set1 qupn ref upset vss nmos_lvt l=20n nfin=2 $ 2 fins: set stack overpowers the latch
+Nup_set2 upset uparm vss vss nmos_lvt l=20n nfin=2 $ 2 fins: set stack overpowers the latch
+Nup_rst qup rsti vss vss nmos_lvt l=20n nfin=3 $ 3 fins: fast reset against the latch
+Nup_l1 qupn qup vss vss nmos_lvt l=20n nfin=1 $ minimum: latch keeper
+Npup_l1 qupn qup vdd vdd pmos_lvt l=20n nfin=1 $ minimum: latch keeper
+Nup_l2 qup qupn vss vss nmos_lvt l=20n nfin=1 $ minimum: latch keeper
+Npup_l2 qup qupn vdd vdd pmos_lvt l=20n nfin=1 $ minimum: latch keeper
+Npup_a1 upa1 ref vdd vdd pmos_lvt l=20n nfin=1 $ minimum: arms the flop while its input is low
+Npup_a2 upa2 qup upa1 vdd pmos_lvt l=20n nfin=1 $ minimum: arms the flop while its input is low
+Npup_a3 uparm rsti upa2 vdd pmos_lvt l=20n nfin=1 $ minimum: arms the flop while its input is low
+Nup_a1 uparm qup vss vss nmos_lvt l=20n nfin=1 $ minimum: disarms once set or reset
+Nup_a2 uparm rsti vss vss nmos_lvt l=20n nfin=1 $ minimum: disarms once set or reset
+Nup_o1 up qupn vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the pump gates and the pulse detector
+Npup_o1 up qupn vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives the pump gates and the pulse detector
+Nup_o2 upb qup vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the pump gates and the pulse detector
+Npup_o2 upb qup vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives the pump gates and the pulse detector
 
 * DN flop
-Ndn_set1 qdnn fb dnset vss nmos_lvt l=20n nfin=2
-Ndn_set2 dnset dnarm vss vss nmos_lvt l=20n nfin=2
-Ndn_rst qdn rsti vss vss nmos_lvt l=20n nfin=3
-Ndn_l1 qdnn qdn vss vss nmos_lvt l=20n nfin=1
-Npdn_l1 qdnn qdn vdd vdd pmos_lvt l=20n nfin=1
-Ndn_l2 qdn qdnn vss vss nmos_lvt l=20n nfin=1
-Npdn_l2 qdn qdnn vdd vdd pmos_lvt l=20n nfin=1
-Npdn_a1 dna1 fb vdd vdd pmos_lvt l=20n nfin=1
-Npdn_a2 dna2 qdn dna1 vdd pmos_lvt l=20n nfin=1
-Npdn_a3 dnarm rsti dna2 vdd pmos_lvt l=20n nfin=1
-Ndn_a1 dnarm qdn vss vss nmos_lvt l=20n nfin=1
-Ndn_a2 dnarm rsti vss vss nmos_lvt l=20n nfin=1
-Ndn_o1 dn qdnn vss vss nmos_lvt l=20n nfin=2
-Npdn_o1 dn qdnn vdd vdd pmos_lvt l=20n nfin=2
-Ndn_o2 dnb qdn vss vss nmos_lvt l=20n nfin=2
-Npdn_o2 dnb qdn vdd vdd pmos_lvt l=20n nfin=2
+Ndn_set1 qdnn fb dnset vss nmos_lvt l=20n nfin=2 $ 2 fins: set stack overpowers the latch
+Ndn_set2 dnset dnarm vss vss nmos_lvt l=20n nfin=2 $ 2 fins: set stack overpowers the latch
+Ndn_rst qdn rsti vss vss nmos_lvt l=20n nfin=3 $ 3 fins: fast reset against the latch
+Ndn_l1 qdnn qdn vss vss nmos_lvt l=20n nfin=1 $ minimum: latch keeper
+Npdn_l1 qdnn qdn vdd vdd pmos_lvt l=20n nfin=1 $ minimum: latch keeper
+Ndn_l2 qdn qdnn vss vss nmos_lvt l=20n nfin=1 $ minimum: latch keeper
+Npdn_l2 qdn qdnn vdd vdd pmos_lvt l=20n nfin=1 $ minimum: latch keeper
+Npdn_a1 dna1 fb vdd vdd pmos_lvt l=20n nfin=1 $ minimum: arms the flop while its input is low
+Npdn_a2 dna2 qdn dna1 vdd pmos_lvt l=20n nfin=1 $ minimum: arms the flop while its input is low
+Npdn_a3 dnarm rsti dna2 vdd pmos_lvt l=20n nfin=1 $ minimum: arms the flop while its input is low
+Ndn_a1 dnarm qdn vss vss nmos_lvt l=20n nfin=1 $ minimum: disarms once set or reset
+Ndn_a2 dnarm rsti vss vss nmos_lvt l=20n nfin=1 $ minimum: disarms once set or reset
+Ndn_o1 dn qdnn vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the pump gates and the pulse detector
+Npdn_o1 dn qdnn vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives the pump gates and the pulse detector
+Ndn_o2 dnb qdn vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the pump gates and the pulse detector
+Npdn_o2 dnb qdn vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives the pump gates and the pulse detector
 
 * reset path
-Nand_a both up andm vss nmos_lvt l=20n nfin=2
-Nand_b andm dn vss vss nmos_lvt l=20n nfin=2
-Npand_a both up vdd vdd pmos_lvt l=20n nfin=1
-Npand_b both dn vdd vdd pmos_lvt l=20n nfin=1
-Nd1 bothd1 both vss vss nmos_lvt l=20n nfin=2
-Npd1 bothd1 both vdd vdd pmos_lvt l=20n nfin=2
-Nd2 bothd2 bothd1 vss vss nmos_lvt l=20n nfin=2
-Npd2 bothd2 bothd1 vdd vdd pmos_lvt l=20n nfin=2
-Nrb rstb rst vss vss nmos_lvt l=20n nfin=1
-Nprb rstb rst vdd vdd pmos_lvt l=20n nfin=1
-Nrs_a rsti bothd2 rsm vss nmos_lvt l=20n nfin=2
-Nrs_b rsm rstb vss vss nmos_lvt l=20n nfin=2
-Nprs_a rsti bothd2 vdd vdd pmos_lvt l=20n nfin=2
-Nprs_b rsti rstb vdd vdd pmos_lvt l=20n nfin=2
+Nand_a both up andm vss nmos_lvt l=20n nfin=2 $ 2 fins: NAND stack
+Nand_b andm dn vss vss nmos_lvt l=20n nfin=2 $ 2 fins: NAND stack
+Npand_a both up vdd vdd pmos_lvt l=20n nfin=1 $ minimum
+Npand_b both dn vdd vdd pmos_lvt l=20n nfin=1 $ minimum
+Nd1 bothd1 both vss vss nmos_lvt l=20n nfin=2 $ 2 fins: reset delay, 43.7 ps pulse in the pfd bench at tt (schematic)
+Npd1 bothd1 both vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: reset delay, 43.7 ps pulse in the pfd bench at tt (schematic)
+Nd2 bothd2 bothd1 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: reset delay, 43.7 ps pulse in the pfd bench at tt (schematic)
+Npd2 bothd2 bothd1 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: reset delay, 43.7 ps pulse in the pfd bench at tt (schematic)
+Nrb rstb rst vss vss nmos_lvt l=20n nfin=1 $ minimum
+Nprb rstb rst vdd vdd pmos_lvt l=20n nfin=1 $ minimum
+Nrs_a rsti bothd2 rsm vss nmos_lvt l=20n nfin=2 $ 2 fins: drives both reset devices
+Nrs_b rsm rstb vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives both reset devices
+Nprs_a rsti bothd2 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives both reset devices
+Nprs_b rsti rstb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives both reset devices
 
 * wire loads
 Cw_qup qup vss {cwire*wire_scale}

@@ -21,6 +21,9 @@ Xokb arm_bn fault_b ok_b vdd vss selector_nor2
 * request latch, req high points at loop B
 * A lone armed loop is requested whatever hold says, so disarming the selected loop while
 * the other is armed hands the output over. This is how the logic switches loops.
+* A later fault of the new loop finds the old loop's flag still set (flags stay until clr, and
+* the logic needs two clk_ctrl periods to see them), so the latch cannot swing back and hold is
+* set instead.
 Xtob late_a ok_b hold_n to_b_n vdd vss selector_nand3
 Xonlyb arm_b arm_an only_b_n vdd vss selector_nand2
 Xsetb to_b_n only_b_n set_b vdd vss selector_nand2
@@ -47,8 +50,8 @@ Xholda hold_n release_a hold_a vdd vss selector_nor2
 Xholdb hold_n release_b hold_b vdd vss selector_nor2
 
 * sample and update clocks of each loop
-* The sample latches close on the other clock about 25 ps after this clock's edge. The update
-* flops act about 75 ps (0.3T at 4 GHz) later, so a metastable sample has that long to
+* The sample latches close on the other clock about 20 ps after this clock's edge. The update
+* flops act about 62 ps (0.25T at 4 GHz) later, so a metastable sample has that long to
 * resolve while its latch stays closed. clkmux delays its clock inputs by copies of these stages.
 Xsda clk_a cka_s vdd vss selector_stage r=8k
 Xrda1 cka_s cka_m vdd vss selector_stage r=40k
@@ -62,11 +65,15 @@ Xcsb ckb_s ckb_sn ckb_sp vdd vss selector_clock
 Xcub ckb_u ckb_un ckb_up vdd vss selector_clock
 
 * samples of the other clock and of the request
-Xxb clk_b cka_sn cka_sp xb xb_n vdd vss selector_latch
+* Each clock reaches its latch through an inverter, so the latch's kickback stays off the loop
+* clock that the mux passes. The latch outputs are swapped to undo the inversion.
+Xinva clk_a clk_a_n vdd vss selector_inv
+Xinvb clk_b clk_b_n vdd vss selector_inv
+Xxb clk_b_n cka_sn cka_sp xb_n xb vdd vss selector_latch
 Xreqd1 req req_d1 vdd vss selector_inv
 Xreqd2 req_d1 req_d vdd vss selector_inv
 Xra req_d cka_sn cka_sp ra ra_n vdd vss selector_latch
-Xxa clk_a ckb_sn ckb_sp xa xa_n vdd vss selector_latch
+Xxa clk_a_n ckb_sn ckb_sp xa_n xa vdd vss selector_latch
 Xrb req_d ckb_sn ckb_sp rb rb_n vdd vss selector_latch
 
 * handover to loop A, sel falls on an edge of clk_a
@@ -158,6 +165,8 @@ Cw_ckb_sn ckb_sn vss {cwire*wire_scale}
 Cw_ckb_sp ckb_sp vss {cwire*wire_scale}
 Cw_ckb_un ckb_un vss {cwire*wire_scale}
 Cw_ckb_up ckb_up vss {cwire*wire_scale}
+Cw_clk_a_n clk_a_n vss {cwire*wire_scale}
+Cw_clk_b_n clk_b_n vss {cwire*wire_scale}
 Cw_xa xa vss {cwire*wire_scale}
 Cw_xa_n xa_n vss {cwire*wire_scale}
 Cw_xb xb vss {cwire*wire_scale}
@@ -253,11 +262,14 @@ Np a enb y vdd pmos_lvt l=20n nfin=1 ; 1 fin: as Nn
 Np1 w0 a vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: only the RC matters
 Nn1 w0 a vss vss nmos_lvt l=20n nfin=1 ; as Np1
 Rd w0 w1 {r*rscale}
-Nc vss w1 vss vss nmos_rvt l=20n nfin=8 ; 8 fins of gate as the stage capacitor
-Np2 y w1 vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins: threshold that matches rise and fall
+* A load inverter, not a gate tied as a capacitor, whose shorted drain node leaves the operating point singular.
+Ncp wl w1 vdd vdd pmos_rvt l=20n nfin=4 ; 4+4 fins of gate as the stage capacitor
+Ncn wl w1 vss vss nmos_rvt l=20n nfin=4 ; as Ncp
+Np2 y w1 vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: threshold that matches rise and fall
 Nn2 y w1 vss vss nmos_lvt l=20n nfin=2 ; 2 fins: next stage or clock buffer and wire
 Cw_w0 w0 vss {cwire*wire_scale}
 Cw_w1 w1 vss {cwire*wire_scale}
+Cw_wl wl vss {cwire*wire_scale}
 .ends selector_stage
 
 * both phases of a latch or flop clock
@@ -281,18 +293,20 @@ Nnq q qn vss vss nmos_lvt l=20n nfin=2 ; as Npq
 Cw_m m vss {cwire*wire_scale}
 .ends selector_latch
 
-* coincidence window, about 76 ps
+* coincidence window, about 77 ps
 * The delay is mostly an ideal R into gate capacitance, so it spreads less over the corners than
-* a chain of gates (schematic, 65 to 90 ps from tt to slow and fast).
+* a chain of gates (schematic stage deck: 77 ps at tt, 93 ps at slow, 64 ps at fast).
 .subckt selector_window a y yb vdd vss
 Np1 w0 a vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin: only the RC matters
 Nn1 w0 a vss vss nmos_rvt l=20n nfin=1 ; as Np1
-Rw1 w0 w1 {50k*rscale}
-Nc1 vss w1 vss vss nmos_rvt l=20n nfin=8 ; 8 fins of gate as the window capacitor
+Rw1 w0 w1 {28k*rscale}
+Ncp1 wl1 w1 vdd vdd pmos_rvt l=20n nfin=4 ; load inverter, 4+4 fins of gate as the window capacitor
+Ncn1 wl1 w1 vss vss nmos_rvt l=20n nfin=4 ; as Ncp1
 Np2 w2 w1 vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin: only the RC matters
 Nn2 w2 w1 vss vss nmos_rvt l=20n nfin=1 ; as Np2
-Rw2 w2 w3 {50k*rscale}
-Nc2 vss w3 vss vss nmos_rvt l=20n nfin=8 ; as Nc1
+Rw2 w2 w3 {28k*rscale}
+Ncp2 wl3 w3 vdd vdd pmos_rvt l=20n nfin=4 ; as Ncp1
+Ncn2 wl3 w3 vss vss nmos_rvt l=20n nfin=4 ; as Ncp1
 Np3 yb w3 vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin: squares up the slow edge
 Nn3 yb w3 vss vss nmos_rvt l=20n nfin=1 ; as Np3
 Np4 y yb vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: three gates and wire
@@ -301,6 +315,8 @@ Cw_w0 w0 vss {cwire*wire_scale}
 Cw_w1 w1 vss {cwire*wire_scale}
 Cw_w2 w2 vss {cwire*wire_scale}
 Cw_w3 w3 vss {cwire*wire_scale}
+Cw_wl1 wl1 vss {cwire*wire_scale}
+Cw_wl3 wl3 vss {cwire*wire_scale}
 .ends selector_window
 
 * static flop, rising edge, with q and qb switching together

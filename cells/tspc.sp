@@ -1,29 +1,30 @@
-* tspc: true single-phase clock divide-by-2 with synchronous-release reset
+* tspc: TSPC divide-by-2 with hold input
 .subckt tspc clk rst q qb vdd vss
 
-* input stage, transparent while clk is low
-Nna1 n1 state vss vss nmos_lvt l=20n nfin=2 ; 2 fins: n1 must settle inside half of a 200 ps period at slow
-Npa1 a1 state vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins: two pmos in series against the 2-fin pull-down
-Npa2 n1 clk a1 vdd pmos_lvt l=20n nfin=3 ; 3 fins: matches Pa1
+* input stage, open while clk is low
+Nin_n n1 state vss vss nmos_lvt l=20n nfin=2 ; 2 fins: n1 settles well inside 100 ps at slow
+Nin_p a1 state vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins: two pmos in series against the 2-fin nmos
+Nin_pc n1 clk a1 vdd pmos_lvt l=20n nfin=3 ; 3 fins: as Nin_p
 
 * precharge stage, evaluates on clk rising
-* Pr cuts the precharge and Nr pulls n2 low while rst is high, so state sits at vdd with clk stopped.
-Npr x2 rst vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins: series with Pb2 in the precharge path
-Npb2 n2 clk x2 vdd pmos_lvt l=20n nfin=3 ; 3 fins: precharge n2 within the low phase
-Nnb1 n2 n1 b2 vss nmos_lvt l=20n nfin=3 ; 3 fins: n2 must fall before the state stage acts on it
-Nnb2 b2 clk vss vss nmos_lvt l=20n nfin=3 ; 3 fins: as Nb1
-Nnr n2 rst vss vss nmos_lvt l=20n nfin=2 ; 2 fins: reset only
+* While rst is high Npre_rst cuts the precharge and Npre_nrst pulls n2 low, so
+* state is held at vdd (q low) even with clk stopped in either phase.
+Npre_rst x2 rst vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins: in series with Npre_p
+Npre_p n2 clk x2 vdd pmos_lvt l=20n nfin=3 ; 3 fins: n2 precharged within the low phase
+Npre_n n2 n1 b2 vss nmos_lvt l=20n nfin=3 ; 3 fins: n2 falls before the state stage acts on it
+Npre_nc b2 clk vss vss nmos_lvt l=20n nfin=3 ; 3 fins: as Npre_n
+Npre_nrst n2 rst vss vss nmos_lvt l=20n nfin=2 ; 2 fins: reset only
 
 * state stage
-Npc1 state n2 vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins: drives the feedback and both output buffers
-Nnc1 state clk c2 vss nmos_lvt l=20n nfin=3 ; 3 fins: balances the rising edge of state
-Nnc2 c2 n2 vss vss nmos_lvt l=20n nfin=3 ; 3 fins: as Nc1
+Nst_p state n2 vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins: drives the feedback and the q inverter
+Nst_nc state clk c2 vss nmos_lvt l=20n nfin=3 ; 3 fins: state falls as fast as it rises
+Nst_n c2 n2 vss vss nmos_lvt l=20n nfin=3 ; 3 fins: as Nst_nc
 
 * outputs
-Nnq q state vss vss nmos_lvt l=20n nfin=3 ; 3 fins: drives the counter clock and wire
-Npq q state vdd vdd pmos_lvt l=20n nfin=4 ; 4 fins: pmos mobility about 3/4 of the nmos
-Nnqb qb q vss vss nmos_lvt l=20n nfin=2 ; 2 fins: qb is a spare load
-Npqb qb q vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins: as Nqb
+Nq_n q state vss vss nmos_lvt l=20n nfin=3 ; 3 fins: q clocks the counter
+Nq_p q state vdd vdd pmos_lvt l=20n nfin=4 ; 4 fins: equal edges against the 3-fin nmos
+Nqb_n qb q vss vss nmos_lvt l=20n nfin=2 ; 2 fins: qb has no load in the loop
+Nqb_p qb q vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins: as Nqb_n
 
 Cw_n1 n1 vss {cwire*wire_scale}
 Cw_a1 a1 vss {cwire*wire_scale}

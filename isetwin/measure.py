@@ -174,3 +174,37 @@ def band_overlap(bands):
     narrower = np.minimum(span[:-1], span[1:])
     overlap = 100.0 * (f_max[:-1] - f_min[1:]) / narrower
     return float(f_min.min()), float(f_max.max()), float(overlap.min())
+
+
+def cycle_counts(clock_edges, divided_edges):
+    """Clock edges in each divided cycle, from one divided edge (excluded) to the next (included)."""
+    clock_edges = np.sort(np.asarray(clock_edges, dtype=float))
+    divided_edges = np.asarray(divided_edges, dtype=float)
+    if divided_edges.ndim != 1 or divided_edges.size < 2:
+        raise ValueError("need at least two divided edges")
+    if np.any(np.diff(divided_edges) <= 0):
+        raise ValueError("divided edges are not in order")
+    if clock_edges.size == 0 or clock_edges[-1] < divided_edges[-1]:
+        raise ValueError("clock edges end before the last divided edge")
+    counts = np.searchsorted(clock_edges, divided_edges, side="right")
+    return np.diff(counts)
+
+
+def tone_amplitude(t, v, frequency):
+    """Peak amplitude of the tone at frequency, fitted with an offset and a linear drift."""
+    t, v = _trace(t, v)
+    if frequency <= 0:
+        raise ValueError("frequency must be positive")
+    span = t[-1] - t[0]
+    whole = np.floor(span * frequency + 1e-6)
+    if whole < 1:
+        raise ValueError(f"{span:g} s holds no whole period of {frequency:g} Hz")
+    inside = t <= t[0] + whole / frequency + 1e-15
+    t, v = t[inside], v[inside]
+
+    # least squares suits the simulator's uneven time steps
+    x = t - t[0]
+    phase = 2 * np.pi * frequency * x
+    basis = np.column_stack([np.ones_like(x), x / span, np.cos(phase), np.sin(phase)])
+    coefficients = np.linalg.lstsq(basis, v, rcond=None)[0]
+    return float(np.hypot(coefficients[2], coefficients[3]))

@@ -272,3 +272,54 @@ def test_band_overlap_gap_is_negative():
 def test_band_overlap_garbled(bands):
     with pytest.raises(ValueError):
         measure.band_overlap(bands)
+
+
+# cycle counts
+
+def test_cycle_counts_known():
+    clock = np.arange(40) * 250e-12 + 10e-12
+    divided = clock[[2, 18, 34]] + 30e-12
+    assert list(measure.cycle_counts(clock, divided)) == [16, 16]
+
+
+def test_cycle_counts_catches_a_lost_edge():
+    clock = np.arange(60) * 250e-12
+    divided = clock[[2, 18, 33, 50]] + 30e-12
+    assert list(measure.cycle_counts(clock, divided)) == [16, 15, 17]
+    assert list(measure.cycle_counts(np.delete(clock, 10), divided)) == [15, 15, 17]
+
+
+@pytest.mark.parametrize("clock, divided", [
+    (np.arange(10) * 1.0, [2.5]),
+    (np.arange(10) * 1.0, [5.5, 2.5]),
+    (np.arange(10) * 1.0, [2.5, 12.5]),
+    ([], [2.5, 5.5]),
+])
+def test_cycle_counts_garbled(clock, divided):
+    with pytest.raises(ValueError):
+        measure.cycle_counts(clock, divided)
+
+
+# tone amplitude
+
+def test_tone_amplitude_known():
+    t = np.sort(np.concatenate([timebase(20e-9, 7e-12), [3.3e-12, 9.1e-9]]))
+    v = 0.4 + 2e6 * t + 3e-4 * np.sin(2 * np.pi * 250e6 * t + 0.7)
+    v += 1e-4 * np.cos(2 * np.pi * 500e6 * t)
+    assert measure.tone_amplitude(t, v, 250e6) == pytest.approx(3e-4, rel=1e-3)
+
+
+def test_tone_amplitude_absent():
+    t = timebase(16e-9, 5e-12)
+    v = 0.4 + 1e-4 * np.sin(2 * np.pi * 500e6 * t)
+    assert measure.tone_amplitude(t, v, 250e6) < 5e-6
+
+
+def test_tone_amplitude_garbled():
+    t = timebase(2e-9, 5e-12)
+    with pytest.raises(ValueError):
+        measure.tone_amplitude(t, np.zeros_like(t), 250e6)
+    with pytest.raises(ValueError):
+        measure.tone_amplitude(t, np.zeros(3), 250e6)
+    with pytest.raises(ValueError):
+        measure.tone_amplitude(t, np.full_like(t, np.nan), 1e9)

@@ -9,7 +9,7 @@ Vdd vdd 0 {vdd}
 * reference through 50 ohm, 20 ps edges, 0.2 ns ahead of the divided clock
 Vref rs 0 pulse(0 {vdd} {tref+tshift} {tedge} {tedge} {tref/2-tedge} {tref})
 Rsrc rs refin 50
-Cpad refin 0 50f
+Cpad refin 0 200f
 Xref refin ref refspare vdd 0 refbuf
 Xspare refspare 0 0 sup supb sdn sdnb vdd 0 pfd
 
@@ -30,7 +30,7 @@ Xfilter vctrl 0 filter
 Xvco vctrl clk div vdd 0 vcodiv f0={f0_fit} kvco={kvco_fit} v0={v0_fit} n=16
 
 .ic v(vctrl)=0.40 v(xfilter.zero)=0.40
-.options method=trap reltol=1e-3
+.options method=trap reltol=1e-3 vntol=1e-5 klu itl4=40
 .tran 5p 600n
 
 .control
