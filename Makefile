@@ -4,7 +4,7 @@ PYTHON  ?= python3
 VENV    := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all signoff test venv build sim-% clean
+.PHONY: all signoff test venv build sim-% clean plots
 
 all: signoff
 
@@ -30,3 +30,9 @@ sim-%: build
 
 clean:
 	rm -rf build
+
+# datasheet plots from the tt runs of the vco and lock benches
+plots: build
+	signoff sim signoff/isetwin.toml vco --corner tt
+	signoff sim signoff/isetwin.toml lock --corner tt
+	python3 -m isetwin.plots build/signoff

@@ -19,7 +19,7 @@ C2 = 0.3e-12
 # comparison is read from the filter between points half a nanosecond either side of it.
 WINDOW = 0.5e-9
 
-# Below this phase error the PFD's own offset (about 1.4 ps) sets the sign, so the cycle is not judged.
+# Below this error the PFD offset (about 1.4 ps) sets the sign, so the cycle is not judged.
 DEAD_BAND = 2e-12
 
 COLUMNS = [

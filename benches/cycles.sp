@@ -3,11 +3,12 @@
 .include $ROOT/cells/isetwin.sp
 
 .param tref=4n tedge=20p tstart=1n
-* The first reference edge releases the dividers. The later edges come tshift late, and with
-* the counter's own restart delay of about 26 ps this leaves the divided clock about 20 ps late.
-.param tshift=6p
-* Vctrl of 4.0 GHz in band 13 at tt, from the ring alone
-.param vlock=0.365
+* The first reference edge releases the dividers. The later edges come shifted by tshift, which
+* leaves the divided clock about 20 ps late at the first comparison.
+.param tshift=-27p
+* Vctrl of 4.0 GHz in band 13 at tt. The loop's own ring is about 2 % slower than a bare ring
+* (4.039 GHz at 364.7 mV in an earlier cycles run), so the value comes from the loop.
+.param vlock=0.3555
 .param tstop={tstart+11*tref+0.6n}
 
 Vdd vdd 0 {vdd}
@@ -97,7 +98,7 @@ Xpload pclk 0 phalf phalfb vddp 0 tspc
 + v(xip.xb.r0p)={vdd} v(xip.xb.r0n)={vdd-0.3} v(xip.xb.r2p)={vdd} v(xip.xb.r2n)={vdd-0.3}
 + v(p0p)={vdd} v(p0n)={vdd-0.3} v(p2p)={vdd} v(p2n)={vdd-0.3}
 + v(xip.xsel.req)=0 v(xip.xsel.req_n)={vdd} v(xip.xsel.hold)=0 v(xip.xsel.hold_q_n)={vdd}
-.options method=trap reltol=1e-3 klu
+.options method=trap reltol=1e-3 vntol=1e-5 rshunt=1e9 itl4=40 klu
 .tran 2p {tstop}
 
 .control

@@ -2,13 +2,11 @@
 
 import os
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from isetwin.measure import crossings, read_table  # noqa: E402
+from isetwin.measure import crossings, read_table
 
 REFERENCE_PERIOD = 4e-9
 COLUMNS = ["time", "v(clk)", "v(ref)", "v(half)", "v(div)"]

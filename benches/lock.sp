@@ -4,8 +4,8 @@
 .param tref=4n tedge=20p
 .param tstart=1n
 * first reference edge restarts the dividers, the later ones come shifted by tshift to set the phase error
-.param tshift=-175p
-.param vlock=0.34
+.param tshift=-267p
+.param vlock=0.355
 
 Vdd vdd 0 {vdd}
 
@@ -31,21 +31,26 @@ Ri1 vdd icp1 1k
 Ri2 0 icp2 1k
 Ri3 0 icp3 1k
 Rpre 0 preset 1k
-Rarm 0 arm 1k
-Rhold 0 hold 1k
-Rclr 0 clr 1k
+Roff 0 off 1k
 
-Xl ref band0 band1 band2 band3 n0 n1 icp0 icp1 icp2 icp3 preset arm hold clr clk clkb div upw dnw ckf vdd 0 loop
-
-* the clock's next stage
-Cload clk 0 2f
-Cloadb clkb 0 2f
+* The detectors do not act while the loop is disarmed, so this run holds the loop's core with the
+* detectors' input loads in their place: the delay line's first two stages on r3, the pulse
+* detector's gates on up and dn, the clock detector's and multiplexer's on clk. That takes the
+* longest run from 736 devices to about 420.
+Xl ref band0 band1 band2 band3 n0 n1 icp0 icp1 icp2 icp3 preset off clk clkb div r3p r3n vbn vbp trip up dn vdd 0
++ loop_core
+Xline r3p r3n dl1p dl1n vbn vbp band0 band1 band2 band3 vdd 0 delaycell
+Xline2 dl1p dl1n dl2p dl2n vbn vbp band0 band1 band2 band3 vdd 0 delaycell
+Cup up 0 0.5f
+Cdn dn 0 0.5f
+Cclk clk 0 1f
+Cclkb clkb 0 1f
 
 * preset state: dividers and PFD held until the first reference edge, Vctrl at its lock value,
 * one ring node pushed off the balance point so the ring starts at once
 .ic v(xl.rstdiv)={vdd} v(xl.vctrl)={vlock} v(xl.xfilter.zero)={vlock} v(xl.r0p)={vdd}
 .options method=trap reltol=1e-3 vntol=1e-5 rshunt=1e9 klu itl4=40
-.tran 2p 150n
+.tran 2p 120n
 
 .control
 set num_threads=1

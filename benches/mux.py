@@ -2,13 +2,11 @@
 
 import os
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from isetwin.measure import crossings, half_periods, read_table, switchover_periods  # noqa: E402
+from isetwin.measure import crossings, half_periods, read_table, switchover_periods
 
 PERIOD = 250e-12
 DIVIDED = 4e-9
@@ -73,15 +71,18 @@ def main():
         slowest.append(periods)
         ctrl_shortest.append(ctrl)
 
-    second = read_table(run / "mux_second.txt", need=["v(sel)", "v(hold_a)", "v(clk_ctrl)"])
+    second = read_table(run / "mux_second.txt", need=["v(sel)", "v(hold_a)", "v(clk_ctrl)", "v(clk_a)"])
     ctrl_edges = crossings(second["time"], second["v(clk_ctrl)"], LEVEL, "both")
     ctrl_shortest.append(np.diff(ctrl_edges[ctrl_edges > 0.5e-9]).min())
     print(f"half_min_pct = {100 * min(shortest) / PERIOD:.1f}")
     print(f"half_max_pct = {100 * max(longest) / PERIOD:.1f}")
     print(f"switch_periods = {max(slowest):.2f}")
     print(f"div_half_min_pct = {100 * np.nanmin(ctrl_shortest) / DIVIDED:.1f}")
-    print(f"second_fault_sel = {second['v(sel)'][-1] / second['v(sel)'].max():.2f}")
-    print(f"second_fault_hold = {second['v(hold_a)'][-1] / second['v(sel)'].max():.2f}")
+
+    # Scale to the clock's rail, because a sel that never rose would read as high against its own peak.
+    rail = second["v(clk_a)"].max()
+    print(f"second_fault_sel = {second['v(sel)'][-1] / rail:.2f}")
+    print(f"second_fault_hold = {second['v(hold_a)'][-1] / rail:.2f}")
 
 
 if __name__ == "__main__":

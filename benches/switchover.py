@@ -28,8 +28,8 @@ def path_delay(t, out, clock, before, level):
     out_edges = out_edges[(out_edges < before) & (out_edges > clock_edges[0])]
     if out_edges.size < 2:
         raise ValueError("fewer than two output edges before the fault")
-    lead = np.searchsorted(clock_edges, out_edges) - 1
-    return float(np.median(out_edges - clock_edges[lead]))
+    previous = np.searchsorted(clock_edges, out_edges) - 1
+    return float(np.median(out_edges - clock_edges[previous]))
 
 
 def run_figures(data, t_fault, vdd):
@@ -47,18 +47,28 @@ def run_figures(data, t_fault, vdd):
     if switched:
         healthy = clock_of(data, "b", data["v(pol)"][-1] > level)
         shifted = np.interp(t - delay, t, healthy)
-        periods = switchover_periods(t, out, shifted, t_fault, PERIOD, level, TOLERANCE)
+        aligned = switchover_periods(t, out, shifted, t_fault, PERIOD, level, TOLERANCE)
+
+        # A strike can move A onto B, and the output then lines up with B before the handover.
+        # Every output edge after sel has moved comes through B, so that edge bounds it too.
+        t_sel = crossings(t, data["v(sel)"], level, "rise")[-1]
+        rises = crossings(t, out, level, "rise")
+        by_sel = (rises[rises > t_sel][0] - t_fault) / PERIOD
     else:
         # no handover in the run: report the whole span after the fault, which fails the row
-        periods = (t[-1] - t_fault) / PERIOD
+        aligned = by_sel = (t[-1] - t_fault) / PERIOD
+    periods = max(aligned, by_sel)
 
+    # The fault reaches the output one path delay later, and the half-period it lands in is its own.
     edges = crossings(t, out, level, "both")
-    after = edges[edges > t_fault]
+    after = edges[edges > t_fault + delay]
     halves = np.diff(after)
     if halves.size < 4:
         raise ValueError("fewer than four output half-periods after the fault")
     return {
         "periods": periods,
+        "aligned_periods": aligned,
+        "sel_periods": by_sel,
         "half_min_pct": 100 * halves.min() / PERIOD,
         "half_max_pct": 100 * halves.max() / PERIOD,
         "switched": int(switched),
@@ -100,7 +110,8 @@ def main():
     }
     for run, values in results.items():
         figures[f"{run}_switched"] = values["switched"]
-        figures[f"{run}_periods"] = values["periods"]
+        figures[f"{run}_aligned_periods"] = values["aligned_periods"]
+        figures[f"{run}_sel_periods"] = values["sel_periods"]
         figures[f"{run}_path_delay_ps"] = values["delay_ps"]
         if run in cpu:
             figures[f"{run}_cpu_s"] = float(cpu[run])

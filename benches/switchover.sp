@@ -3,7 +3,8 @@
 .include $ROOT/cells/isetwin.sp
 
 .param tref=4n tedge=20p tstart=1n
-.param vlock=0.365
+* Vctrl of 4.0 GHz in band 13 at tt, taken from the loop in a cycles run
+.param vlock=0.3555
 .param tau=15p
 .param tflip=2.6n tafter=2.5n
 .param qstrike=0 tstrike=10n qflip=0
@@ -75,14 +76,14 @@ Iflip 0 xip.xa.xpfd.qup exp(0 {qflip/(tau+0.4p)} {tflip} 0.1p {tflip+0.5p} {tau}
 
 * in lock: dividers held until the first reference edge, Vctrl at its lock value, two stages
 * of each ring held apart so the operating point converges, selector latches on loop A
-* Loop B is started one ring stage later than loop A. Identical loops would run exactly in
-* phase, and the output would then line up with B before any handover.
+* Loop B starts one ring stage (an eighth of a period) ahead of loop A, so the output visibly
+* moves to B at the handover. Only patterns that hold both stages at the same level converge.
 .ic v(xip.xa.rstdiv)={vdd} v(xip.xa.vctrl)={vlock} v(xip.xa.xfilter.zero)={vlock}
 + v(xip.xb.rstdiv)={vdd} v(xip.xb.vctrl)={vlock} v(xip.xb.xfilter.zero)={vlock}
 + v(xip.xa.r0p)={vdd} v(xip.xa.r0n)={vdd-0.3} v(xip.xa.r2p)={vdd} v(xip.xa.r2n)={vdd-0.3}
 + v(xip.xb.r1p)={vdd} v(xip.xb.r1n)={vdd-0.3} v(xip.xb.r3p)={vdd} v(xip.xb.r3n)={vdd-0.3}
 + v(xip.xsel.req)=0 v(xip.xsel.req_n)={vdd} v(xip.xsel.hold)=0 v(xip.xsel.hold_q_n)={vdd}
-.options method=trap reltol=1e-3 klu
+.options method=trap reltol=1e-3 vntol=1e-5 rshunt=1e9 itl4=40 klu
 .tran 2p {tstop}
 
 * The flip run goes first. Up to the flip it is the clean run, so the strike times are read from

@@ -1,13 +1,11 @@
 """Band table, range, overlap and KVCO of the ring from the vco bench's waveforms."""
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from isetwin import measure  # noqa: E402
+from isetwin import measure
 
 LEVELS = (0.25, 0.5)
 START = 0.5e-9

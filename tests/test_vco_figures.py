@@ -1,0 +1,257 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import vco
+
+DECK = Path(__file__).resolve().parents[1] / "benches" / "vco.sp"
+VDD = 0.7
+STEP = 60e-12
+RAMP = 20e-12
+VBP = 0.4
+CSCALE = 1.2
+
+# ring model f = K / C, with one bank unit more for every code below 15
+UNIT = vco.BANK_UNIT * CSCALE
+FIXED = 12e-15
+GAIN = 5.1e9 * FIXED
+LOW_SHARE = 0.8
+
+
+def deck_layout():
+    text = DECK.read_text()
+    wrdata = next(line.split() for line in text.splitlines() if line.strip().startswith("wrdata"))
+    levels = re.search(r"foreach level (.*)", text).group(1).split()
+    bands = int(re.search(r"while c < (\d+)", text).group(1))
+    return ["time"] + wrdata[2:], levels, bands
+
+
+COLUMNS, LEVELS, BANDS = deck_layout()
+
+
+def timebase(stop, edges):
+    """Coarse steps plus both ends of every ramp, so each crossing is exact."""
+    corners = np.concatenate([np.asarray(edges) - RAMP / 2, np.asarray(edges) + RAMP / 2])
+    return np.union1d(np.arange(0, stop, STEP), corners)
+
+
+def wave(t, edges, start_high=False):
+    """Trapezoid through VDD/2 at every time in edges, rising and falling in turn."""
+    level = VDD if start_high else 0.0
+    times, values = [t[0]], [level]
+    for edge in edges:
+        times += [edge - RAMP / 2, edge + RAMP / 2]
+        values += [level, VDD - level]
+        level = VDD - level
+    return np.interp(t, times, values)
+
+
+def point_table(frequency, duty=0.5, swing=0.3, replica=2e-3, drift=0.0, trip=0.01, level=0.25):
+    """Columns of one run, with drift shared between the first two cycles so f is unchanged."""
+    period = 1 / frequency
+    cycles = np.array([1 + drift, 1 - drift, 1, 1, 1]) * period
+    rises = vco.START + 0.2 * period + np.concatenate([[0], np.cumsum(cycles[:-1])])
+    edges = np.ravel(np.column_stack([rises, rises + duty * cycles]))
+    t = timebase(rises[-1] + period, edges)
+    clk = wave(t, edges)
+    clkb = wave(t, edges, start_high=True)
+
+    # startup before START must not count
+    rep = np.where(t < vco.START, VBP + 0.1, VBP + replica)
+    strike = np.where((t > 0.1e-9) & (t < 0.2e-9), 0.5, 0.01)
+    strike[np.searchsorted(t, vco.START + 0.1e-9)] = trip
+
+    columns = {
+        "time": t,
+        "v(clk)": clk,
+        "v(clkb)": clkb,
+        "v(r0p)": VDD - swing + swing * clk / VDD,
+        "v(r0n)": VDD - swing * clk / VDD,
+        "v(r3p)": clk,
+        "v(r3n)": clkb,
+        "v(trip)": strike,
+        "v(vctrl)": np.full_like(t, level),
+        "v(vbp)": np.full_like(t, VBP),
+        "v(xbias.rep)": rep,
+        "v(cscale_mark)": np.full_like(t, CSCALE),
+        "v(vdd)": np.full_like(t, VDD),
+    }
+    return {name: columns.get(name, np.zeros_like(t)) for name in COLUMNS}
+
+
+def write_table(path, columns):
+    data = np.column_stack(list(columns.values()))
+    np.savetxt(path, data, fmt="%.10e", header=" ".join(columns), comments="")
+
+
+def write_bands(folder, frequencies, special=None):
+    """One file a band and vctrl level, frequencies in Hz as [band, level]."""
+    special = special or {}
+    for band in range(BANDS):
+        for index, level in enumerate(LEVELS):
+            options = special.get((band, index), {})
+            table = point_table(frequencies[band, index], level=float(level), **options)
+            write_table(folder / f"vco_band{band}_{level}.dat", table)
+
+
+def run_main(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    vco.main()
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def model_bands():
+    capacitance = FIXED + (BANDS - 1 - np.arange(BANDS)) * UNIT
+    high = GAIN / capacitance
+    return capacitance, np.column_stack([LOW_SHARE * high, high])
+
+
+def stepped_bands():
+    """Bands 0.25 GHz apart and 0.5 GHz wide, 50 % overlap, bands 2 to 9 reach 2.5 to 4 GHz."""
+    low = 1.52e9 + 0.25e9 * np.arange(BANDS)
+    return np.column_stack([low, low + 0.5e9])
+
+
+# one run
+
+def test_point_duty_swing_and_replica(tmp_path):
+    path = tmp_path / "vco_band3_0.25.dat"
+    write_table(path, point_table(3.0e9, duty=0.46, swing=0.28, replica=-6e-3, drift=0.02, trip=0.09))
+    point = vco.measure_point(path)
+    assert point["f"] == pytest.approx(3.0e9, rel=1e-6)
+    assert point["duty_clk"] == pytest.approx(0.46, abs=2e-3)
+    assert point["duty_clkb"] == pytest.approx(0.54, abs=2e-3)
+    assert point["swing"] == pytest.approx(0.28, abs=1e-6)
+    assert point["replica"] == pytest.approx(-6e-3, abs=1e-6)
+    assert point["drift"] == pytest.approx(0.02, abs=1e-6)
+    assert point["trip"] == pytest.approx(0.09, abs=1e-6)
+    assert point["cscale"] == pytest.approx(CSCALE)
+
+
+# whole sweep
+
+def test_band_table_from_ring_model(tmp_path, monkeypatch, capsys):
+    capacitance, frequencies = model_bands()
+    special = {
+        (13, 1): {"swing": 0.42},
+        (6, 0): {"duty": 0.46},
+        (9, 1): {"replica": -5e-3},
+        (2, 1): {"drift": 0.02},
+        (11, 0): {"trip": 0.07},
+    }
+    write_bands(tmp_path, frequencies, special)
+    figures = run_main(tmp_path, monkeypatch, capsys)
+
+    # bands 8 to 14 reach into 2.5 to 4 GHz, and band 13 at 0.5 V is nearest 4 GHz
+    assert figures["fmin_ghz"] == pytest.approx(LOW_SHARE * GAIN / capacitance[0] / 1e9, rel=1e-3)
+    assert figures["fmax_ghz"] == pytest.approx(5.1, rel=1e-3)
+    assert figures["overlap_pct"] == pytest.approx(100 * (1 - 4 * UNIT / capacitance[14]), rel=1e-3)
+    assert figures["overlap_all_pct"] == pytest.approx(100 * (1 - 4 * UNIT / capacitance[15]), rel=1e-3)
+    kvco = (1 - LOW_SHARE) * GAIN / capacitance / (float(LEVELS[1]) - float(LEVELS[0]))
+    assert figures["kvco_max_ghz_v"] == pytest.approx(kvco[14] / 1e9, rel=1e-3)
+    assert figures["kvco_all_max_ghz_v"] == pytest.approx(kvco[15] / 1e9, rel=1e-3)
+    assert figures["band_at_4g"] == 13
+    assert figures["vswing_4g_v"] == pytest.approx(0.42, rel=1e-3)
+    assert figures["cnode_4g_ff"] == pytest.approx(capacitance[13] * 1e15, rel=1e-3)
+    assert figures["qnode_4g_fc"] == pytest.approx(0.42 * capacitance[13] * 1e15, rel=1e-3)
+    assert figures["duty_min_pct"] == pytest.approx(46, abs=0.2)
+    assert figures["duty_max_pct"] == pytest.approx(54, abs=0.2)
+    assert figures["replica_err_mv"] == pytest.approx(5, rel=1e-3)
+    assert figures["settle_drift_pct"] == pytest.approx(2, rel=1e-3)
+    assert figures["trip_clean_max_v"] == pytest.approx(0.07, rel=1e-3)
+
+    table = (tmp_path / "vco_bands.md").read_text()
+    assert table.count("\n| ") == BANDS + 1
+    assert f"| 13 | {frequencies[13, 0] / 1e9:.3f} | {frequencies[13, 1] / 1e9:.3f} " in table
+
+
+@pytest.mark.parametrize("first_worst", [True, False])
+def test_worst_band_and_point_either_order(tmp_path, monkeypatch, capsys, first_worst):
+    frequencies = stepped_bands()
+
+    # raising a band narrows its overlap with the band below, and 30 % must beat 40 % in either place
+    frequencies[3] += 0.10e9 if first_worst else 0.05e9
+    frequencies[8] += 0.05e9 if first_worst else 0.10e9
+
+    # widening a band raises its KVCO, and 2.4 must beat 2.2 GHz/V in either place
+    frequencies[5, 1] += 0.10e9 if first_worst else 0.05e9
+    frequencies[6, 1] += 0.05e9 if first_worst else 0.10e9
+
+    # worse still outside 2.5 to 4 GHz, which only the _all figures see
+    frequencies[12] += 0.20e9
+    frequencies[13, 1] += 0.30e9
+
+    worse = {"duty": 0.44, "replica": -6e-3, "drift": 0.03, "trip": 0.12}
+    milder = {"duty": 0.47, "replica": 4e-3, "drift": 0.01, "trip": 0.08}
+    first, last = (0, 0), (BANDS - 1, len(LEVELS) - 1)
+    special = {first: worse, last: milder} if first_worst else {first: milder, last: worse}
+    write_bands(tmp_path, frequencies, special)
+    figures = run_main(tmp_path, monkeypatch, capsys)
+
+    assert figures["overlap_pct"] == pytest.approx(30, rel=1e-3)
+    assert figures["overlap_all_pct"] == pytest.approx(10, rel=1e-3)
+    assert figures["kvco_max_ghz_v"] == pytest.approx(2.4, rel=1e-3)
+    assert figures["kvco_all_max_ghz_v"] == pytest.approx(3.2, rel=1e-3)
+    assert figures["duty_min_pct"] == pytest.approx(44, abs=0.2)
+    assert figures["duty_max_pct"] == pytest.approx(56, abs=0.2)
+    assert figures["replica_err_mv"] == pytest.approx(6, rel=1e-3)
+    assert figures["settle_drift_pct"] == pytest.approx(3, rel=1e-3)
+    assert figures["trip_clean_max_v"] == pytest.approx(0.12, rel=1e-3)
+
+
+# broken sweeps
+
+@pytest.fixture
+def good_sweep(tmp_path):
+    write_bands(tmp_path, model_bands()[1])
+    return tmp_path
+
+
+def test_missing_band_fails(good_sweep, monkeypatch, capsys):
+    (good_sweep / f"vco_band7_{LEVELS[1]}.dat").unlink()
+    with pytest.raises(ValueError, match="no such file"):
+        run_main(good_sweep, monkeypatch, capsys)
+
+
+def test_garbled_file_fails(good_sweep, monkeypatch, capsys):
+    path = good_sweep / f"vco_band4_{LEVELS[0]}.dat"
+    lines = path.read_text().splitlines()
+    fields = lines[40].split()
+    fields[1] = "nan"
+    lines[40] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="nan"):
+        run_main(good_sweep, monkeypatch, capsys)
+
+
+def test_missing_column_fails(good_sweep, monkeypatch, capsys):
+    path = good_sweep / f"vco_band0_{LEVELS[0]}.dat"
+    table = point_table(model_bands()[1][0, 0])
+    del table["v(clk)"]
+    write_table(path, table)
+    with pytest.raises(ValueError, match="missing columns"):
+        run_main(good_sweep, monkeypatch, capsys)
+
+
+def test_stopped_ring_fails(good_sweep, monkeypatch, capsys):
+    path = good_sweep / f"vco_band9_{LEVELS[1]}.dat"
+    table = point_table(model_bands()[1][9, 1])
+    table["v(clk)"] = np.full_like(table["time"], VDD)
+    write_table(path, table)
+    with pytest.raises(ValueError, match="whole periods"):
+        run_main(good_sweep, monkeypatch, capsys)
+
+
+def test_bands_out_of_order_fail(tmp_path, monkeypatch, capsys):
+    frequencies = model_bands()[1]
+    frequencies[[6, 7]] = frequencies[[7, 6]]
+    write_bands(tmp_path, frequencies)
+    with pytest.raises(ValueError, match="do not rise"):
+        run_main(tmp_path, monkeypatch, capsys)
