@@ -51,7 +51,8 @@ Findings of the first review
      - A fixed pulse-detector threshold leaves a 1.4x margin over the locked pulse at the slow corner.
      - medium
      - The threshold is a doubled copy of the PFD reset delay, so it tracks the locked pulse.
-     - pfd bench (threshold against the locked pulse); detector_quiet (pending)
+     - pfd bench: the threshold is 63.2 ps at tt, 1.45 times the locked pulse rather than 2 times,
+       because the delay copies lack the real load on up and dn; detector_quiet (pending)
    * - R6
      - A 5 fC strike at the instant between advancing and retarding the phase gives no phase step, so
        the clock detector stays silent.
@@ -114,10 +115,13 @@ Cases of the second reading
    * - C4
      - A slow-resolving handover sample puts a runt on the output when the two loops' edges coincide.
      - high
-     - See the selector's notes in the datasheet.
-     - mux bench at zero phase offset
+     - The sample of the faulty clock is given 62 ps (0.25T) to resolve before sel and pol move, and
+       clkmux's matched delay carries the same 62 ps, so either resolved value still lands on time.
+     - mux bench, whose ten phase offsets include two where an edge of A meets the sample instant
    * - C5
      - A fault of the second loop 1 ns after the first sends the output back to the struck loop.
      - high
-     - See the selector's notes in the datasheet.
-     - mux bench (pending, ``case-second-fault``)
+     - The detector flags are sticky until the logic clears them, so the first loop's fault is still
+       present when the second one comes. Both armed loops then count as faulted, hold is set and the
+       latch stays on B. No separate one-period timer is needed.
+     - mux bench second-fault run (B faults 1 ns after A): sel stays 1 and hold is set

@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from isetwin import measure  # noqa: E402
+from isetwin import measure, model  # noqa: E402
 
 LEVELS = (0.25, 0.5)
 
@@ -32,13 +32,17 @@ def tuning(folder, out):
     figure.savefig(out)
 
 
-def lock(folder, out):
+def lock(folder, out, loop=None):
     data = measure.read_table(folder / "lock.dat", need=["v(ref)", "v(div)"])
     t = data["time"]
     times, errors = measure.phase_errors(t, data["v(ref)"], data["v(div)"], 0.35)
     vctrl = next(data[name] for name in data if name.endswith("vctrl)"))
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4), dpi=110, sharex=True)
-    top.plot(times * 1e9, errors * 1e12, marker=".", markersize=3, linewidth=1)
+    top.plot(times * 1e9, errors * 1e12, marker=".", markersize=3, linewidth=1, label="transistors")
+    if loop is not None:
+        run = model.simulate(loop, errors.size, phase_error=errors[0])
+        top.plot(times * 1e9, np.array(run.errors) * 1e12, "x", markersize=3, label="model")
+        top.legend(fontsize=7)
     top.axhline(0, color="0.6", linewidth=0.5)
     top.set_ylabel("PFD phase error (ps)")
     bottom.plot(t * 1e9, vctrl, linewidth=0.8)
@@ -54,7 +58,8 @@ def main():
     out = Path("doc/plots")
     out.mkdir(parents=True, exist_ok=True)
     tuning(runs / "isetwin.sim.vco/spec/vco/tt", out / "tuning_tt.png")
-    lock(runs / "isetwin.sim.lock/spec/lock/tt", out / "lock_tt.png")
+    # pump code 3 (20 uA) and the band's KVCO near 4 GHz from the vco bench at tt
+    lock(runs / "isetwin.sim.lock/spec/lock/tt", out / "lock_tt.png", model.Loop(icp=20e-6, kvco=3.9e9, n=16))
 
 
 if __name__ == "__main__":
