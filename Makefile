@@ -4,7 +4,7 @@ PYTHON  ?= python3
 VENV    := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all signoff test venv build sim-% clean plots
+.PHONY: all signoff test venv build sim-% clean plots blocks
 
 all: signoff
 
@@ -36,3 +36,11 @@ plots: build
 	signoff sim signoff/isetwin.toml vco --corner tt
 	signoff sim signoff/isetwin.toml lock --corner tt
 	python3 -m isetwin.plots build/signoff
+
+# block benches at one corner, outside the sign-off run; the datasheet records their figures
+blocks: build
+	rm -f build/blocks.log
+	for bench in pump pfd divider outbuf; do \
+	  signoff sim benches/blocks.toml $$bench --corner $(CORNER) >> build/blocks.log 2>&1 || exit 1; \
+	done
+	cat build/blocks.log

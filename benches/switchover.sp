@@ -83,7 +83,11 @@ Iflip 0 xip.xa.xpfd.qup exp(0 {qflip/(tau+0.4p)} {tflip} 0.1p {tflip+0.5p} {tau}
 + v(xip.xa.r0p)={vdd} v(xip.xa.r0n)={vdd-0.3} v(xip.xa.r2p)={vdd} v(xip.xa.r2n)={vdd-0.3}
 + v(xip.xb.r1p)={vdd} v(xip.xb.r1n)={vdd-0.3} v(xip.xb.r3p)={vdd} v(xip.xb.r3n)={vdd-0.3}
 + v(xip.xsel.req)=0 v(xip.xsel.req_n)={vdd} v(xip.xsel.hold)=0 v(xip.xsel.hold_q_n)={vdd}
-.options method=trap reltol=1e-3 vntol=1e-5 rshunt=1e9 itl4=40 klu
+* The whole IP's operating point converges at tt only without a node shunt and at slow and fast only
+* with one (1 Gohm, for the counters' floating flop stacks), so every corner but the typical one gets
+* the shunt. The typical corner is picked out by its unscaled resistors.
+.param shunt={abs(rscale - 1) < 0.01 ? 1e15 : 1e9}
+.options method=trap reltol=1e-3 rshunt={shunt} itl4=40 klu
 .tran 2p {tstop}
 
 * The flip run goes first. Up to the flip it is the clean run, so the strike times are read from

@@ -182,7 +182,143 @@ corners named (schematic).
 Results
 -------
 
-RESULTS_TABLE
+The rows of the specification, as the benches give them on the schematic. Rows of the model, the
+reference-loss run, the detectors under mismatch and the logic are not built yet and stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+     - bench
+   * - lowest frequency of the band set
+     - ≤ 2.5 GHz
+     - 1.50 GHz
+     - 1.08 GHz
+     - 2.30 GHz
+     - vco
+   * - highest frequency of the band set
+     - ≥ 4.0 GHz
+     - 5.74 GHz
+     - 4.09 GHz
+     - 8.62 GHz
+     - vco
+   * - least overlap of adjacent bands in 2.5 to 4.0 GHz
+     - ≥ 10 %
+     - 59.2 %
+     - 36.9 %
+     - 71.8 %
+     - vco
+   * - KVCO of those bands (budget 3 GHz/V, not a row)
+     -
+     - 3.90 GHz/V
+     - 2.58 GHz/V
+     - 4.88 GHz/V
+     - vco
+   * - lock from 0.2 ns, worst error of the last 10 cycles
+     - ≤ 50 ps
+     - 18.0 ps
+     - open
+     - open
+     - lock
+   * - lock, drift between the last two groups of 5 cycles
+     - ≤ 5 ps
+     - 2.7 ps
+     - open
+     - open
+     - lock
+   * - 5 fC ring strike: periods, half-periods
+     - ≤ 3, 40 to 100 %
+     - 2.63, 40.3 to 67.8 %
+     - see CI
+     - see CI
+     - switchover
+   * - flipped PFD flop: periods, half-periods
+     - ≤ 3, 40 to 100 %
+     - 2.63, 46.5 to 82.8 %
+     - see CI
+     - see CI
+     - switchover
+   * - count errors, wrong-sign cycles, switchovers
+     - 0, 0, 0
+     - 0, 0, 0
+     - see CI
+     - see CI
+     - cycles
+   * - power at 4.0 GHz
+     - ≤ 40 mW
+     - 3.16 mW
+     -
+     -
+     - cycles
+   * - half-periods through a handover over ten phase offsets
+     - 40 to 100 %
+     - 48.1 to 91.5 %
+     - see CI
+     - see CI
+     - mux
+
+"see CI" means the figure is printed by ``signoff run`` in CI and the pending list says whether it is
+met. The slow and fast lock runs keep the typical corner's band, pump code and Vctrl preset, which
+cannot give 4.0 GHz there, so those rows wait for per-corner preset codes.
+
+The strike that lands on a ring node at its plateau (the impulse sensitivity's null) still advances
+the struck loop by about 28 ps, because 5 fC is about the node's whole charge (4.05 fC at 4 GHz, vco,
+tt). The half-period that follows it reaches the output before the handover, which is why the
+shortest half-period of the strike runs sits at 40.3 %, at the edge of the limit.
+
+CPU time
+--------
+
+One ngspice thread, at tt, on a machine shared with other runs, so the times are upper bounds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - simulated
+     - devices
+     - CPU
+     - target
+   * - vco (32 transients)
+     - 16 bands × 2 Vctrl
+     - ring, bias, sensors, d2s
+     - 4.4 min
+     - 5 min
+   * - lock
+     - 120 ns
+     - about 420
+     - 16 to 20 min
+     - 15 min
+   * - cycles
+     - 45.6 ns
+     - about 2,150 (whole IP)
+     - 39 min
+     - 10 min
+   * - switchover (3 transients)
+     - 3 × about 6 ns
+     - about 2,150
+     - 15 min
+     - 15 min
+   * - mux (11 transients)
+     - 10 × 5 ns and 12 ns
+     - selector, muxes, buffer
+     - 19 min
+     - 5 min
+   * - detector
+     - 4 ns
+     - clkdet with bias
+     - 0.3 min
+     - 8 min
+
+The whole IP costs about 50 s of CPU a simulated nanosecond, about 100 ms a time point at the 2 ps
+step. Its 2,150 devices are well above the 1,500 of the plan: the selector (392), clkmux (200) and
+the two counters and delay lines (148 each) are the places to save. The cycles bench is 3.9 times
+its target and the mux bench 3.8 times.
 
 Simulation notes
 ----------------
