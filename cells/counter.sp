@@ -5,33 +5,33 @@
 .subckt counter_dffr d ck ckb rst q qb vdd vss
 * master, open while ck is low
 * 2-fin stacks keep the setup time short, 1-fin keepers only hold
-Nmp1 mp1 d vdd vdd pmos_lvt l=20n nfin=2
-Nmp2 mb ck mp1 vdd pmos_lvt l=20n nfin=2
-Nmn2 mb ckb mn1 vss nmos_lvt l=20n nfin=2
-Nmn1 mn1 d vss vss nmos_lvt l=20n nfin=2
+Nmp1 mp1 d vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: stack of two, short setup
+Nmp2 mb ck mp1 vdd pmos_lvt l=20n nfin=2 ; as Nmp1
+Nmn2 mb ckb mn1 vss nmos_lvt l=20n nfin=2 ; as Nmp1
+Nmn1 mn1 d vss vss nmos_lvt l=20n nfin=2 ; as Nmp1
 Nmrp1 mrp1 rst vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: series pull-up of the nor
-Nmrp2 m mb mrp1 vdd pmos_lvt l=20n nfin=2
-Nmrn1 m mb vss vss nmos_lvt l=20n nfin=1
-Nmrn2 m rst vss vss nmos_lvt l=20n nfin=1
-Nmkp1 mkp1 m vdd vdd pmos_lvt l=20n nfin=1
-Nmkp2 mb ckb mkp1 vdd pmos_lvt l=20n nfin=1
-Nmkn2 mb ck mkn1 vss nmos_lvt l=20n nfin=1
-Nmkn1 mkn1 m vss vss nmos_lvt l=20n nfin=1
+Nmrp2 m mb mrp1 vdd pmos_lvt l=20n nfin=2 ; as Nmrp1
+Nmrn1 m mb vss vss nmos_lvt l=20n nfin=1 ; minimum: m drives only the slave and keeper
+Nmrn2 m rst vss vss nmos_lvt l=20n nfin=1 ; minimum: reset only
+Nmkp1 mkp1 m vdd vdd pmos_lvt l=20n nfin=1 ; minimum: keeper, only holds
+Nmkp2 mb ckb mkp1 vdd pmos_lvt l=20n nfin=1 ; as Nmkp1
+Nmkn2 mb ck mkn1 vss nmos_lvt l=20n nfin=1 ; as Nmkp1
+Nmkn1 mkn1 m vss vss nmos_lvt l=20n nfin=1 ; as Nmkp1
 
 * slave, open while ck is high
 * 2-fin stacks as in the master, the output gate sized for three gate loads
-Nsp1 sp1 m vdd vdd pmos_lvt l=20n nfin=2
-Nsp2 qb ckb sp1 vdd pmos_lvt l=20n nfin=2
-Nsn2 qb ck sn1 vss nmos_lvt l=20n nfin=2
-Nsn1 sn1 m vss vss nmos_lvt l=20n nfin=2
+Nsp1 sp1 m vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: stack of two, as in the master
+Nsp2 qb ckb sp1 vdd pmos_lvt l=20n nfin=2 ; as Nsp1
+Nsn2 qb ck sn1 vss nmos_lvt l=20n nfin=2 ; as Nsp1
+Nsn1 sn1 m vss vss nmos_lvt l=20n nfin=2 ; as Nsp1
 Nsrp1 srp1 rst vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins: series pull-up of the nor
-Nsrp2 q qb srp1 vdd pmos_lvt l=20n nfin=3
-Nsrn1 q qb vss vss nmos_lvt l=20n nfin=2
-Nsrn2 q rst vss vss nmos_lvt l=20n nfin=1
-Nskp1 skp1 q vdd vdd pmos_lvt l=20n nfin=1
-Nskp2 qb ck skp1 vdd pmos_lvt l=20n nfin=1
-Nskn2 qb ckb skn1 vss nmos_lvt l=20n nfin=1
-Nskn1 skn1 q vss vss nmos_lvt l=20n nfin=1
+Nsrp2 q qb srp1 vdd pmos_lvt l=20n nfin=3 ; as Nsrp1
+Nsrn1 q qb vss vss nmos_lvt l=20n nfin=2 ; 2 fins: q drives up to three gates
+Nsrn2 q rst vss vss nmos_lvt l=20n nfin=1 ; minimum: reset only
+Nskp1 skp1 q vdd vdd pmos_lvt l=20n nfin=1 ; minimum: keeper, only holds
+Nskp2 qb ck skp1 vdd pmos_lvt l=20n nfin=1 ; as Nskp1
+Nskn2 qb ckb skn1 vss nmos_lvt l=20n nfin=1 ; as Nskp1
+Nskn1 skn1 q vss vss nmos_lvt l=20n nfin=1 ; as Nskp1
 
 Cw_mp1 mp1 vss {cwire*wire_scale}
 Cw_mn1 mn1 vss {cwire*wire_scale}
@@ -53,33 +53,33 @@ Cw_qb qb vss {cwire*wire_scale}
 .subckt counter_dffs d ck ckb setb q qb vdd vss
 * master, open while ck is low
 * 2-fin stacks keep the setup time short, 1-fin keepers only hold
-Nmp1 mp1 d vdd vdd pmos_lvt l=20n nfin=2
-Nmp2 mb ck mp1 vdd pmos_lvt l=20n nfin=2
-Nmn2 mb ckb mn1 vss nmos_lvt l=20n nfin=2
-Nmn1 mn1 d vss vss nmos_lvt l=20n nfin=2
+Nmp1 mp1 d vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: stack of two, short setup
+Nmp2 mb ck mp1 vdd pmos_lvt l=20n nfin=2 ; as Nmp1
+Nmn2 mb ckb mn1 vss nmos_lvt l=20n nfin=2 ; as Nmp1
+Nmn1 mn1 d vss vss nmos_lvt l=20n nfin=2 ; as Nmp1
 Nmsp1 m mb vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: nand pull-ups in parallel
-Nmsp2 m setb vdd vdd pmos_lvt l=20n nfin=1
+Nmsp2 m setb vdd vdd pmos_lvt l=20n nfin=1 ; minimum: set only
 Nmsn2 m mb msn1 vss nmos_lvt l=20n nfin=2 ; 2 fins: series pull-down
-Nmsn1 msn1 setb vss vss nmos_lvt l=20n nfin=2
-Nmkp1 mkp1 m vdd vdd pmos_lvt l=20n nfin=1
-Nmkp2 mb ckb mkp1 vdd pmos_lvt l=20n nfin=1
-Nmkn2 mb ck mkn1 vss nmos_lvt l=20n nfin=1
-Nmkn1 mkn1 m vss vss nmos_lvt l=20n nfin=1
+Nmsn1 msn1 setb vss vss nmos_lvt l=20n nfin=2 ; as Nmsn2
+Nmkp1 mkp1 m vdd vdd pmos_lvt l=20n nfin=1 ; minimum: keeper, only holds
+Nmkp2 mb ckb mkp1 vdd pmos_lvt l=20n nfin=1 ; as Nmkp1
+Nmkn2 mb ck mkn1 vss nmos_lvt l=20n nfin=1 ; as Nmkp1
+Nmkn1 mkn1 m vss vss nmos_lvt l=20n nfin=1 ; as Nmkp1
 
 * slave, open while ck is high
 * 2-fin stacks as in the master, the output gate sized for three gate loads
-Nsp1 sp1 m vdd vdd pmos_lvt l=20n nfin=2
-Nsp2 qb ckb sp1 vdd pmos_lvt l=20n nfin=2
-Nsn2 qb ck sn1 vss nmos_lvt l=20n nfin=2
-Nsn1 sn1 m vss vss nmos_lvt l=20n nfin=2
+Nsp1 sp1 m vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: stack of two, as in the master
+Nsp2 qb ckb sp1 vdd pmos_lvt l=20n nfin=2 ; as Nsp1
+Nsn2 qb ck sn1 vss nmos_lvt l=20n nfin=2 ; as Nsp1
+Nsn1 sn1 m vss vss nmos_lvt l=20n nfin=2 ; as Nsp1
 Nssp1 q qb vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: parallel pull-up of the nand
-Nssp2 q setb vdd vdd pmos_lvt l=20n nfin=1
-Nssn2 q qb ssn1 vss nmos_lvt l=20n nfin=2
-Nssn1 ssn1 setb vss vss nmos_lvt l=20n nfin=2
-Nskp1 skp1 q vdd vdd pmos_lvt l=20n nfin=1
-Nskp2 qb ck skp1 vdd pmos_lvt l=20n nfin=1
-Nskn2 qb ckb skn1 vss nmos_lvt l=20n nfin=1
-Nskn1 skn1 q vss vss nmos_lvt l=20n nfin=1
+Nssp2 q setb vdd vdd pmos_lvt l=20n nfin=1 ; minimum: set only
+Nssn2 q qb ssn1 vss nmos_lvt l=20n nfin=2 ; 2 fins: series pull-down of the nand
+Nssn1 ssn1 setb vss vss nmos_lvt l=20n nfin=2 ; as Nssn2
+Nskp1 skp1 q vdd vdd pmos_lvt l=20n nfin=1 ; minimum: keeper, only holds
+Nskp2 qb ck skp1 vdd pmos_lvt l=20n nfin=1 ; as Nskp1
+Nskn2 qb ckb skn1 vss nmos_lvt l=20n nfin=1 ; as Nskp1
+Nskn1 skn1 q vss vss nmos_lvt l=20n nfin=1 ; as Nskp1
 
 Cw_mp1 mp1 vss {cwire*wire_scale}
 Cw_mn1 mn1 vss {cwire*wire_scale}
@@ -105,20 +105,20 @@ Cw_qb qb vss {cwire*wire_scale}
 
 * restart synchroniser on ref
 Nrip refn ref vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: local ref clock pair
-Nrin refn ref vss vss nmos_lvt l=20n nfin=1
-Nrbp refp refn vdd vdd pmos_lvt l=20n nfin=2
-Nrbn refp refn vss vss nmos_lvt l=20n nfin=1
+Nrin refn ref vss vss nmos_lvt l=20n nfin=1 ; 1 fin: keeps the load on ref light
+Nrbp refp refn vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: refp clocks the sync flop
+Nrbn refp refn vss vss nmos_lvt l=20n nfin=1 ; 1 fin: same ratio as Nrip and Nrin
 Xsync restart refp refn vss held heldb vdd vss counter_dffr
 Nhp rstn held vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: drives the set flop and the output stage
-Nhn rstn held vss vss nmos_lvt l=20n nfin=2
+Nhn rstn held vss vss nmos_lvt l=20n nfin=2 ; as Nhp
 Nop rstdiv rstn vdd vdd pmos_lvt l=20n nfin=4 ; 4 fins: rstdiv goes to the tspc, the pfd and two flops
-Non rstdiv rstn vss vss nmos_lvt l=20n nfin=3
+Non rstdiv rstn vss vss nmos_lvt l=20n nfin=3 ; 3 fins: releases rstdiv about 30 ps after ref at tt
 
 * local clock, flops act on the falling edge of clk
 Ncip ckn clk vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins: ckn clocks three flops
-Ncin ckn clk vss vss nmos_lvt l=20n nfin=2
+Ncin ckn clk vss vss nmos_lvt l=20n nfin=2 ; 2 fins: with the 3-fin pmos
 Ncbp ckp ckn vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins: as ckn
-Ncbn ckp ckn vss vss nmos_lvt l=20n nfin=2
+Ncbn ckp ckn vss vss nmos_lvt l=20n nfin=2 ; as Ncin
 
 * state flops, held at 4 (div high)
 X0 d0 ckn ckp rstdiv q0 q0b vdd vss counter_dffr
@@ -129,58 +129,58 @@ X2 d2 ckn ckp rstn q2 q2b vdd vss counter_dffs
 * Minimum sizes with 2-fin series stacks, as the counter still counts at 3 GHz at slow.
 
 * carry p = q1 & q0
-Npbp1 pb q1 vdd vdd pmos_lvt l=20n nfin=1
-Npbp2 pb q0 vdd vdd pmos_lvt l=20n nfin=1
-Npbn1 pb q1 pbn vss nmos_lvt l=20n nfin=2
-Npbn2 pbn q0 vss vss nmos_lvt l=20n nfin=2
-Npp p pb vdd vdd pmos_lvt l=20n nfin=1
-Npn p pb vss vss nmos_lvt l=20n nfin=1
+Npbp1 pb q1 vdd vdd pmos_lvt l=20n nfin=1 ; minimum: settles within a 3 GHz period at slow
+Npbp2 pb q0 vdd vdd pmos_lvt l=20n nfin=1 ; as Npbp1
+Npbn1 pb q1 pbn vss nmos_lvt l=20n nfin=2 ; 2 fins: stack of two
+Npbn2 pbn q0 vss vss nmos_lvt l=20n nfin=2 ; as Npbn1
+Npp p pb vdd vdd pmos_lvt l=20n nfin=1 ; minimum: p drives two gates
+Npn p pb vss vss nmos_lvt l=20n nfin=1 ; as Npp
 
 * d2 = q2 xor p
-Nx2p1 x2p1 q2 vdd vdd pmos_lvt l=20n nfin=2
-Nx2p2 x2p1 p vdd vdd pmos_lvt l=20n nfin=2
-Nx2p3 d2 q2b x2p1 vdd pmos_lvt l=20n nfin=2
-Nx2p4 d2 pb x2p1 vdd pmos_lvt l=20n nfin=2
-Nx2n1 d2 q2 x2n1 vss nmos_lvt l=20n nfin=1
-Nx2n2 x2n1 p vss vss nmos_lvt l=20n nfin=1
-Nx2n3 d2 q2b x2n2 vss nmos_lvt l=20n nfin=1
-Nx2n4 x2n2 pb vss vss nmos_lvt l=20n nfin=1
+Nx2p1 x2p1 q2 vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: pull-up stack of two
+Nx2p2 x2p1 p vdd vdd pmos_lvt l=20n nfin=2 ; as Nx2p1
+Nx2p3 d2 q2b x2p1 vdd pmos_lvt l=20n nfin=2 ; as Nx2p1
+Nx2p4 d2 pb x2p1 vdd pmos_lvt l=20n nfin=2 ; as Nx2p1
+Nx2n1 d2 q2 x2n1 vss nmos_lvt l=20n nfin=1 ; minimum: d2 loads one flop input
+Nx2n2 x2n1 p vss vss nmos_lvt l=20n nfin=1 ; as Nx2n1
+Nx2n3 d2 q2b x2n2 vss nmos_lvt l=20n nfin=1 ; as Nx2n1
+Nx2n4 x2n2 pb vss vss nmos_lvt l=20n nfin=1 ; as Nx2n1
 
 * load flag, low at state 7
-Nlp1 lb q2 vdd vdd pmos_lvt l=20n nfin=1
-Nlp2 lb p vdd vdd pmos_lvt l=20n nfin=1
-Nln1 lb q2 lbn vss nmos_lvt l=20n nfin=2
-Nln2 lbn p vss vss nmos_lvt l=20n nfin=2
+Nlp1 lb q2 vdd vdd pmos_lvt l=20n nfin=1 ; minimum: parallel pull-up
+Nlp2 lb p vdd vdd pmos_lvt l=20n nfin=1 ; as Nlp1
+Nln1 lb q2 lbn vss nmos_lvt l=20n nfin=2 ; 2 fins: stack of two
+Nln2 lbn p vss vss nmos_lvt l=20n nfin=2 ; as Nln1
 
 * xn = q1 xnor q0
-Nxnp1 xnp1 q1 vdd vdd pmos_lvt l=20n nfin=2
-Nxnp2 xnp1 q0b vdd vdd pmos_lvt l=20n nfin=2
-Nxnp3 xn q1b xnp1 vdd pmos_lvt l=20n nfin=2
-Nxnp4 xn q0 xnp1 vdd pmos_lvt l=20n nfin=2
-Nxnn1 xn q1 xnn1 vss nmos_lvt l=20n nfin=1
-Nxnn2 xnn1 q0b vss vss nmos_lvt l=20n nfin=1
-Nxnn3 xn q1b xnn2 vss nmos_lvt l=20n nfin=1
-Nxnn4 xnn2 q0 vss vss nmos_lvt l=20n nfin=1
+Nxnp1 xnp1 q1 vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: pull-up stack of two
+Nxnp2 xnp1 q0b vdd vdd pmos_lvt l=20n nfin=2 ; as Nxnp1
+Nxnp3 xn q1b xnp1 vdd pmos_lvt l=20n nfin=2 ; as Nxnp1
+Nxnp4 xn q0 xnp1 vdd pmos_lvt l=20n nfin=2 ; as Nxnp1
+Nxnn1 xn q1 xnn1 vss nmos_lvt l=20n nfin=1 ; minimum: xn loads one gate
+Nxnn2 xnn1 q0b vss vss nmos_lvt l=20n nfin=1 ; as Nxnn1
+Nxnn3 xn q1b xnn2 vss nmos_lvt l=20n nfin=1 ; as Nxnn1
+Nxnn4 xnn2 q0 vss vss nmos_lvt l=20n nfin=1 ; as Nxnn1
 
 * d1 = (q1 xor q0) | (load & !n1)
-Nd1p1 d1p1 lb vdd vdd pmos_lvt l=20n nfin=2
-Nd1p2 d1 n1 d1p1 vdd pmos_lvt l=20n nfin=2
-Nd1p3 d1 xn vdd vdd pmos_lvt l=20n nfin=1
-Nd1n1 d1 xn d1n1 vss nmos_lvt l=20n nfin=1
-Nd1n2 d1n1 lb vss vss nmos_lvt l=20n nfin=1
-Nd1n3 d1n1 n1 vss vss nmos_lvt l=20n nfin=1
+Nd1p1 d1p1 lb vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: pull-up stack of two
+Nd1p2 d1 n1 d1p1 vdd pmos_lvt l=20n nfin=2 ; as Nd1p1
+Nd1p3 d1 xn vdd vdd pmos_lvt l=20n nfin=1 ; minimum: parallel pull-up
+Nd1n1 d1 xn d1n1 vss nmos_lvt l=20n nfin=1 ; minimum: d1 loads one flop input
+Nd1n2 d1n1 lb vss vss nmos_lvt l=20n nfin=1 ; as Nd1n1
+Nd1n3 d1n1 n1 vss vss nmos_lvt l=20n nfin=1 ; as Nd1n1
 
 * d0 = !q0 | (load & !n0)
-Nd0p1 d0p1 lb vdd vdd pmos_lvt l=20n nfin=2
-Nd0p2 d0 n0 d0p1 vdd pmos_lvt l=20n nfin=2
-Nd0p3 d0 q0 vdd vdd pmos_lvt l=20n nfin=1
-Nd0n1 d0 q0 d0n1 vss nmos_lvt l=20n nfin=1
-Nd0n2 d0n1 lb vss vss nmos_lvt l=20n nfin=1
-Nd0n3 d0n1 n0 vss vss nmos_lvt l=20n nfin=1
+Nd0p1 d0p1 lb vdd vdd pmos_lvt l=20n nfin=2 ; as Nd1p1
+Nd0p2 d0 n0 d0p1 vdd pmos_lvt l=20n nfin=2 ; as Nd1p1
+Nd0p3 d0 q0 vdd vdd pmos_lvt l=20n nfin=1 ; as Nd1p3
+Nd0n1 d0 q0 d0n1 vss nmos_lvt l=20n nfin=1 ; as Nd1n1
+Nd0n2 d0n1 lb vss vss nmos_lvt l=20n nfin=1 ; as Nd1n1
+Nd0n3 d0n1 n0 vss vss nmos_lvt l=20n nfin=1 ; as Nd1n1
 
 * output
 Ndvp div q2b vdd vdd pmos_lvt l=20n nfin=4 ; 4 fins: pfd fb input, divmux and wire
-Ndvn div q2b vss vss nmos_lvt l=20n nfin=3
+Ndvn div q2b vss vss nmos_lvt l=20n nfin=3 ; 3 fins: with the 4-fin pmos
 
 Cw_refn refn vss {cwire*wire_scale}
 Cw_refp refp vss {cwire*wire_scale}

@@ -2,106 +2,106 @@
 .subckt pulsedet up dn arm hold clr upw dnw off vdd vss
 
 * UP delay, two copies of the PFD reset path
-Nua1 ua1 up uas1 vss nmos_lvt l=20n nfin=2 $ as the PFD NAND
-Nua1s uas1 vdd vss vss nmos_lvt l=20n nfin=2 $ as the PFD NAND
-Npua1 ua1 up vdd vdd pmos_lvt l=20n nfin=1 $ as the PFD NAND
-Nua2 ua2 ua1 vss vss nmos_lvt l=20n nfin=2 $ as the PFD delay inverters
-Npua2 ua2 ua1 vdd vdd pmos_lvt l=20n nfin=2 $ as the PFD delay inverters
-Nua3 ua3 ua2 vss vss nmos_lvt l=20n nfin=2 $ as the PFD delay inverters
-Npua3 ua3 ua2 vdd vdd pmos_lvt l=20n nfin=2 $ as the PFD delay inverters
-Nua4 ua4 ua3 uas4 vss nmos_lvt l=20n nfin=2 $ as the PFD reset NAND
-Nua4s uas4 vdd vss vss nmos_lvt l=20n nfin=2 $ as the PFD reset NAND
-Npua4 ua4 ua3 vdd vdd pmos_lvt l=20n nfin=2 $ as the PFD reset NAND
-Nua5 ua5 ua4 vss vss nmos_lvt l=20n nfin=3 $ 3 fins: as the PFD reset device
-Npua5 ua5 ua4 vdd vdd pmos_lvt l=20n nfin=1 $ minimum: as the latch keeper
-Nua6 ua6 ua5 vss vss nmos_lvt l=20n nfin=1 $ minimum: as the PFD latch
-Npua6 ua6 ua5 vdd vdd pmos_lvt l=20n nfin=1 $ minimum: as the PFD latch
-Nua7 ua7 ua6 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: as the PFD output
-Npua7 ua7 ua6 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: as the PFD output
-Nub1 ub1 ua7 ubs1 vss nmos_lvt l=20n nfin=2 $ as the PFD NAND
-Nub1s ubs1 vdd vss vss nmos_lvt l=20n nfin=2 $ as the PFD NAND
-Npub1 ub1 ua7 vdd vdd pmos_lvt l=20n nfin=1 $ as the PFD NAND
-Nub2 ub2 ub1 vss vss nmos_lvt l=20n nfin=2 $ as the PFD delay inverters
-Npub2 ub2 ub1 vdd vdd pmos_lvt l=20n nfin=2 $ as the PFD delay inverters
-Nub3 ub3 ub2 vss vss nmos_lvt l=20n nfin=2 $ as the PFD delay inverters
-Npub3 ub3 ub2 vdd vdd pmos_lvt l=20n nfin=2 $ as the PFD delay inverters
-Nub4 ub4 ub3 ubs4 vss nmos_lvt l=20n nfin=2 $ as the PFD reset NAND
-Nub4s ubs4 vdd vss vss nmos_lvt l=20n nfin=2 $ as the PFD reset NAND
-Npub4 ub4 ub3 vdd vdd pmos_lvt l=20n nfin=2 $ as the PFD reset NAND
-Nub5 ub5 ub4 vss vss nmos_lvt l=20n nfin=3 $ 3 fins: as the PFD reset device
-Npub5 ub5 ub4 vdd vdd pmos_lvt l=20n nfin=1 $ minimum: as the latch keeper
-Nub6 ub6 ub5 vss vss nmos_lvt l=20n nfin=1 $ minimum: as the PFD latch
-Npub6 ub6 ub5 vdd vdd pmos_lvt l=20n nfin=1 $ minimum: as the PFD latch
-Nub7 upd ub6 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: as the PFD output
-Npub7 upd ub6 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: as the PFD output
+Nua1 ua1 up uas1 vss nmos_lvt l=20n nfin=2 ; 2 fins: copy of Nand_a in the pfd reset path
+Nua1s uas1 vdd vss vss nmos_lvt l=20n nfin=2 ; copy of Nand_b, gate tied high
+Npua1 ua1 up vdd vdd pmos_lvt l=20n nfin=1 ; copy of Npand_a
+Nua2 ua2 ua1 vss vss nmos_lvt l=20n nfin=2 ; 2 fins: copy of Nd1
+Npua2 ua2 ua1 vdd vdd pmos_lvt l=20n nfin=2 ; copy of Npd1
+Nua3 ua3 ua2 vss vss nmos_lvt l=20n nfin=2 ; copy of Nd2
+Npua3 ua3 ua2 vdd vdd pmos_lvt l=20n nfin=2 ; copy of Npd2
+Nua4 ua4 ua3 uas4 vss nmos_lvt l=20n nfin=2 ; 2 fins: copy of Nrs_a
+Nua4s uas4 vdd vss vss nmos_lvt l=20n nfin=2 ; copy of Nrs_b, gate tied high
+Npua4 ua4 ua3 vdd vdd pmos_lvt l=20n nfin=2 ; copy of Nprs_a
+Nua5 ua5 ua4 vss vss nmos_lvt l=20n nfin=3 ; 3 fins: copy of Nup_rst
+Npua5 ua5 ua4 vdd vdd pmos_lvt l=20n nfin=1 ; minimum: copy of Npup_l2, the pull-up Nup_rst fights
+Nua6 ua6 ua5 vss vss nmos_lvt l=20n nfin=1 ; minimum: copy of Nup_l1
+Npua6 ua6 ua5 vdd vdd pmos_lvt l=20n nfin=1 ; copy of Npup_l1
+Nua7 ua7 ua6 vss vss nmos_lvt l=20n nfin=2 ; 2 fins: copy of Nup_o1
+Npua7 ua7 ua6 vdd vdd pmos_lvt l=20n nfin=2 ; copy of Npup_o1
+Nub1 ub1 ua7 ubs1 vss nmos_lvt l=20n nfin=2 ; as Nua1, second copy
+Nub1s ubs1 vdd vss vss nmos_lvt l=20n nfin=2 ; as Nua1s
+Npub1 ub1 ua7 vdd vdd pmos_lvt l=20n nfin=1 ; as Npua1
+Nub2 ub2 ub1 vss vss nmos_lvt l=20n nfin=2 ; as Nua2
+Npub2 ub2 ub1 vdd vdd pmos_lvt l=20n nfin=2 ; as Npua2
+Nub3 ub3 ub2 vss vss nmos_lvt l=20n nfin=2 ; as Nua3
+Npub3 ub3 ub2 vdd vdd pmos_lvt l=20n nfin=2 ; as Npua3
+Nub4 ub4 ub3 ubs4 vss nmos_lvt l=20n nfin=2 ; as Nua4
+Nub4s ubs4 vdd vss vss nmos_lvt l=20n nfin=2 ; as Nua4s
+Npub4 ub4 ub3 vdd vdd pmos_lvt l=20n nfin=2 ; as Npua4
+Nub5 ub5 ub4 vss vss nmos_lvt l=20n nfin=3 ; as Nua5
+Npub5 ub5 ub4 vdd vdd pmos_lvt l=20n nfin=1 ; as Npua5
+Nub6 ub6 ub5 vss vss nmos_lvt l=20n nfin=1 ; as Nua6
+Npub6 ub6 ub5 vdd vdd pmos_lvt l=20n nfin=1 ; as Npua6
+Nub7 upd ub6 vss vss nmos_lvt l=20n nfin=2 ; as Nua7, up to upd 63.2 ps at tt (pfd bench, schematic)
+Npub7 upd ub6 vdd vdd pmos_lvt l=20n nfin=2 ; as Npua7
 
 * DN delay, the same
-Nda1 da1 dn das1 vss nmos_lvt l=20n nfin=2 $ as the PFD NAND
-Nda1s das1 vdd vss vss nmos_lvt l=20n nfin=2 $ as the PFD NAND
-Npda1 da1 dn vdd vdd pmos_lvt l=20n nfin=1 $ as the PFD NAND
-Nda2 da2 da1 vss vss nmos_lvt l=20n nfin=2 $ as the PFD delay inverters
-Npda2 da2 da1 vdd vdd pmos_lvt l=20n nfin=2 $ as the PFD delay inverters
-Nda3 da3 da2 vss vss nmos_lvt l=20n nfin=2 $ as the PFD delay inverters
-Npda3 da3 da2 vdd vdd pmos_lvt l=20n nfin=2 $ as the PFD delay inverters
-Nda4 da4 da3 das4 vss nmos_lvt l=20n nfin=2 $ as the PFD reset NAND
-Nda4s das4 vdd vss vss nmos_lvt l=20n nfin=2 $ as the PFD reset NAND
-Npda4 da4 da3 vdd vdd pmos_lvt l=20n nfin=2 $ as the PFD reset NAND
-Nda5 da5 da4 vss vss nmos_lvt l=20n nfin=3 $ 3 fins: as the PFD reset device
-Npda5 da5 da4 vdd vdd pmos_lvt l=20n nfin=1 $ minimum: as the latch keeper
-Nda6 da6 da5 vss vss nmos_lvt l=20n nfin=1 $ minimum: as the PFD latch
-Npda6 da6 da5 vdd vdd pmos_lvt l=20n nfin=1 $ minimum: as the PFD latch
-Nda7 da7 da6 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: as the PFD output
-Npda7 da7 da6 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: as the PFD output
-Ndb1 db1 da7 dbs1 vss nmos_lvt l=20n nfin=2 $ as the PFD NAND
-Ndb1s dbs1 vdd vss vss nmos_lvt l=20n nfin=2 $ as the PFD NAND
-Npdb1 db1 da7 vdd vdd pmos_lvt l=20n nfin=1 $ as the PFD NAND
-Ndb2 db2 db1 vss vss nmos_lvt l=20n nfin=2 $ as the PFD delay inverters
-Npdb2 db2 db1 vdd vdd pmos_lvt l=20n nfin=2 $ as the PFD delay inverters
-Ndb3 db3 db2 vss vss nmos_lvt l=20n nfin=2 $ as the PFD delay inverters
-Npdb3 db3 db2 vdd vdd pmos_lvt l=20n nfin=2 $ as the PFD delay inverters
-Ndb4 db4 db3 dbs4 vss nmos_lvt l=20n nfin=2 $ as the PFD reset NAND
-Ndb4s dbs4 vdd vss vss nmos_lvt l=20n nfin=2 $ as the PFD reset NAND
-Npdb4 db4 db3 vdd vdd pmos_lvt l=20n nfin=2 $ as the PFD reset NAND
-Ndb5 db5 db4 vss vss nmos_lvt l=20n nfin=3 $ 3 fins: as the PFD reset device
-Npdb5 db5 db4 vdd vdd pmos_lvt l=20n nfin=1 $ minimum: as the latch keeper
-Ndb6 db6 db5 vss vss nmos_lvt l=20n nfin=1 $ minimum: as the PFD latch
-Npdb6 db6 db5 vdd vdd pmos_lvt l=20n nfin=1 $ minimum: as the PFD latch
-Ndb7 dnd db6 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: as the PFD output
-Npdb7 dnd db6 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: as the PFD output
+Nda1 da1 dn das1 vss nmos_lvt l=20n nfin=2 ; as Nua1
+Nda1s das1 vdd vss vss nmos_lvt l=20n nfin=2 ; as Nua1s
+Npda1 da1 dn vdd vdd pmos_lvt l=20n nfin=1 ; as Npua1
+Nda2 da2 da1 vss vss nmos_lvt l=20n nfin=2 ; as Nua2
+Npda2 da2 da1 vdd vdd pmos_lvt l=20n nfin=2 ; as Npua2
+Nda3 da3 da2 vss vss nmos_lvt l=20n nfin=2 ; as Nua3
+Npda3 da3 da2 vdd vdd pmos_lvt l=20n nfin=2 ; as Npua3
+Nda4 da4 da3 das4 vss nmos_lvt l=20n nfin=2 ; as Nua4
+Nda4s das4 vdd vss vss nmos_lvt l=20n nfin=2 ; as Nua4s
+Npda4 da4 da3 vdd vdd pmos_lvt l=20n nfin=2 ; as Npua4
+Nda5 da5 da4 vss vss nmos_lvt l=20n nfin=3 ; as Nua5
+Npda5 da5 da4 vdd vdd pmos_lvt l=20n nfin=1 ; as Npua5
+Nda6 da6 da5 vss vss nmos_lvt l=20n nfin=1 ; as Nua6
+Npda6 da6 da5 vdd vdd pmos_lvt l=20n nfin=1 ; as Npua6
+Nda7 da7 da6 vss vss nmos_lvt l=20n nfin=2 ; as Nua7
+Npda7 da7 da6 vdd vdd pmos_lvt l=20n nfin=2 ; as Npua7
+Ndb1 db1 da7 dbs1 vss nmos_lvt l=20n nfin=2 ; as Nua1
+Ndb1s dbs1 vdd vss vss nmos_lvt l=20n nfin=2 ; as Nua1s
+Npdb1 db1 da7 vdd vdd pmos_lvt l=20n nfin=1 ; as Npua1
+Ndb2 db2 db1 vss vss nmos_lvt l=20n nfin=2 ; as Nua2
+Npdb2 db2 db1 vdd vdd pmos_lvt l=20n nfin=2 ; as Npua2
+Ndb3 db3 db2 vss vss nmos_lvt l=20n nfin=2 ; as Nua3
+Npdb3 db3 db2 vdd vdd pmos_lvt l=20n nfin=2 ; as Npua3
+Ndb4 db4 db3 dbs4 vss nmos_lvt l=20n nfin=2 ; as Nua4
+Ndb4s dbs4 vdd vss vss nmos_lvt l=20n nfin=2 ; as Nua4s
+Npdb4 db4 db3 vdd vdd pmos_lvt l=20n nfin=2 ; as Npua4
+Ndb5 db5 db4 vss vss nmos_lvt l=20n nfin=3 ; as Nua5
+Npdb5 db5 db4 vdd vdd pmos_lvt l=20n nfin=1 ; as Npua5
+Ndb6 db6 db5 vss vss nmos_lvt l=20n nfin=1 ; as Nua6
+Npdb6 db6 db5 vdd vdd pmos_lvt l=20n nfin=1 ; as Npua6
+Ndb7 dnd db6 vss vss nmos_lvt l=20n nfin=2 ; as Nua7
+Npdb7 dnd db6 vdd vdd pmos_lvt l=20n nfin=2 ; as Npua7
 
 * sticky UP flag
-Nus1 uflagn up uset vss nmos_lvt l=20n nfin=2 $ 2 fins: set stack overpowers the latch
-Nus2 uset upd vss vss nmos_lvt l=20n nfin=2 $ 2 fins: set stack overpowers the latch
-Nuclr uflag clr vss vss nmos_lvt l=20n nfin=2 $ 2 fins: clear against the latch
-Nul1 uflagn uflag vss vss nmos_lvt l=20n nfin=1 $ minimum: latch
-Npul1 uflagn uflag vdd vdd pmos_lvt l=20n nfin=1 $ minimum: latch
-Nul2 uflag uflagn vss vss nmos_lvt l=20n nfin=1 $ minimum: latch
-Npul2 uflag uflagn vdd vdd pmos_lvt l=20n nfin=1 $ minimum: latch
-Nuo upw uflagn vss vss nmos_lvt l=20n nfin=2 $ 2 fins: flag output to the selector and logic
-Npuo upw uflagn vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: flag output to the selector and logic
+Nus1 uflagn up uset vss nmos_lvt l=20n nfin=2 ; 2 fins: set stack overpowers the 1-fin latch
+Nus2 uset upd vss vss nmos_lvt l=20n nfin=2 ; as Nus1
+Nuclr uflag clr vss vss nmos_lvt l=20n nfin=2 ; 2 fins: clear overpowers the latch
+Nul1 uflagn uflag vss vss nmos_lvt l=20n nfin=1 ; minimum: latch, only holds
+Npul1 uflagn uflag vdd vdd pmos_lvt l=20n nfin=1 ; as Nul1
+Nul2 uflag uflagn vss vss nmos_lvt l=20n nfin=1 ; as Nul1
+Npul2 uflag uflagn vdd vdd pmos_lvt l=20n nfin=1 ; as Nul1
+Nuo upw uflagn vss vss nmos_lvt l=20n nfin=2 ; 2 fins: upw goes to the selector, the off gate and a pin
+Npuo upw uflagn vdd vdd pmos_lvt l=20n nfin=2 ; as Nuo
 
 * sticky DN flag
-Nds1 dflagn dn dset vss nmos_lvt l=20n nfin=2 $ 2 fins: set stack overpowers the latch
-Nds2 dset dnd vss vss nmos_lvt l=20n nfin=2 $ 2 fins: set stack overpowers the latch
-Ndclr dflag clr vss vss nmos_lvt l=20n nfin=2 $ 2 fins: clear against the latch
-Ndl1 dflagn dflag vss vss nmos_lvt l=20n nfin=1 $ minimum: latch
-Npdl1 dflagn dflag vdd vdd pmos_lvt l=20n nfin=1 $ minimum: latch
-Ndl2 dflag dflagn vss vss nmos_lvt l=20n nfin=1 $ minimum: latch
-Npdl2 dflag dflagn vdd vdd pmos_lvt l=20n nfin=1 $ minimum: latch
-Ndo dnw dflagn vss vss nmos_lvt l=20n nfin=2 $ 2 fins: flag output to the selector and logic
-Npdo dnw dflagn vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: flag output to the selector and logic
+Nds1 dflagn dn dset vss nmos_lvt l=20n nfin=2 ; as Nus1
+Nds2 dset dnd vss vss nmos_lvt l=20n nfin=2 ; as Nus1
+Ndclr dflag clr vss vss nmos_lvt l=20n nfin=2 ; as Nuclr
+Ndl1 dflagn dflag vss vss nmos_lvt l=20n nfin=1 ; as Nul1
+Npdl1 dflagn dflag vdd vdd pmos_lvt l=20n nfin=1 ; as Nul1
+Ndl2 dflag dflagn vss vss nmos_lvt l=20n nfin=1 ; as Nul1
+Npdl2 dflag dflagn vdd vdd pmos_lvt l=20n nfin=1 ; as Nul1
+Ndo dnw dflagn vss vss nmos_lvt l=20n nfin=2 ; as Nuo
+Npdo dnw dflagn vdd vdd pmos_lvt l=20n nfin=2 ; as Nuo
 
 * off = hold | arm & (upw | dnw)
-Nof1 offb hold vss vss nmos_lvt l=20n nfin=1 $ minimum
-Nof2 offb arm ofm vss nmos_lvt l=20n nfin=1 $ minimum
-Nof3 ofm upw vss vss nmos_lvt l=20n nfin=1 $ minimum
-Nof4 ofm dnw vss vss nmos_lvt l=20n nfin=1 $ minimum
-Npof1 ofp1 hold vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: series pull-up
-Npof2 offb arm ofp1 vdd pmos_lvt l=20n nfin=2 $ 2 fins: series pull-up
-Npof3 ofp2 upw ofp1 vdd pmos_lvt l=20n nfin=2 $ 2 fins: series pull-up
-Npof4 offb dnw ofp2 vdd pmos_lvt l=20n nfin=2 $ 2 fins: series pull-up
-Nofo off offb vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the pump
-Npofo off offb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives the pump
+Nof1 offb hold vss vss nmos_lvt l=20n nfin=1 ; minimum: off is a slow control
+Nof2 offb arm ofm vss nmos_lvt l=20n nfin=1 ; as Nof1
+Nof3 ofm upw vss vss nmos_lvt l=20n nfin=1 ; as Nof1
+Nof4 ofm dnw vss vss nmos_lvt l=20n nfin=1 ; as Nof1
+Npof1 ofp1 hold vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: pull-up stack
+Npof2 offb arm ofp1 vdd pmos_lvt l=20n nfin=2 ; as Npof1
+Npof3 ofp2 upw ofp1 vdd pmos_lvt l=20n nfin=2 ; as Npof1
+Npof4 offb dnw ofp2 vdd pmos_lvt l=20n nfin=2 ; as Npof1
+Nofo off offb vss vss nmos_lvt l=20n nfin=2 ; 2 fins: drives the pump enable gate and wire
+Npofo off offb vdd vdd pmos_lvt l=20n nfin=2 ; as Nofo
 * wire loads
 Cw_da1 da1 vss {cwire*wire_scale}
 Cw_da2 da2 vss {cwire*wire_scale}

@@ -2,22 +2,22 @@
 .subckt refbuf in out_a out_b vdd vss
 
 * shared input stage
-Nin1 in1 in vss vss nmos_lvt l=20n nfin=2 $ 2 fins: receiver, light load on the 50 ohm line
-Npin1 in1 in vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: receiver, light load on the 50 ohm line
-Nin2 in2 in1 vss vss nmos_lvt l=20n nfin=4 $ 4 fins: drives both branches
-Npin2 in2 in1 vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: drives both branches
+Nin1 in1 in vss vss nmos_lvt l=20n nfin=2 ; 2 fins: light load on the 50 ohm input
+Npin1 in1 in vdd vdd pmos_lvt l=20n nfin=2 ; as Nin1
+Nin2 in2 in1 vss vss nmos_lvt l=20n nfin=4 ; 4 fins: drives both branches
+Npin2 in2 in1 vdd vdd pmos_lvt l=20n nfin=4 ; as Nin2
 
 * branch A
-Na1 a1 in2 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: branch input, equal in A and B
-Npa1 a1 in2 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: branch input, equal in A and B
-Na2 out_a a1 vss vss nmos_lvt l=20n nfin=4 $ 4 fins: drives a PFD and a counter input
-Npa2 out_a a1 vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: drives a PFD and a counter input
+Na1 a1 in2 vss vss nmos_lvt l=20n nfin=2 ; 2 fins: same in both branches for equal delay
+Npa1 a1 in2 vdd vdd pmos_lvt l=20n nfin=2 ; as Na1
+Na2 out_a a1 vss vss nmos_lvt l=20n nfin=4 ; 4 fins: out_a drives a pfd and a counter
+Npa2 out_a a1 vdd vdd pmos_lvt l=20n nfin=4 ; as Na2
 
 * branch B
-Nb1 b1 in2 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: branch input, equal in A and B
-Npb1 b1 in2 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: branch input, equal in A and B
-Nb2 out_b b1 vss vss nmos_lvt l=20n nfin=4 $ 4 fins: drives a PFD and a counter input
-Npb2 out_b b1 vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: drives a PFD and a counter input
+Nb1 b1 in2 vss vss nmos_lvt l=20n nfin=2 ; as Na1
+Npb1 b1 in2 vdd vdd pmos_lvt l=20n nfin=2 ; as Na1
+Nb2 out_b b1 vss vss nmos_lvt l=20n nfin=4 ; as Na2
+Npb2 out_b b1 vdd vdd pmos_lvt l=20n nfin=4 ; as Na2
 
 Cw_in1 in1 vss {cwire*wire_scale}
 Cw_in2 in2 vss {cwire*wire_scale}

@@ -5,6 +5,8 @@ import numpy as np
 import pytest
 
 from benches import divider
+import waves
+from waves import wave, write_table
 
 DECK = Path(__file__).resolve().parents[1] / "benches" / "divider.sp"
 VDD = 0.7
@@ -26,17 +28,6 @@ def deck_layout():
 
 
 COLUMNS, RUNS = deck_layout()
-
-
-def wave(t, edges, start_high=False):
-    """Trapezoid through LEVEL at every time in edges, rising and falling in turn."""
-    level = VDD if start_high else 0.0
-    times, values = [t[0]], [level]
-    for edge in edges:
-        times += [edge - RAMP / 2, edge + RAMP / 2]
-        values += [level, VDD - level]
-        level = VDD - level
-    return np.interp(t, times, values)
 
 
 def stop_time(ratio, mhz):
@@ -84,11 +75,6 @@ def divider_table(ratio, mhz, clock_start=0.13e-9, rises=None, stop=None):
     return {name: columns.get(name, np.zeros_like(t)) for name in COLUMNS}
 
 
-def write_table(path, columns):
-    data = np.column_stack(list(columns.values()))
-    np.savetxt(path, data, fmt="%.10e", header=" ".join(columns), comments="")
-
-
 def write_runs(folder, special=None):
     special = special or {}
     for ratio, mhz in RUNS:
@@ -97,14 +83,7 @@ def write_runs(folder, special=None):
 
 
 def run_main(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    divider.main()
-    figures = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return figures
+    return waves.run_main(divider.main, folder, monkeypatch, capsys, SIGNOFF_VDD=VDD)
 
 
 # one run

@@ -6,6 +6,8 @@ import numpy as np
 import pytest
 
 from benches import mux
+import waves
+from waves import wave, write_table
 
 DECK = Path(__file__).resolve().parents[1] / "benches" / "mux.sp"
 VDD = 0.7
@@ -27,17 +29,6 @@ def deck_layout():
 
 
 COLUMNS, PHASES = deck_layout()
-
-
-def wave(t, edges, start_high=False):
-    """Trapezoid through VDD/2 at every time in edges, rising and falling in turn."""
-    level = VDD if start_high else 0.0
-    times, values = [t[0]], [level]
-    for edge in edges:
-        times += [edge - RAMP / 2, edge + RAMP / 2]
-        values += [level, VDD - level]
-        level = VDD - level
-    return np.interp(t, times, values)
 
 
 def clock(first_rise, stop):
@@ -91,11 +82,6 @@ def mux_table(phase, stop=5e-9, divided=DIVIDED_EDGES, sel_end=VDD, hold_end=0.0
     return {name: columns.get(name, np.zeros_like(t)) for name in COLUMNS}
 
 
-def write_table(path, columns):
-    data = np.column_stack(list(columns.values()))
-    np.savetxt(path, data, fmt="%.10e", header=" ".join(columns), comments="")
-
-
 def write_runs(folder, special=None, second=None):
     special = special or {}
     shutil.copy(DECK, folder / "run.sp")
@@ -105,14 +91,7 @@ def write_runs(folder, special=None, second=None):
 
 
 def run_main(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    mux.main()
-    figures = {}
-    for line in capsys.readouterr().out.splitlines():
-        if not line.startswith("#"):
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return figures
+    return waves.run_main(mux.main, folder, monkeypatch, capsys)
 
 
 # one phase

@@ -5,6 +5,8 @@ import numpy as np
 import pytest
 
 from benches import vco
+import waves
+from waves import wave, write_table
 
 DECK = Path(__file__).resolve().parents[1] / "benches" / "vco.sp"
 VDD = 0.7
@@ -35,17 +37,6 @@ def timebase(stop, edges):
     """Coarse steps plus both ends of every ramp, so each crossing is exact."""
     corners = np.concatenate([np.asarray(edges) - RAMP / 2, np.asarray(edges) + RAMP / 2])
     return np.union1d(np.arange(0, stop, STEP), corners)
-
-
-def wave(t, edges, start_high=False):
-    """Trapezoid through VDD/2 at every time in edges, rising and falling in turn."""
-    level = VDD if start_high else 0.0
-    times, values = [t[0]], [level]
-    for edge in edges:
-        times += [edge - RAMP / 2, edge + RAMP / 2]
-        values += [level, VDD - level]
-        level = VDD - level
-    return np.interp(t, times, values)
 
 
 def point_table(frequency, duty=0.5, swing=0.3, replica=2e-3, drift=0.0, trip=0.01, level=0.25):
@@ -81,11 +72,6 @@ def point_table(frequency, duty=0.5, swing=0.3, replica=2e-3, drift=0.0, trip=0.
     return {name: columns.get(name, np.zeros_like(t)) for name in COLUMNS}
 
 
-def write_table(path, columns):
-    data = np.column_stack(list(columns.values()))
-    np.savetxt(path, data, fmt="%.10e", header=" ".join(columns), comments="")
-
-
 def write_bands(folder, frequencies, special=None):
     """One file a band and vctrl level, frequencies in Hz as [band, level]."""
     special = special or {}
@@ -97,14 +83,7 @@ def write_bands(folder, frequencies, special=None):
 
 
 def run_main(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    vco.main()
-    figures = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return figures
+    return waves.run_main(vco.main, folder, monkeypatch, capsys, SIGNOFF_CORNER="tt")
 
 
 def model_bands():

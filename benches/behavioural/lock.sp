@@ -2,7 +2,8 @@
 .include $ROOT/benches/behavioural/vcodiv.sp
 
 .param tref=4n tedge=20p tshift=-200p
-.param kvco_fit=1.5e9 f0_fit=4e9 v0_fit=0.40
+* fitted to the transistor loop at tt: 4.0 GHz at Vctrl 0.355 V in band 13, 3.9 GHz/V (vco and lock benches)
+.param kvco_fit=3.9e9 f0_fit=4e9 v0_fit=0.355
 
 Vdd vdd 0 {vdd}
 
@@ -13,11 +14,11 @@ Cpad refin 0 200f
 Xref refin ref refspare vdd 0 refbuf
 Xspare refspare 0 0 sup supb sdn sdnb vdd 0 pfd
 
-* codes: N = 16, pump code 15
+* codes: N = 16, pump code 3 (20 uA)
 Ri0 vdd icp0 1k
 Ri1 vdd icp1 1k
-Ri2 vdd icp2 1k
-Ri3 vdd icp3 1k
+Ri2 0 icp2 1k
+Ri3 0 icp3 1k
 Roff 0 off 1k
 Rpre 0 preset 1k
 * PFD held in reset until the first reference edge is near
@@ -29,9 +30,9 @@ Xpump up upb dn dnb off preset icp0 icp1 icp2 icp3 vctrl vdd 0 pump
 Xfilter vctrl 0 filter
 Xvco vctrl clk div vdd 0 vcodiv f0={f0_fit} kvco={kvco_fit} v0={v0_fit} n=16
 
-.ic v(vctrl)=0.40 v(xfilter.zero)=0.40
-.options method=trap reltol=1e-3 vntol=1e-5 klu itl4=40
-.tran 5p 600n
+.ic v(vctrl)=0.355 v(xfilter.zero)=0.355
+.options method=trap reltol=1e-3 vntol=1e-5 rshunt=1e9 klu itl4=40
+.tran 2p 300n
 
 .control
 set num_threads=1

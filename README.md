@@ -7,7 +7,8 @@ and its own PFD with a pulse detector. A selector hands the tile's clock to the 
 within three output periods, with every half-period across the handover between 40 % and 100 %
 of the period. When both loops fault at once the reference is taken as lost, every pump holds
 and the selection stays. The design is pre-layout, on the kit's predictive models, with ideal
-R and C, 0.15 fF of wire on every local net and a 15 mV sigma threshold mismatch.
+R and C (±20 % over corners) and 0.15 fF of wire on every local net. The mismatch runs at 15 mV
+sigma are not built yet.
 
 ```
              +------------------------------ loop A ----------------------------------+
