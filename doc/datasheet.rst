@@ -222,26 +222,26 @@ reference-loss run, the detectors under mismatch and the logic are not built yet
    * - lock from 0.2 ns, worst error of the last 10 cycles
      - ≤ 50 ps
      - 18.0 ps
-     - open
-     - open
+     - 1888 ps (preset off)
+     - 1347 ps (preset off)
      - lock
    * - lock, drift between the last two groups of 5 cycles
      - ≤ 5 ps
      - 2.7 ps
-     - open
-     - open
+     - 240 ps (preset off)
+     - 523 ps (preset off)
      - lock
    * - 5 fC ring strike: periods, half-periods
      - ≤ 3, 40 to 100 %
      - 2.63, 40.3 to 67.8 %
-     - see CI
-     - see CI
+     - 3.57, 52.3 to 91.1 % (preset off)
+     - 1.87, 25.3 to 45.5 % (preset off)
      - switchover
    * - flipped PFD flop: periods, half-periods
      - ≤ 3, 40 to 100 %
      - 2.63, 46.5 to 82.8 %
-     - see CI
-     - see CI
+     - 3.29, 61.9 to 110 % (preset off)
+     - 2.44, 31.1 to 57.9 % (preset off)
      - switchover
    * - count errors, wrong-sign cycles, switchovers
      - 0, 0, 0
@@ -262,9 +262,14 @@ reference-loss run, the detectors under mismatch and the logic are not built yet
      - see CI
      - mux
 
-"see CI" means the figure is printed by ``signoff run`` in CI and the pending list says whether it is
-met. The slow and fast lock runs keep the typical corner's band, pump code and Vctrl preset, which
-cannot give 4.0 GHz there, so those rows wait for per-corner preset codes.
+The slow and fast runs of the lock and whole-IP benches keep the typical corner's band, pump code and
+Vctrl preset ("preset off" above), which cannot give 4.0 GHz there, so those figures say little about
+the design and the rows wait for per-corner preset codes. "see CI" marks a figure that only the CI
+run prints; the pending list says whether it is met.
+
+The same loop closed around the behavioural oscillator and divider, fitted to band 13 at tt
+(4.0 GHz at 0.355 V, 3.9 GHz/V), settles from 163 ps to 6.2 ps at worst over the last ten cycles
+with 0.6 ps of drift in 300 ns (lock_behavioural bench, tt, transistor PFD, pump and filter).
 
 The strike that lands on a ring node at its plateau (the impulse sensitivity's null) still advances
 the struck loop by about 28 ps, because 5 fC is about the node's whole charge (4.05 fC at 4 GHz, vco,

@@ -35,11 +35,11 @@ not met stands in `signoff/pending` with its reason.
 | adjacent band overlap | at least 10 % | 59.2 / 36.9 / 71.8 % | vco | tt / slow / fast |
 | lock from 0.2 ns, worst error of the last 10 cycles | at most 50 ps | 18.0 ps | lock | tt |
 | lock from 0.2 ns, drift between the last two groups of 5 | at most 5 ps | 2.7 ps | lock | tt |
-| lock at every corner | as above | open: slow and fast need their own preset codes | lock | slow, fast |
-| 5 fC ring strike, periods to the healthy loop | at most 3 | 2.63 | switchover | tt |
-| 5 fC ring strike, half-periods after it | 40 to 100 % | 40.3 to 67.8 % | switchover | tt |
-| flipped PFD flop, periods to the healthy loop | at most 3 | 2.63 | switchover | tt |
-| flipped PFD flop, half-periods after it | 40 to 100 % | 46.5 to 82.8 % | switchover | tt |
+| lock at every corner | as above | 1888 / 1347 ps, open: slow and fast need their own preset codes | lock | slow / fast |
+| 5 fC ring strike, periods to the healthy loop | at most 3 | 2.63 (3.57 / 1.87 with the tt preset) | switchover | tt (slow / fast) |
+| 5 fC ring strike, half-periods after it | 40 to 100 % | 40.3 to 67.8 % (52.3 to 91.1 / 25.3 to 45.5 %) | switchover | tt (slow / fast) |
+| flipped PFD flop, periods to the healthy loop | at most 3 | 2.63 (3.29 / 2.44) | switchover | tt (slow / fast) |
+| flipped PFD flop, half-periods after it | 40 to 100 % | 46.5 to 82.8 % (61.9 to 110 / 31.1 to 57.9 %) | switchover | tt (slow / fast) |
 | divided cycles that are not N ring cycles | 0 | 0 | cycles | tt |
 | cycles whose pump charge has the wrong sign | 0 | 0 | cycles | tt |
 | switchovers in a strike-free run | 0 | 0 | cycles | tt |
@@ -52,7 +52,8 @@ not met stands in `signoff/pending` with its reason.
 | detectors under mismatch | | open: first-cut bench only | detector | |
 | logic bench, reset test, flow | | open: the logic is not built | logic, flow | |
 
-The lock bench runs the loop's core (reference buffer, PFD, pump, filter, bias, ring with its strike
+Slow and fast runs keep the typical corner's band 13 and Vctrl preset, so their loops do not run at
+4.0 GHz and those figures wait for per-corner preset codes. The lock bench runs the loop's core (reference buffer, PFD, pump, filter, bias, ring with its strike
 sensors and d2s, both dividers) with the detectors' input loads in place of the disarmed detectors.
 The phase-domain model, given the same pump current (20 µA) and KVCO (3.9 GHz/V), follows the
 transistor lock within a few picoseconds (`doc/plots/lock_tt.png`). The whole-IP runs start in lock
