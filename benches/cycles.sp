@@ -98,9 +98,9 @@ Xpload pclk 0 phalf phalfb vddp 0 tspc
 + v(xip.xb.r0p)={vdd} v(xip.xb.r0n)={vdd-0.3} v(xip.xb.r2p)={vdd} v(xip.xb.r2n)={vdd-0.3}
 + v(p0p)={vdd} v(p0n)={vdd-0.3} v(p2p)={vdd} v(p2n)={vdd-0.3}
 + v(xip.xsel.req)=0 v(xip.xsel.req_n)={vdd} v(xip.xsel.hold)=0 v(xip.xsel.hold_q_n)={vdd}
-* A 1 Gohm shunt on every node lets the counters' flops settle in the operating point at the fast
-* corner, where their stacks float at -40 C.
-.options method=trap reltol=1e-3 rshunt=1e9 itl4=40 klu
+* No node shunt here: a 1 Gohm shunt also pulls the band bank's floating switch nodes to ground,
+* which moves the ring off the Vctrl preset by about 20 ps a cycle.
+.options method=trap reltol=1e-3 itl4=40 klu
 .tran 2p {tstop}
 
 .control

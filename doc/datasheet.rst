@@ -258,8 +258,14 @@ reference-loss run, the detectors under mismatch and the logic are not built yet
    * - half-periods through a handover over ten phase offsets
      - 40 to 100 %
      - 48.1 to 91.5 %
-     - see CI
-     - see CI
+     - 46.0 to 94.1 %
+     - 49.7 to 90.2 %
+     - mux
+   * - output periods from the flag to the healthy clock (not a row)
+     - 
+     - 3.20
+     - 3.53
+     - 2.95
      - mux
 
 The slow and fast runs of the lock and whole-IP benches keep the typical corner's band, pump code and

@@ -44,7 +44,7 @@ not met stands in `signoff/pending` with its reason.
 | cycles whose pump charge has the wrong sign | 0 | 0 | cycles | tt |
 | switchovers in a strike-free run | 0 | 0 | cycles | tt |
 | power, both loops, detectors, muxes, buffer at 4.0 GHz | at most 40 mW | 3.16 mW | cycles | tt |
-| half-periods through a handover over phase offsets | 40 to 100 % | 48.1 to 91.5 % | mux | tt |
+| half-periods through a handover over phase offsets | 40 to 100 % | 48.1 to 91.5 / 46.0 to 94.1 / 49.7 to 90.2 % | mux | tt / slow / fast |
 | static phase error (stretch) | at most 10 ps | 0.7 ps | cycles | tt |
 | reference spur (stretch) | at most -35 dBc | -60.9 dBc (estimate from the Vctrl ripple) | cycles | tt |
 | bandwidth, phase margin, retune time, jitter | | open: the model bench is not built | model | |

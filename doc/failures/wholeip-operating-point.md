@@ -9,5 +9,9 @@ The first CI run showed that the node shunt changes this again. With a 1 Gohm sh
 tt, and without it the deck failed at fast, while slow converged with the shunt. Adding the 10 uV node
 tolerance of the lock bench on top broke the cycles deck at tt as well. Each combination was checked
 on the operating point and the first 20 ps (switchover and cycles decks, all three corners,
-schematic). The cycles deck now keeps the shunt at every corner, and the switchover deck sets it from
-a parameter, 1 Gohm at slow and fast and none to speak of (1e15 ohm) at tt.
+schematic). The switchover deck sets the shunt from a parameter, 1 Gohm at slow and fast and none to speak of
+(1e15 ohm) at tt. The cycles deck runs without it. With the shunt its tt run started 40 ps off
+instead of 22 ps, because the shunt also pulls the band bank's floating switch nodes to ground and
+so moves the ring off its Vctrl preset. At 40 ps the locked pulse passes the pulse detectors'
+threshold, the armed loops gate their own pumps, and 8 of 18 judged cycles read a pump charge of the
+wrong sign (cycles bench, tt, schematic, first CI run).
