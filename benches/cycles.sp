@@ -98,8 +98,8 @@ Xpload pclk 0 phalf phalfb vddp 0 tspc
 + v(xip.xb.r0p)={vdd} v(xip.xb.r0n)={vdd-0.3} v(xip.xb.r2p)={vdd} v(xip.xb.r2n)={vdd-0.3}
 + v(p0p)={vdd} v(p0n)={vdd-0.3} v(p2p)={vdd} v(p2n)={vdd-0.3}
 + v(xip.xsel.req)=0 v(xip.xsel.req_n)={vdd} v(xip.xsel.hold)=0 v(xip.xsel.hold_q_n)={vdd}
-* No node shunt here: a 1 Gohm shunt also pulls the band bank's floating switch nodes to ground,
-* which moves the ring off the Vctrl preset by about 20 ps a cycle.
+* No node shunt here. With a 1 Gohm shunt the run started 40 ps off instead of 22 ps, enough for the
+* pulse detectors to gate the pumps; the shunt also loads the band bank's floating switch nodes.
 .options method=trap reltol=1e-3 itl4=40 klu
 .tran 2p {tstop}
 

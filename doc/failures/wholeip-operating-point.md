@@ -11,7 +11,7 @@ tolerance of the lock bench on top broke the cycles deck at tt as well. Each com
 on the operating point and the first 20 ps (switchover and cycles decks, all three corners,
 schematic). The switchover deck sets the shunt from a parameter, 1 Gohm at slow and fast and none to speak of
 (1e15 ohm) at tt. The cycles deck runs without it. With the shunt its tt run started 40 ps off
-instead of 22 ps, because the shunt also pulls the band bank's floating switch nodes to ground and
-so moves the ring off its Vctrl preset. At 40 ps the locked pulse passes the pulse detectors'
+instead of 22 ps. We take this to come from the shunt loading the band bank's floating switch nodes,
+which moves the ring off its Vctrl preset, but the cause was not separated. At 40 ps the locked pulse passes the pulse detectors'
 threshold, the armed loops gate their own pumps, and 8 of 18 judged cycles read a pump charge of the
 wrong sign (cycles bench, tt, schematic, first CI run).
