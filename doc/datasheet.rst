@@ -246,8 +246,8 @@ reference-loss run, the detectors under mismatch and the logic are not built yet
    * - count errors, wrong-sign cycles, switchovers
      - 0, 0, 0
      - 0, 0, 0
-     - see CI
-     - see CI
+     - not measured (preset off)
+     - not measured (preset off)
      - cycles
    * - power at 4.0 GHz
      - ≤ 40 mW

@@ -40,7 +40,7 @@ not met stands in `signoff/pending` with its reason.
 | 5 fC ring strike, half-periods after it | 40 to 100 % | 40.3 to 67.8 % (52.3 to 91.1 / 25.3 to 45.5 %) | switchover | tt (slow / fast) |
 | flipped PFD flop, periods to the healthy loop | at most 3 | 2.63 (3.29 / 2.44) | switchover | tt (slow / fast) |
 | flipped PFD flop, half-periods after it | 40 to 100 % | 46.5 to 82.8 % (61.9 to 110 / 31.1 to 57.9 %) | switchover | tt (slow / fast) |
-| divided cycles that are not N ring cycles | 0 | 0 | cycles | tt |
+| divided cycles that are not N ring cycles | 0 | 0 (slow, fast: not measured with the tt preset) | cycles | tt |
 | cycles whose pump charge has the wrong sign | 0 | 0 | cycles | tt |
 | switchovers in a strike-free run | 0 | 0 | cycles | tt |
 | power, both loops, detectors, muxes, buffer at 4.0 GHz | at most 40 mW | 3.16 mW | cycles | tt |
