@@ -124,7 +124,9 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     cscale = float(os.environ.get("SIGNOFF_CSCALE", "1"))
     data = read_table(folder / "cycles.dat", need=COLUMNS)
-    t_stop = float(sys.argv[1]) if len(sys.argv) > 1 else 0.0
+    if len(sys.argv) != 2:
+        sys.exit("usage: python3 -m benches.cycles T_STOP (the deck's .tran stop time, so a run cut short fails)")
+    t_stop = float(sys.argv[1])
     results = figures(data, vdd, cscale, t_stop)
     log = (folder / "run.log").read_text(errors="replace")
     cpu = re.search(r"Total analysis time \(seconds\) = (\S+)", log)

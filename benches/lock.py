@@ -35,7 +35,9 @@ def lock_figures(data, vdd, t_stop):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    t_stop = float(sys.argv[1]) if len(sys.argv) > 1 else 0.0
+    if len(sys.argv) != 2:
+        sys.exit("usage: python3 -m benches.lock T_STOP (the deck's .tran stop time, so a run cut short fails)")
+    t_stop = float(sys.argv[1])
     data = read_table(folder / "lock.dat", need=["time", "v(ref)", "v(div)"])
     for name, value in lock_figures(data, vdd, t_stop).items():
         if np.isfinite(value):

@@ -29,6 +29,8 @@ Xfilter vctrl vss filter
 .ends loop
 
 * loop_core: reference to divided clock, without the detectors
+* Its lines repeat the core of loop above, so the whole-IP decks keep their inner node names (xa.vctrl,
+* xa.r0p); a change to either copy must be made to both.
 .subckt loop_core ref band0 band1 band2 band3 n0 n1 icp0 icp1 icp2 icp3 preset off
 + clk clkb div r3p r3n vbn vbp trip up dn vdd vss
 
