@@ -55,11 +55,14 @@ Rprea 0 preset_a 1k
 Rpreb 0 preset_b 1k
 Rrela 0 release_a 1k
 Rrelb 0 release_b 1k
+Rresta 0 restart_a 1k
+Rrestb 0 restart_b 1k
+Rthaw 0 thaw 1k
 
 Xip refin
-+ band_a0 band_a1 band_a2 band_a3 n_a0 n_a1 icp_a0 icp_a1 icp_a2 icp_a3 preset_a arm_a clr_a release_a
-+ band_b0 band_b1 band_b2 band_b3 n_b0 n_b1 icp_b0 icp_b1 icp_b2 icp_b3 preset_b arm_b clr_b release_b
-+ clk_out clk_ctrl sel pol hold_a hold_b upw_a dnw_a ckf_a upw_b dnw_b ckf_b vdd 0 isetwin
++ band_a0 band_a1 band_a2 band_a3 n_a0 n_a1 icp_a0 icp_a1 icp_a2 icp_a3 preset_a restart_a arm_a clr_a release_a
++ band_b0 band_b1 band_b2 band_b3 n_b0 n_b1 icp_b0 icp_b1 icp_b2 icp_b3 preset_b restart_b arm_b clr_b release_b
++ thaw clk_out clk_ctrl sel pol hold_a hold_b freeze upw_a dnw_a ckf_a upw_b dnw_b ckf_b vdd 0 isetwin
 
 * tile clock load and the logic's clock pin
 Cload clk_out 0 50f

@@ -31,18 +31,14 @@ Ri1 vdd icp1 1k
 Ri2 0 icp2 1k
 Ri3 0 icp3 1k
 Rpre 0 preset 1k
-Roff 0 off 1k
 
-* The detectors do not act while the loop is disarmed, so this run holds the loop's core with the
-* detectors' input loads in their place: the delay line's first two stages on r3, the pulse
-* detector's gates on up and dn, the clock detector's and multiplexer's on clk. That takes the
-* longest run from 736 devices to about 420.
-Xl ref band0 band1 band2 band3 n0 n1 icp0 icp1 icp2 icp3 preset off clk clkb div r3p r3n vbn vbp trip up dn vdd 0
-+ loop_core
-Xline r3p r3n dl1p dl1n vbn vbp band0 band1 band2 band3 vdd 0 delaycell
-Xline2 dl1p dl1n dl2p dl2n vbn vbp band0 band1 band2 band3 vdd 0 delaycell
-Cup up 0 0.5f
-Cdn dn 0 0.5f
+* whole loop, detectors disarmed
+Rrest 0 restart 1k
+Rarm 0 arm 1k
+Rhold 0 hold 1k
+Rclr 0 clr 1k
+Xl ref band0 band1 band2 band3 n0 n1 icp0 icp1 icp2 icp3 preset restart arm hold clr clk clkb div upw dnw ckf vdd 0
++ loop
 Cclk clk 0 1f
 Cclkb clkb 0 1f
 

@@ -34,11 +34,12 @@ Rdnwb dnw_b 0 1k
 Vrel rels 0 PWL(0 {vdd} 0.3n {vdd} 0.32n 0)
 Rrela rels release_a 1k
 Rrelb rels release_b 1k
+Rthaw 0 thaw 1k
 Vdd vdd 0 {vdd}
 
 * blocks as wired in isetwin
-Xsel ckf_a upw_a dnw_a arm_a ckf_b upw_b dnw_b arm_b clk_a clk_b release_a release_b sel pol hold_a hold_b
-+ vdd 0 selector
+Xsel ckf_a upw_a dnw_a arm_a ckf_b upw_b dnw_b arm_b clk_a clk_b release_a release_b thaw sel pol hold_a hold_b
++ freeze vdd 0 selector
 Xmux clk_a clkb_a clk_b clkb_b sel pol tile vdd 0 clkmux
 Xdivmux div_a div_b sel clk_ctrl vdd 0 divmux
 

@@ -1,5 +1,5 @@
 * loop: one charge-pump PLL with its detectors
-.subckt loop ref band0 band1 band2 band3 n0 n1 icp0 icp1 icp2 icp3 preset arm hold clr
+.subckt loop ref band0 band1 band2 band3 n0 n1 icp0 icp1 icp2 icp3 preset restart arm hold clr
 + clk clkb div upw dnw ckf vdd vss
 
 * bias and ring
@@ -17,7 +17,7 @@ Xclkdet clk dlp dln vbn vbp band0 band1 band2 band3 trip clr ckf vdd vss clkdet
 
 * dividers
 Xtspc clk rstdiv half halfb vdd vss tspc
-Xcount half ref preset n0 n1 div rstdiv vdd vss counter
+Xcount half ref restart n0 n1 div rstdiv vdd vss counter
 
 * phase detector, pulse detector, pump and filter
 Xpfd ref div rstdiv up upb dn dnb vdd vss pfd
@@ -27,30 +27,3 @@ Xfilter vctrl vss filter
 
 * wire loads of the nets above sit in the driving cells, one {cwire*wire_scale} a net
 .ends loop
-
-* loop_core: reference to divided clock, without the detectors
-* Its lines repeat the core of loop above, so the whole-IP decks keep their inner node names (xa.vctrl,
-* xa.r0p); a change to either copy must be made to both.
-.subckt loop_core ref band0 band1 band2 band3 n0 n1 icp0 icp1 icp2 icp3 preset off
-+ clk clkb div r3p r3n vbn vbp trip up dn vdd vss
-
-* bias and ring
-Xbias vctrl vbn vbp vdd vss vcobias
-Xr0 r3n r3p r0p r0n vbn vbp band0 band1 band2 band3 vdd vss delaycell
-Xr1 r0p r0n r1p r1n vbn vbp band0 band1 band2 band3 vdd vss delaycell
-Xr2 r1p r1n r2p r2n vbn vbp band0 band1 band2 band3 vdd vss delaycell
-Xr3 r2p r2n r3p r3n vbn vbp band0 band1 band2 band3 vdd vss delaycell
-Xstrike r0p r0n r1p r1n r2p r2n r3p r3n trip vdd vss strike
-Xd2s r3p r3n clk clkb vdd vss d2s
-
-* dividers
-Xtspc clk rstdiv half halfb vdd vss tspc
-Xcount half ref preset n0 n1 div rstdiv vdd vss counter
-
-* phase detector, pump and filter
-Xpfd ref div rstdiv up upb dn dnb vdd vss pfd
-Xpump up upb dn dnb off preset icp0 icp1 icp2 icp3 vctrl vdd vss pump
-Xfilter vctrl vss filter
-
-* wire loads of the nets above sit in the driving cells, one {cwire*wire_scale} a net
-.ends loop_core

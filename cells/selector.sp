@@ -1,6 +1,6 @@
 * selector: fault coincidence, request latch and handover retimed on the healthy clock
-.subckt selector ckf_a upw_a dnw_a arm_a ckf_b upw_b dnw_b arm_b clk_a clk_b release_a release_b
-+ sel pol hold_a hold_b vdd vss
+.subckt selector ckf_a upw_a dnw_a arm_a ckf_b upw_b dnw_b arm_b clk_a clk_b release_a release_b thaw
++ sel pol hold_a hold_b hold vdd vss
 
 * faults of armed loops
 Xarman arm_a arm_an vdd vss selector_inv
