@@ -7,13 +7,13 @@ Xclkn clk clk_n vdd vss clkdet_inv
 
 * difference of the two, high while they disagree
 Npx1 px1 clk vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: two in series against 2-fin pulldowns
-Npx2 px1 late vdd vdd pmos_lvt l=20n nfin=2 ; as Npx1
-Npx3 diff clk_n px1 vdd pmos_lvt l=20n nfin=2 ; as Npx1
-Npx4 diff late_n px1 vdd pmos_lvt l=20n nfin=2 ; as Npx1
+Npx2 px1 late vdd vdd pmos_lvt l=20n nfin=2
+Npx3 diff clk_n px1 vdd pmos_lvt l=20n nfin=2
+Npx4 diff late_n px1 vdd pmos_lvt l=20n nfin=2
 Nnx1 diff clk nx1 vss nmos_lvt l=20n nfin=2 ; 2 fins: stack of two, drives the filter cell
-Nnx2 nx1 late vss vss nmos_lvt l=20n nfin=2 ; as Nnx1
-Nnx3 diff clk_n nx2 vss nmos_lvt l=20n nfin=2 ; as Nnx1
-Nnx4 nx2 late_n vss vss nmos_lvt l=20n nfin=2 ; as Nnx1
+Nnx2 nx1 late vss vss nmos_lvt l=20n nfin=2
+Nnx3 diff clk_n nx2 vss nmos_lvt l=20n nfin=2
+Nnx4 nx2 late_n vss vss nmos_lvt l=20n nfin=2
 Xdiffn diff diff_n vdd vss clkdet_inv
 
 * width filter, one ring stage on the ring's own bias and band
@@ -27,11 +27,11 @@ Xnow2 now_n now vdd vss clkdet_slow
 * sticky flag, set by the filter or by the strike sensor, cleared by clr
 Xclrn clr clr_n vdd vss clkdet_inv
 Nset1 flag_n now set_m vss nmos_lvt l=20n nfin=2 ; 2 fins: stack beats the keeper in a 10 ps overlap
-Nset2 set_m wide vss vss nmos_lvt l=20n nfin=2 ; as Nset1
+Nset2 set_m wide vss vss nmos_lvt l=20n nfin=2
 Ntrip flag_n trip vss vss nmos_lvt l=20n nfin=2 ; 2 fins: beats the keeper
 Nclr flag_n clr_n vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: beats the keeper
 Npf ckf flag_n vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: selector and logic inputs
-Nnf ckf flag_n vss vss nmos_lvt l=20n nfin=2 ; as Npf
+Nnf ckf flag_n vss vss nmos_lvt l=20n nfin=2
 Npk flag_n ckf vdd vdd pmos_rvt l=40n nfin=1 ; weak keeper
 Nnk flag_n ckf vss vss nmos_rvt l=40n nfin=1 ; weak keeper
 
@@ -58,10 +58,10 @@ Cw_ckf ckf vss {cwire*wire_scale}
 * gates of the clock detector
 .subckt clkdet_inv a y vdd vss
 Np y a vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: a few gates and wire
-Nn y a vss vss nmos_lvt l=20n nfin=2 ; as Np
+Nn y a vss vss nmos_lvt l=20n nfin=2
 .ends clkdet_inv
 
 .subckt clkdet_slow a y vdd vss
 Np y a vdd vdd pmos_rvt l=40n nfin=1 ; long and narrow for delay per device
-Nn y a vss vss nmos_rvt l=40n nfin=1 ; as Np
+Nn y a vss vss nmos_rvt l=40n nfin=1
 .ends clkdet_slow
