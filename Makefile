@@ -11,7 +11,7 @@ all: signoff
 venv: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv --system-site-packages $(VENV)
-	$(VENV)/bin/pip install -q numpy scipy matplotlib pytest
+	$(VENV)/bin/pip install -q numpy scipy matplotlib pytest cocotb==2.1.0
 	$(VENV)/bin/pip install -q --no-deps -e .
 	touch $@
 

@@ -1,0 +1,291 @@
+"""Both loops and the selector, one reference cycle a step, for the logic's testbench."""
+
+import json
+import math
+import random
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from isetwin import model
+
+FIT_KEYS = ("corner", "tref_s", "vctrl_min", "vctrl_max", "search_vctrl", "bands", "icp_a",
+            "r_ohm", "c1_f", "c2_f", "pfd_reset_s")
+DIVIDERS = model.DIVIDERS
+
+
+def load_fit(source):
+    """A fit file (path) or dict, checked; returns the dict."""
+    if isinstance(source, (str, Path)):
+        path = Path(source)
+        if not path.is_file():
+            raise ValueError(f"{path}: no such fit file")
+        try:
+            fit = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise ValueError(f"{path}: not JSON ({error})") from None
+    else:
+        fit = dict(source)
+    check_fit(fit)
+    return fit
+
+
+def check_fit(fit):
+    missing = [key for key in FIT_KEYS if key not in fit]
+    if missing:
+        raise ValueError(f"fit lacks {missing}")
+    for key in ("tref_s", "r_ohm", "c1_f", "c2_f", "pfd_reset_s"):
+        if not (isinstance(fit[key], (int, float)) and fit[key] > 0):
+            raise ValueError(f"fit {key} must be a positive number, got {fit[key]!r}")
+    if not fit["vctrl_min"] < fit["search_vctrl"] < fit["vctrl_max"]:
+        raise ValueError("fit search_vctrl must lie inside vctrl_min to vctrl_max")
+    if len(fit["icp_a"]) != 16 or not all(i > 0 for i in fit["icp_a"]):
+        raise ValueError("fit icp_a must hold 16 positive currents")
+    if [band.get("band") for band in fit["bands"]] != list(range(16)):
+        raise ValueError("fit bands must be bands 0 to 15 in order")
+    for band in fit["bands"]:
+        v, f = np.asarray(band["vctrl"], float), np.asarray(band["f_hz"], float)
+        if len(v) < 2 or v.shape != f.shape:
+            raise ValueError(f"band {band['band']}: vctrl and f_hz must be equal lists of two or more")
+        if np.any(np.diff(v) <= 0) or np.any(np.diff(f) <= 0) or np.any(f <= 0):
+            raise ValueError(f"band {band['band']}: vctrl and f_hz must rise together")
+    threshold = fit.get("pulse_threshold_s")
+    if threshold is not None and not threshold > fit["pfd_reset_s"]:
+        raise ValueError("fit pulse_threshold_s must exceed pfd_reset_s")
+
+
+def band_frequency(fit, band, vctrl):
+    """Ring frequency and its slope at vctrl, piecewise linear through the band's points."""
+    v = np.asarray(fit["bands"][band]["vctrl"], float)
+    f = np.asarray(fit["bands"][band]["f_hz"], float)
+    i = int(np.clip(np.searchsorted(v, vctrl) - 1, 0, len(v) - 2))
+    slope = (f[i + 1] - f[i]) / (v[i + 1] - v[i])
+    return f[i] + slope * (vctrl - v[i]), slope
+
+
+def search_band(fit, target_hz):
+    """The band the search must end on: the highest one below the target at the search point."""
+    below = [b for b in range(16) if band_frequency(fit, b, fit["search_vctrl"])[0] < target_hz]
+    return max(below) if below else None
+
+
+def pulse_threshold(fit):
+    return fit.get("pulse_threshold_s") or 2 * fit["pfd_reset_s"]
+
+
+@dataclass
+class Controls:
+    band: int = 0
+    nsel: int = 3
+    icp: int = 3
+    preset: bool = True
+    restart: bool = False
+    arm: bool = False
+    clr: bool = False
+    hold: bool = False
+
+    @property
+    def n(self):
+        return DIVIDERS[self.nsel]
+
+
+@dataclass
+class Flags:
+    upw: bool = False
+    dnw: bool = False
+    ckf: bool = False
+
+
+class LoopSim:
+    """One loop: filter and ring through model.propagate, a tri-state PFD and the pulse detector.
+
+    Time runs in seconds from the first reference edge. Each step starts on a reference edge
+    (when the reference is there) and covers dt. theta counts ring cycles, and a divided edge
+    falls each time theta reaches next_edge.
+    """
+
+    def __init__(self, fit, rng, vctrl=None):
+        self.fit = load_fit(fit)
+        self.rng = rng
+        self.threshold = pulse_threshold(self.fit) - self.fit["pfd_reset_s"]
+        v = self.fit["search_vctrl"] if vctrl is None else vctrl
+        self.state = model.State(v1=v, v2=v, theta=0.0)
+        self.time = 0.0
+        self.next_edge = 1.0
+        self.pfd = 0
+        self.pulse_start = 0.0
+        self.flags = Flags()
+        self.edges = []
+        self.restart_offsets = []
+
+    def frequency(self, band):
+        return band_frequency(self.fit, band, self.state.v2)[0]
+
+    def kick(self, cycles):
+        """Ring phase step; the clock detector flags a step above T/8."""
+        self.state.theta += cycles
+        if abs(cycles) > 1 / 8:
+            self.flags.ckf = True
+
+    def _linear(self, controls, icp):
+        f0, kvco = band_frequency(self.fit, controls.band, self.state.v2)
+        return model.Loop(icp=icp, kvco=kvco, n=controls.n, r=self.fit["r_ohm"], c1=self.fit["c1_f"],
+                          c2=self.fit["c2_f"], f_ref=1 / self.fit["tref_s"], f0=f0, v0=self.state.v2)
+
+    def _current(self, controls, icp):
+        gated = controls.hold or controls.preset or (controls.arm and (self.flags.upw or self.flags.dnw))
+        current = 0.0 if gated else self.pfd * icp
+        # pump out of compliance at either end of the control range
+        if (current > 0 and self.state.v2 >= self.fit["vctrl_max"]) or \
+           (current < 0 and self.state.v2 <= self.fit["vctrl_min"]):
+            current = 0.0
+        return current
+
+    def _advance(self, controls, icp, until):
+        """Propagate to `until`, or to the next divided edge if that comes first; True at an edge."""
+        if self.state.theta >= self.next_edge:
+            return True
+        current = self._current(controls, icp)
+        loop = self._linear(controls, icp)
+        ahead = model.propagate(loop, self.state, current, until - self.time)
+        if ahead.theta < self.next_edge:
+            self.state, self.time = ahead, until
+            return False
+        start = self.state
+        edge = brentq(lambda t: model.propagate(loop, start, current, t - self.time).theta - self.next_edge,
+                      self.time, until, xtol=1e-15)
+        self.state = model.propagate(loop, start, current, edge - self.time)
+        self.time = edge
+        return True
+
+    def _clip(self):
+        low, high = self.fit["vctrl_min"], self.fit["vctrl_max"]
+        self.state = model.State(v1=min(max(self.state.v1, low), high),
+                                 v2=min(max(self.state.v2, low), high), theta=self.state.theta)
+
+    def _pfd_move(self, delta):
+        self._judge_pulse()
+        before = self.pfd
+        self.pfd = max(-1, min(1, self.pfd + delta))
+        if before == 0 and self.pfd != 0:
+            self.pulse_start = self.time
+
+    def _judge_pulse(self):
+        if self.pfd != 0 and self.time - self.pulse_start > self.threshold:
+            if self.pfd > 0:
+                self.flags.upw = True
+            else:
+                self.flags.dnw = True
+
+    def step(self, controls, dt, reference=True):
+        """One step from a reference edge at self.time; returns the divided edges in the step."""
+        icp = self.fit["icp_a"][controls.icp]
+        if controls.preset:
+            v = self.fit["search_vctrl"]
+            self.state = model.State(v1=v, v2=v, theta=self.state.theta)
+        if controls.restart and reference:
+            offset = self.rng.random() / self.frequency(controls.band)
+            self.restart_offsets.append(offset)
+            self.next_edge = self.state.theta + self.frequency(controls.band) * offset
+            self.pfd = 0
+        start_theta, stop = self.state.theta, self.time + dt
+        if reference:
+            self._pfd_move(+1)
+
+        edges = 0
+        while self._advance(controls, icp, stop):
+            edges += 1
+            self.edges.append(self.time)
+            self.next_edge += controls.n
+            self._pfd_move(-1)
+        self._judge_pulse()
+        self._clip()
+
+        # clr is a level: pulses inside a cleared step are lost
+        if controls.clr:
+            self.flags = Flags()
+        self.ring_hz = (self.state.theta - start_theta) / dt
+        return edges
+
+
+@dataclass
+class Selector:
+    """Armed flags, SR latch with freeze, and the per-loop pump holds; sel 0 is loop A."""
+
+    sel: int = 0
+    hold: list = field(default_factory=lambda: [False, False])
+    freeze: bool = False
+    last_swreq: bool = False
+    handovers: int = 0
+
+    def step(self, arm, faults, swreq, release, thaw):
+        for x in (0, 1):
+            if release[x]:
+                self.hold[x] = False
+        if thaw:
+            self.freeze = False
+        request = swreq and not self.last_swreq
+        self.last_swreq = swreq
+        if self.freeze:
+            return
+        armed = [x for x in (0, 1) if arm[x]]
+        other = 1 - self.sel
+        if armed and all(faults[x] for x in armed):
+            self.hold = [True, True]
+            self.freeze = True
+        elif arm[other] and not faults[other] and (faults[self.sel] or not arm[self.sel] or request):
+            self.sel = other
+            self.handovers += 1
+
+
+class Tile:
+    """Both loops, the selector and the reference; the testbench steps it between logic clocks."""
+
+    def __init__(self, fit, seed):
+        self.fit = load_fit(fit)
+        self.rng = random.Random(seed)
+        self.loops = [LoopSim(self.fit, self.rng), LoopSim(self.fit, self.rng)]
+        self.selector = Selector()
+        self.controls = [Controls(), Controls()]
+        self.reference = True
+        self.ref_edges = 0
+        self.pending_shift = 0.0
+        self.time = 0.0
+
+    @property
+    def tref(self):
+        return self.fit["tref_s"]
+
+    def stop_reference(self):
+        self.reference = False
+
+    def restore_reference(self):
+        """The reference comes back at an arbitrary phase."""
+        self.reference = True
+        self.pending_shift = self.rng.random() * self.tref
+
+    @property
+    def ref_div4(self):
+        return (self.ref_edges // 2) % 2
+
+    def step(self, swreq=False, release=(False, False), thaw=False):
+        """One reference period; returns the selected loop's divided edges (logic clocks)."""
+        dt = self.tref + self.pending_shift
+        reference = self.reference and self.pending_shift == 0.0
+        self.pending_shift = 0.0
+        if reference:
+            self.ref_edges += 1
+        selected = self.selector.sel
+        edges = []
+        for x, loop in enumerate(self.loops):
+            self.controls[x].hold = self.selector.hold[x]
+            edges.append(loop.step(self.controls[x], dt, reference))
+        self.time += dt
+        faults = [loop.flags.upw or loop.flags.dnw or loop.flags.ckf for loop in self.loops]
+        self.selector.step([c.arm for c in self.controls], faults, swreq, release, thaw)
+        return edges[selected]
+
+    def output_hz(self):
+        return self.loops[self.selector.sel].ring_hz
