@@ -4,7 +4,7 @@ PYTHON  ?= python3
 VENV    := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all signoff test venv build sim-% clean plots blocks
+.PHONY: all signoff test venv build sim-% clean plots blocks logic
 
 all: signoff
 
@@ -44,3 +44,7 @@ blocks: build
 	  signoff sim benches/blocks.toml $$bench --corner $(CORNER) >> build/blocks.log 2>&1 || exit 1; \
 	done
 	cat build/blocks.log
+
+# logic bench outside signoff: cocotb cases around the loop model, and the Icarus reset test
+logic: build
+	python3 -m benches.logic

@@ -159,6 +159,10 @@ class TileBench:
         await self.tick()
         await self.tick()
         dut.rst_n.value = 1
+        # the logic's own reset synchroniser lets go two clocks later
+        await self.tick()
+        await self.tick()
+        await self.tick()
         self._clear_pulses()
         self.events.append((self.step_count, "reset", None))
 

@@ -6,6 +6,8 @@
 // swap: tune the spare, arm it, hand the output over, then tune the other loop. The selected
 // loop is never restarted, and arm is left alone while the reference is missing.
 
+`timescale 1ns / 1ps
+
 module isetwin_ctrl #(
     parameter logic [3:0] SAFE_BAND = 4'd0,
     parameter int SETTLE_CYCLES = 4,
@@ -103,8 +105,9 @@ module isetwin_ctrl #(
     assign frozen     = status_sync[9];
     assign ref_level  = status_sync[10];
 
-    // reference watch on ref_div4
-    logic       ref_last, ref_lost, ref_good;
+    // reference watch on ref_div4; requalify is set on entry to M_LOST, so the reference
+    // must qualify afresh before a recovery starts
+    logic       ref_last, ref_lost, ref_good, requalify;
     logic [3:0] ref_gap;
     logic [5:0] ref_run;
 
@@ -123,9 +126,6 @@ module isetwin_ctrl #(
 
     assign ref_lost = ref_gap >= 4'(REF_TIMEOUT);
     assign ref_good = ref_run >= 6'(REF_QUALIFY);
-
-    // set on entry to M_LOST, so the reference must qualify afresh
-    logic       requalify;
 
     // tuning engine interface
     logic       tune_start, tune_abort, tune_search, tune_loop;
@@ -469,7 +469,8 @@ module isetwin_ctrl #(
                             calibrated[spare] <= 1'b0;
                             cal_error[spare]  <= 1'b1;
                             mode_timer <= '0;
-                            mode <= recovering && calibrated[!spare] ? M_RESCUE : M_RUN;
+                            if (recovering && calibrated[!spare]) mode <= M_RESCUE;
+                            else                                  mode <= M_RUN;
                         end
                     end
 
@@ -484,7 +485,8 @@ module isetwin_ctrl #(
                             swreq_q <= 1'b0;
                             arm_q[spare] <= 1'b0;
                             cal_error[spare] <= 1'b1;
-                            mode <= recovering && calibrated[!spare] ? M_RESCUE : M_RUN;
+                            if (recovering && calibrated[!spare]) mode <= M_RESCUE;
+                            else                                  mode <= M_RUN;
                             mode_timer <= '0;
                         end
                     end
