@@ -20,7 +20,7 @@ def cocotb_cases(workdir):
     """Runs every case; returns the number of misses. Raises if a case could not run."""
     cases = workdir / "cases.jsonl"
     cases.unlink(missing_ok=True)
-    results = logicsim.run(workdir, "test_ctrl", {}, seed=SEED)
+    results = logicsim.run(workdir, "ctrl_cases", {}, seed=SEED)
 
     # every cocotb test must have run to its end and reported at least one case
     tests = ElementTree.parse(results).getroot().iter("testcase")

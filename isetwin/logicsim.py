@@ -87,9 +87,9 @@ class TileBench:
     for one logic cycle are caught even when two logic cycles fall in one step.
     """
 
-    def __init__(self, dut, fit, seed):
+    def __init__(self, dut, fit, seed, restart_share=None):
         self.dut = dut
-        self.tile = loopsim.Tile(fit, seed)
+        self.tile = loopsim.Tile(fit, seed, restart_share)
         self.fit = self.tile.fit
         self.step_count = 0
         self.freeze_step = 0

@@ -106,9 +106,10 @@ class LoopSim:
     falls each time theta reaches next_edge.
     """
 
-    def __init__(self, fit, rng, vctrl=None):
+    def __init__(self, fit, rng, vctrl=None, restart_share=None):
         self.fit = load_fit(fit)
         self.rng = rng
+        self.restart_share = restart_share
         self.threshold = pulse_threshold(self.fit) - self.fit["pfd_reset_s"]
         v = self.fit["search_vctrl"] if vctrl is None else vctrl
         self.state = model.State(v1=v, v2=v, theta=0.0)
@@ -186,7 +187,8 @@ class LoopSim:
             v = self.fit["search_vctrl"]
             self.state = model.State(v1=v, v2=v, theta=self.state.theta)
         if controls.restart and reference:
-            offset = self.rng.random() / self.frequency(controls.band)
+            share = self.rng.random() if self.restart_share is None else self.restart_share
+            offset = share / self.frequency(controls.band)
             self.restart_offsets.append(offset)
             self.next_edge = self.state.theta + self.frequency(controls.band) * offset
             self.pfd = 0
@@ -243,10 +245,10 @@ class Selector:
 class Tile:
     """Both loops, the selector and the reference; the testbench steps it between logic clocks."""
 
-    def __init__(self, fit, seed):
+    def __init__(self, fit, seed, restart_share=None):
         self.fit = load_fit(fit)
         self.rng = random.Random(seed)
-        self.loops = [LoopSim(self.fit, self.rng), LoopSim(self.fit, self.rng)]
+        self.loops = [LoopSim(self.fit, self.rng, restart_share=restart_share) for _ in range(2)]
         self.selector = Selector()
         self.controls = [Controls(), Controls()]
         self.reference = True

@@ -150,9 +150,8 @@ async def frequency_changes(dut):
 
 # band search over targets in every band, from random restart offsets
 
-@cocotb.test()
-async def band_search(dut):
-    base, source = corner_fit("tt")
+async def band_search_case(dut, corner):
+    base, source = corner_fit(corner)
     target = 16 * F_REF
     for band in range(16):
         # put the target halfway between this band and the next at the search point
@@ -164,7 +163,42 @@ async def band_search(dut):
         problems = ([] if done else ["did not settle"]) + check_locked(bench, 16, fit)
         offsets = [o * 1e12 for loop in bench.tile.loops for o in loop.restart_offsets]
         detail = f"bands {bench.bands()}, {len(offsets)} restarts, offsets {min(offsets):.0f} to {max(offsets):.0f} ps"
-        report(f"band search to band {band}", not problems, "; ".join(problems) or detail)
+        report(f"band search to band {band} at {corner}", not problems, "; ".join(problems) or detail)
+
+
+@cocotb.test()
+async def band_search_tt(dut):
+    await band_search_case(dut, "tt")
+
+
+@cocotb.test()
+async def band_search_slow(dut):
+    await band_search_case(dut, "slow")
+
+
+@cocotb.test()
+async def band_search_fast(dut):
+    await band_search_case(dut, "fast")
+
+
+@cocotb.test()
+async def trial_resolution(dut):
+    """Targets 1.5 % either side of a band at the search point, with the restart offset at
+    either end of its range, must end on that band or the one below."""
+    base, source = corner_fit("tt")
+    target = 16 * F_REF
+    for band in (3, 8, 12):
+        at_search = loopsim.band_frequency(base, band, base["search_vctrl"])[0]
+        for side, expected in ((+1, band), (-1, band - 1)):
+            for share in (0.0, 0.999):
+                fit = scaled(base, target / (at_search * (1 + side * 0.015)))
+                bench = TileBench(dut, fit, 200 + band, restart_share=share)
+                done = await cold_start(bench)
+                problems = ([] if done else ["did not settle"]) + check_locked(bench, 16, fit)
+                if bench.bands() != [expected] * 2:
+                    problems.append(f"bands {bench.bands()}, expected {expected}")
+                name = f"trial resolution, target {side * 1.5:+.1f} % from band {band}, restart offset {share:.3f} T"
+                report(name, not problems, "; ".join(problems) or f"bands {bench.bands()}")
 
 
 # targets that no band reaches
