@@ -279,3 +279,77 @@ def phase_step_response(loop, step, cycles, before=4):
 
 def settle(loop, phase_error, vctrl_offset, cycles):
     return simulate(loop, cycles, phase_error=phase_error, vctrl_offset=vctrl_offset)
+
+
+# loop at a characterised corner
+
+def fitted_loop(fit, n, icp, kvco):
+    """Loop with the filter of the fit file (its corner's spread already applied)."""
+    return Loop(icp=icp, kvco=kvco, n=n, r=fit["r_ohm"], c1=fit["c1_f"], c2=fit["c2_f"], f_ref=1 / fit["tref_s"])
+
+
+def corner_budget(fit, icp_by_n, table=None):
+    """Bandwidth and margin for each N at its own lock point.
+
+    KVCO is the slope of the band that the logic's search picks for N, at the fitted lock Vctrl,
+    and icp_by_n is the table code's pump current measured at that Vctrl.
+    """
+    from isetwin.characterise import pick_codes
+
+    rows = []
+    for n in DIVIDERS:
+        codes = pick_codes(fit, n, table=table)
+        if n not in icp_by_n or not icp_by_n[n] > 0:
+            raise ValueError(f"no pump current for N = {n}")
+        loop = fitted_loop(fit, n, icp_by_n[n], codes["kvco"])
+        rows.append({"n": n, "band": codes["band"], "vctrl": codes["vctrl"], "kvco": codes["kvco"],
+                     "icp_code": codes["icp_code"], "icp": icp_by_n[n],
+                     "fc": unity_gain_frequency(loop), "pm": phase_margin(loop)})
+    return rows
+
+
+# pump table proposal
+
+BANDWIDTH_TARGET = 8e6
+BANDWIDTH_ROOM = (5.5e6, 12e6)
+CODE_STEP_MAX = 0.12
+
+
+def code_step(code):
+    """Relative current step from code to code + 1, with code k giving k + 1 units."""
+    return 1 / (code + 1)
+
+
+def propose_pump_table(fits, nominal="tt", target=BANDWIDTH_TARGET, room=BANDWIDTH_ROOM):
+    """Pump code by N from the fits of every corner.
+
+    For each N the code puts the nominal corner's bandwidth nearest target, among the codes that keep
+    every corner inside room; failing that, the code with the least excursion outside room. Icp of a
+    code is the fit's icp_a, measured at the 4.0 GHz lock Vctrl.
+    """
+    from isetwin.characterise import pick_codes
+
+    if nominal not in fits:
+        raise ValueError(f"no fit of the {nominal} corner")
+    proposal = {}
+    for n in DIVIDERS:
+        kvco = {name: pick_codes(fit, n, table={d: 0 for d in DIVIDERS})["kvco"] for name, fit in fits.items()}
+
+        def bandwidths(code):
+            return {name: unity_gain_frequency(fitted_loop(fit, n, fit["icp_a"][code], kvco[name]))
+                    for name, fit in fits.items()}
+
+        def excursion(code):
+            worst = 0.0
+            for fc in bandwidths(code).values():
+                worst = max(worst, math.log(room[0] / fc), math.log(fc / room[1]))
+            return worst
+
+        def miss(code):
+            return abs(math.log(bandwidths(code)[nominal] / target))
+
+        inside = [code for code in ICP_CODES if excursion(code) <= 0]
+        code = min(inside, key=miss) if inside else min(ICP_CODES, key=excursion)
+        proposal[n] = {"code": code, "step": code_step(code), "bandwidths": bandwidths(code),
+                       "icp": fits[nominal]["icp_a"][code], "inside": bool(inside)}
+    return proposal

@@ -1,0 +1,87 @@
+"""Model bench: block characterisation at the corner, then the model (role model) or the transistor lock run (role lock)."""
+
+import json
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+from isetwin import characterise, model
+
+ROLES = ("model", "lock")
+
+
+def show(name, value):
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is {value}")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def band_figures(fit, codes):
+    """Span S and step D of the band that 4.0 GHz uses, and the lock point's worst margin for that band."""
+    band = codes["band"]
+    low, search, high = fit["vctrl_min"], fit["search_vctrl"], fit["vctrl_max"]
+    f_low = characterise.band_frequency(fit, band, low)
+    f_high = characterise.band_frequency(fit, band, high)
+    span = f_high / f_low - 1
+    position = (search - low) / (high - low)
+    lower = min(band, characterise.BANDS - 2)
+    step = (characterise.band_frequency(fit, lower + 1, search)
+            / characterise.band_frequency(fit, lower, search) - 1)
+    share = (characterise.band_frequency(fit, band, search) / f_low - 1) / span
+    return {"band_4g": band, "band_span_pct": 100 * span, "band_step_pct": 100 * step,
+            "search_share": position, "search_share_f": share,
+            "lock_room_pct": 100 * min(share * span, span * (1 - share) - step),
+            "vctrl_4g_v": codes["vctrl"], "kvco_4g_ghz_v": codes["kvco"] / 1e9}
+
+
+def characterisation_figures(fit, details):
+    figures = {"search_vctrl_v": fit["search_vctrl"], "vswing_v": fit["vswing_v"],
+               "cnode_ff": fit["cnode_f"] * 1e15, "qnode_fc": fit["vswing_v"] * fit["cnode_f"] * 1e15,
+               "pfd_reset_ps": fit["pfd_reset_s"] * 1e12, "div_delay_ps": fit["div_delay_s"] * 1e12,
+               "restart_offset_min_ps": fit["restart_offset_s"][0] * 1e12,
+               "restart_offset_max_ps": fit["restart_offset_s"][1] * 1e12,
+               "icp_unit_ua": fit["icp_a"][0] * 1e6, "icp_code15_ua": fit["icp_a"][15] * 1e6,
+               "f_low_ghz": fit["bands"][0]["f_hz"][0] / 1e9, "f_high_ghz": fit["bands"][-1]["f_hz"][-1] / 1e9}
+    mismatch = [abs(entry["up"] - entry["dn"]) / entry["icp"] for entry in details["pump"]]
+    figures["pump_mismatch_max_pct"] = 100 * max(mismatch)
+    return figures
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ROLES:
+        sys.exit(f"usage: python3 -m benches.model {'|'.join(ROLES)}")
+    role = sys.argv[1]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    corner = characterise.Corner.from_environment()
+    started = time.process_time()
+
+    fit, details, cpu = characterise.characterise(corner, folder / "characterisation")
+    characterise.write_fit(fit, folder / "fit.json")
+    (folder / "characterisation.json").write_text(json.dumps(details, indent=1, default=float) + "\n")
+    cpu_characterisation = sum(cpu.values())
+
+    codes = characterise.pick_codes(fit, 16)
+    for name, value in {**characterisation_figures(fit, details), **band_figures(fit, codes)}.items():
+        show(name, value)
+    show("characterise_cpu_s", cpu_characterisation)
+
+    if role == "model":
+        rows = model.corner_budget(fit, details)
+        for row in rows:
+            show(f"bw_n{row['n']}_mhz", row["fc"] / 1e6)
+            show(f"pm_n{row['n']}_deg", row["pm"])
+        show("bw_min_mhz", min(row["fc"] for row in rows) / 1e6)
+        show("bw_max_mhz", max(row["fc"] for row in rows) / 1e6)
+        show("pm_min_deg", min(row["pm"] for row in rows))
+    else:
+        from isetwin import lockrun
+        for name, value in lockrun.run(fit, folder / "lock").items():
+            show(name, float(value))
+
+    show(f"{role}_cpu_s", time.process_time() - started + cpu_characterisation)
+
+
+if __name__ == "__main__":
+    main()

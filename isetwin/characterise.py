@@ -1,0 +1,667 @@
+"""Block characterisation at one corner, the fit file, and the codes by the logic's own rule."""
+
+import json
+import os
+import re
+import resource
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+from isetwin import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+PUMP_TABLE = ROOT / "rtl" / "pump_table.svh"
+
+F_REF = 250e6
+T_REF = 1 / F_REF
+DIVIDERS = (10, 12, 14, 16)
+BANDS = 16
+CODES = 16
+
+# control range of a lock, as in the vco bench
+VCTRL_MIN, VCTRL_MAX = 0.25, 0.50
+
+# ring runs
+STEP = 2e-12
+SETTLE = 1.2e-9
+PERIODS = 3
+EXTRA_NODE_C = 1e-15
+
+KEYS = ("generated_by", "corner", "vdd", "temp", "rscale", "cscale", "wire_scale", "tref_s",
+        "vctrl_min", "vctrl_max", "search_vctrl", "bands", "icp_a", "r_ohm", "c1_f", "c2_f",
+        "pfd_reset_s", "div_delay_s", "restart_offset_s", "vswing_v", "cnode_f")
+
+SPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                         r"interrupted due to error|Timestep too small|no such command|"
+                         r"Unable to open input file|^Undefined parameter|Too (few|many) parameters for subcircuit",
+                         re.I | re.M)
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    rscale: float
+    cscale: float
+    wire_scale: float
+    header: Path
+    netlist: Path
+
+    @classmethod
+    def from_environment(cls, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [name for name in ("CORNER", "VDD", "TEMP", "RSCALE", "CSCALE", "WIRE_SCALE", "HEADER", "NETLIST")
+                   if not environ.get("SIGNOFF_" + name)]
+        if missing:
+            raise ValueError("not run by signoff: SIGNOFF_" + ", SIGNOFF_".join(missing) + " not set")
+        corner = cls(name=environ["SIGNOFF_CORNER"], vdd=float(environ["SIGNOFF_VDD"]),
+                     temp=float(environ["SIGNOFF_TEMP"]), rscale=float(environ["SIGNOFF_RSCALE"]),
+                     cscale=float(environ["SIGNOFF_CSCALE"]), wire_scale=float(environ["SIGNOFF_WIRE_SCALE"]),
+                     header=Path(environ["SIGNOFF_HEADER"]), netlist=Path(environ["SIGNOFF_NETLIST"]))
+        for path in (corner.header, corner.netlist):
+            if not path.is_file():
+                raise ValueError(f"{path}: no such file")
+        return corner
+
+
+# ngspice
+
+class Spice:
+    """Runs decks one at a time in one folder and keeps the CPU time they took."""
+
+    def __init__(self, corner, folder):
+        self.corner = corner
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.cpu = {}
+
+    def run(self, name, body, minutes=20):
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(f"* {name} at {self.corner.name}, characterisation of the model bench\n"
+                        f".include {self.corner.header}\n.include {self.corner.netlist}\n{body}\n.end\n")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(log, "w") as out:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=out,
+                                  stderr=subprocess.STDOUT, timeout=60 * minutes)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu[name] = self.cpu.get(name, 0.0) + (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+        # ngspice can stop on an error and still exit 0
+        text = log.read_text(errors="replace")
+        errors = [line for line in text.splitlines() if SPICE_ERROR.search(line)]
+        if done.returncode != 0 or errors or "run_done" not in text:
+            reason = errors[0] if errors else f"exit code {done.returncode}, no end marker"
+            raise RuntimeError(f"{log}: {reason.strip()}")
+        return text
+
+    def table(self, name, need=()):
+        return measure.read_table(self.folder / name, need=need)
+
+
+def printed(text, name):
+    """Value of an `echo name = value` line in a log."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.M)
+    if not found:
+        raise ValueError(f"no line '{name} = ' in the log")
+    value = float(found[-1])
+    if not np.isfinite(value):
+        raise ValueError(f"{name} is {value}")
+    return value
+
+
+# ring
+
+RING = """\
+.param level={level} b0v=1 b1v=1 b2v=1 b3v=1 cextra=0
+Vdd vdd 0 {{vdd}}
+
+* vctrl through the filter's shunt capacitor
+Vctrl vsrc 0 {{level}}
+Rctrl vsrc vctrl 100
+Cctrl vctrl 0 {{0.3p*cscale}}
+
+* band code through 1 kohm
+Vb0 b0s 0 {{b0v*vdd}}
+Vb1 b1s 0 {{b1v*vdd}}
+Vb2 b2s 0 {{b2v*vdd}}
+Vb3 b3s 0 {{b3v*vdd}}
+Rb0 b0s band0 1k
+Rb1 b1s band1 1k
+Rb2 b2s band2 1k
+Rb3 b3s band3 1k
+
+* ring with its loads as in the loop
+Xbias vctrl vbn vbp vdd 0 vcobias
+Xr0 r3n r3p r0p r0n vbn vbp band0 band1 band2 band3 vdd 0 delaycell
+Xr1 r0p r0n r1p r1n vbn vbp band0 band1 band2 band3 vdd 0 delaycell
+Xr2 r1p r1n r2p r2n vbn vbp band0 band1 band2 band3 vdd 0 delaycell
+Xr3 r2p r2n r3p r3n vbn vbp band0 band1 band2 band3 vdd 0 delaycell
+Xstrike r0p r0n r1p r1n r2p r2n r3p r3n trip vdd 0 strike
+Xd2s r3p r3n clk clkb vdd 0 d2s
+
+* Only the delay line's first stage loads the ring, so two stages stand in for the line.
+Xline r3p r3n line1p line1n vbn vbp band0 band1 band2 band3 vdd 0 delaycell
+Xline2 line1p line1n line2p line2n vbn vbp band0 band1 band2 band3 vdd 0 delaycell
+
+* clk into the divider, both outputs into the first stage of the clock mux
+Rrst rst 0 1k
+Xtspc clk rst half halfb vdd 0 tspc
+Xmux clk muxa vdd 0 clkmux_stage r=2k
+Xmuxb clkb muxb vdd 0 clkmux_stage r=2k
+
+* extra load on every ring node, for the node capacitance
+Cx0p r0p 0 {{cextra}}
+Cx0n r0n 0 {{cextra}}
+Cx1p r1p 0 {{cextra}}
+Cx1n r1n 0 {{cextra}}
+Cx2p r2p 0 {{cextra}}
+Cx2n r2n 0 {{cextra}}
+Cx3p r3p 0 {{cextra}}
+Cx3n r3n 0 {{cextra}}
+{extra}
+.ic v(r0p)={{vdd}} v(r0n)={{vdd-0.3}} v(r2p)={{vdd}} v(r2n)={{vdd-0.3}}
+.options method=trap
+* A weak shunt gives the devices' floating internal nodes a DC path, so every operating point converges.
+.options rshunt=1e14
+"""
+
+RING_SAVED = "v(r3p) v(r3n) v(r0p) v(r0n)"
+
+
+@dataclass(frozen=True)
+class RingPoint:
+    band: int
+    vctrl: float
+    stop: float
+    cextra: float = 0.0
+
+
+def ring_control(points, saved=RING_SAVED, step=STEP):
+    lines = [".control", "set wr_vecnames", "set wr_singlescale"]
+    for index, point in enumerate(points):
+        bits = [(point.band >> bit) & 1 for bit in range(4)]
+        lines += [f"alterparam level = {point.vctrl:.6f}", f"alterparam cextra = {point.cextra:.4g}"]
+        lines += [f"alterparam b{bit}v = {value}" for bit, value in enumerate(bits)]
+        lines += ["reset", f"save {saved}", f"tran {step:.3g} {point.stop:.4g} 0 {step:.3g}",
+                  f"wrdata ring_{index}.dat {saved}", "destroy all"]
+    lines += ["echo run_done", ".endc"]
+    return "\n".join(lines)
+
+
+def ring_deck(points, level=VCTRL_MIN, extra="", saved=RING_SAVED, step=STEP):
+    return RING.format(level=level, extra=extra) + ring_control(points, saved, step)
+
+
+def ring_frequency(t, diff, start):
+    """Mean frequency of the differential ring output over the whole periods after start."""
+    edges = measure.crossings(t, diff, 0.0, "rise")
+    edges = edges[edges >= start]
+    if edges.size < PERIODS + 1:
+        raise ValueError(f"{max(edges.size - 1, 0)} whole periods after {start:g} s, need {PERIODS}")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def ring_point(data, stop):
+    t = data["time"]
+    if t[-1] < 0.999 * stop:
+        raise ValueError(f"ring run ended at {t[-1]:.4g} s, before {stop:.4g} s")
+    frequency = ring_frequency(t, data["v(r3p)"] - data["v(r3n)"], SETTLE)
+    node = data["v(r0p)"][t >= SETTLE]
+    return {"f": frequency, "swing": float(node.max() - node.min())}
+
+
+def run_ring(spice, name, points):
+    """Frequency and swing at each point, one ngspice run; a point short of periods is run again longer."""
+    spice.run(name, ring_deck(points))
+    results, again = [], []
+    for index, point in enumerate(points):
+        try:
+            results.append(ring_point(spice.table(f"ring_{index}.dat", need=["v(r3p)", "v(r3n)", "v(r0p)"]),
+                                      point.stop))
+        except ValueError as error:
+            if "whole periods" not in str(error):
+                raise
+            results.append(None)
+            again.append(index)
+    if again:
+        longer = [RingPoint(points[i].band, points[i].vctrl, 2.5 * points[i].stop, points[i].cextra) for i in again]
+        spice.run(name + "_again", ring_deck(longer))
+        for index, (slot, point) in enumerate(zip(again, longer)):
+            results[slot] = ring_point(spice.table(f"ring_{index}.dat"), point.stop)
+    return results
+
+
+def stop_for(frequency):
+    return SETTLE + (PERIODS + 1.3) / frequency
+
+
+def measure_bands(spice, levels):
+    """Ring frequency of every band at each Vctrl level."""
+    # The slowest and fastest bands first, so each run's length can follow its period.
+    ends = run_ring(spice, "ring_ends", [RingPoint(0, levels[0], SETTLE + 4.3 / 0.8e9),
+                                         RingPoint(BANDS - 1, levels[0], SETTLE + 4.3 / 2e9)])
+    period_low, period_high = 1 / ends[0]["f"], 1 / ends[1]["f"]
+
+    points = []
+    for band in range(BANDS):
+        period = period_low + (period_high - period_low) * band / (BANDS - 1)
+        points += [RingPoint(band, level, stop_for(1 / period)) for level in levels]
+    results = run_ring(spice, "ring_bands", points)
+
+    bands = []
+    for band in range(BANDS):
+        chunk = results[band * len(levels):(band + 1) * len(levels)]
+        bands.append({"band": band, "vctrl": [float(v) for v in levels], "f_hz": [point["f"] for point in chunk],
+                      "swing_v": [point["swing"] for point in chunk]})
+    return bands
+
+
+def node_capacitance(f_bare, f_loaded, extra):
+    """Ring node capacitance from the frequency with and without extra on every node (f C constant)."""
+    if not f_bare > f_loaded > 0:
+        raise ValueError(f"extra load did not slow the ring: {f_bare:g} Hz bare, {f_loaded:g} Hz loaded")
+    return extra * f_loaded / (f_bare - f_loaded)
+
+
+# pump
+
+PUMP = """\
+.param code=0 vc={vctrl}
+Vdd vdd 0 {{vdd}}
+
+* switch requests through 200 ohm with 20 ps edges: UP alone, then DN alone
+Vup ups 0 pwl(0 0 {t1} 0 {t1e} {{vdd}} {t2} {{vdd}} {t2e} 0)
+Vupb upbs 0 pwl(0 {{vdd}} {t1} {{vdd}} {t1e} 0 {t2} 0 {t2e} {{vdd}})
+Vdn dns 0 pwl(0 0 {t3} 0 {t3e} {{vdd}} {t4} {{vdd}} {t4e} 0)
+Vdnb dnbs 0 pwl(0 {{vdd}} {t3} {{vdd}} {t3e} 0 {t4} 0 {t4e} {{vdd}})
+Rup ups up 200
+Rupb upbs upb 200
+Rdn dns dn 200
+Rdnb dnbs dnb 200
+
+* code and controls through 1 kohm
+Vi0 i0s 0 {{vdd*(code%2)}}
+Vi1 i1s 0 {{vdd*(floor(code/2)%2)}}
+Vi2 i2s 0 {{vdd*(floor(code/4)%2)}}
+Vi3 i3s 0 {{vdd*(floor(code/8)%2)}}
+Ri0 i0s icp0 1k
+Ri1 i1s icp1 1k
+Ri2 i2s icp2 1k
+Ri3 i3s icp3 1k
+Roff off 0 1k
+Rpre preset 0 1k
+
+* vctrl held through a sense resistor, with the filter and the ring bias as its load
+Vc vcs 0 {{vc}}
+Rsense vcs vctrl 10
+Xdut up upb dn dnb off preset icp0 icp1 icp2 icp3 vctrl vdd 0 pump
+Xfilter vctrl 0 filter
+Xbias vctrl vbn vbp vdd 0 vcobias
+.options method=trap
+"""
+
+PUMP_TIMES = {"t1": 0.3e-9, "t2": 1.3e-9, "t3": 1.6e-9, "t4": 2.6e-9, "stop": 2.8e-9}
+PUMP_WINDOWS = {"up": (0.75e-9, 1.3e-9), "dn": (2.05e-9, 2.6e-9)}
+
+
+def pump_deck(cases):
+    """cases: (code, vctrl) pairs; each run writes the sense current to pump_K.dat."""
+    times = {name: f"{value:.4g}" for name, value in PUMP_TIMES.items()}
+    times.update({name + "e": f"{PUMP_TIMES[name] + 20e-12:.4g}" for name in ("t1", "t2", "t3", "t4")})
+    lines = [PUMP.format(vctrl=cases[0][1], **times), ".control", "set wr_vecnames", "set wr_singlescale"]
+    for index, (code, vctrl) in enumerate(cases):
+        lines += [f"alterparam code = {code}", f"alterparam vc = {vctrl:.6f}", "reset", "save v(vcs) v(vctrl)",
+                  f"tran 2p {PUMP_TIMES['stop']:.4g} 0 5p", f"wrdata pump_{index}.dat v(vcs) v(vctrl)", "destroy all"]
+    lines += ["echo run_done", ".endc"]
+    return "\n".join(lines)
+
+
+def window_mean(t, v, start, stop):
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 3 or t[-1] < stop:
+        raise ValueError(f"too few samples from {start:g} to {stop:g} s")
+    return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def pump_currents(data):
+    """UP and DN current into vctrl, both positive for a working pump."""
+    t = data["time"]
+    into = (data["v(vcs)"] - data["v(vctrl)"]) / 10.0
+    up = -window_mean(t, into, *PUMP_WINDOWS["up"])
+    down = window_mean(t, into, *PUMP_WINDOWS["dn"])
+    # the sense current is vcs to vctrl, so an UP pulse pulls it negative
+    return up, down
+
+
+def measure_pump(spice, name, cases):
+    spice.run(name, pump_deck(cases))
+    results = []
+    for index, _ in enumerate(cases):
+        up, down = pump_currents(spice.table(f"pump_{index}.dat", need=["v(vcs)", "v(vctrl)"]))
+        if not (up > 0 and down > 0):
+            raise ValueError(f"pump case {cases[index]}: UP {up:g} A, DN {down:g} A, both must be positive")
+        results.append({"up": up, "dn": down, "icp": 0.5 * (up + down)})
+    return results
+
+
+PRESET = """\
+Vdd vdd 0 {vdd}
+Ri0 icp0 0 1k
+Ri1 icp1 0 1k
+Ri2 icp2 0 1k
+Ri3 icp3 0 1k
+Roff off 0 1k
+Vpre pres 0 {vdd}
+Rpre pres preset 1k
+Vup up 0 0
+Vupb upb 0 {vdd}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+Xdut up upb dn dnb off preset icp0 icp1 icp2 icp3 vctrl vdd 0 pump
+Xfilter vctrl 0 filter
+Xbias vctrl vbn vbp vdd 0 vcobias
+.options rshunt=1e14
+.control
+op
+let preset_v = v(vctrl)
+echo "preset_v = $&preset_v"
+echo run_done
+.endc
+"""
+
+
+def preset_level(spice):
+    return printed(spice.run("preset", PRESET), "preset_v")
+
+
+# divider and PFD
+
+DIVIDER = """\
+.param phase=0 vc={vctrl}
+Vdd vdd 0 {{vdd}}
+
+* ring clock at N times the reference, 20 ps edges through 200 ohm
+Vclk clks 0 pulse(0 {{vdd}} {{{first_clock}+phase}} 20p 20p {half_clock} {clock_period})
+Rclk clks clk 200
+
+* reference: the first edge releases the dividers, the second is compared with the first divided edge
+Vref refs 0 pulse(0 {{vdd}} {ref_first} 20p 20p {ref_half} {ref_period})
+Rref refs ref 200
+
+* N = 16, no restart after the first edge
+Rn0 vdd n0 1k
+Rn1 vdd n1 1k
+Rrest restart 0 1k
+
+Xtspc clk rstdiv half halfb vdd 0 tspc
+Xcount half ref restart n0 n1 div rstdiv vdd 0 counter
+Xpfd ref div rstdiv up upb dn dnb vdd 0 pfd
+Rarm arm 0 1k
+Rhold hold 0 1k
+Rclr clr 0 1k
+Xpulse up dn arm hold clr upw dnw off vdd 0 pulsedet
+Ri0 vdd icp0 1k
+Ri1 vdd icp1 1k
+Ri2 icp2 0 1k
+Ri3 icp3 0 1k
+Rpre preset 0 1k
+Vc vcs 0 {{vc}}
+Rsense vcs vctrl 10
+Xpump up upb dn dnb off preset icp0 icp1 icp2 icp3 vctrl vdd 0 pump
+Xfilter vctrl 0 filter
+Xbias vctrl vbn vbp vdd 0 vcobias
+
+* dividers held in restart until the first reference edge
+.ic v(xcount.held)={{vdd}} v(rstdiv)={{vdd}}
+.options method=trap reltol=1e-3 rshunt=1e9
+"""
+
+DIVIDER_SAVED = "v(clk) v(half) v(ref) v(div) v(up) v(dn) v(rstdiv)"
+
+
+def divider_deck(vctrl, phases, n=16):
+    clock_period = T_REF / n
+    values = {"vctrl": vctrl, "first_clock": f"{0.1e-9:.4g}", "half_clock": f"{clock_period / 2 - 20e-12:.6g}",
+              "clock_period": f"{clock_period:.6g}", "ref_first": f"{0.3e-9:.4g}",
+              "ref_half": f"{T_REF / 2 - 20e-12:.6g}", "ref_period": f"{T_REF:.6g}"}
+    stop = 0.3e-9 + T_REF + 0.6e-9
+    lines = [DIVIDER.format(**values), ".control", "set wr_vecnames", "set wr_singlescale"]
+    for index, phase in enumerate(phases):
+        lines += [f"alterparam phase = {phase:.6g}", "reset", f"save {DIVIDER_SAVED}",
+                  f"tran 2p {stop:.4g} 0 2p", f"wrdata divider_{index}.dat {DIVIDER_SAVED}", "destroy all"]
+    lines += ["echo run_done", ".endc"]
+    return "\n".join(lines), stop
+
+
+def divider_figures(data, vdd, stop):
+    """Divider delay, restart offset and PFD reset pulse from one restart run."""
+    t = data["time"]
+    if t[-1] < 0.999 * stop:
+        raise ValueError(f"divider run ended at {t[-1]:.4g} s, before {stop:.4g} s")
+    level = vdd / 2
+    ref = measure.crossings(t, data["v(ref)"], level, "rise")
+    div = measure.crossings(t, data["v(div)"], level, "rise")
+    clock = measure.crossings(t, data["v(clk)"], level, "rise")
+    half_falls = measure.crossings(t, data["v(half)"], level, "fall")
+    if ref.size < 2:
+        raise ValueError("fewer than two reference edges")
+    div = div[div > ref[0] + T_REF / 2]
+    if div.size == 0:
+        raise ValueError("no divided edge after the restart")
+    first = div[0]
+
+    # the clock edge that toggled the TSPC output low, then the divided edge it caused
+    half_fall = half_falls[half_falls < first]
+    if half_fall.size == 0:
+        raise ValueError("no TSPC edge before the divided edge")
+    clock_edge = clock[clock < half_fall[-1]]
+    if clock_edge.size == 0:
+        raise ValueError("no clock edge before the TSPC edge")
+
+    # PFD: the later input's output pulse lasts only the reset delay
+    up_rise = measure.crossings(t, data["v(up)"], level, "rise")
+    up_fall = measure.crossings(t, data["v(up)"], level, "fall")
+    dn_rise = measure.crossings(t, data["v(dn)"], level, "rise")
+    dn_fall = measure.crossings(t, data["v(dn)"], level, "fall")
+    compare = min(ref[1], first)
+    widths = []
+    for rises, falls in ((up_rise, up_fall), (dn_rise, dn_fall)):
+        rises = rises[rises > compare - 0.1e-9]
+        if rises.size == 0:
+            raise ValueError("no PFD output pulse at the first comparison")
+        falls = falls[falls > rises[0]]
+        if falls.size == 0:
+            raise ValueError("PFD output pulse does not end")
+        widths.append(falls[0] - rises[0])
+    return {"div_delay": first - clock_edge[-1], "restart_offset": first - ref[1], "pfd_reset": min(widths)}
+
+
+def measure_divider(spice, vdd, vctrl, phases):
+    deck, stop = divider_deck(vctrl, phases)
+    spice.run("divider", deck)
+    return [divider_figures(spice.table(f"divider_{index}.dat", need=DIVIDER_SAVED.split()), vdd, stop)
+            for index, _ in enumerate(phases)]
+
+
+# band curves and the logic's rule
+
+def band_curve(fit, band):
+    entry = fit["bands"][band]
+    vctrl = np.asarray(entry["vctrl"], dtype=float)
+    f = np.asarray(entry["f_hz"], dtype=float)
+    if vctrl.size < 2 or vctrl.size != f.size:
+        raise ValueError(f"band {band}: need matching vctrl and f_hz lists of two or more points")
+    if np.any(np.diff(vctrl) <= 0) or np.any(np.diff(f) <= 0):
+        raise ValueError(f"band {band}: frequency must rise with vctrl")
+    return PchipInterpolator(vctrl, f, extrapolate=False)
+
+
+def band_frequency(fit, band, vctrl):
+    value = band_curve(fit, band)(vctrl)
+    if not np.all(np.isfinite(value)):
+        raise ValueError(f"vctrl {vctrl} outside the fitted range of band {band}")
+    return float(value) if np.ndim(value) == 0 else value
+
+
+def band_kvco(fit, band, vctrl):
+    return float(band_curve(fit, band).derivative()(vctrl))
+
+
+def vctrl_for(fit, band, target_hz):
+    """Vctrl at which the band runs at target_hz."""
+    entry = fit["bands"][band]
+    low, high = entry["vctrl"][0], entry["vctrl"][-1]
+    curve = band_curve(fit, band)
+    if not curve(low) <= target_hz <= curve(high):
+        raise ValueError(f"{target_hz / 1e9:.4f} GHz outside band {band}: "
+                         f"{curve(low) / 1e9:.4f} to {curve(high) / 1e9:.4f} GHz")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if curve(middle) < target_hz:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def search_band(fit, target_hz):
+    """Band search as the logic runs it: sign-only trials from the top bit at the search point.
+
+    Each trial keeps its bit when the ring is still slow of the target, so the search ends on the
+    band just below the target there. Raises when even band 15 is slow or band 0 is fast.
+    """
+    search = fit["search_vctrl"]
+    slow = [band_frequency(fit, band, search) < target_hz for band in range(BANDS)]
+    if slow[BANDS - 1]:
+        raise ValueError(f"calibration fails: band 15 is slow of {target_hz / 1e9:.4f} GHz at the search point")
+    if not slow[0]:
+        raise ValueError(f"calibration fails: band 0 is fast of {target_hz / 1e9:.4f} GHz at the search point")
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if slow[band | bit]:
+            band |= bit
+    return band
+
+
+def pump_table(path=PUMP_TABLE):
+    """Pump code by N from the register's reset values."""
+    text = Path(path).read_text()
+    table = {}
+    for n in DIVIDERS:
+        found = re.findall(rf"^\s*localparam\s+logic\s*\[3:0\]\s*ICP_N{n}\s*=\s*4'd(\d+)\s*;", text, re.M)
+        if len(found) != 1:
+            raise ValueError(f"{path}: need exactly one ICP_N{n} line, found {len(found)}")
+        code = int(found[0])
+        if not 0 <= code < CODES:
+            raise ValueError(f"{path}: ICP_N{n} = {code} outside 0 to 15")
+        table[n] = code
+    return table
+
+
+def pick_codes(fit, n, target_hz=None, table=None):
+    """Band, N code, pump code and the fitted Vctrl for a lock at target_hz (N times the reference by default)."""
+    if n not in DIVIDERS:
+        raise ValueError(f"N must be one of {DIVIDERS}, not {n}")
+    target = n * fit["tref_s"] ** -1 if target_hz is None else float(target_hz)
+    table = pump_table() if table is None else table
+    band = search_band(fit, target)
+    vctrl = vctrl_for(fit, band, target)
+    code = table[n]
+    return {"n": n, "n_code": DIVIDERS.index(n), "band": band, "icp_code": code, "target_hz": target,
+            "vctrl": vctrl, "kvco": band_kvco(fit, band, vctrl),
+            "f_search": band_frequency(fit, band, fit["search_vctrl"])}
+
+
+# fit file
+
+def check_fit(fit):
+    missing = [key for key in KEYS if key not in fit]
+    if missing:
+        raise ValueError(f"fit file lacks {missing}")
+    if len(fit["bands"]) != BANDS or [entry["band"] for entry in fit["bands"]] != list(range(BANDS)):
+        raise ValueError("fit file needs bands 0 to 15 in order")
+    if len(fit["icp_a"]) != CODES or not all(value > 0 for value in fit["icp_a"]):
+        raise ValueError("fit file needs 16 positive pump currents")
+    if not fit["vctrl_min"] <= fit["search_vctrl"] <= fit["vctrl_max"]:
+        raise ValueError("search point outside the control range")
+    for band in range(BANDS):
+        band_curve(fit, band)
+    for key in ("tref_s", "r_ohm", "c1_f", "c2_f", "pfd_reset_s", "div_delay_s", "vswing_v", "cnode_f"):
+        if not fit[key] > 0:
+            raise ValueError(f"{key} must be positive, got {fit[key]}")
+    low, high = fit["restart_offset_s"]
+    if not low <= high:
+        raise ValueError("restart_offset_s must be [min, max]")
+    return fit
+
+
+def read_fit(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such fit file")
+    try:
+        fit = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path}: not JSON ({error})") from None
+    return check_fit(fit)
+
+
+def write_fit(fit, path):
+    check_fit(fit)
+    Path(path).write_text(json.dumps(fit, indent=1) + "\n")
+
+
+# whole characterisation
+
+def characterise(corner, folder):
+    """Measure every block the model needs at the corner; returns the fit and the CPU time by run."""
+    spice = Spice(corner, folder)
+    search = preset_level(spice)
+    if not VCTRL_MIN < search < VCTRL_MAX:
+        raise ValueError(f"preset level {search:.4f} V outside the control range")
+    levels = [VCTRL_MIN, search, VCTRL_MAX]
+    bands = measure_bands(spice, levels)
+
+    fit = {
+        "generated_by": f"benches/model.py characterisation, corner {corner.name}",
+        "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "rscale": corner.rscale,
+        "cscale": corner.cscale, "wire_scale": corner.wire_scale, "tref_s": T_REF,
+        "vctrl_min": VCTRL_MIN, "vctrl_max": VCTRL_MAX, "search_vctrl": search,
+        "bands": [{"band": entry["band"], "vctrl": entry["vctrl"], "f_hz": entry["f_hz"]} for entry in bands],
+        "r_ohm": 10e3 * corner.rscale, "c1_f": 12e-12 * corner.cscale, "c2_f": 0.3e-12 * corner.cscale,
+    }
+
+    # lock point of 4.0 GHz: node capacitance and swing there
+    top = pick_codes(fit, 16)
+    stop = stop_for(0.8 * top["target_hz"])
+    bare, loaded = run_ring(spice, "ring_node", [RingPoint(top["band"], top["vctrl"], stop),
+                                                RingPoint(top["band"], top["vctrl"], stop, EXTRA_NODE_C)])
+    fit["cnode_f"] = node_capacitance(bare["f"], loaded["f"], EXTRA_NODE_C)
+    fit["vswing_v"] = bare["swing"]
+
+    # pump: every code at the 4.0 GHz lock point, then the table's codes at each N's lock point
+    table = pump_table()
+    locks = {n: pick_codes(fit, n) for n in DIVIDERS}
+    cases = [(code, top["vctrl"]) for code in range(CODES)] + [(table[n], locks[n]["vctrl"]) for n in DIVIDERS]
+    pump = measure_pump(spice, "pump", cases)
+    fit["icp_a"] = [entry["icp"] for entry in pump[:CODES]]
+
+    # dividers and PFD over four clock phases
+    phases = [k * T_REF / 16 / 4 for k in range(4)]
+    divider = measure_divider(spice, corner.vdd, top["vctrl"], phases)
+    offsets = [entry["restart_offset"] for entry in divider]
+    fit["div_delay_s"] = float(np.mean([entry["div_delay"] for entry in divider]))
+    fit["restart_offset_s"] = [min(offsets), max(offsets)]
+    fit["pfd_reset_s"] = float(np.mean([entry["pfd_reset"] for entry in divider]))
+
+    details = {"bands": bands, "ring_4g": {"band": top["band"], "vctrl": top["vctrl"], "f_bare": bare["f"],
+                                           "f_loaded": loaded["f"]},
+               "pump": [{"code": code, "vctrl": vctrl, **entry} for (code, vctrl), entry in zip(cases, pump)],
+               "divider": divider, "locks": locks}
+    return check_fit(fit), details, spice.cpu
