@@ -6,13 +6,10 @@ import random
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
 from scipy.optimize import brentq
 
-from isetwin import model
+from isetwin import characterise, model
 
-FIT_KEYS = ("corner", "tref_s", "vctrl_min", "vctrl_max", "search_vctrl", "bands", "icp_a",
-            "r_ohm", "c1_f", "c2_f", "pfd_reset_s")
 DIVIDERS = model.DIVIDERS
 
 
@@ -33,42 +30,12 @@ def load_fit(source):
 
 
 def check_fit(fit):
-    missing = [key for key in FIT_KEYS if key not in fit]
-    if missing:
-        raise ValueError(f"fit lacks {missing}")
-    for key in ("tref_s", "r_ohm", "c1_f", "c2_f", "pfd_reset_s"):
-        if not (isinstance(fit[key], (int, float)) and fit[key] > 0):
-            raise ValueError(f"fit {key} must be a positive number, got {fit[key]!r}")
+    characterise.check_fit(fit)
     if not fit["vctrl_min"] < fit["search_vctrl"] < fit["vctrl_max"]:
         raise ValueError("fit search_vctrl must lie inside vctrl_min to vctrl_max")
-    if len(fit["icp_a"]) != 16 or not all(i > 0 for i in fit["icp_a"]):
-        raise ValueError("fit icp_a must hold 16 positive currents")
-    if [band.get("band") for band in fit["bands"]] != list(range(16)):
-        raise ValueError("fit bands must be bands 0 to 15 in order")
-    for band in fit["bands"]:
-        v, f = np.asarray(band["vctrl"], float), np.asarray(band["f_hz"], float)
-        if len(v) < 2 or v.shape != f.shape:
-            raise ValueError(f"band {band['band']}: vctrl and f_hz must be equal lists of two or more")
-        if np.any(np.diff(v) <= 0) or np.any(np.diff(f) <= 0) or np.any(f <= 0):
-            raise ValueError(f"band {band['band']}: vctrl and f_hz must rise together")
     threshold = fit.get("pulse_threshold_s")
     if threshold is not None and not threshold > fit["pfd_reset_s"]:
         raise ValueError("fit pulse_threshold_s must exceed pfd_reset_s")
-
-
-def band_frequency(fit, band, vctrl):
-    """Ring frequency and its slope at vctrl, piecewise linear through the band's points."""
-    v = np.asarray(fit["bands"][band]["vctrl"], float)
-    f = np.asarray(fit["bands"][band]["f_hz"], float)
-    i = int(np.clip(np.searchsorted(v, vctrl) - 1, 0, len(v) - 2))
-    slope = (f[i + 1] - f[i]) / (v[i + 1] - v[i])
-    return f[i] + slope * (vctrl - v[i]), slope
-
-
-def search_band(fit, target_hz):
-    """The band the search must end on: the highest one below the target at the search point."""
-    below = [b for b in range(16) if band_frequency(fit, b, fit["search_vctrl"])[0] < target_hz]
-    return max(below) if below else None
 
 
 def pulse_threshold(fit):
@@ -120,9 +87,15 @@ class LoopSim:
         self.flags = Flags()
         self.edges = []
         self.restart_offsets = []
+        self.curves = [characterise.band_curve(self.fit, band) for band in range(16)]
+        self.slopes = [curve.derivative() for curve in self.curves]
+
+    def _on_curve(self, band):
+        low, high = self.curves[band].x[0], self.curves[band].x[-1]
+        return min(max(self.state.v2, low), high)
 
     def frequency(self, band):
-        return band_frequency(self.fit, band, self.state.v2)[0]
+        return float(self.curves[band](self._on_curve(band)))
 
     def kick(self, cycles):
         """Ring phase step; the clock detector flags a step above T/8."""
@@ -131,7 +104,10 @@ class LoopSim:
             self.flags.ckf = True
 
     def _linear(self, controls, icp):
-        f0, kvco = band_frequency(self.fit, controls.band, self.state.v2)
+        v = self._on_curve(controls.band)
+        f0 = float(self.curves[controls.band](v)) + float(self.slopes[controls.band](v)) * (self.state.v2 - v)
+        # a PCHIP end slope can come out as zero, and model.Loop needs a positive KVCO
+        kvco = max(float(self.slopes[controls.band](v)), 1.0)
         return model.Loop(icp=icp, kvco=kvco, n=controls.n, r=self.fit["r_ohm"], c1=self.fit["c1_f"],
                           c2=self.fit["c2_f"], f_ref=1 / self.fit["tref_s"], f0=f0, v0=self.state.v2)
 

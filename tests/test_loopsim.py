@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from isetwin import loopsim
+from isetwin import characterise, loopsim
 
 CASES = Path(__file__).parent / "cases"
 TREF = 4e-9
@@ -24,26 +24,11 @@ def preset_loop(fit, band, share):
 
 # fit file
 
-def test_band_frequency_interpolates(fit):
-    points = fit["bands"][7]
-    v, f = points["vctrl"], points["f_hz"]
-    assert loopsim.band_frequency(fit, 7, v[1])[0] == pytest.approx(f[1], rel=1e-12)
-    middle, slope = loopsim.band_frequency(fit, 7, (v[1] + v[2]) / 2)
-    assert middle == pytest.approx((f[1] + f[2]) / 2, rel=1e-12)
-    assert slope == pytest.approx((f[2] - f[1]) / (v[2] - v[1]), rel=1e-12)
-
-
-def test_search_band_is_just_below_target(fit):
-    band = loopsim.search_band(fit, 4.0e9)
-    at = [loopsim.band_frequency(fit, b, fit["search_vctrl"])[0] for b in (band, band + 1)]
-    assert at[0] < 4.0e9 < at[1]
-    assert loopsim.search_band(fit, 1.0e9) is None
-
-
 @pytest.mark.parametrize("garble", [
     lambda f: f.pop("bands"),
     lambda f: f.pop("tref_s"),
     lambda f: f.update(search_vctrl=f["vctrl_max"] + 0.1),
+    lambda f: f.update(search_vctrl=f["vctrl_min"]),
     lambda f: f.update(icp_a=f["icp_a"][:15]),
     lambda f: f.update(icp_a=[-i for i in f["icp_a"]]),
     lambda f: f.update(c2_f=0),
@@ -71,7 +56,7 @@ def test_unreadable_fit_file_fails(tmp_path):
 
 def test_restart_places_divided_edges(fit):
     loop, controls = preset_loop(fit, 12, 0.4)
-    f = loopsim.band_frequency(fit, 12, fit["search_vctrl"])[0]
+    f = characterise.band_frequency(fit, 12, fit["search_vctrl"])
     for _ in range(20):
         loop.step(controls, TREF)
         controls.restart = False
@@ -83,7 +68,8 @@ def test_restart_places_divided_edges(fit):
 
 @pytest.mark.parametrize("share", [0.0, 0.999])
 def test_trial_sign_from_either_offset(fit, share):
-    slow, fast = loopsim.search_band(fit, 4.0e9), loopsim.search_band(fit, 4.0e9) + 1
+    slow = characterise.search_band(fit, 4.0e9)
+    fast = slow + 1
     for band, wide in ((slow, "upw"), (fast, "dnw")):
         loop, controls = preset_loop(fit, band, share)
         seen = []
@@ -98,7 +84,7 @@ def test_trial_sign_from_either_offset(fit, share):
 
 def test_pump_charge_of_one_up_pulse(fit):
     loop = loopsim.LoopSim(fit, random.Random(1), restart_share=0.5)
-    band = loopsim.search_band(fit, 3.0e9)
+    band = characterise.search_band(fit, 3.0e9)
     controls = loopsim.Controls(band=band, nsel=3, icp=3, preset=False, restart=True)
     charge = fit["c1_f"] * loop.state.v1 + fit["c2_f"] * loop.state.v2
     loop.step(controls, TREF)
@@ -119,7 +105,7 @@ def test_hold_keeps_the_charge(fit):
 
 def test_closed_loop_locks_at_n_times_reference(fit):
     loop = loopsim.LoopSim(fit, random.Random(3))
-    controls = loopsim.Controls(band=loopsim.search_band(fit, 3.5e9), nsel=2, icp=3, preset=False, restart=True)
+    controls = loopsim.Controls(band=characterise.search_band(fit, 3.5e9), nsel=2, icp=3, preset=False, restart=True)
     for _ in range(400):
         loop.step(controls, TREF)
         controls.restart = False

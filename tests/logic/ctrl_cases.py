@@ -4,7 +4,7 @@ import copy
 
 import cocotb
 
-from isetwin import loopsim
+from isetwin import characterise, loopsim
 from isetwin.logicsim import BANDS, ERROR, N_CODES, ROOT, TARGET, TileBench, report
 
 F_REF = 250e6
@@ -56,7 +56,7 @@ async def cold_start(bench, steps=COLD_START_STEPS):
 def right_bands(fit, target):
     """Bands a search may end on: just below the target at the search point, within the trial's resolution."""
     def at_search(band):
-        return loopsim.band_frequency(fit, band, fit["search_vctrl"])[0]
+        return characterise.band_frequency(fit, band, fit["search_vctrl"])
     return [b for b in range(16) if at_search(b) < target * (1 + RESOLUTION)
             and (b == 15 or at_search(b + 1) > target * (1 - RESOLUTION))]
 
@@ -155,8 +155,8 @@ async def band_search_case(dut, corner):
     target = 16 * F_REF
     for band in range(16):
         # put the target halfway between this band and the next at the search point
-        low = loopsim.band_frequency(base, band, base["search_vctrl"])[0]
-        high = loopsim.band_frequency(base, band + 1, base["search_vctrl"])[0] if band < 15 else low * 1.06
+        low = characterise.band_frequency(base, band, base["search_vctrl"])
+        high = characterise.band_frequency(base, band + 1, base["search_vctrl"]) if band < 15 else low * 1.06
         fit = scaled(base, target / (low * high) ** 0.5)
         bench = TileBench(dut, fit, 100 + band)
         done = await cold_start(bench)
@@ -188,7 +188,7 @@ async def trial_resolution(dut):
     base, source = corner_fit("tt")
     target = 16 * F_REF
     for band in (3, 8, 12):
-        at_search = loopsim.band_frequency(base, band, base["search_vctrl"])[0]
+        at_search = characterise.band_frequency(base, band, base["search_vctrl"])
         for side, expected in ((+1, band), (-1, band - 1)):
             for share in (0.0, 0.999):
                 fit = scaled(base, target / (at_search * (1 + side * 0.015)))
@@ -208,7 +208,7 @@ async def unreachable_above(dut):
     """4.0 GHz beyond band 15, 3.5 GHz inside: cold start fails on B, a change to N 14 works,
     and a change back to N 16 fails on the spare and leaves the tile on the other loop."""
     base, source = corner_fit("slow")
-    top = loopsim.band_frequency(base, 15, base["vctrl_max"])[0]
+    top = characterise.band_frequency(base, 15, base["vctrl_max"])
     fit = scaled(base, 3.9e9 / top)
     bench = TileBench(dut, fit, 21)
     await bench.reset()
@@ -242,7 +242,7 @@ async def unreachable_above(dut):
 @cocotb.test()
 async def unreachable_below(dut):
     base, source = corner_fit("fast")
-    bottom = loopsim.band_frequency(base, 0, base["search_vctrl"])[0]
+    bottom = characterise.band_frequency(base, 0, base["search_vctrl"])
     fit = scaled(base, 2.7e9 / bottom)
     bench = TileBench(dut, fit, 22)
     problems = [] if await cold_start(bench) else ["cold start at 4.0 GHz did not settle"]
