@@ -149,8 +149,9 @@ slow. Because the restart offset is never negative, a slow loop never shows a wi
 fast loop's error walks from the offset through zero to a wide DN pulse before the last slot ends
 when the frequency error is above about 0.5 % at 2.5 GHz and 0.4 % at 4.0 GHz (21 reference periods
 after the restart, with the stand-in fits' 90 ps pulse threshold). A trial takes about 25 clocks,
-100 ns at 250 MHz. The bench places targets 1.5 % either side of a band with the offset at both ends
-of its range, and the search ends on the right band every time.
+100 ns at 250 MHz. The same rule serves an early first edge (a negative offset) as well, because then the
+last slot shows UP alone for a slow loop. The bench places targets 1.5 % either side of a band with
+the offset at -0.75 T, 0 and T, and the search ends on the right band every time.
 
 If all four trials come back fast, band 0 itself is tried, and a fast verdict there is a calibration
 failure: the target lies below band 0 at the search point.
@@ -257,9 +258,9 @@ Verification
 The logic bench (``benches/logic.py``, signoff bench ``logic``) builds the RTL with Verilator and runs
 the cocotb cases in ``tests/logic/ctrl_cases.py``. Each case steps both loops of ``isetwin.loopsim``
 one reference period at a time and clocks the logic on the selected loop's divided edges within the
-step. The loop model takes its filter, PFD timing and propagation from ``isetwin.model`` and the
-bands, pump currents and filter values from a fit file. Every restart draws an offset of 0 to one
-ring period from a fixed seed. The selector is a behavioural model of the armed flags, the latch with
+step. The loop model takes its filter and propagation from ``isetwin.model``, its band curves and
+fit check from ``isetwin.characterise``, and the bands, pump currents, filter and PFD reset pulse from
+a fit file. Every restart draws an offset of 0 to one ring period from a fixed seed. The selector is a behavioural model of the armed flags, the latch with
 its freeze and the per-loop holds. Every case also checks that no selected loop is restarted or
 released while held, and that arm does not move while the reference is away. The Icarus test
 ``tests/logic/reset_tb.sv`` counts output bits that are X or Z in and after reset, at every register
@@ -283,17 +284,17 @@ figures until the model bench commits its own):
    * - band search to every band at tt, slow, fast
      - 48
      - pass
-   * - trial resolution, ±1.5 % from a band, restart offset 0 and T
-     - 12
+   * - trial resolution, ±1.5 % from a band, restart offset -0.75 T, 0 and T
+     - 18
      - pass
    * - target above band 15 (cold start, change), below band 0
      - 4
      - pass
-   * - reference lost in lock and mid-retune, then returning
-     - 2
+   * - reference lost in lock, mid-retune and during the cold start, then returning
+     - 3
      - pass
-   * - fault on the selected loop
-     - 1
+   * - fault on the selected loop, fault on the spare
+     - 2
      - pass
    * - reset during cold start, change, return and fault
      - 4
@@ -302,5 +303,5 @@ figures until the model bench commits its own):
      - 1
      - pass
 
-The bench prints logic.failures = 0 and logic.unknown_outputs = 0, and takes about 30 s of CPU
-including the Verilator build.
+The bench prints logic.failures = 0 and logic.unknown_outputs = 0 over 96 cases, and takes about
+40 s of CPU including the Verilator build.

@@ -92,6 +92,7 @@ class TileBench:
         self.tile = loopsim.Tile(fit, seed, restart_share)
         self.fit = self.tile.fit
         self.step_count = 0
+        self.ticks = 0
         self.freeze_step = 0
         self.violations = []
         self.events = []
@@ -135,6 +136,7 @@ class TileBench:
         from cocotb.triggers import Timer
 
         self.dut.clk_ctrl.value = 1
+        self.ticks += 1
         await Timer(1, "ns")
         if self.write is not None:
             self.dut.reg_write.value = 0

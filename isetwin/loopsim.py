@@ -168,6 +168,11 @@ class LoopSim:
             self.restart_offsets.append(offset)
             self.next_edge = self.state.theta + self.frequency(controls.band) * offset
             self.pfd = 0
+            # an early first edge has already set DN when the reference edge comes
+            if offset < 0:
+                self.next_edge += controls.n
+                self.pfd = -1
+                self.pulse_start = self.time + offset
         start_theta, stop = self.state.theta, self.time + dt
         if reference:
             self._pfd_move(+1)

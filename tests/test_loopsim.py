@@ -66,7 +66,7 @@ def test_restart_places_divided_edges(fit):
     assert loop.ring_hz == pytest.approx(f, rel=1e-9)
 
 
-@pytest.mark.parametrize("share", [0.0, 0.999])
+@pytest.mark.parametrize("share", [-0.75, 0.0, 0.999])
 def test_trial_sign_from_either_offset(fit, share):
     slow = characterise.search_band(fit, 4.0e9)
     fast = slow + 1
@@ -80,6 +80,14 @@ def test_trial_sign_from_either_offset(fit, share):
             loop.flags = loopsim.Flags()
         last = [s for s in seen if any(s)][-1]
         assert last == ((True, False) if wide == "upw" else (False, True))
+
+
+def test_early_restart_gives_a_down_pulse(fit):
+    loop, controls = preset_loop(fit, 12, -0.5)
+    f = characterise.band_frequency(fit, 12, fit["search_vctrl"])
+    loop.step(controls, TREF)
+    assert loop.flags.dnw and not loop.flags.upw
+    assert loop.edges[0] == pytest.approx((16 - 0.5) / f, rel=1e-9)
 
 
 def test_pump_charge_of_one_up_pulse(fit):

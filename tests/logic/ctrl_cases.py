@@ -183,21 +183,22 @@ async def band_search_fast(dut):
 
 @cocotb.test()
 async def trial_resolution(dut):
-    """Targets 1.5 % either side of a band at the search point, with the restart offset at
-    either end of its range, must end on that band or the one below."""
+    """Targets 1.5 % either side of a band at the search point must end on that band or the one
+    below, with the restart offset at either end of 0 to T and at -0.75 T (an early first edge,
+    as the first loop's -185 ps at 4 GHz)."""
     base, source = corner_fit("tt")
     target = 16 * F_REF
     for band in (3, 8, 12):
         at_search = characterise.band_frequency(base, band, base["search_vctrl"])
         for side, expected in ((+1, band), (-1, band - 1)):
-            for share in (0.0, 0.999):
+            for share in (-0.75, 0.0, 0.999):
                 fit = scaled(base, target / (at_search * (1 + side * 0.015)))
                 bench = TileBench(dut, fit, 200 + band, restart_share=share)
                 done = await cold_start(bench)
                 problems = ([] if done else ["did not settle"]) + check_locked(bench, 16, fit)
                 if bench.bands() != [expected] * 2:
                     problems.append(f"bands {bench.bands()}, expected {expected}")
-                name = f"trial resolution, target {side * 1.5:+.1f} % from band {band}, restart offset {share:.3f} T"
+                name = f"trial resolution, target {side * 1.5:+.1f} % from band {band}, restart offset {share:+.3f} T"
                 report(name, not problems, "; ".join(problems) or f"bands {bench.bands()}")
 
 
@@ -347,6 +348,55 @@ async def fault_on_selected(dut):
         problems.append("the latch froze")
     report("fault on the selected loop", not problems, "; ".join(problems) or
            f"switch, disarm and re-arm at steps {[s - mark for s in steps]}")
+
+
+@cocotb.test()
+async def fault_on_spare(dut):
+    fit, source = corner_fit("tt")
+    bench = TileBench(dut, fit, 42)
+    if not await cold_start(bench):
+        report("fault on the spare", False, "cold start did not settle")
+        return
+    await bench.step(50)
+    selected = bench.tile.selector.sel
+    mark = bench.step_count
+    bench.tile.loops[1 - selected].kick(-0.3)
+    await bench.step(8)
+    await bench.run_until(bench.settled, CHANGE_STEPS)
+    problems = check_locked(bench, 16, fit)
+    steps = order([e for e in bench.events if e[0] >= mark], [("disarm", 1 - selected), ("arm", 1 - selected)])
+    if steps is None:
+        problems.append("no disarm and re-arm of the spare")
+    if bench.tile.selector.sel != selected or bench.tile.selector.freeze:
+        problems.append("the selection moved or froze")
+    report("fault on the spare", not problems, "; ".join(problems) or
+           f"disarm and re-arm at steps {[s - mark for s in steps]}, output stayed on {'AB'[selected]}")
+
+
+@cocotb.test()
+async def reference_lost_in_cold_start(dut):
+    """With no loop armed the selector never freezes, so the logic must see the loss on ref_div4."""
+    fit, source = corner_fit("tt")
+    bench = TileBench(dut, fit, 33)
+    await bench.reset()
+    await bench.run_until(lambda: len(bench.tile.loops[1].restart_offsets) >= 2, 500)
+    bench.tile.stop_reference()
+    mark, ticks = bench.step_count, bench.ticks
+    for _ in range(100):
+        if bench.status()["loss"]:
+            break
+        await bench.step()
+    seen = bench.ticks - ticks
+    await bench.step(60)
+    # REF_TIMEOUT clocks, up to two more since ref_div4's last change, and the synchronisers
+    problems = [] if seen <= 8 + 2 + 3 else [f"loss seen after {seen} logic clocks"]
+    if any(k in ("arm", "disarm") for s, k, _ in bench.events if s >= mark):
+        problems.append("arm moved while the reference was away")
+    bench.tile.restore_reference()
+    done = await bench.run_until(bench.settled, COLD_START_STEPS)
+    problems += ([] if done else ["did not settle after the return"]) + check_locked(bench, 16, fit)
+    report("reference lost during the cold start", not problems, "; ".join(problems) or
+           f"loss seen on ref_div4 after {seen} logic clocks, settled {bench.step_count - mark} steps after the stop")
 
 
 # reset in the middle of each sequence
