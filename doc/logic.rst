@@ -104,7 +104,7 @@ across itself.
      - error
      - read, write 1 to clear
      - [0] calibration error A, [1] calibration error B, [2] freeze seen, [3] fault seen on A,
-       [4] fault seen on B
+       [4] fault seen on B, [5] hold_a and [6] hold_b as they stand (read only)
      - 0
    * - 3
      - bands
@@ -214,6 +214,9 @@ it is preset again and left disarmed, and the tile stays on the other loop. Duri
 other loop is then released, since nothing else can drive the tile, and relocked without a restart.
 At cold start there is no other loop to fall back on, so the tile stays on A at the safe band with
 lock low. A new write to the target register clears the errors and tries again.
+
+Every tune waits for the selector to lift the loop's pump hold (hold_a, hold_b) after the release.
+A hold that has not lifted after 127 clocks counts as a calibration failure of that loop.
 
 Reset during a sequence
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -70,7 +70,6 @@ module isetwin_ctrl #(
     localparam logic [2:0] REG_STATUS = 3'd1;
     localparam logic [2:0] REG_ERROR = 3'd2;
     localparam logic [2:0] REG_BANDS = 3'd3;
-    localparam logic [2:0] REG_ICP_N10 = 3'd4;
 
     // reset: asserted at once, released on the clock
     logic [1:0] reset_pipe;
@@ -95,12 +94,13 @@ module isetwin_ctrl #(
             status_sync <= status_meta;
         end
 
-    logic [1:0] up_seen, down_seen, fault_seen;
+    logic [1:0] up_seen, down_seen, fault_seen, hold_seen;
     logic       selected, frozen, ref_level;
 
     assign up_seen    = {status_sync[3], status_sync[0]};
     assign down_seen  = {status_sync[4], status_sync[1]};
     assign fault_seen = {|status_sync[5:3], |status_sync[2:0]};
+    assign hold_seen  = status_sync[8:7];
     assign selected   = status_sync[6];
     assign frozen     = status_sync[9];
     assign ref_level  = status_sync[10];
@@ -360,10 +360,14 @@ module isetwin_ctrl #(
     logic       fix_loop;
     logic [6:0] mode_timer;
     logic [1:0] arm_q, main_clr_q, release_q, calibrated;
-    logic       thaw_q, swreq_q, lock_q;
+    logic       thaw_q, swreq_q, lock_q, tune_issued;
     logic       loss;
 
     // the freeze is expected during a recovery until the thaw has moved the latch
+    // a tune state whose loop the selector never released
+    logic hold_stuck;
+    assign hold_stuck = !tune_issued && mode_timer == 7'h7f;
+
     assign loss = ref_lost || (frozen && !(recovering &&
                   (mode == M_PREPARE || mode == M_TUNE_SPARE || mode == M_HANDOVER || mode == M_RESCUE)));
 
@@ -383,6 +387,7 @@ module isetwin_ctrl #(
             lock_q         <= 1'b0;
             requalify      <= 1'b0;
             tune_start     <= 1'b0;
+            tune_issued    <= 1'b0;
             tune_abort     <= 1'b0;
             tune_search    <= 1'b0;
             tune_loop      <= 1'b0;
@@ -415,6 +420,7 @@ module isetwin_ctrl #(
                         loss_logged  <= loss_logged & ~reg_wdata[2];
                         fault_logged <= fault_logged & ~reg_wdata[4:3];
                     end
+                    // 4 to 7: pump table by N
                     default:
                         if (reg_addr[2]) icp_table[reg_addr[1:0]] <= reg_wdata[3:0];
                 endcase
@@ -450,12 +456,14 @@ module isetwin_ctrl #(
                         change_request <= 1'b0;
                         calibrated[!selected] <= calibrated[!selected] && nsel_q[!selected] == target_n;
                         mode <= M_TUNE_SPARE;
-                        mode_timer <= '0;
+                        mode_timer  <= '0;
+                        tune_issued <= 1'b0;
                     end
 
                     M_TUNE_SPARE: begin
-                        if (mode_timer == 7'd1) begin
+                        if (!tune_issued && mode_timer != 7'd0 && !hold_seen[spare]) begin
                             tune_start  <= 1'b1;
+                            tune_issued <= 1'b1;
                             tune_loop   <= spare;
                             tune_n      <= target_n;
                             tune_search <= !calibrated[spare];
@@ -465,10 +473,11 @@ module isetwin_ctrl #(
                             arm_q[spare] <= 1'b1;
                             mode_timer   <= '0;
                             mode         <= M_HANDOVER;
-                        end else if (tune_fail) begin
+                        end else if (tune_fail || hold_stuck) begin
                             calibrated[spare] <= 1'b0;
                             cal_error[spare]  <= 1'b1;
-                            mode_timer <= '0;
+                            mode_timer  <= '0;
+                            tune_issued <= 1'b0;
                             if (recovering && calibrated[!spare]) mode <= M_RESCUE;
                             else                                  mode <= M_RUN;
                         end
@@ -487,7 +496,8 @@ module isetwin_ctrl #(
                             cal_error[spare] <= 1'b1;
                             if (recovering && calibrated[!spare]) mode <= M_RESCUE;
                             else                                  mode <= M_RUN;
-                            mode_timer <= '0;
+                            mode_timer  <= '0;
+                            tune_issued <= 1'b0;
                         end
                     end
 
@@ -496,13 +506,15 @@ module isetwin_ctrl #(
                         main_clr_q[!spare] <= 1'b1;
                         release_q[!spare]  <= 1'b1;
                         calibrated[!spare] <= calibrated[!spare] && nsel_q[!spare] == target_n;
-                        mode_timer <= '0;
+                        mode_timer  <= '0;
+                        tune_issued <= 1'b0;
                         mode <= M_TUNE_OTHER;
                     end
 
                     M_TUNE_OTHER: begin
-                        if (mode_timer == 7'd1) begin
+                        if (!tune_issued && mode_timer != 7'd0 && !hold_seen[!spare]) begin
                             tune_start  <= 1'b1;
+                            tune_issued <= 1'b1;
                             tune_loop   <= !spare;
                             tune_n      <= target_n;
                             tune_search <= !calibrated[!spare];
@@ -512,7 +524,7 @@ module isetwin_ctrl #(
                             arm_q[!spare] <= 1'b1;
                             recovering    <= 1'b0;
                             mode          <= M_RUN;
-                        end else if (tune_fail) begin
+                        end else if (tune_fail || hold_stuck) begin
                             calibrated[!spare] <= 1'b0;
                             cal_error[!spare]  <= 1'b1;
                             recovering <= 1'b0;
@@ -533,7 +545,8 @@ module isetwin_ctrl #(
                             recovering <= 1'b0;
                             mode <= M_PREPARE;
                         end
-                        mode_timer <= '0;
+                        mode_timer  <= '0;
+                        tune_issued <= 1'b0;
                     end
 
                     // a faulty loop is retuned once the selector has left it
@@ -541,13 +554,15 @@ module isetwin_ctrl #(
                         if (selected != fix_loop) begin
                             arm_q[fix_loop]      <= 1'b0;
                             main_clr_q[fix_loop] <= 1'b1;
-                            mode_timer <= '0;
+                            mode_timer  <= '0;
+                            tune_issued <= 1'b0;
                             mode <= M_FIX_TUNE;
                         end
 
                     M_FIX_TUNE: begin
-                        if (mode_timer == 7'd1) begin
+                        if (!tune_issued && mode_timer != 7'd0 && !hold_seen[fix_loop]) begin
                             tune_start  <= 1'b1;
+                            tune_issued <= 1'b1;
                             tune_loop   <= fix_loop;
                             tune_n      <= target_n;
                             tune_search <= !calibrated[fix_loop] || nsel_q[fix_loop] != target_n;
@@ -556,7 +571,7 @@ module isetwin_ctrl #(
                             calibrated[fix_loop] <= 1'b1;
                             arm_q[fix_loop] <= 1'b1;
                             mode <= M_RUN;
-                        end else if (tune_fail) begin
+                        end else if (tune_fail || hold_stuck) begin
                             calibrated[fix_loop] <= 1'b0;
                             cal_error[fix_loop]  <= 1'b1;
                             mode <= M_RUN;
@@ -580,8 +595,9 @@ module isetwin_ctrl #(
                             thaw_q <= 1'b1;
                             main_clr_q[!spare] <= 1'b1;
                         end
-                        if (mode_timer == 7'd2) begin
+                        if (!tune_issued && mode_timer > 7'd1 && !hold_seen[!spare]) begin
                             tune_start  <= 1'b1;
+                            tune_issued <= 1'b1;
                             tune_loop   <= !spare;
                             tune_n      <= nsel_q[!spare];
                             tune_search <= 1'b0;
@@ -590,7 +606,7 @@ module isetwin_ctrl #(
                             arm_q[!spare] <= 1'b1;
                             recovering    <= 1'b0;
                             mode          <= M_RUN;
-                        end else if (tune_fail) begin
+                        end else if (tune_fail || hold_stuck) begin
                             cal_error[!spare] <= 1'b1;
                             recovering <= 1'b0;
                             mode       <= M_RUN;
@@ -634,7 +650,7 @@ module isetwin_ctrl #(
         case (reg_addr)
             REG_TARGET: reg_rdata = {6'b0, target_n};
             REG_STATUS: reg_rdata = status;
-            REG_ERROR:  reg_rdata = {3'b0, fault_logged, loss_logged, cal_error};
+            REG_ERROR:  reg_rdata = {1'b0, hold_seen, fault_logged, loss_logged, cal_error};
             REG_BANDS:  reg_rdata = {band_q[1], band_q[0]};
             default:    reg_rdata = {4'b0, icp_table[reg_addr[1:0]]};
         endcase
