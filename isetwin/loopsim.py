@@ -1,7 +1,6 @@
 """Both loops and the selector, one reference cycle a step, for the logic's testbench."""
 
 import json
-import math
 import random
 from dataclasses import dataclass, field
 from pathlib import Path

@@ -1,5 +1,4 @@
 import copy
-import json
 import random
 from pathlib import Path
 

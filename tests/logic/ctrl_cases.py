@@ -13,12 +13,16 @@ COLD_START_STEPS = 3000
 CHANGE_STEPS = 3000
 
 
-def corner_fit(corner):
+def fit_path(corner):
     """The model bench's fit where it is committed, the stand-in otherwise."""
     for path in (ROOT / "isetwin" / "fits" / f"{corner}.json", ROOT / "tests" / "cases" / f"standin_{corner}.json"):
         if path.is_file():
-            return loopsim.load_fit(path), path.name
+            return path
     raise FileNotFoundError(f"no fit for corner {corner}")
+
+
+def corner_fit(corner):
+    return loopsim.load_fit(fit_path(corner))
 
 
 def scaled(fit, factor):
@@ -95,7 +99,7 @@ async def change(bench, n):
 # cold start
 
 async def cold_start_case(dut, corner):
-    fit, source = corner_fit(corner)
+    fit = corner_fit(corner)
     bench = TileBench(dut, fit, seed_of(corner))
     done = await cold_start(bench)
     problems = [] if done else ["did not settle"]
@@ -104,7 +108,7 @@ async def cold_start_case(dut, corner):
     if steps is None:
         problems.append(f"B was not armed and selected before A was armed: {bench.events}")
     restarts = len(bench.tile.loops[0].restart_offsets)
-    detail = f"{source}, settled at step {bench.step_count}, bands {bench.bands()}, A restarts {restarts}"
+    detail = f"{fit_path(corner).name}, settled at step {bench.step_count}, bands {bench.bands()}, A restarts {restarts}"
     report(f"cold start {corner}", not problems, "; ".join(problems) or detail)
 
 
@@ -127,7 +131,7 @@ async def cold_start_fast(dut):
 
 @cocotb.test()
 async def frequency_changes(dut):
-    fit, source = corner_fit("tt")
+    fit = corner_fit("tt")
     bench = TileBench(dut, fit, 11)
     if not await cold_start(bench):
         report("frequency changes", False, "cold start did not settle")
@@ -151,7 +155,7 @@ async def frequency_changes(dut):
 # band search over targets in every band, from random restart offsets
 
 async def band_search_case(dut, corner):
-    base, source = corner_fit(corner)
+    base = corner_fit(corner)
     target = 16 * F_REF
     for band in range(16):
         # put the target halfway between this band and the next at the search point
@@ -186,7 +190,7 @@ async def trial_resolution(dut):
     """Targets 1.5 % either side of a band at the search point must end on that band or the one
     below, with the restart offset at either end of 0 to T and at -0.75 T (an early first edge,
     as the first loop's -185 ps at 4 GHz)."""
-    base, source = corner_fit("tt")
+    base = corner_fit("tt")
     target = 16 * F_REF
     for band in (3, 8, 12):
         at_search = characterise.band_frequency(base, band, base["search_vctrl"])
@@ -208,7 +212,7 @@ async def trial_resolution(dut):
 async def unreachable_above(dut):
     """4.0 GHz beyond band 15, 3.5 GHz inside: cold start fails on B, a change to N 14 works,
     and a change back to N 16 fails on the spare and leaves the tile on the other loop."""
-    base, source = corner_fit("slow")
+    base = corner_fit("slow")
     top = characterise.band_frequency(base, 15, base["vctrl_max"])
     fit = scaled(base, 3.9e9 / top)
     bench = TileBench(dut, fit, 21)
@@ -242,7 +246,7 @@ async def unreachable_above(dut):
 
 @cocotb.test()
 async def unreachable_below(dut):
-    base, source = corner_fit("fast")
+    base = corner_fit("fast")
     bottom = characterise.band_frequency(base, 0, base["search_vctrl"])
     fit = scaled(base, 2.7e9 / bottom)
     bench = TileBench(dut, fit, 22)
@@ -301,7 +305,7 @@ async def reference_loss(bench, fit, n, name, lost_steps=40):
 
 @cocotb.test()
 async def reference_lost_in_lock(dut):
-    fit, source = corner_fit("tt")
+    fit = corner_fit("tt")
     bench = TileBench(dut, fit, 31)
     if not await cold_start(bench):
         report("reference lost in lock and returning", False, "cold start did not settle")
@@ -312,7 +316,7 @@ async def reference_lost_in_lock(dut):
 
 @cocotb.test()
 async def reference_lost_mid_retune(dut):
-    fit, source = corner_fit("tt")
+    fit = corner_fit("tt")
     bench = TileBench(dut, fit, 32)
     if not await cold_start(bench):
         report("reference lost mid-retune and returning", False, "cold start did not settle")
@@ -329,7 +333,7 @@ async def reference_lost_mid_retune(dut):
 
 @cocotb.test()
 async def fault_on_selected(dut):
-    fit, source = corner_fit("tt")
+    fit = corner_fit("tt")
     bench = TileBench(dut, fit, 41)
     if not await cold_start(bench):
         report("fault on the selected loop", False, "cold start did not settle")
@@ -352,7 +356,7 @@ async def fault_on_selected(dut):
 
 @cocotb.test()
 async def fault_on_spare(dut):
-    fit, source = corner_fit("tt")
+    fit = corner_fit("tt")
     bench = TileBench(dut, fit, 42)
     if not await cold_start(bench):
         report("fault on the spare", False, "cold start did not settle")
@@ -376,7 +380,7 @@ async def fault_on_spare(dut):
 @cocotb.test()
 async def reference_lost_in_cold_start(dut):
     """With no loop armed the selector never freezes, so the logic must see the loss on ref_div4."""
-    fit, source = corner_fit("tt")
+    fit = corner_fit("tt")
     bench = TileBench(dut, fit, 33)
     await bench.reset()
     await bench.run_until(lambda: len(bench.tile.loops[1].restart_offsets) >= 2, 500)
@@ -412,7 +416,7 @@ async def reset_and_finish(bench, fit, n, name, selector_too=True):
 
 @cocotb.test()
 async def reset_mid_cold_start(dut):
-    fit, source = corner_fit("tt")
+    fit = corner_fit("tt")
     bench = TileBench(dut, fit, 51)
     await bench.reset()
     await bench.run_until(lambda: len(bench.tile.loops[1].restart_offsets) >= 3, 500)
@@ -421,7 +425,7 @@ async def reset_mid_cold_start(dut):
 
 @cocotb.test()
 async def reset_mid_change(dut):
-    fit, source = corner_fit("tt")
+    fit = corner_fit("tt")
     bench = TileBench(dut, fit, 52)
     await cold_start(bench)
     bench.write_register(TARGET, N_CODES[12])
@@ -435,7 +439,7 @@ async def reset_mid_change(dut):
 
 @cocotb.test()
 async def reset_mid_return(dut):
-    fit, source = corner_fit("tt")
+    fit = corner_fit("tt")
     bench = TileBench(dut, fit, 53)
     await cold_start(bench)
     bench.tile.stop_reference()
@@ -448,7 +452,7 @@ async def reset_mid_return(dut):
 
 @cocotb.test()
 async def reset_mid_fault(dut):
-    fit, source = corner_fit("tt")
+    fit = corner_fit("tt")
     bench = TileBench(dut, fit, 54)
     await cold_start(bench)
     bench.tile.loops[bench.tile.selector.sel].kick(0.3)
@@ -460,7 +464,7 @@ async def reset_mid_fault(dut):
 
 @cocotb.test()
 async def registers(dut):
-    fit, source = corner_fit("tt")
+    fit = corner_fit("tt")
     bench = TileBench(dut, fit, 61)
     await cold_start(bench)
     problems = []
