@@ -154,7 +154,9 @@ last slot shows UP alone for a slow loop. The bench places targets 1.5 % either 
 the offset at -0.75 T, 0 and T, and the search ends on the right band every time.
 
 If all four trials come back fast, band 0 itself is tried, and a fast verdict there is a calibration
-failure: the target lies below band 0 at the search point.
+failure, because the target then lies below band 0 at the search point. Band 15 running slow at the
+search point is not a failure by itself, because the target may still lie in the upper part of band
+15's range. The acquisition decides that case.
 
 Acquisition and lock
 ~~~~~~~~~~~~~~~~~~~~
@@ -175,7 +177,7 @@ Frequency change
 A write to the target register starts a swap. The spare is disarmed, cleared, released and searched
 at the new N, then locked and armed. swreq is raised until the synchronised sel shows the spare, and
 then the other loop is disarmed, searched at the new N, locked and armed. The output only ever sees
-the handover. With the stand-in fits the output is within 0.1 % of 4.0 GHz 0.83, 1.18 and 0.78 us
+the handover. With the stand-in fits the output is within 0.1 % of 4.0 GHz 0.83, 1.20 and 0.78 us
 after a write from N = 10 to N = 16 at tt, slow and fast (``isetwin.logicsim.retune_us``, model).
 
 Special cases
@@ -263,9 +265,10 @@ the cocotb cases in ``tests/logic/ctrl_cases.py``. Each case steps both loops of
 one reference period at a time and clocks the logic on the selected loop's divided edges within the
 step. The loop model takes its filter and propagation from ``isetwin.model``, its band curves and
 fit check from ``isetwin.characterise``, and the bands, pump currents, filter and PFD reset pulse from
-a fit file. Every restart draws an offset of 0 to one ring period from a fixed seed. The selector is a behavioural model of the armed flags, the latch with
-its freeze and the per-loop holds. Every case also checks that no selected loop is restarted or
-released while held, and that arm does not move while the reference is away. The Icarus test
+a fit file. Every restart draws an offset of 0 to one ring period from a fixed seed. The selector is
+a behavioural model of the armed flags, the latch with its freeze and the per-loop holds. Every case
+also checks that no selected loop is restarted or released while held, and that arm does not move
+while the reference is away. The Icarus test
 ``tests/logic/reset_tb.sv`` counts output bits that are X or Z in and after reset, at every register
 address.
 
