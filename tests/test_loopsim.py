@@ -171,3 +171,13 @@ def test_request_needs_an_armed_healthy_spare():
     selector.step(arm=[True, True], faults=[False, False], swreq=False, release=[False, False], thaw=False)
     selector.step(arm=[True, True], faults=[False, False], swreq=True, release=[False, False], thaw=False)
     assert selector.sel == 1
+
+
+def test_retune_refuses_a_garbled_fit(fit, tmp_path):
+    from isetwin import logicsim
+
+    broken = copy.deepcopy(fit)
+    broken.pop("icp_a")
+    with pytest.raises(ValueError):
+        logicsim.retune_us(broken, tmp_path)
+    assert not any(tmp_path.iterdir())
