@@ -305,9 +305,12 @@ figures until the model bench commits its own):
    * - reset during cold start, change, return and fault
      - 4
      - pass
+   * - a reference loss, a fault on either loop or a reset at a random point of a change, 40 seeds
+     - 40
+     - pass
    * - register read-back
      - 1
      - pass
 
-The bench prints logic.failures = 0 and logic.unknown_outputs = 0 over 96 cases, and takes about
-40 s of CPU including the Verilator build.
+The bench prints logic.failures = 0 and logic.unknown_outputs = 0 over 136 cases, and takes about
+1 min of CPU including the Verilator build.

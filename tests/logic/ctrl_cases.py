@@ -1,6 +1,7 @@
 """Self-checking cases of isetwin_ctrl closed around both loop models."""
 
 import copy
+import random
 
 import cocotb
 
@@ -458,6 +459,38 @@ async def reset_mid_fault(dut):
     bench.tile.loops[bench.tile.selector.sel].kick(0.3)
     await bench.step(30)
     await reset_and_finish(bench, fit, 16, "reset while a faulty loop is retuned", selector_too=False)
+
+
+# a disturbance at a random point of a frequency change
+
+@cocotb.test()
+async def random_disturbances(dut):
+    fit = corner_fit("tt")
+    rng = random.Random(5)
+    for seed in range(40):
+        bench = TileBench(dut, fit, 2000 + seed)
+        await cold_start(bench)
+        n = written = rng.choice((10, 12, 14))
+        bench.write_register(TARGET, N_CODES[n])
+        wait = rng.randrange(0, 600)
+        await bench.step(wait)
+        kind = rng.choice(("reference loss", "fault on the selected loop", "fault on the spare", "reset"))
+        if kind == "reference loss":
+            bench.tile.stop_reference()
+            await bench.step(rng.randrange(5, 60))
+            bench.tile.restore_reference()
+        elif kind == "reset":
+            # the target register returns to N = 16
+            await bench.reset(selector_too=rng.random() < 0.5)
+            n = 16
+        else:
+            selected = bench.tile.selector.sel
+            bench.tile.loops[selected if kind == "fault on the selected loop" else 1 - selected].kick(0.3)
+        # the logic sees a flag three clocks after it is set
+        await bench.step(8)
+        done = await bench.run_until(lambda: bench.settled() and bench.nsel() == [N_CODES[n]] * 2, 4000)
+        problems = ([] if done else ["did not settle"]) + check_locked(bench, n, fit)
+        report(f"{kind} {wait} periods into a change to N {written}", not problems, "; ".join(problems))
 
 
 # registers
