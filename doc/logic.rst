@@ -46,7 +46,7 @@ asserted asynchronously and released on the clock through two more flops.
      - clear the sticky detector flags while high
    * - swreq
      - out
-     - ask the selector for the spare, held until sel follows
+     - ask for the spare, held until sel follows (the present selector has no such input)
    * - release_a, release_b
      - out
      - lift one loop's pump hold (one clock)
@@ -127,7 +127,7 @@ At reset both loops are preset at band 0 (SAFE_BAND) with N = 16, unarmed. The s
 loop A, which is preset but never restarted, so clk_ctrl runs at band 0's search-point frequency over
 16 (100, 71 and 154 MHz at tt, slow and fast with the stand-in fits). Once ref_div4 has toggled for 32
 clocks the sequencer tunes B at the target N. When B is locked it is armed, and the selector hands the
-output to it because it is the only armed loop (swreq asks as well). A is then the spare. It is
+output to it because it is the only armed loop. A is then the spare. It is
 released, searched, locked and armed. With the stand-in tt fit both loops are armed about 700
 reference periods (2.8 us) after reset.
 
@@ -175,9 +175,11 @@ Frequency change
 ~~~~~~~~~~~~~~~~
 
 A write to the target register starts a swap. The spare is disarmed, cleared, released and searched
-at the new N, then locked and armed. swreq is raised until the synchronised sel shows the spare, and
-then the other loop is disarmed, searched at the new N, locked and armed. The output only ever sees
-the handover. With the stand-in fits the output is within 0.1 % of 4.0 GHz 0.83, 1.20 and 0.78 us
+at the new N, then locked and armed. The selector has no request input, so the logic then disarms
+the selected loop, and the selector hands the output to the spare as the only armed loop, with the
+usual retimed handover. swreq is raised as well until the synchronised sel shows the spare. The other
+loop is then cleared, searched at the new N, locked and armed. The output only ever sees the
+handover. With the stand-in fits the output is within 0.1 % of 4.0 GHz 0.83, 1.20 and 0.78 us
 after a write from N = 10 to N = 16 at tt, slow and fast (``isetwin.logicsim.retune_us``, model).
 
 Special cases
@@ -265,8 +267,10 @@ the cocotb cases in ``tests/logic/ctrl_cases.py``. Each case steps both loops of
 one reference period at a time and clocks the logic on the selected loop's divided edges within the
 step. The loop model takes its filter and propagation from ``isetwin.model``, its band curves and
 fit check from ``isetwin.characterise``, and the bands, pump currents, filter and PFD reset pulse from
-a fit file. Every restart draws an offset of 0 to one ring period from a fixed seed. The selector is
-a behavioural model of the armed flags, the latch with its freeze and the per-loop holds. Every case
+a fit file. Every restart draws an offset of 0 to one ring period from a fixed seed. The selector model
+has the set terms of ``cells/selector.sp``: a handover from a faulting armed loop to a healthy armed
+one, a lone armed B, A whenever B is unarmed, all gated by the freeze, and holds and freeze set while
+every armed loop faults. Every case
 also checks that no selected loop is restarted or released while held, and that arm does not move
 while the reference is away. The Icarus test
 ``tests/logic/reset_tb.sv`` counts output bits that are X or Z in and after reset, at every register

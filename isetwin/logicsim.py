@@ -110,14 +110,12 @@ class TileBench:
 
     def _clear_pulses(self):
         self.pulses = {name: [False, False] for name in PULSES}
-        self.pulses["swreq"] = False
         self.pulses["thaw"] = False
 
     def _catch_pulses(self):
         for name in PULSES:
             for x in (0, 1):
                 self.pulses[name][x] |= bool(self.loop_out(name, x))
-        self.pulses["swreq"] |= bool(self.out("swreq"))
         self.pulses["thaw"] |= bool(self.out("thaw"))
 
     def _drive_inputs(self):
@@ -209,11 +207,11 @@ class TileBench:
                     self.violations.append(f"step {self.step_count}: selected loop {'AB'[x]} released")
         if self.pulses["thaw"]:
             self.events.append((self.step_count, "thaw", None))
-        swreq, thaw = self.pulses["swreq"], self.pulses["thaw"]
+        thaw = self.pulses["thaw"]
         self._clear_pulses()
 
         freeze_before = selector.freeze
-        edges = tile.step(swreq=swreq, release=release, thaw=thaw)
+        edges = tile.step(release=release, thaw=thaw)
         if selector.sel != sel_before:
             self.events.append((self.step_count, "sel", selector.sel))
         if selector.freeze and not freeze_before:

@@ -194,32 +194,36 @@ class LoopSim:
 
 @dataclass
 class Selector:
-    """Armed flags, SR latch with freeze, and the per-loop pump holds; sel 0 is loop A."""
+    """The set terms of cells/selector.sp, one reference period a step; sel 0 is loop A.
+
+    A faulting armed loop hands over to the other loop when that one is armed and healthy, and
+    a lone armed B takes the output, while A takes it whenever B is unarmed. Every set term is
+    gated by the freeze. A fault of every armed loop sets both pump holds and the freeze, which
+    their release and thaw clear once it has gone. There is no request input, so the logic hands
+    over by disarming the selected loop.
+    """
 
     sel: int = 0
     hold: list = field(default_factory=lambda: [False, False])
     freeze: bool = False
-    last_swreq: bool = False
     handovers: int = 0
 
-    def step(self, arm, faults, swreq, release, thaw):
+    def step(self, arm, faults, release, thaw):
+        late = [arm[x] and faults[x] for x in (0, 1)]
+        lost = any(late) and all(late[x] or not arm[x] for x in (0, 1))
         for x in (0, 1):
-            if release[x]:
-                self.hold[x] = False
-        if thaw:
-            self.freeze = False
-        request = swreq and not self.last_swreq
-        self.last_swreq = swreq
+            self.hold[x] = lost or (self.hold[x] and not release[x])
+        self.freeze = lost or (self.freeze and not thaw)
         if self.freeze:
             return
-        armed = [x for x in (0, 1) if arm[x]]
-        other = 1 - self.sel
-        if armed and all(faults[x] for x in armed):
-            self.hold = [True, True]
-            self.freeze = True
-        elif arm[other] and not faults[other] and (faults[self.sel] or not arm[self.sel] or request):
-            self.sel = other
-            self.handovers += 1
+
+        healthy = [arm[x] and not late[x] for x in (0, 1)]
+        to_b = (late[0] and healthy[1]) or (arm[1] and not arm[0])
+        to_a = (late[1] and healthy[0]) or not arm[1]
+        if to_b or to_a:
+            sel = 1 if to_b else 0
+            self.handovers += sel != self.sel
+            self.sel = sel
 
 
 class Tile:
@@ -252,7 +256,7 @@ class Tile:
     def ref_div4(self):
         return (self.ref_edges // 2) % 2
 
-    def step(self, swreq=False, release=(False, False), thaw=False):
+    def step(self, release=(False, False), thaw=False):
         """One reference period; returns the selected loop's divided edges (logic clocks)."""
         dt = self.tref + self.pending_shift
         reference = self.reference and self.pending_shift == 0.0
@@ -266,7 +270,7 @@ class Tile:
             edges.append(loop.step(self.controls[x], dt, reference))
         self.time += dt
         faults = [loop.flags.upw or loop.flags.dnw or loop.flags.ckf for loop in self.loops]
-        self.selector.step([c.arm for c in self.controls], faults, swreq, release, thaw)
+        self.selector.step([c.arm for c in self.controls], faults, release, thaw)
         return edges[selected]
 
     def output_hz(self):

@@ -483,16 +483,20 @@ module isetwin_ctrl #(
                         end
                     end
 
-                    // thaw lets the only armed loop take the output, swreq asks for it otherwise
+                    // The selector has no request input, so the spare takes the output as the
+                    // only armed loop: the selected loop is disarmed here, and after a loss the
+                    // thaw lets the latch move. swreq is raised as well for a selector that has one.
                     M_HANDOVER: begin
                         thaw_q  <= recovering && mode_timer == 7'd0;
                         swreq_q <= 1'b1;
+                        arm_q[!spare] <= 1'b0;
                         if (selected == spare && mode_timer > 7'd0) begin
                             swreq_q <= 1'b0;
                             mode    <= M_PREPARE_OTHER;
                         end else if (mode_timer == 7'(HANDOVER_TIMEOUT)) begin
                             swreq_q <= 1'b0;
-                            arm_q[spare] <= 1'b0;
+                            arm_q[spare]  <= 1'b0;
+                            arm_q[!spare] <= !recovering;
                             cal_error[spare] <= 1'b1;
                             if (recovering && calibrated[!spare]) mode <= M_RESCUE;
                             else                                  mode <= M_RUN;

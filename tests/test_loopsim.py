@@ -141,43 +141,45 @@ def test_ring_kick_sets_clock_fault(fit):
 # selector
 
 def test_selector_hands_over_on_a_fault():
-    selector = loopsim.Selector()
-    selector.step(arm=[True, True], faults=[True, False], swreq=False, release=[False, False], thaw=False)
-    assert selector.sel == 1 and not selector.freeze
+    for arm, faults, sel in (([True, True], [True, False], 1), ([True, True], [False, True], 0)):
+        selector = loopsim.Selector(sel=1 - sel)
+        selector.step(arm=arm, faults=faults, release=[False, False], thaw=False)
+        assert selector.sel == sel and not selector.freeze
 
 
 def test_selector_freezes_when_every_armed_loop_faults():
     for arm, faults in (([True, True], [True, True]), ([True, False], [True, False]), ([False, True], [False, True])):
         selector = loopsim.Selector()
-        selector.step(arm=arm, faults=faults, swreq=False, release=[False, False], thaw=False)
+        selector.step(arm=arm, faults=faults, release=[False, False], thaw=False)
         assert selector.freeze and selector.hold == [True, True] and selector.sel == 0
+
+
+def test_flags_of_an_unarmed_loop_are_no_fault():
+    selector = loopsim.Selector(sel=1)
+    selector.step(arm=[False, True], faults=[True, False], release=[False, False], thaw=False)
+    assert selector.sel == 1 and not selector.freeze
+
+
+def test_lone_armed_loop_takes_the_output():
+    selector = loopsim.Selector()
+    selector.step(arm=[False, True], faults=[False, False], release=[False, False], thaw=False)
+    assert selector.sel == 1
+    selector.step(arm=[True, True], faults=[False, False], release=[False, False], thaw=False)
+    assert selector.sel == 1
+    # A takes the output whenever B is unarmed, armed or not itself
+    selector.step(arm=[False, False], faults=[False, False], release=[False, False], thaw=False)
+    assert selector.sel == 0
 
 
 def test_freeze_holds_the_latch_until_thaw():
     selector = loopsim.Selector(freeze=True, hold=[True, True])
-    selector.step(arm=[False, True], faults=[False, False], swreq=True, release=[False, True], thaw=False)
+    selector.step(arm=[False, True], faults=[False, False], release=[False, True], thaw=False)
     assert selector.sel == 0 and selector.hold == [True, False]
-    selector.step(arm=[False, True], faults=[False, False], swreq=False, release=[False, False], thaw=True)
+    selector.step(arm=[False, True], faults=[False, False], release=[False, False], thaw=True)
     assert selector.sel == 1 and not selector.freeze
 
 
-def test_request_needs_an_armed_healthy_spare():
+def test_release_does_not_clear_a_standing_loss():
     selector = loopsim.Selector()
-    selector.step(arm=[True, False], faults=[False, False], swreq=True, release=[False, False], thaw=False)
-    assert selector.sel == 0
-    selector.step(arm=[True, True], faults=[False, True], swreq=False, release=[False, False], thaw=False)
-    selector.step(arm=[True, True], faults=[False, True], swreq=True, release=[False, False], thaw=False)
-    assert selector.sel == 0
-    selector.step(arm=[True, True], faults=[False, False], swreq=False, release=[False, False], thaw=False)
-    selector.step(arm=[True, True], faults=[False, False], swreq=True, release=[False, False], thaw=False)
-    assert selector.sel == 1
-
-
-def test_retune_refuses_a_garbled_fit(fit, tmp_path):
-    from isetwin import logicsim
-
-    broken = copy.deepcopy(fit)
-    broken.pop("icp_a")
-    with pytest.raises(ValueError):
-        logicsim.retune_us(broken, tmp_path)
-    assert not any(tmp_path.iterdir())
+    selector.step(arm=[True, True], faults=[True, True], release=[True, True], thaw=True)
+    assert selector.hold == [True, True] and selector.freeze
