@@ -128,8 +128,8 @@ loop A, which is preset but never restarted, so clk_ctrl runs at band 0's search
 16 (100, 71 and 154 MHz at tt, slow and fast with the stand-in fits). Once ref_div4 has toggled for 32
 clocks the sequencer tunes B at the target N. When B is locked it is armed, and the selector hands the
 output to it because it is the only armed loop. A is then the spare. It is
-released, searched, locked and armed. With the stand-in tt fit both loops are armed about 700
-reference periods (2.8 us) after reset.
+released, searched, locked and armed. With the stand-in fits both loops are armed 811, 1210 and 610
+reference periods (3.2, 4.8 and 2.4 us) after reset at tt, slow and fast.
 
 Band search
 ~~~~~~~~~~~
@@ -164,8 +164,10 @@ Acquisition and lock
 After the search the preset is lifted and the loop is restarted once more, so it closes from the
 search point with a small phase error. The lock detector uses the same 4-clock slots. A slot with any
 flag is a miss. Lock needs 8 clean slots in a row (32 reference cycles), and 4 misses among the last
-8 slots take it away again. The loop is armed at lock, together with one more clear, so it is armed
-with clean flags. A loop that has not locked after 512 clocks has failed calibration. This is how a
+8 slots take it away again. The loop is armed once it has stayed locked for 8 more slots, so a loop
+still settling from the search point is not armed on a quiet stretch. One more clear goes with the
+arm, so the loop is armed with clean flags. A flag raised in a slot's clear cycle is lost, so the
+detector sees 3 of every 4 reference cycles. A loop that has not locked after 512 clocks has failed calibration. This is how a
 target above band 15 shows up, since Vctrl then rails at the top of its range.
 
 An armed loop's flags are never cleared by the lock detector, because the selector needs them sticky
@@ -179,7 +181,7 @@ at the new N, then locked and armed. The selector has no request input, so the l
 the selected loop, and the selector hands the output to the spare as the only armed loop, with the
 usual retimed handover. swreq is raised as well until the synchronised sel shows the spare. The other
 loop is then cleared, searched at the new N, locked and armed. The output only ever sees the
-handover. With the stand-in fits the output is within 0.1 % of 4.0 GHz 0.83, 1.20 and 0.78 us
+handover. With the stand-in fits the output is within 0.1 % of 4.0 GHz 0.96, 1.33 and 0.91 us
 after a write from N = 10 to N = 16 at tt, slow and fast (``isetwin.logicsim.retune_us``, model).
 
 Special cases
@@ -249,6 +251,9 @@ Parameters
    * - LOCK_SLOTS, UNLOCK_MISSES
      - 8, 4
      - lock after 8 clean slots, unlock at 4 misses in 8
+   * - CONFIRM_SLOTS
+     - 8
+     - slots a loop stays locked before it is armed
    * - ACQUIRE_TIMEOUT
      - 512
      - clocks of acquisition before a calibration failure
@@ -312,9 +317,12 @@ figures until the model bench commits its own):
    * - a reference loss, a fault on either loop or a reset at a random point of a change, 40 seeds
      - 40
      - pass
+   * - lock detector with 2 and with 4 misses in 8 slots after lock
+     - 2
+     - pass
    * - register read-back
      - 1
      - pass
 
-The bench prints logic.failures = 0 and logic.unknown_outputs = 0 over 136 cases, and takes about
-1 min of CPU including the Verilator build.
+The bench prints logic.failures = 0 and logic.unknown_outputs = 0 over 138 cases, and takes about
+70 s of CPU including the Verilator build.

@@ -14,6 +14,7 @@ module isetwin_ctrl #(
     parameter int JUDGE_SLOTS = 4,
     parameter int LOCK_SLOTS = 8,
     parameter int UNLOCK_MISSES = 4,
+    parameter int CONFIRM_SLOTS = 8,
     parameter int ACQUIRE_TIMEOUT = 512,
     parameter int HANDOVER_TIMEOUT = 64,
     parameter int REF_TIMEOUT = 8,
@@ -154,7 +155,8 @@ module isetwin_ctrl #(
     logic [3:0] slot_count;
     logic [3:0] wait_count;
     logic [1:0] verdict;
-    logic [3:0] clean_slots;
+    logic [3:0] clean_slots, held_slots;
+    logic       locked;
     logic [7:0] miss_history;
     logic [10:0] acquire_timer;
 
@@ -180,9 +182,10 @@ module isetwin_ctrl #(
     assign trial_fast = (verdict == SIGN_FAST);
     assign kept_band  = trial_fast ? result : trial_band;
 
+    // misses among the last 8 slots, the one being read included
     always_comb begin
-        misses = '0;
-        for (int i = 0; i < 8; i++) misses = misses + {3'b000, miss_history[i]};
+        misses = {3'b000, slot_miss};
+        for (int i = 0; i < 7; i++) misses = misses + {3'b000, miss_history[i]};
     end
 
     always_ff @(posedge clk_ctrl or negedge reset_n)
@@ -199,6 +202,8 @@ module isetwin_ctrl #(
             wait_count    <= '0;
             verdict       <= SIGN_NONE;
             clean_slots   <= '0;
+            held_slots    <= '0;
+            locked        <= 1'b0;
             miss_history  <= '0;
             acquire_timer <= '0;
             band_q        <= {SAFE_BAND, SAFE_BAND};
@@ -305,6 +310,8 @@ module isetwin_ctrl #(
                         restart_q[work] <= (selected != work);
                         acquire_timer   <= '0;
                         clean_slots     <= '0;
+                        held_slots      <= '0;
+                        locked          <= 1'b0;
                         miss_history    <= '0;
                         search_pass     <= 1'b0;
                         slot_phase      <= '0;
@@ -313,7 +320,9 @@ module isetwin_ctrl #(
                         engine_clr_q[work] <= 1'b1;
                     end
 
-                    // lock: LOCK_SLOTS clean slots in a row; UNLOCK_MISSES of the last 8 drop it
+                    // Lock after LOCK_SLOTS clean slots in a row, lost again at UNLOCK_MISSES
+                    // among the last 8. The loop is armed once it has stayed locked for
+                    // CONFIRM_SLOTS more, so a loop still settling is not armed on a quiet stretch.
                     E_ACQUIRE: begin
                         slot_phase    <= slot_phase + 2'd1;
                         engine_clr_q[work] <= (slot_phase == 2'd3);
@@ -321,13 +330,22 @@ module isetwin_ctrl #(
                         if (slot_phase == 2'd1) slot_count <= 4'd1;
                         if (slot_read) begin
                             miss_history <= {miss_history[6:0], slot_miss};
-                            clean_slots  <= slot_miss ? 4'd0 : clean_slots + 4'd1;
-                            if (!slot_miss && clean_slots + 4'd1 >= 4'(LOCK_SLOTS) &&
-                                misses < 4'(UNLOCK_MISSES)) begin
+                            if (!locked) begin
+                                clean_slots <= slot_miss ? 4'd0 : clean_slots + 4'd1;
+                                if (!slot_miss && clean_slots + 4'd1 >= 4'(LOCK_SLOTS)) begin
+                                    locked     <= 1'b1;
+                                    held_slots <= '0;
+                                end
+                            end else if (misses >= 4'(UNLOCK_MISSES)) begin
+                                locked      <= 1'b0;
+                                clean_slots <= '0;
+                            end else if (held_slots + 4'd1 >= 4'(CONFIRM_SLOTS)) begin
                                 // clear once more, so the loop is armed with clean flags
                                 engine_clr_q[work] <= 1'b1;
                                 tune_done <= 1'b1;
                                 engine    <= E_IDLE;
+                            end else begin
+                                held_slots <= held_slots + 4'd1;
                             end
                         end
                         if (acquire_timer == 11'(ACQUIRE_TIMEOUT)) begin

@@ -461,6 +461,41 @@ async def reset_mid_fault(dut):
     await reset_and_finish(bench, fit, 16, "reset while a faulty loop is retuned", selector_too=False)
 
 
+# lock detector
+
+async def kicks_while_confirming(dut, seed, kicks, every):
+    """Cold start until A, the second loop, is locked and not yet armed, then kick its ring."""
+    fit = corner_fit("tt")
+    bench = TileBench(dut, fit, seed)
+    await bench.reset()
+    acquiring = 6
+    await bench.run_until(lambda: int(dut.work.value) == 0 and int(dut.engine.value) == acquiring
+                          and int(dut.locked.value) == 1, COLD_START_STEPS)
+    dropped = False
+    for _ in range(kicks):
+        bench.tile.loops[0].kick(0.2)
+        for _ in range(every):
+            await bench.step()
+            dropped |= int(dut.locked.value) == 0 and not bench.status()["arm_a"]
+    done = await bench.run_until(bench.settled, COLD_START_STEPS)
+    problems = ([] if done else ["did not settle"]) + check_locked(bench, 16, fit)
+    return dropped, problems
+
+
+@cocotb.test()
+async def lock_detector(dut):
+    dropped, problems = await kicks_while_confirming(dut, 71, kicks=2, every=8)
+    if dropped:
+        problems.append("lock fell on 2 misses")
+    report("lock detector keeps lock through 2 misses in 8 slots", not problems, "; ".join(problems))
+
+    # a kick in a slot's clear cycle is lost, so six kicks 5 clocks apart give at least 4 misses
+    dropped, problems = await kicks_while_confirming(dut, 72, kicks=6, every=5)
+    if not dropped:
+        problems.append("lock held through 4 misses")
+    report("lock detector drops lock at 4 misses in 8 slots, then relocks", not problems, "; ".join(problems))
+
+
 # a disturbance at a random point of a frequency change
 
 @cocotb.test()
