@@ -325,4 +325,4 @@ figures until the model bench commits its own):
      - pass
 
 The bench prints logic.failures = 0 and logic.unknown_outputs = 0 over 138 cases, and takes about
-70 s of CPU including the Verilator build.
+60 s of CPU including the Verilator build.
