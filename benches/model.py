@@ -3,11 +3,13 @@
 import json
 import math
 import os
+import resource
 import sys
-import time
 from pathlib import Path
 
-from isetwin import characterise, model
+import numpy as np
+
+from isetwin import characterise, jitter, model
 
 ROLES = ("model", "lock")
 
@@ -49,13 +51,56 @@ def characterisation_figures(fit, details):
     return figures
 
 
+# the jitter row names the slow corner alone
+JITTER_CORNERS = ("slow",)
+
+
+def retune(fit, folder):
+    """Frequency change with the logic in the loop, once the logic's model loop is there."""
+    try:
+        from isetwin import logicsim
+    except ImportError:
+        return
+    show("retune_us", logicsim.retune_us(fit, folder / "retune"))
+
+
+def noise(fit, folder, corner, row):
+    spice = characterise.Spice(corner, folder / "noise")
+    codes = characterise.pick_codes(fit, 16)
+    result = jitter.run(spice, fit, codes, row["icp"])
+    for name, value in result["jitter"].items():
+        show(f"jitter_{name.replace(' ', '_')}_ps", value * 1e12)
+    free = float(np.interp(1e6, result["frequency"], result["free"]))
+    show("ring_noise_1mhz_dbc", 10 * math.log10(free / 2))
+    show("gamma_max", result["gamma_max"])
+    show("noise_cpu_s", sum(spice.cpu.values()))
+    jitter.plot(result, folder / f"jitter_{corner.name}.png",
+                f"Jitter estimate at 4.0 GHz by source, model bench, {corner.name}, schematic")
+    # an estimate from device noise and simulated sensitivities, not a periodic noise analysis
+    show("jitter_ps", result["jitter_total"] * 1e12)
+
+
+def lock_currents(details):
+    """Pump current of the table's code at each N's own lock Vctrl."""
+    measured = {entry["n"]: entry["icp"] for entry in details["pump"] if "n" in entry}
+    missing = [n for n in characterise.DIVIDERS if n not in measured]
+    if missing:
+        raise ValueError(f"no pump current at the lock point of N = {missing}")
+    return measured
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ROLES:
         sys.exit(f"usage: python3 -m benches.model {'|'.join(ROLES)}")
     role = sys.argv[1]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     corner = characterise.Corner.from_environment()
-    started = time.process_time()
 
     fit, details, cpu = characterise.characterise(corner, folder / "characterisation")
     characterise.write_fit(fit, folder / "fit.json")
@@ -68,19 +113,22 @@ def main():
     show("characterise_cpu_s", cpu_characterisation)
 
     if role == "model":
-        rows = model.corner_budget(fit, details)
+        rows = model.corner_budget(fit, lock_currents(details))
         for row in rows:
             show(f"bw_n{row['n']}_mhz", row["fc"] / 1e6)
             show(f"pm_n{row['n']}_deg", row["pm"])
         show("bw_min_mhz", min(row["fc"] for row in rows) / 1e6)
         show("bw_max_mhz", max(row["fc"] for row in rows) / 1e6)
         show("pm_min_deg", min(row["pm"] for row in rows))
+        retune(fit, folder)
+        if corner.name in JITTER_CORNERS:
+            noise(fit, folder, corner, {row["n"]: row for row in rows}[16])
     else:
         from isetwin import lockrun
         for name, value in lockrun.run(fit, folder / "lock").items():
             show(name, float(value))
 
-    show(f"{role}_cpu_s", time.process_time() - started + cpu_characterisation)
+    show(f"{role}_cpu_s", cpu_seconds())
 
 
 if __name__ == "__main__":

@@ -27,7 +27,7 @@ VCTRL_MIN, VCTRL_MAX = 0.25, 0.50
 
 # ring runs
 STEP = 2e-12
-SETTLE = 1.2e-9
+SETTLE = 1.0e-9
 PERIODS = 3
 EXTRA_NODE_C = 1e-15
 
@@ -118,7 +118,7 @@ def printed(text, name):
 # ring
 
 RING = """\
-.param level={level} b0v=1 b1v=1 b2v=1 b3v=1 cextra=0
+.param level={level} b0v=1 b1v=1 b2v=1 b3v=1 cextra=0 dvbn=0 dvbp=0
 Vdd vdd 0 {{vdd}}
 
 * vctrl through the filter's shunt capacitor
@@ -136,8 +136,10 @@ Rb1 b1s band1 1k
 Rb2 b2s band2 1k
 Rb3 b3s band3 1k
 
-* ring with its loads as in the loop
-Xbias vctrl vbn vbp vdd 0 vcobias
+* ring with its loads as in the loop, and a way to offset its bias
+Xbias vctrl vbn0 vbp0 vdd 0 vcobias
+Vdvbn vbn vbn0 {{dvbn}}
+Vdvbp vbp vbp0 {{dvbp}}
 Xr0 r3n r3p r0p r0n vbn vbp band0 band1 band2 band3 vdd 0 delaycell
 Xr1 r0p r0n r1p r1n vbn vbp band0 band1 band2 band3 vdd 0 delaycell
 Xr2 r1p r1n r2p r2n vbn vbp band0 band1 band2 band3 vdd 0 delaycell
@@ -238,7 +240,7 @@ def run_ring(spice, name, points):
 
 
 def stop_for(frequency):
-    return SETTLE + (PERIODS + 1.3) / frequency
+    return SETTLE + (PERIODS + 1.0) / frequency
 
 
 def measure_bands(spice, levels):
@@ -250,7 +252,8 @@ def measure_bands(spice, levels):
 
     points = []
     for band in range(BANDS):
-        period = period_low + (period_high - period_low) * band / (BANDS - 1)
+        # period at the lowest level, long for the higher ones
+        period = (period_low + (period_high - period_low) * band / (BANDS - 1))
         points += [RingPoint(band, level, stop_for(1 / period)) for level in levels]
     results = run_ring(spice, "ring_bands", points)
 
@@ -383,7 +386,7 @@ def preset_level(spice):
 # divider and PFD
 
 DIVIDER = """\
-.param phase=0 vc={vctrl}
+.param phase=0
 Vdd vdd 0 {{vdd}}
 
 * ring clock at N times the reference, 20 ps edges through 200 ohm
@@ -401,33 +404,20 @@ Rrest restart 0 1k
 
 Xtspc clk rstdiv half halfb vdd 0 tspc
 Xcount half ref restart n0 n1 div rstdiv vdd 0 counter
+* the PFD loads div and rstdiv
 Xpfd ref div rstdiv up upb dn dnb vdd 0 pfd
-Rarm arm 0 1k
-Rhold hold 0 1k
-Rclr clr 0 1k
-Xpulse up dn arm hold clr upw dnw off vdd 0 pulsedet
-Ri0 vdd icp0 1k
-Ri1 vdd icp1 1k
-Ri2 icp2 0 1k
-Ri3 icp3 0 1k
-Rpre preset 0 1k
-Vc vcs 0 {{vc}}
-Rsense vcs vctrl 10
-Xpump up upb dn dnb off preset icp0 icp1 icp2 icp3 vctrl vdd 0 pump
-Xfilter vctrl 0 filter
-Xbias vctrl vbn vbp vdd 0 vcobias
 
 * dividers held in restart until the first reference edge
 .ic v(xcount.held)={{vdd}} v(rstdiv)={{vdd}}
 .options method=trap reltol=1e-3 rshunt=1e9
 """
 
-DIVIDER_SAVED = "v(clk) v(half) v(ref) v(div) v(up) v(dn) v(rstdiv)"
+DIVIDER_SAVED = "v(clk) v(half) v(ref) v(div) v(rstdiv)"
 
 
-def divider_deck(vctrl, phases, n=16):
+def divider_deck(phases, n=16):
     clock_period = T_REF / n
-    values = {"vctrl": vctrl, "first_clock": f"{0.1e-9:.4g}", "half_clock": f"{clock_period / 2 - 20e-12:.6g}",
+    values = {"first_clock": f"{0.1e-9:.4g}", "half_clock": f"{clock_period / 2 - 20e-12:.6g}",
               "clock_period": f"{clock_period:.6g}", "ref_first": f"{0.3e-9:.4g}",
               "ref_half": f"{T_REF / 2 - 20e-12:.6g}", "ref_period": f"{T_REF:.6g}"}
     stop = 0.3e-9 + T_REF + 0.6e-9
@@ -440,7 +430,7 @@ def divider_deck(vctrl, phases, n=16):
 
 
 def divider_figures(data, vdd, stop):
-    """Divider delay, restart offset and PFD reset pulse from one restart run."""
+    """Divider delay and restart offset from one restart run."""
     t = data["time"]
     if t[-1] < 0.999 * stop:
         raise ValueError(f"divider run ended at {t[-1]:.4g} s, before {stop:.4g} s")
@@ -463,30 +453,79 @@ def divider_figures(data, vdd, stop):
     clock_edge = clock[clock < half_fall[-1]]
     if clock_edge.size == 0:
         raise ValueError("no clock edge before the TSPC edge")
-
-    # PFD: the later input's output pulse lasts only the reset delay
-    up_rise = measure.crossings(t, data["v(up)"], level, "rise")
-    up_fall = measure.crossings(t, data["v(up)"], level, "fall")
-    dn_rise = measure.crossings(t, data["v(dn)"], level, "rise")
-    dn_fall = measure.crossings(t, data["v(dn)"], level, "fall")
-    compare = min(ref[1], first)
-    widths = []
-    for rises, falls in ((up_rise, up_fall), (dn_rise, dn_fall)):
-        rises = rises[rises > compare - 0.1e-9]
-        if rises.size == 0:
-            raise ValueError("no PFD output pulse at the first comparison")
-        falls = falls[falls > rises[0]]
-        if falls.size == 0:
-            raise ValueError("PFD output pulse does not end")
-        widths.append(falls[0] - rises[0])
-    return {"div_delay": first - clock_edge[-1], "restart_offset": first - ref[1], "pfd_reset": min(widths)}
+    return {"div_delay": first - clock_edge[-1], "restart_offset": first - ref[1]}
 
 
-def measure_divider(spice, vdd, vctrl, phases):
-    deck, stop = divider_deck(vctrl, phases)
+def measure_divider(spice, vdd, phases):
+    deck, stop = divider_deck(phases)
     spice.run("divider", deck)
     return [divider_figures(spice.table(f"divider_{index}.dat", need=DIVIDER_SAVED.split()), vdd, stop)
             for index, _ in enumerate(phases)]
+
+
+PFD = """\
+Vdd vdd 0 {{vdd}}
+
+* reference and divided clock rise together through 200 ohm with 20 ps edges
+Vref refs 0 pwl(0 0 {edge} 0 {edge_end} {{vdd}})
+Vfb fbs 0 pwl(0 0 {edge} 0 {edge_end} {{vdd}})
+Rref refs ref 200
+Rfb fbs fb 200
+Rrst rst 0 1k
+
+* PFD with its loads in the loop: pump at code 3 and the pulse detector, disarmed
+Xpfd ref fb rst up upb dn dnb vdd 0 pfd
+Rarm arm 0 1k
+Rhold hold 0 1k
+Rclr clr 0 1k
+Xpulse up dn arm hold clr upw dnw off vdd 0 pulsedet
+Ri0 vdd icp0 1k
+Ri1 vdd icp1 1k
+Ri2 icp2 0 1k
+Ri3 icp3 0 1k
+Rpre preset 0 1k
+Vc vcs 0 {vctrl}
+Rsense vcs vctrl 10
+Xpump up upb dn dnb off preset icp0 icp1 icp2 icp3 vctrl vdd 0 pump
+Xfilter vctrl 0 filter
+.options method=trap
+.control
+set wr_vecnames
+set wr_singlescale
+save v(up) v(dn)
+tran 2p {stop} 0 2p
+wrdata pfd.dat v(up) v(dn)
+echo run_done
+.endc
+"""
+
+PFD_EDGE = 0.2e-9
+PFD_STOP = 0.5e-9
+
+
+def pfd_reset(data, vdd):
+    """Width of the UP and DN pulses when both inputs rise together: the reset delay."""
+    t = data["time"]
+    if t[-1] < 0.999 * PFD_STOP:
+        raise ValueError(f"PFD run ended at {t[-1]:.4g} s")
+    widths = []
+    for name in ("v(up)", "v(dn)"):
+        rises = measure.crossings(t, data[name], vdd / 2, "rise")
+        falls = measure.crossings(t, data[name], vdd / 2, "fall")
+        rises = rises[rises > PFD_EDGE]
+        if rises.size == 0:
+            raise ValueError(f"no {name} pulse")
+        falls = falls[falls > rises[0]]
+        if falls.size == 0:
+            raise ValueError(f"{name} pulse does not end")
+        widths.append(falls[0] - rises[0])
+    return max(widths)
+
+
+def measure_pfd(spice, vdd, vctrl):
+    spice.run("pfd", PFD.format(edge=f"{PFD_EDGE:.4g}", edge_end=f"{PFD_EDGE + 20e-12:.4g}",
+                                vctrl=f"{vctrl:.6f}", stop=f"{PFD_STOP:.4g}"))
+    return pfd_reset(spice.table("pfd.dat", need=["v(up)", "v(dn)"]), vdd)
 
 
 # band curves and the logic's rule
@@ -625,7 +664,7 @@ def characterise(corner, folder):
     search = preset_level(spice)
     if not VCTRL_MIN < search < VCTRL_MAX:
         raise ValueError(f"preset level {search:.4f} V outside the control range")
-    levels = [VCTRL_MIN, search, VCTRL_MAX]
+    levels = [VCTRL_MIN, search, 0.5 * (search + VCTRL_MAX), VCTRL_MAX]
     bands = measure_bands(spice, levels)
 
     fit = {
@@ -652,16 +691,18 @@ def characterise(corner, folder):
     pump = measure_pump(spice, "pump", cases)
     fit["icp_a"] = [entry["icp"] for entry in pump[:CODES]]
 
-    # dividers and PFD over four clock phases
-    phases = [k * T_REF / 16 / 4 for k in range(4)]
-    divider = measure_divider(spice, corner.vdd, top["vctrl"], phases)
+    # dividers over three clock phases, PFD with its loads
+    phases = [k * T_REF / 16 / 3 for k in range(3)]
+    divider = measure_divider(spice, corner.vdd, phases)
     offsets = [entry["restart_offset"] for entry in divider]
     fit["div_delay_s"] = float(np.mean([entry["div_delay"] for entry in divider]))
     fit["restart_offset_s"] = [min(offsets), max(offsets)]
-    fit["pfd_reset_s"] = float(np.mean([entry["pfd_reset"] for entry in divider]))
+    fit["pfd_reset_s"] = measure_pfd(spice, corner.vdd, top["vctrl"])
 
     details = {"bands": bands, "ring_4g": {"band": top["band"], "vctrl": top["vctrl"], "f_bare": bare["f"],
                                            "f_loaded": loaded["f"]},
-               "pump": [{"code": code, "vctrl": vctrl, **entry} for (code, vctrl), entry in zip(cases, pump)],
+               "pump": [{"code": code, "vctrl": vctrl, **entry} for (code, vctrl), entry in zip(cases, pump[:CODES])]
+               + [{"n": n, "code": table[n], "vctrl": locks[n]["vctrl"], **entry}
+                  for n, entry in zip(DIVIDERS, pump[CODES:])],
                "divider": divider, "locks": locks}
     return check_fit(fit), details, spice.cpu

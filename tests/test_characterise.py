@@ -1,0 +1,268 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from isetwin import characterise as ch
+from isetwin import model
+
+
+def synthetic_fit(ratio=1.07, f0=1.5e9, slope=0.9, search=0.3125, icp_unit=5e-6, rscale=1.0, cscale=1.0):
+    """Bands a fixed ratio apart, each rising by `slope` of its frequency a volt."""
+    levels = sorted({0.25, search, 0.45 if search < 0.45 else 0.3, 0.5})
+    bands = [{"band": b, "vctrl": levels, "f_hz": [f0 * ratio ** b * (1 + slope * (v - 0.25)) for v in levels]}
+             for b in range(16)]
+    return {"generated_by": "test", "corner": "tt", "vdd": 0.7, "temp": 25, "rscale": rscale, "cscale": cscale,
+            "wire_scale": 1, "tref_s": 4e-9, "vctrl_min": 0.25, "vctrl_max": 0.5, "search_vctrl": search,
+            "bands": bands, "icp_a": [icp_unit * (k + 1) for k in range(16)], "r_ohm": 10e3 * rscale,
+            "c1_f": 12e-12 * cscale, "c2_f": 0.3e-12 * cscale, "pfd_reset_s": 45e-12, "div_delay_s": 40e-12,
+            "restart_offset_s": [-100e-12, 90e-12], "vswing_v": 0.31, "cnode_f": 11e-15}
+
+
+def band_at(fit, band, vctrl):
+    return 1.5e9 * 1.07 ** band * (1 + 0.9 * (vctrl - 0.25))
+
+
+TABLE = {10: 3, 12: 4, 14: 5, 16: 6}
+
+
+# ring
+
+def test_ring_frequency_of_a_sine():
+    t = np.linspace(0, 3e-9, 30001)
+    diff = 0.3 * np.sin(2 * math.pi * 4e9 * t + 0.4)
+    assert ch.ring_frequency(t, diff, 1e-9) == pytest.approx(4e9, rel=1e-5)
+
+
+def test_ring_frequency_needs_whole_periods():
+    t = np.linspace(0, 1.5e-9, 3001)
+    with pytest.raises(ValueError, match="whole periods"):
+        ch.ring_frequency(t, np.sin(2 * math.pi * 2e9 * t), 1e-9)
+
+
+def test_node_capacitance_from_the_loaded_ring():
+    # f C is constant: 10 fF and 1 fF extra slow the ring by 10/11
+    assert ch.node_capacitance(4e9, 4e9 * 10 / 11, 1e-15) == pytest.approx(10e-15, rel=1e-9)
+    with pytest.raises(ValueError):
+        ch.node_capacitance(4e9 * 10 / 11, 4e9, 1e-15)
+
+
+# pump
+
+def pump_waveform(up=20e-6, down=18e-6):
+    t = np.linspace(0, ch.PUMP_TIMES["stop"], 2801)
+    vctrl = np.full_like(t, 0.35)
+    into = np.zeros_like(t)
+    into[(t > 0.5e-9) & (t < 1.35e-9)] = -up
+    into[(t > 1.8e-9) & (t < 2.65e-9)] = down
+    return {"time": t, "v(vctrl)": vctrl, "v(vcs)": vctrl + 10.0 * into}
+
+
+def test_pump_currents_have_their_signs():
+    up, down = ch.pump_currents(pump_waveform(20e-6, 18e-6))
+    assert up == pytest.approx(20e-6, rel=1e-6)
+    assert down == pytest.approx(18e-6, rel=1e-6)
+    up, down = ch.pump_currents(pump_waveform(18e-6, 20e-6))
+    assert (up, down) == (pytest.approx(18e-6, rel=1e-6), pytest.approx(20e-6, rel=1e-6))
+
+
+def test_pump_run_cut_short_fails():
+    data = pump_waveform()
+    keep = data["time"] < 2.0e-9
+    with pytest.raises(ValueError):
+        ch.pump_currents({name: values[keep] for name, values in data.items()})
+
+
+# divider and PFD
+
+def square(t, first, period, high, vdd=0.7, edge=10e-12):
+    phase = np.mod(t - first, period)
+    level = np.clip(phase / edge, 0, 1) - np.clip((phase - high) / edge, 0, 1)
+    return np.where(t < first, 0.0, vdd * level)
+
+
+def divider_waveform(offset=60e-12, delay=37e-12):
+    t = np.arange(0, 5.0e-9, 0.5e-12)
+    clock_period = 250e-12
+    ref = square(t, 0.3e-9, 4e-9, 2e-9)
+    clock = square(t, 0.1e-9, clock_period, 125e-12)
+    # divided edge `offset` after the second reference edge, `delay` after the clock edge that caused it
+    first = 0.3e-9 + 4e-9 + offset
+    clock_edge = first - delay
+    clock = square(t, clock_edge - 10 * clock_period, clock_period, 125e-12)
+    half = 0.7 - square(t, clock_edge + 15e-12 - 2 * clock_period, 2 * clock_period, 250e-12)
+    div = square(t, first, 4e-9, 2e-9)
+    return {"time": t, "v(ref)": ref, "v(clk)": clock, "v(half)": half, "v(div)": div}
+
+
+def test_divider_figures_known_delays():
+    for offset in (60e-12, -80e-12):
+        figures = ch.divider_figures(divider_waveform(offset=offset, delay=37e-12), 0.7, 4.9e-9)
+        assert figures["restart_offset"] == pytest.approx(offset, abs=0.5e-12)
+        assert figures["div_delay"] == pytest.approx(37e-12, abs=0.5e-12)
+
+
+def test_divider_without_divided_edge_fails():
+    data = divider_waveform()
+    data["v(div)"] = np.zeros_like(data["time"])
+    with pytest.raises(ValueError, match="no divided edge"):
+        ch.divider_figures(data, 0.7, 4.9e-9)
+
+
+def test_pfd_reset_takes_the_wider_pulse():
+    t = np.arange(0, ch.PFD_STOP, 0.25e-12)
+    for up_width, dn_width in ((40e-12, 46e-12), (46e-12, 40e-12)):
+        data = {"time": t, "v(up)": square(t, 0.23e-9, 1e-9, up_width), "v(dn)": square(t, 0.23e-9, 1e-9, dn_width)}
+        assert ch.pfd_reset(data, 0.7) == pytest.approx(46e-12, abs=0.5e-12)
+
+
+def test_pfd_without_pulse_fails():
+    t = np.arange(0, ch.PFD_STOP, 1e-12)
+    with pytest.raises(ValueError):
+        ch.pfd_reset({"time": t, "v(up)": np.zeros_like(t), "v(dn)": square(t, 0.23e-9, 1e-9, 40e-12)}, 0.7)
+
+
+# band search by the logic's rule
+
+def test_search_ends_on_the_band_just_below_at_the_search_point():
+    fit = synthetic_fit()
+    search = fit["search_vctrl"]
+    for target in (2.5e9, 3.0e9, 3.5e9, 4.0e9):
+        band = ch.search_band(fit, target)
+        assert band_at(fit, band, search) < target <= band_at(fit, band + 1, search)
+
+
+def test_search_point_moves_the_band():
+    # the same target from a higher search point needs a lower band
+    low = ch.search_band(synthetic_fit(search=0.26), 4.0e9)
+    high = ch.search_band(synthetic_fit(search=0.49), 4.0e9)
+    assert high < low
+
+
+def test_search_fails_out_of_range():
+    fit = synthetic_fit()
+    with pytest.raises(ValueError, match="band 15 is slow"):
+        ch.search_band(fit, 10e9)
+    with pytest.raises(ValueError, match="band 0 is fast"):
+        ch.search_band(fit, 1.0e9)
+
+
+def test_vctrl_for_inverts_the_band():
+    fit = synthetic_fit()
+    vctrl = ch.vctrl_for(fit, 12, 3.8e9)
+    assert band_at(fit, 12, vctrl) == pytest.approx(3.8e9, rel=2e-3)
+    with pytest.raises(ValueError, match="outside band"):
+        ch.vctrl_for(fit, 0, 4e9)
+
+
+def test_pick_codes_follows_the_rule_and_table():
+    fit = synthetic_fit()
+    codes = ch.pick_codes(fit, 16, table=TABLE)
+    assert codes["band"] == ch.search_band(fit, 4e9)
+    assert codes["icp_code"] == 6
+    assert codes["n_code"] == 3
+    assert codes["vctrl"] > fit["search_vctrl"]
+    assert codes["kvco"] == pytest.approx(1.5e9 * 1.07 ** codes["band"] * 0.9, rel=0.02)
+    with pytest.raises(ValueError):
+        ch.pick_codes(fit, 15, table=TABLE)
+
+
+def test_band_that_falls_with_vctrl_is_refused():
+    fit = synthetic_fit()
+    fit["bands"][3]["f_hz"] = fit["bands"][3]["f_hz"][::-1]
+    with pytest.raises(ValueError, match="rise"):
+        ch.band_curve(fit, 3)
+
+
+# pump table and fit file
+
+def test_pump_table_parsed(tmp_path):
+    path = tmp_path / "pump_table.svh"
+    path.write_text("// codes\n" + "".join(f"localparam logic [3:0] ICP_N{n} = 4'd{code};\n"
+                                           for n, code in TABLE.items()))
+    assert ch.pump_table(path) == TABLE
+
+
+def test_pump_table_garbled_or_missing(tmp_path):
+    path = tmp_path / "pump_table.svh"
+    path.write_text("localparam logic [3:0] ICP_N10 = 4'd3;\nlocalparam logic [3:0] ICP_N12 = 4'dx;\n")
+    with pytest.raises(ValueError, match="ICP_N12"):
+        ch.pump_table(path)
+    with pytest.raises(FileNotFoundError):
+        ch.pump_table(tmp_path / "none.svh")
+
+
+def test_the_register_table_reads():
+    table = ch.pump_table()
+    assert sorted(table) == [10, 12, 14, 16]
+
+
+def test_fit_round_trip_and_garbled(tmp_path):
+    fit = synthetic_fit()
+    path = tmp_path / "fit.json"
+    ch.write_fit(fit, path)
+    assert ch.read_fit(path)["search_vctrl"] == fit["search_vctrl"]
+    path.write_text(json.dumps({key: value for key, value in fit.items() if key != "icp_a"}))
+    with pytest.raises(ValueError, match="icp_a"):
+        ch.read_fit(path)
+    path.write_text("{not json")
+    with pytest.raises(ValueError, match="not JSON"):
+        ch.read_fit(path)
+    with pytest.raises(ValueError, match="no such"):
+        ch.read_fit(tmp_path / "none.json")
+
+
+def test_printed_value_and_spice_errors():
+    assert ch.printed("x\npreset_v = 0.2800\n", "preset_v") == pytest.approx(0.28)
+    with pytest.raises(ValueError):
+        ch.printed("preset = 1\n", "preset_v")
+    assert ch.SPICE_ERROR.search("Error: no such vector v(x)")
+    assert ch.SPICE_ERROR.search("doAnalyses: TRAN:  Timestep too small; time = 1e-10")
+    assert not ch.SPICE_ERROR.search("error_count = 0")
+
+
+def test_corner_needs_signoff_environment():
+    with pytest.raises(ValueError, match="SIGNOFF_"):
+        ch.Corner.from_environment({"SIGNOFF_CORNER": "tt"})
+
+
+# model at a characterised corner
+
+def test_corner_budget_matches_a_hand_loop():
+    fit = synthetic_fit()
+    icp = {10: 20e-6, 12: 25e-6, 14: 30e-6, 16: 35e-6}
+    rows = model.corner_budget(fit, icp, table=TABLE)
+    for row in rows:
+        codes = ch.pick_codes(fit, row["n"], table=TABLE)
+        loop = model.Loop(icp=icp[row["n"]], kvco=codes["kvco"], n=row["n"])
+        assert row["fc"] == pytest.approx(model.unity_gain_frequency(loop), rel=1e-9)
+        assert row["pm"] == pytest.approx(model.phase_margin(loop), rel=1e-9)
+    with pytest.raises(ValueError, match="N = 16"):
+        model.corner_budget(fit, {10: 1e-5, 12: 1e-5, 14: 1e-5}, table=TABLE)
+
+
+def test_corner_budget_uses_the_spread_filter():
+    nominal = model.corner_budget(synthetic_fit(), {n: 25e-6 for n in ch.DIVIDERS}, table=TABLE)
+    wide = model.corner_budget(synthetic_fit(rscale=1.2), {n: 25e-6 for n in ch.DIVIDERS}, table=TABLE)
+    # fc follows Icp R KVCO / N, so 20 % more R raises it by about 20 %
+    for low, high in zip(nominal, wide):
+        assert high["fc"] / low["fc"] == pytest.approx(1.2, rel=0.05)
+
+
+def test_pump_table_proposal_nearest_target():
+    fits = {"tt": synthetic_fit(), "slow": synthetic_fit(icp_unit=4.5e-6), "fast": synthetic_fit(icp_unit=5.5e-6)}
+    proposal = model.propose_pump_table(fits)
+    for n, entry in proposal.items():
+        code = entry["code"]
+        kvco = ch.pick_codes(fits["tt"], n, table=TABLE)["kvco"]
+        fc = {k: model.unity_gain_frequency(model.fitted_loop(fits["tt"], n, 5e-6 * (k + 1), kvco)) for k in range(16)}
+        best = min(range(16), key=lambda k: abs(math.log(fc[k] / 8e6)))
+        assert code == best
+        assert entry["inside"]
+    assert model.code_step(8) == pytest.approx(1 / 9)
+
+
+def test_pump_table_proposal_needs_the_nominal_fit():
+    with pytest.raises(ValueError, match="tt"):
+        model.propose_pump_table({"slow": synthetic_fit()})
