@@ -4,14 +4,14 @@ PYTHON  ?= python3
 VENV    := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all signoff test venv build sim-% clean plots blocks
+.PHONY: all signoff test venv build sim-% clean plots blocks logic
 
 all: signoff
 
 venv: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv --system-site-packages $(VENV)
-	$(VENV)/bin/pip install -q numpy scipy matplotlib pytest
+	$(VENV)/bin/pip install -q numpy scipy matplotlib pytest cocotb==2.1.0
 	$(VENV)/bin/pip install -q --no-deps -e .
 	touch $@
 
@@ -44,3 +44,7 @@ blocks: build
 	  signoff sim benches/blocks.toml $$bench --corner $(CORNER) >> build/blocks.log 2>&1 || exit 1; \
 	done
 	cat build/blocks.log
+
+# logic bench outside signoff: cocotb cases around the loop model, and the Icarus reset test
+logic: build
+	python3 -m benches.logic
