@@ -48,3 +48,14 @@ blocks: build
 # logic bench outside signoff: cocotb cases around the loop model, and the Icarus reset test
 logic: build
 	python3 -m benches.logic
+
+# fit files of every corner from the model bench's characterisation, committed for the logic bench
+.PHONY: fits
+fits: build
+	mkdir -p isetwin/fits
+	for corner in tt slow fast; do \
+	  signoff sim signoff/isetwin.toml model --corner $$corner || exit 1; \
+	  cp build/signoff/isetwin.sim.model/spec/model/$$corner/fit.json isetwin/fits/$$corner.json || exit 1; \
+	  if [ $$corner = slow ]; then cp build/signoff/isetwin.sim.model/spec/model/slow/jitter_slow.png doc/plots/ || exit 1; fi; \
+	done
+	python3 -m isetwin.model isetwin/fits/tt.json isetwin/fits/slow.json isetwin/fits/fast.json

@@ -353,3 +353,35 @@ def propose_pump_table(fits, nominal="tt", target=BANDWIDTH_TARGET, room=BANDWID
         proposal[n] = {"code": code, "step": code_step(code), "bandwidths": bandwidths(code),
                        "icp": fits[nominal]["icp_a"][code], "inside": bool(inside)}
     return proposal
+
+
+def main(paths):
+    """Print the pump table proposed from fit files (make fits writes them)."""
+    from isetwin.characterise import read_fit
+
+    fits = {}
+    for path in paths:
+        fit = read_fit(path)
+        fits[fit["corner"]] = fit
+    proposal = propose_pump_table(fits)
+    corners = sorted(fits)
+    print("| N | code | units | step to next code (%) | Icp at tt (uA) | " +
+          " | ".join(f"fc {name} (MHz)" for name in corners) + " |")
+    print("|---|---|---|---|---|" + "---|" * len(corners))
+    for n, entry in proposal.items():
+        fc = " | ".join(f"{entry['bandwidths'][name] / 1e6:.2f}" for name in corners)
+        note = "" if entry["inside"] else " (no code keeps every corner inside)"
+        print(f"| {n} | {entry['code']} | {entry['code'] + 1} | {100 * entry['step']:.1f} "
+              f"| {entry['icp'] * 1e6:.1f} | {fc} |{note}")
+
+    # code k steps by 1/(k+1), so steps of at most 12 % need every code in use at 8 or above
+    smallest = min(entry["icp"] for entry in proposal.values())
+    units = math.ceil(1 / CODE_STEP_MAX)
+    print(f"\nSteps of at most {100 * CODE_STEP_MAX:.0f} % need at least {units} units at every code in use, "
+          f"so a unit of at most {smallest / units * 1e6:.2f} uA at tt.")
+
+
+if __name__ == "__main__":
+    import sys
+
+    main(sys.argv[1:])
