@@ -184,20 +184,20 @@ class RingPoint:
     cextra: float = 0.0
 
 
-def ring_control(points, saved=RING_SAVED, step=STEP):
+def ring_control(points, name, saved=RING_SAVED, step=STEP):
     lines = [".control", "set wr_vecnames", "set wr_singlescale"]
     for index, point in enumerate(points):
         bits = [(point.band >> bit) & 1 for bit in range(4)]
         lines += [f"alterparam level = {point.vctrl:.6f}", f"alterparam cextra = {point.cextra:.4g}"]
         lines += [f"alterparam b{bit}v = {value}" for bit, value in enumerate(bits)]
         lines += ["reset", f"save {saved}", f"tran {step:.3g} {point.stop:.4g} 0 {step:.3g}",
-                  f"wrdata ring_{index}.dat {saved}", "destroy all"]
+                  f"wrdata {name}_{index}.dat {saved}", "destroy all"]
     lines += ["echo run_done", ".endc"]
     return "\n".join(lines)
 
 
-def ring_deck(points, level=VCTRL_MIN, extra="", saved=RING_SAVED, step=STEP):
-    return RING.format(level=level, extra=extra) + ring_control(points, saved, step)
+def ring_deck(points, name, extra="", saved=RING_SAVED, step=STEP):
+    return RING.format(level=points[0].vctrl, extra=extra) + ring_control(points, name, saved, step)
 
 
 def ring_frequency(t, diff, start):
@@ -219,23 +219,34 @@ def ring_point(data, stop):
 
 
 def run_ring(spice, name, points):
-    """Frequency and swing at each point, one ngspice run; a point short of periods is run again longer."""
-    spice.run(name, ring_deck(points))
-    results, again = [], []
+    """Frequency and swing at each point from one ngspice run.
+
+    A point whose operating point fails is run again alone. At the slow corner band 15 at the top
+    of the range failed its operating point after the other points of the same run, and passed
+    alone. A point short of whole periods is run again longer.
+    """
+    for stale in spice.folder.glob(f"{name}_*.dat"):
+        stale.unlink()
+    try:
+        spice.run(name, ring_deck(points, name))
+    except RuntimeError:
+        if not any(spice.folder.glob(f"{name}_*.dat")):
+            raise
+
+    results = []
     for index, point in enumerate(points):
+        path = spice.folder / f"{name}_{index}.dat"
+        if not path.is_file():
+            spice.run(f"{name}_alone_{index}", ring_deck([point], f"{name}_alone_{index}"))
+            path = spice.folder / f"{name}_alone_{index}_0.dat"
         try:
-            results.append(ring_point(spice.table(f"ring_{index}.dat", need=["v(r3p)", "v(r3n)", "v(r0p)"]),
-                                      point.stop))
+            results.append(ring_point(measure.read_table(path, need=["v(r3p)", "v(r3n)", "v(r0p)"]), point.stop))
         except ValueError as error:
             if "whole periods" not in str(error):
                 raise
-            results.append(None)
-            again.append(index)
-    if again:
-        longer = [RingPoint(points[i].band, points[i].vctrl, 2.5 * points[i].stop, points[i].cextra) for i in again]
-        spice.run(name + "_again", ring_deck(longer))
-        for index, (slot, point) in enumerate(zip(again, longer)):
-            results[slot] = ring_point(spice.table(f"ring_{index}.dat"), point.stop)
+            longer = RingPoint(point.band, point.vctrl, 2.5 * point.stop, point.cextra)
+            spice.run(f"{name}_longer_{index}", ring_deck([longer], f"{name}_longer_{index}"))
+            results.append(ring_point(spice.table(f"{name}_longer_{index}_0.dat"), longer.stop))
     return results
 
 
