@@ -118,7 +118,7 @@ def printed(text, name):
 # ring
 
 RING = """\
-.param level={level} b0v=1 b1v=1 b2v=1 b3v=1 cextra=0 dvbn=0 dvbp=0
+.param level={level} b0v=1 b1v=1 b2v=1 b3v=1 cextra=0
 Vdd vdd 0 {{vdd}}
 
 * vctrl through the filter's shunt capacitor
@@ -136,10 +136,8 @@ Rb1 b1s band1 1k
 Rb2 b2s band2 1k
 Rb3 b3s band3 1k
 
-* ring with its loads as in the loop, and a way to offset its bias
-Xbias vctrl vbn0 vbp0 vdd 0 vcobias
-Vdvbn vbn vbn0 {{dvbn}}
-Vdvbp vbp vbp0 {{dvbp}}
+* ring with its loads as in the loop
+Xbias vctrl vbn vbp vdd 0 vcobias
 Xr0 r3n r3p r0p r0n vbn vbp band0 band1 band2 band3 vdd 0 delaycell
 Xr1 r0p r0n r1p r1n vbn vbp band0 band1 band2 band3 vdd 0 delaycell
 Xr2 r1p r1n r2p r2n vbn vbp band0 band1 band2 band3 vdd 0 delaycell
@@ -167,13 +165,21 @@ Cx2n r2n 0 {{cextra}}
 Cx3p r3p 0 {{cextra}}
 Cx3n r3n 0 {{cextra}}
 {extra}
-.ic v(r0p)={{vdd}} v(r0n)={{vdd-0.3}} v(r2p)={{vdd}} v(r2n)={{vdd-0.3}}
+{start}
 .options method=trap
 * A weak shunt gives the devices' floating internal nodes a DC path, so every operating point converges.
 .options rshunt=1e14
 """
 
 RING_SAVED = "v(r3p) v(r3n) v(r0p) v(r0n)"
+
+# Starting states of the ring. The operating point of a few band and Vctrl pairs fails from the
+# first (band 0 at 0.50 V at tt, band 15 at 0.50 V at slow) and passes from another.
+RING_STARTS = (
+    ".ic v(r0p)={vdd} v(r0n)={vdd-0.3} v(r2p)={vdd} v(r2n)={vdd-0.3}",
+    ".ic v(r0p)={vdd-0.05} v(r0n)={vdd-0.3} v(r2p)={vdd-0.05} v(r2n)={vdd-0.3}",
+    ".ic v(r1p)={vdd} v(r1n)={vdd-0.3} v(r3p)={vdd} v(r3n)={vdd-0.3}",
+)
 
 
 @dataclass(frozen=True)
@@ -196,8 +202,12 @@ def ring_control(points, name, saved=RING_SAVED, step=STEP):
     return "\n".join(lines)
 
 
-def ring_deck(points, name, extra="", saved=RING_SAVED, step=STEP):
-    return RING.format(level=points[0].vctrl, extra=extra) + ring_control(points, name, saved, step)
+def ring_body(level, extra="", start=0):
+    return RING.format(level=level, extra=extra, start=RING_STARTS[start])
+
+
+def ring_deck(points, name, extra="", saved=RING_SAVED, step=STEP, start=0):
+    return ring_body(points[0].vctrl, extra, start) + ring_control(points, name, saved, step)
 
 
 def ring_frequency(t, diff, start):
@@ -218,12 +228,21 @@ def ring_point(data, stop):
     return {"f": frequency, "swing": float(node.max() - node.min())}
 
 
+def run_alone(spice, name, point):
+    for start in range(1, len(RING_STARTS)):
+        try:
+            spice.run(f"{name}_{start}", ring_deck([point], f"{name}_{start}", start=start))
+            return spice.folder / f"{name}_{start}_0.dat"
+        except RuntimeError:
+            continue
+    raise RuntimeError(f"ring at band {point.band} and {point.vctrl:.4f} V: no starting state converges")
+
+
 def run_ring(spice, name, points):
     """Frequency and swing at each point from one ngspice run.
 
-    A point whose operating point fails is run again alone. At the slow corner band 15 at the top
-    of the range failed its operating point after the other points of the same run, and passed
-    alone. A point short of whole periods is run again longer.
+    A point whose operating point fails is run again alone from the other starting states. A
+    point short of whole periods is run again longer.
     """
     for stale in spice.folder.glob(f"{name}_*.dat"):
         stale.unlink()
@@ -237,8 +256,7 @@ def run_ring(spice, name, points):
     for index, point in enumerate(points):
         path = spice.folder / f"{name}_{index}.dat"
         if not path.is_file():
-            spice.run(f"{name}_alone_{index}", ring_deck([point], f"{name}_alone_{index}"))
-            path = spice.folder / f"{name}_alone_{index}_0.dat"
+            path = run_alone(spice, f"{name}_alone_{index}", point)
         try:
             results.append(ring_point(measure.read_table(path, need=["v(r3p)", "v(r3n)", "v(r0p)"]), point.stop))
         except ValueError as error:

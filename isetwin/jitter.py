@@ -211,7 +211,7 @@ def isf_deck(point, times, charge, stop, step=ch.STEP):
     # the kick current is a PWL shape scaled by kq, so one deck runs both cases
     extra = (f".param kq=0\nVshape kshape 0 pwl({kick_source(times, charge)})\n"
              "Rshape kshape 0 1k\nBkick 0 r0p I = kq * v(kshape)\n")
-    body = ch.RING.format(level=f"{point['vctrl']:.6f}", extra=extra)
+    body = ch.ring_body(f"{point['vctrl']:.6f}", extra)
     bits = [(point["band"] >> bit) & 1 for bit in range(4)]
     saved = " ".join(f"v({node})" for node in RING_NODE_NAMES)
     lines = [body, ".control", "set wr_vecnames", "set wr_singlescale"]
@@ -230,7 +230,7 @@ def noise_deck(point, bias, slopes):
     extra = (f".param {params}\n" + "".join(f"Vh{node} {node} 0 {{h{node}}}\n" for node in RING_NODE_NAMES)
              + "Hsense sense 0 Vhr0p 1\n"
              + f"Bfbias fbias 0 V = {slopes['vbn'] * 1e-9:.6g} * v(vbn) + {slopes['vbp'] * 1e-9:.6g} * v(vbp)\n")
-    body = ch.RING.format(level=f"{point['vctrl']:.6f}", extra=extra)
+    body = ch.ring_body(f"{point['vctrl']:.6f}", extra)
     body = "\n".join(line for line in body.splitlines() if not line.startswith(".ic"))
     body = body.replace("Vctrl vsrc 0 {level}", "Vctrl vsrc 0 {level} ac 1")
     bits = [(point["band"] >> bit) & 1 for bit in range(4)]
@@ -338,8 +338,10 @@ def measure_bias_slopes(spice, point, period):
     """Ring frequency per volt on vbn and on vbp at the lock point, from offsets of the bias."""
     stop = ch.stop_for(0.9 / period)
     bits = [(point["band"] >> bit) & 1 for bit in range(4)]
-    lines = [ch.RING.format(level=f"{point['vctrl']:.6f}", extra=""), ".control", "set wr_vecnames",
-             "set wr_singlescale"]
+    body = ch.ring_body(f"{point['vctrl']:.6f}", ".param dvbn=0 dvbp=0")
+    body = body.replace("Xbias vctrl vbn vbp vdd 0 vcobias",
+                        "Xbias vctrl vbn0 vbp0 vdd 0 vcobias\nVdvbn vbn vbn0 {dvbn}\nVdvbp vbp vbp0 {dvbp}")
+    lines = [body, ".control", "set wr_vecnames", "set wr_singlescale"]
     lines += [f"alterparam b{bit}v = {value}" for bit, value in enumerate(bits)]
     for name, dvbn, dvbp in (("bias_0", 0, 0), ("bias_n", BIAS_OFFSET, 0), ("bias_p", 0, BIAS_OFFSET)):
         lines += [f"alterparam dvbn = {dvbn}", f"alterparam dvbp = {dvbp}", "reset", f"save {ch.RING_SAVED}",
