@@ -557,6 +557,48 @@ def measure_pfd(spice, vdd, vctrl):
     return pfd_reset(spice.table("pfd.dat", need=["v(up)", "v(dn)"]), vdd)
 
 
+# filter, read from the netlist
+
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "": 1.0}
+
+
+def element_value(text, scales):
+    """Value of an element like {10k*rscale} or 12p, with the corner's scale applied."""
+    match = re.fullmatch(r"\{?\s*([0-9.]+(?:e[+-]?\d+)?)(meg|[fpnumkg]?)\s*(?:\*\s*(\w+))?\s*\}?", text.strip(), re.I)
+    if not match:
+        raise ValueError(f"cannot read the element value {text!r}")
+    value = float(match[1]) * SI[match[2].lower()]
+    if match[3]:
+        if match[3] not in scales:
+            raise ValueError(f"unknown scale {match[3]} in {text!r}")
+        value *= scales[match[3]]
+    return value
+
+
+def filter_values(netlist, rscale, cscale):
+    """R, C1 and C2 of the filter subcircuit in the netlist that the bench simulates."""
+    text = Path(netlist).read_text()
+    body = re.search(r"^\.subckt\s+filter\s+(\S+)\s+(\S+)\s*$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise ValueError(f"{netlist}: no filter subcircuit")
+    top, ground = body[1], body[2]
+    scales = {"rscale": rscale, "cscale": cscale}
+    resistors, on_top, on_zero = [], [], []
+    for line in body[3].splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*") or fields[0].lower().startswith("cw_"):
+            continue
+        name, a, b, value = fields[0], fields[1], fields[2], " ".join(fields[3:])
+        if name[0] in "rR":
+            resistors.append((a, b, element_value(value, scales)))
+        elif name[0] in "cC":
+            nodes = {a, b}
+            (on_top if nodes == {top, ground} else on_zero).append(element_value(value, scales))
+    if len(resistors) != 1 or len(on_top) != 1 or len(on_zero) != 1:
+        raise ValueError(f"{netlist}: filter is not one R with C1 in series and C2 across")
+    return {"r_ohm": resistors[0][2], "c1_f": on_zero[0], "c2_f": on_top[0]}
+
+
 # band curves and the logic's rule
 
 def band_curve(fit, band):
@@ -702,7 +744,7 @@ def characterise(corner, folder):
         "cscale": corner.cscale, "wire_scale": corner.wire_scale, "tref_s": T_REF,
         "vctrl_min": VCTRL_MIN, "vctrl_max": VCTRL_MAX, "search_vctrl": search,
         "bands": [{"band": entry["band"], "vctrl": entry["vctrl"], "f_hz": entry["f_hz"]} for entry in bands],
-        "r_ohm": 10e3 * corner.rscale, "c1_f": 12e-12 * corner.cscale, "c2_f": 0.3e-12 * corner.cscale,
+        **filter_values(corner.netlist, corner.rscale, corner.cscale),
     }
 
     # lock point of 4.0 GHz: node capacitance and swing there

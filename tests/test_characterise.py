@@ -266,3 +266,47 @@ def test_pump_table_proposal_nearest_target():
 def test_pump_table_proposal_needs_the_nominal_fit():
     with pytest.raises(ValueError, match="tt"):
         model.propose_pump_table({"slow": synthetic_fit()})
+
+
+# filter from the netlist
+
+FILTER = """* the cells
+.subckt filter vctrl vss
+R1 vctrl zero {10k*rscale}
+C1 zero vss {12p*cscale}
+C2 vctrl vss {0.3p*cscale}
+Cw_vctrl vctrl vss {cwire*wire_scale}
+Cw_zero zero vss {cwire*wire_scale}
+.ends filter
+"""
+
+
+def test_filter_values_from_the_netlist(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(FILTER)
+    values = ch.filter_values(path, 1.2, 0.8)
+    assert values["r_ohm"] == pytest.approx(12e3)
+    assert values["c1_f"] == pytest.approx(9.6e-12)
+    assert values["c2_f"] == pytest.approx(0.24e-12)
+
+
+def test_filter_values_swapped_capacitors(tmp_path):
+    # C1 and C2 are told apart by their nodes, not their names
+    path = tmp_path / "cells.spice"
+    path.write_text(FILTER.replace("C1 zero vss {12p*cscale}", "C1 zero vss {0.3p*cscale}")
+                    .replace("C2 vctrl vss {0.3p*cscale}", "C2 vctrl vss {12p*cscale}"))
+    values = ch.filter_values(path, 1.0, 1.0)
+    assert (values["c1_f"], values["c2_f"]) == (pytest.approx(0.3e-12), pytest.approx(12e-12))
+
+
+def test_filter_values_missing_or_garbled(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(FILTER.replace("{10k*rscale}", "{10k*rscale*2}"))
+    with pytest.raises(ValueError, match="element value"):
+        ch.filter_values(path, 1.0, 1.0)
+    path.write_text(FILTER.replace(".subckt filter", ".subckt other"))
+    with pytest.raises(ValueError, match="no filter"):
+        ch.filter_values(path, 1.0, 1.0)
+    path.write_text(FILTER.replace("C2 vctrl vss {0.3p*cscale}\n", ""))
+    with pytest.raises(ValueError, match="one R"):
+        ch.filter_values(path, 1.0, 1.0)
