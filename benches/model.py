@@ -61,12 +61,16 @@ def retune(fit, folder):
         from isetwin import logicsim
     except ImportError:
         return
-    show("retune_us", logicsim.retune_us(fit, folder / "retune"))
+    # A retune that does not complete prints no figure, so its row fails with the reason in the log.
+    try:
+        show("retune_us", logicsim.retune_us(fit, folder / "retune"))
+    except RuntimeError as error:
+        print(f"retune failed: {error}", file=sys.stderr)
 
 
 def noise(fit, folder, corner, row):
     spice = characterise.Spice(corner, folder / "noise")
-    codes = characterise.pick_codes(fit, 16)
+    codes = characterise.lock_point(fit, 16)
     result = jitter.run(spice, fit, codes, row["icp"])
     for name, value in result["jitter"].items():
         show(f"jitter_{name.replace(' ', '_')}_ps", value * 1e12)
@@ -107,13 +111,18 @@ def main():
     (folder / "characterisation.json").write_text(json.dumps(details, indent=1, default=float) + "\n")
     cpu_characterisation = sum(cpu.values())
 
-    codes = characterise.pick_codes(fit, 16)
+    codes = characterise.lock_point(fit, 16)
     for name, value in {**characterisation_figures(fit, details), **band_figures(fit, codes)}.items():
         show(name, value)
     show("characterise_cpu_s", cpu_characterisation)
 
     if role == "model":
         rows = model.corner_budget(fit, lock_currents(details))
+        # N whose target the band search cannot reach; their rows use a lock point it cannot find
+        missed = [row["n"] for row in rows if not row["by_rule"]]
+        for n in missed:
+            print(f"band search fails for N = {n}: {details['locks'][n]['reason']}", file=sys.stderr)
+        show("search_fails", len(missed))
         for row in rows:
             show(f"bw_n{row['n']}_mhz", row["fc"] / 1e6)
             show(f"pm_n{row['n']}_deg", row["pm"])

@@ -688,6 +688,37 @@ def pick_codes(fit, n, target_hz=None, table=None):
             "f_search": band_frequency(fit, band, fit["search_vctrl"])}
 
 
+def lock_point(fit, n, target_hz=None, table=None):
+    """Codes by the logic's rule where its search succeeds, else a lock point the search cannot find.
+
+    When the search fails (band 15 slow of the target at the search point, say) we still want the
+    loop's figures at the target, so we take the band whose fitted Vctrl for the target lies
+    nearest the middle of the range, and mark the result as not found by the rule.
+    """
+    try:
+        return {**pick_codes(fit, n, target_hz, table), "by_rule": True}
+    except ValueError as error:
+        if "calibration fails" not in str(error):
+            raise
+        reason = str(error)
+    target = n / fit["tref_s"] if target_hz is None else float(target_hz)
+    table = pump_table() if table is None else table
+    middle = 0.5 * (fit["vctrl_min"] + fit["vctrl_max"])
+    reachable = []
+    for band in range(BANDS):
+        try:
+            reachable.append((abs(vctrl_for(fit, band, target) - middle), band))
+        except ValueError:
+            continue
+    if not reachable:
+        raise ValueError(f"{target / 1e9:.4f} GHz lies outside every band")
+    band = min(reachable)[1]
+    vctrl = vctrl_for(fit, band, target)
+    return {"n": n, "n_code": DIVIDERS.index(n), "band": band, "icp_code": table[n], "target_hz": target,
+            "vctrl": vctrl, "kvco": band_kvco(fit, band, vctrl),
+            "f_search": band_frequency(fit, band, fit["search_vctrl"]), "by_rule": False, "reason": reason}
+
+
 # fit file
 
 def check_fit(fit):
@@ -748,7 +779,7 @@ def characterise(corner, folder):
     }
 
     # lock point of 4.0 GHz: node capacitance and swing there
-    top = pick_codes(fit, 16)
+    top = lock_point(fit, 16)
     stop = stop_for(0.8 * top["target_hz"])
     bare, loaded = run_ring(spice, "ring_node", [RingPoint(top["band"], top["vctrl"], stop),
                                                 RingPoint(top["band"], top["vctrl"], stop, EXTRA_NODE_C)])
@@ -757,7 +788,7 @@ def characterise(corner, folder):
 
     # pump: every code at the 4.0 GHz lock point, then the table's codes at each N's lock point
     table = pump_table()
-    locks = {n: pick_codes(fit, n) for n in DIVIDERS}
+    locks = {n: lock_point(fit, n) for n in DIVIDERS}
     cases = [(code, top["vctrl"]) for code in range(CODES)] + [(table[n], locks[n]["vctrl"]) for n in DIVIDERS]
     pump = measure_pump(spice, "pump", cases)
     fit["icp_a"] = [entry["icp"] for entry in pump[:CODES]]

@@ -294,15 +294,16 @@ def corner_budget(fit, icp_by_n, table=None):
     KVCO is the slope of the band that the logic's search picks for N, at the fitted lock Vctrl,
     and icp_by_n is the table code's pump current measured at that Vctrl.
     """
-    from isetwin.characterise import pick_codes
+    from isetwin.characterise import lock_point
 
     rows = []
     for n in DIVIDERS:
-        codes = pick_codes(fit, n, table=table)
+        codes = lock_point(fit, n, table=table)
         if n not in icp_by_n or not icp_by_n[n] > 0:
             raise ValueError(f"no pump current for N = {n}")
         loop = fitted_loop(fit, n, icp_by_n[n], codes["kvco"])
         rows.append({"n": n, "band": codes["band"], "vctrl": codes["vctrl"], "kvco": codes["kvco"],
+                     "by_rule": codes["by_rule"],
                      "icp_code": codes["icp_code"], "icp": icp_by_n[n],
                      "fc": unity_gain_frequency(loop), "pm": phase_margin(loop)})
     return rows
@@ -327,13 +328,13 @@ def propose_pump_table(fits, nominal="tt", target=BANDWIDTH_TARGET, room=BANDWID
     every corner inside room; failing that, the code with the least excursion outside room. Icp of a
     code is the fit's icp_a, measured at the 4.0 GHz lock Vctrl.
     """
-    from isetwin.characterise import pick_codes
+    from isetwin.characterise import lock_point
 
     if nominal not in fits:
         raise ValueError(f"no fit of the {nominal} corner")
     proposal = {}
     for n in DIVIDERS:
-        kvco = {name: pick_codes(fit, n, table={d: 0 for d in DIVIDERS})["kvco"] for name, fit in fits.items()}
+        kvco = {name: lock_point(fit, n, table={d: 0 for d in DIVIDERS})["kvco"] for name, fit in fits.items()}
 
         def bandwidths(code):
             return {name: unity_gain_frequency(fitted_loop(fit, n, fit["icp_a"][code], kvco[name]))

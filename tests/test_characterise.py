@@ -310,3 +310,22 @@ def test_filter_values_missing_or_garbled(tmp_path):
     path.write_text(FILTER.replace("C2 vctrl vss {0.3p*cscale}\n", ""))
     with pytest.raises(ValueError, match="one R"):
         ch.filter_values(path, 1.0, 1.0)
+
+
+def test_lock_point_follows_the_rule_where_the_search_works():
+    fit = synthetic_fit()
+    point = ch.lock_point(fit, 16, table=TABLE)
+    assert point["by_rule"] and point["band"] == ch.pick_codes(fit, 16, table=TABLE)["band"]
+
+
+def test_lock_point_beyond_the_search():
+    # 6.5 GHz: band 15 is slow at the search point but reaches it near the top of its range
+    fit = synthetic_fit()
+    target = band_at(fit, 15, 0.45)
+    with pytest.raises(ValueError, match="calibration fails"):
+        ch.pick_codes(fit, 16, target, table=TABLE)
+    point = ch.lock_point(fit, 16, target, table=TABLE)
+    assert not point["by_rule"] and point["band"] == 15
+    assert point["vctrl"] == pytest.approx(0.45, abs=1e-3)
+    with pytest.raises(ValueError, match="outside every band"):
+        ch.lock_point(fit, 16, 20e9, table=TABLE)
