@@ -57,6 +57,7 @@ fits: build
 	# signoff sim fails on any row it cannot judge (jitter at tt and fast), so the fit file decides
 	for corner in $(FIT_CORNERS); do \
 	  signoff sim signoff/isetwin.toml model --corner $$corner; \
+	  cp build/signoff/isetwin.sim.model/spec/model/$$corner/command.log build/fits-$$corner.log; \
 	  cp build/signoff/isetwin.sim.model/spec/model/$$corner/fit.json isetwin/fits/$$corner.json || exit 1; \
 	  if [ $$corner = slow ]; then cp build/signoff/isetwin.sim.model/spec/model/slow/jitter_slow.png doc/plots/ || exit 1; fi; \
 	done

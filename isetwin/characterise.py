@@ -398,7 +398,8 @@ Vdnb dnb 0 {vdd}
 Xdut up upb dn dnb off preset icp0 icp1 icp2 icp3 vctrl vdd 0 pump
 Xfilter vctrl 0 filter
 Xbias vctrl vbn vbp vdd 0 vcobias
-.options rshunt=1e14
+* The fast corner's operating point with preset high needs the firmer shunt.
+.options rshunt=1e9
 .control
 op
 let preset_v = v(vctrl)
