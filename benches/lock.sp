@@ -1,60 +1,92 @@
-* lock: one loop on transistors from preset codes and a 0.2 ns phase error, N = 16
+* lock: one whole loop on transistors from its corner's codes and a 0.2 ns phase error, N = 16
+* isetwin.lockrun fills in the values marked with at signs and puts the corner's header and cells first.
 .include $ROOT/cells/loop.sp
 
-.param tref=4n tedge=20p
-.param tstart=1n
-* first reference edge restarts the dividers, the later ones come shifted by tshift to set the phase error
-.param tshift=-267p
-.param vlock=0.355
+.param tref=4n tedge=20p tstart=1n tau=15p
+.param band0=@band0@ band1=@band1@ band2=@band2@ band3=@band3@ n0=@n0@ n1=@n1@
+.param icp0=@icp0@ icp1=@icp1@ icp2=@icp2@ icp3=@icp3@
+.param vlock=@vlock@ tshift=@tshift@ tarm=@tarm@ hold=@hold@ tstop=@tstop@ tmax=@tmax@
+.param qring=@qring@ tring=@tring@ qfilter=@qfilter@ tfilter=@tfilter@
 
 Vdd vdd 0 {vdd}
 
 * reference through 50 ohm, 20 ps edges
+* The first edge releases the dividers. Every later edge comes tshift early or late, which
+* sets the phase error at the first comparison.
 Vfirst rs1 0 pwl(0 0 {tstart} 0 {tstart+tedge} {vdd} {tstart+tref/2} {vdd} {tstart+tref/2+tedge} 0)
 Vtrain rs rs1 pulse(0 {vdd} {tstart+tref+tshift} {tedge} {tedge} {tref/2-tedge} {tref})
 Rsrc rs refin 50
 Cpad refin 0 200f
-Xref refin ref refdummy vdd 0 refbuf
+Xref refin ref refspare vdd 0 refbuf
 
-* the spare refbuf output sees the other loop's inputs
-Xdummy refdummy 0 0 dummy_up dummy_upb dummy_dn dummy_dnb vdd 0 pfd
+* the spare output drives the other loop's PFD
+Xspare refspare 0 0 spare_up spare_upb spare_dn spare_dnb vdd 0 pfd
 
-* codes: band 13, N = 16 (n1 n0 = 11), pump code 3 (20 uA)
-Rb0 vdd band0 1k
-Rb1 0 band1 1k
-Rb2 vdd band2 1k
-Rb3 vdd band3 1k
-Rn0 vdd n0 1k
-Rn1 vdd n1 1k
-Ri0 vdd icp0 1k
-Ri1 vdd icp1 1k
-Ri2 0 icp2 1k
-Ri3 0 icp3 1k
+* codes from the logic, each bit through 1 kohm
+Vb0 b0 0 {band0*vdd}
+Vb1 b1 0 {band1*vdd}
+Vb2 b2 0 {band2*vdd}
+Vb3 b3 0 {band3*vdd}
+Vn0 m0 0 {n0*vdd}
+Vn1 m1 0 {n1*vdd}
+Vi0 i0 0 {icp0*vdd}
+Vi1 i1 0 {icp1*vdd}
+Vi2 i2 0 {icp2*vdd}
+Vi3 i3 0 {icp3*vdd}
+Rb0 b0 band0 1k
+Rb1 b1 band1 1k
+Rb2 b2 band2 1k
+Rb3 b3 band3 1k
+Rn0 m0 nsel0 1k
+Rn1 m1 nsel1 1k
+Ri0 i0 icp0 1k
+Ri1 i1 icp1 1k
+Ri2 i2 icp2 1k
+Ri3 i3 icp3 1k
+
+* controls from the logic
+* The flags are cleared 0.4 ns before arm rises, as the logic does once its lock count is full.
+* hold = 1 gates the pump for the ring sweep.
+Vclr clrs 0 pwl(0 0 {tarm-0.4n} 0 {tarm-0.4n+tedge} {vdd} {tarm-0.2n} {vdd} {tarm-0.2n+tedge} 0)
+Varm arms 0 pwl(0 0 {tarm} 0 {tarm+tedge} {vdd})
+Vhold holds 0 {hold*vdd}
+Rclr clrs clr 1k
+Rarm arms arm 1k
+Rhold holds hold 1k
 Rpre 0 preset 1k
-
-* whole loop, detectors disarmed
 Rrest 0 restart 1k
-Rarm 0 arm 1k
-Rhold 0 hold 1k
-Rclr 0 clr 1k
-Xl ref band0 band1 band2 band3 n0 n1 icp0 icp1 icp2 icp3 preset restart arm hold clr clk clkb div upw dnw ckf vdd 0
-+ loop
+
+Xl ref band0 band1 band2 band3 nsel0 nsel1 icp0 icp1 icp2 icp3 preset restart arm hold clr
++ clk clkb div upw dnw ckf vdd 0 loop
+
+* clock multiplexer inputs and the logic's flag inputs
 Cclk clk 0 1f
 Cclkb clkb 0 1f
+Cupw upw 0 0.5f
+Cdnw dnw 0 0.5f
+Cckf ckf 0 0.5f
 
-* preset state: dividers and PFD held until the first reference edge, Vctrl at its lock value,
-* one ring node pushed off the balance point so the ring starts at once
-.ic v(xl.rstdiv)={vdd} v(xl.vctrl)={vlock} v(xl.xfilter.zero)={vlock} v(xl.r0p)={vdd}
-.options method=trap reltol=1e-3 vntol=1e-5 rshunt=1e9 klu itl4=40
-.tran 2p 120n
+* strikes
+* Each source rises in 0.1 ps, holds for 0.5 ps and decays with tau, and its peak is scaled so
+* that the whole pulse carries q. The ring strike pulls r1p down, the filter strike charges Vctrl.
+Iring xl.r1p 0 exp(0 {qring/(tau+0.4p)} {tring} 0.1p {tring+0.5p} {tau})
+Ifilter 0 xl.vctrl exp(0 {qfilter/(tau+0.4p)} {tfilter} 0.1p {tfilter+0.5p} {tau})
+
+* Dividers and PFD held until the first reference edge, Vctrl at its preset. Two ring stages are
+* held apart because the operating point does not converge from the ring's balance point.
+.ic v(xl.rstdiv)={vdd} v(xl.vctrl)={vlock} v(xl.xfilter.zero)={vlock}
++ v(xl.r0p)={vdd} v(xl.r0n)={vdd-0.3} v(xl.r2p)={vdd} v(xl.r2n)={vdd-0.3}
+.options method=trap reltol=1e-3 vntol=1e-5 rshunt=1e9 itl4=40 klu
+.tran {tmax} {tstop}
 
 .control
 set num_threads=1
-save v(ref) v(div) v(xl.vctrl) v(clk)
+save v(ref) v(div) v(clk) v(xl.vctrl) v(xl.up) v(xl.dn) v(xl.xpulse.upd) v(xl.xpulse.dnd) v(upw) v(dnw) v(ckf) v(arm)
 run
 set wr_vecnames
 set wr_singlescale
-wrdata lock.dat v(ref) v(div) v(xl.vctrl)
+wrdata lock.dat v(ref) v(div) v(clk) v(xl.vctrl) v(xl.up) v(xl.dn) v(xl.xpulse.upd) v(xl.xpulse.dnd) v(upw) v(dnw) v(ckf) v(arm)
+rusage time
 echo "lock_done = 1"
 .endc
 .end

@@ -1,58 +1,142 @@
 import numpy as np
 import pytest
 
-from benches.lock import lock_figures
+from isetwin import lockrun, model
+from isetwin.measure import read_table
 
-VDD = 0.7
 TREF = 4e-9
+RELEASE = 1e-9
 
 
-def square(t, delays, edge=20e-12):
-    """Clock of period TREF whose k-th rising edge is late by delays[k]."""
-    v = np.zeros_like(t)
-    for k, delay in enumerate(delays):
-        start = (k + 1) * TREF + delay
-        rise = np.clip((t - start) / edge, 0, 1)
-        fall = np.clip((t - start - TREF / 2) / edge, 0, 1)
-        v += VDD * (rise - fall)
-    return v
+def edges(errors):
+    """Release edge, then reference edges each with its divided edge errors[k] later."""
+    ref = RELEASE + TREF * np.arange(len(errors) + 1)
+    return ref, ref[1:] + np.asarray(errors)
 
 
-def run(errors, t_stop=None):
-    cycles = len(errors)
-    t = np.arange(0, (cycles + 1.5) * TREF, 1e-12)
-    data = {"time": t, "v(ref)": square(t, [0.0] * cycles), "v(div)": square(t, errors)}
-    return lock_figures(data, VDD, t_stop if t_stop is not None else t[-1])
+def figures(errors, stop=None):
+    ref, div = edges(errors)
+    stop = stop if stop is not None else ref[-1] + 0.6 * TREF
+    times, found = lockrun.paired_errors(ref, div, TREF, stop)
+    return lockrun.lock_figures(times, found)
 
 
 def test_settled_loop():
-    errors = [200e-12] + [3e-12] * 19
-    figures = run(errors)
-    assert figures["initial_phase_error_ps"] == pytest.approx(200, abs=0.5)
-    assert figures["phase_error_ps"] == pytest.approx(3, abs=0.5)
-    assert figures["drift_ps"] == pytest.approx(0, abs=0.5)
+    result = figures([200e-12] + [3e-12] * 19)
+    assert result["initial_phase_error_ps"] == pytest.approx(200, abs=1e-6)
+    assert result["phase_error_ps"] == pytest.approx(3, abs=1e-6)
+    assert result["drift_ps"] == pytest.approx(0, abs=1e-6)
+    assert result["compared_edges"] == 20
 
 
-def test_sign_and_worst_of_last_ten():
-    late = run([0.0] * 10 + [5e-12] * 9 + [-40e-12])
-    early = run([0.0] * 10 + [-40e-12] + [5e-12] * 9)
-    assert late["phase_error_ps"] == pytest.approx(40, abs=0.5)
-    assert early["phase_error_ps"] == pytest.approx(40, abs=0.5)
-    assert late["mean_phase_error_ps"] == pytest.approx((9 * 5 - 40) / 10, abs=0.5)
+def test_worst_of_last_ten_either_sign_and_order():
+    late = figures([0.0] * 10 + [5e-12] * 9 + [-40e-12])
+    early = figures([0.0] * 10 + [-40e-12] + [5e-12] * 9)
+    assert late["phase_error_ps"] == pytest.approx(40)
+    assert early["phase_error_ps"] == pytest.approx(40)
+    assert late["mean_phase_error_ps"] == pytest.approx(0.5)
+
+
+def test_reversed_sign_keeps_magnitudes():
+    ahead = figures([-200e-12] + [-8e-12] * 10 + [-2e-12] * 9)
+    behind = figures([200e-12] + [8e-12] * 10 + [2e-12] * 9)
+    assert ahead["initial_phase_error_ps"] == pytest.approx(-200)
+    assert behind["initial_phase_error_ps"] == pytest.approx(200)
+    assert ahead["phase_error_ps"] == pytest.approx(behind["phase_error_ps"])
+    assert ahead["mean_phase_error_ps"] == pytest.approx(-behind["mean_phase_error_ps"])
 
 
 def test_drift_between_groups_of_five():
-    figures = run([0.0] * 10 + [10e-12] * 5 + [2e-12] * 5)
-    assert figures["drift_ps"] == pytest.approx(8, abs=0.5)
-    figures = run([0.0] * 10 + [2e-12] * 5 + [10e-12] * 5)
-    assert figures["drift_ps"] == pytest.approx(8, abs=0.5)
+    assert figures([0.0] * 10 + [10e-12] * 5 + [2e-12] * 5)["drift_ps"] == pytest.approx(8)
+    assert figures([0.0] * 10 + [2e-12] * 5 + [10e-12] * 5)["drift_ps"] == pytest.approx(8)
 
 
-def test_run_that_ended_early_fails():
-    with pytest.raises(ValueError):
-        run([0.0] * 20, t_stop=200e-9)
+def test_stopped_divider_fails():
+    ref, div = edges([5e-12] * 30)
+    with pytest.raises(ValueError, match="0 divided edges"):
+        lockrun.paired_errors(ref, div[:15], TREF, ref[-1] + 0.6 * TREF)
+
+
+def test_extra_divided_edge_fails():
+    ref, div = edges([5e-12] * 20)
+    div = np.sort(np.append(div, ref[10] + 0.5e-9))
+    with pytest.raises(ValueError, match="2 divided edges"):
+        lockrun.paired_errors(ref, div, TREF, ref[-1] + 0.6 * TREF)
+
+
+def test_run_cut_short_fails():
+    ref, div = edges([5e-12] * 20)
+    with pytest.raises(ValueError, match="before the stop"):
+        lockrun.paired_errors(ref[:12], div[:11], TREF, ref[-1] + 0.6 * TREF)
 
 
 def test_too_few_edges_fails():
     with pytest.raises(ValueError):
-        run([0.0] * 6)
+        figures([0.0] * 6)
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "lock.dat"
+    path.write_text("time v(ref) v(div)\n0 0 0\n1e-12 0.1 x\n")
+    with pytest.raises(ValueError, match="not a number"):
+        read_table(path)
+    path.write_text("time v(ref)\n0 0\n1e-12 0.1\n")
+    with pytest.raises(ValueError, match="missing columns"):
+        read_table(path, need=["time", "v(ref)", "v(div)"])
+
+
+def test_pulses_and_widest_by_cycle():
+    t = np.arange(0, 12e-9, 1e-12)
+    up = np.zeros_like(t)
+    dn = np.zeros_like(t)
+    for k, (wide_up, wide_dn) in enumerate([(250e-12, 45e-12), (45e-12, 90e-12), (45e-12, 45e-12)]):
+        start = (k + 1) * TREF - 3e-9
+        up[(t >= start) & (t < start + wide_up)] = 0.7
+        dn[(t >= start) & (t < start + wide_dn)] = 0.7
+    ups = lockrun.pulses(t, up, 0.35)
+    dns = lockrun.pulses(t, dn, 0.35)
+    widest = lockrun.widest_by_cycle(np.array([1e-9, 5e-9, 9e-9]), TREF, ups, dns)
+    assert widest * 1e12 == pytest.approx([250, 90, 45], abs=1.5)
+    swapped = lockrun.widest_by_cycle(np.array([1e-9, 5e-9, 9e-9]), TREF, dns, ups)
+    assert swapped == pytest.approx(widest)
+
+
+def test_lock_count():
+    widths = np.array([200, 150, 120] + [50] * 40) * 1e-12
+    assert lockrun.rule_arm_cycle(widths, 130e-12) == 2 + 31
+    widths[20] = 140e-12
+    assert lockrun.rule_arm_cycle(widths, 130e-12) is None
+    assert lockrun.rule_arm_cycle(widths, 130e-12, count=20) == 40
+
+
+def test_start_frequency_from_ring_edges():
+    f = 4.012e9
+    clk = 0.3e-9 + np.arange(40) / f
+    assert lockrun.start_state(clk, 1e-9, 5e-9) == pytest.approx(f, rel=1e-9)
+    with pytest.raises(ValueError):
+        lockrun.start_state(clk, 1e-9, 1.5e-9)
+
+
+def test_model_start_from_synthetic_track():
+    loop = model.Loop(icp=20e-6, kvco=3.9e9, n=16, v0=0.355)
+    offset = 2e-3
+    truth = model.simulate(loop, 30, phase_error=150e-12, vctrl_offset=offset).errors
+    f_start = loop.n * loop.f_ref + loop.kvco * offset
+    track = lockrun.model_track(loop, truth[0], f_start, truth.size)
+    assert lockrun.step_error_pct(truth, track) == pytest.approx(0, abs=1e-3)
+    # no frequency error in the start leaves the 0.2 % residual of the fitted line
+    plain = lockrun.model_track(loop, truth[0], loop.n * loop.f_ref, truth.size)
+    assert lockrun.step_error_pct(truth, plain) > 10
+
+
+def test_step_error_known_answer():
+    assert lockrun.step_error_pct([0, 10e-12, 0], [0, -30e-12, 0]) == pytest.approx(20)
+    with pytest.raises(ValueError):
+        lockrun.step_error_pct([0, 1e-12], [0])
+
+
+def test_kvco_from_band_points():
+    fit = {"bands": [{"band": 13, "vctrl": [0.3, 0.4, 0.5], "f_hz": [3.6e9, 4.0e9, 4.4e9]}]}
+    assert lockrun.kvco_at(fit, 13, 0.42) == pytest.approx(4e9, rel=1e-6)
+    with pytest.raises(ValueError):
+        lockrun.kvco_at(fit, 12, 0.4)

@@ -1,0 +1,372 @@
+"""Lock of one whole transistor loop at a corner, and its comparison with the model."""
+
+import math
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from isetwin import measure, model
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATE = ROOT / "benches" / "lock.sp"
+
+N = 16
+TARGET_HZ = 4.0e9
+STEP_S = 0.2e-9
+STOP_S = 160e-9
+MAX_STEP_S = 3e-12
+T_START = 1e-9
+LOCK_COUNT = 32
+LAST = 10
+GROUP = 5
+FIRST_PERIODS = 1
+
+NSEL = {10: (0, 0), 12: (1, 0), 14: (0, 1), 16: (1, 1)}
+
+
+# codes
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def kvco_at(fit, band, vctrl):
+    """Slope of the band's fitted tuning curve at vctrl, in Hz/V."""
+    entry = next((b for b in fit["bands"] if b["band"] == band), None)
+    if entry is None:
+        raise ValueError(f"band {band} not in the fit")
+    v = np.asarray(entry["vctrl"], dtype=float)
+    f = np.asarray(entry["f_hz"], dtype=float)
+    if v.size < 2 or v.size != f.size:
+        raise ValueError(f"band {band}: need two or more (vctrl, f) points")
+    order = min(2, v.size - 1)
+    slope = np.polyder(np.polyfit(v, f, order))
+    kvco = float(np.polyval(slope, vctrl))
+    if not kvco > 0:
+        raise ValueError(f"band {band}: KVCO {kvco:g} Hz/V at {vctrl:.4f} V is not positive")
+    return kvco
+
+
+def loop_at(fit, codes):
+    """The model's loop at the corner, with the fit's KVCO in the chosen band."""
+    return model.Loop(icp=float(fit["icp_a"][codes["icp"]]), kvco=kvco_at(fit, codes["band"], codes["vctrl"]),
+                      n=codes["n"], r=float(fit["r_ohm"]), c1=float(fit["c1_f"]), c2=float(fit["c2_f"]),
+                      f_ref=1.0 / float(fit["tref_s"]), v0=codes["vctrl"])
+
+
+def pick(fit):
+    from isetwin import characterise
+    return normalise_codes(characterise.pick_codes(fit, N, TARGET_HZ))
+
+
+def normalise_codes(codes):
+    out = {"band": int(codes["band"]), "vctrl": float(codes["vctrl"]), "icp": int(codes["icp"]),
+           "n": int(codes.get("n", N))}
+    if not 0 <= out["band"] <= 15 or not 0 <= out["icp"] <= 15 or out["n"] not in NSEL:
+        raise ValueError(f"codes out of range: {codes}")
+    return out
+
+
+# deck and ngspice
+
+def deck_text(values, header, netlist, template=TEMPLATE):
+    lines = Path(template).read_text().splitlines()
+    body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
+    used = set(re.findall(r"@(\w+)@", body))
+    if used != set(values):
+        raise ValueError(f"deck values {sorted(set(values) ^ used)} given but not used, or used but not given")
+    for name, value in values.items():
+        body = body.replace(f"@{name}@", f"{value:.6g}")
+    return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
+
+
+def deck_values(codes, **overrides):
+    band = bits(codes["band"], 4)
+    icp = bits(codes["icp"], 4)
+    n0, n1 = NSEL[codes["n"]]
+    values = {f"band{k}": band[k] for k in range(4)}
+    values.update({f"icp{k}": icp[k] for k in range(4)})
+    values.update(n0=n0, n1=n1, vlock=codes["vctrl"], tshift=0.0, tarm=1.0, hold=0, tstop=STOP_S,
+                  tmax=MAX_STEP_S, qring=0.0, tring=1.0, qfilter=0.0, tfilter=1.0)
+    unknown = set(overrides) - set(values)
+    if unknown:
+        raise ValueError(f"unknown deck values {sorted(unknown)}")
+    values.update(overrides)
+    return values
+
+
+def ngspice(folder, name, text):
+    """Run one deck in folder; returns its CPU seconds. A run that did not finish raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    # ngspice can stop early and still exit 0, so the log must show the deck's last echo
+    trouble = [line for line in text.splitlines()
+               if re.search(r"timestep too small|^error|aborted|simulation interrupted", line, re.I)]
+    if result.returncode != 0 or trouble or "lock_done = 1" not in text:
+        detail = "; ".join(trouble[:3]) or f"exit {result.returncode}, no lock_done line"
+        raise RuntimeError(f"{deck}: ngspice run failed ({detail})")
+    return cpu
+
+
+# edges and pulses
+
+def paired_errors(ref_edges, div_edges, t_ref, t_stop):
+    """Divided minus reference edge for every reference edge after the release edge.
+
+    Every such edge must have exactly one divided edge within half a reference period, every
+    divided edge must belong to one, and the last one compared must lie within a reference
+    period of the stop.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    if ref_edges.size < 2:
+        raise ValueError(f"{ref_edges.size} reference edges")
+    window = t_ref / 2
+    compared = ref_edges[1:]
+    compared = compared[compared + window <= t_stop]
+    if compared.size == 0:
+        raise ValueError("no reference edge to compare")
+    errors = []
+    for edge in compared:
+        near = div_edges[np.abs(div_edges - edge) < window]
+        if near.size != 1:
+            raise ValueError(f"reference edge at {edge * 1e9:.3f} ns has {near.size} divided edges")
+        errors.append(near[0] - edge)
+    counted = div_edges[(div_edges > ref_edges[0] + window) & (div_edges + window <= t_stop)]
+    if counted.size != compared.size:
+        raise ValueError(f"{counted.size} divided edges against {compared.size} reference edges")
+    if t_stop - compared[-1] > t_ref:
+        raise ValueError(f"last compared edge at {compared[-1] * 1e9:.3f} ns, "
+                         f"more than a reference period before the stop at {t_stop * 1e9:.3f} ns")
+    return compared, np.array(errors)
+
+
+def lock_figures(times, errors):
+    if errors.size < LAST + 1:
+        raise ValueError(f"{errors.size} compared edges, need {LAST + 1}")
+    last = errors[-LAST:]
+    return {
+        "initial_phase_error_ps": errors[0] * 1e12,
+        "phase_error_ps": float(np.max(np.abs(last))) * 1e12,
+        "drift_ps": abs(float(np.mean(last[GROUP:]) - np.mean(last[:GROUP]))) * 1e12,
+        "mean_phase_error_ps": float(np.mean(last)) * 1e12,
+        "compared_edges": errors.size,
+    }
+
+
+def pulses(t, v, level):
+    """(start, width) of every high pulse that starts and ends inside the trace."""
+    rises = measure.crossings(t, v, level, "rise")
+    falls = measure.crossings(t, v, level, "fall")
+    out = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            out.append((rise, later[0] - rise))
+    return np.array(out).reshape(-1, 2)
+
+
+def widest_by_cycle(ref_times, t_ref, *pulse_sets):
+    """Widest pulse of any set that starts within half a period of each reference edge."""
+    widest = np.zeros(len(ref_times))
+    for starts_widths in pulse_sets:
+        for start, width in starts_widths:
+            k = np.flatnonzero(np.abs(ref_times - start) < t_ref / 2)
+            if k.size:
+                widest[k[0]] = max(widest[k[0]], width)
+    return widest
+
+
+def rule_arm_cycle(widest, threshold, count=LOCK_COUNT):
+    """Index of the compared cycle at which the lock detector has seen count clean cycles, or None."""
+    clean = 0
+    for k, width in enumerate(widest):
+        clean = clean + 1 if width <= threshold else 0
+        if clean == count:
+            return k
+    return None
+
+
+def delay_threshold(t, pulse, delayed, level):
+    """Median delay from a pulse's rise to its delayed copy's rise, over pulses the copy follows."""
+    rises = measure.crossings(t, pulse, level, "rise")
+    late = measure.crossings(t, delayed, level, "rise")
+    delays = []
+    for rise in rises:
+        after = late[late > rise]
+        if after.size and after[0] - rise < 0.5e-9:
+            delays.append(after[0] - rise)
+    return float(np.median(delays)) if delays else math.nan
+
+
+# model start and comparison
+
+def start_state(clk_edges, release, first_div):
+    """Ring frequency over the first divided period, where the pump is off, and its time span."""
+    inside = clk_edges[(clk_edges > release) & (clk_edges < first_div)]
+    if inside.size < 4:
+        raise ValueError(f"{inside.size} ring edges in the first divided period")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def model_track(loop, first_error, f_start, cycles):
+    """The model's errors from the transistors' start: the ring frequency before the pump first acts,
+    and the start phase that reproduces the first compared error."""
+    offset = (f_start - loop.n * loop.f_ref) / loop.kvco
+
+    # The pump runs between the first two compared edges, so the free start phase differs from
+    # the first error by the pump's own pull on that edge.
+    def first(phase):
+        return model.simulate(loop, 1, phase_error=phase, vctrl_offset=offset).errors[0] - first_error
+
+    limit = 0.45 * loop.t_ref
+    phase = brentq(first, -limit, limit, xtol=1e-16)
+    return model.simulate(loop, cycles, phase_error=phase, vctrl_offset=offset).errors
+
+
+def step_error_pct(transistor, modelled, step=STEP_S):
+    transistor = np.asarray(transistor, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if transistor.shape != modelled.shape or transistor.size == 0:
+        raise ValueError("tracks differ in length or are empty")
+    return 100.0 * float(np.max(np.abs(transistor - modelled))) / step
+
+
+# the run
+
+def environment():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise RuntimeError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
+    return header, netlist
+
+
+def read_run(folder, vdd, stop):
+    data = measure.read_table(Path(folder) / "lock.dat",
+                              need=["time", "v(ref)", "v(div)", "v(clk)", "v(xl.up)", "v(xl.dn)"])
+    level = vdd / 2
+    t = data["time"]
+    if t[-1] < stop * (1 - 1e-6):
+        raise ValueError(f"run ended at {t[-1] * 1e9:.3f} ns, before its stop at {stop * 1e9:.3f} ns")
+    return {
+        "data": data,
+        "t": t,
+        "ref": measure.crossings(t, data["v(ref)"], level, "rise"),
+        "div": measure.crossings(t, data["v(div)"], level, "rise"),
+        "clk": measure.crossings(t, data["v(clk)"], level, "rise"),
+    }
+
+
+def prerun(codes, folder, header, netlist, vdd, t_ref):
+    """Short run with the second reference edge 1 ns late: the free first divided edge, the start
+    frequency, the PFD reset pulse (UP at that edge) and the pulse detector's delay (the wide DN)."""
+    stop = T_START + t_ref + 1.4e-9
+    values = deck_values(codes, tshift=1e-9, tstop=stop)
+    cpu = ngspice(folder, "lock", deck_text(values, header, netlist))
+    run = read_run(folder, vdd, stop)
+    t, data = run["t"], run["data"]
+    release = run["ref"][0]
+    first = run["div"][run["div"] > release + t_ref / 2]
+    if first.size == 0:
+        raise ValueError("no divided edge after the release in the short run")
+    ups = pulses(t, data["v(xl.up)"], vdd / 2)
+    ups = ups[ups[:, 0] > release + t_ref / 2]
+    if ups.size == 0:
+        raise ValueError("no UP pulse at the second reference edge in the short run")
+    return {
+        "release": release,
+        "first_div": first[0],
+        "f_start": start_state(run["clk"], release, first[0]),
+        "reset_pulse": ups[0, 1],
+        "threshold": delay_threshold(t, data["v(xl.dn)"], data["v(xl.xpulse.dnd)"], vdd / 2),
+        "cpu": cpu,
+    }
+
+
+def planned_arm(loop, pre, first_error, horizon, margin=2):
+    """Compared cycle after which arm rises: the model's lock count plus a margin, or None."""
+    track = model_track(loop, first_error, pre["f_start"], horizon)
+    widths = pre["reset_pulse"] + np.abs(track)
+    k = rule_arm_cycle(widths, pre["threshold"])
+    return None if k is None else k + margin
+
+
+def run(fit, workdir, codes=None, stop=STOP_S):
+    header, netlist = environment()
+    codes = normalise_codes(codes) if codes is not None else pick(fit)
+    vdd = float(fit["vdd"])
+    t_ref = float(fit["tref_s"])
+    loop = loop_at(fit, codes)
+    folder = Path(workdir)
+    figures = {"band": codes["band"], "icp_code": codes["icp"], "vctrl_preset_v": codes["vctrl"],
+               "kvco_ghz_per_v": loop.kvco / 1e9}
+
+    pre = prerun(codes, folder / "lock_start", header, netlist, vdd, t_ref)
+    tshift = pre["first_div"] - STEP_S - pre["release"] - t_ref
+
+    # Arm once the lock count would be full and run on for LAST armed cycles, so the lock rows are
+    # judged on the armed loop. The run stops 0.6 of a period after its last compared edge.
+    cycles = round((stop - pre["release"] - tshift - 0.6 * t_ref) / t_ref)
+    arm = planned_arm(loop, pre, STEP_S, 2 * cycles)
+    if arm is not None:
+        cycles = max(cycles, arm + LAST + 1)
+    stop = pre["release"] + cycles * t_ref + tshift + 0.6 * t_ref
+    tarm = pre["release"] + (arm + 1) * t_ref + tshift + t_ref / 2 if arm is not None else 1.0
+
+    values = deck_values(codes, tshift=tshift, tarm=tarm, tstop=stop)
+    cpu = ngspice(folder / "lock", "lock", deck_text(values, header, netlist))
+    main = read_run(folder / "lock", vdd, stop)
+    figures.update(judge(main, t_ref, vdd, tarm, loop))
+    figures["cpu_s"] = pre["cpu"] + cpu
+    return figures
+
+
+def judge(run, t_ref, vdd, tarm, loop):
+    t, data = run["t"], run["data"]
+    level = vdd / 2
+    times, errors = paired_errors(run["ref"], run["div"], t_ref, t[-1])
+    figures = lock_figures(times, errors)
+
+    ups = pulses(t, data["v(xl.up)"], level)
+    dns = pulses(t, data["v(xl.dn)"], level)
+    widest = widest_by_cycle(times, t_ref, ups, dns)
+    threshold = np.nanmedian([delay_threshold(t, data["v(xl.up)"], data["v(xl.xpulse.upd)"], level),
+                              delay_threshold(t, data["v(xl.dn)"], data["v(xl.xpulse.dnd)"], level)])
+    if not np.isfinite(threshold):
+        raise ValueError("no pulse wide enough to read the pulse detector's delay")
+    rule = rule_arm_cycle(widest, threshold)
+    armed = times > tarm
+    figures["pulse_threshold_ps"] = threshold * 1e12
+    figures["rule_lock_cycle"] = rule if rule is not None else -1
+    figures["armed_cycles"] = int(np.count_nonzero(armed))
+    if np.any(armed):
+        if rule is None or times[rule] > tarm:
+            raise ValueError(f"arm rose at {tarm * 1e9:.2f} ns, before the lock count would have filled")
+        after = t > tarm + 0.1e-9
+        figures["armed_flags"] = sum(int(np.any(data[name][after] > level)) for name in ("v(upw)", "v(dnw)", "v(ckf)"))
+        figures["widest_locked_pulse_ps"] = float(np.max(widest[armed])) * 1e12
+        figures["pulse_margin"] = threshold / float(np.max(widest[armed]))
+
+    release = run["ref"][0]
+    f_start = start_state(run["clk"], release, times[0] + errors[0])
+    track = model_track(loop, errors[0], f_start, errors.size)
+    figures["start_frequency_error_pct"] = 100 * (f_start / (loop.n * loop.f_ref) - 1)
+    figures["step_error_pct"] = step_error_pct(errors, track)
+    run["model_errors"] = track
+    run["times"], run["errors"] = times, errors
+    return figures
