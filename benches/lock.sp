@@ -5,7 +5,7 @@
 .param tref=4n tedge=20p tstart=1n tau=15p
 .param band0=@band0@ band1=@band1@ band2=@band2@ band3=@band3@ n0=@n0@ n1=@n1@
 .param icp0=@icp0@ icp1=@icp1@ icp2=@icp2@ icp3=@icp3@
-.param vlock=@vlock@ tshift=@tshift@ tarm=@tarm@ hold=@hold@ tstop=@tstop@ tmax=@tmax@
+.param vlock=@vlock@ vzero=@vzero@ tshift=@tshift@ tarm=@tarm@ hold=@hold@ tstop=@tstop@ tmax=@tmax@
 .param qring=@qring@ tring=@tring@ qfilter=@qfilter@ tfilter=@tfilter@
 
 Vdd vdd 0 {vdd}
@@ -72,20 +72,24 @@ Cckf ckf 0 0.5f
 Iring xl.r1p 0 exp(0 {qring/(tau+0.4p)} {tring} 0.1p {tring+0.5p} {tau})
 Ifilter 0 xl.vctrl exp(0 {qfilter/(tau+0.4p)} {tfilter} 0.1p {tfilter+0.5p} {tau})
 
-* Dividers and PFD held until the first reference edge, Vctrl at its preset. Two ring stages are
-* held apart because the operating point does not converge from the ring's balance point.
-.ic v(xl.rstdiv)={vdd} v(xl.vctrl)={vlock} v(xl.xfilter.zero)={vlock}
+* Dividers and PFD held until the first reference edge, Vctrl and C1 at their preset. Two ring stages are
+* held apart because the operating point does not converge from the ring's balance point. The
+* pulse detector's copies are held at their rest levels as well, because without them gmin and
+* source stepping both failed at tt.
+.ic v(xl.rstdiv)={vdd} v(xl.vctrl)={vlock} v(xl.xfilter.zero)={vzero}
 + v(xl.r0p)={vdd} v(xl.r0n)={vdd-0.3} v(xl.r2p)={vdd} v(xl.r2n)={vdd-0.3}
++ v(xl.xpulse.ua7)={vdd} v(xl.xpulse.ub7)=0 v(xl.xpulse.uc7)={vdd} v(xl.xpulse.upd)=0
++ v(xl.xpulse.da7)={vdd} v(xl.xpulse.db7)=0 v(xl.xpulse.dc7)={vdd} v(xl.xpulse.dnd)=0
 .options method=trap reltol=1e-3 vntol=1e-5 rshunt=1e9 itl4=40 klu
 .tran {tmax} {tstop}
 
 .control
 set num_threads=1
-save v(ref) v(div) v(clk) v(xl.vctrl) v(xl.up) v(xl.dn) v(xl.xpulse.upd) v(xl.xpulse.dnd) v(upw) v(dnw) v(ckf) v(arm)
+save v(ref) v(div) v(clk) v(xl.vctrl) v(xl.up) v(xl.dn) v(xl.xpulse.upd) v(xl.xpulse.dnd) v(upw) v(dnw) v(ckf) v(arm) v(xl.r1p) v(xl.xfilter.zero)
 run
 set wr_vecnames
 set wr_singlescale
-wrdata lock.dat v(ref) v(div) v(clk) v(xl.vctrl) v(xl.up) v(xl.dn) v(xl.xpulse.upd) v(xl.xpulse.dnd) v(upw) v(dnw) v(ckf) v(arm)
+wrdata lock.dat v(ref) v(div) v(clk) v(xl.vctrl) v(xl.up) v(xl.dn) v(xl.xpulse.upd) v(xl.xpulse.dnd) v(upw) v(dnw) v(ckf) v(arm) v(xl.r1p) v(xl.xfilter.zero)
 rusage time
 echo "lock_done = 1"
 .endc

@@ -54,7 +54,8 @@ def kvco_at(fit, band, vctrl):
 
 def loop_at(fit, codes):
     """The model's loop at the corner, with the fit's KVCO in the chosen band."""
-    return model.Loop(icp=float(fit["icp_a"][codes["icp"]]), kvco=kvco_at(fit, codes["band"], codes["vctrl"]),
+    kvco = codes["kvco"] if "kvco" in codes else kvco_at(fit, codes["band"], codes["vctrl"])
+    return model.Loop(icp=float(fit["icp_a"][codes["icp"]]), kvco=kvco,
                       n=codes["n"], r=float(fit["r_ohm"]), c1=float(fit["c1_f"]), c2=float(fit["c2_f"]),
                       f_ref=1.0 / float(fit["tref_s"]), v0=codes["vctrl"])
 
@@ -65,8 +66,10 @@ def pick(fit):
 
 
 def normalise_codes(codes):
-    out = {"band": int(codes["band"]), "vctrl": float(codes["vctrl"]), "icp": int(codes["icp"]),
+    out = {"band": int(codes["band"]), "vctrl": float(codes["vctrl"]), "icp": int(codes["icp_code"]),
            "n": int(codes.get("n", N))}
+    if "kvco" in codes:
+        out["kvco"] = float(codes["kvco"])
     if not 0 <= out["band"] <= 15 or not 0 <= out["icp"] <= 15 or out["n"] not in NSEL:
         raise ValueError(f"codes out of range: {codes}")
     return out
@@ -91,7 +94,7 @@ def deck_values(codes, **overrides):
     n0, n1 = NSEL[codes["n"]]
     values = {f"band{k}": band[k] for k in range(4)}
     values.update({f"icp{k}": icp[k] for k in range(4)})
-    values.update(n0=n0, n1=n1, vlock=codes["vctrl"], tshift=0.0, tarm=1.0, hold=0, tstop=STOP_S,
+    values.update(n0=n0, n1=n1, vlock=codes["vctrl"], vzero=codes["vctrl"], tshift=0.0, tarm=1.0, hold=0, tstop=STOP_S,
                   tmax=MAX_STEP_S, qring=0.0, tring=1.0, qfilter=0.0, tfilter=1.0)
     unknown = set(overrides) - set(values)
     if unknown:
@@ -124,29 +127,32 @@ def ngspice(folder, name, text):
 
 # edges and pulses
 
-def paired_errors(ref_edges, div_edges, t_ref, t_stop):
-    """Divided minus reference edge for every reference edge after the release edge.
+def paired_errors(ref_edges, div_edges, t_ref, t_stop, skip_first=True):
+    """Divided minus reference edge for every reference edge, the release edge skipped.
 
-    Every such edge must have exactly one divided edge within half a reference period, every
-    divided edge must belong to one, and the last one compared must lie within a reference
-    period of the stop.
+    Every reference edge must have exactly one divided edge within half a reference period (an
+    edge whose window runs past the stop may have none), every divided edge must belong to one,
+    and the last one compared must lie within a reference period of the stop.
     """
     ref_edges = np.asarray(ref_edges, dtype=float)
     div_edges = np.asarray(div_edges, dtype=float)
-    if ref_edges.size < 2:
-        raise ValueError(f"{ref_edges.size} reference edges")
     window = t_ref / 2
-    compared = ref_edges[1:]
-    compared = compared[compared + window <= t_stop]
-    if compared.size == 0:
-        raise ValueError("no reference edge to compare")
-    errors = []
-    for edge in compared:
+    candidates = ref_edges[1:] if skip_first else ref_edges
+    if candidates.size == 0:
+        raise ValueError(f"{ref_edges.size} reference edges")
+    compared, errors = [], []
+    for edge in candidates:
         near = div_edges[np.abs(div_edges - edge) < window]
+        if near.size == 0 and edge + window > t_stop:
+            break
         if near.size != 1:
             raise ValueError(f"reference edge at {edge * 1e9:.3f} ns has {near.size} divided edges")
+        compared.append(edge)
         errors.append(near[0] - edge)
-    counted = div_edges[(div_edges > ref_edges[0] + window) & (div_edges + window <= t_stop)]
+    if not compared:
+        raise ValueError("no reference edge to compare")
+    compared = np.array(compared)
+    counted = div_edges[div_edges > compared[0] - window]
     if counted.size != compared.size:
         raise ValueError(f"{counted.size} divided edges against {compared.size} reference edges")
     if t_stop - compared[-1] > t_ref:
@@ -298,7 +304,7 @@ def prerun(codes, folder, header, netlist, vdd, t_ref):
     }
 
 
-def planned_arm(loop, pre, first_error, horizon, margin=2):
+def planned_arm(loop, pre, first_error, horizon, margin=1):
     """Compared cycle after which arm rises: the model's lock count plus a margin, or None."""
     track = model_track(loop, first_error, pre["f_start"], horizon)
     widths = pre["reset_pulse"] + np.abs(track)
@@ -306,7 +312,7 @@ def planned_arm(loop, pre, first_error, horizon, margin=2):
     return None if k is None else k + margin
 
 
-def run(fit, workdir, codes=None, stop=STOP_S):
+def run(fit, workdir, codes=None, stop=STOP_S, strike=True):
     header, netlist = environment()
     codes = normalise_codes(codes) if codes is not None else pick(fit)
     vdd = float(fit["vdd"])
@@ -333,7 +339,35 @@ def run(fit, workdir, codes=None, stop=STOP_S):
     main = read_run(folder / "lock", vdd, stop)
     figures.update(judge(main, t_ref, vdd, tarm, loop))
     figures["cpu_s"] = pre["cpu"] + cpu
+    write_track(folder / "lock" / "track.csv", main, tarm)
+
+    if strike:
+        data, last = main["data"], main["t"] > main["times"][-1] - t_ref
+        locked = {"vctrl": float(np.mean(data["v(xl.vctrl)"][last])),
+                  "zero": float(np.mean(data["v(xl.xfilter.zero)"][last])),
+                  "error": float(np.mean(main["errors"][-LAST:]))}
+        found, cpu = strikes(fit, codes, loop, folder / "strike", header, netlist, pre, locked)
+        figures.update(found)
+        figures["cpu_s"] += cpu
     return figures
+
+
+def write_track(path, run, tarm):
+    """Per-cycle errors of the transistors and the model, for the datasheet plot."""
+    lines = [f"# written by isetwin.lockrun; arm at {tarm:.6e} s", "time_s transistor_s model_s"]
+    lines += [f"{t:.6e} {e:.6e} {m:.6e}" for t, e, m in zip(run["times"], run["errors"], run["model_errors"])]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_track(path):
+    text = Path(path).read_text().splitlines()
+    match = re.search(r"arm at (\S+) s", text[0])
+    if not match or text[1].split() != ["time_s", "transistor_s", "model_s"]:
+        raise ValueError(f"{path}: not a lock track")
+    values = np.array([[float(x) for x in line.split()] for line in text[2:] if line.strip()])
+    if values.ndim != 2 or values.shape[1] != 3 or values.shape[0] < 2:
+        raise ValueError(f"{path}: fewer than two rows of three numbers")
+    return float(match.group(1)), values[:, 0], values[:, 1], values[:, 2]
 
 
 def judge(run, t_ref, vdd, tarm, loop):
@@ -370,3 +404,107 @@ def judge(run, t_ref, vdd, tarm, loop):
     run["model_errors"] = track
     run["times"], run["errors"] = times, errors
     return figures
+
+
+# strikes on the locked loop
+
+Q_STRIKE = 0.3e-15
+STRIKE_CYCLE = 1
+STRIKE_AFTER = 3
+
+# The current's charge is centred about tau after its onset, so the onset leads the node's crossing.
+STRIKE_LEAD = 15e-12
+
+
+def falling_crossing(t, v, near):
+    """Mid-swing falling crossing of a ring node nearest the time near."""
+    window = (t > near - 0.3e-9) & (t < near + 0.3e-9)
+    mid = 0.5 * (v[window].max() + v[window].min())
+    falls = measure.crossings(t[window], v[window], mid, "fall")
+    if falls.size == 0:
+        raise ValueError(f"no falling edge of the struck node near {near * 1e9:.3f} ns")
+    return float(falls[np.argmin(np.abs(falls - near))])
+
+
+def displacement_error_pct(transistor, modelled):
+    """Largest difference of the two displacement tracks as a share of the model's largest displacement."""
+    transistor = np.asarray(transistor, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if transistor.shape != modelled.shape or transistor.size == 0:
+        raise ValueError("displacement tracks differ in length or are empty")
+    scale = float(np.max(np.abs(modelled)))
+    if not scale > 0:
+        raise ValueError("the model shows no displacement")
+    return 100.0 * float(np.max(np.abs(transistor - modelled))) / scale
+
+
+def strikes(fit, codes, loop, folder, header, netlist, pre, locked):
+    """Ring and filter strikes of Q_STRIKE on the loop started in lock, each against a clean run.
+
+    locked holds the end of the lock run: vctrl and zero (C1) in volts and the mean phase error.
+    Returns the figures and the CPU seconds.
+    """
+    vdd = float(fit["vdd"])
+    t_ref = loop.t_ref
+    f_lock = loop.n * loop.f_ref
+
+    # the free first divided edge moves with the start frequency, 16 ring periods of it
+    first_div = pre["first_div"] + loop.n * (1 / f_lock - 1 / pre["f_start"])
+    tshift = first_div - locked["error"] - pre["release"] - t_ref
+    cycles = STRIKE_CYCLE + 1 + STRIKE_AFTER
+    stop = pre["release"] + cycles * t_ref + tshift + 0.6 * t_ref
+    mid_cycle = pre["release"] + (STRIKE_CYCLE + 1) * t_ref + tshift + t_ref / 2
+    base = dict(vlock=locked["vctrl"], vzero=locked["zero"], tshift=tshift, tstop=stop)
+    codes = dict(codes, vctrl=locked["vctrl"])
+
+    cpu = ngspice(folder / "clean", "lock", deck_text(deck_values(codes, **base), header, netlist))
+    clean = read_run(folder / "clean", vdd, stop)
+    t_ring = falling_crossing(clean["t"], clean["data"]["v(xl.r1p)"], mid_cycle)
+    cpu += ngspice(folder / "ring", "lock", deck_text(
+        deck_values(codes, qring=Q_STRIKE, tring=t_ring - STRIKE_LEAD, **base), header, netlist))
+    cpu += ngspice(folder / "filter", "lock", deck_text(
+        deck_values(codes, qfilter=Q_STRIKE, tfilter=mid_cycle, **base), header, netlist))
+
+    times, errors = paired_errors(clean["ref"], clean["div"], t_ref, stop)
+    after = times > mid_cycle
+    model_clean = model.simulate(loop, times.size, phase_error=errors[0]).errors
+    kick = model.ring_strike_phase(Q_STRIKE, fit["vswing_v"], fit["cnode_f"]) / (2 * math.pi)
+    figures = {}
+    for name, strike_time, kicks in (("ring", t_ring, {"ring_kicks": [(t_ring - times[0], kick)]}),
+                                     ("filter", mid_cycle, {"filter_kicks": [(mid_cycle - times[0], Q_STRIKE)]})):
+        struck = read_run(folder / name, vdd, stop)
+        _, struck_errors = paired_errors(struck["ref"], struck["div"], t_ref, stop)
+        moved = (struck_errors - errors)[after]
+        modelled = (model.simulate(loop, times.size, phase_error=errors[0], **kicks).errors - model_clean)[after]
+        figures[f"{name}_strike_ps"] = float(moved[np.argmax(np.abs(moved))]) * 1e12
+        figures[f"{name}_strike_model_ps"] = float(modelled[np.argmax(np.abs(modelled))]) * 1e12
+        figures[f"{name}_strike_error_pct"] = displacement_error_pct(moved, modelled)
+    return figures, cpu
+
+
+# step check
+
+def step_check(fit, workdir, codes=None, stop=24e-9, steps=(1e-12, MAX_STEP_S)):
+    """Largest change of divided and ring edges between the two maximum steps, in seconds."""
+    header, netlist = environment()
+    codes = normalise_codes(codes) if codes is not None else pick(fit)
+    vdd = float(fit["vdd"])
+    t_ref = float(fit["tref_s"])
+    folder = Path(workdir)
+    pre = prerun(codes, folder / "lock_start", header, netlist, vdd, t_ref)
+    tshift = pre["first_div"] - STEP_S - pre["release"] - t_ref
+    runs, cpu = [], {}
+    for step in steps:
+        name = f"step_{step * 1e12:g}ps"
+        values = deck_values(codes, tshift=tshift, tstop=stop, tmax=step)
+        cpu[name] = ngspice(folder / name, "lock", deck_text(values, header, netlist))
+        runs.append(read_run(folder / name, vdd, stop))
+
+    def moved(key):
+        a, b = runs[0][key], runs[1][key]
+        count = min(a.size, b.size)
+        if abs(a.size - b.size) > 1:
+            raise ValueError(f"{key} edges differ in number: {a.size} and {b.size}")
+        return float(np.max(np.abs(a[:count] - b[:count])))
+
+    return {"div_edge_s": moved("div"), "clk_edge_s": moved("clk"), "cpu_s": cpu}

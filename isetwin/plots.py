@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from isetwin import measure, model  # noqa: E402
+from isetwin import lockrun, measure  # noqa: E402
 
 LEVELS = (0.25, 0.5)
 
@@ -32,25 +32,25 @@ def tuning(folder, out):
     figure.savefig(out)
 
 
-def lock(folder, out, loop=None):
-    data = measure.read_table(folder / "lock.dat", need=["v(ref)", "v(div)"])
-    t = data["time"]
-    times, errors = measure.phase_errors(t, data["v(ref)"], data["v(div)"], 0.35)
-    vctrl = next(data[name] for name in data if name.endswith("vctrl)"))
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4), dpi=110, sharex=True)
-    top.plot(times * 1e9, errors * 1e12, marker=".", markersize=3, linewidth=1, label="transistors")
-    if loop is not None:
-        run = model.simulate(loop, errors.size, phase_error=errors[0])
-        top.plot(times * 1e9, np.array(run.errors) * 1e12, "x", markersize=3, label="model")
-        top.legend(fontsize=7)
-    top.axhline(0, color="0.6", linewidth=0.5)
-    top.set_ylabel("PFD phase error (ps)")
-    bottom.plot(t * 1e9, vctrl, linewidth=0.8)
-    bottom.set_ylabel("Vctrl (V)")
-    bottom.set_xlabel("time (ns)")
-    top.set_title("Lock of one loop from 0.2 ns, lock bench, tt, schematic", fontsize=8)
+def lock(folder, out, corner):
+    tarm, times, transistor, modelled = lockrun.read_track(folder / "lock" / "track.csv")
+    figure, axes = plt.subplots(figsize=(5, 3), dpi=100)
+    axes.plot(times * 1e9, transistor * 1e12, marker=".", markersize=4, linewidth=1, label="transistors")
+    axes.plot(times * 1e9, modelled * 1e12, "x", markersize=3, color="C1", label="model")
+    for limit in (-50, 50):
+        axes.axhline(limit, color="C3", linestyle="--", linewidth=0.8)
+    axes.axhline(0, color="0.6", linewidth=0.5)
+    if tarm < times[-1]:
+        axes.axvline(tarm * 1e9, color="0.4", linestyle=":", linewidth=0.8)
+        axes.annotate("armed", (tarm * 1e9, 0.04), xycoords=("data", "axes fraction"), fontsize=7,
+                      xytext=(3, 0), textcoords="offset points")
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("PFD phase error (ps)")
+    axes.set_title(f"Lock from 0.2 ns, lock bench, {corner}, schematic and model", fontsize=8)
+    axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(out)
+    plt.close(figure)
 
 
 def main():
@@ -58,8 +58,10 @@ def main():
     out = Path("doc/plots")
     out.mkdir(parents=True, exist_ok=True)
     tuning(runs / "isetwin.sim.vco/spec/vco/tt", out / "tuning_tt.png")
-    # pump code 3 (20 uA) and the band's KVCO near 4 GHz from the vco bench at tt
-    lock(runs / "isetwin.sim.lock/spec/lock/tt", out / "lock_tt.png", model.Loop(icp=20e-6, kvco=3.9e9, n=16))
+    for corner in ("tt", "slow", "fast"):
+        folder = runs / f"isetwin.sim.lock/spec/lock/{corner}"
+        if (folder / "lock" / "track.csv").is_file():
+            lock(folder, out / f"lock_{corner}.png", corner)
 
 
 if __name__ == "__main__":

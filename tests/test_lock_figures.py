@@ -140,3 +140,20 @@ def test_kvco_from_band_points():
     assert lockrun.kvco_at(fit, 13, 0.42) == pytest.approx(4e9, rel=1e-6)
     with pytest.raises(ValueError):
         lockrun.kvco_at(fit, 12, 0.4)
+
+
+def test_falling_crossing_of_ring_node():
+    t = np.arange(0, 2e-9, 0.5e-12)
+    node = 0.45 + 0.1 * np.cos(2 * np.pi * 4e9 * t)
+    # falling mid-swing crossings at (k + 1/4) / 4 GHz
+    assert lockrun.falling_crossing(t, node, 1.0e-9) == pytest.approx(1.0625e-9, abs=0.2e-12)
+    with pytest.raises(ValueError):
+        lockrun.falling_crossing(t, np.full_like(t, 0.45), 1.0e-9)
+
+
+def test_displacement_error_both_signs():
+    model_track = np.array([-2.5e-12, -2.0e-12, -1.6e-12])
+    assert lockrun.displacement_error_pct(model_track * 1.1, model_track) == pytest.approx(10)
+    assert lockrun.displacement_error_pct(-model_track, model_track) == pytest.approx(200)
+    with pytest.raises(ValueError):
+        lockrun.displacement_error_pct(model_track, np.zeros(3))

@@ -1,0 +1,21 @@
+# Pulse detector: threshold too close to the locked pulse
+
+The pulse detector flagged an UP or DN pulse wider than two copies of the PFD reset path. In the
+lock bench at tt (schematic, whole loop, band 13, pump code 3) the delay from UP to its delayed
+copy read 65.0 ps, while the locked pulse was 43.5 ps wide, only 1.49 times less. A loop that
+is still settling adds its residual phase error to that pulse. Nine picoseconds of error, which is
+what the loop still had 150 ns after a 0.2 ns start, leave 1.25 times, and about 20 ps would set
+the sticky flag and gate the pump of an armed loop.
+
+The architecture asks for a threshold of at least twice the widest locked pulse at every corner.
+We now chain four copies of the reset path on each side instead of two. The threshold is still a
+copy of the PFD's own reset delay, so it tracks the locked pulse over corners, and it is now about
+three locked pulses. With four copies the lock bench at tt read a 128.6 ps threshold against a
+widest armed pulse of 51.9 ps (2.48 times), and no flag rose in the ten armed cycles.
+
+The longer delay adds about 64 ps to the time from a wide pulse to its flag, so a flipped PFD flop
+reaches the selector that much later. The switchover latency budget must carry it.
+
+The operating point of the lock deck failed at tt with the longer chains (dynamic and true gmin
+stepping and source stepping all failed). Holding the last stage of each copy at its rest level
+with `.ic` made it converge. Decks that hold the whole IP may need the same.
