@@ -19,8 +19,8 @@ Rsrc rs refin 50
 Cpad refin 0 200f
 Xref refin ref refspare vdd 0 refbuf
 
-* the spare output drives the other loop's PFD
-Xspare refspare 0 0 spare_up spare_upb spare_dn spare_dnb vdd 0 pfd
+* the spare output sees the other loop's PFD and counter inputs (0.34 fF at tt) and its wire
+Cspare refspare 0 {0.34f + cwire*wire_scale}
 
 * codes from the logic, each bit through 1 kohm
 Vb0 b0 0 {band0*vdd}

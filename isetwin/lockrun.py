@@ -304,7 +304,7 @@ def prerun(codes, folder, header, netlist, vdd, t_ref):
     }
 
 
-def planned_arm(loop, pre, first_error, horizon, margin=1):
+def planned_arm(loop, pre, first_error, horizon, margin=2):
     """Compared cycle after which arm rises: the model's lock count plus a margin, or None."""
     track = model_track(loop, first_error, pre["f_start"], horizon)
     widths = pre["reset_pulse"] + np.abs(track)
@@ -312,7 +312,7 @@ def planned_arm(loop, pre, first_error, horizon, margin=1):
     return None if k is None else k + margin
 
 
-def run(fit, workdir, codes=None, stop=STOP_S, strike=True):
+def run(fit, workdir, codes=None, stop=STOP_S, strike=True, step=MAX_STEP_S):
     header, netlist = environment()
     codes = normalise_codes(codes) if codes is not None else pick(fit)
     vdd = float(fit["vdd"])
@@ -334,7 +334,7 @@ def run(fit, workdir, codes=None, stop=STOP_S, strike=True):
     stop = pre["release"] + cycles * t_ref + tshift + 0.6 * t_ref
     tarm = pre["release"] + (arm + 1) * t_ref + tshift + t_ref / 2 if arm is not None else 1.0
 
-    values = deck_values(codes, tshift=tshift, tarm=tarm, tstop=stop)
+    values = deck_values(codes, tshift=tshift, tarm=tarm, tstop=stop, tmax=step)
     cpu = ngspice(folder / "lock", "lock", deck_text(values, header, netlist))
     main = read_run(folder / "lock", vdd, stop)
     figures.update(judge(main, t_ref, vdd, tarm, loop))

@@ -157,3 +157,17 @@ def test_displacement_error_both_signs():
     assert lockrun.displacement_error_pct(-model_track, model_track) == pytest.approx(200)
     with pytest.raises(ValueError):
         lockrun.displacement_error_pct(model_track, np.zeros(3))
+
+
+def test_track_file_round_trip_and_garbled(tmp_path):
+    run = {"times": np.array([5e-9, 9e-9]), "errors": np.array([2e-10, 1.5e-10]),
+           "model_errors": np.array([1.9e-10, 1.4e-10])}
+    path = tmp_path / "track.csv"
+    lockrun.write_track(path, run, 150e-9)
+    tarm, times, transistor, modelled = lockrun.read_track(path)
+    assert tarm == pytest.approx(150e-9)
+    assert transistor == pytest.approx(run["errors"])
+    assert modelled == pytest.approx(run["model_errors"])
+    path.write_text(path.read_text().replace("1.500000e-10", "x"))
+    with pytest.raises(ValueError):
+        lockrun.read_track(path)
