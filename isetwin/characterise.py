@@ -27,7 +27,7 @@ VCTRL_MIN, VCTRL_MAX = 0.25, 0.50
 
 # ring runs
 STEP = 2e-12
-SETTLE = 1.2e-9
+SETTLE = 1.0e-9
 PERIODS = 3
 EXTRA_NODE_C = 1e-15
 
@@ -165,13 +165,21 @@ Cx2n r2n 0 {{cextra}}
 Cx3p r3p 0 {{cextra}}
 Cx3n r3n 0 {{cextra}}
 {extra}
-.ic v(r0p)={{vdd}} v(r0n)={{vdd-0.3}} v(r2p)={{vdd}} v(r2n)={{vdd-0.3}}
+{start}
 .options method=trap
 * A weak shunt gives the devices' floating internal nodes a DC path, so every operating point converges.
 .options rshunt=1e14
 """
 
 RING_SAVED = "v(r3p) v(r3n) v(r0p) v(r0n)"
+
+# Starting states of the ring. The operating point of a few band and Vctrl pairs fails from the
+# first (band 0 at 0.50 V at tt, band 15 at 0.50 V at slow) and passes from another.
+RING_STARTS = (
+    ".ic v(r0p)={vdd} v(r0n)={vdd-0.3} v(r2p)={vdd} v(r2n)={vdd-0.3}",
+    ".ic v(r0p)={vdd-0.05} v(r0n)={vdd-0.3} v(r2p)={vdd-0.05} v(r2n)={vdd-0.3}",
+    ".ic v(r1p)={vdd} v(r1n)={vdd-0.3} v(r3p)={vdd} v(r3n)={vdd-0.3}",
+)
 
 
 @dataclass(frozen=True)
@@ -182,20 +190,24 @@ class RingPoint:
     cextra: float = 0.0
 
 
-def ring_control(points, saved=RING_SAVED, step=STEP):
+def ring_control(points, name, saved=RING_SAVED, step=STEP):
     lines = [".control", "set wr_vecnames", "set wr_singlescale"]
     for index, point in enumerate(points):
         bits = [(point.band >> bit) & 1 for bit in range(4)]
         lines += [f"alterparam level = {point.vctrl:.6f}", f"alterparam cextra = {point.cextra:.4g}"]
         lines += [f"alterparam b{bit}v = {value}" for bit, value in enumerate(bits)]
         lines += ["reset", f"save {saved}", f"tran {step:.3g} {point.stop:.4g} 0 {step:.3g}",
-                  f"wrdata ring_{index}.dat {saved}", "destroy all"]
+                  f"wrdata {name}_{index}.dat {saved}", "destroy all"]
     lines += ["echo run_done", ".endc"]
     return "\n".join(lines)
 
 
-def ring_deck(points, level=VCTRL_MIN, extra="", saved=RING_SAVED, step=STEP):
-    return RING.format(level=level, extra=extra) + ring_control(points, saved, step)
+def ring_body(level, extra="", start=0):
+    return RING.format(level=level, extra=extra, start=RING_STARTS[start])
+
+
+def ring_deck(points, name, extra="", saved=RING_SAVED, step=STEP, start=0):
+    return ring_body(points[0].vctrl, extra, start) + ring_control(points, name, saved, step)
 
 
 def ring_frequency(t, diff, start):
@@ -216,29 +228,48 @@ def ring_point(data, stop):
     return {"f": frequency, "swing": float(node.max() - node.min())}
 
 
-def run_ring(spice, name, points):
-    """Frequency and swing at each point, one ngspice run; a point short of periods is run again longer."""
-    spice.run(name, ring_deck(points))
-    results, again = [], []
-    for index, point in enumerate(points):
+def run_alone(spice, name, point):
+    for start in range(1, len(RING_STARTS)):
         try:
-            results.append(ring_point(spice.table(f"ring_{index}.dat", need=["v(r3p)", "v(r3n)", "v(r0p)"]),
-                                      point.stop))
+            spice.run(f"{name}_{start}", ring_deck([point], f"{name}_{start}", start=start))
+            return spice.folder / f"{name}_{start}_0.dat"
+        except RuntimeError:
+            continue
+    raise RuntimeError(f"ring at band {point.band} and {point.vctrl:.4f} V: no starting state converges")
+
+
+def run_ring(spice, name, points):
+    """Frequency and swing at each point from one ngspice run.
+
+    A point whose operating point fails is run again alone from the other starting states. A
+    point short of whole periods is run again longer.
+    """
+    for stale in spice.folder.glob(f"{name}_*.dat"):
+        stale.unlink()
+    try:
+        spice.run(name, ring_deck(points, name))
+    except RuntimeError:
+        if not any(spice.folder.glob(f"{name}_*.dat")):
+            raise
+
+    results = []
+    for index, point in enumerate(points):
+        path = spice.folder / f"{name}_{index}.dat"
+        if not path.is_file():
+            path = run_alone(spice, f"{name}_alone_{index}", point)
+        try:
+            results.append(ring_point(measure.read_table(path, need=["v(r3p)", "v(r3n)", "v(r0p)"]), point.stop))
         except ValueError as error:
             if "whole periods" not in str(error):
                 raise
-            results.append(None)
-            again.append(index)
-    if again:
-        longer = [RingPoint(points[i].band, points[i].vctrl, 2.5 * points[i].stop, points[i].cextra) for i in again]
-        spice.run(name + "_again", ring_deck(longer))
-        for index, (slot, point) in enumerate(zip(again, longer)):
-            results[slot] = ring_point(spice.table(f"ring_{index}.dat"), point.stop)
+            longer = RingPoint(point.band, point.vctrl, 2.5 * point.stop, point.cextra)
+            spice.run(f"{name}_longer_{index}", ring_deck([longer], f"{name}_longer_{index}"))
+            results.append(ring_point(spice.table(f"{name}_longer_{index}_0.dat"), longer.stop))
     return results
 
 
 def stop_for(frequency):
-    return SETTLE + (PERIODS + 1.3) / frequency
+    return SETTLE + (PERIODS + 1.0) / frequency
 
 
 def measure_bands(spice, levels):
@@ -250,7 +281,8 @@ def measure_bands(spice, levels):
 
     points = []
     for band in range(BANDS):
-        period = period_low + (period_high - period_low) * band / (BANDS - 1)
+        # period at the lowest level, long for the higher ones
+        period = (period_low + (period_high - period_low) * band / (BANDS - 1))
         points += [RingPoint(band, level, stop_for(1 / period)) for level in levels]
     results = run_ring(spice, "ring_bands", points)
 
@@ -383,7 +415,7 @@ def preset_level(spice):
 # divider and PFD
 
 DIVIDER = """\
-.param phase=0 vc={vctrl}
+.param phase=0
 Vdd vdd 0 {{vdd}}
 
 * ring clock at N times the reference, 20 ps edges through 200 ohm
@@ -401,33 +433,20 @@ Rrest restart 0 1k
 
 Xtspc clk rstdiv half halfb vdd 0 tspc
 Xcount half ref restart n0 n1 div rstdiv vdd 0 counter
+* the PFD loads div and rstdiv
 Xpfd ref div rstdiv up upb dn dnb vdd 0 pfd
-Rarm arm 0 1k
-Rhold hold 0 1k
-Rclr clr 0 1k
-Xpulse up dn arm hold clr upw dnw off vdd 0 pulsedet
-Ri0 vdd icp0 1k
-Ri1 vdd icp1 1k
-Ri2 icp2 0 1k
-Ri3 icp3 0 1k
-Rpre preset 0 1k
-Vc vcs 0 {{vc}}
-Rsense vcs vctrl 10
-Xpump up upb dn dnb off preset icp0 icp1 icp2 icp3 vctrl vdd 0 pump
-Xfilter vctrl 0 filter
-Xbias vctrl vbn vbp vdd 0 vcobias
 
 * dividers held in restart until the first reference edge
 .ic v(xcount.held)={{vdd}} v(rstdiv)={{vdd}}
 .options method=trap reltol=1e-3 rshunt=1e9
 """
 
-DIVIDER_SAVED = "v(clk) v(half) v(ref) v(div) v(up) v(dn) v(rstdiv)"
+DIVIDER_SAVED = "v(clk) v(half) v(ref) v(div) v(rstdiv)"
 
 
-def divider_deck(vctrl, phases, n=16):
+def divider_deck(phases, n=16):
     clock_period = T_REF / n
-    values = {"vctrl": vctrl, "first_clock": f"{0.1e-9:.4g}", "half_clock": f"{clock_period / 2 - 20e-12:.6g}",
+    values = {"first_clock": f"{0.1e-9:.4g}", "half_clock": f"{clock_period / 2 - 20e-12:.6g}",
               "clock_period": f"{clock_period:.6g}", "ref_first": f"{0.3e-9:.4g}",
               "ref_half": f"{T_REF / 2 - 20e-12:.6g}", "ref_period": f"{T_REF:.6g}"}
     stop = 0.3e-9 + T_REF + 0.6e-9
@@ -440,7 +459,7 @@ def divider_deck(vctrl, phases, n=16):
 
 
 def divider_figures(data, vdd, stop):
-    """Divider delay, restart offset and PFD reset pulse from one restart run."""
+    """Divider delay and restart offset from one restart run."""
     t = data["time"]
     if t[-1] < 0.999 * stop:
         raise ValueError(f"divider run ended at {t[-1]:.4g} s, before {stop:.4g} s")
@@ -463,30 +482,121 @@ def divider_figures(data, vdd, stop):
     clock_edge = clock[clock < half_fall[-1]]
     if clock_edge.size == 0:
         raise ValueError("no clock edge before the TSPC edge")
-
-    # PFD: the later input's output pulse lasts only the reset delay
-    up_rise = measure.crossings(t, data["v(up)"], level, "rise")
-    up_fall = measure.crossings(t, data["v(up)"], level, "fall")
-    dn_rise = measure.crossings(t, data["v(dn)"], level, "rise")
-    dn_fall = measure.crossings(t, data["v(dn)"], level, "fall")
-    compare = min(ref[1], first)
-    widths = []
-    for rises, falls in ((up_rise, up_fall), (dn_rise, dn_fall)):
-        rises = rises[rises > compare - 0.1e-9]
-        if rises.size == 0:
-            raise ValueError("no PFD output pulse at the first comparison")
-        falls = falls[falls > rises[0]]
-        if falls.size == 0:
-            raise ValueError("PFD output pulse does not end")
-        widths.append(falls[0] - rises[0])
-    return {"div_delay": first - clock_edge[-1], "restart_offset": first - ref[1], "pfd_reset": min(widths)}
+    return {"div_delay": first - clock_edge[-1], "restart_offset": first - ref[1]}
 
 
-def measure_divider(spice, vdd, vctrl, phases):
-    deck, stop = divider_deck(vctrl, phases)
+def measure_divider(spice, vdd, phases):
+    deck, stop = divider_deck(phases)
     spice.run("divider", deck)
     return [divider_figures(spice.table(f"divider_{index}.dat", need=DIVIDER_SAVED.split()), vdd, stop)
             for index, _ in enumerate(phases)]
+
+
+PFD = """\
+Vdd vdd 0 {{vdd}}
+
+* reference and divided clock rise together through 200 ohm with 20 ps edges
+Vref refs 0 pwl(0 0 {edge} 0 {edge_end} {{vdd}})
+Vfb fbs 0 pwl(0 0 {edge} 0 {edge_end} {{vdd}})
+Rref refs ref 200
+Rfb fbs fb 200
+Rrst rst 0 1k
+
+* PFD with its loads in the loop: pump at code 3 and the pulse detector, disarmed
+Xpfd ref fb rst up upb dn dnb vdd 0 pfd
+Rarm arm 0 1k
+Rhold hold 0 1k
+Rclr clr 0 1k
+Xpulse up dn arm hold clr upw dnw off vdd 0 pulsedet
+Ri0 vdd icp0 1k
+Ri1 vdd icp1 1k
+Ri2 icp2 0 1k
+Ri3 icp3 0 1k
+Rpre preset 0 1k
+Vc vcs 0 {vctrl}
+Rsense vcs vctrl 10
+Xpump up upb dn dnb off preset icp0 icp1 icp2 icp3 vctrl vdd 0 pump
+Xfilter vctrl 0 filter
+.options method=trap
+.control
+set wr_vecnames
+set wr_singlescale
+save v(up) v(dn)
+tran 2p {stop} 0 2p
+wrdata pfd.dat v(up) v(dn)
+echo run_done
+.endc
+"""
+
+PFD_EDGE = 0.2e-9
+PFD_STOP = 0.5e-9
+
+
+def pfd_reset(data, vdd):
+    """Width of the UP and DN pulses when both inputs rise together: the reset delay."""
+    t = data["time"]
+    if t[-1] < 0.999 * PFD_STOP:
+        raise ValueError(f"PFD run ended at {t[-1]:.4g} s")
+    widths = []
+    for name in ("v(up)", "v(dn)"):
+        rises = measure.crossings(t, data[name], vdd / 2, "rise")
+        falls = measure.crossings(t, data[name], vdd / 2, "fall")
+        rises = rises[rises > PFD_EDGE]
+        if rises.size == 0:
+            raise ValueError(f"no {name} pulse")
+        falls = falls[falls > rises[0]]
+        if falls.size == 0:
+            raise ValueError(f"{name} pulse does not end")
+        widths.append(falls[0] - rises[0])
+    return max(widths)
+
+
+def measure_pfd(spice, vdd, vctrl):
+    spice.run("pfd", PFD.format(edge=f"{PFD_EDGE:.4g}", edge_end=f"{PFD_EDGE + 20e-12:.4g}",
+                                vctrl=f"{vctrl:.6f}", stop=f"{PFD_STOP:.4g}"))
+    return pfd_reset(spice.table("pfd.dat", need=["v(up)", "v(dn)"]), vdd)
+
+
+# filter, read from the netlist
+
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "": 1.0}
+
+
+def element_value(text, scales):
+    """Value of an element like {10k*rscale} or 12p, with the corner's scale applied."""
+    match = re.fullmatch(r"\{?\s*([0-9.]+(?:e[+-]?\d+)?)(meg|[fpnumkg]?)\s*(?:\*\s*(\w+))?\s*\}?", text.strip(), re.I)
+    if not match:
+        raise ValueError(f"cannot read the element value {text!r}")
+    value = float(match[1]) * SI[match[2].lower()]
+    if match[3]:
+        if match[3] not in scales:
+            raise ValueError(f"unknown scale {match[3]} in {text!r}")
+        value *= scales[match[3]]
+    return value
+
+
+def filter_values(netlist, rscale, cscale):
+    """R, C1 and C2 of the filter subcircuit in the netlist that the bench simulates."""
+    text = Path(netlist).read_text()
+    body = re.search(r"^\.subckt\s+filter\s+(\S+)\s+(\S+)\s*$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise ValueError(f"{netlist}: no filter subcircuit")
+    top, ground = body[1], body[2]
+    scales = {"rscale": rscale, "cscale": cscale}
+    resistors, on_top, on_zero = [], [], []
+    for line in body[3].splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*") or fields[0].lower().startswith("cw_"):
+            continue
+        name, a, b, value = fields[0], fields[1], fields[2], " ".join(fields[3:])
+        if name[0] in "rR":
+            resistors.append((a, b, element_value(value, scales)))
+        elif name[0] in "cC":
+            nodes = {a, b}
+            (on_top if nodes == {top, ground} else on_zero).append(element_value(value, scales))
+    if len(resistors) != 1 or len(on_top) != 1 or len(on_zero) != 1:
+        raise ValueError(f"{netlist}: filter is not one R with C1 in series and C2 across")
+    return {"r_ohm": resistors[0][2], "c1_f": on_zero[0], "c2_f": on_top[0]}
 
 
 # band curves and the logic's rule
@@ -625,7 +735,7 @@ def characterise(corner, folder):
     search = preset_level(spice)
     if not VCTRL_MIN < search < VCTRL_MAX:
         raise ValueError(f"preset level {search:.4f} V outside the control range")
-    levels = [VCTRL_MIN, search, VCTRL_MAX]
+    levels = [VCTRL_MIN, search, 0.5 * (search + VCTRL_MAX), VCTRL_MAX]
     bands = measure_bands(spice, levels)
 
     fit = {
@@ -634,7 +744,7 @@ def characterise(corner, folder):
         "cscale": corner.cscale, "wire_scale": corner.wire_scale, "tref_s": T_REF,
         "vctrl_min": VCTRL_MIN, "vctrl_max": VCTRL_MAX, "search_vctrl": search,
         "bands": [{"band": entry["band"], "vctrl": entry["vctrl"], "f_hz": entry["f_hz"]} for entry in bands],
-        "r_ohm": 10e3 * corner.rscale, "c1_f": 12e-12 * corner.cscale, "c2_f": 0.3e-12 * corner.cscale,
+        **filter_values(corner.netlist, corner.rscale, corner.cscale),
     }
 
     # lock point of 4.0 GHz: node capacitance and swing there
@@ -652,16 +762,18 @@ def characterise(corner, folder):
     pump = measure_pump(spice, "pump", cases)
     fit["icp_a"] = [entry["icp"] for entry in pump[:CODES]]
 
-    # dividers and PFD over four clock phases
-    phases = [k * T_REF / 16 / 4 for k in range(4)]
-    divider = measure_divider(spice, corner.vdd, top["vctrl"], phases)
+    # dividers over three clock phases, PFD with its loads
+    phases = [k * T_REF / 16 / 3 for k in range(3)]
+    divider = measure_divider(spice, corner.vdd, phases)
     offsets = [entry["restart_offset"] for entry in divider]
     fit["div_delay_s"] = float(np.mean([entry["div_delay"] for entry in divider]))
     fit["restart_offset_s"] = [min(offsets), max(offsets)]
-    fit["pfd_reset_s"] = float(np.mean([entry["pfd_reset"] for entry in divider]))
+    fit["pfd_reset_s"] = measure_pfd(spice, corner.vdd, top["vctrl"])
 
     details = {"bands": bands, "ring_4g": {"band": top["band"], "vctrl": top["vctrl"], "f_bare": bare["f"],
                                            "f_loaded": loaded["f"]},
-               "pump": [{"code": code, "vctrl": vctrl, **entry} for (code, vctrl), entry in zip(cases, pump)],
+               "pump": [{"code": code, "vctrl": vctrl, **entry} for (code, vctrl), entry in zip(cases, pump[:CODES])]
+               + [{"n": n, "code": table[n], "vctrl": locks[n]["vctrl"], **entry}
+                  for n, entry in zip(DIVIDERS, pump[CODES:])],
                "divider": divider, "locks": locks}
     return check_fit(fit), details, spice.cpu
