@@ -1,13 +1,13 @@
 * pump: current by code, UP/DN mismatch over vctrl, preset level, hold leakage
-.param code=15 vc=0.35 rsense=10 poff=0 ppre=0 pulses=1
+.param code=15 vc=0.35 rsense=10 poff=0 ppre=0 pulses=1 uphold=0
 .param tedge=20p
 
 Vdd vdd 0 {vdd}
 
 * switch requests through kit inverters, 20 ps edges
-* both on 6.0 to 6.5 ns, UP alone 8.0 to 9.0 ns
-Vup_s up_s 0 pwl(0 {vdd} 6n {vdd} {6n+tedge} {vdd*(1-pulses)} 6.5n {vdd*(1-pulses)} {6.5n+tedge} {vdd} 8n {vdd} {8n+tedge} {vdd*(1-pulses)} 9n {vdd*(1-pulses)} {9n+tedge} {vdd})
-Vupb_s upb_s 0 pwl(0 0 6n 0 {6n+tedge} {vdd*pulses} 6.5n {vdd*pulses} {6.5n+tedge} 0 8n 0 {8n+tedge} {vdd*pulses} 9n {vdd*pulses} {9n+tedge} 0)
+* both on 6.0 to 6.5 ns, UP alone 8.0 to 9.0 ns; uphold holds UP on in the operating point
+Vup_s up_s 0 pwl(0 {vdd*(1-uphold)} 6n {vdd} {6n+tedge} {vdd*(1-pulses)} 6.5n {vdd*(1-pulses)} {6.5n+tedge} {vdd} 8n {vdd} {8n+tedge} {vdd*(1-pulses)} 9n {vdd*(1-pulses)} {9n+tedge} {vdd})
+Vupb_s upb_s 0 pwl(0 {vdd*uphold} 6n 0 {6n+tedge} {vdd*pulses} 6.5n {vdd*pulses} {6.5n+tedge} 0 8n 0 {8n+tedge} {vdd*pulses} 9n {vdd*pulses} {9n+tedge} 0)
 Vdn_s dn_s 0 pwl(0 {vdd} 6n {vdd} {6n+tedge} {vdd*(1-pulses)} 6.5n {vdd*(1-pulses)} {6.5n+tedge} {vdd})
 Vdnb_s dnb_s 0 pwl(0 0 6n 0 {6n+tedge} {vdd*pulses} 6.5n {vdd*pulses} {6.5n+tedge} 0)
 Xiup 0 vdd up_s up INVx2_ASAP7_75t_R
@@ -36,10 +36,43 @@ Xdut up upb dn dnb off preset icp0 icp1 icp2 icp3 vctrl vdd 0 pump
 Xfilter vctrl 0 filter
 
 .options method=trap
+* The source and sink stacks leave nodes that only leakage sets at fast (-40 C), where the operating
+* point fails without a DC path; 1 Gohm loads no node within a run.
+.options rshunt=1e9
 .tran 2p 9.2n
 
 .control
 set num_threads=1
+
+* UP current of every code over vctrl, from operating points with UP held on
+alterparam uphold = 1
+let droop_max = 0
+let previous = 0
+let code = 0
+while code < 16
+  alterparam code = $&code
+  reset
+  dc vc 0.25 0.5 0.025
+  let iup = (v(vcs) - v(vctrl)) / 10
+  let iup_ua = -1e6 * iup
+  let mean_ua = mean(iup_ua)
+  let droop = 100 * (vecmax(iup_ua) - vecmin(iup_ua)) / mean_ua
+  echo "code $&code: Iup from vctrl 0.25 to 0.5 V in uA"
+  print iup_ua
+  if droop > droop_max
+    let droop_max = droop
+  end
+  if code = 0
+    echo "unit_ua = $&mean_ua"
+  end
+  let previous = mean_ua
+  let code = code + 1
+  destroy all
+end
+echo "icp15_ua = $&previous"
+echo "icp_spread_max_pct = $&droop_max"
+alterparam uphold = 0
+
 let worst = 0
 let icp_min = 1
 let icp_max = 0

@@ -1,11 +1,11 @@
-* vco: ring, bias, bank, strike sensors and d2s over band code and vctrl
+* vco: ring, bias, bank, strike sensors and d2s over band code and vctrl, and the 4 GHz point over temperature
 .param b0v=1 b1v=1 b2v=1 b3v=1 level=0.25
 
 * supply and corner markers for the post script
 Vdd vdd 0 {vdd}
 Vmark_cscale cscale_mark 0 {cscale}
 
-* vctrl held at one end of the pump's range, through the filter's shunt capacitor
+* vctrl held through the filter's shunt capacitor
 Vctrl vsrc 0 {level}
 Rctrl vsrc vctrl 100
 Cctrl vctrl 0 {0.3p*cscale}
@@ -30,50 +30,116 @@ Xstrike r0p r0n r1p r1n r2p r2n r3p r3n trip vdd 0 strike
 Xd2s r3p r3n clk clkb vdd 0 d2s
 
 * Only the delay line's first stage loads the ring, so that stage and the one it drives stand in
-* for the whole line. Leaving out the other six stages keeps the sweep near 4 min.
+* for the whole line.
 Xline r3p r3n line1p line1n vbn vbp band0 band1 band2 band3 vdd 0 delaycell
 Xline2 line1p line1n line2p line2n vbn vbp band0 band1 band2 band3 vdd 0 delaycell
 
-* clk into the divider, clkb into a kit inverter standing in for the clock mux
+* clk into the divider and the clock detector's input gates, clkb into the clock mux's input stage
 Rrst rsts 0 1k
 Vrst rst rsts 0
 Xtspc clk rst half halfb vdd 0 tspc
-Xmux 0 vdd clkb muxin INVx2_ASAP7_75t_R
+Ndetp det clk vdd vdd pmos_lvt l=20n nfin=4
+Ndetn det clk 0 0 nmos_lvt l=20n nfin=4
+Nmuxp muxa clk vdd vdd pmos_lvt l=20n nfin=1
+Nmuxn muxa clk 0 0 nmos_lvt l=20n nfin=1
+Nmuxbp muxb clkb vdd vdd pmos_lvt l=20n nfin=1
+Nmuxbn muxb clkb 0 0 nmos_lvt l=20n nfin=1
 
-.ic v(r0p)={vdd} v(r0n)={vdd-0.3} v(r2p)={vdd} v(r2n)={vdd-0.3}
-.options method=trap
-* A weak shunt on every node gives the devices' floating internal nodes a DC path. Without it
-* the operating point of some band and vctrl pairs ends in nan.
-.options rshunt=1e14
+* bank unit probe, one LSB gate of the delaycell on and one off, swept over the ring's swing
+Vprobe probe 0 pwl(0 {vdd-0.3} 0.1n {vdd-0.3} 0.4n {vdd})
+Vunit_on unit_on 0 0
+Vunit_off unit_off 0 {vdd}
+Nunit_on unit_on probe unit_on 0 nmos_slvt l=400n nfin=1
+Nunit_off unit_off probe unit_off 0 nmos_slvt l=400n nfin=1
+
+* One ring node is held at vdd for the operating point, so the ring starts at once. KLU and a 1 Gohm
+* shunt on every node are needed with the gate bank: with the default solver and a weaker shunt
+* about one band and vctrl pair in ten ended singular in the bank devices' internal nodes at slow.
+.ic v(r0p)={vdd}
+.options method=trap klu rshunt=1e9
 
 .control
+set num_threads=1
 set wr_vecnames
 set wr_singlescale
+set columns = "v(clk) v(clkb) v(r3p) v(r3n) v(r0p) v(r0n) v(trip) v(vctrl) v(vbp) v(xbias.rep) v(cscale_mark) v(vdd) i(vunit_on) i(vunit_off) v(probe)"
+set lock_columns = "v(clk) v(clkb) v(r0p) v(r0n) v(vctrl) v(band0) v(band1) v(band2) v(band3) v(vdd)"
+let fs = vector(16) * 0
+let fl = vector(16) * 0
+let fh = vector(16) * 0
 let c = 0
 while c < 16
   let b0 = c % 2
   let b1 = floor(c / 2) % 2
   let b2 = floor(c / 4) % 2
   let b3 = floor(c / 8) % 2
-  * Each run holds 3.2 slow-corner periods of the band after a 0.5 ns start. Each end of the
-  * vctrl range gets its own run, because the replica loop needs several ns to follow a step.
-  * The step stays at 2 ps in every band because the d2s edges are as fast in band 0 as in
-  * band 15, and longer steps stall trap there.
-  let scale = 1 + (15 - c) * 0.146
-  let stop = 0.5e-9 + 3.2 * 300e-12 * scale
+  * Each run holds 3.2 periods of the band at its slowest corner after a 0.5 ns start, and each
+  * end of the vctrl range gets its own run, because the replica loop needs several ns to
+  * follow a step. The step is held at 1 ps in every band, because at fast (-40 C) 2 ps stalled
+  * trap at a ring edge with the gate bank.
+  let scale = 1 + (15 - c) * 0.083
+  let stop = 0.5e-9 + 3.2 * 250e-12 * scale
   alterparam b0v = $&b0
   alterparam b1v = $&b1
   alterparam b2v = $&b2
   alterparam b3v = $&b3
   set number = "$&c"
-  foreach level 0.25 0.5
-    alterparam level = $level
-    reset
-    tran 2p $&stop 0 2p
-    set name = vco_band{$number}_{$level}.dat
-    wrdata $name v(clk) v(clkb) v(r3p) v(r3n) v(r0p) v(r0n) v(trip) v(vctrl) v(vbp) v(xbias.rep) v(cscale_mark) v(vdd)
+  alterparam level = 0.25
+  reset
+  tran 1p $&stop 0 1p
+  wrdata vco_band{$number}_0.25.dat $columns
+  let vhalf = v(vdd)[length(time) - 1] / 2
+  meas tran first when v(clk)=$&vhalf rise=1 td=0.5n > vco_meas.log
+  meas tran last when v(clk)=$&vhalf rise=3 td=0.5n > vco_meas.log
+  let fl[c] = 2 / (last - first)
+  alterparam level = 0.5
+  reset
+  tran 1p $&stop 0 1p
+  wrdata vco_band{$number}_0.5.dat $columns
+  let vhalf = v(vdd)[length(time) - 1] / 2
+  meas tran first when v(clk)=$&vhalf rise=1 td=0.5n > vco_meas.log
+  meas tran last when v(clk)=$&vhalf rise=3 td=0.5n > vco_meas.log
+  let fh[c] = 2 / (last - first)
+  let c = c + 1
+end
+
+* band the search ends on for 4.0 GHz, from a search point a quarter of the way up the range
+* The post script repeats this choice from the waveforms and fails if the two disagree.
+let fs = fl + 0.25 * (fh - fl)
+let pick = 0
+let c = 0
+while c < 16
+  if fs[c] <= 4e9
+    let pick = c
   end
   let c = c + 1
 end
+let flock = fl[pick]
+let fhigh = fh[pick]
+let vlock = 0.25 + 0.25 * (4e9 - flock) / (fhigh - flock)
+if vlock > 0.5
+  let vlock = 0.5
+end
+let b0 = pick % 2
+let b1 = floor(pick / 2) % 2
+let b2 = floor(pick / 4) % 2
+let b3 = floor(pick / 8) % 2
+alterparam b0v = $&b0
+alterparam b1v = $&b1
+alterparam b2v = $&b2
+alterparam b3v = $&b3
+alterparam level = $&vlock
+reset
+
+* that band's 4 GHz point at the corner's own temperature, then at both ends of the range
+tran 1p 2.6n 0 1p
+wrdata vco_lock.dat $lock_columns
+option temp=-40
+tran 1p 2.6n 0 1p
+wrdata vco_cold.dat $lock_columns
+option temp=125
+tran 1p 2.6n 0 1p
+wrdata vco_hot.dat $lock_columns
+rusage totcputime
 .endc
 .end

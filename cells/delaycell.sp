@@ -13,39 +13,29 @@ Nld2 outp outp vdd vdd pmos_slvt l=20n nfin=5 ; 5 fins: as Nld1
 Nlb2 outp vbp vdd vdd pmos_slvt l=20n nfin=5 ; 5 fins: as Nlb1
 
 * fixed node load
-* The devices bring only about 1.5 fF a node, so most of Cnode is drawn here.
-Cfp outp vss {7.0f*cscale} ; 7 fF: band 15 near 5 GHz at tt
-Cfn outn vss {7.0f*cscale} ; 7 fF: as Cfp
+* Most of Cnode is gate capacitance, because the gate oxide thins exactly where the devices
+* speed up (ff) and thickens where they slow down (ss). An all-ideal load spread the ring
+* 2.1 to 1 from fast to slow; the gates bring that near 1.1.
+Nfp vss outp vss vss nmos_slvt l=210n nfin=16 ; 16 fins at 210 nm: band 15 reaches 4.4 GHz at slow with 10 % to spare
+Nfn vss outn vss vss nmos_slvt l=210n nfin=16 ; as Nfp
+Cfp outp vss {1.75f*cscale} ; 1.75 fF: the ideal share that balances the top band between slow and fast
+Cfn outn vss {1.75f*cscale}
 
-* band bank, switched to vdd
-* A low band bit turns its pmos on and puts the capacitor on the node, so band 15 is fastest.
-Cbp0 outp bp0 {1.31f*cscale} ; 1.31 fF unit: adjacent bands about 4-15 % apart over a 3.3:1 range
-Cbp1 outp bp1 {2.62f*cscale} ; 2 units
-Cbp2 outp bp2 {5.24f*cscale} ; 4 units
-Cbp3 outp bp3 {10.48f*cscale} ; 8 units
-Cbn0 outn bn0 {1.31f*cscale} ; as Cbp0
-Cbn1 outn bn1 {2.62f*cscale} ; as Cbp1
-Cbn2 outn bn2 {5.24f*cscale} ; as Cbp2
-Cbn3 outn bn3 {10.48f*cscale} ; as Cbp3
-Nsp0 bp0 band0 vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins a unit: switch RC below 3 ps
-Nsp1 bp1 band1 vdd vdd pmos_lvt l=20n nfin=4 ; scaled with its capacitor
-Nsp2 bp2 band2 vdd vdd pmos_lvt l=20n nfin=8 ; scaled with its capacitor
-Nsp3 bp3 band3 vdd vdd pmos_lvt l=20n nfin=16 ; scaled with its capacitor
-Nsn0 bn0 band0 vdd vdd pmos_lvt l=20n nfin=2 ; as Nsp0
-Nsn1 bn1 band1 vdd vdd pmos_lvt l=20n nfin=4 ; as Nsp1
-Nsn2 bn2 band2 vdd vdd pmos_lvt l=20n nfin=8 ; as Nsp2
-Nsn3 bn3 band3 vdd vdd pmos_lvt l=20n nfin=16 ; as Nsp3
+* band bank
+* Gate capacitors with source and drain on the band line. A low bit inverts the channel under
+* the ring's 0.35 to 0.7 V swing and adds the capacitor; a high bit depletes it to about 5 %.
+* The pairs on outp and outn draw opposite currents, so the band lines carry little ripple.
+Nbp0 band0 outp band0 vss nmos_slvt l=400n nfin=1 ; one 400 nm fin a unit: band 0 reaches 2.25 GHz at fast with 10 % to spare
+Nbp1 band1 outp band1 vss nmos_slvt l=400n nfin=2
+Nbp2 band2 outp band2 vss nmos_slvt l=400n nfin=4
+Nbp3 band3 outp band3 vss nmos_slvt l=400n nfin=8
+Nbn0 band0 outn band0 vss nmos_slvt l=400n nfin=1
+Nbn1 band1 outn band1 vss nmos_slvt l=400n nfin=2
+Nbn2 band2 outn band2 vss nmos_slvt l=400n nfin=4
+Nbn3 band3 outn band3 vss nmos_slvt l=400n nfin=8
 
 * wire load
 Cw_outp outp vss {cwire*wire_scale}
 Cw_outn outn vss {cwire*wire_scale}
 Cw_tail tail vss {cwire*wire_scale}
-Cw_bp0 bp0 vss {cwire*wire_scale}
-Cw_bp1 bp1 vss {cwire*wire_scale}
-Cw_bp2 bp2 vss {cwire*wire_scale}
-Cw_bp3 bp3 vss {cwire*wire_scale}
-Cw_bn0 bn0 vss {cwire*wire_scale}
-Cw_bn1 bn1 vss {cwire*wire_scale}
-Cw_bn2 bn2 vss {cwire*wire_scale}
-Cw_bn3 bn3 vss {cwire*wire_scale}
 .ends delaycell

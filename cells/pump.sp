@@ -43,52 +43,64 @@ Npi2 icpb2 icp2 vdd vdd pmos_lvt l=20n nfin=1 ; as Ni0
 Ni3 icpb3 icp3 vss vss nmos_lvt l=20n nfin=1 ; as Ni0
 Npi3 icpb3 icp3 vdd vdd pmos_lvt l=20n nfin=1 ; as Ni0
 
-* bias for both amplifiers
+* bias for the matching amplifiers
 Rbias vdd nbias {80k*rscale} ; about 5 uA
 Nbias nbias nbias vss vss nmos_lvt l=40n nfin=1 ; 1 fin l=40n: diode for both amplifier tails
 
-* unit current from 3/7 vdd across Rset
-Rdiv1 vdd vref {40k*rscale} ; ratio 3/7 sets 0.3 V
-Rdiv2 vref vss {30k*rscale} ; ratio only
-Rset sref vss {28k*rscale} ; 0.3 V / 28 kohm sets two units, tracks the filter R
-Nrt rtail nbias vss vss nmos_lvt l=40n nfin=1 ; copy of Nbias
-Nr1 rload vref rtail vss nmos_slvt l=40n nfin=4 ; 4 fins l=40n: low-offset input pair at 0.3 V
-Nr2 ngate sref rtail vss nmos_slvt l=40n nfin=4 ; as Nr1
-Nprl1 rload rload vdd vdd pmos_lvt l=40n nfin=2 ; 2 fins l=40n: mirror load
-Nprl2 ngate rload vdd vdd pmos_lvt l=40n nfin=2 ; as Nprl1
+* reference current from vdd/6 across Rset
+* The low level leaves Npass in saturation with its drain at vctrl down to 0.25 V.
+Rdiv1 vdd vref {50k*rscale} ; ratio 1/6 sets 0.117 V at tt
+Rdiv2 vref vss {10k*rscale} ; ratio only
+Rset sref vss {11.7k*rscale} ; 0.117 V / 11.7 kohm sets four units, tracks the filter R
+Rtail vdd ptail {60k*rscale} ; about 5 uA into the pmos pair
+Nr1 rload vref ptail vdd pmos_lvt l=40n nfin=4 ; 4 fins lvt l=40n: pmos pair for the 0.12 V input level, lvt so ngate can rise above vref + Vgs of Npass
+Nr2 ngate sref ptail vdd pmos_lvt l=40n nfin=4
+Nrl1 rload rload vss vss nmos_lvt l=40n nfin=2 ; 2 fins l=40n: mirror load
+Nrl2 ngate rload vss vss nmos_lvt l=40n nfin=2
 Cref ngate vss {0.2p*cscale} ; dominant pole of the reference loop
-Npass pd ngate sref vss nmos_slvt l=40n nfin=4 ; 4 fins slvt: carries the two-unit reference with gate headroom
-Npdsw pds vss vdd vdd pmos_slvt l=20n nfin=4 ; copy of two units of source switch, keeps the mirror ratio
-Npdio pd pd pds vdd pmos_lvt l=40n nfin=4 ; 4 fins l=40n: two units of Npk0, mirror input
+Npass pd ngate sref vss nmos_slvt l=40n nfin=16 ; 16 fins slvt: low Vgs, so the pmos pair's output reaches its gate at slow
 
-* source bank, 5 uA a unit
-Nps0 ps0 vss vdd vdd pmos_slvt l=20n nfin=2 ; 2 fins slvt: always-on switch of the +1 unit
-Npk0 sp pd ps0 vdd pmos_lvt l=40n nfin=2 ; 2 fins l=40n: one 5 uA unit, the +1 of the code
-Nps1 ps1 icpb0 vdd vdd pmos_slvt l=20n nfin=2 ; one unit, icp0
-Npk1 sp pd ps1 vdd pmos_lvt l=40n nfin=2 ; one unit, icp0
-Nps2 ps2 icpb1 vdd vdd pmos_slvt l=20n nfin=4 ; two units, icp1
-Npk2 sp pd ps2 vdd pmos_lvt l=40n nfin=4 ; two units, icp1
-Nps3 ps3 icpb2 vdd vdd pmos_slvt l=20n nfin=8 ; four units, icp2
-Npk3 sp pd ps3 vdd pmos_lvt l=40n nfin=8 ; four units, icp2
-Nps4 ps4 icpb3 vdd vdd pmos_slvt l=20n nfin=16 ; eight units, icp3
-Npk4 sp pd ps4 vdd pmos_lvt l=40n nfin=16 ; eight units, icp3
+* reference source held at vctrl
+* A second amplifier drives the common gate until the reference drain sits at vctrl, so the
+* reference and every source unit see the same gate and drain voltages. The units then copy the
+* reference over the whole vctrl range, saturated or not, which a diode mirror did not at slow.
+Npdsw pds vss vdd vdd pmos_lvt l=20n nfin=8 ; copy of four units of source switch
+Npref pd pg pds vdd pmos_slvt l=80n nfin=16 ; four units
+Nat atail nbias vss vss nmos_lvt l=40n nfin=1 ; copy of Nbias
+Na1 amir pd atail vss nmos_slvt l=40n nfin=4 ; 4 fins slvt l=40n: works down to vctrl 0.25 V at slow
+Na2 pg vctrl atail vss nmos_slvt l=40n nfin=4
+Npa1 amir amir vdd vdd pmos_lvt l=40n nfin=2 ; 2 fins l=40n: mirror load
+Npa2 pg amir vdd vdd pmos_lvt l=40n nfin=2
+Cpg pg vss {1p*cscale} ; dominant pole of the source loop, well below the pole at pd
+
+* source bank, 2.5 uA a unit
+Nps0 ps0 vss vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins lvt: always-on switch of the +1 unit; slvt switches leaked 0.7 uA when off at slow
+Npk0 sp pg ps0 vdd pmos_slvt l=80n nfin=4 ; 4 fins slvt l=80n: one 2.5 uA unit at about 0.2 V overdrive, the +1 of the code
+Nps1 ps1 icpb0 vdd vdd pmos_lvt l=20n nfin=2 ; one unit, icp0
+Npk1 sp pg ps1 vdd pmos_slvt l=80n nfin=4
+Nps2 ps2 icpb1 vdd vdd pmos_lvt l=20n nfin=4 ; two units, icp1
+Npk2 sp pg ps2 vdd pmos_slvt l=80n nfin=8
+Nps3 ps3 icpb2 vdd vdd pmos_lvt l=20n nfin=8 ; four units, icp2
+Npk3 sp pg ps3 vdd pmos_slvt l=80n nfin=16
+Nps4 ps4 icpb3 vdd vdd pmos_lvt l=20n nfin=16 ; eight units, icp3
+Npk4 sp pg ps4 vdd pmos_slvt l=80n nfin=32
 
 * sink bank on the matching amplifier
-Ns0 ns0 vdd vss vss nmos_slvt l=20n nfin=2 ; as Nps0
+Ns0 ns0 vdd vss vss nmos_lvt l=20n nfin=2 ; 2 fins lvt: always-on switch of the +1 unit
 Nk0 sn vbn ns0 vss nmos_rvt l=40n nfin=1 ; 1 fin rvt l=40n: one unit, keeps vbn inside the amplifier output range
-Ns1 ns1 icp0 vss vss nmos_slvt l=20n nfin=2 ; one unit, icp0
+Ns1 ns1 icp0 vss vss nmos_lvt l=20n nfin=2 ; one unit, icp0
 Nk1 sn vbn ns1 vss nmos_rvt l=40n nfin=1 ; one unit, icp0
-Ns2 ns2 icp1 vss vss nmos_slvt l=20n nfin=4 ; two units, icp1
+Ns2 ns2 icp1 vss vss nmos_lvt l=20n nfin=4 ; two units, icp1
 Nk2 sn vbn ns2 vss nmos_rvt l=40n nfin=2 ; two units, icp1
-Ns3 ns3 icp2 vss vss nmos_slvt l=20n nfin=8 ; four units, icp2
+Ns3 ns3 icp2 vss vss nmos_lvt l=20n nfin=8 ; four units, icp2
 Nk3 sn vbn ns3 vss nmos_rvt l=40n nfin=4 ; four units, icp2
-Ns4 ns4 icp3 vss vss nmos_slvt l=20n nfin=16 ; eight units, icp3
+Ns4 ns4 icp3 vss vss nmos_lvt l=20n nfin=16 ; eight units, icp3
 Nk4 sn vbn ns4 vss nmos_rvt l=40n nfin=8 ; eight units, icp3
 
 * steering switches
-Npup sp upsb vctrl vdd pmos_slvt l=20n nfin=8 ; 8 fins slvt: 80 uA at code 15 with a small drop
+Npup sp upsb vctrl vdd pmos_slvt l=20n nfin=8 ; 8 fins slvt: 40 uA at code 15 with a small drop
 Npdump sp upsd dump vdd pmos_slvt l=20n nfin=8 ; as Npup, so the source sees the same drain
-Ndn vctrl dns sn vss nmos_slvt l=20n nfin=8 ; 8 fins slvt: as Npup
+Ndn vctrl dns sn vss nmos_slvt l=20n nfin=8 ; 8 fins slvt: 40 uA at code 15 with a small drop
 Ndump dump dnsd sn vss nmos_slvt l=20n nfin=8 ; as Ndn
 
 * matching amplifier
@@ -101,8 +113,8 @@ Cmatch vbn vss {2p*cscale} ; dominant pole of the matching loop
 Cdump dump vss {0.2p*cscale} ; holds the dump node through short pulses
 
 * preset
-Rpre1 vdd vpre {7.2k*rscale} ; 0.4 vdd, 2.9 kohm source
-Rpre2 vpre vss {4.8k*rscale} ; ratio only
+Rpre1 vdd vpre {5.5k*rscale} ; 0.45 vdd, a quarter of the way up the 0.25 to 0.5 V range at tt
+Rpre2 vpre vss {4.5k*rscale} ; ratio only
 Npb presetb preset vss vss nmos_lvt l=20n nfin=1 ; minimum: static control
 Nppb presetb preset vdd vdd pmos_lvt l=20n nfin=1 ; as Npb
 Npre vpre preset vctrl vss nmos_lvt l=20n nfin=4 ; 4 fins lvt: low on resistance, lvt for low hold leakage
@@ -128,7 +140,10 @@ Cw_icpb3 icpb3 vss {cwire*wire_scale}
 Cw_nbias nbias vss {cwire*wire_scale}
 Cw_vref vref vss {cwire*wire_scale}
 Cw_sref sref vss {cwire*wire_scale}
-Cw_rtail rtail vss {cwire*wire_scale}
+Cw_ptail ptail vss {cwire*wire_scale}
+Cw_pg pg vss {cwire*wire_scale}
+Cw_atail atail vss {cwire*wire_scale}
+Cw_amir amir vss {cwire*wire_scale}
 Cw_rload rload vss {cwire*wire_scale}
 Cw_ngate ngate vss {cwire*wire_scale}
 Cw_pd pd vss {cwire*wire_scale}

@@ -4,9 +4,9 @@
 * reference current into the load replica
 * The pedestal is a resistor from vbp because it tracks the ring over corners far better than a
 * transistor at a fixed gate voltage. The vctrl branch adds the tuning part on top.
-Rped vbp vss {4.2k*rscale} ; 4.2 kohm: about 80 uA at vctrl 0.25 V, tt
-Nvi vbp vctrl sdeg vss nmos_slvt l=40n nfin=5 ; 5 fins: adds 8 to 53 uA from vctrl 0.25 to 0.5 V at tt, close to linear
-Rdeg sdeg vss {2k*rscale} ; 2 kohm: degeneration keeps KVCO near flat across the range
+Rped vbp vss {3.6k*rscale} ; 3.6 kohm: about 95 uA at vctrl 0.25 V, tt
+Nvi vbp vctrl sdeg vss nmos_slvt l=40n nfin=4 ; 4 fins: adds a few uA at vctrl 0.25 V to about 40 uA at 0.5 V, tt
+Rdeg sdeg vss {2.4k*rscale} ; 2.4 kohm: degeneration keeps KVCO near flat across the range
 Nrl1 vbp vbp vdd vdd pmos_slvt l=20n nfin=5 ; copy of a delaycell diode load
 Nrl2 vbp vbp vdd vdd pmos_slvt l=20n nfin=5 ; copy of a delaycell bias load, diode-connected
 

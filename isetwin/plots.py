@@ -14,8 +14,8 @@ from isetwin import measure, model  # noqa: E402
 LEVELS = (0.25, 0.5)
 
 
-def tuning(folder, out):
-    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=110)
+def tuning(folder, out, corner="tt"):
+    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=90)
     for code in range(16):
         f = []
         for level in LEVELS:
@@ -27,7 +27,7 @@ def tuning(folder, out):
     axes.axhspan(2.5, 4.0, color="0.9", zorder=0)
     axes.set_xlabel("Vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Ring tuning by band, vco bench, tt, schematic", fontsize=8)
+    axes.set_title(f"Ring tuning by band, vco bench, {corner}, schematic", fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
 
@@ -57,7 +57,10 @@ def main():
     runs = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff")
     out = Path("doc/plots")
     out.mkdir(parents=True, exist_ok=True)
-    tuning(runs / "isetwin.sim.vco/spec/vco/tt", out / "tuning_tt.png")
+    for corner in ("tt", "slow", "fast"):
+        folder = runs / f"isetwin.sim.vco/spec/vco/{corner}"
+        if corner == "tt" or folder.is_dir():
+            tuning(folder, out / f"tuning_{corner}.png", corner)
     # pump code 3 (20 uA) and the band's KVCO near 4 GHz from the vco bench at tt
     lock(runs / "isetwin.sim.lock/spec/lock/tt", out / "lock_tt.png", model.Loop(icp=20e-6, kvco=3.9e9, n=16))
 

@@ -16,7 +16,8 @@ VBP = 0.4
 CSCALE = 1.2
 
 # ring model f = K / C, with one bank unit more for every code below 15
-UNIT = vco.BANK_UNIT * CSCALE
+UNIT = 1.572e-15
+UNIT_OFF = 0.08e-15
 FIXED = 12e-15
 GAIN = 5.1e9 * FIXED
 LOW_SHARE = 0.8
@@ -34,17 +35,57 @@ COLUMNS, LEVELS, BANDS = deck_layout()
 
 
 def timebase(stop, edges):
-    """Coarse steps plus both ends of every ramp, so each crossing is exact."""
+    """Coarse steps plus both ends of every ramp, so each crossing is exact, and a fine probe ramp."""
     corners = np.concatenate([np.asarray(edges) - RAMP / 2, np.asarray(edges) + RAMP / 2])
-    return np.union1d(np.arange(0, stop, STEP), corners)
+    probe = np.linspace(vco.PROBE_FROM, vco.PROBE_TO, 31)
+    return np.union1d(np.union1d(np.arange(0, stop, STEP), corners), probe)
+
+
+def probe_columns(t):
+    """Probe ramp from VDD - 0.3 V to VDD with the on and off units drawing C dV/dt."""
+    ramp = (t >= vco.PROBE_FROM) & (t <= vco.PROBE_TO)
+    slope = 0.3 / (vco.PROBE_TO - vco.PROBE_FROM)
+    probe = np.interp(t, [vco.PROBE_FROM, vco.PROBE_TO], [VDD - 0.3, VDD])
+    return {
+        "v(probe)": probe,
+        "i(vunit_on)": np.where(ramp, -(UNIT + UNIT_OFF) * slope, 0.0),
+        "i(vunit_off)": np.where(ramp, -UNIT_OFF * slope, 0.0),
+    }
+
+
+def clock_edges(frequency, duty=0.5, drift=0.0, cycles=5, duties=None):
+    """Rising and falling edges after START, with drift shared between the first two cycles."""
+    period = 1 / frequency
+    lengths = np.ones(cycles) * period
+    lengths[:2] *= [1 + drift, 1 - drift]
+    rises = vco.START + 0.2 * period + np.concatenate([[0], np.cumsum(lengths[:-1])])
+    duties = np.resize(duties if duties is not None else [duty], cycles)
+    return rises, np.ravel(np.column_stack([rises, rises + duties * lengths]))
+
+
+def lock_table(frequency, band, vctrl, duties=(0.5,), cycles=8):
+    """Columns of one run of the 4 GHz point, with its band bits and vctrl."""
+    rises, edges = clock_edges(frequency, cycles=cycles, duties=list(duties))
+    t = timebase(rises[-1] + 1 / frequency, edges)
+    clk = wave(t, edges)
+    columns = {
+        "time": t,
+        "v(clk)": clk,
+        "v(clkb)": wave(t, edges, start_high=True),
+        "v(r0p)": VDD - 0.3 + 0.3 * clk / VDD,
+        "v(r0n)": VDD - 0.3 * clk / VDD,
+        "v(vctrl)": np.full_like(t, vctrl),
+        "v(vdd)": np.full_like(t, VDD),
+    }
+    for bit in range(4):
+        columns[f"v(band{bit})"] = np.full_like(t, VDD * ((band >> bit) & 1))
+    return columns
 
 
 def point_table(frequency, duty=0.5, swing=0.3, replica=2e-3, drift=0.0, trip=0.01, level=0.25):
     """Columns of one run, with drift shared between the first two cycles so f is unchanged."""
     period = 1 / frequency
-    cycles = np.array([1 + drift, 1 - drift, 1, 1, 1]) * period
-    rises = vco.START + 0.2 * period + np.concatenate([[0], np.cumsum(cycles[:-1])])
-    edges = np.ravel(np.column_stack([rises, rises + duty * cycles]))
+    rises, edges = clock_edges(frequency, duty, drift)
     t = timebase(rises[-1] + period, edges)
     clk = wave(t, edges)
     clkb = wave(t, edges, start_high=True)
@@ -68,18 +109,32 @@ def point_table(frequency, duty=0.5, swing=0.3, replica=2e-3, drift=0.0, trip=0.
         "v(xbias.rep)": rep,
         "v(cscale_mark)": np.full_like(t, CSCALE),
         "v(vdd)": np.full_like(t, VDD),
+        **probe_columns(t),
     }
     return {name: columns.get(name, np.zeros_like(t)) for name in COLUMNS}
 
 
-def write_bands(folder, frequencies, special=None):
-    """One file a band and vctrl level, frequencies in Hz as [band, level]."""
+def expected_lock(frequencies):
+    """Band and vctrl of the 4 GHz point by the search rule, worked out here on its own."""
+    low, high = frequencies[:, 0], frequencies[:, 1]
+    band = max(code for code in range(BANDS) if low[code] + 0.25 * (high[code] - low[code]) <= 4e9)
+    low_level, high_level = float(LEVELS[0]), float(LEVELS[1])
+    vctrl = low_level + (high_level - low_level) * (4e9 - low[band]) / (high[band] - low[band])
+    return band, vctrl
+
+
+def write_bands(folder, frequencies, special=None, lock=None, drift_ghz=(-0.3, 0.4), duties=(0.5,)):
+    """One file a band and vctrl level, frequencies in Hz as [band, level], and the 4 GHz runs."""
     special = special or {}
     for band in range(BANDS):
         for index, level in enumerate(LEVELS):
             options = special.get((band, index), {})
             table = point_table(frequencies[band, index], level=float(level), **options)
             write_table(folder / f"vco_band{band}_{level}.dat", table)
+    band, vctrl = lock or expected_lock(frequencies)
+    write_table(folder / "vco_lock.dat", lock_table(4e9, band, vctrl, duties))
+    write_table(folder / "vco_cold.dat", lock_table(4e9 + 1e9 * drift_ghz[0], band, vctrl))
+    write_table(folder / "vco_hot.dat", lock_table(4e9 + 1e9 * drift_ghz[1], band, vctrl))
 
 
 def run_main(folder, monkeypatch, capsys):
@@ -111,7 +166,21 @@ def test_point_duty_swing_and_replica(tmp_path):
     assert point["replica"] == pytest.approx(-6e-3, abs=1e-6)
     assert point["drift"] == pytest.approx(0.02, abs=1e-6)
     assert point["trip"] == pytest.approx(0.09, abs=1e-6)
-    assert point["cscale"] == pytest.approx(CSCALE)
+
+
+def test_bank_unit_from_probe(tmp_path):
+    path = tmp_path / "vco_band0_0.25.dat"
+    write_table(path, point_table(2.0e9))
+    assert vco.bank_unit(path) == pytest.approx(UNIT, rel=1e-3)
+
+
+def test_cycle_duties_alternate():
+    t = np.linspace(0, 4e-9, 4001)
+    edges = np.ravel([[0.5e-9 + k * 0.5e-9, 0.5e-9 + k * 0.5e-9 + (0.23e-9 if k % 2 else 0.27e-9)]
+                      for k in range(6)])
+    duties = vco.cycle_duties(t, wave(t, edges), VDD / 2)
+    assert duties[::2] == pytest.approx(0.54, abs=2e-3)
+    assert duties[1::2] == pytest.approx(0.46, abs=2e-3)
 
 
 # whole sweep
@@ -125,10 +194,10 @@ def test_band_table_from_ring_model(tmp_path, monkeypatch, capsys):
         (2, 1): {"drift": 0.02},
         (11, 0): {"trip": 0.07},
     }
-    write_bands(tmp_path, frequencies, special)
+    write_bands(tmp_path, frequencies, special, duties=(0.47, 0.52))
     figures = run_main(tmp_path, monkeypatch, capsys)
 
-    # bands 8 to 14 reach into 2.5 to 4 GHz, and band 13 at 0.5 V is nearest 4 GHz
+    # bands 8 to 14 reach into 2.5 to 4 GHz; at a quarter of the range band 14 is the last below 4 GHz
     assert figures["fmin_ghz"] == pytest.approx(LOW_SHARE * GAIN / capacitance[0] / 1e9, rel=1e-3)
     assert figures["fmax_ghz"] == pytest.approx(5.1, rel=1e-3)
     assert figures["overlap_pct"] == pytest.approx(100 * (1 - 4 * UNIT / capacitance[14]), rel=1e-3)
@@ -136,10 +205,21 @@ def test_band_table_from_ring_model(tmp_path, monkeypatch, capsys):
     kvco = (1 - LOW_SHARE) * GAIN / capacitance / (float(LEVELS[1]) - float(LEVELS[0]))
     assert figures["kvco_max_ghz_v"] == pytest.approx(kvco[14] / 1e9, rel=1e-3)
     assert figures["kvco_all_max_ghz_v"] == pytest.approx(kvco[15] / 1e9, rel=1e-3)
-    assert figures["band_at_4g"] == 13
-    assert figures["vswing_4g_v"] == pytest.approx(0.42, rel=1e-3)
-    assert figures["cnode_4g_ff"] == pytest.approx(capacitance[13] * 1e15, rel=1e-3)
-    assert figures["qnode_4g_fc"] == pytest.approx(0.42 * capacitance[13] * 1e15, rel=1e-3)
+    assert figures["band_at_4g"] == 14
+    low, high = frequencies[14]
+    assert figures["vctrl_4g_v"] == pytest.approx(0.25 + 0.25 * (4e9 - low) / (high - low), abs=1e-4)
+    assert figures["span_4g_pct"] == pytest.approx(100 * (high - low) / 4e9, rel=1e-3)
+    search = frequencies[:, 0] + 0.25 * (frequencies[:, 1] - frequencies[:, 0])
+    assert figures["step_4g_pct"] == pytest.approx(100 * (search[15] - search[14]) / 4e9, rel=1e-3)
+    assert figures["lock_margin_pct"] == pytest.approx(100 * (4e9 - low) / 4e9, rel=1e-3)
+    assert figures["drift_pct"] == pytest.approx(100 * 0.7 / 4, rel=1e-3)
+    assert figures["f_4g_ghz"] == pytest.approx(4, rel=1e-4)
+    assert figures["duty_4g_min_pct"] == pytest.approx(47, abs=0.2)
+    assert figures["duty_4g_max_pct"] == pytest.approx(52, abs=0.2)
+    assert figures["vswing_4g_v"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["bank_unit_ff"] == pytest.approx(UNIT * 1e15, rel=1e-3)
+    assert figures["cnode_4g_ff"] == pytest.approx(capacitance[14] * 1e15, rel=1e-3)
+    assert figures["qnode_4g_fc"] == pytest.approx(0.3 * capacitance[14] * 1e15, rel=1e-3)
     assert figures["duty_min_pct"] == pytest.approx(46, abs=0.2)
     assert figures["duty_max_pct"] == pytest.approx(54, abs=0.2)
     assert figures["replica_err_mv"] == pytest.approx(5, rel=1e-3)
@@ -225,6 +305,28 @@ def test_stopped_ring_fails(good_sweep, monkeypatch, capsys):
     table["v(clk)"] = np.full_like(table["time"], VDD)
     write_table(path, table)
     with pytest.raises(ValueError, match="whole periods"):
+        run_main(good_sweep, monkeypatch, capsys)
+
+
+def test_lock_run_in_another_band_fails(tmp_path, monkeypatch, capsys):
+    frequencies = model_bands()[1]
+    band, vctrl = expected_lock(frequencies)
+    write_bands(tmp_path, frequencies, lock=(band - 1, vctrl))
+    with pytest.raises(ValueError, match="ran band 13"):
+        run_main(tmp_path, monkeypatch, capsys)
+
+
+def test_lock_run_at_another_vctrl_fails(tmp_path, monkeypatch, capsys):
+    frequencies = model_bands()[1]
+    band, vctrl = expected_lock(frequencies)
+    write_bands(tmp_path, frequencies, lock=(band, vctrl + 0.01))
+    with pytest.raises(ValueError, match="ran vctrl"):
+        run_main(tmp_path, monkeypatch, capsys)
+
+
+def test_missing_temperature_run_fails(good_sweep, monkeypatch, capsys):
+    (good_sweep / "vco_hot.dat").unlink()
+    with pytest.raises(ValueError, match="no such file"):
         run_main(good_sweep, monkeypatch, capsys)
 
 
