@@ -25,10 +25,10 @@ LOW_SHARE = 0.8
 
 def deck_layout():
     text = DECK.read_text()
-    wrdata = next(line.split() for line in text.splitlines() if line.strip().startswith("wrdata"))
-    levels = re.search(r"foreach level (.*)", text).group(1).split()
+    columns = re.search(r'set columns = "(.*)"', text).group(1).split()
+    levels = re.findall(r"alterparam level = ([0-9.]+)", text)
     bands = int(re.search(r"while c < (\d+)", text).group(1))
-    return ["time"] + wrdata[2:], levels, bands
+    return ["time"] + columns, levels, bands
 
 
 COLUMNS, LEVELS, BANDS = deck_layout()
