@@ -14,9 +14,9 @@ Nmb mb mb vdd vdd pmos_slvt l=20n nfin=3 ; as Nma
 Nmbo ab mb vdd vdd pmos_slvt l=20n nfin=3 ; as Nma
 
 * restore to full swing
-Nia1 ba aa vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: light load on the amplifier output
-Nia2 ba aa vss vss nmos_lvt l=20n nfin=2 ; 2 fins: trip point near the amplifier's mid-swing
-Nib1 bb ab vdd vdd pmos_lvt l=20n nfin=2 ; as Nia1
+Nia1 ba aa vdd vdd pmos_lvt l=20n nfin=4 ; 4 fins: trip point above the amplifier's mid-swing, for 50 % duty at the outputs
+Nia2 ba aa vss vss nmos_lvt l=20n nfin=2 ; 2 fins: light load on the amplifier output
+Nib1 bb ab vdd vdd pmos_lvt l=20n nfin=4 ; as Nia1
 Nib2 bb ab vss vss nmos_lvt l=20n nfin=2 ; as Nia2
 
 * weak cross-coupled pair pulls ba and bb to cross at mid-rail
