@@ -1,4 +1,4 @@
-"""Half-periods and switch time of the mux bench, over the phase of loop B."""
+"""Half-periods of the tile clock through handovers A to B to A, and the freeze cases of the mux bench."""
 
 import os
 import re
@@ -6,83 +6,148 @@ from pathlib import Path
 
 import numpy as np
 
-from isetwin.measure import crossings, half_periods, read_table, switchover_periods
+from isetwin.measure import crossings, half_periods, read_table
 
-PERIOD = 250e-12
-DIVIDED = 4e-9
-FAULT = 1.2e-9
-LEVEL = 0.35
-TOLERANCE = 10e-12
-
-
-def phases(run):
-    deck = (run / "run.sp").read_text()
-    found = re.search(r"compose phases values (.*)", deck)
-    if not found:
-        raise ValueError("phase list not found in the deck")
-    return found.group(1).split()
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
+COLUMNS = ["v(clk_out)", "v(clk_a)", "v(clk_b)", "v(sel)", "v(pol)", "v(hold_a)", "v(hold_b)", "v(freeze)",
+           "v(clk_ctrl)"]
+NAMES = ["tclk", "tslip", "tdiv", "tfirst", "ttrip", "trips", "tsecond", "tdisarm", "tthaw", "trelease", "tstop"]
+SETTLE = 0.5e-9
+MARGIN = 50e-12
 
 
-def followed(table, time, loop):
-    """The clock of a loop, true or complement, that pol picks at a given time."""
-    pol = np.interp(time, table["time"], table["v(pol)"]) > LEVEL
-    return f"v(clkb_{loop})" if pol else f"v(clk_{loop})"
+def value(text, known):
+    """A deck parameter value: numbers with SPICE suffixes, names already known, + - * / and brackets."""
+    def number(found):
+        mantissa, suffix = found.group(1), found.group(2).lower()
+        return repr(float(mantissa) * SUFFIX.get(suffix[:1], 1.0))
+
+    expression = text.strip().strip("{}")
+    expression = re.sub(r"(?<![\w.])(\d+\.?\d*(?:e[-+]?\d+)?)([a-zA-Z]*)", number, expression)
+    names = set(re.findall(r"[a-zA-Z_]\w*", expression))
+    if not names <= set(known) or re.search(r"[^\w\s.+\-*/()]", expression):
+        raise ValueError(f"cannot evaluate deck parameter {text!r}")
+    return float(eval(expression, {"__builtins__": {}}, dict(known)))
 
 
-def through_switch(table):
+def deck_timing(deck):
+    known = {}
+    for line in deck.splitlines():
+        if line.lower().startswith(".param"):
+            for name, text in re.findall(r"(\w+)=(\{[^}]*\}|\S+)", line[6:]):
+                known[name] = value(text, known)
+    missing = [name for name in NAMES if name not in known]
+    if missing:
+        raise ValueError(f"deck parameters {missing} not found")
+    return known
+
+
+def level(table, name, time, rail):
+    return np.interp(time, table["time"], table[name]) > rail / 2
+
+
+def offsets(table, times, period, rail):
+    """Phase of B's rising edge after A's last rising edge, at each time."""
+    a = crossings(table["time"], table["v(clk_a)"], rail / 2, "rise")
+    b = crossings(table["time"], table["v(clk_b)"], rail / 2, "rise")
+    result = []
+    for time in times:
+        last_a = a[a <= time]
+        next_b = b[b >= (last_a[-1] if last_a.size else time)]
+        if not last_a.size or not next_b.size:
+            raise ValueError(f"no clock edge around the handover at {time:.4g} s")
+        result.append((next_b[0] - last_a[-1]) % period)
+    return np.array(result)
+
+
+def largest_gap(phases, period):
+    ordered = np.sort(phases)
+    return np.max(np.diff(np.append(ordered, ordered[0] + period)))
+
+
+def measure(table, timing):
     t = table["time"]
-    out = table["v(clk_out)"]
-    level = LEVEL
-    edges = crossings(t, out, level, "both")
-    spans = half_periods(t, out, level)
-    keep = edges[1:] > FAULT
-    if not np.any(keep):
-        raise ValueError("no output edge after the fault")
+    period = timing["tclk"]
+    if t[-1] < timing["tstop"] - 1e-12:
+        raise ValueError(f"run stops at {t[-1]:.4g} s, the deck asks for {timing['tstop']:.4g} s")
+    rail = table["v(clk_a)"].max()
+    half = rail / 2
 
-    # path delay from the clock followed before the fault, modulo one period
-    before = followed(table, FAULT, "a")
-    after = followed(table, t[-1], "b")
-    out_edges = crossings(t, out, level, "rise")
-    source = crossings(t, table[before], level, "rise")
-    early = out_edges[(out_edges > 0.5e-9) & (out_edges < FAULT)]
-    anchor = source[source > 0.3e-9][0]
-    delay = np.median([(edge - anchor) % PERIOD for edge in early])
-    shifted = np.interp(t - delay, t, table[after])
+    # every half-period of the tile clock once the selection has settled
+    edges = crossings(t, table["v(clk_out)"], half, "both")
+    spans = half_periods(t, table["v(clk_out)"], half)
+    judged = spans[edges[:-1] >= timing["tfirst"] - SETTLE]
+    if judged.size < 10:
+        raise ValueError(f"{judged.size} output half-periods after start-up")
 
-    # drop the last few ps, where an output edge may have its partner beyond the record
-    inside = t <= t[-1] - 2 * TOLERANCE
-    periods = switchover_periods(t[inside], out[inside], shifted[inside], FAULT, PERIOD, level, TOLERANCE)
+    # handovers of the sweep, each with its direction, polarity before and phase of B
+    sweep_end = timing["tfirst"] + timing["trips"] * timing["ttrip"]
+    moves = crossings(t, table["v(sel)"], half, "both")
+    sweep = moves[(moves > timing["tfirst"]) & (moves < sweep_end)]
+    expected = 2 * int(round(timing["trips"]))
+    if sweep.size != expected:
+        raise ValueError(f"{sweep.size} handovers in the sweep, {expected} expected")
+    to_b = level(table, "v(sel)", sweep + MARGIN, rail)
+    pol_before = level(table, "v(pol)", sweep - MARGIN, rail)
+    phases = offsets(table, sweep, period, rail)
+    kinds = {}
+    for direction, target in (("to B", True), ("to A", False)):
+        chosen = to_b == target
+        gap = largest_gap(phases[chosen], period) if np.any(chosen) else period
+        if gap > period / 8:
+            raise ValueError(f"handovers {direction} leave {gap * 1e12:.0f} ps of the period unswept")
+        for pol in (False, True):
+            count = int(np.sum(chosen & (pol_before == pol)))
+            kinds[f"{direction} from pol = {int(pol)}"] = count
+            if count == 0:
+                raise ValueError(f"no handover {direction} from pol = {int(pol)}")
 
-    ctrl_edges = crossings(t, table["v(clk_ctrl)"], level, "both")
-    ctrl = np.diff(ctrl_edges[ctrl_edges > 0.5e-9])
-    return spans[keep].min(), spans[keep].max(), periods, ctrl.min() if ctrl.size else np.nan
+    # second fault, a change of arm under the freeze, thaw and one release
+    second = timing["tsecond"] + 1e-9
+    frozen = moves[(moves > second) & (moves < timing["tthaw"])]
+    checks = {
+        "sel on B after the second fault": level(table, "v(sel)", timing["tdisarm"] - MARGIN, rail),
+        "freeze set by the second fault": level(table, "v(freeze)", timing["tdisarm"] - MARGIN, rail),
+        "hold_a set by the second fault": level(table, "v(hold_a)", timing["tdisarm"] - MARGIN, rail),
+        "hold_b set by the second fault": level(table, "v(hold_b)", timing["tdisarm"] - MARGIN, rail),
+        "sel still on B until the thaw": frozen.size == 0,
+        "freeze cleared by the thaw": not level(table, "v(freeze)", timing["trelease"], rail),
+        "sel on A, the only armed loop, after the thaw": not level(table, "v(sel)", timing["trelease"], rail),
+        "hold_a cleared by release_a": not level(table, "v(hold_a)", t[-1], rail),
+        "hold_b kept without release_b": level(table, "v(hold_b)", t[-1], rail),
+    }
+
+    ctrl_edges = crossings(t, table["v(clk_ctrl)"], half, "both")
+    ctrl = np.diff(ctrl_edges[ctrl_edges >= timing["tfirst"] - SETTLE])
+    if ctrl.size < 2:
+        raise ValueError(f"{ctrl.size} clk_ctrl half-periods after start-up")
+
+    return {
+        "half_min_pct": 100 * judged.min() / period,
+        "half_max_pct": 100 * judged.max() / period,
+        "div_half_min_pct": 100 * ctrl.min() / timing["tdiv"],
+        "handovers": sweep.size,
+        "kinds": kinds,
+        "checks": checks,
+    }
 
 
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
-    shortest, longest, slowest, ctrl_shortest = [], [], [], []
-    for index, phase in enumerate(phases(run)):
-        table = read_table(run / f"mux_{index}.txt", need=["v(clk_out)", "v(clk_ctrl)"])
-        low, high, periods, ctrl = through_switch(table)
-        print(f"# phase {phase}: half-periods {low * 1e12:.1f} to {high * 1e12:.1f} ps, "
-              f"switch {periods:.2f} periods")
-        shortest.append(low)
-        longest.append(high)
-        slowest.append(periods)
-        ctrl_shortest.append(ctrl)
-
-    second = read_table(run / "mux_second.txt", need=["v(sel)", "v(hold_a)", "v(clk_ctrl)", "v(clk_a)"])
-    ctrl_edges = crossings(second["time"], second["v(clk_ctrl)"], LEVEL, "both")
-    ctrl_shortest.append(np.diff(ctrl_edges[ctrl_edges > 0.5e-9]).min())
-    print(f"half_min_pct = {100 * min(shortest) / PERIOD:.1f}")
-    print(f"half_max_pct = {100 * max(longest) / PERIOD:.1f}")
-    print(f"switch_periods = {max(slowest):.2f}")
-    print(f"div_half_min_pct = {100 * np.nanmin(ctrl_shortest) / DIVIDED:.1f}")
-
-    # Scale to the clock's rail, because a sel that never rose would read as high against its own peak.
-    rail = second["v(clk_a)"].max()
-    print(f"second_fault_sel = {second['v(sel)'][-1] / rail:.2f}")
-    print(f"second_fault_hold = {second['v(hold_a)'][-1] / rail:.2f}")
+    timing = deck_timing((run / "run.sp").read_text())
+    table = read_table(run / "mux.txt", need=COLUMNS)
+    result = measure(table, timing)
+    for kind, count in result["kinds"].items():
+        print(f"# handovers {kind}: {count}")
+    failed = [name for name, passed in result["checks"].items() if not passed]
+    for name in result["checks"]:
+        print(f"# {name}: {'no' if name in failed else 'yes'}")
+    print(f"half_min_pct = {result['half_min_pct']:.1f}")
+    print(f"half_max_pct = {result['half_max_pct']:.1f}")
+    print(f"div_half_min_pct = {result['div_half_min_pct']:.1f}")
+    print(f"handovers = {result['handovers']}")
+    if failed:
+        raise SystemExit(f"freeze cases failed: {', '.join(failed)}")
 
 
 if __name__ == "__main__":

@@ -2,10 +2,11 @@
 .subckt clkmux a an b bn sel pol out vdd vss
 
 * matched delay of each clock input
-Xda a a_d vdd vss clkmux_match
-Xdan an an_d vdd vss clkmux_match
-Xdb b b_d vdd vss clkmux_match
-Xdbn bn bn_d vdd vss clkmux_match
+* The matched path inverts, so each input takes the other rail of its loop's clock.
+Xda an a_d vdd vss clkmux_match
+Xdan a an_d vdd vss clkmux_match
+Xdb bn b_d vdd vss clkmux_match
+Xdbn b bn_d vdd vss clkmux_match
 
 * decode
 Xseln sel sel_n vdd vss clkmux_inv
@@ -49,28 +50,27 @@ Cw_mix mix vss {cwire*wire_scale}
 Cw_out out vss {cwire*wire_scale}
 .ends clkmux
 
-* copy of the path from a selector clock pin to this mux's decode
-* Same stages and gates as the selector: half the sample offset, the resolve stages, the flop's
-* clock buffers, slave gate and output, the output gate and buffers, and one decode gate.
+* copy of the selector's delay from the sampled instant to this mux's decode
+* The path runs from the other clock's sample point (inverter, short stage, inverter) on
+* through the resolve stage, the flop's slave gate and output, the output gate and buffers, and
+* one decode gate. The clock's own inverter and short stage cancel against the sample pulse.
 .subckt clkmux_match in out vdd vss
-Xs1 in s1 vdd vss clkmux_stage r=2k
-Xs2 s1 s2 vdd vss clkmux_stage r=40k
-Xs3 s2 s3 vdd vss clkmux_stage r=40k
-Xc1 s3 c1 vdd vss clkmux_inv
-Xc2 c1 c2 vdd vss clkmux_inv
-Nnt1 c2 vdd lt vss nmos_lvt l=20n nfin=2 ; slave gate, always on
-Npt1 c2 vss lt vdd pmos_lvt l=20n nfin=2 ; slave gate, always on
+Xc0 in c0 vdd vss clkmux_inv
+Xs1 c0 c1 vdd vss clkmux_stage r=20k
+Xf c1 f vdd vss clkmux_inv
+Xs2 f s2 vdd vss clkmux_stage r=60k
+Nnt1 s2 vdd lt vss nmos_lvt l=20n nfin=2 ; slave gate, always on
+Npt1 s2 vss lt vdd pmos_lvt l=20n nfin=2
 Xq lt q vdd vss clkmux_inv
 Nnt2 q vdd x vss nmos_lvt l=20n nfin=1 ; output gate, always on
-Npt2 q vss x vdd pmos_lvt l=20n nfin=1 ; output gate, always on
+Npt2 q vss x vdd pmos_lvt l=20n nfin=1
 Xb1 x y vdd vss clkmux_inv
 Xb2 y z vdd vss clkmux_inv
 Xdec z vss out vdd vss clkmux_nor2
-Cw_s1 s1 vss {cwire*wire_scale}
-Cw_s2 s2 vss {cwire*wire_scale}
-Cw_s3 s3 vss {cwire*wire_scale}
+Cw_c0 c0 vss {cwire*wire_scale}
 Cw_c1 c1 vss {cwire*wire_scale}
-Cw_c2 c2 vss {cwire*wire_scale}
+Cw_f f vss {cwire*wire_scale}
+Cw_s2 s2 vss {cwire*wire_scale}
 Cw_lt lt vss {cwire*wire_scale}
 Cw_q q vss {cwire*wire_scale}
 Cw_x x vss {cwire*wire_scale}
@@ -81,7 +81,7 @@ Cw_z z vss {cwire*wire_scale}
 * gates of the mux
 .subckt clkmux_inv a y vdd vss
 Np y a vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: as the selector's
-Nn y a vss vss nmos_lvt l=20n nfin=2 ; 2 fins: as Np
+Nn y a vss vss nmos_lvt l=20n nfin=2
 .ends clkmux_inv
 
 * delay stage as the selector's
@@ -91,7 +91,7 @@ Nn1 w0 a vss vss nmos_lvt l=20n nfin=1 ; as Np1
 Rd w0 w1 {r*rscale}
 Ncp wl w1 vdd vdd pmos_rvt l=20n nfin=4 ; load inverter as the selector's stage capacitor
 Ncn wl w1 vss vss nmos_rvt l=20n nfin=4 ; as Ncp
-Np2 y w1 vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: threshold that matches rise and fall
+Np2 y w1 vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins: threshold that matches rise and fall
 Nn2 y w1 vss vss nmos_lvt l=20n nfin=2 ; 2 fins: next stage or clock buffer and wire
 Cw_w0 w0 vss {cwire*wire_scale}
 Cw_w1 w1 vss {cwire*wire_scale}
