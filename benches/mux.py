@@ -23,10 +23,10 @@ def value(text, known):
         return repr(float(mantissa) * SUFFIX.get(suffix[:1], 1.0))
 
     expression = text.strip().strip("{}")
-    expression = re.sub(r"(?<![\w.])(\d+\.?\d*(?:e[-+]?\d+)?)([a-zA-Z]*)", number, expression)
-    names = set(re.findall(r"[a-zA-Z_]\w*", expression))
+    names = set(re.findall(r"(?<![\w.])[a-zA-Z_]\w*", expression))
     if not names <= set(known) or re.search(r"[^\w\s.+\-*/()]", expression):
         raise ValueError(f"cannot evaluate deck parameter {text!r}")
+    expression = re.sub(r"(?<![\w.])(\d+\.?\d*(?:e[-+]?\d+)?)([a-zA-Z]*)", number, expression)
     return float(eval(expression, {"__builtins__": {}}, dict(known)))
 
 

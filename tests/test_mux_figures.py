@@ -1,5 +1,4 @@
 import re
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -7,219 +6,218 @@ import pytest
 
 from benches import mux
 import waves
-from waves import wave, write_table
+from waves import write_table
 
 DECK = Path(__file__).resolve().parents[1] / "benches" / "mux.sp"
 VDD = 0.7
-STEP = 100e-12
-RAMP = 20e-12
-PERIOD = mux.PERIOD
-START = 20e-12
-DELAY = 40e-12
-DIVIDED_EDGES = (0.32e-9, 2.32e-9, 4.32e-9, 6.32e-9, 8.32e-9, 10.32e-9)
+STEP = 1e-12
+SAMPLE = 10e-12
+TRIPS = 10
+SLIP = 4.1e-12
+WAIT = 150e-12
 
 
-def deck_layout():
+def small_deck():
+    """The bench deck with ten round trips and B slipping 4.1 ps a period, so 25 ps a trip."""
     text = DECK.read_text()
-    wrdata = next(line.split() for line in text.splitlines() if line.strip().startswith("wrdata"))
-    phases = re.search(r"compose phases values (.*)", text).group(1).split()
-    scale = {"p": 1e-12, "n": 1e-9}
-    values = [float(phase.rstrip("pn")) * scale.get(phase[-1], 1.0) for phase in phases]
-    return ["time"] + wrdata[2:], values
+    text = re.sub(r"trips=\d+", f"trips={TRIPS}", text)
+    return re.sub(r"tslip=\S+", "tslip=4.1p", text)
 
 
-COLUMNS, PHASES = deck_layout()
+TIMING = mux.deck_timing(small_deck())
+PERIOD = TIMING["tclk"]
 
 
-def clock(first_rise, stop):
-    rises = np.arange(first_rise, stop - PERIOD, PERIOD)
-    return np.ravel(np.column_stack([rises, rises + PERIOD / 2]))
+def clock(t, period, delay=0.0):
+    return ((t - delay) % period) < period / 2
 
 
-def switched_output(phase, stop, hold=0, wait=PERIOD / 2, inverted=False, runt=None):
-    """Edges of clk_out, on A up to its first fall after the fault, then on B.
+class Selector:
+    """Handovers by the rule: at the new clock's first edge after the request, sample the old
+    clock SAMPLE later and keep the output's level."""
 
-    The output stays on A for hold more periods and then stays low for at least wait. runt
-    cuts the second high half on B short, to that width.
-    """
-    on_a = clock(START, stop) + DELAY
-    on_b = clock(START + phase + (PERIOD / 2 if inverted else 0), stop) + DELAY
-    last = np.flatnonzero(on_a[1::2] > mux.FAULT)[0] * 2 + 1 + 2 * hold
-    resume = np.flatnonzero(on_b[0::2] > on_a[last] + wait - 1e-15)[0] * 2
-    edges = np.concatenate([on_a[:last + 1], on_b[resume:]])
-    if runt is not None:
-        second = last + 3
-        edges[second + 1] = edges[second] + runt
-    return edges
+    def __init__(self, t):
+        self.t = t
+        self.clocks = {"a": clock(t, PERIOD), "b": clock(t, PERIOD + SLIP)}
+        self.sel = np.zeros(t.size, dtype=bool)
+        self.pol = np.zeros(t.size, dtype=bool)
+        self.out = self.clocks["a"].copy()
+
+    def request(self, time, target):
+        t = self.t
+        new, old = ("b", "a") if target else ("a", "b")
+        current = self.sel[np.searchsorted(t, time)]
+        if current == target:
+            return
+        level = self.clocks[new]
+        after = np.flatnonzero((t >= time)[1:] & (level[1:] != level[:-1]))[0] + 1
+        at = np.searchsorted(t, t[after] + SAMPLE)
+        pol_old = self.pol[at]
+        pol_new = level[at] ^ self.clocks[old][at] ^ pol_old
+        self.sel[at:] = target
+        self.pol[at:] = pol_new
+        self.out[at:] = level[at:] ^ pol_new
 
 
-def mux_table(phase, stop=5e-9, divided=DIVIDED_EDGES, sel_end=VDD, hold_end=0.0,
-              pol_after=False, output=None, **options):
-    output = switched_output(phase, stop, inverted=pol_after, **options) if output is None else output
-    divided = [edge for edge in divided if edge < stop]
-    clocks = {
-        "v(clk_a)": clock(START, stop),
-        "v(clkb_a)": clock(START + PERIOD / 2, stop),
-        "v(clk_b)": clock(START + phase, stop),
-        "v(clkb_b)": clock(START + phase + PERIOD / 2, stop),
-        "v(clk_out)": output,
-    }
-    traces = list(clocks.values()) + [np.array(divided)]
-    corners = np.concatenate([edges + offset for edges in traces for offset in (-RAMP / 2, RAMP / 2)])
-    t = np.union1d(np.arange(0, stop, STEP), corners[corners < stop])
-    t = np.append(t, stop)
+def synthetic(pol_stuck=False, moved_under_freeze=False, sel_stuck=False):
+    timing = TIMING
+    t = np.arange(0, timing["tstop"] + STEP / 2, STEP)
+    selector = Selector(t)
+    for trip in range(TRIPS):
+        start = timing["tfirst"] + trip * timing["ttrip"]
+        selector.request(start + WAIT, True)
+        selector.request(start + timing["ttrip"] / 2 + WAIT, False)
+    selector.request(timing["tsecond"] + WAIT, True)
+    if moved_under_freeze:
+        selector.request(timing["tdisarm"] + WAIT, False)
+    selector.request(timing["tthaw"] + WAIT, False)
 
-    switch = np.where(t > 1.3e-9, VDD, 0.0)
-    columns = {name: wave(t, edges) for name, edges in clocks.items()}
-    columns.update({
+    second = t > timing["tsecond"] + 1.1e-9
+    columns = {
         "time": t,
-        "v(clk_ctrl)": wave(t, divided, start_high=True),
-        "v(sel)": np.where(t > t[-3], sel_end, switch),
-        "v(pol)": switch if pol_after else np.zeros_like(t),
-        "v(hold_a)": np.where(t > t[-3], hold_end, 0.0),
-        "v(hold_b)": np.zeros_like(t),
-    })
-    return {name: columns.get(name, np.zeros_like(t)) for name in COLUMNS}
+        "v(clk_out)": selector.out,
+        "v(clk_a)": selector.clocks["a"],
+        "v(clk_b)": selector.clocks["b"],
+        "v(sel)": np.zeros(t.size, dtype=bool) if sel_stuck else selector.sel,
+        "v(pol)": np.zeros(t.size, dtype=bool) if pol_stuck else selector.pol,
+        "v(hold_a)": second & (t < timing["trelease"] + 50e-12),
+        "v(hold_b)": second,
+        "v(freeze)": second & (t < timing["tthaw"] + 50e-12),
+        "v(clk_ctrl)": clock(t, timing["tdiv"], 0.3e-9),
+    }
+    return {name: VDD * np.asarray(column, dtype=float) if name != "time" else column
+            for name, column in columns.items()}
 
 
-def write_runs(folder, special=None, second=None):
-    special = special or {}
-    shutil.copy(DECK, folder / "run.sp")
-    for index, phase in enumerate(PHASES):
-        write_table(folder / f"mux_{index}.txt", mux_table(phase, **special.get(index, {})))
-    write_table(folder / "mux_second.txt", mux_table(62.5e-12, stop=12e-9, **(second or {})))
+def output_edges(table):
+    out = table["v(clk_out)"] > VDD / 2
+    index = np.flatnonzero(out[1:] != out[:-1])
+    return table["time"][index] + STEP / 2
 
 
-def run_main(folder, monkeypatch, capsys):
+def write_run(folder, table):
+    (folder / "run.sp").write_text(small_deck())
+    write_table(folder / "mux.txt", table)
+
+
+def figures_of(folder, table, monkeypatch, capsys):
+    write_run(folder, table)
     return waves.run_main(mux.main, folder, monkeypatch, capsys)
 
 
-# one phase
-
-@pytest.mark.parametrize("phase", [62.5e-12, 226e-12])
-def test_switch_onto_b(phase):
-    # A falls at 1435 ps after the fault, B rises at 1560 ps + phase, output 40 ps late throughout
-    shortest, longest, periods, divided = mux.through_switch(mux_table(phase))
-    assert shortest == pytest.approx(PERIOD / 2, abs=0.01e-12)
-    assert longest == pytest.approx(PERIOD / 2 + phase, abs=0.01e-12)
-    assert periods == pytest.approx((360e-12 + phase) / PERIOD, abs=1e-4)
-    assert divided == pytest.approx(2e-9, abs=0.01e-12)
+@pytest.fixture(scope="module")
+def nominal():
+    return synthetic()
 
 
-def test_switch_onto_complement_of_b():
-    # pol rises with the switch, so the output follows clkb_b, whose rise is at 1747.5 ps
-    periods = mux.through_switch(mux_table(62.5e-12, pol_after=True))[2]
-    assert periods == pytest.approx(547.5e-12 / PERIOD, abs=1e-4)
+# known answers
+
+def test_deck_timing_reads_expressions():
+    assert TIMING["tsecond"] == pytest.approx(1.5e-9 + TRIPS * 1525e-12 + 1e-9)
+    assert TIMING["tstop"] == pytest.approx(TIMING["tsecond"] + 7e-9)
+    assert TIMING["tslip"] == pytest.approx(4.1e-12)
 
 
-def test_output_left_on_a_fails():
-    output = clock(START, 5e-9) + DELAY
-    with pytest.raises(ValueError, match="never settles"):
-        mux.through_switch(mux_table(62.5e-12, output=output))
+def test_nominal_figures(tmp_path, monkeypatch, capsys, nominal):
+    edges = output_edges(nominal)
+    spans = np.diff(edges)[edges[:-1] >= TIMING["tfirst"] - mux.SETTLE]
+    figures = figures_of(tmp_path, nominal, monkeypatch, capsys)
+    assert figures["half_min_pct"] == pytest.approx(100 * spans.min() / PERIOD, abs=0.1)
+    assert figures["half_max_pct"] == pytest.approx(100 * spans.max() / PERIOD, abs=0.1)
+    # the rule keeps every half-period across a handover between T/2 and T, less the sample delay
+    assert 100 * (PERIOD / 2 - SAMPLE) / PERIOD - 0.5 < figures["half_min_pct"] < 50
+    assert 50 < figures["half_max_pct"] < 100 * (PERIOD + SLIP - SAMPLE) / PERIOD + 0.5
+    assert figures["handovers"] == 2 * TRIPS
+    assert figures["div_half_min_pct"] == pytest.approx(50, abs=0.1)
 
 
-def test_output_stopped_at_fault_fails():
-    output = clock(START, 5e-9) + DELAY
-    with pytest.raises(ValueError, match="no output edge"):
-        mux.through_switch(mux_table(62.5e-12, output=output[output < 1.1e-9]))
-
-
-# whole sweep
-
-def test_sweep_figures(tmp_path, monkeypatch, capsys):
-    write_runs(tmp_path)
-    figures = run_main(tmp_path, monkeypatch, capsys)
-    slowest = max(PHASES)
-    assert figures["half_min_pct"] == pytest.approx(50, abs=0.05)
-    assert figures["half_max_pct"] == pytest.approx(100 * (PERIOD / 2 + slowest) / PERIOD, abs=0.05)
-    assert figures["switch_periods"] == pytest.approx((360e-12 + slowest) / PERIOD, abs=0.005)
-    assert figures["div_half_min_pct"] == pytest.approx(50, abs=0.05)
-    assert figures["second_fault_sel"] == pytest.approx(1, abs=0.005)
-    assert figures["second_fault_hold"] == pytest.approx(0, abs=0.005)
+def rises_after(table, when):
+    edges = output_edges(table)
+    high = table["v(clk_out)"][np.searchsorted(table["time"], edges + STEP)] > 0
+    return edges[(edges > when) & high], edges[(edges > when) & ~high]
 
 
 @pytest.mark.parametrize("widths", [(60e-12, 80e-12), (80e-12, 60e-12)])
-def test_shortest_half_period_either_order(tmp_path, monkeypatch, capsys, widths):
-    first, last = widths
-    write_runs(tmp_path, {0: {"runt": first}, len(PHASES) - 1: {"runt": last}})
-    figures = run_main(tmp_path, monkeypatch, capsys)
-    assert figures["half_min_pct"] == pytest.approx(24, abs=0.05)
+def test_shortest_half_period_either_order(tmp_path, monkeypatch, capsys, nominal, widths):
+    table = {name: column.copy() for name, column in nominal.items()}
+    t = table["time"]
+    for when, width in zip((5e-9, 12e-9), widths):
+        rises, falls = rises_after(table, when)
+        fall = falls[falls > rises[0]][0]
+        table["v(clk_out)"][(t > rises[0] + width) & (t < fall + STEP)] = 0
+    figures = figures_of(tmp_path, table, monkeypatch, capsys)
+    assert figures["half_min_pct"] == pytest.approx(24, abs=0.1)
 
 
-def test_longest_half_period_in_first_phase(tmp_path, monkeypatch, capsys):
-    # output low from 1435 ps to B's rise at 1810 ps, longer than the last phase's 351 ps
-    write_runs(tmp_path, {0: {"wait": 1.5 * PERIOD}})
-    figures = run_main(tmp_path, monkeypatch, capsys)
-    assert figures["half_max_pct"] == pytest.approx(150, abs=0.05)
+@pytest.mark.parametrize("times", [(5e-9, 12e-9), (12e-9, 5e-9)])
+def test_longest_half_period_either_order(tmp_path, monkeypatch, capsys, nominal, times):
+    # high held through two low halves at one time and through one at the other
+    table = {name: column.copy() for name, column in nominal.items()}
+    t = table["time"]
+    for when, count in zip(times, (2, 1)):
+        rises, falls = rises_after(table, when)
+        fall = falls[0]
+        last = rises[rises > fall][count - 1]
+        table["v(clk_out)"][(t > fall - STEP) & (t < last + STEP)] = VDD
+    spans = np.diff(output_edges(table))
+    figures = figures_of(tmp_path, table, monkeypatch, capsys)
+    assert figures["half_max_pct"] == pytest.approx(100 * spans.max() / PERIOD, abs=0.1)
+    assert figures["half_max_pct"] > 240
 
 
-@pytest.mark.parametrize("holds, slowest", [((2, 1), 922.5e-12), ((1, 2), 1047.5e-12)])
-def test_slowest_switch_either_order(tmp_path, monkeypatch, capsys, holds, slowest):
-    # phases 2 and 7 (62.5 ps and 187.5 ps) stay on A one or two periods longer
-    assert PHASES[2] == pytest.approx(62.5e-12) and PHASES[7] == pytest.approx(187.5e-12)
-    write_runs(tmp_path, {2: {"hold": holds[0]}, 7: {"hold": holds[1]}})
-    figures = run_main(tmp_path, monkeypatch, capsys)
-    assert figures["switch_periods"] == pytest.approx(slowest / PERIOD, abs=0.005)
+# broken runs and failed cases
+
+def test_no_handover_fails(tmp_path, monkeypatch, capsys):
+    with pytest.raises(ValueError, match="0 handovers"):
+        figures_of(tmp_path, synthetic(sel_stuck=True), monkeypatch, capsys)
 
 
-@pytest.mark.parametrize("in_phase, in_second", [(1.0e-9, 1.5e-9), (1.5e-9, 1.0e-9)])
-def test_shortest_divided_half_either_order(tmp_path, monkeypatch, capsys, in_phase, in_second):
-    phase_edges = (0.32e-9, 2.32e-9, 2.32e-9 + in_phase)
-    second_edges = (0.32e-9, 2.32e-9, 2.32e-9 + in_second, 6.32e-9, 8.32e-9, 10.32e-9)
-    write_runs(tmp_path, {0: {"divided": phase_edges}}, {"divided": second_edges})
-    figures = run_main(tmp_path, monkeypatch, capsys)
-    assert figures["div_half_min_pct"] == pytest.approx(25, abs=0.05)
+def test_run_cut_short_fails(tmp_path, monkeypatch, capsys, nominal):
+    keep = nominal["time"] < TIMING["tstop"] - 1e-9
+    table = {name: column[keep] for name, column in nominal.items()}
+    with pytest.raises(ValueError, match="run stops"):
+        figures_of(tmp_path, table, monkeypatch, capsys)
 
 
-def test_second_fault_levels(tmp_path, monkeypatch, capsys):
-    write_runs(tmp_path, second={"sel_end": 0.0, "hold_end": VDD})
-    figures = run_main(tmp_path, monkeypatch, capsys)
-    assert figures["second_fault_sel"] == pytest.approx(0, abs=0.005)
-    assert figures["second_fault_hold"] == pytest.approx(1, abs=0.005)
+def test_return_from_complement_missing_fails(tmp_path, monkeypatch, capsys):
+    with pytest.raises(ValueError, match="from pol = 1"):
+        figures_of(tmp_path, synthetic(pol_stuck=True), monkeypatch, capsys)
 
 
-def test_selector_that_never_switched_reads_low(tmp_path, monkeypatch, capsys):
-    write_runs(tmp_path)
-    table = mux_table(62.5e-12, stop=12e-9)
-    table["v(sel)"] = np.full_like(table["time"], 1e-4)
-    write_table(tmp_path / "mux_second.txt", table)
-    figures = run_main(tmp_path, monkeypatch, capsys)
-    assert figures["second_fault_sel"] == pytest.approx(0, abs=0.005)
+def test_unswept_phase_fails(tmp_path, monkeypatch, capsys, nominal):
+    write_run(tmp_path, nominal)
+    deck = tmp_path / "run.sp"
+    deck.write_text(re.sub(r"tslip=\S+", "tslip=1p", deck.read_text()))
+    timing = mux.deck_timing(deck.read_text())
+    table = {name: column.copy() for name, column in nominal.items()}
+    table["v(clk_b)"] = VDD * clock(table["time"], timing["tclk"] + timing["tslip"])
+    with pytest.raises(ValueError, match="unswept"):
+        mux.measure(table, timing)
 
 
-# broken sweeps
-
-@pytest.fixture
-def good_sweep(tmp_path):
-    write_runs(tmp_path)
-    return tmp_path
+def test_selection_moved_under_freeze_fails(tmp_path, monkeypatch, capsys):
+    with pytest.raises(SystemExit, match="sel still on B until the thaw"):
+        figures_of(tmp_path, synthetic(moved_under_freeze=True), monkeypatch, capsys)
 
 
-def test_missing_phase_fails(good_sweep, monkeypatch, capsys):
-    (good_sweep / "mux_4.txt").unlink()
-    with pytest.raises(ValueError, match="no such file"):
-        run_main(good_sweep, monkeypatch, capsys)
-
-
-def test_missing_second_run_fails(good_sweep, monkeypatch, capsys):
-    (good_sweep / "mux_second.txt").unlink()
-    with pytest.raises(ValueError, match="no such file"):
-        run_main(good_sweep, monkeypatch, capsys)
-
-
-def test_deck_without_phase_list_fails(good_sweep, monkeypatch, capsys):
-    deck = good_sweep / "run.sp"
-    deck.write_text(deck.read_text().replace("compose phases", "compose offsets"))
-    with pytest.raises(ValueError, match="phase list"):
-        run_main(good_sweep, monkeypatch, capsys)
-
-
-def test_garbled_phase_fails(good_sweep, monkeypatch, capsys):
-    path = good_sweep / "mux_7.txt"
+def test_garbled_table_fails(tmp_path, monkeypatch, capsys, nominal):
+    write_run(tmp_path, nominal)
+    path = tmp_path / "mux.txt"
     lines = path.read_text().splitlines()
-    fields = lines[60].split()
+    fields = lines[500].split()
     fields[1] = "1.2.3"
-    lines[60] = " ".join(fields)
+    lines[500] = " ".join(fields)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError, match="not a number"):
-        run_main(good_sweep, monkeypatch, capsys)
+        waves.run_main(mux.main, tmp_path, monkeypatch, capsys)
+
+
+def test_missing_column_fails(tmp_path, monkeypatch, capsys, nominal):
+    table = {name: column for name, column in nominal.items() if name != "v(freeze)"}
+    with pytest.raises(ValueError, match="missing columns"):
+        figures_of(tmp_path, table, monkeypatch, capsys)
+
+
+def test_deck_without_timing_fails():
+    with pytest.raises(ValueError, match="not found"):
+        mux.deck_timing(small_deck().replace("tdiv=", "tdivided="))
