@@ -2,11 +2,10 @@
 .subckt clkmux a an b bn sel pol out vdd vss
 
 * matched delay of each clock input
-* The matched path inverts, so each input takes the other rail of its loop's clock.
-Xda an a_d vdd vss clkmux_match
-Xdan a an_d vdd vss clkmux_match
-Xdb bn b_d vdd vss clkmux_match
-Xdbn b bn_d vdd vss clkmux_match
+Xda a a_d vdd vss clkmux_match
+Xdan an an_d vdd vss clkmux_match
+Xdb b b_d vdd vss clkmux_match
+Xdbn bn bn_d vdd vss clkmux_match
 
 * decode
 Xseln sel sel_n vdd vss clkmux_inv
@@ -58,7 +57,7 @@ Cw_out out vss {cwire*wire_scale}
 Xc0 in c0 vdd vss clkmux_inv
 Xs1 c0 c1 vdd vss clkmux_stage r=20k
 Xf c1 f vdd vss clkmux_inv
-Xs2 f s2 vdd vss clkmux_stage r=60k
+Xs2 f s2 vdd vss clkmux_stage r=70k
 Nnt1 s2 vdd lt vss nmos_lvt l=20n nfin=2 ; slave gate, always on
 Npt1 s2 vss lt vdd pmos_lvt l=20n nfin=2
 Xq lt q vdd vss clkmux_inv
@@ -66,7 +65,9 @@ Nnt2 q vdd x vss nmos_lvt l=20n nfin=1 ; output gate, always on
 Npt2 q vss x vdd pmos_lvt l=20n nfin=1
 Xb1 x y vdd vss clkmux_inv
 Xb2 y z vdd vss clkmux_inv
-Xdec z vss out vdd vss clkmux_nor2
+Xb3 z v vdd vss clkmux_inv
+Xb4 v w vdd vss clkmux_inv
+Xdec w vss out vdd vss clkmux_nor2
 Cw_c0 c0 vss {cwire*wire_scale}
 Cw_c1 c1 vss {cwire*wire_scale}
 Cw_f f vss {cwire*wire_scale}
@@ -76,6 +77,8 @@ Cw_q q vss {cwire*wire_scale}
 Cw_x x vss {cwire*wire_scale}
 Cw_y y vss {cwire*wire_scale}
 Cw_z z vss {cwire*wire_scale}
+Cw_v v vss {cwire*wire_scale}
+Cw_w w vss {cwire*wire_scale}
 .ends clkmux_match
 
 * gates of the mux
@@ -91,7 +94,7 @@ Nn1 w0 a vss vss nmos_lvt l=20n nfin=1 ; as Np1
 Rd w0 w1 {r*rscale}
 Ncp wl w1 vdd vdd pmos_rvt l=20n nfin=4 ; load inverter as the selector's stage capacitor
 Ncn wl w1 vss vss nmos_rvt l=20n nfin=4 ; as Ncp
-Np2 y w1 vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins: threshold that matches rise and fall
+Np2 y w1 vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: threshold that matches rise and fall
 Nn2 y w1 vss vss nmos_lvt l=20n nfin=2 ; 2 fins: next stage or clock buffer and wire
 Cw_w0 w0 vss {cwire*wire_scale}
 Cw_w1 w1 vss {cwire*wire_scale}

@@ -246,7 +246,7 @@ Rd w0 w1 {r*rscale}
 * A load inverter, not a gate tied as a capacitor, whose shorted drain node leaves the operating point singular.
 Ncp wl w1 vdd vdd pmos_rvt l=20n nfin=4 ; 4+4 fins of gate as the stage capacitor
 Ncn wl w1 vss vss nmos_rvt l=20n nfin=4
-Np2 y w1 vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins of pmos balance rise and fall with this load
+Np2 y w1 vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins of pmos balance rise and fall with this load
 Nn2 y w1 vss vss nmos_lvt l=20n nfin=2
 Cw_w0 w0 vss {cwire*wire_scale}
 Cw_w1 w1 vss {cwire*wire_scale}
