@@ -126,7 +126,7 @@ Cw_pol pol vss {cwire*wire_scale}
 * The flops toggle u when the request points here while the other loop is selected (sel_other
 * low), and toggle t as well when the sampled clock and this clock's new level differ.
 .subckt selector_side clk f_in req_d sel_other f_out u u_n t t_n vdd vss
-Xc0 clk c0 vdd vss selector_inv
+Xc0 clk c0 vdd vss selector_clock_in
 Xc0n c0 c0n vdd vss selector_inv
 Xs1 c0 c1 vdd vss selector_stage r=20k
 Xc1n c1 c1n vdd vss selector_inv
@@ -193,6 +193,11 @@ Nn y a vss vss nmos_lvt l=20n nfin=6
 Np y a vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: a flop or TG pair and wire
 Nn y a vss vss nmos_lvt l=20n nfin=2
 .ends selector_inv
+
+.subckt selector_clock_in a y vdd vss
+Np y a vdd vdd pmos_lvt l=20n nfin=4 ; 4 fins: equal rise and fall into the stage, the pulse gate and c0n
+Nn y a vss vss nmos_lvt l=20n nfin=2
+.ends selector_clock_in
 
 .subckt selector_nand2 a b y vdd vss
 Npa y a vdd vdd pmos_lvt l=20n nfin=2
@@ -265,16 +270,22 @@ Cw_x x vss {cwire*wire_scale}
 .ends selector_pulse
 
 * sampling latch, open while en is high
+* The keeper is clocked, so it never fights the data while the latch is open. An unclocked one
+* slowed one direction of the sampled clock's edge and moved the sampled instant by up to 11 ps.
 .subckt selector_latch d en enb q qn vdd vss
-Nnm1 d en m vss nmos_lvt l=20n nfin=2 ; 2 fins: overrides the keeper within the pulse
+Nnm1 d en m vss nmos_lvt l=20n nfin=2
 Npm1 d enb m vdd pmos_lvt l=20n nfin=2
 Npm2 qn m vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: regenerates with the keeper and drives logic
 Nnm2 qn m vss vss nmos_lvt l=20n nfin=2
-Npm3 m qn vdd vdd pmos_rvt l=20n nfin=1 ; unclocked keeper, strong enough to resolve a metastable sample within the resolve stage
-Nnm3 m qn vss vss nmos_rvt l=20n nfin=1
+Npm3 m qn km vdd pmos_lvt l=20n nfin=2 ; keeper as strong as the forward inverter, so a metastable sample resolves within the resolve stage
+Npm4 km en vdd vdd pmos_lvt l=20n nfin=2
+Nnm3 m qn jm vss nmos_lvt l=20n nfin=2
+Nnm4 jm enb vss vss nmos_lvt l=20n nfin=2
 Npq q qn vdd vdd pmos_lvt l=20n nfin=2
 Nnq q qn vss vss nmos_lvt l=20n nfin=2
 Cw_m m vss {cwire*wire_scale}
+Cw_km km vss {cwire*wire_scale}
+Cw_jm jm vss {cwire*wire_scale}
 .ends selector_latch
 
 * pulsed flop, master open while cp is high and slave open while it is low
