@@ -124,7 +124,7 @@ Cw_pol pol vss {cwire*wire_scale}
 * behind c1, which keeps the latch's kickback off the stage. The other clock is then taken a few
 * picoseconds after this clock's edge.
 * The flops toggle u when the request points here while the other loop is selected (sel_other
-* low), and toggle t as well when the sampled clock and this clock's new level differ.
+* low), and toggle t as well when the sampled clock and this clock's new level differ (x high).
 .subckt selector_side clk f_in req_d sel_other f_out u u_n t t_n vdd vss
 Xc0 clk c0 vdd vss selector_clock_in
 Xc0n c0 c0n vdd vss selector_inv
@@ -147,15 +147,19 @@ Xx0 xs x c1 c1n vdd vss selector_tg
 Xx1 xs_n x c1n c1 vdd vss selector_tg
 
 * handover to this side
+* go steers both flops through identical pass gates, so a request that arrives late in the
+* window is taken by both or by neither. A separate gate for the polarity flop once let sel
+* move without pol.
+Xxn x x_n vdd vss selector_inv
+Xtx0 t tx x_n x vdd vss selector_tg
+Xtx1 t_n tx x x_n vdd vss selector_tg
 Xgo r sel_other go vdd vss selector_nor2
 Xgon go go_n vdd vss selector_inv
-Xflip go x flip_n vdd vss selector_nand2
-Xflipp flip_n flip vdd vss selector_inv
 Xu0 u u_next go_n go vdd vss selector_tg
 Xu1 u_n u_next go go_n vdd vss selector_tg
 Xu u_next p2 p2n u u_n vdd vss selector_flop
-Xt0 t t_next flip_n flip vdd vss selector_tg
-Xt1 t_n t_next flip flip_n vdd vss selector_tg
+Xt0 t t_next go_n go vdd vss selector_tg
+Xt1 tx t_next go go_n vdd vss selector_tg
 Xt t_next p2 p2n t t_n vdd vss selector_flop
 
 Cw_c0 c0 vss {cwire*wire_scale}
@@ -175,8 +179,8 @@ Cw_r_n r_n vss {cwire*wire_scale}
 Cw_x x vss {cwire*wire_scale}
 Cw_go go vss {cwire*wire_scale}
 Cw_go_n go_n vss {cwire*wire_scale}
-Cw_flip flip vss {cwire*wire_scale}
-Cw_flip_n flip_n vss {cwire*wire_scale}
+Cw_x_n x_n vss {cwire*wire_scale}
+Cw_tx tx vss {cwire*wire_scale}
 Cw_u_next u_next vss {cwire*wire_scale}
 Cw_t_next t_next vss {cwire*wire_scale}
 .ends selector_side

@@ -1,7 +1,7 @@
 # Switch latency of the selector and clkmux
 
-The mux bench at tt (schematic) takes up to 3.2 output periods from the raised clock flag to the first output rising edge that lines up with loop B, with B 62.5 ps behind A. The specification allows three periods for the whole chain from a strike, and the strike sensor needs about 0.6T of that, so this is not met yet.
+The first selector retimed the handover on one edge of the healthy clock. The switchover bench measured 2.63 output periods from a strike or a flipped PFD flop to the healthy loop at tt, and 3.57 and 3.29 periods at slow (schematic, with the typical corner's preset codes). The specification allows three periods.
 
-The time adds up from these parts at 4 GHz: 0.64T from the flag to the request latch (the 77 ps window plus six gates), up to 1T waiting for the next edge of the healthy clock, 0.25T of resolve time for a metastable sample, about 0.75T through the matched delay, clkmux and outbuf, and up to 1T more because the output shows the healthy clock's first rising edge one period after the handover when the true polarity is picked. Offsets that pick the complement (B 125 to 250 ps behind A) finish in 2.1 to 2.2 periods.
+The selector now retimes on both edges of the healthy clock, so the wait for an edge is at most T/2. The flops act one resolve stage (40 kohm) after the sample, and the sample is taken by a short pulse (20 kohm stage) after each edge. From the raised flag, the path is the 77 ps window, the request latch, the wait, about 120 ps from the sampled instant to sel at tt, and the output path.
 
-Two changes would bring it inside the budget, and neither is built yet. Retiming on both edges of the healthy clock halves the wait, because the polarity rule works the same at a falling edge with C and /C swapped. Taking the window from its present 77 ps down to the 60 ps floor and cutting the gates behind it saves about 0.15T.
+The switchover deck of the first loop, run at slow with the new selector and the typical corner's codes (schematic), gives 3.30 periods for the flip, 3.20 for the strike at the sensitivity's peak and 2.20 at its null. Those periods are counted in 250 ps, while the loops there run at 341 ps because the codes are wrong for that corner. The flag rose 49 to 52 ps after the strike, and sel moved 291 to 369 ps after the flag, which holds the window, the request latch, a wait of up to 171 ps (half of 341 ps) and the retiming path. The output path from a loop clock to clk_out was 217 ps. The row at slow can only be judged once the deck runs the slow corner's own codes at 4.0 GHz.
