@@ -103,22 +103,56 @@ def frequency(t, v, level, start=0.0):
     return count / (edges[-1] - edges[0])
 
 
-def phase_errors(t, ref, fb, level):
-    """Feedback minus reference rising-edge time, paired within half a reference period."""
+def phase_errors(t, ref, fb, level, stop=None):
+    """Feedback minus reference rising-edge time for every reference edge from the first pair on.
+
+    Every reference edge after the first paired one must have its own feedback edge within half
+    a reference period, except a last edge whose half period runs past the end of the data, and
+    every feedback edge in that span must belong to one. With stop (the deck's stop time) the
+    data must reach it and the last compared edge must lie within one reference period of it.
+    """
+    t, _ = _trace(t, ref)
     ref_edges = crossings(t, ref, level, "rise")
     fb_edges = crossings(t, fb, level, "rise")
     if ref_edges.size < 2:
         raise ValueError(f"{ref_edges.size} reference edges, need 2 to know its period")
     if fb_edges.size == 0:
         raise ValueError("no feedback edge")
-    window = 0.5 * np.median(np.diff(ref_edges))
+    period = float(np.median(np.diff(ref_edges)))
+    window = 0.5 * period
 
-    errors = fb_edges[_nearest(ref_edges, fb_edges)] - ref_edges
-
+    nearest = _nearest(ref_edges, fb_edges)
+    errors = fb_edges[nearest] - ref_edges
     paired = np.abs(errors) < window
     if not np.any(paired):
         raise ValueError("no feedback edge within half a reference period of any reference edge")
-    return ref_edges[paired], errors[paired]
+
+    # start-up edges ahead of the first pair are left out, none after it
+    first = int(np.argmax(paired))
+    due = (np.arange(ref_edges.size) >= first) & (ref_edges + window <= t[-1])
+    lost = ref_edges[due & ~paired]
+    if lost.size:
+        raise ValueError(
+            f"{lost.size} reference edges from {lost[0] * 1e9:.3f} ns on have no feedback edge"
+        )
+    compared = np.flatnonzero(paired)
+
+    # an extra or doubled feedback edge would pair with nothing
+    span = (fb_edges > ref_edges[compared[0]] - window) & (fb_edges < ref_edges[compared[-1]] + window)
+    if np.count_nonzero(span) != compared.size:
+        raise ValueError(
+            f"{np.count_nonzero(span)} feedback edges against {compared.size} reference edges"
+        )
+
+    if stop is not None:
+        if t[-1] < stop - 1e-3 * period:
+            raise ValueError(f"run ended at {t[-1]:.4g} s, before its stop at {stop:.4g} s")
+        if stop - ref_edges[compared[-1]] > period:
+            raise ValueError(
+                f"last compared edge at {ref_edges[compared[-1]]:.4g} s, over a reference period "
+                f"before the stop at {stop:.4g} s"
+            )
+    return ref_edges[compared], errors[compared]
 
 
 def switchover_periods(t, out, healthy, t_fault, period, level, tolerance, settle=2):

@@ -4,21 +4,9 @@ import numpy as np
 import pytest
 
 from isetwin import measure
+from waves import pulses, square, timebase
 
 CASES = Path(__file__).parent / "cases"
-
-
-def square(t, period, delay=0.0, duty=0.5, edge=10e-12, vdd=0.7):
-    """Trapezoid clock, rising through vdd/2 at delay + k*period."""
-    phase = np.mod(t - delay + edge / 2, period)
-    high = duty * period
-    v = np.clip(phase / edge, 0, 1)
-    v = np.where(phase > high, np.clip(1 - (phase - high) / edge, 0, 1), v)
-    return vdd * v
-
-
-def timebase(stop, step=1e-12):
-    return np.arange(0.0, stop, step)
 
 
 # read_table
@@ -178,6 +166,72 @@ def test_phase_errors_no_pair():
     with pytest.raises(ValueError):
         measure.phase_errors(t, np.zeros_like(t), ref, 0.35)
 
+
+
+TREF = 4e-9
+
+
+def reference_and_divided(t, count, late=20e-12, stop_after=None, extra=None):
+    """Reference edges at 1 ns + k*TREF, divided edges late by `late`, optionally cut or doubled."""
+    rises = 1e-9 + TREF * np.arange(count)
+    divided = rises[:stop_after] + late
+    if extra is not None:
+        divided = np.sort(np.append(divided, extra))
+    return pulses(t, rises, TREF / 2), pulses(t, divided, 0.4e-9)
+
+
+def test_phase_errors_every_edge():
+    t = timebase(120.5e-9, 2e-12)
+    ref, fb = reference_and_divided(t, 30)
+    times, errors = measure.phase_errors(t, ref, fb, 0.35, stop=120.5e-9)
+    assert times.size == 30
+    assert times[-1] == pytest.approx(117e-9, abs=1e-15)
+    assert errors == pytest.approx(np.full(30, 20e-12), abs=1e-15)
+
+
+def test_phase_errors_stopped_divider():
+    t = timebase(120.5e-9, 2e-12)
+    ref, fb = reference_and_divided(t, 30, stop_after=15)
+    with pytest.raises(ValueError, match="no feedback edge"):
+        measure.phase_errors(t, ref, fb, 0.35)
+
+
+def test_phase_errors_divider_that_starts_late():
+    # edges ahead of the first pair are start-up and are left out
+    t = timebase(40.5e-9, 2e-12)
+    rises = 1e-9 + TREF * np.arange(10)
+    ref, fb = pulses(t, rises, TREF / 2), pulses(t, rises[3:] - 30e-12, 0.4e-9)
+    times, errors = measure.phase_errors(t, ref, fb, 0.35)
+    assert times[0] == pytest.approx(13e-9, abs=1e-15)
+    assert errors == pytest.approx(np.full(7, -30e-12), abs=1e-15)
+
+
+def test_phase_errors_extra_feedback_edge():
+    t = timebase(40.5e-9, 2e-12)
+    ref, fb = reference_and_divided(t, 10, extra=[19e-9])
+    with pytest.raises(ValueError, match="feedback edges against"):
+        measure.phase_errors(t, ref, fb, 0.35)
+
+
+def test_phase_errors_last_edge_may_wait_for_the_stop():
+    # the last reference edge is 0.3 ns before the end, so its late divided edge is not due yet
+    t = timebase(37.3e-9, 2e-12)
+    ref, fb = reference_and_divided(t, 10, late=0.5e-9)
+    times, _ = measure.phase_errors(t, ref, fb, 0.35)
+    assert times[-1] == pytest.approx(33e-9, abs=1e-15)
+
+
+def test_phase_errors_stop_checks():
+    t = timebase(40.5e-9, 2e-12)
+    ref, fb = reference_and_divided(t, 10)
+    measure.phase_errors(t, ref, fb, 0.35, stop=40.5e-9)
+    # the run ended before the deck's stop
+    with pytest.raises(ValueError, match="before its stop"):
+        measure.phase_errors(t, ref, fb, 0.35, stop=45e-9)
+    # the reference itself stopped, so the last comparison is far from the stop
+    ref, fb = reference_and_divided(t, 8)
+    with pytest.raises(ValueError, match="over a reference period"):
+        measure.phase_errors(t, ref, fb, 0.35, stop=40.5e-9)
 
 # switchover
 

@@ -34,3 +34,22 @@ def run_main(main, folder, monkeypatch, capsys, **environment):
             name, value = line.split(" = ")
             figures[name] = float(value)
     return figures
+
+
+def timebase(stop, step=1e-12):
+    return np.arange(0.0, stop, step)
+
+
+def square(t, period, delay=0.0, duty=0.5, edge=10e-12, vdd=VDD):
+    """Trapezoid clock, rising through vdd/2 at delay + k*period."""
+    phase = np.mod(t - delay + edge / 2, period)
+    high = duty * period
+    v = np.clip(phase / edge, 0, 1)
+    v = np.where(phase > high, np.clip(1 - (phase - high) / edge, 0, 1), v)
+    return vdd * v
+
+
+def pulses(t, rises, width):
+    """One pulse of the given width at each rise time."""
+    rises = np.sort(np.asarray(rises, dtype=float))
+    return wave(t, np.column_stack([rises, rises + width]).ravel())
