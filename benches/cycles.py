@@ -1,15 +1,15 @@
-"""Count, pump-charge sign, power, static phase and spur of the whole-IP ten-cycle run."""
+"""Whole IP started in lock at 4.0 GHz for ten reference cycles: count, pump sign, power, phase, spur."""
 
-import os
-import re
 import sys
-from pathlib import Path
+from dataclasses import replace
 
 import numpy as np
 
+from benches import wholeip
 from isetwin.measure import crossings, cycle_counts, phase_errors, read_table, tone_amplitude
 
-N = 16
+N = wholeip.N
+TREF = wholeip.TREF
 CYCLES = 10
 LAST = 5
 C1 = 12e-12
@@ -22,10 +22,16 @@ WINDOW = 0.5e-9
 # Below this error the PFD offset (about 1.4 ps) sets the sign, so the cycle is not judged.
 DEAD_BAND = 2e-12
 
+# Each loop must show this many cycles above the dead band, or the run proves no correction.
+MIN_JUDGED = 5
+
+# The divided clock starts this far behind the reference, inside the pulse detectors' threshold.
+OFFSET = 20e-12
+
 COLUMNS = [
     "time", "v(xip.ref_a)", "v(xip.div_a)", "v(xip.clk_a)", "v(xip.ref_b)", "v(xip.div_b)",
     "v(xip.clk_b)", "v(xip.xa.vctrl)", "v(xip.xa.xfilter.zero)", "v(xip.xb.vctrl)",
-    "v(xip.xb.xfilter.zero)", "v(sel)", "i(vdd)", "v(pclk)", "v(pctrl)",
+    "v(xip.xb.xfilter.zero)", "v(sel)", "i(vdd)",
 ]
 
 
@@ -41,13 +47,13 @@ def pump_charges(t, vctrl, zero, edges, cscale):
     return cscale * (C1 * zero_step + C2 * vctrl_step)
 
 
-def loop_figures(data, loop, vdd, cscale):
+def loop_figures(data, loop, vdd, cscale, t_stop):
     t = data["time"]
     ref, div = data[f"v(xip.ref_{loop})"], data[f"v(xip.div_{loop})"]
-    edges, errors = phase_errors(t, ref, div, vdd / 2)
-    edges, errors = edges[: CYCLES + 1], errors[: CYCLES + 1]
+    edges, errors = phase_errors(t, ref, div, vdd / 2, stop=t_stop)
     if edges.size < CYCLES + 1:
         raise ValueError(f"loop {loop}: {edges.size} compared edges, need {CYCLES + 1}")
+    edges, errors = edges[: CYCLES + 1], errors[: CYCLES + 1]
     if edges[-1] + WINDOW > t[-1]:
         raise ValueError(f"loop {loop}: run ends inside the last comparison")
 
@@ -55,44 +61,36 @@ def loop_figures(data, loop, vdd, cscale):
         t, data[f"v(xip.x{loop}.vctrl)"], data[f"v(xip.x{loop}.xfilter.zero)"], edges, cscale
     )
     judged = np.abs(errors) > DEAD_BAND
+    if np.count_nonzero(judged) < MIN_JUDGED:
+        raise ValueError(
+            f"loop {loop}: {np.count_nonzero(judged)} cycles above {DEAD_BAND * 1e12:g} ps, "
+            f"need {MIN_JUDGED} to judge the correction"
+        )
     wrong = judged & (np.sign(charges) != np.sign(errors))
 
     div_edges = crossings(t, div, vdd / 2, "rise")
-    div_edges = div_edges[div_edges >= edges[0] - 1e-9]
+    div_edges = div_edges[(div_edges >= edges[0] - TREF / 2) & (div_edges <= edges[-1] + TREF / 2)]
     counts = cycle_counts(crossings(t, data[f"v(xip.clk_{loop})"], vdd / 2, "rise"), div_edges)
     if counts.size < CYCLES:
         raise ValueError(f"loop {loop}: {counts.size} divided cycles, need {CYCLES}")
+    counts = counts[:CYCLES]
 
-    return edges, errors, charges, {
+    return edges, errors, {
         "count_errors": int(np.count_nonzero(counts != N)),
         "wrong_sign": int(np.count_nonzero(wrong)),
         "judged": int(np.count_nonzero(judged)),
     }
 
 
-def kvco(t, clk, vctrl, vdd):
-    """Probe ring gain from its frequency on either side of the Vctrl step halfway through."""
-    half = t[-1] / 2
-    rises = crossings(t, clk, vdd / 2, "rise")
-    low = rises[(rises > 0.5 * half) & (rises < half)]
-    high = rises[rises > 1.5 * half]
-    if low.size < 3 or high.size < 3:
-        raise ValueError("probe ring has too few edges on one side of its step")
-    f_low = (low.size - 1) / (low[-1] - low[0])
-    f_high = (high.size - 1) / (high[-1] - high[0])
-    v_low = np.mean(sample(t, vctrl, low))
-    v_high = np.mean(sample(t, vctrl, high))
-    return (f_high - f_low) / (v_high - v_low)
-
-
-def figures(data, vdd, cscale, t_stop):
+def figures(data, vdd, cscale, t_stop, kvco):
+    """Row figures of a run; kvco (Hz/V) of the loops' band turns Vctrl ripple into the spur."""
+    missing = [name for name in COLUMNS if name not in data]
+    if missing:
+        raise ValueError(f"missing columns {missing}")
     t = data["time"]
-    if t[-1] < 0.999 * t_stop:
-        raise ValueError(f"run ended at {t[-1]:.4g} s, before {t_stop:.4g} s")
-
     results = {}
-    edges_a, errors_a, _, loop_a = loop_figures(data, "a", vdd, cscale)
-    _, _, _, loop_b = loop_figures(data, "b", vdd, cscale)
+    edges_a, errors_a, loop_a = loop_figures(data, "a", vdd, cscale, t_stop)
+    _, _, loop_b = loop_figures(data, "b", vdd, cscale, t_stop)
     for name in loop_a:
         results[name] = loop_a[name] + loop_b[name]
 
@@ -109,32 +107,101 @@ def figures(data, vdd, cscale, t_stop):
     results["static_phase_signed_ps"] = 1e12 * np.mean(errors_a[-LAST:])
     results["initial_phase_ps"] = 1e12 * errors_a[0]
 
-    gain = kvco(t, data["v(pclk)"], data["v(pctrl)"], vdd)
-    results["kvco_ghz_v"] = gain / 1e9
     f_ref = 1.0 / np.median(np.diff(edges_a))
     last = (t >= edges_a[CYCLES - LAST]) & (t <= edges_a[CYCLES])
     ripple = tone_amplitude(t[last], data["v(xip.xa.vctrl)"][last], f_ref)
     results["vctrl_ripple_uv"] = 1e6 * ripple
-    results["spur_dbc"] = 20 * np.log10(gain * ripple / (2 * f_ref))
+    results["spur_dbc"] = 20 * np.log10(kvco * ripple / (2 * f_ref))
     return results
 
 
+def deck(corner, codes, tshift, t_stop, step=wholeip.STEP, name="cycles"):
+    start = wholeip.TSTART
+    lines = [f"* {name}: whole IP in lock at 4.0 GHz, band {codes.band}, pump code {codes.icp}"]
+    lines += wholeip.includes(corner)
+    lines += wholeip.supplies()
+    lines += wholeip.reference(tshift)
+    lines += wholeip.code_lines("a", codes.band, codes.icp)
+    lines += wholeip.code_lines("b", codes.band, codes.icp)
+    lines += wholeip.controls()
+    lines += wholeip.instance()
+    lines += wholeip.start_in_lock(codes.vctrl, b_ahead=False)
+    lines += [wholeip.options(corner), f".tran {step:g} {t_stop:g}", ""]
+    saved = " ".join(COLUMNS[1:] + ["v(pol)", "v(hold_a)", "v(hold_b)", "v(clk_out)"])
+    lines += [
+        ".control",
+        "set num_threads=1",
+        f"save {saved}",
+        "run",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        f"wrdata {name}.dat {saved}",
+        f'echo "{name}_done"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def edge_shift(first, second, vdd, start=0.5e-9):
+    """Largest shift of any clock edge between two runs of the same deck."""
+    worst = 0.0
+    for name in STEP_CHECK:
+        edges = [crossings(data["time"], data[name], vdd / 2, "both") for data in (first, second)]
+        edges = [times[times > start] for times in edges]
+        if edges[0].size != edges[1].size or edges[0].size == 0:
+            raise ValueError(f"{name}: {edges[0].size} edges against {edges[1].size}")
+        worst = max(worst, float(np.max(np.abs(edges[0] - edges[1]))))
+    return worst
+
+
+STEP_CHECK = ["v(xip.clk_a)", "v(xip.clk_b)", "v(xip.div_a)", "v(xip.div_b)", "v(clk_out)"]
+
+
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    cscale = float(os.environ.get("SIGNOFF_CSCALE", "1"))
-    data = read_table(folder / "cycles.dat", need=COLUMNS)
-    if len(sys.argv) != 2:
-        sys.exit("usage: python3 -m benches.cycles T_STOP (the deck's .tran stop time, so a run cut short fails)")
-    t_stop = float(sys.argv[1])
-    results = figures(data, vdd, cscale, t_stop)
-    log = (folder / "run.log").read_text(errors="replace")
-    cpu = re.search(r"Total analysis time \(seconds\) = (\S+)", log)
-    if cpu:
-        results["cpu_s"] = float(cpu.group(1))
+    corner = wholeip.Corner.from_environment()
+    codes, setup_cpu = wholeip.pick_codes(corner)
+
+    # The first reference edge restarts the dividers, and the later ones are shifted so that
+    # the first divided edge lands OFFSET behind its reference edge.
+    tshift = codes.divider_delay - OFFSET
+    results = {
+        "band": codes.band,
+        "vctrl_v": codes.vctrl,
+        "icp_code": codes.icp,
+        "kvco_ghz_v": codes.kvco / 1e9,
+        "divider_delay_ps": codes.divider_delay * 1e12,
+        "setup_cpu_s": setup_cpu,
+    }
+
+    # The step check runs the deck's first divided cycle at 1 ps and at the bench's own step.
+    if sys.argv[1:] == ["--step-check"]:
+        t_stop = wholeip.TSTART + TREF + 1e-9
+        runs = {}
+        for step in (1e-12, wholeip.STEP):
+            name = f"step{step * 1e12:.0f}ps"
+            results[f"{name}_cpu_s"], _ = wholeip.run_started(
+                corner, name,
+                lambda vctrl: deck(corner, replace(codes, vctrl=vctrl), tshift, t_stop, step, name),
+                codes.vctrl,
+            )
+            runs[name] = read_table(corner.folder / f"{name}.dat", need=STEP_CHECK)
+        results["step_edge_shift_ps"] = 1e12 * edge_shift(*runs.values(), corner.vdd)
+    elif sys.argv[1:]:
+        raise SystemExit("usage: python3 -m benches.cycles [--step-check]")
+    else:
+        t_stop = wholeip.TSTART + (CYCLES + 1) * TREF + tshift + 0.6e-9
+        results["cpu_s"], results["vctrl_v"] = wholeip.run_started(
+            corner, "cycles",
+            lambda vctrl: deck(corner, replace(codes, vctrl=vctrl), tshift, t_stop),
+            codes.vctrl,
+        )
+        data = read_table(corner.folder / "cycles.dat", need=COLUMNS)
+        results.update(figures(data, corner.vdd, corner.cscale, t_stop, codes.kvco))
+
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

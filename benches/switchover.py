@@ -1,20 +1,34 @@
-"""Switchover latency and output half-periods after ring strikes and a flipped PFD flop on loop A."""
+"""Whole IP in lock at 4.0 GHz on loop A: ring strikes and a flipped PFD flop, then the handover to B."""
 
-import os
-import re
 import sys
-from pathlib import Path
+from dataclasses import replace
 
 import numpy as np
 
+from benches import wholeip
 from isetwin.measure import crossings, read_table, switchover_periods
 
 PERIOD = 250e-12
 TOLERANCE = 10e-12
-RUNS = {"flip": "switchover_flip.dat", "strike_peak": "switchover_peak.dat",
-        "strike_null": "switchover_null.dat"}
+T_FLIP = 2.6e-9
+AFTER = 2.0e-9
+TAU = 15e-12
+CHARGE = 5e-15
+
+# The flip run is clean up to the flip, so the strike times are read from its ring node r1p
+# in this span before it.
+STRIKE_SEARCH = 2.1e-9
+
+STRIKES = {
+    "strike_peak_down": ("peak", 1),
+    "strike_peak_up": ("peak", -1),
+    "strike_null_down": ("null", 1),
+    "strike_null_up": ("null", -1),
+}
 COLUMNS = ["time", "v(clk_out)", "v(xip.clk_a)", "v(xip.clkb_a)", "v(xip.clk_b)",
            "v(xip.clkb_b)", "v(sel)", "v(pol)"]
+SAVED = COLUMNS[1:] + ["v(hold_a)", "v(hold_b)", "v(freeze)", "v(ckf_a)", "v(upw_a)", "v(dnw_a)",
+                       "v(xip.xa.r1p)", "v(xip.xa.r1n)"]
 
 
 def clock_of(data, loop, inverted):
@@ -25,6 +39,8 @@ def path_delay(t, out, clock, before, level):
     """Median delay from the selected clock's rising edges to the output's, ahead of the fault."""
     out_edges = crossings(t, out, level, "rise")
     clock_edges = crossings(t, clock, level, "rise")
+    if clock_edges.size == 0:
+        raise ValueError("the selected clock has no edge")
     out_edges = out_edges[(out_edges < before) & (out_edges > clock_edges[0])]
     if out_edges.size < 2:
         raise ValueError("fewer than two output edges before the fault")
@@ -32,13 +48,18 @@ def path_delay(t, out, clock, before, level):
     return float(np.median(out_edges - clock_edges[previous]))
 
 
-def run_figures(data, t_fault, vdd):
+def run_figures(data, t_fault, t_stop, vdd):
     """Periods to the healthy loop, and the half-period range after the fault's own, in % of T."""
+    missing = [name for name in COLUMNS if name not in data]
+    if missing:
+        raise ValueError(f"missing columns {missing}")
     t = data["time"]
     level = vdd / 2
     out = data["v(clk_out)"]
-    if t[-1] < t_fault + 8 * PERIOD:
-        raise ValueError(f"run ends at {t[-1]:.4g} s, too soon after the fault at {t_fault:.4g} s")
+    if t_stop < t_fault + 8 * PERIOD:
+        raise ValueError(f"stop at {t_stop:.4g} s leaves under 8 periods after the fault")
+    if t[-1] < t_stop - 1e-3 * PERIOD:
+        raise ValueError(f"run ended at {t[-1]:.4g} s, before its stop at {t_stop:.4g} s")
 
     pol_before = np.interp(t_fault, t, data["v(pol)"]) > level
     delay = path_delay(t, out, clock_of(data, "a", pol_before), t_fault, level)
@@ -53,7 +74,10 @@ def run_figures(data, t_fault, vdd):
         # Every output edge after sel has moved comes through B, so that edge bounds it too.
         t_sel = crossings(t, data["v(sel)"], level, "rise")[-1]
         rises = crossings(t, out, level, "rise")
-        by_sel = (rises[rises > t_sel][0] - t_fault) / PERIOD
+        later = rises[rises > t_sel]
+        if later.size == 0:
+            raise ValueError("no output edge after the handover")
+        by_sel = (later[0] - t_fault) / PERIOD
     else:
         # no handover in the run: report the whole span after the fault, which fails the row
         aligned = by_sel = (t[-1] - t_fault) / PERIOD
@@ -61,8 +85,7 @@ def run_figures(data, t_fault, vdd):
 
     # The fault reaches the output one path delay later, and the half-period it lands in is its own.
     edges = crossings(t, out, level, "both")
-    after = edges[edges > t_fault + delay]
-    halves = np.diff(after)
+    halves = np.diff(edges[edges > t_fault + delay])
     if halves.size < 4:
         raise ValueError("fewer than four output half-periods after the fault")
     return {
@@ -76,30 +99,12 @@ def run_figures(data, t_fault, vdd):
     }
 
 
-def fault_times(log):
-    """Strike times that the deck read off its clean run, and CPU seconds of each run."""
-    text = log.read_text(errors="replace")
-    strikes = re.search(r"strike times (\S+) (\S+)", text)
-    if not strikes:
-        raise ValueError(f"{log}: no strike times")
-    cpu = dict(re.findall(r"run (\w+)\s*\n\s*Total analysis time \(seconds\) = (\S+)", text))
-    return float(strikes.group(1)), float(strikes.group(2)), cpu
-
-
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    t_flip = float(sys.argv[1])
-    t_peak, t_null, cpu = fault_times(folder / "run.log")
-    times = {"flip": t_flip, "strike_peak": t_peak, "strike_null": t_null}
-
-    results = {}
-    for run, name in RUNS.items():
-        data = read_table(folder / name, need=COLUMNS)
-        results[run] = run_figures(data, times[run], vdd)
-
+def combine(results):
+    """Row figures: the worst strike over every strike run, and the flip run."""
+    strikes = [values for run, values in results.items() if run.startswith("strike")]
+    if not strikes or "flip" not in results:
+        raise ValueError(f"need the flip and at least one strike run, have {sorted(results)}")
     flip = results["flip"]
-    strikes = [results["strike_peak"], results["strike_null"]]
     figures = {
         "strike_periods": max(run["periods"] for run in strikes),
         "strike_half_min_pct": min(run["half_min_pct"] for run in strikes),
@@ -109,15 +114,102 @@ def main():
         "flip_half_max_pct": flip["half_max_pct"],
     }
     for run, values in results.items():
-        figures[f"{run}_switched"] = values["switched"]
-        figures[f"{run}_aligned_periods"] = values["aligned_periods"]
-        figures[f"{run}_sel_periods"] = values["sel_periods"]
-        figures[f"{run}_path_delay_ps"] = values["delay_ps"]
-        if run in cpu:
-            figures[f"{run}_cpu_s"] = float(cpu[run])
+        for name in ("periods", "half_min_pct", "half_max_pct", "switched", "delay_ps"):
+            figures[f"{run}_{name}"] = values[name]
+    return figures
+
+
+def strike_times(data):
+    """Impulse-sensitivity peak (rising crossing of r1p over r1n) and null (r1p at its plateau)."""
+    t = data["time"]
+    difference = data["v(xip.xa.r1p)"] - data["v(xip.xa.r1n)"]
+    window = (t >= STRIKE_SEARCH) & (t < T_FLIP)
+    rises = crossings(t[window], difference[window], 0.0, "rise")
+    falls = crossings(t[window], difference[window], 0.0, "fall")
+    if rises.size == 0 or not np.any(falls > rises[0]):
+        raise ValueError("ring node r1p does not swing before the flip")
+    peak = rises[0]
+    null = 0.5 * (peak + falls[falls > peak][0])
+    return {"peak": peak, "null": null}
+
+
+def fault_source(node_from, node_to, charge, start):
+    """5 fC exponential current with a 15 ps decay, peak scaled so the pulse carries the charge."""
+    peak = charge / (TAU + 0.4e-12)
+    return (f"I{{name}} {node_from} {node_to} exp(0 {peak:g} {start:g} 0.1p "
+            f"{start + 0.5e-12:g} {TAU:g})")
+
+
+def deck(corner, codes, name, fault, t_stop, step=wholeip.STEP):
+    lines = [f"* {name}: whole IP in lock at 4.0 GHz on loop A, band {codes.band}, pump code {codes.icp}"]
+    lines += wholeip.includes(corner)
+    lines += wholeip.supplies()
+    lines += wholeip.reference()
+    lines += wholeip.code_lines("a", codes.band, codes.icp)
+    lines += wholeip.code_lines("b", codes.band, codes.icp)
+    lines += wholeip.controls()
+    lines += wholeip.instance()
+    lines += [fault.replace("{name}", "fault"), ""]
+    lines += wholeip.start_in_lock(codes.vctrl, b_ahead=True)
+    lines += [wholeip.options(corner), f".tran {step:g} {t_stop:g}", ""]
+    saved = " ".join(SAVED)
+    lines += [
+        ".control",
+        "set num_threads=1",
+        f"save {saved}",
+        "run",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        f"wrdata {name}.dat {saved}",
+        f'echo "{name}_done"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    corner = wholeip.Corner.from_environment()
+    codes, setup_cpu = wholeip.pick_codes(corner)
+    results, cpu = {}, {}
+
+    # The flip pushes the UP flop's state node of loop A's PFD up.
+    flip = fault_source("0", "xip.xa.xpfd.qup", CHARGE, T_FLIP)
+    t_stop = T_FLIP + AFTER
+    cpu["flip"], _ = wholeip.run_started(
+        corner, "flip",
+        lambda vctrl: deck(corner, replace(codes, vctrl=vctrl), "flip", flip, t_stop), codes.vctrl
+    )
+    data = read_table(corner.folder / "flip.dat", need=SAVED)
+    results["flip"] = run_figures(data, T_FLIP, t_stop, corner.vdd)
+    times = strike_times(data)
+
+    # A positive sign pulls ring node r1p down, a negative one pushes it up.
+    for run, (timing, sign) in STRIKES.items():
+        start = times[timing]
+        ends = ("xip.xa.r1p", "0") if sign > 0 else ("0", "xip.xa.r1p")
+        source = fault_source(*ends, CHARGE, start)
+        t_stop = start + AFTER
+        cpu[run], _ = wholeip.run_started(
+            corner, run,
+            lambda vctrl: deck(corner, replace(codes, vctrl=vctrl), run, source, t_stop), codes.vctrl
+        )
+        data = read_table(corner.folder / f"{run}.dat", need=SAVED)
+        results[run] = run_figures(data, start, t_stop, corner.vdd)
+
+    figures = combine(results)
+    figures.update({
+        "band": codes.band,
+        "vctrl_v": codes.vctrl,
+        "icp_code": codes.icp,
+        "strike_peak_ns": times["peak"] * 1e9,
+        "strike_null_ns": times["null"] * 1e9,
+        "setup_cpu_s": setup_cpu,
+        "cpu_s": sum(cpu.values()),
+    })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -1,0 +1,374 @@
+"""Codes, decks and ngspice runs shared by the whole-IP command benches."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from isetwin.measure import crossings, read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+N = 16
+TARGET_HZ = 4.0e9
+TREF = 4e-9
+TEDGE = 20e-12
+TSTART = 1e-9
+
+# The pump's preset divider sets the search point (0.4 vdd).
+SEARCH_SHARE = 0.4
+
+# The whole IP's operating point converges at tt only without a node shunt and at slow and
+# fast only with one (1 Gohm, for the counters' floating flop stacks).
+SHUNT = {"tt": None}
+DEFAULT_SHUNT = 1e9
+
+STEP = 3e-12
+
+# Singular-matrix warnings of the gmin steps are left out, because the operating point
+# recovers from them.
+ERRORS = re.compile(r"^\s*error|timestep too small|aborted|no convergence", re.IGNORECASE)
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    cscale: float
+    folder: Path
+    header: Path
+    netlist: Path
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(
+                name=os.environ["SIGNOFF_CORNER"],
+                vdd=float(os.environ["SIGNOFF_VDD"]),
+                cscale=float(os.environ["SIGNOFF_CSCALE"]),
+                folder=Path(os.environ["SIGNOFF_DIR"]),
+                header=Path(os.environ["SIGNOFF_HEADER"]),
+                netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+            )
+        except KeyError as missing:
+            raise SystemExit(f"not run by signoff: {missing} is not set") from None
+
+    @property
+    def shunt(self):
+        return SHUNT.get(self.name, DEFAULT_SHUNT)
+
+
+def pump_code(n=N, table=ROOT / "rtl" / "pump_table.svh"):
+    """The register's reset pump code for N, from the localparam lines of the pump table."""
+    text = Path(table).read_text()
+    codes = dict(re.findall(r"localparam\s+logic\s*\[3:0\]\s*ICP_N(\d+)\s*=\s*4'd(\d+)\s*;", text))
+    if sorted(codes) != ["10", "12", "14", "16"]:
+        raise ValueError(f"{table}: pump codes for N = {sorted(codes)}, need 10, 12, 14 and 16")
+    code = int(codes[str(n)])
+    if not 0 <= code <= 15:
+        raise ValueError(f"{table}: pump code {code} for N = {n} is not 4 bits")
+    return code
+
+
+def bits(code, width=4):
+    return [(code >> bit) & 1 for bit in range(width)]
+
+
+def n_code(n=N):
+    if n not in (10, 12, 14, 16):
+        raise ValueError(f"N = {n} is not 10, 12, 14 or 16")
+    return bits(n // 2 - 5, 2)
+
+
+def includes(corner, extra=()):
+    lines = [f".include {corner.header}", f".include {corner.netlist}"]
+    lines += [f".include {ROOT / 'cells' / name}" for name in ("loop.sp", "isetwin.sp", *extra)]
+    return lines
+
+
+def options(corner):
+    shunt = f" rshunt={corner.shunt:g}" if corner.shunt else ""
+    return f".options method=trap reltol=1e-3 itl4=40 klu{shunt}"
+
+
+def code_lines(prefix, band, icp, n=N):
+    """Code pins of one loop, each tied to logic or ground through 1 kohm."""
+    lines = []
+    pins = [(f"band_{prefix}{bit}", value) for bit, value in enumerate(bits(band))]
+    pins += [(f"n_{prefix}{bit}", value) for bit, value in enumerate(n_code(n))]
+    pins += [(f"icp_{prefix}{bit}", value) for bit, value in enumerate(bits(icp))]
+    for pin, value in pins:
+        lines.append(f"R{pin} {'logic' if value else '0'} {pin} 1k")
+    return lines
+
+
+def note(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+class StartFailure(RuntimeError):
+    def __init__(self, message, cpu):
+        super().__init__(message)
+        self.cpu = cpu
+
+
+def run_ngspice(corner, name, text):
+    """Run one deck in the corner's folder; any error, abort or missing end mark fails."""
+    deck = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    deck.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with log.open("w") as out:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name], cwd=corner.folder, stdout=out, stderr=subprocess.STDOUT
+        )
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    output = log.read_text(errors="replace")
+    if re.search(r"operating point could not be simulated|initial timepoint", output):
+        raise StartFailure(f"{deck.name}: no operating point (see {log.name})", cpu)
+    if result.returncode != 0:
+        raise RuntimeError(f"{deck.name}: ngspice exit code {result.returncode}, see {log.name}")
+    found = [line for line in output.splitlines() if ERRORS.search(line)]
+    if found:
+        raise RuntimeError(f"{deck.name}: {found[0].strip()} (see {log.name})")
+    if f"{name}_done" not in output:
+        raise RuntimeError(f"{deck.name}: the run did not reach its end, see {log.name}")
+    return cpu
+
+
+# The operating point with Vctrl held by .ic fails for a few Vctrl values and converges a
+# fraction of a millivolt away (tt, 0.3473 V failed and 0.3470 V converged), so a failed start
+# is tried again this far off. 0.5 mV is under 2 MHz of ring frequency.
+NUDGES = (0.0, 0.2e-3, -0.2e-3, 0.5e-3, -0.5e-3)
+
+
+def run_started(corner, name, make, vctrl):
+    """Run make(vctrl) and, if it does not start, the nudged Vctrl values; returns cpu and Vctrl."""
+    cpu = 0.0
+    for nudge in NUDGES:
+        try:
+            return cpu + run_ngspice(corner, name, make(vctrl + nudge)), vctrl + nudge
+        except StartFailure as failure:
+            cpu += failure.cpu
+            note(f"{failure}, Vctrl nudged")
+    raise RuntimeError(f"{name}: no operating point at any Vctrl within 0.5 mV of {vctrl:.5f} V")
+
+
+# codes by the logic's rule
+
+@dataclass
+class Codes:
+    band: int
+    vctrl: float
+    kvco: float
+    icp: int
+    divider_delay: float
+    frequency: float
+
+
+def ring_deck(corner, name, band, vctrl, stop):
+    """Loop A under hold with its pump off, so Vctrl stays where the .ic puts it."""
+    lines = [f"* {name}: loop ring under hold, band {band}, vctrl {vctrl:.5f} V"]
+    lines += includes(corner)
+    lines += [
+        "Vdd vdd 0 {vdd}",
+        "Vlogic logic 0 {vdd}",
+        "",
+        "* reference through 50 ohm into refbuf, whose second output sees the other loop's PFD",
+        f"Vref rs 0 pulse(0 {{vdd}} {TSTART:g} {TEDGE:g} {TEDGE:g} {TREF / 2 - TEDGE:g} {TREF:g})",
+        "Rsrc rs refin 50",
+        "Cpad refin 0 200f",
+        "Xref refin ref refb vdd 0 refbuf",
+        "Xother refb 0 0 oup oupb odn odnb vdd 0 pfd",
+        "",
+        *code_lines("a", band, 0),
+        "Rpreset 0 preset_a 1k",
+        "Rrestart 0 restart_a 1k",
+        "Rarm 0 arm_a 1k",
+        "Rhold logic hold_a 1k",
+        "Rclr logic clr_a 1k",
+        "Xl ref band_a0 band_a1 band_a2 band_a3 n_a0 n_a1 icp_a0 icp_a1 icp_a2 icp_a3 preset_a",
+        "+ restart_a arm_a hold_a clr_a clk clkb div upw dnw ckf vdd 0 loop",
+        "",
+        "* loads of the IP on the clocks and the divided clock",
+        "Xmux clk clkb 0 0 0 0 tile vdd 0 clkmux",
+        "Xout tile clk_out vdd 0 outbuf",
+        "Cload clk_out 0 50f",
+        "Xdivmux div 0 0 clk_ctrl vdd 0 divmux",
+        "Xctrl 0 logic clk_ctrl ctrl_n INVx2_ASAP7_75t_R",
+        "",
+        f".ic v(xl.rstdiv)={{vdd}} v(xl.vctrl)={vctrl:.6f} v(xl.xfilter.zero)={vctrl:.6f}",
+        "+ v(xl.r0p)={vdd} v(xl.r0n)={vdd-0.3} v(xl.r2p)={vdd} v(xl.r2n)={vdd-0.3}",
+        options(corner),
+        f".tran {STEP:g} {stop:g}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save v(clk) v(div) v(ref)",
+        "run",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        f"wrdata {name}.dat v(clk) v(div) v(ref)",
+        f'echo "{name}_done"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def ring_point(corner, name, band, vctrl, stop, settle):
+    """Ring frequency after settle, and the first divided edge's lag behind N ring periods."""
+    cpu, vctrl = run_started(
+        corner, name, lambda value: ring_deck(corner, name, band, value, stop), vctrl
+    )
+    data = read_table(corner.folder / f"{name}.dat", need=["v(clk)", "v(div)", "v(ref)"])
+    t = data["time"]
+    if t[-1] < 0.999 * stop:
+        raise RuntimeError(f"{name}: run ended at {t[-1]:.4g} s, before {stop:.4g} s")
+    level = corner.vdd / 2
+    rises = crossings(t, data["v(clk)"], level, "rise")
+    rises = rises[rises >= settle]
+    if rises.size < 3:
+        raise RuntimeError(f"{name}: {max(rises.size - 1, 0)} ring periods after {settle:g} s, need 2")
+    frequency = (rises.size - 1) / (rises[-1] - rises[0])
+
+    # The dividers restart on the first reference edge, so N ring periods later a divided edge
+    # would meet the next reference edge if the ring ran at the target.
+    delay = None
+    ref = crossings(t, data["v(ref)"], level, "rise")
+    div = crossings(t, data["v(div)"], level, "rise")
+    if ref.size and div.size and div[-1] > ref[0] + 0.5 * TREF:
+        delay = div[div > ref[0]][0] - ref[0] - N / frequency
+    return frequency, delay, vctrl, cpu
+
+
+def pick_codes(corner, log=None):
+    """Band by sign-only trials at the search point, then Vctrl for the target in that band."""
+    log = log or note
+    search = SEARCH_SHARE * corner.vdd
+    cpu = 0.0
+    short, settle = 1.7e-9, 0.3e-9
+
+    band = 0
+    found = {}
+    for bit in (3, 2, 1, 0):
+        trial = band | (1 << bit)
+        found[trial], _, _, seconds = ring_point(corner, f"trial{trial}", trial, search, short, settle)
+        cpu += seconds
+        log(f"band {trial} at {search:.4f} V: {found[trial] / 1e9:.4f} GHz")
+        if found[trial] < TARGET_HZ:
+            band = trial
+    if band not in found:
+        found[band], _, _, seconds = ring_point(corner, f"trial{band}", band, search, short, settle)
+        cpu += seconds
+    frequency = found[band]
+
+    # secant on Vctrl within the band; the last point is a long run that also gives the
+    # divider's delay from the reference edge
+    points = [(search, frequency)]
+    vctrl = search + (TARGET_HZ - frequency) / 3e9
+    for step in range(4):
+        final = step == 3 or abs(points[-1][1] / TARGET_HZ - 1) < 3e-3 and len(points) > 1
+        stop = TSTART + TREF + 0.6e-9 if final else short
+        frequency, delay, vctrl, seconds = ring_point(
+            corner, f"fit{step}", band, vctrl, stop, TSTART + 0.2e-9 if final else settle
+        )
+        cpu += seconds
+        log(f"band {band} at {vctrl:.5f} V: {frequency / 1e9:.5f} GHz")
+        points.append((vctrl, frequency))
+        (v0, f0), (v1, f1) = points[-2], points[-1]
+        kvco = (f1 - f0) / (v1 - v0)
+        if kvco <= 0:
+            raise RuntimeError(f"ring frequency does not rise with Vctrl in band {band}")
+        vctrl = v1 + (TARGET_HZ - f1) / kvco
+        if final:
+            break
+    if delay is None:
+        raise RuntimeError("the long ring run gave no divided edge")
+    icp = pump_code()
+    return Codes(band, vctrl, kvco, icp, delay, frequency), cpu
+
+
+# whole-IP deck parts
+
+def supplies():
+    return ["Vdd vdd 0 {vdd}", "Vlogic logic 0 {vdd}", ""]
+
+
+def reference(tshift=0.0):
+    """Reference through 50 ohm with 20 ps edges; edges after the first come tshift late."""
+    first = f"{TSTART:g} 0 {TSTART + TEDGE:g} {{vdd}} {TSTART + TREF / 2:g} {{vdd}} {TSTART + TREF / 2 + TEDGE:g} 0"
+    return [
+        f"Vfirst rs1 0 pwl(0 0 {first})",
+        f"Vtrain rs rs1 pulse(0 {{vdd}} {TSTART + TREF + tshift:g} {TEDGE:g} {TEDGE:g} {TREF / 2 - TEDGE:g} {TREF:g})",
+        "Rsrc rs refin 50",
+        "Cpad refin 0 200f",
+        "",
+    ]
+
+
+def controls(clear_until=1.6e-9, arm_at=1.7e-9):
+    """Logic outputs: flags cleared after the rings have started, then both loops armed."""
+    return [
+        f"Vclr clrs 0 pwl(0 {{vdd}} {clear_until:g} {{vdd}} {clear_until + TEDGE:g} 0)",
+        f"Varm arms 0 pwl(0 0 {arm_at:g} 0 {arm_at + TEDGE:g} {{vdd}})",
+        "Rclra clrs clr_a 1k",
+        "Rclrb clrs clr_b 1k",
+        "Rarma arms arm_a 1k",
+        "Rarmb arms arm_b 1k",
+        "Rprea 0 preset_a 1k",
+        "Rpreb 0 preset_b 1k",
+        "Rrela 0 release_a 1k",
+        "Rrelb 0 release_b 1k",
+        "Rresta 0 restart_a 1k",
+        "Rrestb 0 restart_b 1k",
+        "Rthaw 0 thaw 1k",
+        "",
+    ]
+
+
+def instance():
+    """The IP with the tile's 50 fF, the logic's clock pin and its flag inputs."""
+    return [
+        "Xip refin",
+        "+ band_a0 band_a1 band_a2 band_a3 n_a0 n_a1 icp_a0 icp_a1 icp_a2 icp_a3 preset_a restart_a arm_a clr_a release_a",
+        "+ band_b0 band_b1 band_b2 band_b3 n_b0 n_b1 icp_b0 icp_b1 icp_b2 icp_b3 preset_b restart_b arm_b clr_b release_b",
+        "+ thaw clk_out clk_ctrl sel pol hold_a hold_b freeze upw_a dnw_a ckf_a upw_b dnw_b ckf_b vdd 0 isetwin",
+        "Cload clk_out 0 50f",
+        "Xctrl 0 logic clk_ctrl ctrl_n INVx2_ASAP7_75t_R",
+        *[f"C{flag.replace('_', '')} {flag} 0 0.5f" for flag in
+          ("upw_a", "dnw_a", "ckf_a", "upw_b", "dnw_b", "ckf_b")],
+        "",
+    ]
+
+
+def start_in_lock(vctrl, b_ahead):
+    """Dividers held until the first reference edge, Vctrl at its lock value, selector on A.
+
+    Two stages of each ring are held apart because the operating point does not converge from
+    the ring's balance point. With b_ahead loop B starts one stage (T/8) ahead of loop A.
+    """
+    held_b = ("r1", "r3") if b_ahead else ("r0", "r2")
+    nodes = [(f"xip.x{loop}.rstdiv", "{vdd}") for loop in "ab"]
+    nodes += [(f"xip.x{loop}.{node}", f"{vctrl:.6f}") for loop in "ab" for node in ("vctrl", "xfilter.zero")]
+    for loop, stages in (("a", ("r0", "r2")), ("b", held_b)):
+        for stage in stages:
+            nodes += [(f"xip.x{loop}.{stage}p", "{vdd}"), (f"xip.x{loop}.{stage}n", "{vdd-0.3}")]
+    nodes += SELECTOR_START
+    lines = []
+    for index in range(0, len(nodes), 4):
+        chunk = " ".join(f"v({node})={value}" for node, value in nodes[index:index + 4])
+        lines.append((".ic " if index == 0 else "+ ") + chunk)
+    return lines + [""]
+
+
+# request latch on loop A and the freeze latch clear
+SELECTOR_START = [
+    ("xip.xsel.req", "0"), ("xip.xsel.req_n", "{vdd}"),
+    ("xip.xsel.hold", "0"), ("xip.xsel.hold_q_n", "{vdd}"),
+]

@@ -1,0 +1,128 @@
+import numpy as np
+import pytest
+
+from benches import switchover
+from waves import VDD, square, timebase
+
+T = 250e-12
+FAULT = 2.6e-9
+STOP = FAULT + 2.0e-9
+DELAY = 40e-12
+SKEW = 100e-12
+
+
+def run_data(switch=None, inverted=False, stop=STOP):
+    """Loop A on the output until switch, then B (or /B) through the same 40 ps path."""
+    t = timebase(stop + 0.1e-12, 0.5e-12)
+    a = square(t, T, delay=30e-12)
+    b = square(t, T, delay=30e-12 + SKEW)
+    bn = square(t, T, delay=30e-12 + SKEW + T / 2)
+    out_a = square(t, T, delay=30e-12 + DELAY)
+    out_b = square(t, T, delay=30e-12 + SKEW + DELAY + (T / 2 if inverted else 0))
+    after = np.zeros_like(t, dtype=bool) if switch is None else t >= switch
+    return {
+        "time": t,
+        "v(clk_out)": np.where(after, out_b, out_a),
+        "v(xip.clk_a)": a,
+        "v(xip.clkb_a)": VDD - a,
+        "v(xip.clk_b)": b,
+        "v(xip.clkb_b)": bn,
+        "v(sel)": VDD * after,
+        "v(pol)": VDD * (after & inverted),
+    }
+
+
+def figures(data, stop=STOP):
+    return switchover.run_figures(data, FAULT, stop, VDD)
+
+
+def test_retimed_handover_to_b():
+    # output low from A's fall at 3.195 ns to B's rise at 3.42 ns
+    result = figures(run_data(switch=3.30e-9))
+    assert result["switched"] == 1
+    assert result["delay_ps"] == pytest.approx(40, abs=0.5)
+    assert result["periods"] == pytest.approx((3.42e-9 - FAULT) / T, abs=0.01)
+    assert result["half_min_pct"] == pytest.approx(50, abs=0.5)
+    assert result["half_max_pct"] == pytest.approx(90, abs=0.5)
+
+
+def test_handover_to_inverted_b():
+    # output low from 3.195 ns to /B's rise at 3.295 ns
+    result = figures(run_data(switch=3.25e-9, inverted=True))
+    assert result["periods"] == pytest.approx((3.295e-9 - FAULT) / T, abs=0.01)
+    assert result["half_min_pct"] == pytest.approx(40, abs=0.5)
+    assert result["half_max_pct"] == pytest.approx(50, abs=0.5)
+
+
+def test_runt_at_the_handover():
+    # A falls at 3.195 ns and B, high since 3.17 ns, takes over at 3.2 ns
+    result = figures(run_data(switch=3.2e-9))
+    assert result["half_min_pct"] == pytest.approx(2, abs=0.5)
+    assert result["periods"] == pytest.approx((3.42e-9 - FAULT) / T, abs=0.01)
+
+
+def test_no_handover_fails_the_row():
+    result = figures(run_data())
+    assert result["switched"] == 0
+    assert result["periods"] == pytest.approx((STOP - FAULT) / T, abs=0.01)
+    assert result["periods"] > 3
+
+
+def test_run_cut_short_fails():
+    with pytest.raises(ValueError, match="before its stop"):
+        figures(run_data(switch=3.3e-9, stop=STOP - 0.5e-9), stop=STOP)
+
+
+def test_stop_too_soon_after_the_fault():
+    with pytest.raises(ValueError, match="under 8 periods"):
+        figures(run_data(switch=3.3e-9, stop=FAULT + 1e-9), stop=FAULT + 1e-9)
+
+
+def test_missing_column_fails():
+    data = run_data(switch=3.3e-9)
+    del data["v(pol)"]
+    with pytest.raises(ValueError, match="missing"):
+        figures(data)
+
+
+def test_dead_output_fails():
+    data = run_data(switch=3.3e-9)
+    data["v(clk_out)"] = np.zeros_like(data["time"])
+    with pytest.raises(ValueError):
+        figures(data)
+
+
+def run(periods, low, high):
+    return {"periods": periods, "half_min_pct": low, "half_max_pct": high, "switched": 1, "delay_ps": 40}
+
+
+def test_worst_strike_in_either_order():
+    flip = run(2.5, 48, 80)
+    first = {"flip": flip, "strike_peak_down": run(2.9, 45, 95), "strike_null_up": run(2.2, 41, 60)}
+    second = {"flip": flip, "strike_peak_down": run(2.2, 41, 60), "strike_null_up": run(2.9, 45, 95)}
+    for results in (first, second):
+        figures = switchover.combine(results)
+        assert figures["strike_periods"] == 2.9
+        assert figures["strike_half_min_pct"] == 41
+        assert figures["strike_half_max_pct"] == 95
+        assert figures["flip_periods"] == 2.5
+        assert figures["flip_half_min_pct"] == 48
+
+
+def test_combine_needs_every_kind_of_run():
+    with pytest.raises(ValueError):
+        switchover.combine({"flip": run(2.5, 48, 80)})
+    with pytest.raises(ValueError):
+        switchover.combine({"strike_peak_up": run(2.5, 48, 80)})
+
+
+def test_strike_times_from_the_ring_node():
+    t = timebase(FAULT, 0.5e-12)
+    phase = 2 * np.pi * (t - 2.2e-9) / T
+    data = {"time": t, "v(xip.xa.r1p)": 0.5 + 0.1 * np.sin(phase), "v(xip.xa.r1n)": 0.5 - 0.1 * np.sin(phase)}
+    times = switchover.strike_times(data)
+    assert times["peak"] == pytest.approx(2.2e-9, abs=0.1e-12)
+    assert times["null"] == pytest.approx(2.2e-9 + T / 4, abs=0.1e-12)
+    data["v(xip.xa.r1p)"] = data["v(xip.xa.r1n)"]
+    with pytest.raises(ValueError):
+        switchover.strike_times(data)
