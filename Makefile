@@ -4,14 +4,14 @@ PYTHON  ?= python3
 VENV    := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all signoff test venv build sim-% clean plots blocks
+.PHONY: all signoff test venv build sim-% clean plots blocks logic
 
 all: signoff
 
 venv: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv --system-site-packages $(VENV)
-	$(VENV)/bin/pip install -q numpy scipy matplotlib pytest
+	$(VENV)/bin/pip install -q numpy scipy matplotlib pytest cocotb==2.1.0
 	$(VENV)/bin/pip install -q --no-deps -e .
 	touch $@
 
@@ -44,3 +44,18 @@ blocks: build
 	  signoff sim benches/blocks.toml $$bench --corner $(CORNER) >> build/blocks.log 2>&1 || exit 1; \
 	done
 	cat build/blocks.log
+
+# logic bench outside signoff: cocotb cases around the loop model, and the Icarus reset test
+logic: build
+	python3 -m benches.logic
+
+# fit files of every corner from the model bench's characterisation, committed for the logic bench
+.PHONY: fits
+fits: build
+	mkdir -p isetwin/fits
+	for corner in tt slow fast; do \
+	  signoff sim signoff/isetwin.toml model --corner $$corner || exit 1; \
+	  cp build/signoff/isetwin.sim.model/spec/model/$$corner/fit.json isetwin/fits/$$corner.json || exit 1; \
+	  if [ $$corner = slow ]; then cp build/signoff/isetwin.sim.model/spec/model/slow/jitter_slow.png doc/plots/ || exit 1; fi; \
+	done
+	python3 -m isetwin.model isetwin/fits/tt.json isetwin/fits/slow.json isetwin/fits/fast.json
