@@ -4,12 +4,12 @@ import os
 import re
 import resource
 import subprocess
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from isetwin import characterise
 from isetwin.measure import crossings, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,9 +18,6 @@ TARGET_HZ = 4.0e9
 TREF = 4e-9
 TEDGE = 20e-12
 TSTART = 1e-9
-
-# The pump's preset divider sets the search point (0.4 vdd).
-SEARCH_SHARE = 0.4
 
 # The whole IP's operating point converges at tt only without a node shunt and at slow and
 # fast only with one (1 Gohm, for the counters' floating flop stacks).
@@ -62,18 +59,6 @@ class Corner:
         return SHUNT.get(self.name, DEFAULT_SHUNT)
 
 
-def pump_code(n=N, table=ROOT / "rtl" / "pump_table.svh"):
-    """The register's reset pump code for N, from the localparam lines of the pump table."""
-    text = Path(table).read_text()
-    codes = dict(re.findall(r"localparam\s+logic\s*\[3:0\]\s*ICP_N(\d+)\s*=\s*4'd(\d+)\s*;", text))
-    if sorted(codes) != ["10", "12", "14", "16"]:
-        raise ValueError(f"{table}: pump codes for N = {sorted(codes)}, need 10, 12, 14 and 16")
-    code = int(codes[str(n)])
-    if not 0 <= code <= 15:
-        raise ValueError(f"{table}: pump code {code} for N = {n} is not 4 bits")
-    return code
-
-
 def bits(code, width=4):
     return [(code >> bit) & 1 for bit in range(width)]
 
@@ -106,8 +91,10 @@ def code_lines(prefix, band, icp, n=N):
     return lines
 
 
-def note(text):
-    print(text, file=sys.stderr, flush=True)
+def note(corner, text):
+    """A line of the bench's own log; signoff takes every printed line for a figure."""
+    with (corner.folder / "bench.log").open("a") as log:
+        log.write(text + "\n")
 
 
 class StartFailure(RuntimeError):
@@ -129,8 +116,9 @@ def run_ngspice(corner, name, text):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     output = log.read_text(errors="replace")
-    if re.search(r"operating point could not be simulated|initial timepoint", output):
-        raise StartFailure(f"{deck.name}: no operating point (see {log.name})", cpu)
+    stall = re.search(r"operating point could not be simulated|timestep too small.*", output, re.IGNORECASE)
+    if stall:
+        raise StartFailure(f"{deck.name}: {stall.group(0)} (see {log.name})", cpu)
     if result.returncode != 0:
         raise RuntimeError(f"{deck.name}: ngspice exit code {result.returncode}, see {log.name}")
     found = [line for line in output.splitlines() if ERRORS.search(line)]
@@ -142,8 +130,9 @@ def run_ngspice(corner, name, text):
 
 
 # The operating point with Vctrl held by .ic fails for a few Vctrl values and converges a
-# fraction of a millivolt away (tt, 0.3473 V failed and 0.3470 V converged), so a failed start
-# is tried again this far off. 0.5 mV is under 2 MHz of ring frequency.
+# fraction of a millivolt away (tt, 0.3473 V failed and 0.3470 V converged). A run can also
+# stall at a d2s edge with "timestep too small" (fast, 3 ps step), and another start gets past
+# it. A failed run is therefore tried again this far off. 0.5 mV is under 2 MHz of ring frequency.
 NUDGES = (0.0, 0.2e-3, -0.2e-3, 0.5e-3, -0.5e-3)
 
 
@@ -155,8 +144,8 @@ def run_started(corner, name, make, vctrl):
             return cpu + run_ngspice(corner, name, make(vctrl + nudge)), vctrl + nudge
         except StartFailure as failure:
             cpu += failure.cpu
-            note(f"{failure}, Vctrl nudged")
-    raise RuntimeError(f"{name}: no operating point at any Vctrl within 0.5 mV of {vctrl:.5f} V")
+            note(corner, f"{failure}, Vctrl nudged")
+    raise RuntimeError(f"{name}: no run gets through at any Vctrl within 0.5 mV of {vctrl:.5f} V")
 
 
 # codes by the logic's rule
@@ -248,10 +237,16 @@ def ring_point(corner, name, band, vctrl, stop, settle):
 
 
 def pick_codes(corner, log=None):
-    """Band by sign-only trials at the search point, then Vctrl for the target in that band."""
-    log = log or note
-    search = SEARCH_SHARE * corner.vdd
-    cpu = 0.0
+    """Codes by the logic's rule, measured on the loop's own ring.
+
+    The band comes from sign-only trials at the pump's preset level, as characterise.search_band
+    runs them, and Vctrl from a secant search in that band. The model's fit comes from a bare ring
+    that runs about 2 % away from the loop's loaded one, which is too far to start in lock.
+    """
+    log = log or (lambda text: note(corner, text))
+    spice = characterise.Spice(corner, corner.folder)
+    search = characterise.preset_level(spice)
+    cpu = sum(spice.cpu.values())
     short, settle = 1.7e-9, 0.3e-9
 
     band = 0
@@ -268,16 +263,14 @@ def pick_codes(corner, log=None):
         cpu += seconds
     frequency = found[band]
 
-    # secant on Vctrl within the band; the last point is a long run that also gives the
-    # divider's delay from the reference edge
+    # Secant on Vctrl in that band with short runs, then one long run that also gives the
+    # divider's delay from the reference edge. The long run reads about 0.1 % off the short
+    # ones while the bias settles (fast), so only its own error is corrected with the short
+    # runs' slope.
     points = [(search, frequency)]
     vctrl = search + (TARGET_HZ - frequency) / 3e9
     for step in range(4):
-        final = step == 3 or abs(points[-1][1] / TARGET_HZ - 1) < 3e-3 and len(points) > 1
-        stop = TSTART + TREF + 0.6e-9 if final else short
-        frequency, delay, vctrl, seconds = ring_point(
-            corner, f"fit{step}", band, vctrl, stop, TSTART + 0.2e-9 if final else settle
-        )
+        frequency, _, vctrl, seconds = ring_point(corner, f"fit{step}", band, vctrl, short, settle)
         cpu += seconds
         log(f"band {band} at {vctrl:.5f} V: {frequency / 1e9:.5f} GHz")
         points.append((vctrl, frequency))
@@ -286,11 +279,17 @@ def pick_codes(corner, log=None):
         if kvco <= 0:
             raise RuntimeError(f"ring frequency does not rise with Vctrl in band {band}")
         vctrl = v1 + (TARGET_HZ - f1) / kvco
-        if final:
+        if abs(f1 / TARGET_HZ - 1) < 3e-3:
             break
+
+    stop = TSTART + TREF + 0.6e-9
+    frequency, delay, vctrl, seconds = ring_point(corner, "fit", band, vctrl, stop, TSTART + 0.2e-9)
+    cpu += seconds
+    log(f"band {band} at {vctrl:.5f} V: {frequency / 1e9:.5f} GHz over {stop * 1e9:.1f} ns")
+    vctrl += (TARGET_HZ - frequency) / kvco
     if delay is None:
         raise RuntimeError("the long ring run gave no divided edge")
-    icp = pump_code()
+    icp = characterise.pump_table()[N]
     return Codes(band, vctrl, kvco, icp, delay, frequency), cpu
 
 
@@ -367,8 +366,11 @@ def start_in_lock(vctrl, b_ahead):
     return lines + [""]
 
 
-# request latch on loop A and the freeze latch clear
+# request latch, retiming flops and divmux on loop A, pump holds and freeze clear
 SELECTOR_START = [
     ("xip.xsel.req", "0"), ("xip.xsel.req_n", "{vdd}"),
-    ("xip.xsel.hold", "0"), ("xip.xsel.hold_q_n", "{vdd}"),
+    ("xip.xsel.hold_an", "{vdd}"), ("xip.xsel.hold_bn", "{vdd}"), ("xip.xsel.freeze_n", "{vdd}"),
+    *[(f"xip.xsel.{flop}", "0") for flop in ("ua", "ub", "ta", "tb")],
+    *[(f"xip.xsel.{flop}_n", "{vdd}") for flop in ("ua", "ub", "ta", "tb")],
+    ("xip.xdivmux.xfa.s", "{vdd}"), ("xip.xdivmux.xfb.s", "{vdd}"),
 ]
