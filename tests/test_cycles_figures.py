@@ -123,3 +123,19 @@ def test_missing_column_fails():
     del data["i(vdd)"]
     with pytest.raises(ValueError, match="missing"):
         figures(data)
+
+
+def clocks(t, shift=0.0, drop=False):
+    edges = 1e-9 + 250e-12 * np.arange(20) + shift * np.arange(20) / 19
+    if drop:
+        edges = edges[:-1]
+    wave = pulses(t, edges, 125e-12)
+    return {"time": t, **{name: wave for name in cycles.STEP_CHECK}}
+
+
+def test_step_check_edge_shift():
+    t = timebase(7e-9, 0.5e-12)
+    assert cycles.edge_shift(clocks(t), clocks(t, 2e-12), VDD) == pytest.approx(2e-12, abs=0.05e-12)
+    assert cycles.edge_shift(clocks(t, 2e-12), clocks(t), VDD) == pytest.approx(2e-12, abs=0.05e-12)
+    with pytest.raises(ValueError):
+        cycles.edge_shift(clocks(t), clocks(t, drop=True), VDD)
