@@ -26,6 +26,10 @@ DEFAULT_SHUNT = 1e9
 
 STEP = 3e-12
 
+# ring runs of the band search and the Vctrl fit
+SHORT = 1.7e-9
+SETTLE = 0.3e-9
+
 # Singular-matrix warnings of the gmin steps are left out, because the operating point
 # recovers from them.
 ERRORS = re.compile(r"^\s*error|timestep too small|aborted|no convergence", re.IGNORECASE)
@@ -116,7 +120,7 @@ def run_ngspice(corner, name, text):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     output = log.read_text(errors="replace")
-    stall = re.search(r"operating point could not be simulated|timestep too small.*", output, re.IGNORECASE)
+    stall = re.search(r"operating point could not be simulated|timestep too small;.*", output, re.IGNORECASE)
     if stall:
         raise StartFailure(f"{deck.name}: {stall.group(0)} (see {log.name})", cpu)
     if result.returncode != 0:
@@ -144,6 +148,9 @@ def run_started(corner, name, make, vctrl):
             return cpu + run_ngspice(corner, name, make(vctrl + nudge)), vctrl + nudge
         except StartFailure as failure:
             cpu += failure.cpu
+            log = corner.folder / f"{name}.log"
+            if log.is_file():
+                log.rename(corner.folder / f"{name}.stalled{nudge * 1e3:+.1f}mV.log")
             note(corner, f"{failure}, Vctrl nudged")
     raise RuntimeError(f"{name}: no run gets through at any Vctrl within 0.5 mV of {vctrl:.5f} V")
 
@@ -223,6 +230,10 @@ def ring_point(corner, name, band, vctrl, stop, settle):
     rises = crossings(t, data["v(clk)"], level, "rise")
     rises = rises[rises >= settle]
     if rises.size < 3:
+        # a slow band at the slow corner's low search point, so the run is made longer
+        if stop < 2 * SHORT:
+            frequency, delay, vctrl, more = ring_point(corner, name, band, vctrl, 2 * stop, settle)
+            return frequency, delay, vctrl, cpu + more
         raise RuntimeError(f"{name}: {max(rises.size - 1, 0)} ring periods after {settle:g} s, need 2")
     frequency = (rises.size - 1) / (rises[-1] - rises[0])
 
@@ -247,7 +258,7 @@ def pick_codes(corner, log=None):
     spice = characterise.Spice(corner, corner.folder)
     search = characterise.preset_level(spice)
     cpu = sum(spice.cpu.values())
-    short, settle = 1.7e-9, 0.3e-9
+    short, settle = SHORT, SETTLE
 
     band = 0
     found = {}
@@ -264,9 +275,9 @@ def pick_codes(corner, log=None):
     frequency = found[band]
 
     # Secant on Vctrl in that band with short runs, then one long run that also gives the
-    # divider's delay from the reference edge. The long run reads about 0.1 % off the short
-    # ones while the bias settles (fast), so only its own error is corrected with the short
-    # runs' slope.
+    # divider's delay from the reference edge. The ring slows for several ns after its start
+    # while its bias settles (245 to 254 ps in 5 ns at slow), so the long run's frequency is read
+    # over its last 2.5 ns and only its own error is corrected with the short runs' slope.
     points = [(search, frequency)]
     vctrl = search + (TARGET_HZ - frequency) / 3e9
     for step in range(4):
@@ -283,7 +294,7 @@ def pick_codes(corner, log=None):
             break
 
     stop = TSTART + TREF + 0.6e-9
-    frequency, delay, vctrl, seconds = ring_point(corner, "fit", band, vctrl, stop, TSTART + 0.2e-9)
+    frequency, delay, vctrl, seconds = ring_point(corner, "fit", band, vctrl, stop, stop - 2.5e-9)
     cpu += seconds
     log(f"band {band} at {vctrl:.5f} V: {frequency / 1e9:.5f} GHz over {stop * 1e9:.1f} ns")
     vctrl += (TARGET_HZ - frequency) / kvco
