@@ -30,12 +30,13 @@ Xdivmux div 0 0 clkctrl vdd 0 divmux
 
 * N = 10 at 1.5 GHz for leakage in the dynamic nodes, every N at its own top
 * frequency (N x 250 MHz, locked to ref), every N at 4.2 GHz, then N = 10 and
-* 16 at 5 GHz and N = 10 at 6 GHz for the limit.
+* 16 at 5 and 6 GHz for the limit. The counter must count 2.6 GHz at slow, the
+* top band's half frequency with 20 % margin, which is 5.2 GHz here.
 .control
 set wr_vecnames
 set wr_singlescale
-compose nlist values 10 10 12 14 16 10 12 14 16 10 16 10
-compose flist values 1.5 2.5 3.0 3.5 4.0 4.2 4.2 4.2 4.2 5.0 5.0 6.0
+compose nlist values 10 10 12 14 16 10 12 14 16 10 16 10 16
+compose flist values 1.5 2.5 3.0 3.5 4.0 4.2 4.2 4.2 4.2 5.0 5.0 6.0 6.0
 let count = length(nlist)
 let index = 0
 while index < count

@@ -79,6 +79,35 @@ def includes(corner, extra=()):
     return lines
 
 
+def pulse_rest(prefix, path=ROOT / "cells" / "pulsedet.sp"):
+    """.ic pairs that hold the pulse detector's delay copies and flags at rest (UP and DN low).
+
+    Without them the operating point fails even for one loop at tt, once the netlist's order
+    changes. The copies are inverting stages named by chain, copy letter and stage (ua1 ... ub6,
+    then upd), so the rest level alternates along each chain.
+    """
+    text = Path(path).read_text()
+    nodes = set(re.findall(r"\b([ud][a-z]\d+)\b", text))
+    pairs = []
+    for chain, end in (("u", "upd"), ("d", "dnd")):
+        stages = sorted(
+            (node for node in nodes if node[0] == chain),
+            key=lambda node: (node[1], int(node[2:])),
+        ) + [end]
+        pairs += [(f"{prefix}{node}", "{vdd}" if index % 2 == 0 else "0") for index, node in enumerate(stages)]
+        if f"{chain}flag" in text:
+            pairs += [(f"{prefix}{chain}flag", "0"), (f"{prefix}{chain}flagn", "{vdd}")]
+    return pairs
+
+
+def ic_lines(pairs):
+    lines = []
+    for index in range(0, len(pairs), 4):
+        chunk = " ".join(f"v({node})={value}" for node, value in pairs[index:index + 4])
+        lines.append((".ic " if index == 0 else "+ ") + chunk)
+    return lines
+
+
 def options(corner):
     shunt = f" rshunt={corner.shunt:g}" if corner.shunt else ""
     return f".options method=trap reltol=1e-3 itl4=40 klu{shunt}"
@@ -198,8 +227,11 @@ def ring_deck(corner, name, band, vctrl, stop):
         "Xdivmux div 0 0 clk_ctrl vdd 0 divmux",
         "Xctrl 0 logic clk_ctrl ctrl_n INVx2_ASAP7_75t_R",
         "",
-        f".ic v(xl.rstdiv)={{vdd}} v(xl.vctrl)={vctrl:.6f} v(xl.xfilter.zero)={vctrl:.6f}",
-        "+ v(xl.r0p)={vdd} v(xl.r0n)={vdd-0.3} v(xl.r2p)={vdd} v(xl.r2n)={vdd-0.3}",
+        *ic_lines([
+            ("xl.rstdiv", "{vdd}"), ("xl.vctrl", f"{vctrl:.6f}"), ("xl.xfilter.zero", f"{vctrl:.6f}"),
+            ("xl.r0p", "{vdd}"), ("xl.r0n", "{vdd-0.3}"), ("xl.r2p", "{vdd}"), ("xl.r2n", "{vdd-0.3}"),
+            *pulse_rest("xl.xpulse."),
+        ]),
         options(corner),
         f".tran {STEP:g} {stop:g}",
         "",
@@ -369,12 +401,9 @@ def start_in_lock(vctrl, b_ahead):
     for loop, stages in (("a", ("r0", "r2")), ("b", held_b)):
         for stage in stages:
             nodes += [(f"xip.x{loop}.{stage}p", "{vdd}"), (f"xip.x{loop}.{stage}n", "{vdd-0.3}")]
+    nodes += pulse_rest("xip.xa.xpulse.") + pulse_rest("xip.xb.xpulse.")
     nodes += SELECTOR_START
-    lines = []
-    for index in range(0, len(nodes), 4):
-        chunk = " ".join(f"v({node})={value}" for node, value in nodes[index:index + 4])
-        lines.append((".ic " if index == 0 else "+ ") + chunk)
-    return lines + [""]
+    return ic_lines(nodes) + [""]
 
 
 # request latch, retiming flops and divmux on loop A, pump holds and freeze clear
