@@ -9,7 +9,7 @@
 `timescale 1ns / 1ps
 
 module isetwin_ctrl #(
-    parameter logic [3:0] SAFE_BAND = 4'd0,
+    parameter logic [3:0] SAFE_BAND = 4'd5,
     parameter int SETTLE_CYCLES = 4,
     parameter int JUDGE_SLOTS = 4,
     parameter int LOCK_SLOTS = 8,
