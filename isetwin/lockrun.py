@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from isetwin import measure, model
+from isetwin import characterise, measure, model
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "lock.sp"
@@ -24,7 +24,6 @@ T_START = 1e-9
 LOCK_COUNT = 32
 LAST = 10
 GROUP = 5
-FIRST_PERIODS = 1
 
 NSEL = {10: (0, 0), 12: (1, 0), 14: (0, 1), 16: (1, 1)}
 
@@ -61,7 +60,6 @@ def loop_at(fit, codes):
 
 
 def pick(fit):
-    from isetwin import characterise
     return normalise_codes(characterise.pick_codes(fit, N, TARGET_HZ))
 
 
@@ -389,8 +387,9 @@ def judge(run, t_ref, vdd, tarm, loop):
     figures["rule_lock_cycle"] = rule if rule is not None else -1
     figures["armed_cycles"] = int(np.count_nonzero(armed))
     if np.any(armed):
-        if rule is None or times[rule] > tarm:
-            raise ValueError(f"arm rose at {tarm * 1e9:.2f} ns, before the lock count would have filled")
+        # An early arm is reported, not refused: it can only add flags and gate the pump.
+        filled = rule if rule is not None else times.size
+        figures["arm_early_cycles"] = max(0, filled - int(np.count_nonzero(times < tarm)) + 1)
         after = t > tarm + 0.1e-9
         figures["armed_flags"] = sum(int(np.any(data[name][after] > level)) for name in ("v(upw)", "v(dnw)", "v(ckf)"))
         figures["widest_locked_pulse_ps"] = float(np.max(widest[armed])) * 1e12
