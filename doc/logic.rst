@@ -125,13 +125,13 @@ Cold start
 
 At reset both loops are preset at band 5 (SAFE_BAND) with N = 16, unarmed. The selector resets to
 loop A, which is preset but never restarted, so clk_ctrl runs at band 5's search-point frequency over
-16 (124, 89 and 221 MHz at tt, slow and fast with the fits the bench uses). It must stay above about
+16 (124, 89 and 192 MHz at tt, slow and fast with the model bench's fits). It must stay above about
 80 MHz, because ref_div4 is a 62.5 MHz square wave, and sampled any slower it aliases into gaps
 longer than the reference watch allows. Once ref_div4 has toggled for 32
 clocks the sequencer tunes B at the target N. When B is locked it is armed, and the selector hands the
 output to it because it is the only armed loop. A is then the spare. It is
-released, searched, locked and armed. Both loops are armed 781, 1089 and 512 reference periods (3.1, 4.4
-and 2.0 us) after reset at tt, slow and fast.
+released, searched, locked and armed. Both loops are armed 733, 1038 and 447 reference periods (2.9, 4.2
+and 1.8 us) after reset at tt, slow and fast.
 
 Band search
 ~~~~~~~~~~~
@@ -183,8 +183,9 @@ at the new N, then locked and armed. The selector has no request input, so the l
 the selected loop, and the selector hands the output to the spare as the only armed loop, with the
 usual retimed handover. swreq is raised as well until the synchronised sel shows the spare. The other
 loop is then cleared, searched at the new N, locked and armed. The output only ever sees the
-handover. The output is within 0.1 % of 4.0 GHz 1.08, 1.39 and 0.91 us after a write from N = 10
-to N = 16 at tt, slow and fast (``isetwin.logicsim.retune_us``, model, with the fits below).
+handover. The output is within 0.1 % of 4.0 GHz 0.99, 1.28 and 0.70 us after a write from N = 10
+to N = 16 at tt, slow and fast (``isetwin.logicsim.retune_us``, model, with the model bench's
+fits).
 
 Special cases
 -------------
@@ -283,9 +284,9 @@ while the reference is away. The Icarus test
 ``tests/logic/reset_tb.sv`` counts output bits that are X or Z in and after reset, at every register
 address.
 
-Results with the model bench's tt and slow fits (``isetwin/fits/``) and the stand-in fast fit
-(``tests/cases/standin_fast.json``, made from the first loop's vco figures until the model bench
-commits its own). The bench takes a corner's committed fit wherever there is one.
+Results with the model bench's fits (``isetwin/fits/``). The bench takes a corner's committed fit
+where there is one, and the stand-in (``tests/cases/standin_*.json``, made from the first loop's vco
+figures) otherwise.
 
 .. list-table::
    :header-rows: 1
