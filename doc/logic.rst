@@ -150,7 +150,7 @@ slot with both keeps the previous answer. The last answer is the verdict, and no
 slow. Because the restart offset is never negative, a slow loop never shows a wide DN pulse, while a
 fast loop's error walks from the offset through zero to a wide DN pulse before the last slot ends
 when the frequency error is above about 0.5 % at 2.5 GHz and 0.4 % at 4.0 GHz (21 reference periods
-after the restart, with the stand-in fits' 90 ps pulse threshold). A trial takes about 25 clocks,
+after the restart, with a pulse threshold of twice the fits' 45 ps PFD reset pulse). A trial takes about 25 clocks,
 100 ns at 250 MHz. The same rule serves an early first edge (a negative offset) as well, because then the
 last slot shows UP alone for a slow loop. The bench places targets 1.5 % either side of a band with
 the offset at -0.75 T, 0 and T, and the search ends on the right band every time.
