@@ -147,13 +147,13 @@ looking at the flags. Then four slots of 4 clocks follow. Each slot starts with 
 is read in the second clock of the next slot, which is when the two synchronising flops have passed
 it on. A slot that showed only wide UP pulses says slow, one with only wide DN pulses says fast, and a
 slot with both keeps the previous answer. The last answer is the verdict, and no answer counts as
-slow. Because the restart offset is never negative, a slow loop never shows a wide DN pulse, while a
-fast loop's error walks from the offset through zero to a wide DN pulse before the last slot ends
-when the frequency error is above about 0.5 % at 2.5 GHz and 0.4 % at 4.0 GHz (21 reference periods
-after the restart, with a pulse threshold of twice the fits' 45 ps PFD reset pulse). A trial takes about 25 clocks,
-100 ns at 250 MHz. The same rule serves an early first edge (a negative offset) as well, because then the
-last slot shows UP alone for a slow loop. The bench places targets 1.5 % either side of a band with
-the offset at -0.75 T, 0 and T, and the search ends on the right band every time.
+slow. With a restart offset of 0 to T, a slow loop never shows a wide DN pulse, while a fast loop's
+error walks from the offset through zero to a wide DN pulse before the last slot ends when the
+frequency error is above about 0.5 % at 2.5 GHz and 0.4 % at 4.0 GHz. That is 21 reference periods
+after the restart, with a pulse threshold of twice the fits' 45 ps PFD reset pulse. A trial takes
+about 25 clocks, 100 ns at 250 MHz. The same rule serves an early first edge (a negative offset),
+because the last slot of a slow loop then shows UP alone. The bench places targets 1.5 % either side
+of a band with the offset at -0.75 T, 0 and T, and the search ends on the right band every time.
 
 If all four trials come back fast, band 0 itself is tried, and a fast verdict there is a calibration
 failure, because the target then lies below band 0 at the search point. Band 15 running slow at the
