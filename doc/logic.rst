@@ -123,13 +123,15 @@ Normal operation
 Cold start
 ~~~~~~~~~~
 
-At reset both loops are preset at band 0 (SAFE_BAND) with N = 16, unarmed. The selector resets to
-loop A, which is preset but never restarted, so clk_ctrl runs at band 0's search-point frequency over
-16 (96, 71 and 154 MHz at tt, slow and fast with the fits the bench uses). Once ref_div4 has toggled for 32
+At reset both loops are preset at band 5 (SAFE_BAND) with N = 16, unarmed. The selector resets to
+loop A, which is preset but never restarted, so clk_ctrl runs at band 5's search-point frequency over
+16 (124, 89 and 192 MHz at tt, slow and fast with the model bench's fits). It must stay above about
+80 MHz, because ref_div4 is a 62.5 MHz square wave, and sampled any slower it aliases into gaps
+longer than the reference watch allows. Once ref_div4 has toggled for 32
 clocks the sequencer tunes B at the target N. When B is locked it is armed, and the selector hands the
 output to it because it is the only armed loop. A is then the spare. It is
-released, searched, locked and armed. Both loops are armed 897, 1210 and 610 reference periods (3.6, 4.8
-and 2.4 us) after reset at tt, slow and fast.
+released, searched, locked and armed. Both loops are armed 733, 1038 and 447 reference periods (2.9, 4.2
+and 1.8 us) after reset at tt, slow and fast.
 
 Band search
 ~~~~~~~~~~~
@@ -145,13 +147,13 @@ looking at the flags. Then four slots of 4 clocks follow. Each slot starts with 
 is read in the second clock of the next slot, which is when the two synchronising flops have passed
 it on. A slot that showed only wide UP pulses says slow, one with only wide DN pulses says fast, and a
 slot with both keeps the previous answer. The last answer is the verdict, and no answer counts as
-slow. Because the restart offset is never negative, a slow loop never shows a wide DN pulse, while a
-fast loop's error walks from the offset through zero to a wide DN pulse before the last slot ends
-when the frequency error is above about 0.5 % at 2.5 GHz and 0.4 % at 4.0 GHz (21 reference periods
-after the restart, with the stand-in fits' 90 ps pulse threshold). A trial takes about 25 clocks,
-100 ns at 250 MHz. The same rule serves an early first edge (a negative offset) as well, because then the
-last slot shows UP alone for a slow loop. The bench places targets 1.5 % either side of a band with
-the offset at -0.75 T, 0 and T, and the search ends on the right band every time.
+slow. With a restart offset of 0 to T, a slow loop never shows a wide DN pulse, while a fast loop's
+error walks from the offset through zero to a wide DN pulse before the last slot ends when the
+frequency error is above about 0.5 % at 2.5 GHz and 0.4 % at 4.0 GHz. That is 21 reference periods
+after the restart, with a pulse threshold of twice the fits' 45 ps PFD reset pulse. A trial takes
+about 25 clocks, 100 ns at 250 MHz. The same rule serves an early first edge (a negative offset),
+because the last slot of a slow loop then shows UP alone. The bench places targets 1.5 % either side
+of a band with the offset at -0.75 T, 0 and T, and the search ends on the right band every time.
 
 If all four trials come back fast, band 0 itself is tried, and a fast verdict there is a calibration
 failure, because the target then lies below band 0 at the search point. Band 15 running slow at the
@@ -181,8 +183,9 @@ at the new N, then locked and armed. The selector has no request input, so the l
 the selected loop, and the selector hands the output to the spare as the only armed loop, with the
 usual retimed handover. swreq is raised as well until the synchronised sel shows the spare. The other
 loop is then cleared, searched at the new N, locked and armed. The output only ever sees the
-handover. The output is within 0.1 % of 4.0 GHz 1.08, 1.33 and 0.91 us after a write from N = 10
-to N = 16 at tt, slow and fast (``isetwin.logicsim.retune_us``, model, with the fits below).
+handover. The output is within 0.1 % of 4.0 GHz 0.99, 1.28 and 0.70 us after a write from N = 10
+to N = 16 at tt, slow and fast (``isetwin.logicsim.retune_us``, model, with the model bench's
+fits).
 
 Special cases
 -------------
@@ -240,7 +243,7 @@ Parameters
      - value
      - meaning
    * - SAFE_BAND
-     - 0
+     - 5
      - band of both loops at reset
    * - SETTLE_CYCLES
      - 4
@@ -281,9 +284,9 @@ while the reference is away. The Icarus test
 ``tests/logic/reset_tb.sv`` counts output bits that are X or Z in and after reset, at every register
 address.
 
-Results with the model bench's tt fit (``isetwin/fits/tt.json``) and the stand-in slow and fast
-fits (``tests/cases/standin_*.json``, made from the first loop's vco figures until the model bench
-commits its own). The bench takes a corner's committed fit wherever there is one.
+Results with the model bench's fits (``isetwin/fits/``). The bench takes a corner's committed fit
+where there is one, and the stand-in (``tests/cases/standin_*.json``, made from the first loop's vco
+figures) otherwise.
 
 .. list-table::
    :header-rows: 1
