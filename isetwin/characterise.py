@@ -174,7 +174,7 @@ Cx3n r3n 0 {{cextra}}
 RING_SAVED = "v(r3p) v(r3n) v(r0p) v(r0n)"
 
 # Starting states of the ring. The operating point of a few band and Vctrl pairs fails from the
-# first (band 0 at 0.50 V at tt, band 15 at 0.50 V at slow) and passes from another.
+# first (band 0 at 0.50 V at tt, band 15 at 0.50 V at slow, first bank) and passes from another.
 RING_STARTS = (
     ".ic v(r0p)={vdd} v(r0n)={vdd-0.3} v(r2p)={vdd} v(r2n)={vdd-0.3}",
     ".ic v(r0p)={vdd-0.05} v(r0n)={vdd-0.3} v(r2p)={vdd-0.05} v(r2n)={vdd-0.3}",
@@ -228,21 +228,36 @@ def ring_point(data, stop):
     return {"f": frequency, "swing": float(node.max() - node.min())}
 
 
+# Retries of a point that fails: other starting states, then a 1 ps step. With the gate-capacitor
+# bank a few band and Vctrl pairs stop with "Timestep too small" at 2 ps and run through at 1 ps.
+RETRIES = ((1, STEP), (2, STEP), (0, 1e-12), (1, 1e-12))
+
+
+def complete(path, stop):
+    if not path.is_file():
+        return False
+    data = measure.read_table(path, need=["v(r3p)", "v(r3n)", "v(r0p)"])
+    return data["time"][-1] >= 0.999 * stop
+
+
 def run_alone(spice, name, point):
-    for start in range(1, len(RING_STARTS)):
+    for start, step in RETRIES:
+        label = f"{name}_{start}_{round(step * 1e12)}p"
         try:
-            spice.run(f"{name}_{start}", ring_deck([point], f"{name}_{start}", start=start))
-            return spice.folder / f"{name}_{start}_0.dat"
+            spice.run(label, ring_deck([point], label, step=step, start=start))
         except RuntimeError:
             continue
-    raise RuntimeError(f"ring at band {point.band} and {point.vctrl:.4f} V: no starting state converges")
+        path = spice.folder / f"{label}_0.dat"
+        if complete(path, point.stop):
+            return path
+    raise RuntimeError(f"ring at band {point.band} and {point.vctrl:.4f} V: no retry runs through")
 
 
 def run_ring(spice, name, points):
     """Frequency and swing at each point from one ngspice run.
 
-    A point whose operating point fails is run again alone from the other starting states. A
-    point short of whole periods is run again longer.
+    A point that fails is run again alone as RETRIES lists. A point short of whole periods is run
+    again longer.
     """
     for stale in spice.folder.glob(f"{name}_*.dat"):
         stale.unlink()
@@ -255,7 +270,7 @@ def run_ring(spice, name, points):
     results = []
     for index, point in enumerate(points):
         path = spice.folder / f"{name}_{index}.dat"
-        if not path.is_file():
+        if not complete(path, point.stop):
             path = run_alone(spice, f"{name}_alone_{index}", point)
         try:
             results.append(ring_point(measure.read_table(path, need=["v(r3p)", "v(r3n)", "v(r0p)"]), point.stop))
