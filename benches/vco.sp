@@ -49,8 +49,8 @@ Nmuxbn muxb clkb 0 0 nmos_lvt l=20n nfin=1
 Vprobe probe 0 pwl(0 {vdd-0.3} 0.1n {vdd-0.3} 0.4n {vdd})
 Vunit_on unit_on 0 0
 Vunit_off unit_off 0 {vdd}
-Nunit_on unit_on probe unit_on 0 nmos_slvt l=400n nfin=1
-Nunit_off unit_off probe unit_off 0 nmos_slvt l=400n nfin=1
+Nunit_on unit_on probe unit_on 0 nmos_slvt l=420n nfin=1
+Nunit_off unit_off probe unit_off 0 nmos_slvt l=420n nfin=1
 
 * One ring node is held at vdd for the operating point, so the ring starts at once. KLU and a 1 Gohm
 * shunt on every node are needed with the gate bank: with the default solver and a weaker shunt

@@ -16,24 +16,24 @@ Nlb2 outp vbp vdd vdd pmos_slvt l=20n nfin=5 ; 5 fins: as Nlb1
 * Most of Cnode is gate capacitance, because the kit's gate oxide is thinnest where the devices
 * are fastest (ff) and thickest where they are slowest (ss). An all-ideal load spread the ring
 * 2.1 to 1 from fast to slow; with the gates it is 0.83 in band 0 and 1.05 in band 15.
-Nfp vss outp vss vss nmos_slvt l=210n nfin=16 ; 16 fins at 210 nm: band 15 reaches 4.9 GHz at slow, 4.4 GHz with 10 % to spare
-Nfn vss outn vss vss nmos_slvt l=210n nfin=16 ; as Nfp
-Cfp outp vss {1.75f*cscale} ; 1.75 fF: the ideal share that balances the top band between slow and fast
-Cfn outn vss {1.75f*cscale}
+Nfp vss outp vss vss nmos_slvt l=220n nfin=16 ; 16 fins at 220 nm: band 15 reaches 4.4 GHz at slow with 8 % to spare
+Nfn vss outn vss vss nmos_slvt l=220n nfin=16 ; as Nfp
+Cfp outp vss {1.8f*cscale} ; 1.8 fF: the ideal share that balances the top band between slow and fast
+Cfn outn vss {1.8f*cscale}
 
 * band bank
 * Gate capacitors with source and drain on the band line. A low bit inverts the channel under
 * the ring's 0.35 to 0.7 V swing and adds the capacitor; a high bit depletes it to about 5 %.
 * The pairs on outp and outn draw opposite currents, so a band line behind 1 kohm ripples by
 * less than 3 mV.
-Nbp0 band0 outp band0 vss nmos_slvt l=400n nfin=1 ; one 400 nm fin a unit: band 0 stays below 2.25 GHz at every corner, 2.18 GHz at slow
-Nbp1 band1 outp band1 vss nmos_slvt l=400n nfin=2
-Nbp2 band2 outp band2 vss nmos_slvt l=400n nfin=4
-Nbp3 band3 outp band3 vss nmos_slvt l=400n nfin=8
-Nbn0 band0 outn band0 vss nmos_slvt l=400n nfin=1
-Nbn1 band1 outn band1 vss nmos_slvt l=400n nfin=2
-Nbn2 band2 outn band2 vss nmos_slvt l=400n nfin=4
-Nbn3 band3 outn band3 vss nmos_slvt l=400n nfin=8
+Nbp0 band0 outp band0 vss nmos_slvt l=420n nfin=1 ; one 420 nm fin a unit: band 0 stays below 2.25 GHz at every corner with 7 % to spare
+Nbp1 band1 outp band1 vss nmos_slvt l=420n nfin=2
+Nbp2 band2 outp band2 vss nmos_slvt l=420n nfin=4
+Nbp3 band3 outp band3 vss nmos_slvt l=420n nfin=8
+Nbn0 band0 outn band0 vss nmos_slvt l=420n nfin=1
+Nbn1 band1 outn band1 vss nmos_slvt l=420n nfin=2
+Nbn2 band2 outn band2 vss nmos_slvt l=420n nfin=4
+Nbn3 band3 outn band3 vss nmos_slvt l=420n nfin=8
 
 * wire load
 Cw_outp outp vss {cwire*wire_scale}
