@@ -1,5 +1,5 @@
 # Band drift over temperature
 
-The band search needs the span S and step D of the bands near 4 GHz to leave S - D of at least twice the trial's 1 % resolution plus the drift of the lock point over temperature. The vco bench holds the band and vctrl of each corner's 4 GHz point and runs them again at -40 and 125 C. The ring then runs 16.6 % (slow), 18.0 % (tt) and 17.7 % (fast) of 4 GHz faster when hot, while S - D is 8.4 %, 12.2 % and 13.5 % (vco bench, schematic). The first loop's ring drifted by 15.5 % over the same range at tt (band 13, vctrl 0.35 V, development deck), so the gate bank did not cause it.
+The band search needs the span S and step D of the bands near 4 GHz to leave S - D of at least twice the trial's 1 % resolution plus the drift of the lock point over temperature. The vco bench holds the band and vctrl of each corner's 4 GHz point and runs them again at -40 and 125 C. The ring then runs 14.9 % (slow), 16.6 % (tt) and 19.1 % (fast) of 4 GHz faster when hot, while S - D is 8.1 %, 11.7 % and 13.2 % (vco bench, schematic). The first loop's ring drifted by 15.5 % over the same range at tt (band 13, vctrl 0.35 V, development deck), so the gate bank did not cause it.
 
 The ring's pedestal current is Vbp/Rped with an ideal resistor. When hot, the load devices need less Vsg, so vbp rises and the pedestal current grows, and the smaller swing speeds the ring further. No band rides this drift, which is why each loop's lock point is watched by the window comparator and the loops are retuned in turn. A pedestal with a falling temperature coefficient (an nmos with its gate at vdd) would reduce it, but it would also widen the spread between the slow (hot) and fast (cold) corners that the gate load has just closed. It was not tried.

@@ -4,6 +4,6 @@ With the gate-capacitor bank the vco bench's operating point failed for a few ba
 
 We ran the 32 operating points of the sweep at slow in each of several setups. One held ring node with KLU and a 1 Gohm shunt, as the lock bench starts, failed none of them, and so did a 1.5 fC kick with KLU. The vco bench now holds r0p at vdd with KLU and a 1 Gohm shunt. A power-up from zero (uic) also started every pair, but the replica loop then took several ns to settle at vctrl 0.25 V, which would have tripled the bench's time.
 
-The transient then stopped with "Timestep too small" at fast and tt near 0.7 ns at a 2 ps maximum step, naming a band line or vctrl. A 1 ps maximum step ran the same pairs through, so the vco bench holds 1 ps in every run. It takes about 2.8 CPU minutes a corner at 1 ps.
+The transient then stopped with "Timestep too small" at fast and tt near 0.7 ns at a 2 ps maximum step, naming a band line or vctrl. A 1 ps maximum step ran the same pairs through, so the vco bench holds 1 ps in every run. It takes 2.5 to 3.4 CPU minutes a corner at 1 ps on a loaded machine.
 
 The lock deck's operating point (one ring node held, KLU, 1 Gohm shunt) of the whole loop failed at slow for bands 13 and 3 with these cells, and also with the previous cells, while tt and fast passed for bands 3, 8, 13 and 15 (operating point only, schematic).
