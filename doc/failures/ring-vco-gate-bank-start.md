@@ -6,4 +6,6 @@ We ran the 32 operating points of the sweep at slow in each of several setups. O
 
 The transient then stopped with "Timestep too small" at fast and tt near 0.7 ns at a 2 ps maximum step, naming a band line or vctrl. A 1 ps maximum step ran the same pairs through, so the vco bench holds 1 ps in every run. It takes 2.5 to 3.4 CPU minutes a corner at 1 ps on a loaded machine.
 
-The lock deck's operating point (one ring node held, KLU, 1 Gohm shunt) of the whole loop failed at slow for bands 13 and 3 with these cells, and also with the previous cells, while tt and fast passed for bands 3, 8, 13 and 15 (operating point only, schematic).
+The whole loop is as fragile. The lock deck's start (one ring node held, KLU, 1 Gohm shunt) failed its operating point at slow for bands 13 and 3, with these cells and with the previous ones, and at fast for band 13 with the final bank sizes. At fast the same deck converged once the ring node was not held, or without KLU. At tt the loop ran 5 ns from that start at a 2 ps step without a stall (operating point and short transients only, schematic). No start that converges at every corner and band has been found for the loop. A power-up from zero (uic, vbn preset) started six vco bench points that had failed, at the cost of the bias settling time.
+
+We also tried a 2 ps step with trap damped by xmu = 0.4, and the bank built from 105 nm gates with four times the fins. Both still stalled at fast.
