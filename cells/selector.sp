@@ -147,19 +147,21 @@ Xx0 xs x c1 c1n vdd vss selector_tg
 Xx1 xs_n x c1n c1 vdd vss selector_tg
 
 * handover to this side
-* go steers both flops through identical pass gates, so a request that arrives late in the
-* window is taken by both or by neither. A separate gate for the polarity flop once let sel
-* move without pol.
+* go steers both flops through identical pass gates from driven nodes, so a request that arrives
+* late in the window is taken by both or by neither. A separate steering gate for the polarity
+* flop, and later a third pass gate in series on its data, each let sel move without pol.
 Xxn x x_n vdd vss selector_inv
 Xtx0 t tx x_n x vdd vss selector_tg
 Xtx1 t_n tx x x_n vdd vss selector_tg
+Xtxn tx tx_n vdd vss selector_inv
+Xtxp tx_n t_flip vdd vss selector_inv
 Xgo r sel_other go vdd vss selector_nor2
 Xgon go go_n vdd vss selector_inv
 Xu0 u u_next go_n go vdd vss selector_tg
 Xu1 u_n u_next go go_n vdd vss selector_tg
 Xu u_next p2 p2n u u_n vdd vss selector_flop
 Xt0 t t_next go_n go vdd vss selector_tg
-Xt1 tx t_next go go_n vdd vss selector_tg
+Xt1 t_flip t_next go go_n vdd vss selector_tg
 Xt t_next p2 p2n t t_n vdd vss selector_flop
 
 Cw_c0 c0 vss {cwire*wire_scale}
@@ -181,6 +183,8 @@ Cw_go go vss {cwire*wire_scale}
 Cw_go_n go_n vss {cwire*wire_scale}
 Cw_x_n x_n vss {cwire*wire_scale}
 Cw_tx tx vss {cwire*wire_scale}
+Cw_tx_n tx_n vss {cwire*wire_scale}
+Cw_t_flip t_flip vss {cwire*wire_scale}
 Cw_u_next u_next vss {cwire*wire_scale}
 Cw_t_next t_next vss {cwire*wire_scale}
 .ends selector_side
