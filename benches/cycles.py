@@ -125,8 +125,9 @@ def deck(corner, codes, tshift, t_stop, step=wholeip.STEP, name="cycles"):
     lines += wholeip.code_lines("b", codes.band, codes.icp)
     lines += wholeip.controls()
     lines += wholeip.instance()
-    lines += wholeip.start_in_lock(codes.vctrl, b_ahead=False)
-    lines += [wholeip.options(corner), f".tran {step:g} {t_stop:g}", ""]
+    bias, _ = wholeip.bias_point(corner, codes.vctrl, codes.icp)
+    lines += wholeip.start_in_lock(codes.vctrl, b_ahead=False, bias=bias)
+    lines += [wholeip.options(corner), f".tran {step:g} {t_stop:g} uic", ""]
     saved = " ".join(COLUMNS[1:] + ["v(pol)", "v(hold_a)", "v(hold_b)", "v(clk_out)"])
     lines += [
         ".control",

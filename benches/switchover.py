@@ -150,8 +150,9 @@ def deck(corner, codes, name, fault, t_stop, step=wholeip.STEP):
     lines += wholeip.controls()
     lines += wholeip.instance()
     lines += [fault.replace("{name}", "fault"), ""]
-    lines += wholeip.start_in_lock(codes.vctrl, b_ahead=True)
-    lines += [wholeip.options(corner), f".tran {step:g} {t_stop:g}", ""]
+    bias, _ = wholeip.bias_point(corner, codes.vctrl, codes.icp)
+    lines += wholeip.start_in_lock(codes.vctrl, b_ahead=True, bias=bias)
+    lines += [wholeip.options(corner), f".tran {step:g} {t_stop:g} uic", ""]
     saved = " ".join(SAVED)
     lines += [
         ".control",

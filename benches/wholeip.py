@@ -108,6 +108,9 @@ def ic_lines(pairs):
     return lines
 
 
+# The runs start powered up (uic) from the .ic values: the loops' bias from a small operating
+# point, Vctrl, the held ring stages and the latches. The whole loop's own operating point fails
+# at some Vctrl values and, once the netlist's order changes, at every one tried (tt).
 def options(corner):
     shunt = f" rshunt={corner.shunt:g}" if corner.shunt else ""
     return f".options method=trap reltol=1e-3 itl4=40 klu{shunt}"
@@ -184,6 +187,48 @@ def run_started(corner, name, make, vctrl):
     raise RuntimeError(f"{name}: no run gets through at any Vctrl within 0.5 mV of {vctrl:.5f} V")
 
 
+# bias point
+
+BIAS = """\
+* bias: pump and ring bias of one loop at Vctrl {vctrl:.6f} V, pump code {icp}
+.include {header}
+.include {netlist}
+Vdd vdd 0 {{vdd}}
+Vctrl vctrl 0 {vctrl:.6f}
+{codes}
+Roff off 0 1k
+Rpreset preset 0 1k
+Vup up 0 0
+Vupb upb 0 {{vdd}}
+Vdn dn 0 0
+Vdnb dnb 0 {{vdd}}
+Xpump up upb dn dnb off preset icp0 icp1 icp2 icp3 vctrl vdd 0 pump
+Xbias vctrl vbn vbp vdd 0 vcobias
+.options rshunt=1e14
+.control
+op
+print all
+echo "bias_done"
+.endc
+.end
+"""
+
+
+def bias_point(corner, vctrl, icp):
+    """Node voltages of the pump and the ring bias at rest, for a powered-up start."""
+    codes = "\n".join(f"R{bit} {'vdd' if value else '0'} icp{bit} 1k" for bit, value in enumerate(bits(icp)))
+    text = BIAS.format(vctrl=vctrl, icp=icp, header=corner.header, netlist=corner.netlist, codes=codes)
+    cpu = run_ngspice(corner, "bias", text)
+    found = dict(re.findall(r"^(x(?:pump|bias)\.\w+|vb[np]) = (\S+)", (corner.folder / "bias.log").read_text(), re.M))
+    if "vbn" not in found or not any(node.startswith("xpump.") for node in found):
+        raise RuntimeError("bias: no pump or ring bias voltages in bias.log")
+    return {node: float(value) for node, value in found.items()}, cpu
+
+
+def biased(prefix, bias):
+    return [(f"{prefix}{node}", f"{value:.6f}") for node, value in bias.items()]
+
+
 # codes by the logic's rule
 
 @dataclass
@@ -196,7 +241,7 @@ class Codes:
     frequency: float
 
 
-def ring_deck(corner, name, band, vctrl, stop):
+def ring_deck(corner, name, band, vctrl, stop, bias):
     """Loop A under hold with its pump off, so Vctrl stays where the .ic puts it."""
     lines = [f"* {name}: loop ring under hold, band {band}, vctrl {vctrl:.5f} V"]
     lines += includes(corner)
@@ -230,10 +275,10 @@ def ring_deck(corner, name, band, vctrl, stop):
         *ic_lines([
             ("xl.rstdiv", "{vdd}"), ("xl.vctrl", f"{vctrl:.6f}"), ("xl.xfilter.zero", f"{vctrl:.6f}"),
             ("xl.r0p", "{vdd}"), ("xl.r0n", "{vdd-0.3}"), ("xl.r2p", "{vdd}"), ("xl.r2n", "{vdd-0.3}"),
-            *pulse_rest("xl.xpulse."),
+            *pulse_rest("xl.xpulse."), *biased("xl.", bias),
         ]),
         options(corner),
-        f".tran {STEP:g} {stop:g}",
+        f".tran {STEP:g} {stop:g} uic",
         "",
         ".control",
         "set num_threads=1",
@@ -252,7 +297,9 @@ def ring_deck(corner, name, band, vctrl, stop):
 def ring_point(corner, name, band, vctrl, stop, settle):
     """Ring frequency after settle, and the first divided edge's lag behind N ring periods."""
     cpu, vctrl = run_started(
-        corner, name, lambda value: ring_deck(corner, name, band, value, stop), vctrl
+        corner, name,
+        lambda value: ring_deck(corner, name, band, value, stop, bias_point(corner, value, 0)[0]),
+        vctrl,
     )
     data = read_table(corner.folder / f"{name}.dat", need=["v(clk)", "v(div)", "v(ref)"])
     t = data["time"]
@@ -389,7 +436,7 @@ def instance():
     ]
 
 
-def start_in_lock(vctrl, b_ahead):
+def start_in_lock(vctrl, b_ahead, bias):
     """Dividers held until the first reference edge, Vctrl at its lock value, selector on A.
 
     Two stages of each ring are held apart because the operating point does not converge from
@@ -402,6 +449,7 @@ def start_in_lock(vctrl, b_ahead):
         for stage in stages:
             nodes += [(f"xip.x{loop}.{stage}p", "{vdd}"), (f"xip.x{loop}.{stage}n", "{vdd-0.3}")]
     nodes += pulse_rest("xip.xa.xpulse.") + pulse_rest("xip.xb.xpulse.")
+    nodes += biased("xip.xa.", bias) + biased("xip.xb.", bias)
     nodes += SELECTOR_START
     return ic_lines(nodes) + [""]
 
