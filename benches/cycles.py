@@ -87,6 +87,8 @@ def figures(data, vdd, cscale, t_stop, kvco):
     missing = [name for name in COLUMNS if name not in data]
     if missing:
         raise ValueError(f"missing columns {missing}")
+    keep = data["time"] > wholeip.START_EDGES
+    data = {name: values[keep] for name, values in data.items()}
     t = data["time"]
     results = {}
     edges_a, errors_a, loop_a = loop_figures(data, "a", vdd, cscale, t_stop)

@@ -53,6 +53,8 @@ def run_figures(data, t_fault, t_stop, vdd):
     missing = [name for name in COLUMNS if name not in data]
     if missing:
         raise ValueError(f"missing columns {missing}")
+    keep = data["time"] > wholeip.START_EDGES
+    data = {name: values[keep] for name, values in data.items()}
     t = data["time"]
     level = vdd / 2
     out = data["v(clk_out)"]

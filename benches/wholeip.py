@@ -26,6 +26,9 @@ DEFAULT_SHUNT = 1e9
 
 STEP = 3e-12
 
+# Edges before this time come from the powered-up start, not from the circuit's operation.
+START_EDGES = 0.5e-9
+
 # ring runs of the band search and the Vctrl fit
 SHORT = 1.7e-9
 SETTLE = 0.3e-9
@@ -318,9 +321,11 @@ def ring_point(corner, name, band, vctrl, stop, settle):
 
     # The dividers restart on the first reference edge, so N ring periods later a divided edge
     # would meet the next reference edge if the ring ran at the target.
+    # edges of the powered-up start itself are left out
     delay = None
     ref = crossings(t, data["v(ref)"], level, "rise")
     div = crossings(t, data["v(div)"], level, "rise")
+    ref, div = ref[ref > START_EDGES], div[div > START_EDGES]
     if ref.size and div.size and div[-1] > ref[0] + 0.5 * TREF:
         delay = div[div > ref[0]][0] - ref[0] - N / frequency
     return frequency, delay, vctrl, cpu
@@ -401,22 +406,27 @@ def reference(tshift=0.0):
     ]
 
 
-def controls(clear_until=1.6e-9, arm_at=1.7e-9):
-    """Logic outputs: flags cleared after the rings have started, then both loops armed."""
+def controls(clear_until=1.6e-9, arm_at=1.7e-9, reset_until=0.5e-9):
+    """Logic outputs: flags cleared after the rings have started, then both loops armed.
+
+    Releases and thaw are high for the first 0.5 ns, as the logic holds them in reset, because
+    the powered-up start can set the holds before the selector's gates have settled.
+    """
     return [
         f"Vclr clrs 0 pwl(0 {{vdd}} {clear_until:g} {{vdd}} {clear_until + TEDGE:g} 0)",
         f"Varm arms 0 pwl(0 0 {arm_at:g} 0 {arm_at + TEDGE:g} {{vdd}})",
+        f"Vreset resets 0 pwl(0 {{vdd}} {reset_until:g} {{vdd}} {reset_until + TEDGE:g} 0)",
         "Rclra clrs clr_a 1k",
         "Rclrb clrs clr_b 1k",
         "Rarma arms arm_a 1k",
         "Rarmb arms arm_b 1k",
         "Rprea 0 preset_a 1k",
         "Rpreb 0 preset_b 1k",
-        "Rrela 0 release_a 1k",
-        "Rrelb 0 release_b 1k",
+        "Rrela resets release_a 1k",
+        "Rrelb resets release_b 1k",
         "Rresta 0 restart_a 1k",
         "Rrestb 0 restart_b 1k",
-        "Rthaw 0 thaw 1k",
+        "Rthaw resets thaw 1k",
         "",
     ]
 
