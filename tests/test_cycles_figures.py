@@ -139,3 +139,14 @@ def test_step_check_edge_shift():
     assert cycles.edge_shift(clocks(t, 2e-12), clocks(t), VDD) == pytest.approx(2e-12, abs=0.05e-12)
     with pytest.raises(ValueError):
         cycles.edge_shift(clocks(t), clocks(t, drop=True), VDD)
+
+
+def test_edges_of_the_powered_up_start_are_left_out():
+    # a powered-up start makes a stray rising edge on every clock a few ps in
+    data = run_data(decaying())
+    start = data["time"] < 20e-12
+    for name in ("v(xip.ref_a)", "v(xip.div_a)", "v(xip.ref_b)", "v(xip.div_b)"):
+        data[name] = np.where(start, VDD * (data["time"] > 4e-12), data[name])
+    result = figures(data)
+    assert result["initial_phase_ps"] == pytest.approx(20, abs=0.05)
+    assert result["count_errors"] == 0
