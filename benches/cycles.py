@@ -87,6 +87,8 @@ def figures(data, vdd, cscale, t_stop, kvco):
     missing = [name for name in COLUMNS if name not in data]
     if missing:
         raise ValueError(f"missing columns {missing}")
+    keep = data["time"] > wholeip.START_EDGES
+    data = {name: values[keep] for name, values in data.items()}
     t = data["time"]
     results = {}
     edges_a, errors_a, loop_a = loop_figures(data, "a", vdd, cscale, t_stop)
@@ -125,8 +127,9 @@ def deck(corner, codes, tshift, t_stop, step=wholeip.STEP, name="cycles"):
     lines += wholeip.code_lines("b", codes.band, codes.icp)
     lines += wholeip.controls()
     lines += wholeip.instance()
-    lines += wholeip.start_in_lock(codes.vctrl, b_ahead=False)
-    lines += [wholeip.options(corner), f".tran {step:g} {t_stop:g}", ""]
+    bias, _ = wholeip.bias_point(corner, codes.vctrl, codes.icp)
+    lines += wholeip.start_in_lock(codes.vctrl, b_ahead=False, bias=bias)
+    lines += [wholeip.options(corner), f".tran {step:g} {t_stop:g} uic", ""]
     saved = " ".join(COLUMNS[1:] + ["v(pol)", "v(hold_a)", "v(hold_b)", "v(clk_out)"])
     lines += [
         ".control",

@@ -53,6 +53,8 @@ def run_figures(data, t_fault, t_stop, vdd):
     missing = [name for name in COLUMNS if name not in data]
     if missing:
         raise ValueError(f"missing columns {missing}")
+    keep = data["time"] > wholeip.START_EDGES
+    data = {name: values[keep] for name, values in data.items()}
     t = data["time"]
     level = vdd / 2
     out = data["v(clk_out)"]
@@ -150,8 +152,9 @@ def deck(corner, codes, name, fault, t_stop, step=wholeip.STEP):
     lines += wholeip.controls()
     lines += wholeip.instance()
     lines += [fault.replace("{name}", "fault"), ""]
-    lines += wholeip.start_in_lock(codes.vctrl, b_ahead=True)
-    lines += [wholeip.options(corner), f".tran {step:g} {t_stop:g}", ""]
+    bias, _ = wholeip.bias_point(corner, codes.vctrl, codes.icp)
+    lines += wholeip.start_in_lock(codes.vctrl, b_ahead=True, bias=bias)
+    lines += [wholeip.options(corner), f".tran {step:g} {t_stop:g} uic", ""]
     saved = " ".join(SAVED)
     lines += [
         ".control",

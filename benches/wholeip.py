@@ -26,6 +26,9 @@ DEFAULT_SHUNT = 1e9
 
 STEP = 3e-12
 
+# Edges before this time come from the powered-up start, not from the circuit's operation.
+START_EDGES = 0.5e-9
+
 # ring runs of the band search and the Vctrl fit
 SHORT = 1.7e-9
 SETTLE = 0.3e-9
@@ -108,6 +111,9 @@ def ic_lines(pairs):
     return lines
 
 
+# The runs start powered up (uic) from the .ic values: the loops' bias from a small operating
+# point, Vctrl, the held ring stages and the latches. The whole loop's own operating point fails
+# at some Vctrl values and, once the netlist's order changes, at every one tried (tt).
 def options(corner):
     shunt = f" rshunt={corner.shunt:g}" if corner.shunt else ""
     return f".options method=trap reltol=1e-3 itl4=40 klu{shunt}"
@@ -184,6 +190,48 @@ def run_started(corner, name, make, vctrl):
     raise RuntimeError(f"{name}: no run gets through at any Vctrl within 0.5 mV of {vctrl:.5f} V")
 
 
+# bias point
+
+BIAS = """\
+* bias: pump and ring bias of one loop at Vctrl {vctrl:.6f} V, pump code {icp}
+.include {header}
+.include {netlist}
+Vdd vdd 0 {{vdd}}
+Vctrl vctrl 0 {vctrl:.6f}
+{codes}
+Roff off 0 1k
+Rpreset preset 0 1k
+Vup up 0 0
+Vupb upb 0 {{vdd}}
+Vdn dn 0 0
+Vdnb dnb 0 {{vdd}}
+Xpump up upb dn dnb off preset icp0 icp1 icp2 icp3 vctrl vdd 0 pump
+Xbias vctrl vbn vbp vdd 0 vcobias
+.options rshunt=1e14
+.control
+op
+print all
+echo "bias_done"
+.endc
+.end
+"""
+
+
+def bias_point(corner, vctrl, icp):
+    """Node voltages of the pump and the ring bias at rest, for a powered-up start."""
+    codes = "\n".join(f"R{bit} {'vdd' if value else '0'} icp{bit} 1k" for bit, value in enumerate(bits(icp)))
+    text = BIAS.format(vctrl=vctrl, icp=icp, header=corner.header, netlist=corner.netlist, codes=codes)
+    cpu = run_ngspice(corner, "bias", text)
+    found = dict(re.findall(r"^(x(?:pump|bias)\.\w+|vb[np]) = (\S+)", (corner.folder / "bias.log").read_text(), re.M))
+    if "vbn" not in found or not any(node.startswith("xpump.") for node in found):
+        raise RuntimeError("bias: no pump or ring bias voltages in bias.log")
+    return {node: float(value) for node, value in found.items()}, cpu
+
+
+def biased(prefix, bias):
+    return [(f"{prefix}{node}", f"{value:.6f}") for node, value in bias.items()]
+
+
 # codes by the logic's rule
 
 @dataclass
@@ -196,7 +244,7 @@ class Codes:
     frequency: float
 
 
-def ring_deck(corner, name, band, vctrl, stop):
+def ring_deck(corner, name, band, vctrl, stop, bias):
     """Loop A under hold with its pump off, so Vctrl stays where the .ic puts it."""
     lines = [f"* {name}: loop ring under hold, band {band}, vctrl {vctrl:.5f} V"]
     lines += includes(corner)
@@ -230,10 +278,10 @@ def ring_deck(corner, name, band, vctrl, stop):
         *ic_lines([
             ("xl.rstdiv", "{vdd}"), ("xl.vctrl", f"{vctrl:.6f}"), ("xl.xfilter.zero", f"{vctrl:.6f}"),
             ("xl.r0p", "{vdd}"), ("xl.r0n", "{vdd-0.3}"), ("xl.r2p", "{vdd}"), ("xl.r2n", "{vdd-0.3}"),
-            *pulse_rest("xl.xpulse."),
+            *pulse_rest("xl.xpulse."), *biased("xl.", bias),
         ]),
         options(corner),
-        f".tran {STEP:g} {stop:g}",
+        f".tran {STEP:g} {stop:g} uic",
         "",
         ".control",
         "set num_threads=1",
@@ -252,7 +300,9 @@ def ring_deck(corner, name, band, vctrl, stop):
 def ring_point(corner, name, band, vctrl, stop, settle):
     """Ring frequency after settle, and the first divided edge's lag behind N ring periods."""
     cpu, vctrl = run_started(
-        corner, name, lambda value: ring_deck(corner, name, band, value, stop), vctrl
+        corner, name,
+        lambda value: ring_deck(corner, name, band, value, stop, bias_point(corner, value, 0)[0]),
+        vctrl,
     )
     data = read_table(corner.folder / f"{name}.dat", need=["v(clk)", "v(div)", "v(ref)"])
     t = data["time"]
@@ -271,9 +321,11 @@ def ring_point(corner, name, band, vctrl, stop, settle):
 
     # The dividers restart on the first reference edge, so N ring periods later a divided edge
     # would meet the next reference edge if the ring ran at the target.
+    # edges of the powered-up start itself are left out
     delay = None
     ref = crossings(t, data["v(ref)"], level, "rise")
     div = crossings(t, data["v(div)"], level, "rise")
+    ref, div = ref[ref > START_EDGES], div[div > START_EDGES]
     if ref.size and div.size and div[-1] > ref[0] + 0.5 * TREF:
         delay = div[div > ref[0]][0] - ref[0] - N / frequency
     return frequency, delay, vctrl, cpu
@@ -354,22 +406,27 @@ def reference(tshift=0.0):
     ]
 
 
-def controls(clear_until=1.6e-9, arm_at=1.7e-9):
-    """Logic outputs: flags cleared after the rings have started, then both loops armed."""
+def controls(clear_until=1.6e-9, arm_at=1.7e-9, reset_until=0.5e-9):
+    """Logic outputs: flags cleared after the rings have started, then both loops armed.
+
+    Releases and thaw are high for the first 0.5 ns, as the logic holds them in reset, because
+    the powered-up start can set the holds before the selector's gates have settled.
+    """
     return [
         f"Vclr clrs 0 pwl(0 {{vdd}} {clear_until:g} {{vdd}} {clear_until + TEDGE:g} 0)",
         f"Varm arms 0 pwl(0 0 {arm_at:g} 0 {arm_at + TEDGE:g} {{vdd}})",
+        f"Vreset resets 0 pwl(0 {{vdd}} {reset_until:g} {{vdd}} {reset_until + TEDGE:g} 0)",
         "Rclra clrs clr_a 1k",
         "Rclrb clrs clr_b 1k",
         "Rarma arms arm_a 1k",
         "Rarmb arms arm_b 1k",
         "Rprea 0 preset_a 1k",
         "Rpreb 0 preset_b 1k",
-        "Rrela 0 release_a 1k",
-        "Rrelb 0 release_b 1k",
+        "Rrela resets release_a 1k",
+        "Rrelb resets release_b 1k",
         "Rresta 0 restart_a 1k",
         "Rrestb 0 restart_b 1k",
-        "Rthaw 0 thaw 1k",
+        "Rthaw resets thaw 1k",
         "",
     ]
 
@@ -389,7 +446,7 @@ def instance():
     ]
 
 
-def start_in_lock(vctrl, b_ahead):
+def start_in_lock(vctrl, b_ahead, bias):
     """Dividers held until the first reference edge, Vctrl at its lock value, selector on A.
 
     Two stages of each ring are held apart because the operating point does not converge from
@@ -402,6 +459,7 @@ def start_in_lock(vctrl, b_ahead):
         for stage in stages:
             nodes += [(f"xip.x{loop}.{stage}p", "{vdd}"), (f"xip.x{loop}.{stage}n", "{vdd-0.3}")]
     nodes += pulse_rest("xip.xa.xpulse.") + pulse_rest("xip.xb.xpulse.")
+    nodes += biased("xip.xa.", bias) + biased("xip.xb.", bias)
     nodes += SELECTOR_START
     return ic_lines(nodes) + [""]
 
