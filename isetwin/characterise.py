@@ -167,18 +167,20 @@ Cx3n r3n 0 {{cextra}}
 {extra}
 {start}
 .options method=trap
-* A weak shunt gives the devices' floating internal nodes a DC path, so every operating point converges.
-.options rshunt=1e14
+* A weak shunt gives the devices' floating internal nodes a DC path.
+.options {options}
 """
 
 RING_SAVED = "v(r3p) v(r3n) v(r0p) v(r0n)"
 
 # Starting states of the ring. The operating point of a few band and Vctrl pairs fails from the
 # first (band 0 at 0.50 V at tt, band 15 at 0.50 V at slow, first bank) and passes from another.
+# The last, one held node with KLU and a 1 Gohm shunt, is the vco bench's start for the gate bank.
 RING_STARTS = (
-    ".ic v(r0p)={vdd} v(r0n)={vdd-0.3} v(r2p)={vdd} v(r2n)={vdd-0.3}",
-    ".ic v(r0p)={vdd-0.05} v(r0n)={vdd-0.3} v(r2p)={vdd-0.05} v(r2n)={vdd-0.3}",
-    ".ic v(r1p)={vdd} v(r1n)={vdd-0.3} v(r3p)={vdd} v(r3n)={vdd-0.3}",
+    (".ic v(r0p)={vdd} v(r0n)={vdd-0.3} v(r2p)={vdd} v(r2n)={vdd-0.3}", "rshunt=1e14"),
+    (".ic v(r0p)={vdd-0.05} v(r0n)={vdd-0.3} v(r2p)={vdd-0.05} v(r2n)={vdd-0.3}", "rshunt=1e14"),
+    (".ic v(r1p)={vdd} v(r1n)={vdd-0.3} v(r3p)={vdd} v(r3n)={vdd-0.3}", "rshunt=1e14"),
+    (".ic v(r0p)={vdd}", "klu rshunt=1e9"),
 )
 
 
@@ -203,7 +205,8 @@ def ring_control(points, name, saved=RING_SAVED, step=STEP):
 
 
 def ring_body(level, extra="", start=0):
-    return RING.format(level=level, extra=extra, start=RING_STARTS[start])
+    ic, options = RING_STARTS[start]
+    return RING.format(level=level, extra=extra, start=ic, options=options)
 
 
 def ring_deck(points, name, extra="", saved=RING_SAVED, step=STEP, start=0):
@@ -230,7 +233,7 @@ def ring_point(data, stop):
 
 # Retries of a point that fails: other starting states, then a 1 ps step. With the gate-capacitor
 # bank a few band and Vctrl pairs stop with "Timestep too small" at 2 ps and run through at 1 ps.
-RETRIES = ((1, STEP), (2, STEP), (0, 1e-12), (1, 1e-12))
+RETRIES = ((1, STEP), (2, STEP), (3, STEP), (3, 1e-12), (0, 1e-12))
 
 
 def complete(path, stop):

@@ -5,3 +5,5 @@ The model bench's characterisation at slow (schematic) measured band 15 at 3.44 
 Two things cause it. The ring's top band reaches only 4.05 GHz at slow, well short of the 4.4 GHz the plan asks for, and the preset puts the search point at 0.06 of the range instead of a quarter (see the note on the preset level). Either alone leaves 4.0 GHz out of reach of the search.
 
 So that the bandwidth, margin and jitter of the slow corner can still be read, the bench takes for those N the band whose fitted Vctrl for the target lies nearest mid-range (band 15 at 0.479 V for 4.0 GHz) and says so on stderr. These figures are for a lock point that the search cannot find. The fix is the one in the plan: more of the node capacitance in the bank so band 15 reaches at least 4.4 GHz at slow, and a preset level near a quarter of the range.
+
+With the gate-capacitor bank and the preset at 0.45 of vdd, band 15 reaches 4.93 GHz at slow and the search finds every N (search_fails = 0). 4.0 GHz then locks in band 13 at 0.339 V, with 2.8 % of room to the band's ends (S 15.1 %, D 6.1 %, model bench, slow, schematic).

@@ -4,4 +4,4 @@ A ring deck at tt (band 13, Vctrl 0.30 V, schematic, the model bench's ring with
 
 The slow part comes from the bank capacitors whose switch is off. Their lower plates (bp0, bp2 in that band) float, and their DC level creeps by a few mV over several ns through the off switch, which changes the load the ring node sees. The tail node follows by about 1 mV.
 
-The model bench measures every band after a fixed 1.0 ns settle, so all bands carry the same small bias (about 0.5 % slow of the long-run frequency), and the lock run starts from the fitted Vctrl with that error. A fix belongs in the delaycell: give the off plates a defined DC level (for example a weak always-on device to vdd beside each switch), then the ring settles within the bias loop's own time constant.
+The model bench measures every band after a fixed 1.0 ns settle, so all bands carry the same small bias (about 0.5 % slow of the long-run frequency), and the lock run starts from the fitted Vctrl with that error. A fix belongs in the delaycell: give the off plates a defined DC level, then the ring settles within the bias loop's own time constant. The bank has since become gate capacitors whose source and drain sit on the band lines, so it has no floating plate. The 8 ns run has not been repeated with that bank.
