@@ -536,7 +536,8 @@ Vc vcs 0 {vctrl}
 Rsense vcs vctrl 10
 Xpump up upb dn dnb off preset icp0 icp1 icp2 icp3 vctrl vdd 0 pump
 Xfilter vctrl 0 filter
-.options method=trap
+* the pump's operating point at the fast corner needs the firmer shunt, as in the pump bench
+.options method=trap rshunt=1e9
 .control
 set wr_vecnames
 set wr_singlescale
