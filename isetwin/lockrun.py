@@ -27,6 +27,14 @@ GROUP = 5
 
 NSEL = {10: (0, 0), 12: (1, 0), 14: (0, 1), 16: (1, 1)}
 
+# The operating point converges from some ring states and not others, and which ones changes with
+# the corner and the codes. The first is the template's own line, the others replace it in turn.
+RING_STARTS = (
+    "+ v(xl.r0p)={vdd} v(xl.r0n)={vdd-0.3} v(xl.r2p)={vdd} v(xl.r2n)={vdd-0.3}",
+    "+ v(xl.r1p)={vdd} v(xl.r1n)={vdd-0.3} v(xl.r3p)={vdd} v(xl.r3n)={vdd-0.3}",
+    "+ v(xl.r0p)={vdd-0.05} v(xl.r0n)={vdd-0.3} v(xl.r2p)={vdd-0.05} v(xl.r2n)={vdd-0.3}",
+)
+
 
 # codes
 
@@ -75,9 +83,12 @@ def normalise_codes(codes):
 
 # deck and ngspice
 
-def deck_text(values, header, netlist, template=TEMPLATE):
+def deck_text(values, header, netlist, template=TEMPLATE, start=0):
     lines = Path(template).read_text().splitlines()
     body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
+    if body.count(RING_STARTS[0]) != 1:
+        raise ValueError("the template's ring start line is not the expected one")
+    body = body.replace(RING_STARTS[0], RING_STARTS[start])
     used = set(re.findall(r"@(\w+)@", body))
     if used != set(values):
         raise ValueError(f"deck values {sorted(set(values) ^ used)} given but not used, or used but not given")
@@ -101,6 +112,10 @@ def deck_values(codes, **overrides):
     return values
 
 
+class OperatingPointError(RuntimeError):
+    pass
+
+
 def ngspice(folder, name, text):
     """Run one deck in folder; returns its CPU seconds. A run that did not finish raises."""
     folder = Path(folder)
@@ -119,8 +134,22 @@ def ngspice(folder, name, text):
                if re.search(r"timestep too small|^error|aborted|simulation interrupted", line, re.I)]
     if result.returncode != 0 or trouble or "lock_done = 1" not in text:
         detail = "; ".join(trouble[:3]) or f"exit {result.returncode}, no lock_done line"
-        raise RuntimeError(f"{deck}: ngspice run failed ({detail})")
+        failure = OperatingPointError if "operating point could not be simulated" in text else RuntimeError
+        error = failure(f"{deck}: ngspice run failed ({detail})")
+        error.cpu = cpu
+        raise error
     return cpu
+
+
+def converged(folder, name, values, header, netlist, first=0):
+    """Run the deck from the first ring start whose operating point converges; returns (start, CPU seconds)."""
+    spent = 0.0
+    for start in range(first, len(RING_STARTS)):
+        try:
+            return start, spent + ngspice(folder, name, deck_text(values, header, netlist, start=start))
+        except OperatingPointError as error:
+            spent += error.cpu
+    raise RuntimeError(f"{folder}: no ring start gives an operating point")
 
 
 # edges and pulses
@@ -281,7 +310,7 @@ def prerun(codes, folder, header, netlist, vdd, t_ref):
     frequency, the PFD reset pulse (UP at that edge) and the pulse detector's delay (the wide DN)."""
     stop = T_START + t_ref + 1.4e-9
     values = deck_values(codes, tshift=1e-9, tstop=stop)
-    cpu = ngspice(folder, "lock", deck_text(values, header, netlist))
+    start, cpu = converged(folder, "lock", values, header, netlist)
     run = read_run(folder, vdd, stop)
     t, data = run["t"], run["data"]
     release = run["ref"][0]
@@ -298,6 +327,7 @@ def prerun(codes, folder, header, netlist, vdd, t_ref):
         "f_start": start_state(run["clk"], release, first[0]),
         "reset_pulse": ups[0, 1],
         "threshold": delay_threshold(t, data["v(xl.dn)"], data["v(xl.xpulse.dnd)"], vdd / 2),
+        "start": start,
         "cpu": cpu,
     }
 
@@ -318,10 +348,11 @@ def run(fit, workdir, codes=None, stop=STOP_S, strike=True, step=MAX_STEP_S):
     loop = loop_at(fit, codes)
     folder = Path(workdir)
     figures = {"band": codes["band"], "icp_code": codes["icp"], "vctrl_preset_v": codes["vctrl"],
-               "kvco_ghz_per_v": loop.kvco / 1e9}
+               "kvco_ghz_per_v": loop.kvco / 1e9, "icp_ua": loop.icp * 1e6}
 
     pre = prerun(codes, folder / "lock_start", header, netlist, vdd, t_ref)
     tshift = pre["first_div"] - STEP_S - pre["release"] - t_ref
+    figures["ring_start"] = pre["start"]
 
     # Arm once the lock count would be full and run on for LAST armed cycles, so the lock rows are
     # judged on the armed loop. The run stops 0.6 of a period after its last compared edge.
@@ -333,7 +364,7 @@ def run(fit, workdir, codes=None, stop=STOP_S, strike=True, step=MAX_STEP_S):
     tarm = pre["release"] + (arm + 1) * t_ref + tshift + t_ref / 2 if arm is not None else 1.0
 
     values = deck_values(codes, tshift=tshift, tarm=tarm, tstop=stop, tmax=step)
-    cpu = ngspice(folder / "lock", "lock", deck_text(values, header, netlist))
+    cpu = ngspice(folder / "lock", "lock", deck_text(values, header, netlist, start=pre["start"]))
     main = read_run(folder / "lock", vdd, stop)
     figures.update(judge(main, t_ref, vdd, tarm, loop))
     figures["cpu_s"] = pre["cpu"] + cpu
@@ -456,13 +487,13 @@ def strikes(fit, codes, loop, folder, header, netlist, pre, locked):
     base = dict(vlock=locked["vctrl"], vzero=locked["zero"], tshift=tshift, tstop=stop)
     codes = dict(codes, vctrl=locked["vctrl"])
 
-    cpu = ngspice(folder / "clean", "lock", deck_text(deck_values(codes, **base), header, netlist))
+    start, cpu = converged(folder / "clean", "lock", deck_values(codes, **base), header, netlist, pre["start"])
     clean = read_run(folder / "clean", vdd, stop)
     t_ring = falling_crossing(clean["t"], clean["data"]["v(xl.r1p)"], mid_cycle)
     cpu += ngspice(folder / "ring", "lock", deck_text(
-        deck_values(codes, qring=Q_STRIKE, tring=t_ring - STRIKE_LEAD, **base), header, netlist))
+        deck_values(codes, qring=Q_STRIKE, tring=t_ring - STRIKE_LEAD, **base), header, netlist, start=start))
     cpu += ngspice(folder / "filter", "lock", deck_text(
-        deck_values(codes, qfilter=Q_STRIKE, tfilter=mid_cycle, **base), header, netlist))
+        deck_values(codes, qfilter=Q_STRIKE, tfilter=mid_cycle, **base), header, netlist, start=start))
 
     times, errors = paired_errors(clean["ref"], clean["div"], t_ref, stop)
     after = times > mid_cycle
@@ -496,7 +527,7 @@ def step_check(fit, workdir, codes=None, stop=24e-9, steps=(1e-12, MAX_STEP_S)):
     for step in steps:
         name = f"step_{step * 1e12:g}ps"
         values = deck_values(codes, tshift=tshift, tstop=stop, tmax=step)
-        cpu[name] = ngspice(folder / name, "lock", deck_text(values, header, netlist))
+        cpu[name] = ngspice(folder / name, "lock", deck_text(values, header, netlist, start=pre["start"]))
         runs.append(read_run(folder / name, vdd, stop))
 
     def moved(key):

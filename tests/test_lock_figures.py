@@ -171,3 +171,18 @@ def test_track_file_round_trip_and_garbled(tmp_path):
     path.write_text(path.read_text().replace("1.500000e-10", "x"))
     with pytest.raises(ValueError):
         lockrun.read_track(path)
+
+
+def test_deck_from_template_and_ring_starts():
+    codes = lockrun.normalise_codes({"band": 13, "vctrl": 0.35, "icp_code": 11})
+    values = lockrun.deck_values(codes, tshift=-0.16e-9)
+    text = lockrun.deck_text(values, "header.spice", "cells.spice", start=1)
+    assert "@" not in text.split(".control")[0]
+    assert lockrun.RING_STARTS[1] in text and lockrun.RING_STARTS[0] not in text
+    assert ".param band0=1 band1=0 band2=1 band3=1 n0=1 n1=1" in text
+    assert ".param icp0=1 icp1=1 icp2=0 icp3=1" in text
+    with pytest.raises(ValueError):
+        lockrun.deck_values(codes, tsift=0.0)
+    del values["tarm"]
+    with pytest.raises(ValueError):
+        lockrun.deck_text(values, "header.spice", "cells.spice")
