@@ -26,8 +26,8 @@ Xta a_d mix en_a dis_a vdd vss clkmux_tri
 Xtan an_d mix en_an dis_an vdd vss clkmux_tri
 Xtb b_d mix en_b dis_b vdd vss clkmux_tri
 Xtbn bn_d mix en_bn dis_bn vdd vss clkmux_tri
-Npo out mix vdd vdd pmos_lvt l=20n nfin=4 ; 4 fins: drives outbuf
-Nno out mix vss vss nmos_lvt l=20n nfin=3 ; 3 fins: as Npo
+Npo out mix vdd vdd pmos_lvt l=20n nfin=5 ; 5 fins: drives the 27 fins of outbuf with equal edges
+Nno out mix vss vss nmos_lvt l=20n nfin=3
 Npk mix out vdd vdd pmos_rvt l=40n nfin=1 ; weak keeper
 Nnk mix out vss vss nmos_rvt l=40n nfin=1 ; weak keeper
 
@@ -119,8 +119,8 @@ Cw_m m vss {cwire*wire_scale}
 
 * tristate inverter, data next to the rails
 .subckt clkmux_tri a y en dis vdd vss
-Npa m a vdd vdd pmos_lvt l=20n nfin=4 ; 4 fins: stack of two into the output stage
-Npe y dis m vdd pmos_lvt l=20n nfin=4 ; 4 fins: as Npa
+Npa m a vdd vdd pmos_lvt l=20n nfin=5 ; 5 fins: stack of two into the output stage, balances the duty at slow against fast
+Npe y dis m vdd pmos_lvt l=20n nfin=5
 Nne y en n vss nmos_lvt l=20n nfin=3 ; 3 fins: stack of two into the output stage
 Nna n a vss vss nmos_lvt l=20n nfin=3 ; 3 fins: as Nne
 Cw_m m vss {cwire*wire_scale}
