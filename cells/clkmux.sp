@@ -50,9 +50,12 @@ Cw_out out vss {cwire*wire_scale}
 .ends clkmux
 
 * copy of the selector's delay from the sampled instant to this mux's decode
-* The path runs from the other clock's sample point (inverter, short stage, inverter) on
-* through the resolve stage, the flop's slave gate and output, the output gate and buffers, and
-* one decode gate. The clock's own inverter and short stage cancel against the sample pulse.
+* The path runs from the other clock's sample point (inverter, short stage, inverter) on through
+* the resolve stage, the flop's slave gate and output, the output gate and buffers, and one decode
+* gate. The resolve stage is 70 kohm against the selector's 40 kohm and two more inverters follow
+* the buffers. They stand for the loads on the update pulse and on sel, and they make the copy
+* about 6 ps longer than the selector (mux bench debug run, tt), so the switch lands between the
+* healthy clock's edge and the sampled instant, never after an edge of the old clock.
 .subckt clkmux_match in out vdd vss
 Xc0 in c0 vdd vss clkmux_inv
 Xs1 c0 c1 vdd vss clkmux_stage r=20k
