@@ -7,7 +7,7 @@
 Nn1 mid in vss vss nmos_slvt l=20n nfin=12 ; 12 fins: the gate resistor into 140 fins of gate
 Np1 mid in vdd vdd pmos_slvt l=20n nfin=15 ; 15 fins: 1.25 x the nmos, equal edges for the duty
 Rg mid gate {2.7k*rscale}
-Nn2 out gate vss vss nmos_slvt l=20n nfin=60 ; 60 fins: 50 fF in 27 ps at tt, 38 ps at slow, 21 ps at fast
+Nn2 out gate vss vss nmos_slvt l=20n nfin=60 ; 60 fins: 50 fF in 27 ps at tt, 37 ps at slow, 21 ps at fast
 Np2 out gate vdd vdd pmos_slvt l=20n nfin=80 ; 80 fins: 1.33 x the nmos, equal edges for the duty
 
 Cw_mid mid vss {cwire*wire_scale}
