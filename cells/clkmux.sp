@@ -54,8 +54,9 @@ Cw_out out vss {cwire*wire_scale}
 * the resolve stage, the flop's slave gate and output, the output gate and buffers, and one decode
 * gate. The resolve stage is 70 kohm against the selector's 40 kohm and two more inverters follow
 * the buffers. They stand for the loads on the update pulse and on sel, and they make the copy
-* about 6 ps longer than the selector (mux bench debug run, tt), so the switch lands between the
-* healthy clock's edge and the sampled instant, never after an edge of the old clock.
+* about 6 ps longer than the selector (mux bench debug run, tt). The switch then lands between the
+* healthy clock's edge and the sampled instant, where an early switch is harmless and a late one
+* would let an edge of the old clock through.
 .subckt clkmux_match in out vdd vss
 Xc0 in c0 vdd vss clkmux_inv
 Xs1 c0 c1 vdd vss clkmux_stage r=20k
