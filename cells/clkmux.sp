@@ -26,8 +26,8 @@ Xta a_d mix en_a dis_a vdd vss clkmux_tri
 Xtan an_d mix en_an dis_an vdd vss clkmux_tri
 Xtb b_d mix en_b dis_b vdd vss clkmux_tri
 Xtbn bn_d mix en_bn dis_bn vdd vss clkmux_tri
-Npo out mix vdd vdd pmos_lvt l=20n nfin=4 ; 4 fins: drives outbuf
-Nno out mix vss vss nmos_lvt l=20n nfin=3 ; 3 fins: as Npo
+Npo out mix vdd vdd pmos_lvt l=20n nfin=5 ; 5 fins: drives the 27 fins of outbuf with equal edges
+Nno out mix vss vss nmos_lvt l=20n nfin=3
 Npk mix out vdd vdd pmos_rvt l=40n nfin=1 ; weak keeper
 Nnk mix out vss vss nmos_rvt l=40n nfin=1 ; weak keeper
 
@@ -50,9 +50,13 @@ Cw_out out vss {cwire*wire_scale}
 .ends clkmux
 
 * copy of the selector's delay from the sampled instant to this mux's decode
-* The path runs from the other clock's sample point (inverter, short stage, inverter) on
-* through the resolve stage, the flop's slave gate and output, the output gate and buffers, and
-* one decode gate. The clock's own inverter and short stage cancel against the sample pulse.
+* The path runs from the other clock's sample point (inverter, short stage, inverter) on through
+* the resolve stage, the flop's slave gate and output, the output gate and buffers, and one decode
+* gate. The resolve stage is 70 kohm against the selector's 40 kohm and two more inverters follow
+* the buffers. They stand for the loads on the update pulse and on sel, and they make the copy
+* about 6 ps longer than the selector (mux bench debug run, tt). The switch then lands between the
+* healthy clock's edge and the sampled instant, where an early switch is harmless and a late one
+* would let an edge of the old clock through.
 .subckt clkmux_match in out vdd vss
 Xc0 in c0 vdd vss clkmux_inv
 Xs1 c0 c1 vdd vss clkmux_stage r=20k
@@ -119,8 +123,8 @@ Cw_m m vss {cwire*wire_scale}
 
 * tristate inverter, data next to the rails
 .subckt clkmux_tri a y en dis vdd vss
-Npa m a vdd vdd pmos_lvt l=20n nfin=4 ; 4 fins: stack of two into the output stage
-Npe y dis m vdd pmos_lvt l=20n nfin=4 ; 4 fins: as Npa
+Npa m a vdd vdd pmos_lvt l=20n nfin=5 ; 5 fins: stack of two into the output stage, balances the duty at slow against fast
+Npe y dis m vdd pmos_lvt l=20n nfin=5
 Nne y en n vss nmos_lvt l=20n nfin=3 ; 3 fins: stack of two into the output stage
 Nna n a vss vss nmos_lvt l=20n nfin=3 ; 3 fins: as Nne
 Cw_m m vss {cwire*wire_scale}
