@@ -339,9 +339,12 @@ def pick_codes(corner, log=None):
     that runs about 2 % away from the loop's loaded one, which is too far to start in lock.
     """
     log = log or (lambda text: note(corner, text))
-    spice = characterise.Spice(corner, corner.folder)
-    search = characterise.preset_level(spice)
-    cpu = sum(spice.cpu.values())
+
+    # Preset ties Vctrl to the pump's divider node vpre, which no DC current leaves, so the
+    # search point is vpre at any Vctrl. The model's own preset run, with Vctrl left floating,
+    # fails its operating point at fast.
+    bias, cpu = bias_point(corner, 0.3, 0)
+    search = bias["xpump.vpre"]
     short, settle = SHORT, SETTLE
 
     band = 0

@@ -21,13 +21,8 @@ def fake_ring(monkeypatch, frequency, delay=-7e-12, short_bias=0.0, search=0.28)
         f = frequency(band, vctrl) * (1 if long_run else 1 + short_bias)
         return f, delay if long_run else None, vctrl, 1.0
 
-    class Spice:
-        def __init__(self, corner, folder):
-            self.cpu = {"preset": 0.5}
-
     monkeypatch.setattr(wholeip, "ring_point", ring_point)
-    monkeypatch.setattr(wholeip.characterise, "Spice", Spice)
-    monkeypatch.setattr(wholeip.characterise, "preset_level", lambda spice: search)
+    monkeypatch.setattr(wholeip, "bias_point", lambda corner, vctrl, icp: ({"xpump.vpre": search}, 0.5))
     monkeypatch.setattr(wholeip.characterise, "pump_table", lambda: {10: 2, 12: 3, 14: 3, 16: 4})
     return calls
 
