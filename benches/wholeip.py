@@ -380,11 +380,20 @@ def pick_codes(corner, log=None):
         if abs(f1 / TARGET_HZ - 1) < 3e-3:
             break
 
+    # A second long run takes out the short runs' slope error, which left 0.3 % at slow near
+    # the top of the Vctrl range.
     stop = TSTART + TREF + 0.6e-9
-    frequency, delay, vctrl, seconds = ring_point(corner, "fit", band, vctrl, stop, stop - 2.5e-9)
-    cpu += seconds
-    log(f"band {band} at {vctrl:.5f} V: {frequency / 1e9:.5f} GHz over {stop * 1e9:.1f} ns")
-    vctrl += (TARGET_HZ - frequency) / kvco
+    points = []
+    for name in ("fit", "fit_again"):
+        frequency, delay, vctrl, seconds = ring_point(corner, name, band, vctrl, stop, stop - 2.5e-9)
+        cpu += seconds
+        log(f"band {band} at {vctrl:.5f} V: {frequency / 1e9:.5f} GHz over {stop * 1e9:.1f} ns")
+        points.append((vctrl, frequency))
+        if len(points) == 2 and abs(points[1][0] - points[0][0]) > 1e-3:
+            kvco = (points[1][1] - points[0][1]) / (points[1][0] - points[0][0])
+            if kvco <= 0:
+                raise RuntimeError(f"ring frequency does not rise with Vctrl in band {band}")
+        vctrl += (TARGET_HZ - frequency) / kvco
     if delay is None:
         raise RuntimeError("the long ring run gave no divided edge")
     icp = characterise.pump_table()[N]
