@@ -398,9 +398,9 @@ module isetwin_ctrl #(
             mode_timer     <= '0;
             arm_q          <= 2'b00;
             main_clr_q     <= 2'b00;
-            release_q      <= 2'b00;
+            release_q      <= 2'b11;
             calibrated     <= 2'b00;
-            thaw_q         <= 1'b0;
+            thaw_q         <= 1'b1;
             swreq_q        <= 1'b0;
             lock_q         <= 1'b0;
             requalify      <= 1'b0;
