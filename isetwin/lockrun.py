@@ -93,7 +93,7 @@ def deck_text(values, header, netlist, template=TEMPLATE, start=0):
     if used != set(values):
         raise ValueError(f"deck values {sorted(set(values) ^ used)} given but not used, or used but not given")
     for name, value in values.items():
-        body = body.replace(f"@{name}@", f"{value:.6g}")
+        body = body.replace(f"@{name}@", f"{value:.12g}")
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
 
 

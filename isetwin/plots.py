@@ -49,7 +49,7 @@ def lock(folder, out, corner):
     axes.set_title(f"Lock from 0.2 ns, lock bench, {corner}, schematic and model", fontsize=8)
     axes.legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(out)
+    figure.savefig(out, metadata={"Software": "isetwin.plots from the lock bench's track file"})
     plt.close(figure)
 
 
