@@ -32,8 +32,8 @@ def tuning(folder, out, corner="tt"):
     figure.savefig(out)
 
 
-def lock(folder, out, corner):
-    tarm, times, transistor, modelled = lockrun.read_track(folder / "lock" / "track.csv")
+def lock(track, out, corner):
+    tarm, times, transistor, modelled = lockrun.read_track(track)
     figure, axes = plt.subplots(figsize=(5, 3), dpi=100)
     axes.plot(times * 1e9, transistor * 1e12, marker=".", markersize=4, linewidth=1, label="transistors")
     axes.plot(times * 1e9, modelled * 1e12, "x", markersize=3, color="C1", label="model")
@@ -62,9 +62,9 @@ def main():
         if corner == "tt" or folder.is_dir():
             tuning(folder, out / f"tuning_{corner}.png", corner)
     for corner in ("tt", "slow", "fast"):
-        folder = runs / f"isetwin.sim.lock/spec/lock/{corner}"
-        if (folder / "lock" / "track.csv").is_file():
-            lock(folder, out / f"lock_{corner}.png", corner)
+        track = runs / f"isetwin.sim.lock/spec/lock/{corner}/lock/lock/track.csv"
+        if track.is_file():
+            lock(track, out / f"lock_{corner}.png", corner)
 
 
 if __name__ == "__main__":
