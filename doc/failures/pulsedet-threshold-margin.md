@@ -10,8 +10,17 @@ the sticky flag and gate the pump of an armed loop.
 The architecture asks for a threshold of at least twice the widest locked pulse at every corner.
 We now chain four copies of the reset path on each side instead of two. The threshold is still a
 copy of the PFD's own reset delay, so it tracks the locked pulse over corners, and it is now about
-three locked pulses. With four copies the lock bench at tt read a 128.6 ps threshold against a
-widest armed pulse of 51.9 ps (2.48 times), and no flag rose in the ten armed cycles.
+three locked pulses. The lock bench (schematic, whole loop armed by the lock count, ten armed
+cycles) then read these figures, and no flag rose while armed at any corner.
+
+| corner | threshold | widest armed pulse | ratio |
+|---|---|---|---|
+| tt | 128.7 ps | 50.0 ps | 2.57 |
+| slow | 171.9 ps | 66.6 ps | 2.58 |
+| fast | 101.2 ps | 39.2 ps | 2.59 |
+
+The fast run used band 13 and 0.388 V from a ring sweep of its own, because the characterisation
+did not run through at fast.
 
 The longer delay adds about 64 ps to the time from a wide pulse to its flag, so a flipped PFD flop
 reaches the selector that much later. The switchover latency budget must carry it.
