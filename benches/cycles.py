@@ -117,7 +117,7 @@ def figures(data, vdd, cscale, t_stop, kvco):
     return results
 
 
-def deck(corner, codes, tshift, t_stop, step=wholeip.STEP, name="cycles"):
+def deck(corner, codes, tshift, t_stop, step=None, name="cycles"):
     start = wholeip.TSTART
     lines = [f"* {name}: whole IP in lock at 4.0 GHz, band {codes.band}, pump code {codes.icp}"]
     lines += wholeip.includes(corner)
@@ -129,6 +129,7 @@ def deck(corner, codes, tshift, t_stop, step=wholeip.STEP, name="cycles"):
     lines += wholeip.instance()
     bias, _ = wholeip.bias_point(corner, codes.vctrl, codes.icp)
     lines += wholeip.start_in_lock(codes.vctrl, b_ahead=False, bias=bias)
+    step = step or corner.step
     lines += [wholeip.options(corner), f".tran {step:g} {t_stop:g} uic", ""]
     saved = " ".join(COLUMNS[1:] + ["v(pol)", "v(hold_a)", "v(hold_b)", "v(clk_out)"])
     lines += [
@@ -181,7 +182,7 @@ def main():
     if sys.argv[1:] == ["--step-check"]:
         t_stop = wholeip.TSTART + TREF + 1e-9
         runs = {}
-        for step in (1e-12, wholeip.STEP):
+        for step in (1e-12, corner.step):
             name = f"step{step * 1e12:.0f}ps"
             results[f"{name}_cpu_s"], _ = wholeip.run_started(
                 corner, name,

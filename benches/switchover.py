@@ -142,7 +142,7 @@ def fault_source(node_from, node_to, charge, start):
             f"{start + 0.5e-12:g} {TAU:g})")
 
 
-def deck(corner, codes, name, fault, t_stop, step=wholeip.STEP):
+def deck(corner, codes, name, fault, t_stop, step=None):
     lines = [f"* {name}: whole IP in lock at 4.0 GHz on loop A, band {codes.band}, pump code {codes.icp}"]
     lines += wholeip.includes(corner)
     lines += wholeip.supplies()
@@ -154,6 +154,7 @@ def deck(corner, codes, name, fault, t_stop, step=wholeip.STEP):
     lines += [fault.replace("{name}", "fault"), ""]
     bias, _ = wholeip.bias_point(corner, codes.vctrl, codes.icp)
     lines += wholeip.start_in_lock(codes.vctrl, b_ahead=True, bias=bias)
+    step = step or corner.step
     lines += [wholeip.options(corner), f".tran {step:g} {t_stop:g} uic", ""]
     saved = " ".join(SAVED)
     lines += [

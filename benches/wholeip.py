@@ -24,6 +24,9 @@ TSTART = 1e-9
 SHUNT = {"tt": None}
 DEFAULT_SHUNT = 1e9
 
+# Maximum time step by corner. At fast a 3 ps run drifted 5.5 ps from a 1 ps run on the output's
+# edges in 5.5 ns (2.1 ps at 2 ps) and stalled at the reference and d2s edges, so fast runs at 2 ps.
+STEPS = {"fast": 2e-12}
 STEP = 3e-12
 
 # Edges before this time come from the powered-up start, not from the circuit's operation.
@@ -64,6 +67,10 @@ class Corner:
     @property
     def shunt(self):
         return SHUNT.get(self.name, DEFAULT_SHUNT)
+
+    @property
+    def step(self):
+        return STEPS.get(self.name, STEP)
 
 
 def bits(code, width=4):
@@ -281,7 +288,7 @@ def ring_deck(corner, name, band, vctrl, stop, bias):
             *pulse_rest("xl.xpulse."), *biased("xl.", bias),
         ]),
         options(corner),
-        f".tran {STEP:g} {stop:g} uic",
+        f".tran {corner.step:g} {stop:g} uic",
         "",
         ".control",
         "set num_threads=1",
