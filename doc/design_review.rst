@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 plan. They worked concrete cases through it and kept only the faults they could show. A second reading
 of the plan and the specification found five more cases (C1 to C5). This table keeps the result: the
 failing case, how bad it is, what was changed, and which run shows it. A row whose run does not exist
-yet names the pending row that stands for it in ``signoff/pending``.
+yet names the pending row that stands for it in ``signoff/pending``. The first loop and the
+revised plan were reviewed again later, and their findings follow the first two tables.
 
 Findings of the first review
 ----------------------------
@@ -97,21 +98,24 @@ Cases of the second reading
      - The restarted divider's first edge is 0 to T late, so a band 0.5 % above target still shows
        only UP pulses after 16 cycles and the search keeps a band that cannot reach the target.
      - high
-     - Each trial runs 60 reference cycles, the flags are cleared after 50, and the model starts from
-       a random offset of 0 to T.
-     - logic bench (pending, ``case-restart-offset``)
+     - Each trial restarts the dividers, waits four clocks, clears the flags and only then judges
+       the pulses. The loop model restarts with a random offset of 0 to T.
+     - logic bench trial-resolution cases: targets 1.5 % either side of a band, restart offsets of
+       -0.75T, 0 and T, all passing
    * - C2
      - The search leaves the target at a band's low end, and a 1 % drift with temperature or supply
        then puts it out of reach of both loops.
      - high
-     - Search with Vctrl at mid-range for the nearest band, and size the span for drift.
-     - vco bench with the band fixed over temperature (pending, ``case-band-drift``)
+     - Search at a point about a quarter of the way up the range and size the span for drift. The
+       vco bench now reports S, D and the drift, which is larger than S - D at every corner, so
+       the loops must ride the drift in turn (a window comparator on Vctrl, not built yet).
+     - vco bench drift figures (pending, ``case-band-drift``)
    * - C3
      - At cold start the logic's clock comes from the divider that its own search restarts.
      - high
-     - Start the selected loop at band 0 and N = 16 with its dividers running, search the spare first,
-       switch, then search the other. The selected loop is never preset.
-     - logic bench (pending, ``case-cold-start``)
+     - Start the selected loop preset at band 5 and N = 16 with its dividers running, search the
+       spare first, switch, then search the other. The selected loop is never restarted.
+     - logic bench cold-start cases at the tt, slow and fast fits, all passing
    * - C4
      - A slow-resolving handover sample puts a runt on the output when the two loops' edges coincide.
      - high
@@ -125,3 +129,144 @@ Cases of the second reading
        present when the second one comes. Both armed loops then count as faulted, hold is set and the
        latch stays on B. No separate one-period timer is needed.
      - mux bench second-fault run (B faults 1 ns after A): sel stays 1 and hold is set
+
+Review of the first loop
+------------------------
+
+The first loop on transistors was read again as at a design review, with a few short runs to confirm
+each case. Twelve faults came out of it (F1 to F12). The table gives the fix that was built and the
+run or test that now covers it. Figures are from the schematic unless marked as model, and name
+their bench and corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 32 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The new polarity came from the sample alone, so a return from /B to A left a 37 ps (14.8 %)
+       half-period at tt.
+     - high
+     - Each side of the selector toggles its polarity flop when the sampled faulty clock differs
+       from the healthy clock's new level, so the output keeps its level from either starting
+       polarity. Sel and pol are written together by every handover.
+     - mux bench: 82 handovers A to B to A over a whole period, all four direction and polarity
+       kinds, at tt, slow and fast (see the results table)
+   * - F2
+     - The terms that hand the output to the only armed loop were not gated by hold, so a disarm
+       under hold moved the selection.
+     - high
+     - Every set term of the request latch, the lone-armed-loop terms included, is gated by the
+       freeze. The logic never moves arm while the reference is away.
+     - mux bench arm-under-freeze case at every corner; logic bench reference-loss cases
+   * - F3
+     - The strike half-period row was met by 0.3 points, two timings of one polarity were tried,
+       and the output duty alternated 46.4 and 52.8 %.
+     - medium
+     - d2s restoring inverters resized (duty 50.05 to 50.32 % at 4 GHz, vco bench, all corners);
+       output buffer duty 50.16 to 50.62 % (outbuf bench). The switchover bench strikes at the
+       sensitivity's peak and null in both polarities.
+     - switchover bench. Open: pull-up strikes set no flag, and a pull-down at the null puts a
+       short half-period on the tile (``doc/failures/strike-pull-up.md``,
+       ``doc/failures/switchover-struck-edge.md``)
+   * - F4
+     - The pulse detector's threshold had 31 ps of margin and was never in circuit while a loop
+       acquired.
+     - high
+     - Four copies of the PFD reset path on each side, about 2.6 locked pulses at every corner.
+       The lock bench runs the whole loop and arms it by the logic's lock count.
+     - lock bench: no flag while armed at any corner (``doc/failures/pulsedet-threshold-margin.md``)
+   * - F5
+     - The slow corner reached only 4.09 GHz, 3.84 GHz with doubled wire loads.
+     - high
+     - Most of each ring node's load is now gate capacitance, whose oxide tracks device speed.
+     - vco bench: 4.78 GHz at slow (4.71 GHz with wire_scale = 2), lowest band at most 2.09 GHz
+       at every corner
+   * - F6
+     - The pump source lost 14 % at 0.47 V at slow.
+     - medium
+     - The reference device's drain is held at Vctrl by a second amplifier, so every unit copies
+       it over the whole range.
+     - pump bench: worst change over 0.25 to 0.5 V of 1.0 / 4.8 / 0.6 % (tt / slow / fast)
+   * - F7
+     - A pump scaled with N overshot 15 MHz at fast, and the code step was 20 to 25 %.
+     - medium
+     - A 2.5 µA unit and a table by N (code 11 at every N, 8.3 % to the next code).
+     - model bench: bandwidth and phase margin at every corner and N
+   * - F8
+     - The whole-IP benches ran pump code 15.
+     - high
+     - The cycles and switchover benches read the code from the register's table.
+     - cycles and switchover benches (``rtl/pump_table.svh``)
+   * - F9
+     - The lock bench started from a tuned Vctrl with a stand-in for the pulse detector.
+     - high
+     - Codes and Vctrl from the bench's own characterisation by the logic's rule, the whole
+       ``loop.sp``, about 160 ns.
+     - lock bench at every corner
+   * - F10
+     - The whole-IP cycles deck did not start at fast.
+     - medium
+     - Every whole-IP run starts powered up from a small bias solution with the dividers, Vctrl,
+       two ring stages, the pulse-detector copies and the selector latches held, and a stalled
+       start is tried again with Vctrl nudged.
+     - cycles and switchover benches at every corner (``doc/failures/wholeip-start.md``)
+   * - F11
+     - The measurement scripts passed a divider that stopped, and a run cut short.
+     - high
+     - Every reference edge is paired with its divided edge, the last compared edge lies within one
+       reference period of the stop, and each script checks the run's real stop time and a
+       minimum of judged cycles.
+     - tests of measure.py, cycles.py, switchover.py, mux.py and the lock figures
+   * - F12
+     - Preset both held the pump and restarted the dividers.
+     - high
+     - ``restart`` is a port of its own, and the selected loop is never restarted.
+     - logic bench (every step checks that the selected loop is not restarted)
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 32 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - A mid-range search point left no room at the slow corner.
+     - high
+     - The pump's preset level is 0.45 vdd, between 0.20 and 0.32 of the Vctrl range over the
+       corners.
+     - model bench (search share and lock room at each corner); logic bench band-search cases at
+       every corner's fit. Open: the lock point's drift over temperature exceeds S - D
+   * - P2
+     - The switchover latency budget sat below the first loop's own measurement.
+     - high
+     - The handover is sampled after both edges of the healthy clock.
+     - switchover bench, slow corner (strike_switch, flip_switch)
+   * - P3
+     - The reference's return could not complete under one shared hold.
+     - high
+     - hold_a, hold_b and freeze are separate set-dominant latches, cleared by release_a,
+       release_b and thaw. The logic releases the spare first, arms it, thaws, and only then
+       releases the other loop.
+     - logic bench reference-return cases; mux bench freeze and release cases
+   * - P4
+     - The model started without the transistors' frequency error.
+     - medium
+     - The model starts from the phase and frequency error of the lock run's first divided periods.
+     - lock bench (model_agreement)
+   * - P5
+     - The CPU budget did not close.
+     - medium
+     - Whole-IP benches at 3 ps where the comparison with 1 ps allows, fast at 2 ps; the mux bench
+       sweeps the phase within one transient.
+     - CPU time of each bench in the datasheet
