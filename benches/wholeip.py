@@ -24,10 +24,11 @@ TSTART = 1e-9
 SHUNT = {"tt": None}
 DEFAULT_SHUNT = 1e9
 
-# Maximum time step by corner. At fast a 3 ps run drifted 5.5 ps from a 1 ps run on the output's
-# edges in 5.5 ns (2.1 ps at 2 ps) and stalled at the reference and d2s edges, so fast runs at 2 ps.
-STEPS = {"fast": 2e-12}
-STEP = 3e-12
+# Maximum time step. At fast a 3 ps run drifted 5.5 ps from a 1 ps run on the output's edges in
+# 5.5 ns (2.1 ps at 2 ps) and stalled at the reference and d2s edges. A lone ring at tt was within
+# 0.5 ps of 1 ps at 2 ps and 1.2 ps off at 3 ps, so every corner runs at 2 ps.
+STEPS = {}
+STEP = 2e-12
 
 # Edges before this time come from the powered-up start, not from the circuit's operation.
 START_EDGES = 0.5e-9
