@@ -380,11 +380,14 @@ def pick_codes(corner, log=None):
         cpu += seconds
         log(f"band {band} at {vctrl:.5f} V: {frequency / 1e9:.5f} GHz")
         points.append((vctrl, frequency))
-        (v0, f0), (v1, f1) = points[-2], points[-1]
-        kvco = (f1 - f0) / (v1 - v0)
+        # Short runs read a few tenths of a percent off while the bias settles, so the slope of
+        # two points a few mV apart can come out flat or negative at slow. The slope is fitted
+        # through every point from the search point on instead.
+        kvco = np.polyfit(*zip(*points), 1)[0]
         if kvco <= 0:
             raise RuntimeError(f"ring frequency does not rise with Vctrl in band {band}")
-        vctrl = v1 + (TARGET_HZ - f1) / kvco
+        f1 = frequency
+        vctrl = vctrl + (TARGET_HZ - f1) / kvco
         if abs(f1 / TARGET_HZ - 1) < 3e-3:
             break
 
