@@ -7,21 +7,30 @@ Xdan an an_d vdd vss clkmux_match
 Xdb b b_d vdd vss clkmux_match
 Xdbn bn bn_d vdd vss clkmux_match
 
-* decode
+* decode rails
+* The true rails pass an always-on pass gate that matches the complement's inverter. With sel and
+* pol taken straight to the decode, every enable or disable built from a complement came one
+* inverter late, which at slow turned an input's pmos on 12 ps after its nmos and after the old
+* input was off.
 Xseln sel sel_n vdd vss clkmux_inv
 Xpoln pol pol_n vdd vss clkmux_inv
-Xena sel pol en_a vdd vss clkmux_nor2
-Xenan sel pol_n en_an vdd vss clkmux_nor2
-Xenb sel_n pol en_b vdd vss clkmux_nor2
+Xselt sel sel_t vdd vss clkmux_pass
+Xpolt pol pol_t vdd vss clkmux_pass
+
+* decode
+Xena sel_t pol_t en_a vdd vss clkmux_nor2
+Xenan sel_t pol_n en_an vdd vss clkmux_nor2
+Xenb sel_n pol_t en_b vdd vss clkmux_nor2
 Xenbn sel_n pol_n en_bn vdd vss clkmux_nor2
 Xdia sel_n pol_n dis_a vdd vss clkmux_nand2
-Xdian sel_n pol dis_an vdd vss clkmux_nand2
-Xdib sel pol_n dis_b vdd vss clkmux_nand2
-Xdibn sel pol dis_bn vdd vss clkmux_nand2
+Xdian sel_n pol_t dis_an vdd vss clkmux_nand2
+Xdib sel_t pol_n dis_b vdd vss clkmux_nand2
+Xdibn sel_t pol_t dis_bn vdd vss clkmux_nand2
 
 * tristate inverters onto one node with a keeper
-* The decode turns the old input off one inverter before it turns the new one on. The keeper
-* holds the level in that gap, and the new input has the same level by then.
+* A tristate stops driving before its enable crosses mid-rail and starts after, so the keeper
+* holds the node for a few picoseconds at every handover. The new input then shows the healthy
+* clock's new level, which is the level the output must keep or take.
 Xta a_d mix en_a dis_a vdd vss clkmux_tri
 Xtan an_d mix en_an dis_an vdd vss clkmux_tri
 Xtb b_d mix en_b dis_b vdd vss clkmux_tri
@@ -37,6 +46,8 @@ Cw_b_d b_d vss {cwire*wire_scale}
 Cw_bn_d bn_d vss {cwire*wire_scale}
 Cw_sel_n sel_n vss {cwire*wire_scale}
 Cw_pol_n pol_n vss {cwire*wire_scale}
+Cw_sel_t sel_t vss {cwire*wire_scale}
+Cw_pol_t pol_t vss {cwire*wire_scale}
 Cw_en_a en_a vss {cwire*wire_scale}
 Cw_en_an en_an vss {cwire*wire_scale}
 Cw_en_b en_b vss {cwire*wire_scale}
@@ -51,12 +62,13 @@ Cw_out out vss {cwire*wire_scale}
 
 * copy of the selector's delay from the sampled instant to this mux's decode
 * The path runs from the other clock's sample point (inverter, short stage, inverter) on through
-* the resolve stage, the flop's slave gate and output, the output gate and buffers, and one decode
-* gate. The resolve stage is 70 kohm against the selector's 40 kohm and two more inverters follow
-* the buffers. They stand for the loads on the update pulse and on sel, and they make the copy
-* about 6 ps longer than the selector (mux bench debug run, tt). The switch then lands between the
-* healthy clock's edge and the sampled instant, where an early switch is harmless and a late one
-* would let an edge of the old clock through.
+* the resolve stage, the flop's slave gate and output, the output gate and buffers, the decode
+* rail's pass gate and one decode gate. The resolve stage is 70 kohm against the selector's
+* 40 kohm and two more inverters follow the buffers. They stand for the loads on the update pulse
+* and on sel. The switch then lands between the healthy clock's edge and the sampled instant,
+* where an early switch is harmless and a late one would let an edge of the old clock through.
+* The pass gate sits between buffers, because in front of the decode gate its slow edge moved
+* the tile clock's duty by 2.5 ps at slow.
 .subckt clkmux_match in out vdd vss
 Xc0 in c0 vdd vss clkmux_inv
 Xs1 c0 c1 vdd vss clkmux_stage r=20k
@@ -69,7 +81,8 @@ Nnt2 q vdd x vss nmos_lvt l=20n nfin=1 ; output gate, always on
 Npt2 q vss x vdd pmos_lvt l=20n nfin=1
 Xb1 x y vdd vss clkmux_inv
 Xb2 y z vdd vss clkmux_inv
-Xb3 z v vdd vss clkmux_inv
+Xrail z zr vdd vss clkmux_pass
+Xb3 zr v vdd vss clkmux_inv
 Xb4 v w vdd vss clkmux_inv
 Xdec w vss out vdd vss clkmux_nor2
 Cw_c0 c0 vss {cwire*wire_scale}
@@ -83,6 +96,7 @@ Cw_y y vss {cwire*wire_scale}
 Cw_z z vss {cwire*wire_scale}
 Cw_v v vss {cwire*wire_scale}
 Cw_w w vss {cwire*wire_scale}
+Cw_zr zr vss {cwire*wire_scale}
 .ends clkmux_match
 
 * gates of the mux
@@ -90,6 +104,11 @@ Cw_w w vss {cwire*wire_scale}
 Np y a vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: as the selector's
 Nn y a vss vss nmos_lvt l=20n nfin=2
 .ends clkmux_inv
+
+.subckt clkmux_pass a y vdd vss
+Nn a vdd y vss nmos_lvt l=20n nfin=2 ; 2+2 fins: delay of the 2-fin inverter into four decode gates
+Np a vss y vdd pmos_lvt l=20n nfin=2
+.ends clkmux_pass
 
 * delay stage as the selector's
 .subckt clkmux_stage a y vdd vss r=8k
@@ -114,10 +133,10 @@ Cw_m m vss {cwire*wire_scale}
 .ends clkmux_nor2
 
 .subckt clkmux_nand2 a b y vdd vss
-Npa y a vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: one gate and wire
-Npb y b vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: as Npa
-Nna y a m vss nmos_lvt l=20n nfin=2 ; 2 fins: stack of two
-Nnb m b vss vss nmos_lvt l=20n nfin=2 ; 2 fins: as Nna
+Npa y a vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: a slow disable lands with the other input's enable
+Npb y b vdd vdd pmos_lvt l=20n nfin=1
+Nna y a m vss nmos_lvt l=20n nfin=4 ; 4 fins: stack of two into 5 fins of tristate pmos
+Nnb m b vss vss nmos_lvt l=20n nfin=4
 Cw_m m vss {cwire*wire_scale}
 .ends clkmux_nand2
 
