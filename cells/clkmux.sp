@@ -10,7 +10,7 @@ Xdbn bn bn_d vdd vss clkmux_match
 * decode rails
 * The true rails pass an always-on pass gate that matches the complement's inverter. With sel and
 * pol taken straight to the decode, every enable or disable built from a complement came one
-* inverter late, which at slow turned an input's pmos on 12 ps after its nmos and after the old
+* inverter late, which at slow turned an input's pmos on 13 ps after its nmos and after the old
 * input was off.
 Xseln sel sel_n vdd vss clkmux_inv
 Xpoln pol pol_n vdd vss clkmux_inv

@@ -1,5 +1,45 @@
 # Shortest handover half-period at slow
 
-The mux sweep at slow (schematic, one nominal sample) gives 38.8 % for the shortest half-period, against the 40 % row, while tt gives 43.0 % and fast 45.7 %. The three shortest cases are returns to A at phases of B between 114 and 126 ps and at 248 ps, where an edge of the old clock falls within about 11 ps of the healthy clock's edge. The output shows that old edge only about 27 ps after the healthy edge and then the healthy clock's next edge 97 to 103 ps later. The sample itself was right in each case. We think the old input is switched off before its own edge gets through and the new input comes on only later, which holds the output for that time. This has not been traced node by node yet.
+The mux sweep at slow (schematic, one nominal sample) gave 38.8 % for the shortest half-period, against the 40 % row, while tt gave 43.0 % and fast 45.7 %. The three shortest cases were returns to A at phases of B between 114 and 126 ps and at 248 ps, where an edge of the old clock falls within about 11 ps of the healthy clock's edge. The output showed that old edge about 27 ps late and then the healthy clock's next edge 97 to 103 ps later. The sample was right in each case.
 
-We tried equal turn-off and turn-on in the decode (2-fin nmos in its NOR gates and 4-fin nmos in its NAND gates). The shortest half-period rose to 39.2 % but the longest reached 101.1 % at slow, so the change was dropped. The next step is to measure the sample delay, the old input's turn-off and the new input's turn-on for each pair of edge directions at slow, and then to set the length of clkmux's copy and the decode from those figures.
+## Cause
+
+We traced it in a short deck at slow that holds the fault's phase against A fixed and steps B by 3 ps a handover through the same offsets (schematic, 2 ps step, as the bench). In the worst case the output returns from /B to A on a falling edge of A, and /B falls 6 ps before it. The sample sees /B after its edge, so pol goes from 1 to 0 and the output should keep the level /B has just taken. Times after the edge of clk_a:
+
+| net | event | time (ps) |
+|---|---|---|
+| bn_d | old input falls | 150.7 |
+| a_d | new input falls | 156.9 |
+| pol, sel | fall | 158.9, 163.4 |
+| dis_bn | old input's pmos off | 164.7 |
+| en_a | new input's nmos on | 170.2 |
+| dis_a | new input's pmos on | 183.6 |
+| mix | rises | 198.0 |
+
+A tristate takes about 20 ps from its input to the mix node at slow, so the old edge was cut off before it got through. The mix node then waited for the pmos of the new input, 19 ps after the old pmos went off, and clk_out showed a 97.1 ps half-period.
+
+The gap comes from the decode. dis_bn is a NAND of sel and pol, so it rises as soon as the earlier of the two falls, through a parallel pmos. dis_a is a NAND of their complements, so it waits for the later one, one inverter more and a stacked nmos into 5 fins of tristate pmos. At slow a pmos also stops conducting well before its gate reaches mid-rail and starts only well after, which widens the gap further. The keeper holds the old level across it, and when the old clock's edge fell inside it, the output moved only when the new pmos came on.
+
+## Fix
+
+The true rails of sel and pol now pass an always-on pass gate that matches the complement's inverter, so every enable and disable starts from the same instant. The NAND gates that drive the tristate pmos have 4 fins of nmos, which brings the new pmos on sooner, and 1 fin of pmos, which lets the old one go a little later. The copy of the path in each clkmux input has a matching pass gate. It sits between two buffers, because in front of the decode gate its slow edge moved the tile clock's duty by 2.5 ps at slow.
+
+In the short deck the same handover now gives a 107.1 ps half-period. The old pmos goes off at 174.6 ps and the new one comes on at 180.9 ps, 6.3 ps later instead of 18.9 ps, and mix rises at 193.4 ps.
+
+The mux sweep then gives the figures below (schematic). The offsets that failed at slow now give 106.6 and 109.5 ps.
+
+| corner | half_min_pct | half_max_pct | div_half_min_pct |
+|---|---|---|---|
+| slow | 42.6 | 98.1 | 48.9 |
+| fast | 48.0 | 99.7 | 49.3 |
+| tt | 45.8 | 99.0 | 49.1 |
+
+## Attempts that did not work
+
+Equal turn-off and turn-on by sizing alone (2-fin nmos in the decode's NOR gates and 4-fin nmos in its NAND gates) raised the shortest half-period to 39.2 % but the longest reached 101.1 % at slow.
+
+Sampling the other clock one short stage earlier (f_out behind c0 instead of c1) moves the sampled instant well after the switch. In the short deck at slow the shortest half-period near the old offsets rose to 107 ps, but the sweep found other offsets between 144 and 162 ps that gave 34.5 % at slow and 37.0 % at fast, and a 111.3 % half-period at slow, so it was dropped.
+
+## Open
+
+The short deck also steps through offsets that the sweep does not reach. At slow, a return from /B to A that keeps pol at 1, with B rising 2 ps after A falls, holds the output for 253.6 ps (101.4 %), and it held it for 253.0 ps before the fix. The sample is taken only 1 to 2 ps after the healthy edge at slow, so when it misses an old edge that close, the output waits almost a whole period, and the tile clock's 128.7 ps high time adds the rest. A later sample with the switch kept where it is would cure it, but the one way we tried (above) broke other offsets.
