@@ -123,8 +123,9 @@ Normal operation
 Cold start
 ~~~~~~~~~~
 
-At reset both loops are preset at band 5 (SAFE_BAND) with N = 16, unarmed. The selector resets to
-loop A, which is preset but never restarted, so clk_ctrl runs at band 5's search-point frequency over
+At reset both loops are preset at band 5 (SAFE_BAND) with N = 16, unarmed. release_a, release_b and
+thaw are held high while reset is asserted, so the selector's pump holds and freeze, which power up
+in no known state, start clear. The selector resets to loop A, which is preset but never restarted, so clk_ctrl runs at band 5's search-point frequency over
 16 (124, 89 and 192 MHz at tt, slow and fast with the model bench's fits). It must stay above about
 80 MHz, because ref_div4 is a 62.5 MHz square wave, and sampled any slower it aliases into gaps
 longer than the reference watch allows. Once ref_div4 has toggled for 32
