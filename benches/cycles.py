@@ -132,18 +132,7 @@ def deck(corner, codes, tshift, t_stop, step=None, name="cycles"):
     step = step or corner.step
     lines += [wholeip.options(corner), f".tran {step:g} {t_stop:g} uic", ""]
     saved = " ".join(COLUMNS[1:] + ["v(pol)", "v(hold_a)", "v(hold_b)", "v(clk_out)"])
-    lines += [
-        ".control",
-        "set num_threads=1",
-        f"save {saved}",
-        "run",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        f"wrdata {name}.dat {saved}",
-        f'echo "{name}_done"',
-        ".endc",
-        ".end",
-    ]
+    lines += wholeip.run_and_write(name, saved)
     return "\n".join(lines) + "\n"
 
 

@@ -157,18 +157,7 @@ def deck(corner, codes, name, fault, t_stop, step=None):
     step = step or corner.step
     lines += [wholeip.options(corner), f".tran {step:g} {t_stop:g} uic", ""]
     saved = " ".join(SAVED)
-    lines += [
-        ".control",
-        "set num_threads=1",
-        f"save {saved}",
-        "run",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        f"wrdata {name}.dat {saved}",
-        f'echo "{name}_done"',
-        ".endc",
-        ".end",
-    ]
+    lines += wholeip.run_and_write(name, saved)
     return "\n".join(lines) + "\n"
 
 

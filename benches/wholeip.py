@@ -495,3 +495,19 @@ SELECTOR_START = [
     *[(f"xip.xsel.{flop}_n", "{vdd}") for flop in ("ua", "ub", "ta", "tb")],
     ("xip.xdivmux.xfa.s", "{vdd}"), ("xip.xdivmux.xfb.s", "{vdd}"),
 ]
+
+
+def run_and_write(name, saved):
+    """Control block: one thread, run, and write the saved vectors to NAME.dat."""
+    return [
+        ".control",
+        "set num_threads=1",
+        f"save {saved}",
+        "run",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        f"wrdata {name}.dat {saved}",
+        f'echo "{name}_done"',
+        ".endc",
+        ".end",
+    ]

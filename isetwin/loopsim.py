@@ -1,6 +1,5 @@
 """Both loops and the selector, one reference cycle a step, for the logic's testbench."""
 
-import json
 import random
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -15,13 +14,7 @@ DIVIDERS = model.DIVIDERS
 def load_fit(source):
     """A fit file (path) or dict, checked; returns the dict."""
     if isinstance(source, (str, Path)):
-        path = Path(source)
-        if not path.is_file():
-            raise ValueError(f"{path}: no such fit file")
-        try:
-            fit = json.loads(path.read_text())
-        except json.JSONDecodeError as error:
-            raise ValueError(f"{path}: not JSON ({error})") from None
+        fit = characterise.read_fit(source)
     else:
         fit = dict(source)
     check_fit(fit)
