@@ -1,5 +1,6 @@
 """Datasheet plots from the run folders of `signoff sim` (make plots)."""
 
+import shutil
 import sys
 from pathlib import Path
 
@@ -53,18 +54,34 @@ def lock(track, out, corner):
     plt.close(figure)
 
 
+def bench_folder(runs, bench, corner):
+    """A bench's run folder from `signoff sim` or from a whole `signoff run`."""
+    for folder in (runs / f"isetwin.sim.{bench}/spec/{bench}/{corner}", runs / f"isetwin/spec/{bench}/{corner}"):
+        if folder.is_dir():
+            return folder
+    return None
+
+
 def main():
     runs = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff")
     out = Path("doc/plots")
     out.mkdir(parents=True, exist_ok=True)
+    made = 0
     for corner in ("tt", "slow", "fast"):
-        folder = runs / f"isetwin.sim.vco/spec/vco/{corner}"
-        if corner == "tt" or folder.is_dir():
+        folder = bench_folder(runs, "vco", corner)
+        if folder:
             tuning(folder, out / f"tuning_{corner}.png", corner)
-    for corner in ("tt", "slow", "fast"):
-        track = runs / f"isetwin.sim.lock/spec/lock/{corner}/lock/lock/track.csv"
-        if track.is_file():
-            lock(track, out / f"lock_{corner}.png", corner)
+            made += 1
+        folder = bench_folder(runs, "lock", corner)
+        if folder and (folder / "lock/lock/track.csv").is_file():
+            lock(folder / "lock/lock/track.csv", out / f"lock_{corner}.png", corner)
+            made += 1
+    folder = bench_folder(runs, "model", "slow")
+    if folder and (folder / "jitter_slow.png").is_file():
+        shutil.copyfile(folder / "jitter_slow.png", out / "jitter_slow.png")
+        made += 1
+    if not made:
+        sys.exit(f"no vco, lock or model runs under {runs}")
 
 
 if __name__ == "__main__":

@@ -33,7 +33,36 @@ Figures from the schematic name the bench and corner that gave them (tt / slow /
 rows come from the phase-domain model with its parameters measured on the schematic at the same
 corner. Every row that is not met stands in `signoff/pending` with its reason.
 
-RESULTS_TABLE
+| row (specification) | limit | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| band set, lowest frequency | at most 2.5 GHz | 1.91 GHz | 2.09 GHz | 1.73 GHz | vco |
+| band set, highest frequency | at least 4.0 GHz | 4.98 GHz | 4.78 GHz | 5.00 GHz | vco |
+| adjacent band overlap | at least 10 % | 64.9 % | 59.2 % | 65.4 % | vco |
+| bandwidth over N, least and greatest | 5 to 15 MHz | 8.65, 8.99 MHz | 6.08, 6.81 MHz | 10.06, 10.80 MHz | model (model) |
+| phase margin | at least 55° | 65.7° | 67.2° | 64.1° | model (model) |
+| 2.5 to 4.0 GHz change, search included | at most 2 µs | 1.07 µs | 0.70 µs | 0.85 µs | model (model) |
+| jitter at 4.0 GHz, 1 to 125 MHz | at most 5 ps | | **11.1 ps** | | model (estimate) |
+| lock from 0.2 ns, worst of the last 10 cycles | at most 50 ps | 6.9 ps | 12.8 ps | 5.9 ps | lock |
+| lock, drift between groups of 5 cycles | at most 5 ps | 1.8 ps | 2.4 ps | 2.1 ps | lock |
+| model against transistors through the lock | at most 20 % | 3.6 % | 6.0 % | 3.3 % | lock |
+| 5 fC ring strike, periods to the healthy loop | at most 3 | **8** | **8** | **8** | switchover |
+| 5 fC ring strike, half-periods after it | 40 to 100 % | **38.0** to 72.1 % | **35.1** to 69.5 % | 42.6 to 94.2 % | switchover |
+| flipped PFD flop, periods to the healthy loop | at most 3 | 2.52 | 2.83 | 2.43 | switchover |
+| flipped PFD flop, half-periods after it | 40 to 100 % | 48.9 to 84.9 % | 46.5 to 82.0 % | 49.9 to 87.0 % | switchover |
+| count errors, wrong-sign cycles, switchovers | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | cycles |
+| power at 4.0 GHz | at most 40 mW | 3.44 mW | | | cycles |
+| half-periods through a handover | 40 to 100 % | 45.8 to 99.0 % | 42.6 to 98.1 % | 48.0 to 99.7 % | mux |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic (RTL) |
+| static phase error (stretch) | at most 10 ps | 4.4 ps | **109 ps** | 0.8 ps | cycles |
+| reference spur (stretch) | at most -35 dBc | -62.2 dBc | -40.6 dBc | -70.8 dBc | cycles |
+| reference loss, detectors under mismatch, logic flow | | not built | | | |
+
+Every figure is from the sign-off run of `signoff/isetwin.toml` at the nominal wire load; bold marks
+a figure that misses its limit. The strike rows miss because a pull-up strike on a ring node sets no
+flag, so the output never hands over (the bench prints its run length, 8 periods), and because a
+pull-down strike at the sensitivity's null puts a short half-period on the tile before the
+handover. The jitter estimate is set by the ring's bias noise. The runs with wire loads doubled, the
+crossed corners and the mismatch seeds are not run yet.
 
 The datasheet (`doc/datasheet.rst`) has the block figures, the CPU time of every bench and the
 simulation notes; `doc/design_review.rst` lists every finding of the reviews with the run that
