@@ -196,7 +196,7 @@ their bench and corner.
      - A pump scaled with N overshot 15 MHz at fast, and the code step was 20 to 25 %.
      - medium
      - A 2.5 µA unit and a table by N (code 11 at every N, 8.3 % to the next code).
-     - model bench: bandwidth and phase margin at every corner and N
+     - model bench: 6.08 to 10.80 MHz and at least 64.1° over every corner and N (model)
    * - F8
      - The whole-IP benches ran pump code 15.
      - high
@@ -207,14 +207,15 @@ their bench and corner.
      - high
      - Codes and Vctrl from the bench's own characterisation by the logic's rule, the whole
        ``loop.sp``, about 160 ns.
-     - lock bench at every corner
+     - lock bench: 6.9 / 12.8 / 5.9 ps worst error and 1.8 / 2.4 / 2.1 ps drift (tt / slow / fast)
    * - F10
      - The whole-IP cycles deck did not start at fast.
      - medium
      - Every whole-IP run starts powered up from a small bias solution with the dividers, Vctrl,
        two ring stages, the pulse-detector copies and the selector latches held, and a stalled
        start is tried again with Vctrl nudged.
-     - cycles and switchover benches at every corner (``doc/failures/wholeip-start.md``)
+     - cycles and switchover benches start and meet lock_count, lock_correction and lock_quiet at
+       every corner (``doc/failures/wholeip-start.md``)
    * - F11
      - The measurement scripts passed a divider that stopped, and a run cut short.
      - high
@@ -251,7 +252,8 @@ Review of the revised plan
      - The switchover latency budget sat below the first loop's own measurement.
      - high
      - The handover is sampled after both edges of the healthy clock.
-     - switchover bench, slow corner (strike_switch, flip_switch)
+     - switchover bench: a flipped PFD flop hands over in 2.52 / 2.83 / 2.43 periods and a
+       pull-down strike at the sensitivity's peak in 2.46 / 2.64 / 2.33 (tt / slow / fast)
    * - P3
      - The reference's return could not complete under one shared hold.
      - high
@@ -263,7 +265,7 @@ Review of the revised plan
      - The model started without the transistors' frequency error.
      - medium
      - The model starts from the phase and frequency error of the lock run's first divided periods.
-     - lock bench (model_agreement)
+     - lock bench: the model follows within 3.6 / 6.0 / 3.3 % of the step (tt / slow / fast)
    * - P5
      - The CPU budget did not close.
      - medium
