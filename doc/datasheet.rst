@@ -172,7 +172,7 @@ Figures come from each block's own bench at the corners named (schematic).
      - 156
      - Four copies of the PFD reset path on each side and a sticky latch, so the threshold tracks
        the locked pulse.
-     - threshold 128.7 / 171.9 / 101.2 ps, 2.57 / 2.58 / 2.59 times the widest armed pulse (lock,
+     - threshold 126.6 / 170.2 / 97.7 ps, 2.56 / 2.45 / 2.50 times the widest armed pulse (lock,
        tt / slow / fast)
    * - selector
      - 408

@@ -177,7 +177,7 @@ their bench and corner.
      - The pulse detector's threshold had 31 ps of margin and was never in circuit while a loop
        acquired.
      - high
-     - Four copies of the PFD reset path on each side, about 2.6 locked pulses at every corner.
+     - Four copies of the PFD reset path on each side, 2.45 to 2.56 armed pulses over the corners.
        The lock bench runs the whole loop and arms it by the logic's lock count.
      - lock bench: no flag while armed at any corner (``doc/failures/pulsedet-threshold-margin.md``)
    * - F5
