@@ -127,7 +127,7 @@ At reset both loops are preset at band 5 (SAFE_BAND) with N = 16, unarmed. relea
 thaw are held high while reset is asserted, so the selector's pump holds and freeze, which power up
 in no known state, start clear. The selector resets to loop A, which is preset but never restarted,
 so clk_ctrl runs at band 5's search-point frequency over 16 (152, 161 and 142 MHz at tt, slow and
-fast with the committed fits). It must stay above about
+fast, model, from the committed fits). It must stay above about
 80 MHz, because ref_div4 is a 62.5 MHz square wave, and sampled any slower it aliases into gaps
 longer than the reference watch allows. Once ref_div4 has toggled for 32
 clocks the sequencer tunes B at the target N. When B is locked it is armed, and the selector hands the
