@@ -6,32 +6,32 @@
 * master, open while ck is low
 * 2-fin stacks keep the setup time short, 1-fin keepers only hold
 Nmp1 mp1 d vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: stack of two, short setup
-Nmp2 mb ck mp1 vdd pmos_lvt l=20n nfin=2 ; as Nmp1
-Nmn2 mb ckb mn1 vss nmos_lvt l=20n nfin=2 ; as Nmp1
-Nmn1 mn1 d vss vss nmos_lvt l=20n nfin=2 ; as Nmp1
+Nmp2 mb ck mp1 vdd pmos_lvt l=20n nfin=2
+Nmn2 mb ckb mn1 vss nmos_lvt l=20n nfin=2
+Nmn1 mn1 d vss vss nmos_lvt l=20n nfin=2
 Nmrp1 mrp1 rst vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: series pull-up of the nor
-Nmrp2 m mb mrp1 vdd pmos_lvt l=20n nfin=2 ; as Nmrp1
+Nmrp2 m mb mrp1 vdd pmos_lvt l=20n nfin=2
 Nmrn1 m mb vss vss nmos_lvt l=20n nfin=1 ; minimum: m drives only the slave and keeper
 Nmrn2 m rst vss vss nmos_lvt l=20n nfin=1 ; minimum: reset only
 Nmkp1 mkp1 m vdd vdd pmos_lvt l=20n nfin=1 ; minimum: keeper, only holds
-Nmkp2 mb ckb mkp1 vdd pmos_lvt l=20n nfin=1 ; as Nmkp1
-Nmkn2 mb ck mkn1 vss nmos_lvt l=20n nfin=1 ; as Nmkp1
-Nmkn1 mkn1 m vss vss nmos_lvt l=20n nfin=1 ; as Nmkp1
+Nmkp2 mb ckb mkp1 vdd pmos_lvt l=20n nfin=1
+Nmkn2 mb ck mkn1 vss nmos_lvt l=20n nfin=1
+Nmkn1 mkn1 m vss vss nmos_lvt l=20n nfin=1
 
 * slave, open while ck is high
 * 2-fin stacks as in the master, the output gate sized for three gate loads
 Nsp1 sp1 m vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: stack of two, as in the master
-Nsp2 qb ckb sp1 vdd pmos_lvt l=20n nfin=2 ; as Nsp1
-Nsn2 qb ck sn1 vss nmos_lvt l=20n nfin=2 ; as Nsp1
-Nsn1 sn1 m vss vss nmos_lvt l=20n nfin=2 ; as Nsp1
+Nsp2 qb ckb sp1 vdd pmos_lvt l=20n nfin=2
+Nsn2 qb ck sn1 vss nmos_lvt l=20n nfin=2
+Nsn1 sn1 m vss vss nmos_lvt l=20n nfin=2
 Nsrp1 srp1 rst vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins: series pull-up of the nor
-Nsrp2 q qb srp1 vdd pmos_lvt l=20n nfin=3 ; as Nsrp1
+Nsrp2 q qb srp1 vdd pmos_lvt l=20n nfin=3
 Nsrn1 q qb vss vss nmos_lvt l=20n nfin=2 ; 2 fins: q drives up to three gates
 Nsrn2 q rst vss vss nmos_lvt l=20n nfin=1 ; minimum: reset only
 Nskp1 skp1 q vdd vdd pmos_lvt l=20n nfin=1 ; minimum: keeper, only holds
-Nskp2 qb ck skp1 vdd pmos_lvt l=20n nfin=1 ; as Nskp1
-Nskn2 qb ckb skn1 vss nmos_lvt l=20n nfin=1 ; as Nskp1
-Nskn1 skn1 q vss vss nmos_lvt l=20n nfin=1 ; as Nskp1
+Nskp2 qb ck skp1 vdd pmos_lvt l=20n nfin=1
+Nskn2 qb ckb skn1 vss nmos_lvt l=20n nfin=1
+Nskn1 skn1 q vss vss nmos_lvt l=20n nfin=1
 
 Cw_mp1 mp1 vss {cwire*wire_scale}
 Cw_mn1 mn1 vss {cwire*wire_scale}
@@ -54,32 +54,32 @@ Cw_qb qb vss {cwire*wire_scale}
 * master, open while ck is low
 * 2-fin stacks keep the setup time short, 1-fin keepers only hold
 Nmp1 mp1 d vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: stack of two, short setup
-Nmp2 mb ck mp1 vdd pmos_lvt l=20n nfin=2 ; as Nmp1
-Nmn2 mb ckb mn1 vss nmos_lvt l=20n nfin=2 ; as Nmp1
-Nmn1 mn1 d vss vss nmos_lvt l=20n nfin=2 ; as Nmp1
+Nmp2 mb ck mp1 vdd pmos_lvt l=20n nfin=2
+Nmn2 mb ckb mn1 vss nmos_lvt l=20n nfin=2
+Nmn1 mn1 d vss vss nmos_lvt l=20n nfin=2
 Nmsp1 m mb vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: nand pull-ups in parallel
 Nmsp2 m setb vdd vdd pmos_lvt l=20n nfin=1 ; minimum: set only
 Nmsn2 m mb msn1 vss nmos_lvt l=20n nfin=2 ; 2 fins: series pull-down
-Nmsn1 msn1 setb vss vss nmos_lvt l=20n nfin=2 ; as Nmsn2
+Nmsn1 msn1 setb vss vss nmos_lvt l=20n nfin=2
 Nmkp1 mkp1 m vdd vdd pmos_lvt l=20n nfin=1 ; minimum: keeper, only holds
-Nmkp2 mb ckb mkp1 vdd pmos_lvt l=20n nfin=1 ; as Nmkp1
-Nmkn2 mb ck mkn1 vss nmos_lvt l=20n nfin=1 ; as Nmkp1
-Nmkn1 mkn1 m vss vss nmos_lvt l=20n nfin=1 ; as Nmkp1
+Nmkp2 mb ckb mkp1 vdd pmos_lvt l=20n nfin=1
+Nmkn2 mb ck mkn1 vss nmos_lvt l=20n nfin=1
+Nmkn1 mkn1 m vss vss nmos_lvt l=20n nfin=1
 
 * slave, open while ck is high
 * 2-fin stacks as in the master, the output gate sized for three gate loads
 Nsp1 sp1 m vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: stack of two, as in the master
-Nsp2 qb ckb sp1 vdd pmos_lvt l=20n nfin=2 ; as Nsp1
-Nsn2 qb ck sn1 vss nmos_lvt l=20n nfin=2 ; as Nsp1
-Nsn1 sn1 m vss vss nmos_lvt l=20n nfin=2 ; as Nsp1
+Nsp2 qb ckb sp1 vdd pmos_lvt l=20n nfin=2
+Nsn2 qb ck sn1 vss nmos_lvt l=20n nfin=2
+Nsn1 sn1 m vss vss nmos_lvt l=20n nfin=2
 Nssp1 q qb vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: parallel pull-up of the nand
 Nssp2 q setb vdd vdd pmos_lvt l=20n nfin=1 ; minimum: set only
 Nssn2 q qb ssn1 vss nmos_lvt l=20n nfin=2 ; 2 fins: series pull-down of the nand
-Nssn1 ssn1 setb vss vss nmos_lvt l=20n nfin=2 ; as Nssn2
+Nssn1 ssn1 setb vss vss nmos_lvt l=20n nfin=2
 Nskp1 skp1 q vdd vdd pmos_lvt l=20n nfin=1 ; minimum: keeper, only holds
-Nskp2 qb ck skp1 vdd pmos_lvt l=20n nfin=1 ; as Nskp1
-Nskn2 qb ckb skn1 vss nmos_lvt l=20n nfin=1 ; as Nskp1
-Nskn1 skn1 q vss vss nmos_lvt l=20n nfin=1 ; as Nskp1
+Nskp2 qb ck skp1 vdd pmos_lvt l=20n nfin=1
+Nskn2 qb ckb skn1 vss nmos_lvt l=20n nfin=1
+Nskn1 skn1 q vss vss nmos_lvt l=20n nfin=1
 
 Cw_mp1 mp1 vss {cwire*wire_scale}
 Cw_mn1 mn1 vss {cwire*wire_scale}
@@ -110,7 +110,7 @@ Nrbp refp refn vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: refp clocks the sync flop
 Nrbn refp refn vss vss nmos_lvt l=20n nfin=1 ; 1 fin: same ratio as Nrip and Nrin
 Xsync restart refp refn vss held heldb vdd vss counter_dffr
 Nhp rstn held vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: drives the set flop and the output stage
-Nhn rstn held vss vss nmos_lvt l=20n nfin=2 ; as Nhp
+Nhn rstn held vss vss nmos_lvt l=20n nfin=2
 Nop rstdiv rstn vdd vdd pmos_lvt l=20n nfin=4 ; 4 fins: rstdiv goes to the tspc, the pfd and two flops
 Non rstdiv rstn vss vss nmos_lvt l=20n nfin=3 ; 3 fins: releases rstdiv about 30 ps after ref at tt
 
@@ -118,7 +118,7 @@ Non rstdiv rstn vss vss nmos_lvt l=20n nfin=3 ; 3 fins: releases rstdiv about 30
 Ncip ckn clk vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins: ckn clocks three flops
 Ncin ckn clk vss vss nmos_lvt l=20n nfin=2 ; 2 fins: with the 3-fin pmos
 Ncbp ckp ckn vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins: as ckn
-Ncbn ckp ckn vss vss nmos_lvt l=20n nfin=2 ; as Ncin
+Ncbn ckp ckn vss vss nmos_lvt l=20n nfin=2
 
 * state flops, held at 4 (div high)
 X0 d0 ckn ckp rstdiv q0 q0b vdd vss counter_dffr
@@ -130,53 +130,53 @@ X2 d2 ckn ckp rstn q2 q2b vdd vss counter_dffs
 
 * carry p = q1 & q0
 Npbp1 pb q1 vdd vdd pmos_lvt l=20n nfin=1 ; minimum: settles within a 3 GHz period at slow
-Npbp2 pb q0 vdd vdd pmos_lvt l=20n nfin=1 ; as Npbp1
+Npbp2 pb q0 vdd vdd pmos_lvt l=20n nfin=1
 Npbn1 pb q1 pbn vss nmos_lvt l=20n nfin=2 ; 2 fins: stack of two
-Npbn2 pbn q0 vss vss nmos_lvt l=20n nfin=2 ; as Npbn1
+Npbn2 pbn q0 vss vss nmos_lvt l=20n nfin=2
 Npp p pb vdd vdd pmos_lvt l=20n nfin=1 ; minimum: p drives two gates
-Npn p pb vss vss nmos_lvt l=20n nfin=1 ; as Npp
+Npn p pb vss vss nmos_lvt l=20n nfin=1
 
 * d2 = q2 xor p
 Nx2p1 x2p1 q2 vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: pull-up stack of two
-Nx2p2 x2p1 p vdd vdd pmos_lvt l=20n nfin=2 ; as Nx2p1
-Nx2p3 d2 q2b x2p1 vdd pmos_lvt l=20n nfin=2 ; as Nx2p1
-Nx2p4 d2 pb x2p1 vdd pmos_lvt l=20n nfin=2 ; as Nx2p1
+Nx2p2 x2p1 p vdd vdd pmos_lvt l=20n nfin=2
+Nx2p3 d2 q2b x2p1 vdd pmos_lvt l=20n nfin=2
+Nx2p4 d2 pb x2p1 vdd pmos_lvt l=20n nfin=2
 Nx2n1 d2 q2 x2n1 vss nmos_lvt l=20n nfin=1 ; minimum: d2 loads one flop input
-Nx2n2 x2n1 p vss vss nmos_lvt l=20n nfin=1 ; as Nx2n1
-Nx2n3 d2 q2b x2n2 vss nmos_lvt l=20n nfin=1 ; as Nx2n1
-Nx2n4 x2n2 pb vss vss nmos_lvt l=20n nfin=1 ; as Nx2n1
+Nx2n2 x2n1 p vss vss nmos_lvt l=20n nfin=1
+Nx2n3 d2 q2b x2n2 vss nmos_lvt l=20n nfin=1
+Nx2n4 x2n2 pb vss vss nmos_lvt l=20n nfin=1
 
 * load flag, low at state 7
 Nlp1 lb q2 vdd vdd pmos_lvt l=20n nfin=1 ; minimum: parallel pull-up
-Nlp2 lb p vdd vdd pmos_lvt l=20n nfin=1 ; as Nlp1
+Nlp2 lb p vdd vdd pmos_lvt l=20n nfin=1
 Nln1 lb q2 lbn vss nmos_lvt l=20n nfin=2 ; 2 fins: stack of two
-Nln2 lbn p vss vss nmos_lvt l=20n nfin=2 ; as Nln1
+Nln2 lbn p vss vss nmos_lvt l=20n nfin=2
 
 * xn = q1 xnor q0
 Nxnp1 xnp1 q1 vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: pull-up stack of two
-Nxnp2 xnp1 q0b vdd vdd pmos_lvt l=20n nfin=2 ; as Nxnp1
-Nxnp3 xn q1b xnp1 vdd pmos_lvt l=20n nfin=2 ; as Nxnp1
-Nxnp4 xn q0 xnp1 vdd pmos_lvt l=20n nfin=2 ; as Nxnp1
+Nxnp2 xnp1 q0b vdd vdd pmos_lvt l=20n nfin=2
+Nxnp3 xn q1b xnp1 vdd pmos_lvt l=20n nfin=2
+Nxnp4 xn q0 xnp1 vdd pmos_lvt l=20n nfin=2
 Nxnn1 xn q1 xnn1 vss nmos_lvt l=20n nfin=1 ; minimum: xn loads one gate
-Nxnn2 xnn1 q0b vss vss nmos_lvt l=20n nfin=1 ; as Nxnn1
-Nxnn3 xn q1b xnn2 vss nmos_lvt l=20n nfin=1 ; as Nxnn1
-Nxnn4 xnn2 q0 vss vss nmos_lvt l=20n nfin=1 ; as Nxnn1
+Nxnn2 xnn1 q0b vss vss nmos_lvt l=20n nfin=1
+Nxnn3 xn q1b xnn2 vss nmos_lvt l=20n nfin=1
+Nxnn4 xnn2 q0 vss vss nmos_lvt l=20n nfin=1
 
 * d1 = (q1 xor q0) | (load & !n1)
 Nd1p1 d1p1 lb vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: pull-up stack of two
-Nd1p2 d1 n1 d1p1 vdd pmos_lvt l=20n nfin=2 ; as Nd1p1
+Nd1p2 d1 n1 d1p1 vdd pmos_lvt l=20n nfin=2
 Nd1p3 d1 xn vdd vdd pmos_lvt l=20n nfin=1 ; minimum: parallel pull-up
 Nd1n1 d1 xn d1n1 vss nmos_lvt l=20n nfin=1 ; minimum: d1 loads one flop input
-Nd1n2 d1n1 lb vss vss nmos_lvt l=20n nfin=1 ; as Nd1n1
-Nd1n3 d1n1 n1 vss vss nmos_lvt l=20n nfin=1 ; as Nd1n1
+Nd1n2 d1n1 lb vss vss nmos_lvt l=20n nfin=1
+Nd1n3 d1n1 n1 vss vss nmos_lvt l=20n nfin=1
 
 * d0 = !q0 | (load & !n0)
-Nd0p1 d0p1 lb vdd vdd pmos_lvt l=20n nfin=2 ; as Nd1p1
-Nd0p2 d0 n0 d0p1 vdd pmos_lvt l=20n nfin=2 ; as Nd1p1
-Nd0p3 d0 q0 vdd vdd pmos_lvt l=20n nfin=1 ; as Nd1p3
-Nd0n1 d0 q0 d0n1 vss nmos_lvt l=20n nfin=1 ; as Nd1n1
-Nd0n2 d0n1 lb vss vss nmos_lvt l=20n nfin=1 ; as Nd1n1
-Nd0n3 d0n1 n0 vss vss nmos_lvt l=20n nfin=1 ; as Nd1n1
+Nd0p1 d0p1 lb vdd vdd pmos_lvt l=20n nfin=2
+Nd0p2 d0 n0 d0p1 vdd pmos_lvt l=20n nfin=2
+Nd0p3 d0 q0 vdd vdd pmos_lvt l=20n nfin=1
+Nd0n1 d0 q0 d0n1 vss nmos_lvt l=20n nfin=1
+Nd0n2 d0n1 lb vss vss nmos_lvt l=20n nfin=1
+Nd0n3 d0n1 n0 vss vss nmos_lvt l=20n nfin=1
 
 * output
 Ndvp div q2b vdd vdd pmos_lvt l=20n nfin=4 ; 4 fins: pfd fb input, divmux and wire

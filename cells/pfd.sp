@@ -3,55 +3,55 @@
 
 * UP flop
 Nup_set1 qupn ref upset vss nmos_lvt l=20n nfin=2 ; 2 fins: set stack overpowers the 1-fin latch
-Nup_set2 upset uparm vss vss nmos_lvt l=20n nfin=2 ; as Nup_set1
+Nup_set2 upset uparm vss vss nmos_lvt l=20n nfin=2
 Nup_rst qup rsti vss vss nmos_lvt l=20n nfin=3 ; 3 fins: clears qup fast against the latch
 Nup_l1 qupn qup vss vss nmos_lvt l=20n nfin=1 ; minimum: latch, only holds
-Npup_l1 qupn qup vdd vdd pmos_lvt l=20n nfin=1 ; as Nup_l1
-Nup_l2 qup qupn vss vss nmos_lvt l=20n nfin=1 ; as Nup_l1
+Npup_l1 qupn qup vdd vdd pmos_lvt l=20n nfin=1
+Nup_l2 qup qupn vss vss nmos_lvt l=20n nfin=1
 Npup_l2 qup qupn vdd vdd pmos_lvt l=20n nfin=1 ; minimum: latch, loses to Nup_rst
 Npup_a1 upa1 ref vdd vdd pmos_lvt l=20n nfin=1 ; minimum: arms the flop while ref is low
-Npup_a2 upa2 qup upa1 vdd pmos_lvt l=20n nfin=1 ; as Npup_a1
-Npup_a3 uparm rsti upa2 vdd pmos_lvt l=20n nfin=1 ; as Npup_a1
+Npup_a2 upa2 qup upa1 vdd pmos_lvt l=20n nfin=1
+Npup_a3 uparm rsti upa2 vdd pmos_lvt l=20n nfin=1
 Nup_a1 uparm qup vss vss nmos_lvt l=20n nfin=1 ; minimum: disarms once qup is set
 Nup_a2 uparm rsti vss vss nmos_lvt l=20n nfin=1 ; minimum: disarms during reset
 Nup_o1 up qupn vss vss nmos_lvt l=20n nfin=2 ; 2 fins: up drives the pump and the pulse detector
-Npup_o1 up qupn vdd vdd pmos_lvt l=20n nfin=2 ; as Nup_o1
+Npup_o1 up qupn vdd vdd pmos_lvt l=20n nfin=2
 Nup_o2 upb qup vss vss nmos_lvt l=20n nfin=2 ; 2 fins: upb drives the pump dump stage
-Npup_o2 upb qup vdd vdd pmos_lvt l=20n nfin=2 ; as Nup_o2
+Npup_o2 upb qup vdd vdd pmos_lvt l=20n nfin=2
 
 * DN flop
-Ndn_set1 qdnn fb dnset vss nmos_lvt l=20n nfin=2 ; as Nup_set1
-Ndn_set2 dnset dnarm vss vss nmos_lvt l=20n nfin=2 ; as Nup_set1
-Ndn_rst qdn rsti vss vss nmos_lvt l=20n nfin=3 ; as Nup_rst
-Ndn_l1 qdnn qdn vss vss nmos_lvt l=20n nfin=1 ; as Nup_l1
-Npdn_l1 qdnn qdn vdd vdd pmos_lvt l=20n nfin=1 ; as Nup_l1
-Ndn_l2 qdn qdnn vss vss nmos_lvt l=20n nfin=1 ; as Nup_l1
-Npdn_l2 qdn qdnn vdd vdd pmos_lvt l=20n nfin=1 ; as Npup_l2
-Npdn_a1 dna1 fb vdd vdd pmos_lvt l=20n nfin=1 ; as Npup_a1
-Npdn_a2 dna2 qdn dna1 vdd pmos_lvt l=20n nfin=1 ; as Npup_a1
-Npdn_a3 dnarm rsti dna2 vdd pmos_lvt l=20n nfin=1 ; as Npup_a1
-Ndn_a1 dnarm qdn vss vss nmos_lvt l=20n nfin=1 ; as Nup_a1
-Ndn_a2 dnarm rsti vss vss nmos_lvt l=20n nfin=1 ; as Nup_a2
-Ndn_o1 dn qdnn vss vss nmos_lvt l=20n nfin=2 ; as Nup_o1
-Npdn_o1 dn qdnn vdd vdd pmos_lvt l=20n nfin=2 ; as Nup_o1
-Ndn_o2 dnb qdn vss vss nmos_lvt l=20n nfin=2 ; as Nup_o2
-Npdn_o2 dnb qdn vdd vdd pmos_lvt l=20n nfin=2 ; as Nup_o2
+Ndn_set1 qdnn fb dnset vss nmos_lvt l=20n nfin=2
+Ndn_set2 dnset dnarm vss vss nmos_lvt l=20n nfin=2
+Ndn_rst qdn rsti vss vss nmos_lvt l=20n nfin=3
+Ndn_l1 qdnn qdn vss vss nmos_lvt l=20n nfin=1
+Npdn_l1 qdnn qdn vdd vdd pmos_lvt l=20n nfin=1
+Ndn_l2 qdn qdnn vss vss nmos_lvt l=20n nfin=1
+Npdn_l2 qdn qdnn vdd vdd pmos_lvt l=20n nfin=1
+Npdn_a1 dna1 fb vdd vdd pmos_lvt l=20n nfin=1
+Npdn_a2 dna2 qdn dna1 vdd pmos_lvt l=20n nfin=1
+Npdn_a3 dnarm rsti dna2 vdd pmos_lvt l=20n nfin=1
+Ndn_a1 dnarm qdn vss vss nmos_lvt l=20n nfin=1
+Ndn_a2 dnarm rsti vss vss nmos_lvt l=20n nfin=1
+Ndn_o1 dn qdnn vss vss nmos_lvt l=20n nfin=2
+Npdn_o1 dn qdnn vdd vdd pmos_lvt l=20n nfin=2
+Ndn_o2 dnb qdn vss vss nmos_lvt l=20n nfin=2
+Npdn_o2 dnb qdn vdd vdd pmos_lvt l=20n nfin=2
 
 * reset path
 Nand_a both up andm vss nmos_lvt l=20n nfin=2 ; 2 fins: stack of two
-Nand_b andm dn vss vss nmos_lvt l=20n nfin=2 ; as Nand_a
+Nand_b andm dn vss vss nmos_lvt l=20n nfin=2
 Npand_a both up vdd vdd pmos_lvt l=20n nfin=1 ; minimum: its edge only ends the reset
-Npand_b both dn vdd vdd pmos_lvt l=20n nfin=1 ; as Npand_a
-Nd1 bothd1 both vss vss nmos_lvt l=20n nfin=2 ; 2 fins: reset delay, 43.7 ps pulse at tt (pfd bench, schematic)
-Npd1 bothd1 both vdd vdd pmos_lvt l=20n nfin=2 ; as Nd1
-Nd2 bothd2 bothd1 vss vss nmos_lvt l=20n nfin=2 ; as Nd1
-Npd2 bothd2 bothd1 vdd vdd pmos_lvt l=20n nfin=2 ; as Nd1
+Npand_b both dn vdd vdd pmos_lvt l=20n nfin=1
+Nd1 bothd1 both vss vss nmos_lvt l=20n nfin=2 ; 2 fins: sets the reset pulse with Nd2
+Npd1 bothd1 both vdd vdd pmos_lvt l=20n nfin=2
+Nd2 bothd2 bothd1 vss vss nmos_lvt l=20n nfin=2
+Npd2 bothd2 bothd1 vdd vdd pmos_lvt l=20n nfin=2
 Nrb rstb rst vss vss nmos_lvt l=20n nfin=1 ; minimum: rst is a slow control
-Nprb rstb rst vdd vdd pmos_lvt l=20n nfin=1 ; as Nrb
+Nprb rstb rst vdd vdd pmos_lvt l=20n nfin=1
 Nrs_a rsti bothd2 rsm vss nmos_lvt l=20n nfin=2 ; 2 fins: rsti drives both reset devices and the arm gates
-Nrs_b rsm rstb vss vss nmos_lvt l=20n nfin=2 ; as Nrs_a
-Nprs_a rsti bothd2 vdd vdd pmos_lvt l=20n nfin=2 ; as Nrs_a
-Nprs_b rsti rstb vdd vdd pmos_lvt l=20n nfin=2 ; as Nrs_a
+Nrs_b rsm rstb vss vss nmos_lvt l=20n nfin=2
+Nprs_a rsti bothd2 vdd vdd pmos_lvt l=20n nfin=2
+Nprs_b rsti rstb vdd vdd pmos_lvt l=20n nfin=2
 
 * wire loads
 Cw_qup qup vss {cwire*wire_scale}
