@@ -19,11 +19,14 @@ CHARGE = 5e-15
 # in this span before it.
 STRIKE_SEARCH = 2.1e-9
 
+# Pushing the low node r1n up at r1p's null closes the pair's gap as pulling r1p down does, and is
+# caught by the slower common-mode path of the strike sensor, so it is run as a case of its own.
 STRIKES = {
-    "strike_peak_down": ("peak", 1),
-    "strike_peak_up": ("peak", -1),
-    "strike_null_down": ("null", 1),
-    "strike_null_up": ("null", -1),
+    "strike_peak_down": ("peak", 1, "r1p"),
+    "strike_peak_up": ("peak", -1, "r1p"),
+    "strike_null_down": ("null", 1, "r1p"),
+    "strike_null_up": ("null", -1, "r1p"),
+    "strike_null_up_r1n": ("null", -1, "r1n"),
 }
 COLUMNS = ["time", "v(clk_out)", "v(xip.clk_a)", "v(xip.clkb_a)", "v(xip.clk_b)",
            "v(xip.clkb_b)", "v(sel)", "v(pol)"]
@@ -177,10 +180,10 @@ def main():
     results["flip"] = run_figures(data, T_FLIP, t_stop, corner.vdd)
     times = strike_times(data)
 
-    # A positive sign pulls ring node r1p down, a negative one pushes it up.
-    for run, (timing, sign) in STRIKES.items():
+    # A positive sign pulls the ring node down, a negative one pushes it up.
+    for run, (timing, sign, node) in STRIKES.items():
         start = times[timing]
-        ends = ("xip.xa.r1p", "0") if sign > 0 else ("0", "xip.xa.r1p")
+        ends = (f"xip.xa.{node}", "0") if sign > 0 else ("0", f"xip.xa.{node}")
         source = fault_source(*ends, CHARGE, start)
         t_stop = start + AFTER
         cpu[run], _ = wholeip.run_started(

@@ -1,50 +1,134 @@
 * strike: ring-node upset sensor
 .subckt strike n0 n1 n2 n3 n4 n5 n6 n7 trip vdd vss
 
-* one ratioed gate per delaycell output pair (n0/n1, n2/n3, n4/n5, n6/n7)
-* Pull-up pmos on each node against an rvt pull-down on each node. In clean operation one node of
-* the pair is always near vdd, so the pull-down wins. A strike on the high node leaves both nodes
-* low, and a strike on the low node drives it far below its swing; either way the pull-up wins.
-Npa0 d0 n0 vdd vdd pmos_slvt l=20n nfin=2 ; 2 fins: both pull-ups at the low level outrun both pull-downs about 4 to 1
-Npb0 d0 n1 vdd vdd pmos_slvt l=20n nfin=2 ; as Npa0
-Nna0 d0 n0 vss vss nmos_rvt l=20n nfin=1 ; 1 rvt fin: a node near vdd holds d low against one pull-up at the low level
-Nnb0 d0 n1 vss vss nmos_rvt l=20n nfin=1 ; as Nna0
-Npa1 d1 n2 vdd vdd pmos_slvt l=20n nfin=2 ; as Npa0
-Npb1 d1 n3 vdd vdd pmos_slvt l=20n nfin=2 ; as Npb0
-Nna1 d1 n2 vss vss nmos_rvt l=20n nfin=1 ; as Nna0
-Nnb1 d1 n3 vss vss nmos_rvt l=20n nfin=1 ; as Nnb0
-Npa2 d2 n4 vdd vdd pmos_slvt l=20n nfin=2 ; as Npa0
-Npb2 d2 n5 vdd vdd pmos_slvt l=20n nfin=2 ; as Npb0
-Nna2 d2 n4 vss vss nmos_rvt l=20n nfin=1 ; as Nna0
-Nnb2 d2 n5 vss vss nmos_rvt l=20n nfin=1 ; as Nnb0
-Npa3 d3 n6 vdd vdd pmos_slvt l=20n nfin=2 ; as Npa0
-Npb3 d3 n7 vdd vdd pmos_slvt l=20n nfin=2 ; as Npb0
-Nna3 d3 n6 vss vss nmos_rvt l=20n nfin=1 ; as Nna0
-Nnb3 d3 n7 vss vss nmos_rvt l=20n nfin=1 ; as Nnb0
+* A strike that pulls a node down leaves both nodes of its pair low, and a ratioed gate on each pair
+* catches that. A strike that pushes a node up lifts its pair's common mode, which the symmetric loads
+* otherwise hold within about 10 mV of its mean, so a comparator on each pair's common mode against
+* the ring's own mean catches the rest. We compare with the ring's mean rather than a fixed level
+* because the common mode moves with corner, band and vctrl.
 
-* invert, then nand4 as the or
-Nip0 e0 d0 vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin: light load on the ratioed node
-Nin0 e0 d0 vss vss nmos_rvt l=20n nfin=1 ; 1 fin: as Nip0
-Nip1 e1 d1 vdd vdd pmos_rvt l=20n nfin=1 ; as Nip0
-Nin1 e1 d1 vss vss nmos_rvt l=20n nfin=1 ; as Nin0
-Nip2 e2 d2 vdd vdd pmos_rvt l=20n nfin=1 ; as Nip0
-Nin2 e2 d2 vss vss nmos_rvt l=20n nfin=1 ; as Nin0
-Nip3 e3 d3 vdd vdd pmos_rvt l=20n nfin=1 ; as Nip0
-Nin3 e3 d3 vss vss nmos_rvt l=20n nfin=1 ; as Nin0
+* both nodes low
+* In clean operation one node of the pair is always near vdd, so the pull-down wins. A strike on the
+* high node leaves both nodes low, and a strike on the low node drives it far below its swing.
+Npa0 d0 n0 vdd vdd pmos_slvt l=20n nfin=2 ; 2 fins: both pull-ups at the low level outrun both pull-downs about 4 to 1
+Npb0 d0 n1 vdd vdd pmos_slvt l=20n nfin=2
+Nna0 d0 n0 vss vss nmos_rvt l=20n nfin=1 ; 1 rvt fin: a node near vdd holds d low against one pull-up at the low level
+Nnb0 d0 n1 vss vss nmos_rvt l=20n nfin=1
+Npa1 d1 n2 vdd vdd pmos_slvt l=20n nfin=2
+Npb1 d1 n3 vdd vdd pmos_slvt l=20n nfin=2
+Nna1 d1 n2 vss vss nmos_rvt l=20n nfin=1
+Nnb1 d1 n3 vss vss nmos_rvt l=20n nfin=1
+Npa2 d2 n4 vdd vdd pmos_slvt l=20n nfin=2
+Npb2 d2 n5 vdd vdd pmos_slvt l=20n nfin=2
+Nna2 d2 n4 vss vss nmos_rvt l=20n nfin=1
+Nnb2 d2 n5 vss vss nmos_rvt l=20n nfin=1
+Npa3 d3 n6 vdd vdd pmos_slvt l=20n nfin=2
+Npb3 d3 n7 vdd vdd pmos_slvt l=20n nfin=2
+Nna3 d3 n6 vss vss nmos_rvt l=20n nfin=1
+Nnb3 d3 n7 vss vss nmos_rvt l=20n nfin=1
+
+* common mode of each pair
+* 200 kohm across a pair takes about 1 % off the swing. The capacitors pass the strike's fast edge
+* past the gate load on m, and their 0.4 fF slows the ring by about as much as the resistors speed it.
+Ra0 n0 m0 {100k*rscale} ; 100 kohm: light differential load on the ring
+Rb0 n1 m0 {100k*rscale}
+Ca0 n0 m0 {0.4f*cscale} ; 0.4 fF: most of a 40 ps strike edge reaches m at once
+Cb0 n1 m0 {0.4f*cscale}
+Ra1 n2 m1 {100k*rscale}
+Rb1 n3 m1 {100k*rscale}
+Ca1 n2 m1 {0.4f*cscale}
+Cb1 n3 m1 {0.4f*cscale}
+Ra2 n4 m2 {100k*rscale}
+Rb2 n5 m2 {100k*rscale}
+Ca2 n4 m2 {0.4f*cscale}
+Cb2 n5 m2 {0.4f*cscale}
+Ra3 n6 m3 {100k*rscale}
+Rb3 n7 m3 {100k*rscale}
+Ca3 n6 m3 {0.4f*cscale}
+Cb3 n7 m3 {0.4f*cscale}
+
+* ring mean, lifted towards vdd
+* The four pairs' ripple at twice the ring frequency is a quarter period apart and cancels here. The
+* lift is the divider's share of vdd - mref, about 35 mV, so the threshold follows the swing.
+Rc0 m0 mref {1meg*rscale} ; 1 Mohm: the mean loads each pair's m by 5 %
+Rc1 m1 mref {1meg*rscale}
+Rc2 m2 mref {1meg*rscale}
+Rc3 m3 mref {1meg*rscale}
+Rup vdd mref {1.3meg*rscale} ; 1.3 Mohm: mref about 35 mV above the mean, 25 mV over the clean maximum of m
+Cref mref vss {0.5f*cscale} ; 0.5 fF: a strike on one pair lifts mref by only 3 mV
+
+* common mode against mref
+* The comparator trips about 8 mV below mref, where c crosses the inverter's threshold.
+Nr pr mref vss vss nmos_lvt l=40n nfin=2 ; 40 nm: output resistance for a gain near 4 at c
+Npd pr pr vdd vdd pmos_slvt l=20n nfin=4 ; 4 fins: pr near 0.35 V, below the inverter's threshold
+Nk0 c0 m0 vss vss nmos_lvt l=40n nfin=2 ; equal to Nr
+Npk0 c0 pr vdd vdd pmos_slvt l=20n nfin=4 ; equal to Npd
+Nk1 c1 m1 vss vss nmos_lvt l=40n nfin=2
+Npk1 c1 pr vdd vdd pmos_slvt l=20n nfin=4
+Nk2 c2 m2 vss vss nmos_lvt l=40n nfin=2
+Npk2 c2 pr vdd vdd pmos_slvt l=20n nfin=4
+Nk3 c3 m3 vss vss nmos_lvt l=40n nfin=2
+Npk3 c3 pr vdd vdd pmos_slvt l=20n nfin=4
+Nxp0 x0 c0 vdd vdd pmos_lvt l=20n nfin=2 ; 2 lvt against 2 rvt: threshold 0.37-0.39 V, between pr and the clean c of 0.48 V
+Nxn0 x0 c0 vss vss nmos_rvt l=20n nfin=2
+Nxp1 x1 c1 vdd vdd pmos_lvt l=20n nfin=2
+Nxn1 x1 c1 vss vss nmos_rvt l=20n nfin=2
+Nxp2 x2 c2 vdd vdd pmos_lvt l=20n nfin=2
+Nxn2 x2 c2 vss vss nmos_rvt l=20n nfin=2
+Nxp3 x3 c3 vdd vdd pmos_lvt l=20n nfin=2
+Nxn3 x3 c3 vss vss nmos_rvt l=20n nfin=2
+
+* pair quiet: nor of both flags
+Nep0 f0 d0 vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: light load on the ratioed node
+Neq0 e0 x0 f0 vdd pmos_lvt l=20n nfin=1
+Nen0 e0 d0 vss vss nmos_rvt l=20n nfin=1
+Neo0 e0 x0 vss vss nmos_lvt l=20n nfin=2 ; 2 fins: the late comparator path pulls e down fast
+Nep1 f1 d1 vdd vdd pmos_lvt l=20n nfin=1
+Neq1 e1 x1 f1 vdd pmos_lvt l=20n nfin=1
+Nen1 e1 d1 vss vss nmos_rvt l=20n nfin=1
+Neo1 e1 x1 vss vss nmos_lvt l=20n nfin=2
+Nep2 f2 d2 vdd vdd pmos_lvt l=20n nfin=1
+Neq2 e2 x2 f2 vdd pmos_lvt l=20n nfin=1
+Nen2 e2 d2 vss vss nmos_rvt l=20n nfin=1
+Neo2 e2 x2 vss vss nmos_lvt l=20n nfin=2
+Nep3 f3 d3 vdd vdd pmos_lvt l=20n nfin=1
+Neq3 e3 x3 f3 vdd pmos_lvt l=20n nfin=1
+Nen3 e3 d3 vss vss nmos_rvt l=20n nfin=1
+Neo3 e3 x3 vss vss nmos_lvt l=20n nfin=2
+
+* any pair disturbed: nand4
 Ngp0 trip e0 vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: any one of four pulls trip high
-Ngp1 trip e1 vdd vdd pmos_lvt l=20n nfin=1 ; as Ngp0
-Ngp2 trip e2 vdd vdd pmos_lvt l=20n nfin=1 ; as Ngp0
-Ngp3 trip e3 vdd vdd pmos_lvt l=20n nfin=1 ; as Ngp0
+Ngp1 trip e1 vdd vdd pmos_lvt l=20n nfin=1
+Ngp2 trip e2 vdd vdd pmos_lvt l=20n nfin=1
+Ngp3 trip e3 vdd vdd pmos_lvt l=20n nfin=1
 Ngn0 trip e0 s0 vss nmos_lvt l=20n nfin=2 ; 2 fins: four in series must still pull trip low
-Ngn1 s0 e1 s1 vss nmos_lvt l=20n nfin=2 ; as Ngn0
-Ngn2 s1 e2 s2 vss nmos_lvt l=20n nfin=2 ; as Ngn0
-Ngn3 s2 e3 vss vss nmos_lvt l=20n nfin=2 ; as Ngn0
+Ngn1 s0 e1 s1 vss nmos_lvt l=20n nfin=2
+Ngn2 s1 e2 s2 vss nmos_lvt l=20n nfin=2
+Ngn3 s2 e3 vss vss nmos_lvt l=20n nfin=2
 
 * wire load
 Cw_d0 d0 vss {cwire*wire_scale}
 Cw_d1 d1 vss {cwire*wire_scale}
 Cw_d2 d2 vss {cwire*wire_scale}
 Cw_d3 d3 vss {cwire*wire_scale}
+Cw_m0 m0 vss {cwire*wire_scale}
+Cw_m1 m1 vss {cwire*wire_scale}
+Cw_m2 m2 vss {cwire*wire_scale}
+Cw_m3 m3 vss {cwire*wire_scale}
+Cw_mref mref vss {cwire*wire_scale}
+Cw_pr pr vss {cwire*wire_scale}
+Cw_c0 c0 vss {cwire*wire_scale}
+Cw_c1 c1 vss {cwire*wire_scale}
+Cw_c2 c2 vss {cwire*wire_scale}
+Cw_c3 c3 vss {cwire*wire_scale}
+Cw_x0 x0 vss {cwire*wire_scale}
+Cw_x1 x1 vss {cwire*wire_scale}
+Cw_x2 x2 vss {cwire*wire_scale}
+Cw_x3 x3 vss {cwire*wire_scale}
+Cw_f0 f0 vss {cwire*wire_scale}
+Cw_f1 f1 vss {cwire*wire_scale}
+Cw_f2 f2 vss {cwire*wire_scale}
+Cw_f3 f3 vss {cwire*wire_scale}
 Cw_e0 e0 vss {cwire*wire_scale}
 Cw_e1 e1 vss {cwire*wire_scale}
 Cw_e2 e2 vss {cwire*wire_scale}
