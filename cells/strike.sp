@@ -78,22 +78,20 @@ Nxn2 x2 c2 vss vss nmos_rvt l=20n nfin=2
 Nxp3 x3 c3 vdd vdd pmos_lvt l=20n nfin=2
 Nxn3 x3 c3 vss vss nmos_rvt l=20n nfin=2
 
-* pair quiet: nor of both flags
-Nep0 f0 d0 vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: light load on the ratioed node
-Neq0 e0 x0 f0 vdd pmos_lvt l=20n nfin=1
-Nen0 e0 d0 vss vss nmos_rvt l=20n nfin=1
-Neo0 e0 x0 vss vss nmos_lvt l=20n nfin=2 ; 2 fins: the late comparator path pulls e down fast
-Nep1 f1 d1 vdd vdd pmos_lvt l=20n nfin=1
-Neq1 e1 x1 f1 vdd pmos_lvt l=20n nfin=1
-Nen1 e1 d1 vss vss nmos_rvt l=20n nfin=1
+* pair quiet
+* The comparator pulls e down against the inverter's pmos rather than through a nor, because a
+* series pmos and its drain load on e lost a pull-down strike at the null at fast.
+Nep0 e0 d0 vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin: light load on the ratioed node
+Nen0 e0 d0 vss vss nmos_lvt l=20n nfin=1 ; lvt: d trips e near 0.30 V, above the clean 0.16 V, for short pull-down pulses at fast
+Neo0 e0 x0 vss vss nmos_lvt l=20n nfin=2 ; 2 lvt fins against 1 rvt fin: e near 0.15 V while x is high
+Nep1 e1 d1 vdd vdd pmos_rvt l=20n nfin=1
+Nen1 e1 d1 vss vss nmos_lvt l=20n nfin=1
 Neo1 e1 x1 vss vss nmos_lvt l=20n nfin=2
-Nep2 f2 d2 vdd vdd pmos_lvt l=20n nfin=1
-Neq2 e2 x2 f2 vdd pmos_lvt l=20n nfin=1
-Nen2 e2 d2 vss vss nmos_rvt l=20n nfin=1
+Nep2 e2 d2 vdd vdd pmos_rvt l=20n nfin=1
+Nen2 e2 d2 vss vss nmos_lvt l=20n nfin=1
 Neo2 e2 x2 vss vss nmos_lvt l=20n nfin=2
-Nep3 f3 d3 vdd vdd pmos_lvt l=20n nfin=1
-Neq3 e3 x3 f3 vdd pmos_lvt l=20n nfin=1
-Nen3 e3 d3 vss vss nmos_rvt l=20n nfin=1
+Nep3 e3 d3 vdd vdd pmos_rvt l=20n nfin=1
+Nen3 e3 d3 vss vss nmos_lvt l=20n nfin=1
 Neo3 e3 x3 vss vss nmos_lvt l=20n nfin=2
 
 * any pair disturbed: nand4
@@ -125,10 +123,6 @@ Cw_x0 x0 vss {cwire*wire_scale}
 Cw_x1 x1 vss {cwire*wire_scale}
 Cw_x2 x2 vss {cwire*wire_scale}
 Cw_x3 x3 vss {cwire*wire_scale}
-Cw_f0 f0 vss {cwire*wire_scale}
-Cw_f1 f1 vss {cwire*wire_scale}
-Cw_f2 f2 vss {cwire*wire_scale}
-Cw_f3 f3 vss {cwire*wire_scale}
 Cw_e0 e0 vss {cwire*wire_scale}
 Cw_e1 e1 vss {cwire*wire_scale}
 Cw_e2 e2 vss {cwire*wire_scale}
