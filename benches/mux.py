@@ -10,7 +10,7 @@ from isetwin.measure import crossings, half_periods, read_table
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
 COLUMNS = ["v(clk_out)", "v(clk_a)", "v(clk_b)", "v(sel)", "v(pol)", "v(hold_a)", "v(hold_b)", "v(freeze)",
-           "v(clk_ctrl)"]
+           "v(clk_ctrl)", "v(mute_a)", "v(mute_b)"]
 NAMES = ["tclk", "tslip", "tdiv", "tfirst", "ttrip", "trips", "tsecond", "tdisarm", "tthaw", "trelease", "tstop"]
 SETTLE = 0.5e-9
 MARGIN = 50e-12
@@ -73,26 +73,39 @@ def measure(table, timing):
     rail = table["v(clk_a)"].max()
     half = rail / 2
 
-    # every half-period of the tile clock once the selection has settled
+    # A handover away from a muted loop holds the output from the flag until the new loop's edge.
+    # That held half-period is the fault's own and is left out, as in the switchover bench.
+    moves = crossings(t, table["v(sel)"], half, "both")
+    to_b = level(table, "v(sel)", moves + MARGIN, rail)
+    muted = np.where(to_b, level(table, "v(mute_a)", moves, rail), level(table, "v(mute_b)", moves, rail))
+
+    # every other half-period of the tile clock once the selection has settled
     edges = crossings(t, table["v(clk_out)"], half, "both")
     spans = half_periods(t, table["v(clk_out)"], half)
-    judged = spans[edges[:-1] >= timing["tfirst"] - SETTLE]
+    held = np.searchsorted(edges, moves[muted]) - 1
+    held = held[(held >= 0) & (held < spans.size)]
+    own = np.zeros(spans.size, dtype=bool)
+    own[held] = True
+    settled = edges[:-1] >= timing["tfirst"] - SETTLE
+    judged = spans[settled & ~own]
     if judged.size < 10:
         raise ValueError(f"{judged.size} output half-periods after start-up")
 
     # handovers of the sweep, each with its direction, polarity before and phase of B
     sweep_end = timing["tfirst"] + timing["trips"] * timing["ttrip"]
-    moves = crossings(t, table["v(sel)"], half, "both")
-    sweep = moves[(moves > timing["tfirst"]) & (moves < sweep_end)]
+    in_sweep = (moves > timing["tfirst"]) & (moves < sweep_end)
+    sweep = moves[in_sweep]
     expected = 2 * int(round(timing["trips"]))
     if sweep.size != expected:
         raise ValueError(f"{sweep.size} handovers in the sweep, {expected} expected")
-    to_b = level(table, "v(sel)", sweep + MARGIN, rail)
+    muted_sweep = muted[in_sweep]
+    live = ~muted_sweep
+    to_b = to_b[in_sweep]
     pol_before = level(table, "v(pol)", sweep - MARGIN, rail)
     phases = offsets(table, sweep, period, rail)
     kinds = {}
     for direction, target in (("to B", True), ("to A", False)):
-        chosen = to_b == target
+        chosen = live & (to_b == target)
         gap = largest_gap(phases[chosen], period) if np.any(chosen) else period
         if gap > period / 8:
             raise ValueError(f"handovers {direction} leave {gap * 1e12:.0f} ps of the period unswept")
@@ -101,11 +114,14 @@ def measure(table, timing):
             kinds[f"{direction} from pol = {int(pol)}"] = count
             if count == 0:
                 raise ValueError(f"no handover {direction} from pol = {int(pol)}")
+        kinds[f"{direction} muted"] = int(np.sum(muted_sweep & (to_b == target)))
 
     # second fault, a change of arm under the freeze, thaw and one release
     second = timing["tsecond"] + 1e-9
     frozen = moves[(moves > second) & (moves < timing["tthaw"])]
+    flagged = 2 * int(timing["trips"] // 4)
     checks = {
+        "every trip with clock flags muted": int(np.sum(muted_sweep)) == flagged,
         "sel on B after the second fault": level(table, "v(sel)", timing["tdisarm"] - MARGIN, rail),
         "freeze set by the second fault": level(table, "v(freeze)", timing["tdisarm"] - MARGIN, rail),
         "hold_a set by the second fault": level(table, "v(hold_a)", timing["tdisarm"] - MARGIN, rail),
@@ -125,6 +141,7 @@ def measure(table, timing):
     return {
         "half_min_pct": 100 * judged.min() / period,
         "half_max_pct": 100 * judged.max() / period,
+        "held_max_pct": 100 * spans[own].max() / period if own.any() else 0.0,
         "div_half_min_pct": 100 * ctrl.min() / timing["tdiv"],
         "handovers": sweep.size,
         "kinds": kinds,
@@ -144,6 +161,7 @@ def main():
         print(f"# {name}: {'no' if name in failed else 'yes'}")
     print(f"half_min_pct = {result['half_min_pct']:.1f}")
     print(f"half_max_pct = {result['half_max_pct']:.1f}")
+    print(f"held_max_pct = {result['held_max_pct']:.1f}")
     print(f"div_half_min_pct = {result['div_half_min_pct']:.1f}")
     print(f"handovers = {result['handovers']}")
     if failed:

@@ -22,17 +22,22 @@ Xida 0 vdd das div_a INVx2_ASAP7_75t_R
 Xidb 0 vdd dbs div_b INVx2_ASAP7_75t_R
 
 * fault flags: A and then B for every round trip, then the second-fault case
-* The flags reach the selector through 1 kohm. The second fault (B after A) comes from a step in
-* series with each pulse train.
-Vfa1 fa1 0 PULSE(0 {vdd} {tfirst} 20p 20p {twidth} {ttrip} {trips})
+* Every round trip raises the pump flags. Every fourth one raises the clock flags with them, which
+* mutes the old loop, so the sweep covers handovers from a live clock and from a held output. A
+* clock flag stays up until just before the other loop's fault, because the mute must last until
+* the handover, as the sticky flag of the loop does. The flags reach the selector through 1 kohm. The second fault (B after A) comes from a step on the
+* clock flags.
+Vua1 uas 0 PULSE(0 {vdd} {tfirst} 20p 20p {twidth} {ttrip} {trips})
+Vub1 ubs 0 PULSE(0 {vdd} {tfirst+ttrip/2} 20p 20p {twidth} {ttrip} {trips})
+Vfa1 fa1 0 PULSE(0 {vdd} {tfirst+3*ttrip} 20p 20p {ttrip/2-100p} {4*ttrip} {floor(trips/4)})
 Vfa2 fas fa1 PWL(0 0 {tsecond} 0 {tsecond+20p} {vdd} {tdisarm-0.5n} {vdd} {tdisarm-0.5n+20p} 0)
-Vfb1 fb1 0 PULSE(0 {vdd} {tfirst+ttrip/2} 20p 20p {twidth} {ttrip} {trips})
+Vfb1 fb1 0 PULSE(0 {vdd} {tfirst+3*ttrip+ttrip/2} 20p 20p {ttrip/2-100p} {4*ttrip} {floor(trips/4)})
 Vfb2 fbs fb1 PWL(0 0 {tsecond+1n} 0 {tsecond+1n+20p} {vdd})
 Rckfa fas ckf_a 1k
 Rckfb fbs ckf_b 1k
-Rupwa upw_a 0 1k
+Rupwa uas upw_a 1k
 Rdnwa dnw_a 0 1k
-Rupwb upw_b 0 1k
+Rupwb ubs upw_b 1k
 Rdnwb dnw_b 0 1k
 
 * controls from the logic
@@ -53,8 +58,8 @@ Vdd vdd 0 {vdd}
 
 * blocks as wired in isetwin
 Xsel ckf_a upw_a dnw_a arm_a ckf_b upw_b dnw_b arm_b clk_a clk_b release_a release_b thaw sel pol hold_a hold_b
-+ freeze vdd 0 selector
-Xmux clk_a clkb_a clk_b clkb_b sel pol tile vdd 0 clkmux
++ freeze mute_a mute_b vdd 0 selector
+Xmux clk_a clkb_a clk_b clkb_b sel pol mute_a mute_b tile vdd 0 clkmux
 Xdivmux div_a div_b sel clk_ctrl vdd 0 divmux
 
 * tile buffer into 50 fF, and the logic's clock and status pins
@@ -76,6 +81,6 @@ set wr_singlescale
 run
 rusage time
 wrdata mux.txt v(clk_out) v(clk_a) v(clk_b) v(sel) v(pol) v(hold_a) v(hold_b) v(freeze) v(clk_ctrl)
-+ v(ckf_a) v(ckf_b)
++ v(mute_a) v(mute_b) v(ckf_a) v(ckf_b)
 .endc
 .end

@@ -277,7 +277,7 @@ def ring_deck(corner, name, band, vctrl, stop, bias):
         "+ restart_a arm_a hold_a clr_a clk clkb div upw dnw ckf vdd 0 loop",
         "",
         "* loads of the IP on the clocks and the divided clock",
-        "Xmux clk clkb 0 0 0 0 tile vdd 0 clkmux",
+        "Xmux clk clkb 0 0 0 0 0 0 tile vdd 0 clkmux",
         "Xout tile clk_out vdd 0 outbuf",
         "Cload clk_out 0 50f",
         "Xdivmux div 0 0 clk_ctrl vdd 0 divmux",

@@ -1,11 +1,13 @@
 * clkmux: 4:1 clock mux behind copies of the selector's retiming delay
-.subckt clkmux a an b bn sel pol out vdd vss
+.subckt clkmux a an b bn sel pol mute_a mute_b out vdd vss
 
-* matched delay of each clock input
-Xda a a_d vdd vss clkmux_match
-Xdan an an_d vdd vss clkmux_match
-Xdb b b_d vdd vss clkmux_match
-Xdbn bn bn_d vdd vss clkmux_match
+* matched delay of each clock input, held while its loop is muted
+Xmutean mute_a mute_an vdd vss clkmux_inv
+Xmutebn mute_b mute_bn vdd vss clkmux_inv
+Xda a a_d mute_a mute_an vdd vss clkmux_match
+Xdan an an_d mute_a mute_an vdd vss clkmux_match
+Xdb b b_d mute_b mute_bn vdd vss clkmux_match
+Xdbn bn bn_d mute_b mute_bn vdd vss clkmux_match
 
 * decode rails
 * The true rails pass an always-on pass gate that matches the complement's inverter. With sel and
@@ -40,6 +42,8 @@ Nno out mix vss vss nmos_lvt l=20n nfin=3
 Npk mix out vdd vdd pmos_rvt l=40n nfin=1 ; weak keeper
 Nnk mix out vss vss nmos_rvt l=40n nfin=1 ; weak keeper
 
+Cw_mute_an mute_an vss {cwire*wire_scale}
+Cw_mute_bn mute_bn vss {cwire*wire_scale}
 Cw_a_d a_d vss {cwire*wire_scale}
 Cw_an_d an_d vss {cwire*wire_scale}
 Cw_b_d b_d vss {cwire*wire_scale}
@@ -63,17 +67,21 @@ Cw_out out vss {cwire*wire_scale}
 * copy of the selector's delay from the sampled instant to this mux's decode
 * The path runs from the other clock's sample point (inverter, short stage, inverter) on through
 * the resolve stage, the flop's slave gate and output, the output gate and buffers, the decode
-* rail's pass gate and one decode gate. The resolve stage is 70 kohm against the selector's
+* rail's pass gate and one decode gate. The resolve stage is 68 kohm against the selector's
 * 40 kohm and two more inverters follow the buffers. They stand for the loads on the update pulse
 * and on sel. The switch then lands between the healthy clock's edge and the sampled instant,
 * where an early switch is harmless and a late one would let an edge of the old clock through.
 * The pass gate sits between buffers, because in front of the decode gate its slow edge moved
 * the tile clock's duty by 2.5 ps at slow.
-.subckt clkmux_match in out vdd vss
+* The same pass gate turns off while the loop is muted, and a clocked keeper then holds zr, so the
+* tile keeps its level until the healthy loop takes over. We hold late in the path so that the
+* flag has the most time to get ahead of the struck clock's first moved edge. The keeper's load
+* took 2 kohm off the resolve stage to keep the switch where it was.
+.subckt clkmux_match in out mute mute_n vdd vss
 Xc0 in c0 vdd vss clkmux_inv
 Xs1 c0 c1 vdd vss clkmux_stage r=20k
 Xf c1 f vdd vss clkmux_inv
-Xs2 f s2 vdd vss clkmux_stage r=70k
+Xs2 f s2 vdd vss clkmux_stage r=68k
 Nnt1 s2 vdd lt vss nmos_lvt l=20n nfin=2 ; slave gate, always on
 Npt1 s2 vss lt vdd pmos_lvt l=20n nfin=2
 Xq lt q vdd vss clkmux_inv
@@ -81,8 +89,13 @@ Nnt2 q vdd x vss nmos_lvt l=20n nfin=1 ; output gate, always on
 Npt2 q vss x vdd pmos_lvt l=20n nfin=1
 Xb1 x y vdd vss clkmux_inv
 Xb2 y z vdd vss clkmux_inv
-Xrail z zr vdd vss clkmux_pass
+Nnr z mute_n zr vss nmos_lvt l=20n nfin=2 ; 2+2 fins: as the decode rail's pass gate
+Npr z mute zr vdd pmos_lvt l=20n nfin=2
 Xb3 zr v vdd vss clkmux_inv
+Npk1 kp v vdd vdd pmos_rvt l=20n nfin=1 ; keeper, on only while muted
+Npk2 zr mute_n kp vdd pmos_rvt l=20n nfin=1
+Nnk2 zr mute kn vss nmos_rvt l=20n nfin=1
+Nnk1 kn v vss vss nmos_rvt l=20n nfin=1
 Xb4 v w vdd vss clkmux_inv
 Xdec w vss out vdd vss clkmux_nor2
 Cw_c0 c0 vss {cwire*wire_scale}
@@ -97,6 +110,8 @@ Cw_z z vss {cwire*wire_scale}
 Cw_v v vss {cwire*wire_scale}
 Cw_w w vss {cwire*wire_scale}
 Cw_zr zr vss {cwire*wire_scale}
+Cw_kp kp vss {cwire*wire_scale}
+Cw_kn kn vss {cwire*wire_scale}
 .ends clkmux_match
 
 * gates of the mux

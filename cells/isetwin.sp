@@ -12,8 +12,8 @@ Xb ref_b band_b0 band_b1 band_b2 band_b3 n_b0 n_b1 icp_b0 icp_b1 icp_b2 icp_b3 p
 + clk_b clkb_b div_b upw_b dnw_b ckf_b vdd vss loop
 
 Xsel ckf_a upw_a dnw_a arm_a ckf_b upw_b dnw_b arm_b clk_a clk_b release_a release_b thaw
-+ sel pol hold_a hold_b freeze vdd vss selector
-Xmux clk_a clkb_a clk_b clkb_b sel pol tile vdd vss clkmux
++ sel pol hold_a hold_b freeze mute_a mute_b vdd vss selector
+Xmux clk_a clkb_a clk_b clkb_b sel pol mute_a mute_b tile vdd vss clkmux
 Xout tile clk_out vdd vss outbuf
 Xdivmux div_a div_b sel clk_ctrl vdd vss divmux
 

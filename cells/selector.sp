@@ -1,6 +1,6 @@
 * selector: fault coincidence, request latch, holds and freeze, handover retimed on both edges of the healthy clock
 .subckt selector ckf_a upw_a dnw_a arm_a ckf_b upw_b dnw_b arm_b clk_a clk_b release_a release_b thaw
-+ sel pol hold_a hold_b freeze vdd vss
++ sel pol hold_a hold_b freeze mute_a mute_b vdd vss
 
 * faults of armed loops
 Xarman arm_a arm_an vdd vss selector_inv
@@ -17,6 +17,17 @@ Xwinb fault_b late_b late_bn vdd vss selector_window
 * other loop armed and healthy
 Xoka arm_an fault_a ok_a vdd vss selector_nor2
 Xokb arm_bn fault_b ok_b vdd vss selector_nor2
+
+* mutes, a loop's clock flag while the other loop can take over
+* A strike moves the struck ring's next edges at once, and the first of them reaches the tile
+* before the handover. The mute holds that loop's input in clkmux from the flag on, so the tile
+* keeps its level until the healthy loop's retimed edge. It uses the clock flag and not the pump
+* flags, because a flipped PFD flop or a wide pump pulse leaves the clock itself clean. The freeze
+* clears it, because a frozen selection cannot hand over and the tile would lose its clock.
+Xmutean ckf_a ok_b freeze_n mute_an vdd vss selector_nand3
+Xmuteap mute_an mute_a vdd vss selector_inv
+Xmutebn ckf_b ok_a freeze_n mute_bn vdd vss selector_nand3
+Xmutebp mute_bn mute_b vdd vss selector_inv
 
 * request latch, req high points at loop B
 * Every set term is gated by the freeze, the lone-armed-loop terms included, so a change of arm
@@ -81,6 +92,10 @@ Cw_late_b late_b vss {cwire*wire_scale}
 Cw_late_bn late_bn vss {cwire*wire_scale}
 Cw_ok_a ok_a vss {cwire*wire_scale}
 Cw_ok_b ok_b vss {cwire*wire_scale}
+Cw_mute_an mute_an vss {cwire*wire_scale}
+Cw_mute_a mute_a vss {cwire*wire_scale}
+Cw_mute_bn mute_bn vss {cwire*wire_scale}
+Cw_mute_b mute_b vss {cwire*wire_scale}
 Cw_to_b_n to_b_n vss {cwire*wire_scale}
 Cw_only_b_n only_b_n vss {cwire*wire_scale}
 Cw_set_b set_b vss {cwire*wire_scale}

@@ -12,16 +12,18 @@ DECK = Path(__file__).resolve().parents[1] / "benches" / "mux.sp"
 VDD = 0.7
 STEP = 1e-12
 SAMPLE = 10e-12
-TRIPS = 10
-SLIP = 4.1e-12
+TRIPS = 18
+SLIP = 2.4e-12
 WAIT = 150e-12
+MOVE_AHEAD = 5e-12
 
 
 def small_deck():
-    """The bench deck with ten round trips and B slipping 4.1 ps a period, so 25 ps a trip."""
+    """The bench deck with 18 round trips and B slipping 2.4 ps a period, so 14.6 ps a trip.
+    Every fourth trip is muted and the live ones must still leave no gap over T/8."""
     text = DECK.read_text()
     text = re.sub(r"trips=\d+", f"trips={TRIPS}", text)
-    return re.sub(r"tslip=\S+", "tslip=4.1p", text)
+    return re.sub(r"tslip=\S+", "tslip=2.4p", text)
 
 
 TIMING = mux.deck_timing(small_deck())
@@ -42,8 +44,9 @@ class Selector:
         self.sel = np.zeros(t.size, dtype=bool)
         self.pol = np.zeros(t.size, dtype=bool)
         self.out = self.clocks["a"].copy()
+        self.mutes = {"a": np.zeros(t.size, dtype=bool), "b": np.zeros(t.size, dtype=bool)}
 
-    def request(self, time, target):
+    def request(self, time, target, muted=False):
         t = self.t
         new, old = ("b", "a") if target else ("a", "b")
         current = self.sel[np.searchsorted(t, time)]
@@ -54,23 +57,31 @@ class Selector:
         at = np.searchsorted(t, t[after] + SAMPLE)
         pol_old = self.pol[at]
         pol_new = level[at] ^ self.clocks[old][at] ^ pol_old
-        self.sel[at:] = target
-        self.pol[at:] = pol_new
+        # sel moves a little ahead of the output, as through the mux and the buffer
+        ahead = int(round(MOVE_AHEAD / STEP))
+        self.sel[at - ahead:] = target
+        self.pol[at - ahead:] = pol_new
+        if muted:
+            start = np.searchsorted(t, time)
+            self.mutes[old][start:at] = True
+            self.out[start:at] = self.out[start]
         self.out[at:] = level[at:] ^ pol_new
 
 
-def synthetic(pol_stuck=False, moved_under_freeze=False, sel_stuck=False):
+def synthetic(pol_stuck=False, moved_under_freeze=False, sel_stuck=False, mute_lost=False):
+    """Every fourth trip, the second fault and the thaw hold the output from the request on."""
     timing = TIMING
     t = np.arange(0, timing["tstop"] + STEP / 2, STEP)
     selector = Selector(t)
     for trip in range(TRIPS):
         start = timing["tfirst"] + trip * timing["ttrip"]
-        selector.request(start + WAIT, True)
-        selector.request(start + timing["ttrip"] / 2 + WAIT, False)
-    selector.request(timing["tsecond"] + WAIT, True)
+        muted = trip % 4 == 3
+        selector.request(start + WAIT, True, muted)
+        selector.request(start + timing["ttrip"] / 2 + WAIT, False, muted and not mute_lost)
+    selector.request(timing["tsecond"] + WAIT, True, True)
     if moved_under_freeze:
         selector.request(timing["tdisarm"] + WAIT, False)
-    selector.request(timing["tthaw"] + WAIT, False)
+    selector.request(timing["tthaw"] + WAIT, False, True)
 
     second = t > timing["tsecond"] + 1.1e-9
     columns = {
@@ -84,6 +95,8 @@ def synthetic(pol_stuck=False, moved_under_freeze=False, sel_stuck=False):
         "v(hold_b)": second,
         "v(freeze)": second & (t < timing["tthaw"] + 50e-12),
         "v(clk_ctrl)": clock(t, timing["tdiv"], 0.3e-9),
+        "v(mute_a)": selector.mutes["a"],
+        "v(mute_b)": selector.mutes["b"],
     }
     return {name: VDD * np.asarray(column, dtype=float) if name != "time" else column
             for name, column in columns.items()}
@@ -115,20 +128,47 @@ def nominal():
 def test_deck_timing_reads_expressions():
     assert TIMING["tsecond"] == pytest.approx(1.5e-9 + TRIPS * 1525e-12 + 1e-9)
     assert TIMING["tstop"] == pytest.approx(TIMING["tsecond"] + 7e-9)
-    assert TIMING["tslip"] == pytest.approx(4.1e-12)
+    assert TIMING["tslip"] == pytest.approx(2.4e-12)
+
+
+def held_spans(table):
+    """Half-periods that hold across a muted handover, by the columns of the table."""
+    edges = output_edges(table)
+    t = table["time"]
+    held = (table["v(mute_a)"] > 0) | (table["v(mute_b)"] > 0)
+    starts = np.flatnonzero(held[1:] & ~held[:-1]) + 1
+    return np.array([np.searchsorted(edges, t[start]) - 1 for start in starts])
 
 
 def test_nominal_figures(tmp_path, monkeypatch, capsys, nominal):
     edges = output_edges(nominal)
-    spans = np.diff(edges)[edges[:-1] >= TIMING["tfirst"] - mux.SETTLE]
+    spans = np.diff(edges)
+    held = held_spans(nominal)
+    keep = np.ones(spans.size, dtype=bool)
+    keep[held] = False
+    judged = spans[keep & (edges[:-1] >= TIMING["tfirst"] - mux.SETTLE)]
     figures = figures_of(tmp_path, nominal, monkeypatch, capsys)
-    assert figures["half_min_pct"] == pytest.approx(100 * spans.min() / PERIOD, abs=0.1)
-    assert figures["half_max_pct"] == pytest.approx(100 * spans.max() / PERIOD, abs=0.1)
+    assert figures["half_min_pct"] == pytest.approx(100 * judged.min() / PERIOD, abs=0.1)
+    assert figures["half_max_pct"] == pytest.approx(100 * judged.max() / PERIOD, abs=0.1)
+    assert figures["held_max_pct"] == pytest.approx(100 * spans[held].max() / PERIOD, abs=0.1)
     # the rule keeps every half-period across a handover between T/2 and T, less the sample delay
     assert 100 * (PERIOD / 2 - SAMPLE) / PERIOD - 0.5 < figures["half_min_pct"] < 50
     assert 50 < figures["half_max_pct"] < 100 * (PERIOD + SLIP - SAMPLE) / PERIOD + 0.5
     assert figures["handovers"] == 2 * TRIPS
     assert figures["div_half_min_pct"] == pytest.approx(50, abs=0.1)
+
+
+def test_held_half_period_left_out(tmp_path, monkeypatch, capsys, nominal):
+    # the output held through a muted handover for about three periods
+    table = {name: column.copy() for name, column in nominal.items()}
+    t = table["time"]
+    start = np.flatnonzero(table["v(mute_a)"] > 0)[0]
+    move = np.flatnonzero((t > t[start]) & (table["v(sel)"] > 0))[0]
+    end = np.searchsorted(t, t[move] + 600e-12)
+    table["v(clk_out)"][start:end] = table["v(clk_out)"][start]
+    figures = figures_of(tmp_path, table, monkeypatch, capsys)
+    assert figures["held_max_pct"] > 240
+    assert figures["half_max_pct"] < 100
 
 
 def rises_after(table, when):
@@ -141,7 +181,7 @@ def rises_after(table, when):
 def test_shortest_half_period_either_order(tmp_path, monkeypatch, capsys, nominal, widths):
     table = {name: column.copy() for name, column in nominal.items()}
     t = table["time"]
-    for when, width in zip((5e-9, 12e-9), widths):
+    for when, width in zip((5e-9, 9.5e-9), widths):
         rises, falls = rises_after(table, when)
         fall = falls[falls > rises[0]][0]
         table["v(clk_out)"][(t > rises[0] + width) & (t < fall + STEP)] = 0
@@ -149,7 +189,7 @@ def test_shortest_half_period_either_order(tmp_path, monkeypatch, capsys, nomina
     assert figures["half_min_pct"] == pytest.approx(24, abs=0.1)
 
 
-@pytest.mark.parametrize("times", [(5e-9, 12e-9), (12e-9, 5e-9)])
+@pytest.mark.parametrize("times", [(5e-9, 9.5e-9), (9.5e-9, 5e-9)])
 def test_longest_half_period_either_order(tmp_path, monkeypatch, capsys, nominal, times):
     # high held through two low halves at one time and through one at the other
     table = {name: column.copy() for name, column in nominal.items()}
@@ -166,6 +206,11 @@ def test_longest_half_period_either_order(tmp_path, monkeypatch, capsys, nominal
 
 
 # broken runs and failed cases
+
+def test_muted_trip_without_mute_fails(tmp_path, monkeypatch, capsys):
+    with pytest.raises(SystemExit, match="every trip with clock flags muted"):
+        figures_of(tmp_path, synthetic(mute_lost=True), monkeypatch, capsys)
+
 
 def test_no_handover_fails(tmp_path, monkeypatch, capsys):
     with pytest.raises(ValueError, match="0 handovers"):
