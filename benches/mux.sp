@@ -54,7 +54,7 @@ Rarmb armbs arm_b 1k
 Rrela relas release_a 1k
 Rrelb rels release_b 1k
 Rthaw thaws thaw 1k
-Vdd vdd 0 {vdd}
+Vdd vdd 0 PWL(0 0 20p {vdd})
 
 * blocks as wired in isetwin
 Xsel ckf_a upw_a dnw_a arm_a ckf_b upw_b dnw_b arm_b clk_a clk_b release_a release_b thaw sel pol hold_a hold_b
@@ -69,7 +69,9 @@ Xctrl 0 vdd clk_ctrl ctrl_n INVx2_ASAP7_75t_R
 Xlsel 0 vdd sel sel_pin INVx2_ASAP7_75t_R
 
 * The operating point does not converge with these kit inverters, so the run starts powered up
-* from zero, with divmux on A as in lock.
+* from zero, with divmux on A as in lock. The supply ramps in 20 ps, because a step at fast
+* stopped the run at 43 ps with a time step too small in a kit inverter once the selector had
+* its mute gates. A 200 ps ramp stopped it at 180 ps.
 .ic v(xdivmux.xfa.s)={vdd} v(xdivmux.xfb.s)={vdd}
 .options method=trap
 .tran 2p {tstop} uic
