@@ -16,11 +16,13 @@ We replayed the recorded clocks of the tt run through clkmux and outbuf alone (s
 | mix | 2346.7 | 2438.8 | 92.1 |
 | clk_out | 2389.4 | 2484.6 | 95.2 |
 
-A normal high time of 124.2 ps on clk_a is 117.5 ps at s2 and 126.6 ps at clk_out. The resolve stage's RC node has not settled after a short half-period, so the stage takes 12.2 ps off the short pulse against 6.7 ps off a normal one. The matched path therefore costs the short pulse about 5 ps against a normal half-period, but the pulse is already 39.2 % on clk_a at tt and 37.0 % at slow. The strike moves the ring's phase for good, and the first edge after it comes early. A matched path whose delay does not depend on the width would still pass the ring's own short half-period, and so would any retiming in the selector, because the struck loop drives the tile until the handover. The high 139 ps and low 73 ps pair seen earlier came from an older clkmux.
+A normal high time of 124.2 ps on clk_a is 117.5 ps at s2 and 126.6 ps at clk_out. The resolve stage's RC node has not settled after a short half-period, so the stage takes 12.2 ps off the short pulse against 6.7 ps off a normal one. The matched path therefore costs the short pulse about 5 ps against a normal half-period, but the pulse is already 39.2 % on clk_a at tt and 37.0 % at slow. The strike moves the ring's phase for good, and the first edge after it comes early. A matched path whose delay does not depend on the width would still pass the ring's own short half-period, and so would any retiming in the selector, because the struck loop drives the tile until the handover. An earlier run of this strike with older cells showed a 139 ps high time followed by a 73 ps low time (29.1 %). The present cells pass the pulse at about its own width, as the table shows.
 
 ## Fix
 
 The struck loop's own clock flag now mutes that loop's inputs in clkmux until the healthy loop takes over. The selector raises mute_a from ckf_a while loop B is armed and healthy and the selection is not frozen (and mute_b likewise). In each clkmux input the decode rail's pass gate copy, between the buffers z and zr of the matched path, turns off while muted, and a clocked keeper holds zr. The tile then keeps its level from the flag until the handover, so the fault's own half-period stretches and every later half-period comes from the healthy loop's retimed edges. The selector still retimes on the healthy clock alone. Where its polarity rule picks a level other than the held one, the output moves at the switch, which lands with the healthy clock's edge.
+
+The mux bench now raises the pump flags on every round trip and the clock flags as well on every fourth one, so it sweeps handovers from a live clock and from a held output. It leaves each held half-period out of its rows, as the switchover bench leaves out the fault's own, and prints the longest one as held_max_pct.
 
 The pump flags do not mute, because a flipped PFD flop or a wide pump pulse leaves the clock clean and the flip rows need no held half-period. The freeze clears the mute, because a frozen selection cannot hand over and a muted loop would then leave the tile without a clock.
 
@@ -58,7 +60,7 @@ The figures of attempt 2 and the rows around it are below (schematic). The pull-
 | pull-down periods, peak and null | 2.46, 1.74 | 2.64, 2.91 | 1.36, 2.08 |
 | flip_periods | 2.52 | 2.83 | 2.43 |
 | flip_half_min_pct, flip_half_max_pct | 48.8, 84.8 | 46.5, 81.9 | 49.8, 87.0 |
-| mux half_min_pct, half_max_pct | 45.2, 98.1 | 42.0, 98.2 | |
-| mux held_max_pct | 199.0 | 197.5 | |
+| mux half_min_pct, half_max_pct | 45.2, 98.1 | 42.0, 98.2 | 46.4, 97.2 |
+| mux held_max_pct | 199.0 | 197.5 | 190.1 |
 
-The held half-period of the pull-down strikes lasts 344 to 466 ps on the tile at tt and slow.
+The held half-period of the pull-down strikes lasts 218 to 466 ps on the tile over the three corners. The cycles bench at tt gives 3.44 mW for the power row and no switchover in its strike-free run, as before the mute.
