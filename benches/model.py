@@ -74,6 +74,9 @@ def noise(fit, folder, corner, row):
     result = jitter.run(spice, fit, codes, row["icp"])
     for name, value in result["jitter"].items():
         show(f"jitter_{name.replace(' ', '_')}_ps", value * 1e12)
+    # the ring nodes counted one by one, without the correlation of a device that drives two
+    for name, value in result["jitter_nodewise"].items():
+        show(f"jitter_{name.replace(' ', '_')}_nodewise_ps", value * 1e12)
     free = float(np.interp(1e6, result["frequency"], result["free"]))
     show("ring_noise_1mhz_dbc", 10 * math.log10(free / 2))
     show("gamma_max", result["gamma_max"])

@@ -77,6 +77,29 @@ def cycle_phase(times, rises, period):
     return np.array(phases)
 
 
+def node_lag(rises, reference_rises, period):
+    """Mean delay of a node's rising crossings behind the reference node's, in cycles (0 to 1)."""
+    rises = np.asarray(rises)
+    reference_rises = np.asarray(reference_rises)
+    rises = rises[rises > reference_rises[0]]
+    if rises.size == 0:
+        raise ValueError("no rising edge after the reference's first")
+    earlier = reference_rises[np.searchsorted(reference_rises, rises, side="right") - 1]
+    # a circular mean, so lags near a whole cycle do not average with lags near zero
+    angle = np.angle(np.mean(np.exp(2j * math.pi * (rises - earlier) / period)))
+    return float((angle / (2 * math.pi)) % 1.0)
+
+
+def node_sensitivities(phases, sensitivity, lags, at):
+    """Each node's phase step per charge at the phases `at`, from the kicked node's by its lag.
+
+    Every ring node carries the same waveform, delayed by its lag, so its sensitivity is the
+    kicked node's a lag earlier in the cycle. Returns {node: array over at}.
+    """
+    at = np.asarray(at, dtype=float)
+    return {node: periodic_interpolate(phases, sensitivity, (at - lag) % 1.0) for node, lag in lags.items()}
+
+
 def periodic_interpolate(phases, values, at):
     order = np.argsort(phases)
     x = np.asarray(phases)[order]
@@ -136,22 +159,38 @@ def group_power(devices, groups):
 
 # phase noise of each source, one-sided in rad^2/Hz
 
+def node_flicker(f, sensitivity, white, total):
+    """Flicker part of one node's phase noise; the excess over the white floor is slow, so it adds
+    coherently through the mean of sensitivity times its amplitude over the cycle."""
+    sensitivity = np.asarray(sensitivity, dtype=float)
+    excess = np.clip(np.asarray(total, dtype=float) - np.asarray(white, dtype=float)[:, None], 0, None)
+    flicker = np.mean(sensitivity[:, None] * np.sqrt(excess), axis=0) ** 2
+    return flicker / (2 * math.pi * np.asarray(f)) ** 2
+
+
 def ring_phase_noise(f, sensitivity, white, total, nodes=RING_NODES):
     """Free-running phase noise of ring nodes from their noise currents at the cycle's bias points.
 
     sensitivity: phase step per charge (rad/C) at each bias point; white: the current's white
     density there (A^2/Hz); total: density at each f (bias points by frequencies). White noise
-    adds as the mean of sensitivity^2 times density; the flicker excess is slow, so it adds
-    coherently through the mean of sensitivity times its amplitude. Every node counts alike and
-    independently.
+    adds as the mean of sensitivity^2 times density. Every node counts alike and independently,
+    which drops the correlation of a device that drives both nodes of a stage; the weighted sum
+    below keeps it.
     """
     sensitivity = np.asarray(sensitivity, dtype=float)
-    white = np.asarray(white, dtype=float)
-    total = np.asarray(total, dtype=float)
-    excess = np.clip(total - white[:, None], 0, None)
-    diffusion = np.mean(sensitivity ** 2 * white)
-    flicker = np.mean(sensitivity[:, None] * np.sqrt(excess), axis=0) ** 2
-    return nodes * (diffusion + flicker) / (2 * math.pi * np.asarray(f)) ** 2
+    diffusion = np.mean(sensitivity ** 2 * np.asarray(white, dtype=float))
+    return nodes * (diffusion / (2 * math.pi * np.asarray(f)) ** 2 + node_flicker(f, sensitivity, white, total))
+
+
+def weighted_phase_noise(f, weighted, flicker):
+    """Free-running phase noise from the white density of the sensitivity-weighted sum of every
+    ring node's current at each bias point, in (rad/s)^2/Hz, plus a flicker part in rad^2/Hz.
+
+    A device that drives both nodes of a stage (tail, input pair) enters the sum once, with the
+    sign of each node's sensitivity, so its two shares cancel or add as they do in the ring.
+    """
+    diffusion = float(np.mean(np.asarray(weighted, dtype=float)))
+    return diffusion / (2 * math.pi * np.asarray(f)) ** 2 + np.asarray(flicker)
 
 
 def vctrl_phase_noise(f, density, kvco):
@@ -223,12 +262,27 @@ def isf_deck(point, times, charge, stop, step=ch.STEP):
     return "\n".join(lines)
 
 
-def noise_deck(point, bias, slopes):
-    """Noise current into r0p with every ring node held at each bias point of the cycle, then
-    the bias devices' noise as ring frequency (GHz) through the measured slopes to vbn and vbp."""
-    params = " ".join(f"h{node}={bias[0][node]:.6f}" for node in RING_NODE_NAMES)
+# weights in radians per fC keep the sum's density near unity in ngspice's output
+WEIGHT_UNIT = 1e-15
+
+
+def weighted_sum(names):
+    """CCVS chain whose last node carries the sum of g<node> times the current in Vh<node>."""
+    lines = []
+    for index, node in enumerate(names):
+        below = f"w{index - 1}" if index else "0"
+        lines.append(f"Hw{index} w{index} {below} Vh{node} {{g{node}}}")
+    return "\n".join(lines) + "\n", f"w{len(names) - 1}"
+
+
+def noise_deck(point, bias, slopes, weights):
+    """Noise current into r0p, and the sum of every node's current weighted by its sensitivity,
+    with every ring node held at each bias point of the cycle; then the bias devices' noise as
+    ring frequency (GHz) through the measured slopes to vbn and vbp."""
+    params = " ".join(f"h{node}={bias[0][node]:.6f} g{node}=0" for node in RING_NODE_NAMES)
+    chain, total = weighted_sum(RING_NODE_NAMES)
     extra = (f".param {params}\n" + "".join(f"Vh{node} {node} 0 {{h{node}}}\n" for node in RING_NODE_NAMES)
-             + "Hsense sense 0 Vhr0p 1\n"
+             + "Hsense sense 0 Vhr0p 1\n" + chain
              + f"Bfbias fbias 0 V = {slopes['vbn'] * 1e-9:.6g} * v(vbn) + {slopes['vbp'] * 1e-9:.6g} * v(vbp)\n")
     body = ch.ring_body(f"{point['vctrl']:.6f}", extra)
     body = "\n".join(line for line in body.splitlines() if not line.startswith(".ic"))
@@ -239,8 +293,10 @@ def noise_deck(point, bias, slopes):
     lines += [f"alterparam b{bit}v = {value}" for bit, value in enumerate(bits)]
     for index, values in enumerate(bias):
         lines += [f"alterparam h{node} = {values[node]:.6f}" for node in RING_NODE_NAMES]
-        lines += ["reset", f"noise v(sense) vctrl dec {per_decade} {start:.3g} {stop:.3g} 1", "setplot noise1",
-                  f"write noise_{index}.raw", "destroy all"]
+        lines += [f"alterparam g{node} = {weights[node][index] * WEIGHT_UNIT:.6g}" for node in RING_NODE_NAMES]
+        for output, name in (("sense", "noise"), (total, "weighted")):
+            lines += ["reset", f"noise v({output}) vctrl dec {per_decade} {start:.3g} {stop:.3g} 1",
+                      "setplot noise1", f"write {name}_{index}.raw", "destroy all"]
 
     # the bias alone, read as the frequency it moves
     lines += ["reset", f"noise v(fbias) vctrl dec {per_decade} {start:.3g} {stop:.3g} 1", "setplot noise1",
@@ -327,7 +383,11 @@ def measure_isf(spice, point, period):
     bias_times = last + period * np.arange(BIAS_POINTS) / BIAS_POINTS
     bias = [{node: float(np.interp(time, t, reference[f"v({node})"])) for node in RING_NODE_NAMES}
             for time in bias_times]
-    return {"phases": phases, "sensitivity": steps / KICK_CHARGE, "bias": bias,
+    lags = {}
+    for name in RING_NODE_NAMES:
+        wave = reference[f"v({name})"]
+        lags[name] = node_lag(measure.crossings(t[settled], wave[settled], middle, "rise"), rises, period)
+    return {"phases": phases, "sensitivity": steps / KICK_CHARGE, "bias": bias, "lags": lags,
             "bias_phases": np.arange(BIAS_POINTS) / BIAS_POINTS, "swing": float(node[settled].max() - node[settled].min())}
 
 
@@ -354,25 +414,30 @@ def measure_bias_slopes(spice, point, period):
     return {"vbn": (f["n"] - f["0"]) / BIAS_OFFSET, "vbp": (f["p"] - f["0"]) / BIAS_OFFSET, "f": f["0"]}
 
 
-def measure_ring_noise(spice, point, bias, slopes):
-    """Noise current density into r0p by group at each bias point, and the bias noise as frequency.
-
-    Returns the frequencies, {group: array of bias points by frequency} in A^2/Hz, and the bias
-    devices' noise as ring frequency in Hz^2/Hz.
-    """
-    spice.run("noise_ring", noise_deck(point, bias, slopes))
-    by_group = {name: [] for name in NODE_SOURCES}
+def measure_ring_noise(spice, point, isf, slopes):
+    """Noise by group at each bias point: the current into r0p (A^2/Hz) and the weighted sum of
+    every node's current ((rad/s)^2/Hz), both bias points by frequencies; and the bias devices'
+    noise as ring frequency in Hz^2/Hz."""
+    weights = node_sensitivities(isf["phases"], isf["sensitivity"], isf["lags"], isf["bias_phases"])
+    spice.run("noise_ring", noise_deck(point, isf["bias"], slopes, weights))
+    node = {name: [] for name in NODE_SOURCES}
+    weighted = {name: [] for name in NODE_SOURCES}
     frequency = None
-    for index, _ in enumerate(bias):
-        frequency, devices, _ = read_noise(spice.folder / f"noise_{index}.raw")
-        power = group_power(devices, RING_GROUPS)
-        for name in NODE_SOURCES:
-            by_group[name].append(np.broadcast_to(power[name], frequency.shape))
+    for index, _ in enumerate(isf["bias"]):
+        for name, rows, scale in (("noise", node, 1.0), ("weighted", weighted, WEIGHT_UNIT ** -2)):
+            found, devices, _ = read_noise(spice.folder / f"{name}_{index}.raw")
+            if frequency is not None and not np.allclose(found, frequency):
+                raise ValueError(f"{name}_{index}.raw on another frequency grid")
+            frequency = found
+            power = group_power(devices, RING_GROUPS)
+            for group in NODE_SOURCES:
+                rows[group].append(scale * np.broadcast_to(power[group], frequency.shape))
     bias_frequency, devices, gain = read_noise(spice.folder / "noise_bias.raw")
     if not np.allclose(bias_frequency, frequency):
         raise ValueError("bias noise on another frequency grid")
     moved = group_power(devices, RING_GROUPS)["ring bias"] * 1e18
-    return frequency, {name: np.array(rows) for name, rows in by_group.items()}, moved
+    return (frequency, {name: np.array(rows) for name, rows in node.items()},
+            {name: np.array(rows) for name, rows in weighted.items()}, moved)
 
 
 def measure_pump_noise(spice, code, vctrl):
@@ -387,16 +452,20 @@ def white_level(frequency, density, at=1e9):
     return np.array([np.interp(math.log(at), np.log(frequency), row) for row in density])
 
 
-def estimate(fit, codes, icp, isf, frequency, ring_noise, bias_frequency_noise, pump_frequency, pump_density,
-             carrier=4e9):
+def estimate(fit, codes, icp, isf, frequency, ring_noise, weighted_noise, bias_frequency_noise, pump_frequency,
+             pump_density, carrier=4e9):
     """Output phase noise and integrated jitter by source, closed loop at the N of codes."""
     loop = model.fitted_loop(fit, codes["n"], icp, codes["kvco"])
     high, low = loop_shapes(loop, frequency)
     sensitivity = periodic_interpolate(isf["phases"], isf["sensitivity"], isf["bias_phases"])
 
     free = {}
+    nodewise = {}
     for name, density in ring_noise.items():
-        free[name] = ring_phase_noise(frequency, sensitivity, white_level(frequency, density), density)
+        white = white_level(frequency, density)
+        flicker = RING_NODES * node_flicker(frequency, sensitivity, white, density)
+        free[name] = weighted_phase_noise(frequency, white_level(frequency, weighted_noise[name]), flicker)
+        nodewise[name] = ring_phase_noise(frequency, sensitivity, white, density)
     free["ring bias"] = bias_frequency_noise / frequency ** 2
     sources = {name: noise * high for name, noise in free.items()}
     resistor = vctrl_phase_noise(frequency, resistor_vctrl_density(loop, frequency, fit["temp"]), codes["kvco"])
@@ -406,8 +475,10 @@ def estimate(fit, codes, icp, isf, frequency, ring_noise, bias_frequency_noise, 
     sources["pump"] = pump * low
 
     jitter = {name: rms_jitter(frequency, noise, carrier) for name, noise in sources.items()}
+    jitter_nodewise = {name: rms_jitter(frequency, noise * high, carrier) for name, noise in nodewise.items()}
     total = sum(sources.values())
     return {"frequency": frequency, "sources": sources, "total": total, "jitter": jitter, "free": sum(free.values()),
+            "jitter_nodewise": jitter_nodewise,
             "jitter_total": rms_jitter(frequency, total, carrier), "loop": loop,
             "gamma_max": float(np.max(np.abs(isf["sensitivity"]))) * fit["vswing_v"] * fit["cnode_f"]}
 
@@ -416,10 +487,10 @@ def run(spice, fit, codes, icp):
     period = 1 / codes["target_hz"]
     isf = measure_isf(spice, codes, period)
     slopes = measure_bias_slopes(spice, codes, period)
-    frequency, ring_noise, bias_noise = measure_ring_noise(spice, codes, isf["bias"], slopes)
+    frequency, ring_noise, weighted_noise, bias_noise = measure_ring_noise(spice, codes, isf, slopes)
     pump_frequency, pump_density = measure_pump_noise(spice, codes["icp_code"], codes["vctrl"])
-    result = estimate(fit, codes, icp, isf, frequency, ring_noise, bias_noise, pump_frequency, pump_density,
-                      carrier=codes["target_hz"])
+    result = estimate(fit, codes, icp, isf, frequency, ring_noise, weighted_noise, bias_noise, pump_frequency,
+                      pump_density, carrier=codes["target_hz"])
     result["isf"] = isf
     result["slopes"] = slopes
     return result

@@ -1,4 +1,6 @@
 import math
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -69,6 +71,59 @@ def test_cycle_phase_and_periodic_interpolation():
     # 0.0 lies between 0.9 (value 2) and 1.1 (value 1)
     assert jitter.periodic_interpolate(phases, values, [0.0])[0] == pytest.approx(1.5)
     assert jitter.periodic_interpolate(phases[::-1], values[::-1], [0.3])[0] == pytest.approx(2.0)
+
+
+def test_node_lag_and_shifted_sensitivity():
+    reference = np.arange(0, 3e-9, PERIOD)
+    assert jitter.node_lag(reference + PERIOD / 8, reference, PERIOD) == pytest.approx(0.125)
+    # lags of 0.02 and 0.99 cycles average to 0.005, not to one half
+    jittered = reference + np.where(np.arange(reference.size) % 2, -0.01, 0.02) * PERIOD
+    assert jitter.node_lag(jittered, reference, PERIOD) == pytest.approx(0.005, abs=1e-4)
+    phases = np.arange(8) / 8
+    sensitivity = np.sin(2 * math.pi * phases)
+    found = jitter.node_sensitivities(phases, sensitivity, {"a": 0.0, "b": 0.25}, [0.25, 0.5])
+    assert found["a"] == pytest.approx([1.0, 0.0], abs=1e-12)
+    # b is a quarter cycle late, so at 0.25 it is where a was at 0.0
+    assert found["b"] == pytest.approx([0.0, 1.0], abs=1e-12)
+
+
+def test_weighted_phase_noise_known_answer():
+    f = np.array([1e6, 1e7])
+    flicker = np.array([1e-9, 1e-11])
+    found = jitter.weighted_phase_noise(f, [2e6, 4e6], flicker)
+    assert found == pytest.approx(3e6 / (2 * math.pi * f) ** 2 + flicker)
+
+
+def run_weighted_sum(tmp_path, gains, body):
+    """.noise of the weighted sum of the currents in Vha and Vhb over a small circuit."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is needed for the weighted-sum check"
+    chain, output = jitter.weighted_sum(["a", "b"])
+    deck = (f"* weighted sum\n.param ga={gains[0]} gb={gains[1]}\nVin in 0 0 ac 1\n"
+            f"Vha a 0 0.3\nVhb b 0 0.3\n{body}\n{chain}.control\nset filetype=ascii\n"
+            f"noise v({output}) vin dec 1 1e6 1e7 1\nsetplot noise1\nwrite sum.raw\necho run_done\n.endc\n.end\n")
+    (tmp_path / "sum.sp").write_text(deck)
+    run = subprocess.run([ngspice, "-b", "sum.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert "run_done" in run.stdout, run.stdout[-2000:] + run.stderr[-2000:]
+    _, devices, _ = jitter.read_noise(tmp_path / "sum.raw")
+    return devices
+
+
+def test_weighted_sum_keeps_correlation(tmp_path):
+    k_t4 = 4 * 1.380649e-23 * 300.15
+    # one resistor's current copied into both nodes: fully correlated, equal shares
+    shared = "Rn q 0 1k\nVq q 0 0\nFa a 0 Vq 1\nFb b 0 Vq 1"
+    # opposite sensitivities cancel
+    devices = run_weighted_sum(tmp_path, (1, -1), shared)
+    assert devices["rn"][0] ** 2 < 1e-6 * k_t4 / 1e3
+    # equal sensitivities add in amplitude, four times one share's power
+    devices = run_weighted_sum(tmp_path, (1, 1), shared)
+    assert devices["rn"][0] ** 2 == pytest.approx(4 * k_t4 / 1e3, rel=1e-3)
+    # independent currents add in power whatever the signs
+    apart = "Ra a 0 1k\nRb b 0 2k"
+    devices = run_weighted_sum(tmp_path, (3, -1), apart)
+    total = devices["ra"][0] ** 2 + devices["rb"][0] ** 2
+    assert total == pytest.approx(k_t4 * (9 / 1e3 + 1 / 2e3), rel=1e-3)
 
 
 # noise files
