@@ -245,12 +245,27 @@ def hold_sources(values):
 RING_NODE_NAMES = ("r0p", "r0n", "r1p", "r1n", "r2p", "r2n", "r3p", "r3n")
 
 
-def isf_deck(point, times, charge, stop, step=ch.STEP):
+def run_from_any_start(spice, name, deck):
+    """Runs deck(start) from each of the ring's starting states until one runs through.
+
+    A ring's transient operating point fails from some starting states at a few band and vctrl
+    pairs, and which ones moves with the cells' sizes.
+    """
+    failures = []
+    for start in range(len(ch.RING_STARTS)):
+        try:
+            return spice.run(name, deck(start))
+        except RuntimeError as error:
+            failures.append(str(error))
+    raise RuntimeError(f"{name}: no starting state runs through; {failures[-1]}")
+
+
+def isf_deck(point, times, charge, stop, step=ch.STEP, start=0):
     """The ring at a lock point, run once without and once with the kicks on r0p."""
     # the kick current is a PWL shape scaled by kq, so one deck runs both cases
     extra = (f".param kq=0\nVshape kshape 0 pwl({kick_source(times, charge)})\n"
              "Rshape kshape 0 1k\nBkick 0 r0p I = kq * v(kshape)\n")
-    body = ch.ring_body(f"{point['vctrl']:.6f}", extra)
+    body = ch.ring_body(f"{point['vctrl']:.6f}", extra, start)
     bits = [(point["band"] >> bit) & 1 for bit in range(4)]
     saved = " ".join(f"v({node})" for node in RING_NODE_NAMES)
     lines = [body, ".control", "set wr_vecnames", "set wr_singlescale"]
@@ -356,7 +371,7 @@ def measure_isf(spice, point, period):
     start = ch.SETTLE + 0.3 * period
     times = kick_times(start, period)
     stop = times[-1] + 3 * period
-    spice.run("isf", isf_deck(point, times, KICK_CHARGE, stop))
+    run_from_any_start(spice, "isf", lambda start: isf_deck(point, times, KICK_CHARGE, stop, start=start))
     need = [f"v({node})" for node in RING_NODE_NAMES]
     reference = spice.table("isf_reference.dat", need=need)
     kicked = spice.table("isf_kicked.dat", need=need)
@@ -398,17 +413,21 @@ def measure_bias_slopes(spice, point, period):
     """Ring frequency per volt on vbn and on vbp at the lock point, from offsets of the bias."""
     stop = ch.stop_for(0.9 / period)
     bits = [(point["band"] >> bit) & 1 for bit in range(4)]
-    body = ch.ring_body(f"{point['vctrl']:.6f}", ".param dvbn=0 dvbp=0")
-    body = body.replace("Xbias vctrl vbn vbp vdd 0 vcobias",
-                        "Xbias vctrl vbn0 vbp0 vdd 0 vcobias\nVdvbn vbn vbn0 {dvbn}\nVdvbp vbp vbp0 {dvbp}")
-    lines = [body, ".control", "set wr_vecnames", "set wr_singlescale"]
-    lines += [f"alterparam b{bit}v = {value}" for bit, value in enumerate(bits)]
-    for name, dvbn, dvbp in (("bias_0", 0, 0), ("bias_n", BIAS_OFFSET, 0), ("bias_p", 0, BIAS_OFFSET)):
-        lines += [f"alterparam dvbn = {dvbn}", f"alterparam dvbp = {dvbp}", "reset", f"save {ch.RING_SAVED}",
-                  f"tran {ch.STEP:.3g} {stop:.4g} 0 {ch.STEP:.3g}", f"wrdata {name}.dat {ch.RING_SAVED}",
-                  "destroy all"]
-    lines += ["echo run_done", ".endc"]
-    spice.run("bias_slopes", "\n".join(lines))
+
+    def deck(start):
+        body = ch.ring_body(f"{point['vctrl']:.6f}", ".param dvbn=0 dvbp=0", start)
+        body = body.replace("Xbias vctrl vbn vbp vdd 0 vcobias",
+                            "Xbias vctrl vbn0 vbp0 vdd 0 vcobias\nVdvbn vbn vbn0 {dvbn}\nVdvbp vbp vbp0 {dvbp}")
+        lines = [body, ".control", "set wr_vecnames", "set wr_singlescale"]
+        lines += [f"alterparam b{bit}v = {value}" for bit, value in enumerate(bits)]
+        for name, dvbn, dvbp in (("bias_0", 0, 0), ("bias_n", BIAS_OFFSET, 0), ("bias_p", 0, BIAS_OFFSET)):
+            lines += [f"alterparam dvbn = {dvbn}", f"alterparam dvbp = {dvbp}", "reset", f"save {ch.RING_SAVED}",
+                      f"tran {ch.STEP:.3g} {stop:.4g} 0 {ch.STEP:.3g}", f"wrdata {name}.dat {ch.RING_SAVED}",
+                      "destroy all"]
+        lines += ["echo run_done", ".endc"]
+        return "\n".join(lines)
+
+    run_from_any_start(spice, "bias_slopes", deck)
     f = {name: ch.ring_point(spice.table(f"bias_{name}.dat", need=["v(r3p)", "v(r3n)", "v(r0p)"]), stop)["f"]
          for name in ("0", "n", "p")}
     return {"vbn": (f["n"] - f["0"]) / BIAS_OFFSET, "vbp": (f["p"] - f["0"]) / BIAS_OFFSET, "f": f["0"]}

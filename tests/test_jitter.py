@@ -218,3 +218,25 @@ def test_rms_jitter_of_flat_noise():
     assert jitter.rms_jitter(f, np.full_like(f, 4 * level), 4e9) == pytest.approx(2 * expected, rel=1e-3)
     with pytest.raises(ValueError, match="cover"):
         jitter.rms_jitter(np.geomspace(1e7, 1e9, 10), np.ones(10), 4e9)
+
+
+class FailingSpice:
+    """Fails from the first `fails` starting states, then runs."""
+
+    def __init__(self, fails):
+        self.fails = fails
+        self.starts = []
+
+    def run(self, name, body):
+        self.starts.append(body)
+        if len(self.starts) <= self.fails:
+            raise RuntimeError(f"{name}: Transient op failed")
+        return "run_done"
+
+
+def test_run_from_any_start_retries_then_fails():
+    spice = FailingSpice(2)
+    assert jitter.run_from_any_start(spice, "isf", lambda start: f"start {start}") == "run_done"
+    assert spice.starts == ["start 0", "start 1", "start 2"]
+    with pytest.raises(RuntimeError, match="no starting state"):
+        jitter.run_from_any_start(FailingSpice(99), "isf", lambda start: f"start {start}")
