@@ -1,39 +1,42 @@
 * delaycell: differential stage, symmetric loads, 4-bit load bank
 .subckt delaycell inp inn outp outn vbn vbp band0 band1 band2 band3 vdd vss
 
+* Current and node capacitance are both twice those of the first ring, so the frequency stays and
+* the cells' own phase noise halves. At half the size that noise set the jitter at slow.
+
 * tail and pair
-Ntail tail vbn vss vss nmos_lvt l=40n nfin=16 ; 16 fins at 40 nm: 90-125 uA at tt with vbn near 0.4 V, leaving the bias OTA headroom
-Nin1 outn inp tail vss nmos_slvt l=20n nfin=8 ; 8 fins: steers the whole tail with the input 0.3 V above its partner
-Nin2 outp inn tail vss nmos_slvt l=20n nfin=8 ; 8 fins: as Nin1
+Ntail tail vbn vss vss nmos_lvt l=40n nfin=32 ; 32 fins at 40 nm: 180-250 uA at tt with vbn near 0.4 V, leaving the bias OTA headroom
+Nin1 outn inp tail vss nmos_slvt l=20n nfin=16 ; 16 fins: steers the whole tail with the input 0.3 V above its partner
+Nin2 outp inn tail vss nmos_slvt l=20n nfin=16
 
 * symmetric loads
-Nld1 outn outn vdd vdd pmos_slvt l=20n nfin=5 ; 5 fins: diode and bias device together sink the tail at a 0.35-0.40 V swing
-Nlb1 outn vbp vdd vdd pmos_slvt l=20n nfin=5 ; 5 fins: equal to the diode for a symmetric load curve
-Nld2 outp outp vdd vdd pmos_slvt l=20n nfin=5 ; 5 fins: as Nld1
-Nlb2 outp vbp vdd vdd pmos_slvt l=20n nfin=5 ; 5 fins: as Nlb1
+Nld1 outn outn vdd vdd pmos_slvt l=20n nfin=10 ; 10 fins: diode and bias device together sink the tail at a 0.35-0.40 V swing
+Nlb1 outn vbp vdd vdd pmos_slvt l=20n nfin=10 ; equal to the diode for a symmetric load curve
+Nld2 outp outp vdd vdd pmos_slvt l=20n nfin=10
+Nlb2 outp vbp vdd vdd pmos_slvt l=20n nfin=10
 
 * fixed node load
 * Most of Cnode is gate capacitance, because the kit's gate oxide is thinnest where the devices
 * are fastest (ff) and thickest where they are slowest (ss). An all-ideal load spread the ring
 * 2.1 to 1 from fast to slow; with the gates it is 0.83 in band 0 and 1.05 in band 15.
-Nfp vss outp vss vss nmos_slvt l=220n nfin=16 ; 16 fins at 220 nm: band 15 reaches 4.4 GHz at slow with 8 % to spare
-Nfn vss outn vss vss nmos_slvt l=220n nfin=16 ; as Nfp
-Cfp outp vss {1.8f*cscale} ; 1.8 fF: the ideal share that balances the top band between slow and fast
-Cfn outn vss {1.8f*cscale}
+Nfp vss outp vss vss nmos_slvt l=220n nfin=32 ; 32 fins at 220 nm: band 15 reaches 4.4 GHz at slow with 11 % to spare
+Nfn vss outn vss vss nmos_slvt l=220n nfin=32
+Cfp outp vss {3.6f*cscale} ; 3.6 fF: the ideal share that balances the top band between slow and fast
+Cfn outn vss {3.6f*cscale}
 
 * band bank
 * Gate capacitors with source and drain on the band line. A low bit inverts the channel under
 * the ring's 0.35 to 0.7 V swing and adds the capacitor; a high bit depletes it to about 5 %.
 * The pairs on outp and outn draw opposite currents, so a band line behind 1 kohm ripples by
 * less than 3 mV.
-Nbp0 band0 outp band0 vss nmos_slvt l=420n nfin=1 ; one 420 nm fin a unit: band 0 stays below 2.25 GHz at every corner with 7 % to spare
-Nbp1 band1 outp band1 vss nmos_slvt l=420n nfin=2
-Nbp2 band2 outp band2 vss nmos_slvt l=420n nfin=4
-Nbp3 band3 outp band3 vss nmos_slvt l=420n nfin=8
-Nbn0 band0 outn band0 vss nmos_slvt l=420n nfin=1
-Nbn1 band1 outn band1 vss nmos_slvt l=420n nfin=2
-Nbn2 band2 outn band2 vss nmos_slvt l=420n nfin=4
-Nbn3 band3 outn band3 vss nmos_slvt l=420n nfin=8
+Nbp0 band0 outp band0 vss nmos_slvt l=420n nfin=2 ; two 420 nm fins a unit: band 0 stays below 2.25 GHz at every corner with 6 % to spare
+Nbp1 band1 outp band1 vss nmos_slvt l=420n nfin=4
+Nbp2 band2 outp band2 vss nmos_slvt l=420n nfin=8
+Nbp3 band3 outp band3 vss nmos_slvt l=420n nfin=16
+Nbn0 band0 outn band0 vss nmos_slvt l=420n nfin=2
+Nbn1 band1 outn band1 vss nmos_slvt l=420n nfin=4
+Nbn2 band2 outn band2 vss nmos_slvt l=420n nfin=8
+Nbn3 band3 outn band3 vss nmos_slvt l=420n nfin=16
 
 * wire load
 Cw_outp outp vss {cwire*wire_scale}
