@@ -4,31 +4,31 @@
 * reference current into the load replica
 * The pedestal is a resistor from vbp because it tracks the ring over corners far better than a
 * transistor at a fixed gate voltage. The vctrl branch adds the tuning part on top. The reference
-* and the replica run at twice the ring stage's current, because their noise reaches vbn and
+* and the replica run at four times the ring stage's current, because their noise reaches vbn and
 * vbp, where the ring's frequency is most sensitive.
-Rped vbp vss {0.9k*rscale} ; 0.9 kohm: about 380 uA at vctrl 0.25 V, tt
-Nvi vbp vctrl sdeg vss nmos_slvt l=40n nfin=16 ; 16 fins: adds about 160 uA at vctrl 0.5 V, tt
-Rdeg sdeg vss {0.6k*rscale} ; 0.6 kohm: degeneration keeps KVCO near flat across the range
-Nrl1 vbp vbp vdd vdd pmos_slvt l=20n nfin=20 ; two delaycell diode loads
-Nrl2 vbp vbp vdd vdd pmos_slvt l=20n nfin=20 ; two delaycell bias loads, diode-connected
+Rped vbp vss {0.45k*rscale} ; 0.45 kohm: about 760 uA at vctrl 0.25 V, tt
+Nvi vbp vctrl sdeg vss nmos_slvt l=40n nfin=32 ; 32 fins: adds about 320 uA at vctrl 0.5 V, tt
+Rdeg sdeg vss {0.3k*rscale} ; 0.3 kohm: degeneration keeps KVCO near flat across the range
+Nrl1 vbp vbp vdd vdd pmos_slvt l=20n nfin=40 ; four delaycell diode loads
+Nrl2 vbp vbp vdd vdd pmos_slvt l=20n nfin=40 ; four delaycell bias loads, diode-connected
 
-* replica half-cell, two delaycells wide
-Nrt rtail vbn vss vss nmos_lvt l=40n nfin=64
-Nri rep vdd rtail vss nmos_slvt l=20n nfin=32
-Nrd rep rep vdd vdd pmos_slvt l=20n nfin=20
-Nrb rep vbp vdd vdd pmos_slvt l=20n nfin=20
+* replica half-cell, four delaycells wide
+Nrt rtail vbn vss vss nmos_lvt l=40n nfin=128
+Nri rep vdd rtail vss nmos_slvt l=20n nfin=64
+Nrd rep rep vdd vdd pmos_slvt l=20n nfin=40
+Nrb rep vbp vdd vdd pmos_slvt l=20n nfin=40
 
 * OTA drives vbn until rep equals vbp
 * Its input noise reaches the ring through the whole tuning gain on vbn, so the devices are wide
-* and the OTA draws about 85 uA at slow. Twice these widths lowered the noise a little more, but
-* the vco bench's transient operating point then failed at slow after its band sweep.
-Nota ota vbp vdd vdd pmos_slvt l=40n nfin=32 ; tail from vbp, so the OTA current follows the ring
-Noa mir rep ota vdd pmos_slvt l=80n nfin=32 ; 80 nm: gain for a few mV of replica error
-Nob vbn vbp ota vdd pmos_slvt l=80n nfin=32
+* and the OTA draws about 130 uA at slow. At 64 fins the vco bench's transient operating point
+* failed at slow after its band sweep, so 48 is the widest that was run through.
+Nota ota vbp vdd vdd pmos_slvt l=40n nfin=48 ; tail from vbp, so the OTA current follows the ring
+Noa mir rep ota vdd pmos_slvt l=80n nfin=48 ; 80 nm: gain for a few mV of replica error
+Nob vbn vbp ota vdd pmos_slvt l=80n nfin=48
 * 160 nm mirror lifts its gate to about vbn, so both mirror drains sit at the same voltage and
 * the systematic offset stays inside 10 mV at every corner
-Nma mir mir vss vss nmos_lvt l=160n nfin=16
-Nmb vbn mir vss vss nmos_lvt l=160n nfin=16
+Nma mir mir vss vss nmos_lvt l=160n nfin=24
+Nmb vbn mir vss vss nmos_lvt l=160n nfin=24
 
 * vbn is the dominant pole of the replica loop, which settles a 30 mV vctrl step within 0.2 ns at slow
 Ccomp vbn vss {20f*cscale}
