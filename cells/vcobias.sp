@@ -30,7 +30,8 @@ Nob vbn vbp ota vdd pmos_slvt l=80n nfin=48
 Nma mir mir vss vss nmos_lvt l=160n nfin=24
 Nmb vbn mir vss vss nmos_lvt l=160n nfin=24
 
-* vbn is the dominant pole of the replica loop, which settles a 30 mV vctrl step within 0.2 ns at slow
+* vbn is the dominant pole of the replica loop. With the ring held, a 30 mV vctrl step settles to
+* 2 % in 0.32 ns at slow and 0.11 ns at fast, without overshoot.
 Ccomp vbn vss {20f*cscale}
 
 * wire load
