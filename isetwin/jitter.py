@@ -136,7 +136,9 @@ def read_noise(path):
     frequency = table[:, names.index("frequency")]
     if "onoise_spectrum" not in names or "inoise_spectrum" not in names:
         raise ValueError(f"{path}: no noise spectra")
-    gain = table[:, names.index("onoise_spectrum")] / table[:, names.index("inoise_spectrum")]
+    # a fully cancelled output has no input-referred noise either, so its gain is left undefined
+    with np.errstate(invalid="ignore", divide="ignore"):
+        gain = table[:, names.index("onoise_spectrum")] / table[:, names.index("inoise_spectrum")]
     devices = {}
     for column, name in enumerate(names):
         if name.startswith("onoise_") and not name.endswith(NOISE_SUFFIXES) and name != "onoise_spectrum":
@@ -277,7 +279,7 @@ def isf_deck(point, times, charge, stop, step=ch.STEP, start=0):
     return "\n".join(lines)
 
 
-# weights in radians per fC keep the sum's density near unity in ngspice's output
+# Weights are in radians per fC, because gains near 1e14 ohm in the CCVS chain would swamp the matrix.
 WEIGHT_UNIT = 1e-15
 
 
