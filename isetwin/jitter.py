@@ -279,7 +279,7 @@ def isf_deck(point, times, charge, stop, step=ch.STEP, start=0):
     return "\n".join(lines)
 
 
-# Weights are in radians per fC, because gains near 1e14 ohm in the CCVS chain would swamp the matrix.
+# weights in radians per fC, so the chain's gains are of order one ohm instead of 1e14
 WEIGHT_UNIT = 1e-15
 
 
