@@ -12,7 +12,17 @@ The ring cells' own noise is set by the node charge. At 2.8 fC (Vswing times Cno
 
 The reference and the replica now run at four times the ring stage's current with every device scaled alike, so every bias voltage stays where it was, and the OTA is 24 times wider at 24 times the current (48 fins in the pair and tail, 24 in the mirror). The replica loop is faster than before and stays well damped. With the ring held, a 30 mV vctrl step settles vbn to 2 % in 0.32 ns at slow (2.8 ns before) and 0.11 ns at fast, without overshoot. The ring stage has twice the current and twice the node capacitance, every device and capacitor doubled, so the frequency and swing stay and the node charge is 5.5 fC at slow (2.8 fC before). The bands move up by 1 to 2 % because the wire and sensor loads did not double.
 
-The larger node charge halves a strike's voltage excursion, so we checked the strike sensor with 5 fC (15 ps time constant) into r0p at eight phases of the cycle at slow, ring and sensor alone. trip reached vdd at every phase, as before, and r0p fell to 0.20 V instead of 0.08 V. The switchover rows must still be rerun on the whole IP.
+The larger node charge halves a strike's voltage excursion, so we checked the strike sensor with 5 fC (15 ps time constant) into r0p at eight phases of the cycle at slow, ring and sensor alone. trip reached vdd at every phase, as before, and r0p fell to 0.20 V instead of 0.08 V. The switchover bench at slow (whole IP, schematic) with attempt 4 gave these figures, against those of the sign-off run.
+
+| figure at slow | first ring | attempt 4 |
+|---|---|---|
+| strike_half_min_pct | 35.1 | 44.6 |
+| strike_half_max_pct | 69.5 | 91.0 |
+| strike_periods (pull-up strikes still set no flag) | 8.0 | 8.0 |
+| pull-down strike periods, peak and null | 2.64, 2.91 | 2.65, 2.40 |
+| flip_periods | 2.83 | 3.05 |
+
+The smaller phase step of a strike lengthens the shortest half-period. The flip moved because its fixed time now lands 0.19 T later in the clock cycle, so sel rises 2.28 T after the flip instead of 2.06 T. The first cells with the flip moved 47.5 ps earlier, to the same place in the cycle, give 3.02 periods, so the flip row depends on the flip's timing within the cycle, which the bench does not sweep.
 
 ## Attempts
 
