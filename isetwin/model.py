@@ -151,17 +151,19 @@ def icp_codes(kvco, target=8e6, dividers=DIVIDERS, **filter_values):
 # strikes
 
 def ring_strike_phase(q, vswing, cnode, gamma_max=GAMMA_MAX):
-    """Ring phase displacement in radians, phi = Gmax*Q/(Vswing*Cnode).
+    """Ring phase displacement in radians from charge q on one ring node, phi = Gmax*Q/(2*Vswing*Cnode).
 
-    The linear form holds only for charge well below the node's own charge, so a strike of
-    the whole node charge or more is refused.
+    vswing is one node's swing and cnode one node's capacitance. A stage switches on the difference
+    of its two inputs, which the charge moves by Q/Cnode and which swings 2*Vswing, so the charge
+    that Gmax is normalised to is 2*Vswing*Cnode. The linear form holds only for charge well below
+    the node's own charge, so a strike of Vswing*Cnode or more is refused.
     """
     node_charge = vswing * cnode
     if not node_charge > 0:
         raise ValueError("vswing and cnode must be positive")
     if abs(q) >= node_charge:
         raise ValueError(f"{q:g} C is not below the node charge {node_charge:g} C")
-    return gamma_max * q / node_charge
+    return gamma_max * q / (2 * vswing * cnode)
 
 
 def filter_strike_step(q, kvco, c2):

@@ -128,13 +128,33 @@ def test_icp_code_range():
 # strikes
 
 def test_ring_strike_phase():
-    # 0.3 fC into a 4 fC node: pi/3.6 * 0.075 rad
+    # 0.3 fC on one node of a pair that swings 0.4 V each on 10 fF: pi/3.6 * 0.3/8 rad
     phi = model.ring_strike_phase(0.3e-15, 0.4, 10e-15)
-    assert phi == pytest.approx(math.pi / 3.6 * 0.075)
-    assert phi / (2 * math.pi) / 4e9 == pytest.approx(2.60e-12, rel=1e-2)
+    assert phi == pytest.approx(math.pi / 3.6 * 0.0375)
+    assert phi / (2 * math.pi) / 4e9 == pytest.approx(1.30e-12, rel=1e-2)
     assert model.ring_strike_phase(-0.3e-15, 0.4, 10e-15) == pytest.approx(-phi)
     with pytest.raises(ValueError):
         model.ring_strike_phase(5e-15, 0.4, 10e-15)
+
+
+def test_ring_strike_phase_on_a_differential_edge():
+    # Two nodes ramp in opposite directions across the whole swing in rise seconds, and the next
+    # stage switches where they cross. Gmax of this waveform is omega * rise.
+    period, rise, swing, cnode, q = 250e-12, 60e-12, 0.3, 10e-15, 0.3e-15
+    t = np.linspace(-rise, rise, 400001)
+    falling = np.clip(0.5 - t / rise, 0.0, 1.0) * swing
+    rising = swing - falling
+
+    def crossing(difference):
+        k = np.flatnonzero(np.diff(np.sign(difference)))[0]
+        return t[k] - difference[k] * (t[k + 1] - t[k]) / (difference[k + 1] - difference[k])
+
+    # the charge is taken from the falling node just before it crosses
+    shift = crossing(falling - rising) - crossing(falling - q / cnode - rising)
+    assert shift == pytest.approx(q / cnode / (2 * swing / rise), rel=1e-3)
+    phi = 2 * math.pi / period * shift
+    gamma = 2 * math.pi / period * rise
+    assert model.ring_strike_phase(q, swing, cnode, gamma_max=gamma) == pytest.approx(phi, rel=1e-3)
 
 
 def test_filter_strike_step():
