@@ -81,8 +81,9 @@ Ifilter 0 xl.vctrl exp(0 {qfilter/(tau+0.4p)} {tfilter} 0.1p {tfilter+0.5p} {tau
 + v(xl.xpulse.ua7)={vdd} v(xl.xpulse.ub7)=0 v(xl.xpulse.uc7)={vdd} v(xl.xpulse.upd)=0
 + v(xl.xpulse.da7)={vdd} v(xl.xpulse.db7)=0 v(xl.xpulse.dc7)={vdd} v(xl.xpulse.dnd)=0
 .options method=trap reltol=1e-3 vntol=1e-5 rshunt=1e9 itl4=40 klu
-* The 3 ps step runs the ring 0.05 % slow against a 1 ps run (trapezoidal warp). Over the whole run at
-* tt that moved phase_error_ps by 3.1 ps and drift_ps by 0.6 ps; 1 ps costs 2.5 times the CPU.
+* A 3 ps step runs the ring about 0.06 % slow against 1 ps (trapezoidal period error), so
+* isetwin.lockrun raises vlock by the Vctrl that gives the 1 ps start frequency. The first 25 ns then
+* match a 1 ps run within 1 ps on every clock and divided edge at each corner.
 .tran {tmax} {tstop}
 
 .control

@@ -19,7 +19,8 @@ N = 16
 TARGET_HZ = 4.0e9
 STEP_S = 0.2e-9
 STOP_S = 160e-9
-MAX_STEP_S = 2e-12
+MAX_STEP_S = 3e-12
+FINE_STEP_S = 1e-12
 T_START = 1e-9
 LOCK_COUNT = 32
 LAST = 10
@@ -305,12 +306,12 @@ def read_run(folder, vdd, stop):
     }
 
 
-def prerun(codes, folder, header, netlist, vdd, t_ref):
+def prerun(codes, folder, header, netlist, vdd, t_ref, step=MAX_STEP_S, first=0):
     """Short run with the second reference edge 1 ns late: the free first divided edge, the start
     frequency, the PFD reset pulse (UP at that edge) and the pulse detector's delay (the wide DN)."""
     stop = T_START + t_ref + 1.4e-9
-    values = deck_values(codes, tshift=1e-9, tstop=stop)
-    start, cpu = converged(folder, "lock", values, header, netlist)
+    values = deck_values(codes, tshift=1e-9, tstop=stop, tmax=step)
+    start, cpu = converged(folder, "lock", values, header, netlist, first)
     run = read_run(folder, vdd, stop)
     t, data = run["t"], run["data"]
     release = run["ref"][0]
@@ -332,6 +333,17 @@ def prerun(codes, folder, header, netlist, vdd, t_ref):
     }
 
 
+def step_trim(fine, coarse, kvco):
+    """Vctrl that brings the ring of the coarse-step run back to the start frequency of the fine one.
+
+    Trapezoidal steps lengthen the ring's period in proportion to the square of the step, so a
+    coarse run starts slow by a fixed share that a small rise of the preset takes out.
+    """
+    if not kvco > 0:
+        raise ValueError(f"KVCO {kvco:g} Hz/V is not positive")
+    return (fine["f_start"] - coarse["f_start"]) / kvco
+
+
 def planned_arm(loop, pre, first_error, horizon, margin=2):
     """Compared cycle after which arm rises: the model's lock count plus a margin, or None."""
     track = model_track(loop, first_error, pre["f_start"], horizon)
@@ -350,7 +362,16 @@ def run(fit, workdir, codes=None, stop=STOP_S, strike=True, step=MAX_STEP_S):
     figures = {"band": codes["band"], "icp_code": codes["icp"], "vctrl_preset_v": codes["vctrl"],
                "kvco_ghz_per_v": loop.kvco / 1e9, "icp_ua": loop.icp * 1e6}
 
-    pre = prerun(codes, folder / "lock_start", header, netlist, vdd, t_ref)
+    # The start is read at the fine step. A coarser step runs the ring slow, so the long run's
+    # preset is raised by the Vctrl that gives it the fine run's start frequency.
+    pre = prerun(codes, folder / "lock_start", header, netlist, vdd, t_ref, FINE_STEP_S)
+    trim = 0.0
+    if step > FINE_STEP_S:
+        coarse = prerun(codes, folder / "lock_start_coarse", header, netlist, vdd, t_ref, step, pre["start"])
+        trim = step_trim(pre, coarse, loop.kvco)
+        pre["cpu"] += coarse["cpu"]
+        figures["step_slowdown_pct"] = 100 * (1 - coarse["f_start"] / pre["f_start"])
+    figures["vctrl_trim_mv"] = 1e3 * trim
     tshift = pre["first_div"] - STEP_S - pre["release"] - t_ref
     figures["ring_start"] = pre["start"]
 
@@ -363,8 +384,9 @@ def run(fit, workdir, codes=None, stop=STOP_S, strike=True, step=MAX_STEP_S):
     stop = pre["release"] + cycles * t_ref + tshift + 0.6 * t_ref
     tarm = pre["release"] + (arm + 1) * t_ref + tshift + t_ref / 2 if arm is not None else 1.0
 
-    values = deck_values(codes, tshift=tshift, tarm=tarm, tstop=stop, tmax=step)
-    cpu = ngspice(folder / "lock", "lock", deck_text(values, header, netlist, start=pre["start"]))
+    preset = codes["vctrl"] + trim
+    values = deck_values(codes, vlock=preset, vzero=preset, tshift=tshift, tarm=tarm, tstop=stop, tmax=step)
+    _, cpu = converged(folder / "lock", "lock", values, header, netlist, pre["start"])
     main = read_run(folder / "lock", vdd, stop)
     figures.update(judge(main, t_ref, vdd, tarm, loop))
     figures["cpu_s"] = pre["cpu"] + cpu

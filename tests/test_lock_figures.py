@@ -186,3 +186,12 @@ def test_deck_from_template_and_ring_starts():
     del values["tarm"]
     with pytest.raises(ValueError):
         lockrun.deck_text(values, "header.spice", "cells.spice")
+
+
+def test_step_trim():
+    # a coarse run 0.06 % slow at 4 GHz needs 0.75 mV more at 3.2 GHz/V, and a fast one less
+    fine, coarse = {"f_start": 4.0e9}, {"f_start": 4.0e9 * (1 - 6e-4)}
+    assert lockrun.step_trim(fine, coarse, 3.2e9) == pytest.approx(0.75e-3, rel=1e-6)
+    assert lockrun.step_trim(coarse, fine, 3.2e9) == pytest.approx(-0.75e-3, rel=1e-6)
+    with pytest.raises(ValueError):
+        lockrun.step_trim(fine, coarse, 0.0)
