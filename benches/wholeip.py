@@ -24,9 +24,9 @@ TSTART = 1e-9
 SHUNT = {"tt": None}
 DEFAULT_SHUNT = 1e9
 
-# Maximum time step. At fast a 3 ps run drifted 5.5 ps from a 1 ps run on the output's edges in
-# 5.5 ns (2.1 ps at 2 ps) and stalled at the reference and d2s edges. A lone ring at tt was within
-# 0.5 ps of 1 ps at 2 ps and 1.2 ps off at 3 ps, so every corner runs at 2 ps.
+# Maximum time step. Against 1 ps a coarser step runs the rings slow (0.02 % at 2 ps, 0.06 % at
+# 3 ps), which the Vctrl search takes out because it runs at the same step. At 3 ps clkmux and
+# outbuf also place the output's edges 1 to 2 ps late, so every corner runs at 2 ps.
 STEPS = {}
 STEP = 2e-12
 
