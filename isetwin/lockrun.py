@@ -21,6 +21,10 @@ STEP_S = 0.2e-9
 STOP_S = 160e-9
 MAX_STEP_S = 3e-12
 FINE_STEP_S = 1e-12
+
+# A strike is read as the difference of two runs. At 3 ps their time points part after the strike
+# and the edges of the two runs scatter by 0.2 ps against each other, so the strike runs use 2 ps.
+STRIKE_STEP_S = 2e-12
 T_START = 1e-9
 LOCK_COUNT = 32
 LAST = 10
@@ -393,9 +397,15 @@ def run(fit, workdir, codes=None, stop=STOP_S, strike=True, step=MAX_STEP_S):
     write_track(folder / "lock" / "track.csv", main, tarm)
 
     if strike:
+        # the locked Vctrl carries the long run's trim, so it is moved to the strike step's own
+        shift = -trim
+        if STRIKE_STEP_S > FINE_STEP_S:
+            own = prerun(codes, folder / "lock_start_strike", header, netlist, vdd, t_ref, STRIKE_STEP_S, pre["start"])
+            shift += step_trim(pre, own, loop.kvco)
+            figures["cpu_s"] += own["cpu"]
         data, last = main["data"], main["t"] > main["times"][-1] - t_ref
-        locked = {"vctrl": float(np.mean(data["v(xl.vctrl)"][last])),
-                  "zero": float(np.mean(data["v(xl.xfilter.zero)"][last])),
+        locked = {"vctrl": float(np.mean(data["v(xl.vctrl)"][last])) + shift,
+                  "zero": float(np.mean(data["v(xl.xfilter.zero)"][last])) + shift,
                   "error": float(np.mean(main["errors"][-LAST:]))}
         found, cpu = strikes(fit, codes, loop, folder / "strike", header, netlist, pre, locked)
         figures.update(found)
@@ -506,7 +516,7 @@ def strikes(fit, codes, loop, folder, header, netlist, pre, locked):
     cycles = STRIKE_CYCLE + 1 + STRIKE_AFTER
     stop = pre["release"] + cycles * t_ref + tshift + 0.6 * t_ref
     mid_cycle = pre["release"] + (STRIKE_CYCLE + 1) * t_ref + tshift + t_ref / 2
-    base = dict(vlock=locked["vctrl"], vzero=locked["zero"], tshift=tshift, tstop=stop)
+    base = dict(vlock=locked["vctrl"], vzero=locked["zero"], tshift=tshift, tstop=stop, tmax=STRIKE_STEP_S)
     codes = dict(codes, vctrl=locked["vctrl"])
 
     start, cpu = converged(folder / "clean", "lock", deck_values(codes, **base), header, netlist, pre["start"])
