@@ -8,25 +8,36 @@ The strike sensor only tripped on a node driven below its swing. A node pushed a
 
 The fit files give a node swing of 0.33 / 0.28 / 0.35 V and a node capacitance of 12.1 / 9.9 / 14.9 fF (tt / slow / fast). A 5 fC strike therefore moves a node by 0.34 to 0.50 V, more than its whole swing, and 0.3 fC moves it by 20 to 30 mV.
 
-At 4.0 GHz the high node does not settle at vdd. In the sign-off run r1p peaked at 0.660 / 0.599 / 0.704 V, 40 to 65 mV below the supply, and a 5 fC pull-up lifted it to 0.79 to 0.85 V. At fast, struck at the peak, it reached only 54 mV above vdd. A detector that compares a node with vdd would need its threshold between about vdd + 15 mV (a 0.3 fC strike on a node that sits near vdd at 2.5 GHz) and vdd + 54 mV, which a single device with 15 mV threshold sigma cannot hold.
+At 4.0 GHz the high node does not settle at vdd. In the sign-off run r1p peaked at 0.660 / 0.599 / 0.704 V, 40 to 65 mV below the supply, and a 5 fC pull-up lifted it to 0.79 to 0.85 V. At fast, struck at the peak, it reached only 54 mV above vdd. A detector that compares a node with vdd would need its threshold between about vdd + 15 mV (a 0.3 fC strike on a node that sits near vdd at 2.5 GHz) and vdd + 54 mV, which one device with a 15 mV threshold sigma cannot hold.
 
 The pair's common mode is a better signal. The symmetric loads hold (r1p + r1n)/2 within 14 mV peak to peak at slow and 22 mV at fast in clean operation, because one node's fall is the other's rise. A 5 fC pull-up lifts it by 65 to 120 mV for about 40 ps at every timing, and 0.3 fC by under 10 mV. Its level follows corner and vctrl (0.455 / 0.49 / 0.52 V), so the reference must come from the ring itself. The mean over all four pairs serves, because the pairs' ripple at twice the ring frequency is a quarter period apart and cancels.
 
+## Design
+
+Each pair's common mode m is taken through two 100 kohm resistors, with 0.4 fF across each so that the strike's edge reaches m at once. The four m nodes feed a 1 Mohm star whose centre is lifted towards vdd by 1.3 Mohm, which puts mref about 35 mV above the mean. A comparator per pair (an nmos on m against a pmos mirror of an nmos on mref) and a skewed inverter trip about 8 mV below mref. The inverter's output pulls the pair's e node low, where the both-low gate's inverter already drives it, so the nand4, trip and the loop's interface are unchanged.
+
+The sizing took five steps on a deck of one ring with its sensor, delay line and clock detector at tt (one run a strike, from the same operating point). A pmos mirror of one lvt fin starved the reference branch and the comparator tripped in clean operation. With a 4-fin slvt mirror and 40 nm inputs it was quiet but took 68 to 80 ps from strike to flag, against 41 to 45 ps for a pull-down. The capacitors across the resistors and a stronger inverter brought it to 48 to 57 ps at tt. At fast the first threshold (mref 44 mV above the mean) left only 3 to 5 mV of overdrive at the timings just after the peak, so the lift was cut to about 35 mV.
+
 ## Attempts
 
-| attempt | sensor | bench, corner | figure |
+| attempt | sensor | bench, corner (schematic) | figure |
 |---|---|---|---|
 | 1 | ratioed gate per pair, trips when both nodes are low | switchover, tt / slow / fast (sign-off run) | strike_switch 8 periods, pull-up strikes unflagged |
-| 1 | as above | one ring with sensor, delay line and clock detector, tt, 16 pull-up strikes | none flagged |
-| 2 | attempt 1 plus a common-mode comparator per pair against the ring's mean | same ring deck, tt / slow / fast, 16 pull-up timings each | all flagged, 37 to 62 ps from strike to ckf |
-| 2 | as above | switchover, slow / tt / fast | strike_switch 2.91 / 2.46 / see below periods |
+| 1 | as above | ring deck, tt, 16 pull-up strikes in one run | none flagged (the strikes' own phase steps kept them within the first 5/16 of the period) |
+| 2 | attempt 1 plus the common-mode comparators, joined to the both-low path by a nor per pair | ring deck, tt / slow / fast, 16 pull-up timings | all flagged, 37 to 62 ps from strike to ckf |
+| 2 | as above | switchover, slow / tt / fast | strike_switch 2.91 / 2.46 / 8 periods; at fast the pull-down at the null set no flag |
+| 2 | as above | detector, slow / tt / fast | strike_down_missed 0 / 0 / 2 |
+| 3 | common-mode comparators pull e down directly, lvt pulldown in the pair's inverter | detector, fast | every strike caught, up to 47 ps (pull-up) and 56 ps (pull-down) |
+| 3 | as above | switchover, slow / fast, with the r1n case | strike_switch 2.91 / 2.33 periods, every strike handed over |
 
-In attempt 2 each pair's common mode m is taken through two 100 kohm resistors, with 0.4 fF across each so that the strike's edge reaches m at once. The four m nodes feed a 1 Mohm star whose centre is lifted towards vdd by 1.3 Mohm, which puts mref about 35 mV above the mean. A comparator per pair (an nmos on m against a pmos mirror of an nmos on mref) and a skewed inverter trip about 8 mV below mref. A nor of both flags of a pair replaces the inverter ahead of the nand4, so trip and the interface are unchanged.
+Attempt 2 lost the pull-down at the null at fast because the nor's series pmos and its drain load slowed e. The both-low gate's pulse on d is short and barely 0.1 V over the inverter's threshold there (0.44 to 0.47 V against 0.36 V, already in attempt 1), so any load on d or e costs it. Attempt 3 keeps d's load as it was, drives e from the comparator with an nmos alone, and lowers the inverter's threshold to about 0.30 V with an lvt pulldown. d stays below 0.16 V in clean operation at fast.
 
-The sizing took five steps on the ring deck at tt. A pmos mirror of one lvt fin starved the reference branch and the comparator tripped in clean operation. With a 4-fin slvt mirror and 40 nm inputs it was quiet but took 68 to 80 ps from strike to flag, against 41 to 45 ps for a pull-down. The capacitors across the resistors and a stronger inverter and nor brought it to 48 to 57 ps at tt. At fast the first threshold (mref 44 mV above the mean) left only 3 to 5 mV of overdrive at the timings just after the peak, so the lift was cut to about 35 mV.
+## The low node pushed up
 
-## Present figures (schematic)
+Pushing r1n up at r1p's null closes the pair's gap as pulling r1p down does, so it steps the ring's phase as much. It is caught by the common-mode path, which is a few ps slower. On the ring deck at slow it flagged 4 to 5 ps later than the pull-down at the same timing and stepped the phase 3 to 4 ps further. The switchover bench therefore runs it as a fifth strike (strike_null_up_r1n). At slow it hands over in 2.91 periods, as the pull-down at the null does, and leaves a 33.5 % half-period against 35.9 % for that pull-down.
 
-On the ring deck with the present cell every clean run stayed quiet at 2.5 and 4.0 GHz in the lowest and highest band that reach them, at every corner. The comparator's input stayed at least 25 mV below mref, which is 17 mV below its trip point. 0.3 fC strikes of either polarity at 8 timings left m at least 24 mV below mref (fast) and set no flag. The detector bench gives the same per corner (strike_up_missed, strike_down_missed and small_strike_flags all 0).
+## Side effects
 
-The resistors and capacitors change the ring's frequency by -1.3 % at tt, -2.6 % at slow and -0.1 % at fast at a fixed vctrl, because the ideal parts scale with the corner. The delay line does not carry them, so its delay falls short of the ring's period by the same share (about 3 ps at tt). The committed fit files predate the change.
+On the ring deck every clean run stayed quiet at 2.5 and 4.0 GHz in the lowest and highest band that reach them, at every corner, and the comparator's input stayed at least 25 mV below mref (17 mV below its trip point). 0.3 fC strikes of either polarity left m at least 24 mV below mref at fast and set no flag.
+
+The vco bench gives a range of 1.92 to 4.89 / 2.08 to 4.62 / 1.75 to 4.96 GHz and a band overlap of 65.4 / 59.7 / 65.5 % (tt / slow / fast), against 1.91 to 4.98 / 2.09 to 4.78 / 1.73 to 5.00 GHz before. The resistors and capacitors change the ring's frequency by -1.3 % at tt, -2.6 % at slow and -0.1 % at fast at a fixed vctrl, because the ideal parts scale with the corner. The delay line does not carry them, so its delay falls short of the ring's period by the same share (about 3 ps at tt). The committed fit files predate the change.
