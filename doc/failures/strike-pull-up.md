@@ -27,14 +27,14 @@ The sizing took five steps on a deck of one ring with its sensor, delay line and
 | 2 | attempt 1 plus the common-mode comparators, joined to the both-low path by a nor per pair | ring deck, tt / slow / fast, 16 pull-up timings | all flagged, 37 to 62 ps from strike to ckf |
 | 2 | as above | switchover, slow / tt / fast | strike_switch 2.91 / 2.46 / 8 periods; at fast the pull-down at the null set no flag |
 | 2 | as above | detector, slow / tt / fast | strike_down_missed 0 / 0 / 2 |
-| 3 | common-mode comparators pull e down directly, lvt pulldown in the pair's inverter | detector, fast | every strike caught, up to 47 ps (pull-up) and 56 ps (pull-down) |
-| 3 | as above | switchover, slow / fast, with the r1n case | strike_switch 2.91 / 2.33 periods, every strike handed over |
+| 3 | common-mode comparators pull e down directly, lvt pulldown in the pair's inverter | detector, slow / fast | every strike caught, up to 57 / 47 ps (pull-up) and 45 / 56 ps (pull-down) |
+| 3 | as above | switchover, slow / tt / fast, with the r1n case | strike_switch 2.91 / 2.46 / 2.33 periods, every strike handed over |
 
 Attempt 2 lost the pull-down at the null at fast because the nor's series pmos and its drain load slowed e. The both-low gate's pulse on d is short and barely 0.1 V over the inverter's threshold there (0.44 to 0.47 V against 0.36 V, already in attempt 1), so any load on d or e costs it. Attempt 3 keeps d's load as it was, drives e from the comparator with an nmos alone, and lowers the inverter's threshold to about 0.30 V with an lvt pulldown. d stays below 0.16 V in clean operation at fast.
 
 ## The low node pushed up
 
-Pushing r1n up at r1p's null closes the pair's gap as pulling r1p down does, so it steps the ring's phase as much. It is caught by the common-mode path, which is a few ps slower. On the ring deck at slow it flagged 4 to 5 ps later than the pull-down at the same timing and stepped the phase 3 to 4 ps further. The switchover bench therefore runs it as a fifth strike (strike_null_up_r1n). At slow it hands over in 2.91 periods, as the pull-down at the null does, and leaves a 33.5 % half-period against 35.9 % for that pull-down.
+Pushing r1n up at r1p's null closes the pair's gap as pulling r1p down does, so it steps the ring's phase as much. It is caught by the common-mode path, which is a few ps slower. On the ring deck at slow it flagged 4 to 5 ps later than the pull-down at the same timing and stepped the phase 3 to 4 ps further. The switchover bench therefore runs it as a fifth strike (strike_null_up_r1n). At slow it hands over in 2.91 periods, as the pull-down at the null does, and leaves a 33.5 % half-period against 35.9 % for that pull-down. At tt and fast it hands over in 1.74 and 2.08 periods, as that pull-down does.
 
 ## Side effects
 
