@@ -1,11 +1,9 @@
 * strike: ring-node upset sensor
 .subckt strike n0 n1 n2 n3 n4 n5 n6 n7 trip vdd vss
 
-* A strike that pulls a node down leaves both nodes of its pair low, and a ratioed gate on each pair
-* catches that. A strike that pushes a node up lifts its pair's common mode, which the symmetric loads
-* otherwise hold within about 10 mV of its mean, so a comparator on each pair's common mode against
-* the ring's own mean catches the rest. We compare with the ring's mean rather than a fixed level
-* because the common mode moves with corner, band and vctrl.
+* A pull-down strike leaves both nodes of a pair low, which a ratioed gate per pair catches. A pull-up
+* strike lifts the pair's common mode, which the symmetric loads otherwise hold within about 10 mV, so
+* we compare it with the ring's own mean, because that level moves with corner, band and vctrl.
 
 * both nodes low
 * In clean operation one node of the pair is always near vdd, so the pull-down wins. A strike on the
@@ -29,7 +27,7 @@ Nnb3 d3 n7 vss vss nmos_rvt l=20n nfin=1
 
 * common mode of each pair
 * 200 kohm across a pair takes about 1 % off the swing. The capacitors pass the strike's fast edge
-* past the gate load on m, and their 0.4 fF slows the ring by about as much as the resistors speed it.
+* past the gate load on m. Together they move the ring by -0.1 to -2.6 % over corners.
 Ra0 n0 m0 {100k*rscale} ; 100 kohm: light differential load on the ring
 Rb0 n1 m0 {100k*rscale}
 Ca0 n0 m0 {0.4f*cscale} ; 0.4 fF: most of a 40 ps strike edge reaches m at once
@@ -49,7 +47,7 @@ Cb3 n7 m3 {0.4f*cscale}
 
 * ring mean, lifted towards vdd
 * The four pairs' ripple at twice the ring frequency is a quarter period apart and cancels here. The
-* lift is the divider's share of vdd - mref, about 35 mV, so the threshold follows the swing.
+* lift is the divider's share of vdd minus the mean, about 35 mV, so the threshold follows the swing.
 Rc0 m0 mref {1meg*rscale} ; 1 Mohm: the mean loads each pair's m by 5 %
 Rc1 m1 mref {1meg*rscale}
 Rc2 m2 mref {1meg*rscale}
