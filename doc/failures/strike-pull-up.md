@@ -27,7 +27,7 @@ The sizing took five steps on a deck of one ring with its sensor, delay line and
 | 2 | attempt 1 plus the common-mode comparators, joined to the both-low path by a nor per pair | ring deck, tt / slow / fast, 16 pull-up timings | all flagged, 37 to 62 ps from strike to ckf |
 | 2 | as above | switchover, slow / tt / fast | strike_switch 2.91 / 2.46 / 8 periods; at fast the pull-down at the null set no flag |
 | 2 | as above | detector, slow / tt / fast | strike_down_missed 0 / 0 / 2 |
-| 3 | common-mode comparators pull e down directly, lvt pulldown in the pair's inverter | detector, slow / fast | every strike caught, up to 57 / 47 ps (pull-up) and 45 / 56 ps (pull-down) |
+| 3 | common-mode comparators pull e down directly, lvt pulldown in the pair's inverter | detector, tt / slow / fast | every strike caught, up to 50 / 57 / 47 ps (pull-up) and 42 / 45 / 56 ps (pull-down) |
 | 3 | as above | switchover, slow / tt / fast, with the r1n case | strike_switch 2.91 / 2.46 / 2.33 periods, every strike handed over |
 
 Attempt 2 lost the pull-down at the null at fast because the nor's series pmos and its drain load slowed e. The both-low gate's pulse on d is short and barely 0.1 V over the inverter's threshold there (0.44 to 0.47 V against 0.36 V, already in attempt 1), so any load on d or e costs it. Attempt 3 keeps d's load as it was, drives e from the comparator with an nmos alone, and lowers the inverter's threshold to about 0.30 V with an lvt pulldown. d stays below 0.16 V in clean operation at fast.
