@@ -24,6 +24,8 @@ The larger node charge halves a strike's voltage excursion, so we checked the st
 
 The smaller phase step of a strike lengthens the shortest half-period. The flip moved because its fixed time now lands 0.19 T later in the clock cycle, so sel rises 2.28 T after the flip instead of 2.06 T. The first cells with the flip moved 47.5 ps earlier, to the same place in the cycle, give 3.02 periods, so the flip row depends on the flip's timing within the cycle, which the bench does not sweep.
 
+The cost is power. The cycles bench at tt (whole IP, schematic) measures 7.87 mW against 3.44 mW with the first cells, and its count, sign, switchover, static phase (3.1 ps) and spur (-65.5 dBc) figures stay met. The lock bench at slow (one loop on transistors) settles to 3.2 ps from a 0.2 ns phase error, drifts 1.1 ps and agrees with the model within 6.8 % of the step.
+
 ## Attempts
 
 Every figure is from the model bench (model estimate from schematic device noise) or the vco bench (schematic). Jitter is at slow, ring-cell figures by the weighted sum. Empty cells were not run.
