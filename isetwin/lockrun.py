@@ -25,6 +25,7 @@ FINE_STEP_S = 1e-12
 # A strike is read as the difference of two runs. At 3 ps their time points part after the strike
 # and the edges of the two runs scatter by 0.2 ps against each other, so the strike runs use 2 ps.
 STRIKE_STEP_S = 2e-12
+
 T_START = 1e-9
 LOCK_COUNT = 32
 LAST = 10

@@ -41,14 +41,32 @@ another run (lock bench, schematic, displacement at the first three divided edge
 | slow | -2.19, -2.03, -1.80 | -3.73, -3.39, -2.94 | -1.87, -1.70, -1.47 | 41.3 % | 18.1 % |
 | fast | -1.45, -0.93, -0.56 | -1.99, -1.55, -1.14 | -0.99, -0.78, -0.57 | 30.1 % | 46.0 % |
 
-At tt and slow the transistors now lie 13 to 22 % above the model on every edge. At fast they move
-further at the first edge and come back faster than the loop alone would bring them, so the difference
-is not a scale error that a different Γmax would remove. Expressed as an effective sensitivity of this
-15 ps strike, the transistors show Γ = 0.99, 1.02 and 1.27 against the model's 0.87 (differential
-normalisation). The jitter bench's short kicks on r0p at slow gave a peak of 1.38 on the same scale, so
-Γmax = π/(N η) with η = 0.9 is on the low side for this ring, whose node ramps take about twice a stage
-delay. The model's Γmax is left as it is, because neither figure accounts for the fast corner's shape.
+The lock bench was then run again with the new model (lock run at 3 ps, strike runs at 2 ps, both
+described in the note on the maximum time step), which gave these figures.
 
-The row therefore still fails at fast and passes with little margin at tt and slow. What moves the
-first edge at fast beyond the phase step, and then decays within two reference cycles, has not been
-found yet.
+| corner | ring_strike_ps | ring_strike_model_ps | ring_strike_error_pct | filter_strike_error_pct |
+|---|---|---|---|---|
+| tt | -1.66 | -1.29 | 28.7 % | 12.3 % |
+| slow | -2.17 | -1.87 | 17.2 % | 17.0 % |
+| fast | FASTRING | FASTMODEL | FASTERR | FASTFILTER |
+
+At tt the transistors moved 0.2 ps further than in the sign-off run, although both strike runs used a
+2 ps step and the same timing rule. The two runs start from different locked states (mean error -6.5 ps
+against -5.2 ps), and we have not found which difference moves the figure by 13 %. At slow the two runs
+agree within 2 %. A row judged within a few percent of its limit on one strike timing is therefore not a
+firm pass or miss.
+
+At tt and slow the transistors now lie 13 to 22 % above the model on every edge. The ring clock itself
+shows the same: its edges step by -1.54, -2.19 and -1.37 ps within a period of the strike (tt, slow,
+fast), against -1.29, -1.87 and -0.99 ps from the model, and then stay put until the next reference
+edge. On this scale the strike's effective sensitivity is 1.02 to 1.21, against the model's
+Γmax = π/(N η) = 0.87 with η = 0.9. The jitter bench's short kicks on r0p at slow peaked at 1.38 on the
+same scale. η = 0.9 is on the low side for this ring, whose node ramps take about twice a stage delay,
+but we leave Γmax as it is, because no analysis here gives a better value that holds at every corner.
+
+At fast a second difference follows. From the first divided edge after the strike to the next, the
+transistors' loop takes out 36 % of the displacement and the model 22 %, while at tt and slow the
+transistors take out 9 and 7 % against the model's 16 and 9 %. The 0.2 ns lock step does not show it
+(model agreement 3.3 % at fast), so it belongs to errors of a picosecond or two. We have not found its
+cause. It lies outside the strike's normalisation, and together with the low Γmax it keeps the row
+failing at fast.

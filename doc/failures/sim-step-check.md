@@ -23,6 +23,7 @@ time for one run on one thread, on a machine shared with other runs, so it carri
 | whole IP (cycles deck) | tt | 3 ps, warp taken out | 2.02 (clk_out) | 123 | 2218 | 4.33 |
 | whole IP (cycles deck) | slow | 1 ps | - | 280 | 6550 | 3.07 |
 | whole IP (cycles deck) | slow | 2 ps | 1.47 (clk_out) | 140 | 3300 | 3.75 |
+| whole IP (cycles deck) | slow | 2 ps, warp taken out | 0.66 (clk_out) | 176 | 3300 | 3.75 |
 | whole IP (cycles deck) | slow | 3 ps | 3.89 (clk_out) | 106 | 2218 | 4.02 |
 | whole IP (cycles deck) | fast | 1 ps | - | 292 | 6553 | 3.62 |
 | whole IP (cycles deck) | fast | 2 ps | 2.09 (clk_out) | 211 | 3300 | 4.17 |
@@ -45,7 +46,7 @@ time for one run on one thread, on a machine shared with other runs, so it carri
 ## Why a coarser step differs
 
 Almost all of the difference is a steady drift. The coarse-step ring runs slow by a fixed share, so its
-edges fall further behind the 1 ps run's with every period. Fitting the drift of clk_a gives 0.020 to
+edges fall further behind the 1 ps run's with every period. Fitting the drift of clk_a gives 0.017 to
 0.026 % at 2 ps and 0.046 to 0.064 % at 3 ps, close to the square of the step as the trapezoidal rule's
 period error predicts. Over 6.5 ns that alone is 1.3 to 1.5 ps at 2 ps and 3 to 4 ps at 3 ps, and over
 25 ns of the lock deck it reaches 9 ps at 3 ps.
@@ -79,9 +80,36 @@ out" in the table). What is left is the start and the output path.
 The lock deck then matches 1 ps within 0.34 to 0.87 ps at 3 ps at every corner. The lock bench now
 runs its short start run twice, at 1 ps and at 3 ps, raises the preset of its long run by the Vctrl
 that gives the 3 ps ring the 1 ps start frequency, and runs at 3 ps. It prints the slowdown
-(step_slowdown_pct) and the trim (vctrl_trim_mv). The strike runs start from the locked Vctrl of that
-run, so they need no trim of their own.
+(step_slowdown_pct) and the trim (vctrl_trim_mv).
+
+The strike runs are the exception. A strike is read as the difference between a struck run and a clean
+one, and at 3 ps the two runs' time points part after the strike, so their edges scatter against each
+other. In the first lock run at 3 ps (tt) the ring clock's displacement after the ring strike wandered
+between -1.28 and -1.50 ps over 2 ns where it should stay flat, against -1.52 to -1.55 ps at 2 ps in
+the sign-off run, and ring_strike_ps came out at -1.14 ps against -1.46 ps. The strike runs therefore
+run at 2 ps. Their start is moved from the locked Vctrl of the 3 ps run by the difference of the two
+steps' trims, which a third short start run at 2 ps gives.
 
 The whole IP keeps 2 ps at every corner. Its benches search Vctrl at their own step, which takes the
-drift out in the same way, and with the drift out 2 ps is within 0.73 ps of 1 ps at tt and 0.98 ps at fast. At 3 ps the output
-path alone stays 1 to 2 ps off (2.0 ps at tt with the drift out), so 3 ps does not meet the 1 ps match.
+drift out in the same way, and with the drift out 2 ps is within 0.73, 0.66 and 0.98 ps of 1 ps at tt,
+slow and fast. At 3 ps the output path alone stays 1 to 2 ps off (2.0 ps at tt with the drift out), so 3 ps
+does not meet the 1 ps match.
+
+## Cost
+
+CPU of one bench at one corner, from `signoff sim` with every ngspice run on one thread, in minutes.
+The machine was shared with other runs, and the same characterisation took 6.6 and 7.6 minutes in two
+runs at tt, so the figures carry about 15 % of noise.
+
+| bench | step | tt | slow | fast |
+|---|---|---|---|---|
+| lock, sign-off run | 2 ps | 42.4 | 41.0 | 43.8 |
+| lock, strike runs at 3 ps | 3 ps | 27.8 | | |
+| lock | 3 ps, strike runs at 2 ps | 35.7 | 34.1 | LOCKFAST |
+| cycles, sign-off run | 2 ps | 28.0 | 25.8 | 26.9 |
+| switchover, sign-off run | 2 ps | 15.4 | 14.0 | 15.8 |
+
+In the lock bench at slow the 3 ps lock run took 16.8 minutes of the 34.1, the three strike runs 7.9,
+the characterisation 6.9 and the three short start runs 2.4. The whole-IP benches are unchanged. At
+3 ps a whole-IP run costs about 0.6 of a 2 ps run (table above), which would bring cycles to about
+17 minutes and switchover to about 10, but the step does not meet the 1 ps match there.
