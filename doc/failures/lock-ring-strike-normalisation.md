@@ -48,13 +48,18 @@ described in the note on the maximum time step), which gave these figures.
 |---|---|---|---|---|
 | tt | -1.66 | -1.29 | 28.7 % | 12.3 % |
 | slow | -2.17 | -1.87 | 17.2 % | 17.0 % |
-| fast | FASTRING | FASTMODEL | FASTERR | FASTFILTER |
+| fast | -1.43 | -0.99 | 43.5 % | 2.6 % |
 
 At tt the transistors moved 0.2 ps further than in the sign-off run, although both strike runs used a
 2 ps step and the same timing rule. The two runs start from different locked states (mean error -6.5 ps
 against -5.2 ps), and we have not found which difference moves the figure by 13 %. At slow the two runs
 agree within 2 %. A row judged within a few percent of its limit on one strike timing is therefore not a
 firm pass or miss.
+
+The strike runs' step matters as well. Run again from one locked state at tt, the ring strike gave
+-1.54 ps at 1 ps, -1.66 ps at 2 ps and -1.14 ps at 3 ps, so ring_strike_error_pct would read 19.4 % at
+1 ps against 28.6 % at 2 ps. The bench's strike runs use 2 ps, whose edges lie within 0.2 ps of 1 ps,
+but on a displacement of 1.5 ps that is 8 %.
 
 At tt and slow the transistors now lie 13 to 22 % above the model on every edge. The ring clock itself
 shows the same: its edges step by -1.54, -2.19 and -1.37 ps within a period of the strike (tt, slow,

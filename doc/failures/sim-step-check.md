@@ -88,7 +88,10 @@ other. In the first lock run at 3 ps (tt) the ring clock's displacement after th
 between -1.28 and -1.50 ps over 2 ns where it should stay flat, against -1.52 to -1.55 ps at 2 ps in
 the sign-off run, and ring_strike_ps came out at -1.14 ps against -1.46 ps. The strike runs therefore
 run at 2 ps. Their start is moved from the locked Vctrl of the 3 ps run by the difference of the two
-steps' trims, which a third short start run at 2 ps gives.
+steps' trims, which a third short start run at 2 ps gives. From one locked state at tt the ring
+strike moved the divided edge by -1.54 ps at 1 ps, -1.66 ps at 2 ps and -1.14 ps at 3 ps, and the filter
+strike by -1.95, -1.79 and -1.73 ps. The 2 ps runs stay within 0.2 ps of 1 ps, inside the 1 ps match,
+but that is 8 % of the displacement that the strike rows judge.
 
 The whole IP keeps 2 ps at every corner. Its benches search Vctrl at their own step, which takes the
 drift out in the same way, and with the drift out 2 ps is within 0.73, 0.66 and 0.98 ps of 1 ps at tt,
@@ -105,7 +108,7 @@ runs at tt, so the figures carry about 15 % of noise.
 |---|---|---|---|---|
 | lock, sign-off run | 2 ps | 42.4 | 41.0 | 43.8 |
 | lock, strike runs at 3 ps | 3 ps | 27.8 | | |
-| lock | 3 ps, strike runs at 2 ps | 35.7 | 34.1 | LOCKFAST |
+| lock | 3 ps, strike runs at 2 ps | 35.7 | 34.1 | 40.2 |
 | cycles, sign-off run | 2 ps | 28.0 | 25.8 | 26.9 |
 | switchover, sign-off run | 2 ps | 15.4 | 14.0 | 15.8 |
 
