@@ -64,3 +64,18 @@ The figures of attempt 2 and the rows around it are below (schematic). The pull-
 | mux held_max_pct | 199.0 | 197.5 | 190.1 |
 
 The held half-period of the pull-down strikes lasts 218 to 466 ps on the tile over the three corners. The cycles bench at tt gives 3.44 mW for the power row and no switchover in its strike-free run, as before the mute.
+
+## With the pull-up strike sensor
+
+We also ran the mute with the common-mode strike sensor of the note on pull-up ring strikes (its attempt 2) merged for a trial, on the switchover bench with its added pull-up strike on r1n (schematic). The trial merge is not part of these cells. Pull-up strikes then flag 42 to 62 ps after the strike, inside the 95 to 109 ps that the hold allows, and the tile is held until the handover as for the pull-down strikes.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| strike_periods | 2.46 | 2.91 | 8 |
+| strike_half_min_pct | 48.4 | 46.3 | 43.3 |
+| strike_half_max_pct | 51.7 | 53.6 | 50.8 |
+| flip_periods | 2.53 | 2.88 | 2.43 |
+| flip_half_min_pct, flip_half_max_pct | 48.8, 84.7 | 46.4, 81.9 | 49.5, 87.3 |
+| flag after the strike, every strike (ps) | 47 to 51 | 52 to 62 | 42 to 48 |
+
+At fast the pull-down strike at the null set no flag in the trial, although it flags with the present sensor (ckf_a 49.9 ps after the strike). Its short half-period then reached the tile at 43.3 % and the output stayed on loop A, so strike_switch read 8 periods there. Every other strike of the trial handed over.
