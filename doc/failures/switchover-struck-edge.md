@@ -78,4 +78,4 @@ We also ran the mute with the common-mode strike sensor of the note on pull-up r
 | flip_half_min_pct, flip_half_max_pct | 48.8, 84.7 | 46.4, 81.9 | 49.5, 87.3 |
 | flag after the strike, every strike (ps) | 47 to 51 | 52 to 62 | 42 to 48 |
 
-At fast the pull-down strike at the null set no flag in the trial, although it flags with the present sensor (ckf_a 49.9 ps after the strike). Its short half-period then reached the tile at 43.3 % and the output stayed on loop A, so strike_switch read 8 periods there. Every other strike of the trial handed over.
+At fast the pull-down strike at the null set no flag in the trial, although it flags with the present sensor (ckf_a 49.8 ps after the strike). Its short half-period then reached the tile at 43.3 % and the output stayed on loop A, so strike_switch read 8 periods there. Every other strike of the trial handed over.
