@@ -25,8 +25,8 @@ Xidb 0 vdd dbs div_b INVx2_ASAP7_75t_R
 * Every round trip raises the pump flags. Every fourth one raises the clock flags with them, which
 * mutes the old loop, so the sweep covers handovers from a live clock and from a held output. A
 * clock flag stays up until just before the other loop's fault, because the mute must last until
-* the handover, as the sticky flag of the loop does. The flags reach the selector through 1 kohm. The second fault (B after A) comes from a step on the
-* clock flags.
+* the handover, as the sticky flag of the loop does. The flags reach the selector through 1 kohm.
+* The second fault (B after A) comes from a step on the clock flags.
 Vua1 uas 0 PULSE(0 {vdd} {tfirst} 20p 20p {twidth} {ttrip} {trips})
 Vub1 ubs 0 PULSE(0 {vdd} {tfirst+ttrip/2} 20p 20p {twidth} {ttrip} {trips})
 Vfa1 fa1 0 PULSE(0 {vdd} {tfirst+3*ttrip} 20p 20p {ttrip/2-100p} {4*ttrip} {floor(trips/4)})
