@@ -272,3 +272,75 @@ Review of the revised plan
      - Whole-IP benches at 3 ps where the comparison with 1 ps allows, fast at 2 ps; the mux bench
        sweeps the phase within one transient.
      - CPU time of each bench in the datasheet
+
+Review of the calibrated loop
+-----------------------------
+
+The first sign-off run of the calibrated loop left the jitter and both strike rows unmet. The
+changes made for them were read again as at a design review, with a short run for each case,
+because one of them departs from the plan's ring budget. Figures are from the schematic unless
+marked as model, and name their bench and corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 32 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The jitter estimate was 11.1 ps at slow (model). The replica OTA's white noise on vbn,
+       about 45 nV/√Hz and flat to 130 MHz, gave 9.6 ps, and the ring cells' 2.8 fC of node
+       charge gave 5.4 ps.
+     - high
+     - Reference, replica and OTA widened (OTA 24 times, replica and reference four ring stages
+       wide). The ring stage carries twice the current and node capacitance, so a node holds
+       5.5 fC at slow instead of the plan's 4 fC. The ring's noise is taken as the
+       sensitivity-weighted sum over every node, which keeps the correlation of a device that
+       drives both nodes of a stage (``doc/failures/model-jitter-node-correlation.md``).
+     - model bench jitter row at slow; vco bench range rows at every corner
+   * - S2
+     - A 5 fC strike that pushes a ring node up set no flag at any corner.
+     - high
+     - Each pair's common mode is compared with the ring's own mean, above and below, besides
+       the both-low gate (``doc/failures/strike-pull-up.md``).
+     - switchover bench strike_switch at every corner, with r1n pushed up at the null added;
+       detector bench (one ring, 16 timings in both polarities, one nominal sample)
+   * - S3
+     - The doubled node charge left the first common-mode sensor silent at tt and fast, because
+       a 5 fC strike then moves a node by less than its swing.
+     - high
+     - A window of about 20 to 25 mV each side of the ring's mean, with 1.5 fF across each
+       sensing resistor.
+     - switchover bench strike_switch at every corner
+   * - S4
+     - The struck loop's early edge reached the tile as a short half-period (38.0 / 35.1 /
+       42.6 % at tt / slow / fast) before the handover.
+     - high
+     - The struck loop's clock flag mutes its input in clkmux while the other loop is armed and
+       healthy, so the tile keeps its level until the healthy loop's retimed edge
+       (``doc/failures/switchover-struck-edge.md``).
+     - switchover bench strike_half_min at every corner; mux bench with clock flags on every
+       fourth round trip
+   * - S5
+     - The flip row was judged at one flip time. Moved over the output period, the flipped flop
+       at slow hands over in up to 3.65 periods.
+     - high
+     - The switchover bench flips at four phases of the output period and keeps the worst.
+       Not mended yet (``doc/failures/selector-flip-latency.md``).
+     - switchover bench flip_switch; open in ``signoff/pending``
+   * - S6
+     - The model's ring strike used one node's swing, while a stage responds to its pair's
+       difference.
+     - low
+     - φ = Γmax·Q/(2·Vswing·Cnode) (``doc/failures/lock-ring-strike-normalisation.md``).
+     - lock bench model_ring_strike (stretch); tests/test_lock_figures.py
+   * - S7
+     - The lock and whole-IP decks had not been compared with a 1 ps run on the whole IP.
+     - low
+     - The lock run is at 3 ps with its preset raised by the coarse step's own frequency
+       offset, within 0.9 ps of 1 ps over 25 ns at every corner. The whole-IP decks stay at
+       2 ps, because at 3 ps the output path is 1 to 2 ps off (``doc/failures/sim-step-check.md``).
+     - lock bench (prints vctrl_trim_mv); step comparison in the note
