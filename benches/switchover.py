@@ -11,6 +11,9 @@ from isetwin.measure import crossings, read_table, switchover_periods
 PERIOD = 250e-12
 TOLERANCE = 10e-12
 T_FLIP = 2.6e-9
+# The handover waits for the next edge of the healthy clock, so the row depends on where in the
+# output period the flip lands. We flip at four phases a quarter period apart and keep the worst.
+FLIP_OFFSETS = (0.0, 62.5e-12, 125e-12, 187.5e-12)
 AFTER = 2.0e-9
 TAU = 15e-12
 CHARGE = 5e-15
@@ -105,18 +108,18 @@ def run_figures(data, t_fault, t_stop, vdd):
 
 
 def combine(results):
-    """Row figures: the worst strike over every strike run, and the flip run."""
+    """Row figures: the worst strike over every strike run, and the worst flip over every flip run."""
     strikes = [values for run, values in results.items() if run.startswith("strike")]
-    if not strikes or "flip" not in results:
-        raise ValueError(f"need the flip and at least one strike run, have {sorted(results)}")
-    flip = results["flip"]
+    flips = [values for run, values in results.items() if run.startswith("flip")]
+    if not strikes or not flips:
+        raise ValueError(f"need a flip and a strike run at least, have {sorted(results)}")
     figures = {
         "strike_periods": max(run["periods"] for run in strikes),
         "strike_half_min_pct": min(run["half_min_pct"] for run in strikes),
         "strike_half_max_pct": max(run["half_max_pct"] for run in strikes),
-        "flip_periods": flip["periods"],
-        "flip_half_min_pct": flip["half_min_pct"],
-        "flip_half_max_pct": flip["half_max_pct"],
+        "flip_periods": max(run["periods"] for run in flips),
+        "flip_half_min_pct": min(run["half_min_pct"] for run in flips),
+        "flip_half_max_pct": max(run["half_max_pct"] for run in flips),
     }
     for run, values in results.items():
         for name in ("periods", "half_min_pct", "half_max_pct", "switched", "delay_ps"):
@@ -170,15 +173,20 @@ def main():
     results, cpu = {}, {}
 
     # The flip pushes the UP flop's state node of loop A's PFD up.
-    flip = fault_source("0", "xip.xa.xpfd.qup", CHARGE, T_FLIP)
-    t_stop = T_FLIP + AFTER
-    cpu["flip"], _ = wholeip.run_started(
-        corner, "flip",
-        lambda vctrl: deck(corner, replace(codes, vctrl=vctrl), "flip", flip, t_stop), codes.vctrl
-    )
-    data = read_table(corner.folder / "flip.dat", need=SAVED)
-    results["flip"] = run_figures(data, T_FLIP, t_stop, corner.vdd)
-    times = strike_times(data)
+    times = None
+    for offset in FLIP_OFFSETS:
+        run = f"flip{round(offset * 1e12)}"
+        start = T_FLIP + offset
+        flip = fault_source("0", "xip.xa.xpfd.qup", CHARGE, start)
+        t_stop = start + AFTER
+        cpu[run], _ = wholeip.run_started(
+            corner, run,
+            lambda vctrl: deck(corner, replace(codes, vctrl=vctrl), run, flip, t_stop), codes.vctrl
+        )
+        data = read_table(corner.folder / f"{run}.dat", need=SAVED)
+        results[run] = run_figures(data, start, t_stop, corner.vdd)
+        if times is None:
+            times = strike_times(data)
 
     # A positive sign pulls the ring node down, a negative one pushes it up.
     for run, (timing, sign, node) in STRIKES.items():
@@ -201,8 +209,11 @@ def main():
         "strike_peak_ns": times["peak"] * 1e9,
         "strike_null_ns": times["null"] * 1e9,
         "setup_cpu_s": setup_cpu,
+        "flip_cpu_s": sum(value for run, value in cpu.items() if run.startswith("flip")),
         "cpu_s": sum(cpu.values()),
     })
+    for run, value in cpu.items():
+        figures[f"{run}_cpu_s"] = value
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -109,6 +109,18 @@ def test_worst_strike_in_either_order():
         assert figures["flip_half_min_pct"] == 48
 
 
+def test_worst_flip_in_either_order():
+    strike = run(2.5, 48, 80)
+    first = {"strike_peak_down": strike, "flip0": run(2.9, 45, 95), "flip125": run(2.2, 41, 60)}
+    second = {"strike_peak_down": strike, "flip0": run(2.2, 41, 60), "flip125": run(2.9, 45, 95)}
+    for results in (first, second):
+        figures = switchover.combine(results)
+        assert figures["flip_periods"] == 2.9
+        assert figures["flip_half_min_pct"] == 41
+        assert figures["flip_half_max_pct"] == 95
+        assert figures["flip0_periods"] == results["flip0"]["periods"]
+
+
 def test_combine_needs_every_kind_of_run():
     with pytest.raises(ValueError):
         switchover.combine({"flip": run(2.5, 48, 80)})
