@@ -1,0 +1,59 @@
+# Flipped PFD flop: handover latency at slow
+
+The switchover bench at slow (schematic, band 13, pump code 11) gave 3.05 output periods from a flipped UP flop in loop A to the healthy loop, against the 3-period row, with a path delay of 230.7 ps from the selected clock to clk_out. The bench flipped the flop at one fixed time (2.6 ns). Because the selector retimes the handover on the healthy clock, the figure depends on where in the output period the flip lands, so we traced the chain and then moved the flip.
+
+## The chain at slow
+
+The bench's flip deck was rerun at slow with the nets of the chain saved (schematic, 2 ps step, flip at 2.6 ns). Every time is a mid-rail crossing.
+
+| step | from | to | time (ps) |
+|---|---|---|---|
+| flip reaches the PFD | flip | up rises | 15.7 |
+| pulse detector threshold | up | upd | 170.1 |
+| sticky flag | upd | upw_a | 27.0 |
+| fault gates | upw_a | fault_a | 21.8 |
+| coincidence window | fault_a | late_a | 115.9 |
+| request latch | late_a | req | 34.8 |
+| request buffer | req | req_d1 | 6.1 |
+| flip to request at side B | flip | req_d1 | 391.4 |
+
+Side B samples the request while its pulse p1 is high, and p1 closes 79 ps after each edge of clk_b. The request reached side B at 2991.4 ps and missed the edge at 2888.3 ps, whose p1 closed at 2967.3 ps. It was taken on the next edge (3012.6 ps). The flops then acted at 3147 ps, sel rose at 3169.6 ps and the decode enabled /B at 3184.8 ps. Because the new polarity keeps the output's level, the first edge through B is the healthy clock's next edge (3133.0 ps on clkb_b), which reached clk_out 229.5 ps later at 3362.5 ps.
+
+So the time from the flip to the healthy loop's first output edge is the request time, then a wait for a sample, then half a period to the next healthy edge and one path delay.
+
+| share | slow (ps) | periods |
+|---|---|---|
+| flip to request at side B | 391.4 | 1.57 |
+| latest request a sample takes, after its edge | -64 | -0.26 |
+| wait for the next sample | 0 to 125 | 0 to 0.5 |
+| sampling edge to the next healthy edge | 125 | 0.5 |
+| path delay, loop clock to clk_out | 230.7 | 0.92 |
+| next rising edge, when the first healthy edge is a falling one | 0 or 125 | 0 or 0.5 |
+
+A sample takes a request that arrives up to about 64 ps after the healthy edge, because p1 closes 79 ps after the edge and the latch needs about 15 ps of setup (a request 10 ps ahead of the close still missed in attempt 2). The row counts rising output edges, so when the first edge through B falls the figure takes the next rise. The first handover loses up to half a period waiting for a sample and up to half a period more waiting for a rising edge, and the best case is about 2.73 periods. The plan's budget of at most 2.3 T plus a wait of 0.5 T counted any edge. The window also runs longer in the IP (115.9 ps) than in its stage deck (93 ps at slow) and the plan's 60 to 100 ps.
+
+## The flip's phase
+
+The switchover bench now flips the flop at 2.6 ns and at 62.5, 125 and 187.5 ps after it, and the row takes the worst. Rerunning the bench's slow flip deck with the flip moved (schematic) gave these figures.
+
+| flip time (ns) | periods | first edge through B |
+|---|---|---|
+| 2.6 | 3.05 | rising |
+| 2.7 | 3.65 | falling, 3.18 periods |
+| 2.7875 | 3.30 | falling |
+
+## Attempts
+
+| attempt | change | bench and corner | figure (schematic) |
+|---|---|---|---|
+| 1 | present design | switchover, slow, flip at 2.6 ns | 3.05 periods |
+| 1 | present design | bench's flip deck, slow, flip at 2.7 ns | 3.65 periods |
+| 2 | both sides of the selector take the request straight from the SR latch (req and req_n), without the two buffers | bench's flip deck, slow, flip at 2.6 and 2.7 ns | 3.05 and 3.65 periods |
+
+Attempt 2 brought the request to side B 15.4 ps sooner (req_n fell at 2976.0 ps), but the latch's weak pull-down could not carry the sample through before p1 closed. At 2.7 ns req_n fell 10 ps before p1 closed and the sample still missed. It changed no figure, so it was dropped.
+
+## What it would take
+
+With rising edges counted, every phase within 3 periods needs the flip-to-request time under about 210 ps at slow, which is less than the pulse detector's threshold alone. The threshold cannot drop by much, because it must stay at least twice the widest locked pulse (72.3 ps at slow in the last lock run, against 171.9 ps). Counting the first healthy edge of either direction, the worst phase needs about 60 ps less. That would be within reach with a window near 80 ps in the IP at slow (its floor is the skew of the two loops' divided edges), a stronger request latch and a threshold near 2.2 locked pulses, each checked against the reference-loss case and the lock bench at every corner.
+
+A handover with its worst case inside 3 periods under the rising-edge count needs another retiming scheme, not a faster gate.
