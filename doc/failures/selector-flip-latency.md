@@ -34,13 +34,16 @@ A sample takes a request that arrives up to about 64 ps after the healthy edge, 
 
 ## The flip's phase
 
-The switchover bench now flips the flop at 2.6 ns and at 62.5, 125 and 187.5 ps after it, and the row takes the worst. Rerunning the bench's slow flip deck with the flip moved (schematic) gave these figures.
+The switchover bench now flips the flop at 2.6 ns and at 62.5, 125 and 187.5 ps after it, and the row takes the worst. It then gave these figures (schematic). The four flip runs cost 502 s of CPU at slow and 532 s at tt, out of 1069 s and 1152 s for the whole bench.
 
-| flip time (ns) | periods | first edge through B |
+| flip time (ns) | slow (periods) | tt (periods) |
 |---|---|---|
-| 2.6 | 3.05 | rising |
-| 2.7 | 3.65 | falling, 3.18 periods |
-| 2.7875 | 3.30 | falling |
+| 2.6 | 3.05 | 2.82 |
+| 2.6625 | 2.80 | 2.57 |
+| 2.725 | 3.55 | 2.32 |
+| 2.7875 | 3.30 | 3.07 |
+
+The bench's slow flip deck with the flip at 2.7 ns gave 3.65 periods. There the first edge through B was a falling one, 3.18 periods after the flip.
 
 ## Attempts
 
@@ -50,10 +53,14 @@ The switchover bench now flips the flop at 2.6 ns and at 62.5, 125 and 187.5 ps 
 | 1 | present design | bench's flip deck, slow, flip at 2.7 ns | 3.65 periods |
 | 2 | both sides of the selector take the request straight from the SR latch (req and req_n), without the two buffers | bench's flip deck, slow, flip at 2.6 and 2.7 ns | 3.05 and 3.65 periods |
 
+| 3 | window resistors 20 kohm in place of 28 kohm | bench's flip deck, slow, flip at 2.6 and 2.7 ns | 3.05 and 3.65 periods |
+
 Attempt 2 brought the request to side B 15.4 ps sooner (req_n fell at 2976.0 ps), but the latch's weak pull-down could not carry the sample through before p1 closed. At 2.7 ns req_n fell 10 ps before p1 closed and the sample still missed. It changed no figure, so it was dropped.
+
+Attempt 3 shortened the window in the IP from 115.9 to 103.1 ps only, because most of it is gate delay there. The request then reached side B 11 ps after p1 closed at 2.6 ns and 12 ps ahead of it at 2.7 ns, and both samples still missed. It was dropped as well.
 
 ## What it would take
 
-With rising edges counted, every phase within 3 periods needs the flip-to-request time under about 210 ps at slow, which is less than the pulse detector's threshold alone. The threshold cannot drop by much, because it must stay at least twice the widest locked pulse (72.3 ps at slow in the last lock run, against 171.9 ps). Counting the first healthy edge of either direction, the worst phase needs about 60 ps less. That would be within reach with a window near 80 ps in the IP at slow (its floor is the skew of the two loops' divided edges), a stronger request latch and a threshold near 2.2 locked pulses, each checked against the reference-loss case and the lock bench at every corner.
+With rising edges counted, every phase within 3 periods needs the flip-to-request time under about 210 ps at slow, which is less than the pulse detector's threshold alone. The threshold cannot drop by much, because it must stay at least twice the widest locked pulse (72.3 ps at slow in the last lock run, against 171.9 ps). Counting the first healthy edge of either direction, the worst phase needs about 60 ps less. That would be within reach with a window near 80 ps in the IP at slow, which takes faster gates and not only a smaller RC (its floor is the skew of the two loops' divided edges), a stronger request latch and a threshold near 2.2 locked pulses, each checked against the reference-loss case and the lock bench at every corner.
 
 A handover with its worst case inside 3 periods under the rising-edge count needs another retiming scheme, not a faster gate.
