@@ -30,7 +30,7 @@ So the time from the flip to the healthy loop's first output edge is the request
 | path delay, loop clock to clk_out | 230.7 | 0.92 |
 | next rising edge, when the first healthy edge is a falling one | 0 or 125 | 0 or 0.5 |
 
-A sample takes a request that arrives up to about 64 ps after the healthy edge, because p1 closes 79 ps after the edge and the latch needs about 15 ps of setup (a request 10 ps ahead of the close still missed in attempt 2). The row counts rising output edges, so when the first edge through B falls the figure takes the next rise. The first handover loses up to half a period waiting for a sample and up to half a period more waiting for a rising edge, and the best case is about 2.73 periods. The plan's budget of at most 2.3 T plus a wait of 0.5 T counted any edge. The window also runs longer in the IP (115.9 ps) than in its stage deck (93 ps at slow) and the plan's 60 to 100 ps.
+A sample takes a request that arrives up to about 64 ps after the healthy edge, because p1 closes 79 ps after the edge and the latch needs about 15 ps of setup (requests 10 and 12 ps ahead of the close still missed in attempts 2 and 3). The row counts rising output edges, so when the first edge through B falls the figure takes the next rise. The first handover loses up to half a period waiting for a sample and up to half a period more waiting for a rising edge, and the best case is about 2.73 periods. The plan's budget of at most 2.3 T plus a wait of 0.5 T counted any edge. The window also runs longer in the IP (115.9 ps) than in its stage deck (93 ps at slow) and the plan's 60 to 100 ps.
 
 ## The flip's phase
 
@@ -52,7 +52,6 @@ The bench's slow flip deck with the flip at 2.7 ns gave 3.65 periods. There the 
 | 1 | present design | switchover, slow, flip at 2.6 ns | 3.05 periods |
 | 1 | present design | bench's flip deck, slow, flip at 2.7 ns | 3.65 periods |
 | 2 | both sides of the selector take the request straight from the SR latch (req and req_n), without the two buffers | bench's flip deck, slow, flip at 2.6 and 2.7 ns | 3.05 and 3.65 periods |
-
 | 3 | window resistors 20 kohm in place of 28 kohm | bench's flip deck, slow, flip at 2.6 and 2.7 ns | 3.05 and 3.65 periods |
 
 Attempt 2 brought the request to side B 15.4 ps sooner (req_n fell at 2976.0 ps), but the latch's weak pull-down could not carry the sample through before p1 closed. At 2.7 ns req_n fell 10 ps before p1 closed and the sample still missed. It changed no figure, so it was dropped.
@@ -61,6 +60,6 @@ Attempt 3 shortened the window in the IP from 115.9 to 103.1 ps only, because mo
 
 ## What it would take
 
-With rising edges counted, every phase within 3 periods needs the flip-to-request time under about 210 ps at slow, which is less than the pulse detector's threshold alone. The threshold cannot drop by much, because it must stay at least twice the widest locked pulse (72.3 ps at slow in the last lock run, against 171.9 ps). Counting the first healthy edge of either direction, the worst phase needs about 60 ps less. That would be within reach with a window near 80 ps in the IP at slow, which takes faster gates and not only a smaller RC (its floor is the skew of the two loops' divided edges), a stronger request latch and a threshold near 2.2 locked pulses, each checked against the reference-loss case and the lock bench at every corner.
+With rising edges counted, every phase within 3 periods needs the flip-to-request time under about 210 ps at slow, which is less than the pulse detector's threshold alone. The threshold cannot drop by much, because it must stay at least twice the widest locked pulse (72.3 ps at slow in the last lock run, against 171.9 ps). Counting the first healthy edge of either direction, the worst phase needs about 60 ps less. That would be within reach with three cuts together. The window would come down to about 80 ps in the IP at slow, which takes faster gates and not only a smaller RC, and must still exceed the skew of the two loops' divided edges. The request latch would drive the sample latches harder, and the threshold would sit near 2.2 locked pulses. Each must be checked against the reference-loss case and the lock bench at every corner.
 
 A handover with its worst case inside 3 periods under the rising-edge count needs another retiming scheme, not a faster gate.
