@@ -34,14 +34,14 @@ A sample takes a request that arrives up to about 64 ps after the healthy edge, 
 
 ## The flip's phase
 
-The switchover bench now flips the flop at 2.6 ns and at 62.5, 125 and 187.5 ps after it, and the row takes the worst. It then gave these figures (schematic). The four flip runs cost 502 s of CPU at slow and 532 s at tt, out of 1069 s and 1152 s for the whole bench.
+The switchover bench now flips the flop at 2.6 ns and at 62.5, 125 and 187.5 ps after it, and the row takes the worst. It then gave these figures (schematic). The four flip runs cost 502, 532 and 526 s of CPU at slow, tt and fast, out of 1069, 1152 and 1109 s for the whole bench.
 
 | flip time (ns) | slow (periods) | tt (periods) | fast (periods) |
 |---|---|---|---|
-| 2.6 | 3.05 | 2.82 | 2.66 |
-| 2.6625 | 2.80 | 2.57 | 2.41 |
-| 2.725 | 3.55 | 2.32 | 2.16 |
-| 2.7875 | 3.30 | 3.07 | 1.91 |
+| 2.6 | 3.05 | 2.82 | 2.67 |
+| 2.6625 | 2.80 | 2.57 | 2.42 |
+| 2.725 | 3.55 | 2.32 | 2.17 |
+| 2.7875 | 3.30 | 3.07 | 1.92 |
 
 The bench's slow flip deck with the flip at 2.7 ns gave 3.65 periods. There the first edge through B was a falling one, 3.18 periods after the flip.
 
