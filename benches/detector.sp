@@ -113,7 +113,8 @@ Xclean clean_clk clean_dlp clean_dln vbn vbp band0 band1 band2 band3 quiet clr c
 Xstep step_clk step_dlp step_dln vbn vbp band0 band1 band2 band3 quiet clr step_ckf vdd 0 clkdet
 
 * The ring's operating point does not converge from its balance point, and an eight-stage line behind
-* it does not either, so one node of each is held.
+* it does not either, so one node of each is held. The doubled ring fails even so at fast, so every
+* run starts from these values with uic, as the switchover bench does.
 .ic v(r0p)={vdd} v(xline.d4p)={vdd}
 .options method=trap klu rshunt=1e9 reltol=1e-3
 
@@ -122,7 +123,7 @@ set num_threads=1
 save v(r1p) v(r1n) v(ckf) v(clean_ckf) v(step_ckf) v(vdd)
 
 * clean run: ring period, sensitivity peak, and both clock detectors
-tran 1p 4n
+tran 1p 4n uic
 let half = 0.5 * v(vdd)[0]
 meas tran peak when v(r1p)=v(r1n) rise=1 from=1.0n
 meas tran peak_next when v(r1p)=v(r1n) rise=2 from=1.0n
@@ -165,7 +166,7 @@ foreach charge 5e-15 0.3e-15
       set j = "$&j"
       set count = "$&count"
       alter @istrike[exp] = [ 0 $&amplitude $&t0 0.1e-12 $&t1 15e-12 ]
-      tran 1p $&stop
+      tran 1p $&stop uic
       let t0 = $peak + $j * $period / $count
       let stop = t0 + 200e-12
       meas tran caught max v(ckf) from=$&t0 to=$&stop
