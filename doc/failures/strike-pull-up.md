@@ -14,9 +14,21 @@ The pair's common mode is a better signal. The symmetric loads hold (r1p + r1n)/
 
 ## Design
 
-Each pair's common mode m is taken through two 100 kohm resistors, with 0.4 fF across each so that the strike's edge reaches m at once. The four m nodes feed a 1 Mohm star whose centre is lifted towards vdd by 1.3 Mohm, which puts mref about 35 mV above the mean. A comparator per pair (an nmos on m against a pmos mirror of an nmos on mref) and a skewed inverter trip about 8 mV below mref. The inverter's output pulls the pair's e node low, where the both-low gate's inverter already drives it, so the nand4, trip and the loop's interface are unchanged.
+Each pair's common mode m is taken through two 100 kohm resistors, with 1.5 fF across each so that m follows the strike's edge at once. Each m feeds two 1 Mohm stars. The centre of the first (mref) is lifted towards vdd by 1.9 Mohm, which puts it about 25 mV above the ring's mean. The centre of the second (mlow) is pulled towards vss by 6.5 Mohm, about 20 mV below the mean. Each pair therefore has a window around its own clean common mode, and a strike of either polarity leaves it.
 
-The sizing took five steps on a deck of one ring with its sensor, delay line and clock detector at tt (one run a strike, from the same operating point). A pmos mirror of one lvt fin starved the reference branch and the comparator tripped in clean operation. With a 4-fin slvt mirror and 40 nm inputs it was quiet but took 68 to 80 ps from strike to flag, against 41 to 45 ps for a pull-down. The capacitors across the resistors and a stronger inverter brought it to 48 to 57 ps at tt. At fast the first threshold (mref 44 mV above the mean) left only 3 to 5 mV of overdrive at the timings just after the peak, so the lift was cut to about 35 mV.
+The upper comparator is an nmos on m against a pmos mirror of an nmos on mref, shared by the four pairs, and a skewed inverter (x) behind it. The lower comparator puts m on the diode side of its own mirror and mlow on the output side, so its output also falls when m leaves the window, and another skewed inverter (y) follows. Both inverters pull the pair's e node low, where the both-low gate's inverter already drives it, so the nand4, trip and the loop's interface are unchanged. The both-low gate still catches a node driven far below its swing, a few ps sooner than the window.
+
+The lower mirror is slower than the upper one, because its diode node moves with m. Its inverter is therefore skewed to about 0.43 V (3 lvt pmos fins against 1 rvt nmos fin), against 0.37 to 0.39 V for the upper one. The clean output of the lower comparator stays above 0.43 V at 4.0 GHz and 0.435 V at 2.5 GHz at fast, and the inverter's output stays below 70 mV.
+
+## Sizing on the old ring
+
+The first sizing took five steps on a deck of one ring with its sensor, delay line and clock detector at tt (one run a strike, from the same operating point). A pmos mirror of one lvt fin starved the reference branch and the comparator tripped in clean operation. With a 4-fin slvt mirror and 40 nm inputs it was quiet but took 68 to 80 ps from strike to flag, against 41 to 45 ps for a pull-down. Capacitors of 0.4 fF across the resistors and a stronger inverter brought it to 48 to 57 ps at tt. At fast the first threshold (mref 44 mV above the mean) left only 3 to 5 mV of overdrive at the timings just after the peak, so the lift was cut to about 35 mV.
+
+## The doubled ring
+
+The ring stage was doubled in current and node capacitance for the jitter row. Its node charge Vswing*Cnode is now 7.9 / 5.5 / 11.3 fC (tt / slow / fast) against 4.0 / 2.8 / 5.3 fC before. On that ring the switchover bench (schematic) handed every strike over at slow (strike_switch 2.65 periods) but no strike at fast set a flag (8 periods, the run's length).
+
+We ran attempt 3 at fast on a short deck: the detector bench's ring, sensor, delay line and clock detector, with 16 pulses of 5 fC (15 ps wide) on r1p, 281.25 ps apart so that each lands 1/8 period later in the ring's phase. The sensor's nodes were saved. A pull-up lifted the pair's common mode by 60 to 80 mV, but m rose by only 38 to 53 mV, because 0.4 fF across each resistor is small against the gate and wire load on m. The comparator needs m a few mV above mref before its output falls within the pulse, so only 9 of the 16 pull-ups flagged. A pull-down no longer leaves both nodes low (d stayed below 0.17 V), and the comparator looks only upwards, so a pull-down was seen only where the flag came from the both-low gate.
 
 ## Attempts
 
@@ -29,6 +41,11 @@ The sizing took five steps on a deck of one ring with its sensor, delay line and
 | 2 | as above | detector, slow / tt / fast | strike_down_missed 0 / 0 / 2 |
 | 3 | common-mode comparators pull e down directly, lvt pulldown in the pair's inverter | detector, slow / fast | every strike caught, up to 57 / 47 ps (pull-up) and 45 / 56 ps (pull-down) |
 | 3 | as above | switchover, slow / tt / fast, with the r1n case | strike_switch 2.91 / 2.46 / 2.33 periods, every strike handed over |
+| 4 | attempt 3 on the doubled ring | short deck (16 timings), fast | 9 of 16 pull-ups flagged, m 38 to 53 mV up for a 60 to 80 mV lift; d below 0.17 V for every pull-down |
+| 5 | lower comparator on mlow (35 mV below the mean), 1 fF across each resistor | short deck, fast | pull-up 8 of 16, pull-down 7 of 16 |
+| 6 | 1.5 fF, mref 25 mV above and mlow 25 mV below the mean | short deck, fast | pull-up 16 of 16 within 38 ps, pull-down 14 of 16 |
+| 7 | lower inverter skewed to about 0.43 V | short deck, fast | pull-down 15 of 16 (one at 86 ps), 0.3 fC pull-downs quiet |
+| 8 | mlow 20 mV below the mean | short deck, fast | pull-down 16 of 16 within 46 ps, clean band 4 at 2.5 GHz quiet |
 
 Attempt 2 lost the pull-down at the null at fast because the nor's series pmos and its drain load slowed e. The both-low gate's pulse on d is short and barely 0.1 V over the inverter's threshold there (0.44 to 0.47 V against 0.36 V, already in attempt 1), so any load on d or e costs it. Attempt 3 keeps d's load as it was, drives e from the comparator with an nmos alone, and lowers the inverter's threshold to about 0.30 V with an lvt pulldown. d stays below 0.16 V in clean operation at fast.
 
