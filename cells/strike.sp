@@ -29,7 +29,7 @@ Nnb3 d3 n7 vss vss nmos_rvt l=20n nfin=1
 
 * common mode of each pair
 * 200 kohm across a pair takes about 1 % off the swing. The capacitors pass the strike's fast edge
-* past the gate load on m, and add 1 fF to each ring node.
+* past the gate load on m, and add 1.2 fF to each ring node at fast (4 % of its own).
 Ra0 n0 m0 {100k*rscale} ; 100 kohm: light differential load on the ring
 Rb0 n1 m0 {100k*rscale}
 Ca0 n0 m0 {1.5f*cscale} ; 1.5 fF: m follows about 80 % of the strike's edge against two comparator gates
@@ -49,12 +49,12 @@ Cb3 n7 m3 {1.5f*cscale}
 
 * ring mean, lifted towards vdd
 * The four pairs' ripple at twice the ring frequency is a quarter period apart and cancels here. The
-* lift is the divider's share of vdd minus the mean, about 35 mV, so the threshold follows the swing.
+* lift is the divider's share of vdd minus the mean, so the threshold follows the swing.
 Rc0 m0 mref {1meg*rscale} ; 1 Mohm: the mean loads each pair's m by 5 %
 Rc1 m1 mref {1meg*rscale}
 Rc2 m2 mref {1meg*rscale}
 Rc3 m3 mref {1meg*rscale}
-Rup vdd mref {1.9meg*rscale} ; 1.9 Mohm: mref about 25 mV above the mean, 18 mV over the clean maximum of m
+Rup vdd mref {1.9meg*rscale} ; 1.9 Mohm: mref about 25 mV above the mean, 16 mV over the clean maximum of m at fast
 Cref mref vss {0.5f*cscale} ; 0.5 fF: a strike on one pair lifts mref by only 3 mV
 
 * ring mean, lowered towards vss
@@ -62,11 +62,12 @@ Rl0 m0 mlow {1meg*rscale}
 Rl1 m1 mlow {1meg*rscale}
 Rl2 m2 mlow {1meg*rscale}
 Rl3 m3 mlow {1meg*rscale}
-Rdn mlow vss {6.5meg*rscale} ; 6.5 Mohm: mlow about 20 mV below a mean near 0.5 V
+Rdn mlow vss {6.5meg*rscale} ; 6.5 Mohm: mlow about 20 mV below a mean near 0.5 V, 12 mV under the clean minimum of m
 Clow mlow vss {0.5f*cscale}
 
 * common mode against mref
-* The comparator trips about 8 mV below mref, where c crosses the inverter's threshold.
+* The comparator trips near mref, where c crosses the inverter's threshold, and needs a few mV
+* more for a 40 ps strike.
 Nr pr mref vss vss nmos_lvt l=40n nfin=2 ; 40 nm: output resistance for a gain near 4 at c
 Npd pr pr vdd vdd pmos_slvt l=20n nfin=4 ; 4 fins: pr near 0.35 V, below the inverter's threshold
 Nk0 c0 m0 vss vss nmos_lvt l=40n nfin=2 ; equal to Nr
@@ -87,8 +88,8 @@ Nxp3 x3 c3 vdd vdd pmos_lvt l=20n nfin=2
 Nxn3 x3 c3 vss vss nmos_rvt l=20n nfin=2
 
 * common mode against mlow
-* Each pair has its own mirror, with m on the diode side, so c falls when m drops below mlow as it
-* falls when m rises above mref, and the same inverter follows.
+* Each pair has its own mirror, with m on the diode side, so cl falls when m drops below mlow as c
+* falls when m rises above mref.
 Nlr0 pl0 m0 vss vss nmos_lvt l=40n nfin=2 ; equal to Nr
 Nld0 pl0 pl0 vdd vdd pmos_slvt l=20n nfin=4 ; equal to Npd
 Nlk0 cl0 mlow vss vss nmos_lvt l=40n nfin=2
@@ -105,7 +106,7 @@ Nlr3 pl3 m3 vss vss nmos_lvt l=40n nfin=2
 Nld3 pl3 pl3 vdd vdd pmos_slvt l=20n nfin=4
 Nlk3 cl3 mlow vss vss nmos_lvt l=40n nfin=2
 Nlp3 cl3 pl3 vdd vdd pmos_slvt l=20n nfin=4
-Nyp0 y0 cl0 vdd vdd pmos_lvt l=20n nfin=3 ; 3 lvt against 1 rvt: threshold near 0.43 V, because this mirror is slower and the clean cl stays above 0.49 V
+Nyp0 y0 cl0 vdd vdd pmos_lvt l=20n nfin=3 ; 3 lvt against 1 rvt: threshold near 0.43 V, because this mirror is slower and the clean cl stays above 0.43 V at fast
 Nyn0 y0 cl0 vss vss nmos_rvt l=20n nfin=1
 Nyp1 y1 cl1 vdd vdd pmos_lvt l=20n nfin=3
 Nyn1 y1 cl1 vss vss nmos_rvt l=20n nfin=1
