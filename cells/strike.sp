@@ -106,7 +106,7 @@ Nlr3 pl3 m3 vss vss nmos_lvt l=40n nfin=2
 Nld3 pl3 pl3 vdd vdd pmos_slvt l=20n nfin=4
 Nlk3 cl3 mlow vss vss nmos_lvt l=40n nfin=2
 Nlp3 cl3 pl3 vdd vdd pmos_slvt l=20n nfin=4
-Nyp0 y0 cl0 vdd vdd pmos_lvt l=20n nfin=3 ; 3 lvt against 1 rvt: threshold near 0.43 V, because this mirror is slower and the clean cl stays above 0.43 V at fast
+Nyp0 y0 cl0 vdd vdd pmos_lvt l=20n nfin=3 ; 3 lvt against 1 rvt: threshold near 0.41 V, because this mirror is slower and the clean cl stays above 0.43 V at fast
 Nyn0 y0 cl0 vss vss nmos_rvt l=20n nfin=1
 Nyp1 y1 cl1 vdd vdd pmos_lvt l=20n nfin=3
 Nyn1 y1 cl1 vss vss nmos_rvt l=20n nfin=1

@@ -18,7 +18,7 @@ Each pair's common mode m is taken through two 100 kohm resistors, with 1.5 fF a
 
 The upper comparator is an nmos on m against a pmos mirror of an nmos on mref, shared by the four pairs, and a skewed inverter (x) behind it. The lower comparator puts m on the diode side of its own mirror and mlow on the output side, so its output also falls when m leaves the window, and another skewed inverter (y) follows. Both inverters pull the pair's e node low, where the both-low gate's inverter already drives it, so the nand4, trip and the loop's interface are unchanged. The both-low gate still catches a node driven far below its swing, a few ps sooner than the window.
 
-The lower mirror is slower than the upper one, because its diode node moves with m. Its inverter is therefore skewed to about 0.43 V (3 lvt pmos fins against 1 rvt nmos fin), against 0.37 to 0.39 V for the upper one. The clean output of the lower comparator stays above 0.43 V at 4.0 GHz and 0.435 V at 2.5 GHz at fast, and the inverter's output stays below 70 mV.
+The lower mirror is slower than the upper one, because its diode node moves with m. Its inverter is therefore skewed to about 0.41 V (3 lvt pmos fins against 1 rvt nmos fin), against 0.37 to 0.39 V for the upper one. In clean operation at fast the lower comparator's output stayed at or above 0.435 V (band 4 at 2.5 GHz) and its inverter's output below 70 mV, which is the narrowest margin of the sensor.
 
 ## Sizing on the old ring
 
@@ -44,7 +44,7 @@ We ran attempt 3 at fast on a short deck: the detector bench's ring, sensor, del
 | 4 | attempt 3 on the doubled ring | short deck (16 timings), fast | 9 of 16 pull-ups flagged, m 38 to 53 mV up for a 60 to 80 mV lift; d below 0.17 V for every pull-down |
 | 5 | lower comparator on mlow (35 mV below the mean), 1 fF across each resistor | short deck, fast | pull-up 8 of 16, pull-down 7 of 16 |
 | 6 | 1.5 fF, mref 25 mV above and mlow 25 mV below the mean | short deck, fast | pull-up 16 of 16 within 38 ps, pull-down 14 of 16 |
-| 7 | lower inverter skewed to about 0.43 V | short deck, fast | pull-down 15 of 16 (one at 86 ps), 0.3 fC pull-downs quiet |
+| 7 | lower inverter skewed to about 0.41 V | short deck, fast | pull-down 15 of 16 (one at 86 ps), 0.3 fC pull-downs quiet |
 | 8 | mlow 20 mV below the mean | short deck, fast | pull-down 16 of 16 within 46 ps, clean band 4 at 2.5 GHz quiet |
 
 Attempt 2 lost the pull-down at the null at fast because the nor's series pmos and its drain load slowed e. The both-low gate's pulse on d is short and barely 0.1 V over the inverter's threshold there (0.44 to 0.47 V against 0.36 V, already in attempt 1), so any load on d or e costs it. Attempt 3 keeps d's load as it was, drives e from the comparator with an nmos alone, and lowers the inverter's threshold to about 0.30 V with an lvt pulldown. d stays below 0.16 V in clean operation at fast.
