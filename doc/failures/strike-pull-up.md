@@ -46,8 +46,11 @@ We ran attempt 3 at fast on a short deck: the detector bench's ring, sensor, del
 | 6 | 1.5 fF, mref 25 mV above and mlow 25 mV below the mean | short deck, fast | pull-up 16 of 16 within 38 ps, pull-down 14 of 16 |
 | 7 | lower inverter skewed to about 0.41 V | short deck, fast | pull-down 15 of 16 (one at 86 ps), 0.3 fC pull-downs quiet |
 | 8 | mlow 20 mV below the mean | short deck, fast | pull-down 16 of 16 within 46 ps, clean band 4 at 2.5 GHz quiet |
+| 8 | as above | switchover, fast / slow | strike_switch 2.33 / 2.65 periods, strike_half_min 47.1 / 46.8 %, strike_half_max 50.4 / 53.1 %, every strike handed over |
 
 Attempt 2 lost the pull-down at the null at fast because the nor's series pmos and its drain load slowed e. The both-low gate's pulse on d is short and barely 0.1 V over the inverter's threshold there (0.44 to 0.47 V against 0.36 V, already in attempt 1), so any load on d or e costs it. Attempt 3 keeps d's load as it was, drives e from the comparator with an nmos alone, and lowers the inverter's threshold to about 0.30 V with an lvt pulldown. d stays below 0.16 V in clean operation at fast.
+
+On the switchover bench with the window (schematic), every one of the five strikes hands over at fast and slow. At fast the strike that pushes r1p up at the peak hands over in 1.36 periods and the others in 2.08 to 2.33. The flip rows moved by at most 0.02 periods (flip_switch 2.68 periods at fast and 3.06 at slow, against 2.67 and 3.05 before the window), and the slow flip stays a miss of its own. The bench's run took 808 s of CPU at fast and 744 s at slow after a setup of 267 and 230 s.
 
 ## The low node pushed up
 
