@@ -58,6 +58,8 @@ Pushing r1n up at r1p's null closes the pair's gap as pulling r1p down does, so 
 
 ## Side effects
 
+The window's capacitors load each ring node with 1.5 fF (1.2 fF at fast, 1.8 fF at slow after cscale), about 4 % of the node capacitance at fast and 9 % at slow, because the pair's common-mode node hardly moves with the differential swing. The loop's ring therefore slows. On the switchover bench the 4.0 GHz lock moved from band 13 at 0.418 V to band 14 at 0.363 V at fast, and from band 13 at 0.388 V to band 15 at 0.305 V at slow. The vco bench and the fit files have not been rerun with the window, and they must be before the range rows are read. The paragraphs below describe the sensor of attempt 3 on the old ring.
+
 On the ring deck every clean run stayed quiet at 2.5 and 4.0 GHz in the lowest and highest band that reach them, at every corner, and the comparator's input stayed at least 25 mV below mref (17 mV below its trip point). 0.3 fC strikes of either polarity left m at least 24 mV below mref at fast and set no flag.
 
 The vco bench gives a range of 1.92 to 4.89 / 2.08 to 4.62 / 1.75 to 4.96 GHz and a band overlap of 65.4 / 59.7 / 65.5 % (tt / slow / fast), against 1.91 to 4.98 / 2.09 to 4.78 / 1.73 to 5.00 GHz before. The resistors and capacitors change the ring's frequency by -1.3 % at tt, -2.6 % at slow and -0.1 % at fast at a fixed vctrl, because the ideal parts scale with the corner. The delay line does not carry them, so its delay falls short of the ring's period by the same share (about 3 ps at tt). The committed fit files predate the change.
