@@ -46,6 +46,7 @@ We ran attempt 3 at fast on a short deck: the detector bench's ring, sensor, del
 | 6 | 1.5 fF, mref 25 mV above and mlow 25 mV below the mean | short deck, fast | pull-up 16 of 16 within 38 ps, pull-down 14 of 16 |
 | 7 | lower inverter skewed to about 0.41 V | short deck, fast | pull-down 15 of 16 (one at 86 ps), 0.3 fC pull-downs quiet |
 | 8 | mlow 20 mV below the mean | short deck, fast | pull-down 16 of 16 within 46 ps, clean band 4 at 2.5 GHz quiet |
+| 8 | as above | short deck, fast, 0.3 fC pull-ups and clean band 15 at 3.97 GHz | quiet, upper comparator output at least 0.41 V, lower at least 0.43 V |
 | 8 | as above | switchover, fast / slow | strike_switch 2.33 / 2.65 periods, strike_half_min 47.1 / 46.8 %, strike_half_max 50.4 / 53.1 %, every strike handed over |
 
 Attempt 2 lost the pull-down at the null at fast because the nor's series pmos and its drain load slowed e. The both-low gate's pulse on d is short and barely 0.1 V over the inverter's threshold there (0.44 to 0.47 V against 0.36 V, already in attempt 1), so any load on d or e costs it. Attempt 3 keeps d's load as it was, drives e from the comparator with an nmos alone, and lowers the inverter's threshold to about 0.30 V with an lvt pulldown. d stays below 0.16 V in clean operation at fast.
