@@ -48,6 +48,7 @@ We ran attempt 3 at fast on a short deck: the detector bench's ring, sensor, del
 | 8 | mlow 20 mV below the mean | short deck, fast | pull-down 16 of 16 within 46 ps, clean band 4 at 2.5 GHz quiet |
 | 8 | as above | short deck, fast, 0.3 fC pull-ups and clean band 15 at 3.97 GHz | quiet, upper comparator output at least 0.41 V, lower at least 0.43 V |
 | 8 | as above | short deck, slow (ring at 3.6 GHz, so the 16 strikes fell within a twentieth of a period) | 16 of 16 pull-ups within 42 ps and 16 of 16 pull-downs within 34 ps, quiet before the strikes |
+| 8 | as above | short deck, fast 0.3 fC pull-downs and slow clean band 1 at vctrl 0.5 V (2.42 GHz) | quiet |
 | 8 | as above | switchover, fast / slow | strike_switch 2.33 / 2.65 periods, strike_half_min 47.1 / 46.8 %, strike_half_max 50.4 / 53.1 %, every strike handed over |
 
 Attempt 2 lost the pull-down at the null at fast because the nor's series pmos and its drain load slowed e. The both-low gate's pulse on d is short and barely 0.1 V over the inverter's threshold there (0.44 to 0.47 V against 0.36 V, already in attempt 1), so any load on d or e costs it. Attempt 3 keeps d's load as it was, drives e from the comparator with an nmos alone, and lowers the inverter's threshold to about 0.30 V with an lvt pulldown. d stays below 0.16 V in clean operation at fast.
@@ -60,7 +61,7 @@ Pushing r1n up at r1p's null closes the pair's gap as pulling r1p down does, so 
 
 ## Side effects
 
-The window's capacitors load each ring node with 1.5 fF (1.2 fF at fast, 1.8 fF at slow after cscale), about 4 % of the node capacitance at fast and 9 % at slow, because the pair's common-mode node hardly moves with the differential swing. The loop's ring therefore slows. On the switchover bench the 4.0 GHz lock moved from band 13 at 0.418 V to band 14 at 0.363 V at fast, and from band 13 at 0.388 V to band 15 at 0.305 V at slow. The vco bench and the fit files have not been rerun with the window, and they must be before the range rows are read. Not yet run with the window: the detector bench at any corner, the short deck's quiet runs at slow and tt, and the 0.3 fC pull-downs with mlow 20 mV below the mean. The paragraphs below describe the sensor of attempt 3 on the old ring.
+The window's capacitors load each ring node with 1.5 fF (1.2 fF at fast, 1.8 fF at slow after cscale), about 4 % of the node capacitance at fast and 9 % at slow, because the pair's common-mode node hardly moves with the differential swing. The loop's ring therefore slows. On the switchover bench the 4.0 GHz lock moved from band 13 at 0.418 V to band 14 at 0.363 V at fast, and from band 13 at 0.388 V to band 15 at 0.305 V at slow. The vco bench and the fit files have not been rerun with the window, and they must be before the range rows are read. Not yet run with the window: the detector bench at any corner, the short deck at tt, and its 0.3 fC strikes and band 15 at slow. The paragraphs below describe the sensor of attempt 3 on the old ring.
 
 On the ring deck every clean run stayed quiet at 2.5 and 4.0 GHz in the lowest and highest band that reach them, at every corner, and the comparator's input stayed at least 25 mV below mref (17 mV below its trip point). 0.3 fC strikes of either polarity left m at least 24 mV below mref at fast and set no flag.
 
