@@ -18,7 +18,7 @@ Each pair's common mode m is taken through two 100 kohm resistors, with 1.5 fF a
 
 The upper comparator is an nmos on m against a pmos mirror of an nmos on mref, shared by the four pairs, and a skewed inverter (x) behind it. The lower comparator puts m on the diode side of its own mirror and mlow on the output side, so its output also falls when m leaves the window, and another skewed inverter (y) follows. Both inverters pull the pair's e node low, where the both-low gate's inverter already drives it, so the nand4, trip and the loop's interface are unchanged. The both-low gate still catches a node driven far below its swing, a few ps sooner than the window.
 
-The lower mirror is slower than the upper one, because its diode node moves with m. Its inverter is therefore skewed to about 0.41 V (3 lvt pmos fins against 1 rvt nmos fin), against 0.37 to 0.39 V for the upper one. In clean operation at fast the lower comparator's output stayed at or above 0.435 V (band 4 at 2.5 GHz) and its inverter's output below 70 mV, which is the narrowest margin of the sensor.
+The lower mirror is slower than the upper one, because its diode node moves with m. Its inverter is therefore skewed to about 0.41 V (3 lvt pmos fins against 1 rvt nmos fin), against 0.37 to 0.39 V for the upper one. In clean operation at fast the lower comparator's output stayed at or above 0.43 V (band 4 at 2.48 GHz and band 15 at 3.97 GHz) and its inverter's output below 90 mV, which is the narrowest margin of the sensor.
 
 ## Sizing on the old ring
 
@@ -28,7 +28,7 @@ The first sizing took five steps on a deck of one ring with its sensor, delay li
 
 The ring stage was doubled in current and node capacitance for the jitter row. Its node charge Vswing*Cnode is now 7.9 / 5.5 / 11.3 fC (tt / slow / fast) against 4.0 / 2.8 / 5.3 fC before. On that ring the switchover bench (schematic) handed every strike over at slow (strike_switch 2.65 periods) but no strike at fast set a flag (8 periods, the run's length).
 
-We ran attempt 3 at fast on a short deck: the detector bench's ring, sensor, delay line and clock detector, with 16 pulses of 5 fC (15 ps wide) on r1p, 281.25 ps apart so that each lands 1/8 period later in the ring's phase. The sensor's nodes were saved. A pull-up lifted the pair's common mode by 60 to 80 mV, but m rose by only 38 to 53 mV, because 0.4 fF across each resistor is small against the gate and wire load on m. The comparator needs m a few mV above mref before its output falls within the pulse, so only 9 of the 16 pull-ups flagged. A pull-down no longer leaves both nodes low (d stayed below 0.17 V), and the comparator looks only upwards, so a pull-down was seen only where the flag came from the both-low gate.
+We ran attempt 3 at fast on a short deck: the detector bench's ring, sensor, delay line and clock detector, with 16 pulses of 5 fC (15 ps wide) on r1p, 281.25 ps apart so that each lands about 1/8 period later in the ring's phase. The sensor's nodes were saved. A pull-up lifted the pair's common mode by 60 to 80 mV, but m rose by only 38 to 53 mV, because 0.4 fF across each resistor is small against the gate and wire load on m. The comparator needs m a few mV above mref before its output falls within the pulse, so only 9 of the 16 pull-ups flagged. A pull-down no longer leaves both nodes low (d stayed below 0.17 V), and the comparator looks only upwards, so a pull-down was seen only where the flag came from the both-low gate.
 
 ## Attempts
 
