@@ -49,11 +49,11 @@ We ran attempt 3 at fast on a short deck: the detector bench's ring, sensor, del
 | 8 | as above | short deck, fast, 0.3 fC pull-ups and clean band 15 at 3.97 GHz | quiet, upper comparator output at least 0.41 V, lower at least 0.43 V |
 | 8 | as above | short deck, slow (ring at 3.6 GHz, so the 16 strikes fell within a twentieth of a period) | 16 of 16 pull-ups within 42 ps and 16 of 16 pull-downs within 34 ps, quiet before the strikes |
 | 8 | as above | short deck, fast 0.3 fC pull-downs and slow clean band 1 at vctrl 0.5 V (2.42 GHz) | quiet |
-| 8 | as above | switchover, fast / slow | strike_switch 2.33 / 2.65 periods, strike_half_min 47.1 / 46.8 %, strike_half_max 50.4 / 53.1 %, every strike handed over |
+| 8 | as above | switchover, fast / slow / tt | strike_switch 2.33 / 2.65 / 2.46 periods, strike_half_min 47.1 / 46.8 / 48.8 %, strike_half_max 50.4 / 53.1 / 51.2 %, every strike handed over |
 
 Attempt 2 lost the pull-down at the null at fast because the nor's series pmos and its drain load slowed e. The both-low gate's pulse on d is short and barely 0.1 V over the inverter's threshold there (0.44 to 0.47 V against 0.36 V, already in attempt 1), so any load on d or e costs it. Attempt 3 keeps d's load as it was, drives e from the comparator with an nmos alone, and lowers the inverter's threshold to about 0.30 V with an lvt pulldown. d stays below 0.16 V in clean operation at fast.
 
-On the switchover bench with the window (schematic), every one of the five strikes hands over at fast and slow. At fast the strike that pushes r1p up at the peak hands over in 1.36 periods and the others in 2.08 to 2.33. The flip rows moved by at most 0.02 periods (flip_switch 2.68 periods at fast and 3.06 at slow, against 2.67 and 3.05 before the window), and the slow flip stays a miss of its own. The bench's run took 808 s of CPU at fast and 744 s at slow after a setup of 267 and 230 s.
+On the switchover bench with the window (schematic), every one of the five strikes hands over at fast, slow and tt. At fast the strike that pushes r1p up at the peak hands over in 1.36 periods and the others in 2.08 to 2.33. The flip rows moved by at most 0.02 periods (flip_switch 2.68 periods at fast and 3.06 at slow, against 2.67 and 3.05 before the window), and the slow flip stays a miss of its own. At tt flip_switch reads 2.83 periods and the lock is in band 14 at 0.362 V. The bench's run took 808 / 744 / 692 s of CPU (fast / slow / tt) after a setup of 267 / 230 / 202 s.
 
 ## The low node pushed up
 
