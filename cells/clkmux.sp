@@ -128,10 +128,10 @@ Np a vss y vdd pmos_lvt l=20n nfin=2
 * delay stage as the selector's
 .subckt clkmux_stage a y vdd vss r=8k
 Np1 w0 a vdd vdd pmos_lvt l=20n nfin=1 ; as the selector's
-Nn1 w0 a vss vss nmos_lvt l=20n nfin=1 ; as Np1
+Nn1 w0 a vss vss nmos_lvt l=20n nfin=1
 Rd w0 w1 {r*rscale}
 Ncp wl w1 vdd vdd pmos_rvt l=20n nfin=4 ; load inverter as the selector's stage capacitor
-Ncn wl w1 vss vss nmos_rvt l=20n nfin=4 ; as Ncp
+Ncn wl w1 vss vss nmos_rvt l=20n nfin=4
 Np2 y w1 vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: threshold that matches rise and fall
 Nn2 y w1 vss vss nmos_lvt l=20n nfin=2 ; 2 fins: next stage or clock buffer and wire
 Cw_w0 w0 vss {cwire*wire_scale}

@@ -4,44 +4,44 @@
 * switch drive
 Nen1 en off vss vss nmos_lvt l=20n nfin=1 ; minimum: off is a static control
 Nen2 en preset vss vss nmos_lvt l=20n nfin=1 ; minimum: preset is a static control
-Npen1 enm off vdd vdd pmos_lvt l=20n nfin=1 ; as Nen1
-Npen2 en preset enm vdd pmos_lvt l=20n nfin=1 ; as Nen1
+Npen1 enm off vdd vdd pmos_lvt l=20n nfin=1
+Npen2 en preset enm vdd pmos_lvt l=20n nfin=1
 Nenb enb en vss vss nmos_lvt l=20n nfin=1 ; minimum: static enable
-Npenb enb en vdd vdd pmos_lvt l=20n nfin=1 ; as Nenb
+Npenb enb en vdd vdd pmos_lvt l=20n nfin=1
 
 * make-before-break: the switch that takes the current is driven hard, the one that lets go softly
 Nua upsb up ua vss nmos_lvt l=20n nfin=4 ; 4 fins: fast fall turns the UP switch on
 Nub ua en vss vss nmos_lvt l=20n nfin=4 ; 4 fins: in series with Nua
 Npua upsb up vdd vdd pmos_lvt l=40n nfin=1 ; l=40n: slow rise, the UP switch lets go late
-Npub upsb en vdd vdd pmos_lvt l=40n nfin=1 ; as Npua
+Npub upsb en vdd vdd pmos_lvt l=40n nfin=1
 Nuc upsd upb vss vss nmos_lvt l=20n nfin=2 ; 2 fins: fast fall turns the dump switch on
-Nud upsd enb vss vss nmos_lvt l=20n nfin=2 ; as Nuc
+Nud upsd enb vss vss nmos_lvt l=20n nfin=2
 Npuc upsd upb uc vdd pmos_lvt l=40n nfin=1 ; l=40n: slow rise, the dump switch lets go late
-Npud uc enb vdd vdd pmos_lvt l=40n nfin=1 ; as Npuc
+Npud uc enb vdd vdd pmos_lvt l=40n nfin=1
 
 * DN drive takes one more stage so that the sink switch follows dn and the dump switch follows dnb
 Nda dnm dn da vss nmos_lvt l=20n nfin=2 ; 2 fins: stack of two
-Ndb da en vss vss nmos_lvt l=20n nfin=2 ; as Nda
+Ndb da en vss vss nmos_lvt l=20n nfin=2
 Npda dnm dn vdd vdd pmos_lvt l=20n nfin=1 ; minimum: parallel pull-up
-Npdb dnm en vdd vdd pmos_lvt l=20n nfin=1 ; as Npda
+Npdb dnm en vdd vdd pmos_lvt l=20n nfin=1
 Ndi dns dnm vss vss nmos_lvt l=40n nfin=1 ; l=40n: slow fall, the sink switch lets go late
 Npdi dns dnm vdd vdd pmos_lvt l=20n nfin=4 ; 4 fins: fast rise turns the sink switch on
 Ndc dnsm dnb vss vss nmos_lvt l=20n nfin=1 ; minimum: parallel pull-down
-Ndd dnsm enb vss vss nmos_lvt l=20n nfin=1 ; as Ndc
+Ndd dnsm enb vss vss nmos_lvt l=20n nfin=1
 Npdc dnsm dnb dc vdd pmos_lvt l=20n nfin=2 ; 2 fins: pull-up stack of two
-Npdd dc enb vdd vdd pmos_lvt l=20n nfin=2 ; as Npdc
+Npdd dc enb vdd vdd pmos_lvt l=20n nfin=2
 Ndj dnsd dnsm vss vss nmos_lvt l=40n nfin=1 ; l=40n: slow fall, the DN dump switch lets go late
 Npdj dnsd dnsm vdd vdd pmos_lvt l=20n nfin=4 ; 4 fins: fast rise turns the DN dump switch on
 
 * code inverters
 Ni0 icpb0 icp0 vss vss nmos_lvt l=20n nfin=1 ; minimum: static code
-Npi0 icpb0 icp0 vdd vdd pmos_lvt l=20n nfin=1 ; as Ni0
-Ni1 icpb1 icp1 vss vss nmos_lvt l=20n nfin=1 ; as Ni0
-Npi1 icpb1 icp1 vdd vdd pmos_lvt l=20n nfin=1 ; as Ni0
-Ni2 icpb2 icp2 vss vss nmos_lvt l=20n nfin=1 ; as Ni0
-Npi2 icpb2 icp2 vdd vdd pmos_lvt l=20n nfin=1 ; as Ni0
-Ni3 icpb3 icp3 vss vss nmos_lvt l=20n nfin=1 ; as Ni0
-Npi3 icpb3 icp3 vdd vdd pmos_lvt l=20n nfin=1 ; as Ni0
+Npi0 icpb0 icp0 vdd vdd pmos_lvt l=20n nfin=1
+Ni1 icpb1 icp1 vss vss nmos_lvt l=20n nfin=1
+Npi1 icpb1 icp1 vdd vdd pmos_lvt l=20n nfin=1
+Ni2 icpb2 icp2 vss vss nmos_lvt l=20n nfin=1
+Npi2 icpb2 icp2 vdd vdd pmos_lvt l=20n nfin=1
+Ni3 icpb3 icp3 vss vss nmos_lvt l=20n nfin=1
+Npi3 icpb3 icp3 vdd vdd pmos_lvt l=20n nfin=1
 
 * bias for the matching amplifiers
 Rbias vdd nbias {80k*rscale} ; about 5 uA
@@ -101,14 +101,14 @@ Nk4 sn vbn ns4 vss nmos_rvt l=40n nfin=8 ; eight units, icp3
 Npup sp upsb vctrl vdd pmos_slvt l=20n nfin=8 ; 8 fins slvt: 40 uA at code 15 with a small drop
 Npdump sp upsd dump vdd pmos_slvt l=20n nfin=8 ; as Npup, so the source sees the same drain
 Ndn vctrl dns sn vss nmos_slvt l=20n nfin=8 ; 8 fins slvt: 40 uA at code 15 with a small drop
-Ndump dump dnsd sn vss nmos_slvt l=20n nfin=8 ; as Ndn
+Ndump dump dnsd sn vss nmos_slvt l=20n nfin=8
 
 * matching amplifier
 Nmt mtail nbias vss vss nmos_lvt l=40n nfin=1 ; copy of Nbias
 Nm1 mload dump mtail vss nmos_slvt l=40n nfin=4 ; 4 fins slvt l=40n: mismatch below 0.5 % down to vctrl 0.25 V at tt
-Nm2 vbn vctrl mtail vss nmos_slvt l=40n nfin=4 ; as Nm1
+Nm2 vbn vctrl mtail vss nmos_slvt l=40n nfin=4
 Npml1 mload mload vdd vdd pmos_lvt l=40n nfin=2 ; 2 fins l=40n: mirror load
-Npml2 vbn mload vdd vdd pmos_lvt l=40n nfin=2 ; as Npml1
+Npml2 vbn mload vdd vdd pmos_lvt l=40n nfin=2
 Cmatch vbn vss {2p*cscale} ; dominant pole of the matching loop
 Cdump dump vss {0.2p*cscale} ; holds the dump node through short pulses
 
@@ -116,9 +116,9 @@ Cdump dump vss {0.2p*cscale} ; holds the dump node through short pulses
 Rpre1 vdd vpre {5.5k*rscale} ; 0.45 vdd, a quarter of the way up the 0.25 to 0.5 V range at tt
 Rpre2 vpre vss {4.5k*rscale} ; ratio only
 Npb presetb preset vss vss nmos_lvt l=20n nfin=1 ; minimum: static control
-Nppb presetb preset vdd vdd pmos_lvt l=20n nfin=1 ; as Npb
+Nppb presetb preset vdd vdd pmos_lvt l=20n nfin=1
 Npre vpre preset vctrl vss nmos_lvt l=20n nfin=4 ; 4 fins lvt: low on resistance, lvt for low hold leakage
-Nppre vpre presetb vctrl vdd pmos_lvt l=20n nfin=4 ; as Npre
+Nppre vpre presetb vctrl vdd pmos_lvt l=20n nfin=4
 * wire loads
 Cw_en en vss {cwire*wire_scale}
 Cw_enm enm vss {cwire*wire_scale}
