@@ -97,7 +97,7 @@ Pins
 Blocks
 ------
 
-Device counts are BSIM-CMG transistors, flattened. The whole IP holds 2,362 (830 a loop).
+Device counts are BSIM-CMG transistors, flattened. The whole IP holds 2,498 (880 a loop).
 Figures come from each block's own bench at the corners named (schematic).
 
 .. list-table::
@@ -131,20 +131,25 @@ Figures come from each block's own bench at the corners named (schematic).
      - zero 1.33 MHz, pole 54 MHz at nominal values
    * - vcobias
      - 12
-     - A 3.6 kΩ pedestal and a degenerated device on Vctrl set vbp through a copy of the load pair.
-       A replica half-cell and an OTA set vbn.
+     - A 0.45 kΩ pedestal and a degenerated device on Vctrl set vbp through a copy of the load
+       pair. A replica half-cell and an OTA set vbn. The reference and the replica are four ring
+       stages wide and the OTA has a 48-fin pair, so their noise on vbn and vbp stays below the
+       ring cells' own.
      - tail 105 / 84 / 144 µA at 4 GHz (vco, tt / slow / fast)
    * - delaycell
      - 17
      - Slvt pair, symmetric loads, a fixed slvt gate capacitor and a 4-bit bank of 420 nm gates
        driven from the band lines on each output. The gate oxide tracks device speed, so the band
-       set spans nearly the same range at every corner.
+       set spans nearly the same range at every corner. The stage runs at twice the plan's tail
+       current and node capacitance, which the jitter row needs.
      - Vswing·Cnode 4.2 / 2.9 / 5.4 fC at 4 GHz (vco, tt / slow / fast)
    * - strike
-     - 32
-     - One ratioed gate for each delaycell, ORed into ``trip``. It trips on a node driven below its
-       swing.
-     - pull-up strikes are not caught (switchover, every corner)
+     - 82
+     - For each delaycell, a ratioed gate that trips when both outputs are low, and a window on
+       the pair's common mode, about 25 mV above and 20 mV below the ring's own mean, taken
+       through 100 kΩ resistors with 1.5 fF across each. All are ORed into ``trip``.
+     - every 5 fC strike of either sign flagged within 46 ps at fast and 42 ps at slow (one
+       ring, 16 timings); 0.3 fC and clean runs quiet
    * - d2s
      - 22
      - Two mirror-load amplifiers with swapped inputs, restoring inverters and a weak
@@ -175,16 +180,18 @@ Figures come from each block's own bench at the corners named (schematic).
      - threshold 126.6 / 170.2 / 97.7 ps, 2.56 / 2.45 / 2.50 times the widest armed pulse (lock,
        tt / slow / fast)
    * - selector
-     - 408
+     - 424
      - Armed faults, a coincidence window, a request latch gated by the freeze, and set-dominant
        latches for hold_a, hold_b and freeze. The handover is sampled after both edges of the
-       healthy clock, with the polarity that keeps the output's level.
+       healthy clock, with the polarity that keeps the output's level. A loop's clock flag raises
+       its mute while the other loop is armed and healthy and the latch is not frozen.
      - window 77 / 93 / 64 ps (development deck, tt / slow / fast)
    * - clkmux
-     - 204
+     - 224
      - Tristate 4:1 multiplexer with a keeper. Each input passes a copy of the selector's path from
        the sample to the decode, and the decode takes sel and pol on matched true and complement
-       rails.
+       rails. A muted input is held by a clocked keeper inside its matched path, so the tile keeps
+       its level until the healthy loop takes over.
      - see the mux rows below
    * - divmux
      - 74
@@ -420,17 +427,17 @@ N (``rtl/pump_table.svh``).
      - slow
      - fast
    * - unity-gain bandwidth over N = 10 to 16 (model)
-     - 8.65 to 8.99 MHz
-     - 6.08 to 6.81 MHz
-     - 10.06 to 10.80 MHz
+     - 8.21 to 8.93 MHz
+     - 5.76 to 6.67 MHz
+     - 9.76 to 10.59 MHz
    * - least phase margin, sampling delay included (model)
-     - 65.7°
-     - 67.2°
-     - 64.1°
+     - 65.8°
+     - 67.3°
+     - 64.2°
    * - 2.5 to 4.0 GHz change to 0.1 %, band search included (model with the RTL in Verilator)
-     - 1.07 µs
-     - 0.70 µs
-     - 0.85 µs
+     - 1.02 µs
+     - 0.82 µs
+     - 0.89 µs
    * - pump unit current
      - 2.41 µA
      - 2.05 µA
@@ -440,31 +447,39 @@ N (``rtl/pump_table.svh``).
      - 0.299 V, 0.20
      - 0.331 V, 0.32
    * - band span S and step D near 4 GHz
-     - 20.7 %, 7.2 %
-     - 15.2 %, 6.2 %
-     - 23.7 %, 8.9 %
-   * - room of the 4 GHz lock point to its band's nearer end
-     - 4.5 %
-     - 2.7 %
-     - 6.5 %
+     - 20.3 %, 7.4 %
+     - 14.8 %, 6.1 %
+     - 23.4 %, 8.6 %
+   * - 4 GHz lock point, and its room to the band's nearer end
+     - band 14 at 0.362 V, 4.4 %
+     - band 14 at 0.403 V, 2.7 % (not found by the search rule, see below)
+     - band 14 at 0.364 V, 6.4 %
    * - PFD reset pulse, divider delay
-     - 43.8 ps, 36.9 ps
+     - 44.4 ps, 36.9 ps
      - 58.5 ps, 47.8 ps
-     - 34.7 ps, 29.3 ps
+     - 34.6 ps, 29.3 ps
    * - first divided edge after a restart, against the reference edge
      - -80 to +87 ps
      - -69 to +98 ps
      - -171 to -4 ps
    * - ring node swing and capacitance, Vswing·Cnode
-     - 0.332 V, 12.1 fF, 4.0 fC
-     - 0.281 V, 9.9 fF, 2.8 fC
-     - 0.352 V, 14.9 fF, 5.2 fC
+     - 0.324 V, 23.8 fF, 7.7 fC
+     - 0.275 V, 20.2 fF, 5.6 fC
+     - 0.349 V, 30.6 fF, 10.7 fC
 
 The vco bench adds the figures of the ring with its real loads. KVCO at the 4 GHz lock point is
-2.95 / 2.25 / 3.51 GHz/V and at most 3.15 / 2.37 / 3.51 GHz/V in the bands that N uses (tt / slow /
-fast), against a budget of 3 GHz/V. A band's 4 GHz lock point moves by +16.6 / +14.9 / +19.1 % of
-4 GHz from -40 to 125 °C, far more than S - D, so no band rides the drift alone. The loops must take
-turns through a window comparator on Vctrl, which is not built yet.
+2.99 / 2.17 / 3.41 GHz/V and at most 3.20 / 2.29 / 3.69 GHz/V in the bands that N uses (tt / slow /
+fast). That is above the plan's budget of 3 GHz/V at tt and fast, which the bandwidth rows absorb
+because the pump table was set from the measured KVCO. A band's 4 GHz lock point moves by +17.5 /
++14.3 / +18.2 % of 4 GHz from -40 to 125 °C, far more than S - D, so no band rides the drift alone.
+The loops must take turns through a window comparator on Vctrl, which is not built yet.
+
+At slow, band 15 gives 3.987 GHz at the search point, 0.33 % short of 4.0 GHz, since the strike
+sensor's coupling capacitors load every ring node. The logic then ends its search on band 15 and
+locks there (logic bench, cold start at the slow fit), and the whole-IP benches find band 15 at about
+0.305 V. The model bench's own copy of the search rule still treats that case as a failed
+calibration and takes band 14 at 0.403 V for its rows. This stands in ``signoff/pending``
+(``doc/failures/model-slow-top-band.md``).
 
 Jitter estimate
 ---------------
@@ -472,30 +487,33 @@ Jitter estimate
 ngspice has no periodic noise analysis, so the jitter is an estimate. The ring's impulse sensitivity
 comes from 24 small charge kicks in one transient at 4.0 GHz, the device noise from ``.noise`` at
 eight bias points of the cycle, and both are shaped by the closed loop and integrated from 1 to
-125 MHz (model bench, slow). The estimate is 11.1 ps rms against the 5 ps limit
-(``doc/plots/jitter_slow.png``).
+125 MHz (model bench, slow). At each bias point the ring's noise is read as one output, the sum of
+every node's noise current weighted by that node's sensitivity, so a device that drives both nodes of
+a stage keeps its correlation (the tail's shares cancel, the input pair's add). The estimate is
+4.68 ps rms against the 5 ps limit (``doc/plots/jitter_slow.png``).
 
 .. list-table::
    :header-rows: 1
 
    * - source (model bench, slow, estimate)
      - rms jitter
-   * - ring bias (vcobias, mostly its OTA devices)
-     - 9.61 ps
    * - ring cells
-     - 5.37 ps
-   * - pump
-     - 0.78 ps
+     - 4.02 ps
+   * - ring bias (vcobias)
+     - 2.10 ps
    * - filter resistor
-     - 0.78 ps
+     - 0.75 ps
+   * - pump
+     - 0.74 ps
    * - ring loads
-     - 0.12 ps
+     - 0.48 ps
    * - all, summed in power
-     - 11.06 ps
+     - 4.68 ps
 
-The free-running ring gives -68.7 dBc/Hz at 1 MHz. The reference path (refbuf, PFD and dividers) is
-not in the estimate. The bias noise reaches the ring through vbn and vbp at full weight, so the next
-attempt must filter the bias lines and raise the node charge.
+The free-running ring gives -76.8 dBc/Hz at 1 MHz, against -68.7 dBc/Hz with the first bias and
+ring. Counted node by node, as before, the ring cells give 3.90 ps. The reference path (refbuf, PFD
+and dividers) is not in the estimate. The first design gave 11.1 ps, set by the replica OTA's noise
+on vbn; the attempts are in ``doc/failures/model-jitter-bias-noise.md``.
 
 CPU time
 --------

@@ -126,14 +126,15 @@ Cold start
 At reset both loops are preset at band 5 (SAFE_BAND) with N = 16, unarmed. release_a, release_b and
 thaw are held high while reset is asserted, so the selector's pump holds and freeze, which power up
 in no known state, start clear. The selector resets to loop A, which is preset but never restarted,
-so clk_ctrl runs at band 5's search-point frequency over 16 (152, 161 and 142 MHz at tt, slow and
+so clk_ctrl runs at band 5's search-point frequency over 16 (149, 155 and 141 MHz at tt, slow and
 fast, model, from the committed fits). It must stay above about
 80 MHz, because ref_div4 is a 62.5 MHz square wave, and sampled any slower it aliases into gaps
 longer than the reference watch allows. Once ref_div4 has toggled for 32
 clocks the sequencer tunes B at the target N. When B is locked it is armed, and the selector hands the
 output to it because it is the only armed loop. A is then the spare. It is
-released, searched, locked and armed. Both loops are armed 604, 628 and 601 reference periods (2.4, 2.5
-and 2.4 us) after reset at tt, slow and fast (logic bench, committed fits).
+released, searched, locked and armed. The cold-start cases settle 679, 555 and 630 reference periods
+(2.7, 2.2 and 2.5 us) after reset at tt, slow and fast, on bands 14, 15 and 14 (logic bench,
+committed fits).
 
 Band search
 ~~~~~~~~~~~
@@ -185,7 +186,7 @@ at the new N, then locked and armed. The selector has no request input, so the l
 the selected loop, and the selector hands the output to the spare as the only armed loop, with the
 usual retimed handover. swreq is raised as well until the synchronised sel shows the spare. The other
 loop is then cleared, searched at the new N, locked and armed. The output only ever sees the
-handover. The output is within 0.1 % of 4.0 GHz 1.07, 0.70 and 0.85 us after a write from N = 10
+handover. The output is within 0.1 % of 4.0 GHz 1.02, 0.82 and 0.89 us after a write from N = 10
 to N = 16 at tt, slow and fast (``isetwin.logicsim.retune_us``, model, run by the model bench on its
 own characterisation at each corner).
 
