@@ -664,12 +664,16 @@ def search_band(fit, target_hz):
     """Band search as the logic runs it: sign-only trials from the top bit at the search point.
 
     Each trial keeps its bit when the ring is still slow of the target, so the search ends on the
-    band just below the target there. Raises when even band 15 is slow or band 0 is fast.
+    band just below the target there. Band 15 slow at the search point ends on band 15, because the
+    logic then closes the loop and fails only if it does not lock, so we raise only when band 15
+    cannot reach the target within the control range. Band 0 fast at the search point fails.
     """
     search = fit["search_vctrl"]
     slow = [band_frequency(fit, band, search) < target_hz for band in range(BANDS)]
     if slow[BANDS - 1]:
-        raise ValueError(f"calibration fails: band 15 is slow of {target_hz / 1e9:.4f} GHz at the search point")
+        if band_frequency(fit, BANDS - 1, fit["vctrl_max"]) < target_hz:
+            raise ValueError(f"calibration fails: band 15 does not reach {target_hz / 1e9:.4f} GHz")
+        return BANDS - 1
     if not slow[0]:
         raise ValueError(f"calibration fails: band 0 is fast of {target_hz / 1e9:.4f} GHz at the search point")
     band = 0
@@ -711,7 +715,7 @@ def pick_codes(fit, n, target_hz=None, table=None):
 def lock_point(fit, n, target_hz=None, table=None):
     """Codes by the logic's rule where its search succeeds, else a lock point the search cannot find.
 
-    When the search fails (band 15 slow of the target at the search point, say) we still want the
+    When the search fails (band 0 fast of the target at the search point, say) we still want the
     loop's figures at the target, so we take the band whose fitted Vctrl for the target lies
     nearest the middle of the range, and mark the result as not found by the rule.
     """

@@ -142,7 +142,7 @@ def test_search_point_moves_the_band():
 
 def test_search_fails_out_of_range():
     fit = synthetic_fit()
-    with pytest.raises(ValueError, match="band 15 is slow"):
+    with pytest.raises(ValueError, match="band 15 does not reach"):
         ch.search_band(fit, 10e9)
     with pytest.raises(ValueError, match="band 0 is fast"):
         ch.search_band(fit, 1.0e9)
@@ -318,14 +318,29 @@ def test_lock_point_follows_the_rule_where_the_search_works():
     assert point["by_rule"] and point["band"] == ch.pick_codes(fit, 16, table=TABLE)["band"]
 
 
-def test_lock_point_beyond_the_search():
-    # 6.5 GHz: band 15 is slow at the search point but reaches it near the top of its range
+def test_search_ends_on_band_15_when_it_is_slow_at_the_search_point():
+    # band 15 is slow at the search point but reaches the target near the top of its range, so the
+    # logic ends on band 15 and locks there
     fit = synthetic_fit()
     target = band_at(fit, 15, 0.45)
+    assert band_at(fit, 15, fit["search_vctrl"]) < target
+    codes = ch.pick_codes(fit, 16, target, table=TABLE)
+    assert codes["band"] == 15
+    assert codes["vctrl"] == pytest.approx(0.45, abs=1e-3)
+    point = ch.lock_point(fit, 16, target, table=TABLE)
+    assert point["by_rule"] and point["band"] == 15
+
+
+def test_lock_point_beyond_the_search():
+    # below band 0 at the search point: the rule fails, and the lock point is the band whose
+    # Vctrl for the target lies nearest the middle of the range
+    fit = synthetic_fit()
+    target = band_at(fit, 0, 0.27)
+    assert band_at(fit, 0, fit["search_vctrl"]) > target
     with pytest.raises(ValueError, match="calibration fails"):
         ch.pick_codes(fit, 16, target, table=TABLE)
     point = ch.lock_point(fit, 16, target, table=TABLE)
-    assert not point["by_rule"] and point["band"] == 15
-    assert point["vctrl"] == pytest.approx(0.45, abs=1e-3)
+    assert not point["by_rule"] and point["band"] == 0
+    assert point["vctrl"] == pytest.approx(0.27, abs=1e-3)
     with pytest.raises(ValueError, match="outside every band"):
         ch.lock_point(fit, 16, 20e9, table=TABLE)
