@@ -172,27 +172,7 @@ def main():
     codes, setup_cpu = wholeip.pick_codes(corner)
     results, cpu = {}, {}
 
-    # The flip pushes the UP flop's state node of loop A's PFD up.
-    times = None
-    for offset in FLIP_OFFSETS:
-        run = f"flip{round(offset * 1e12)}"
-        start = T_FLIP + offset
-        flip = fault_source("0", "xip.xa.xpfd.qup", CHARGE, start)
-        t_stop = start + AFTER
-        cpu[run], _ = wholeip.run_started(
-            corner, run,
-            lambda vctrl: deck(corner, replace(codes, vctrl=vctrl), run, flip, t_stop), codes.vctrl
-        )
-        data = read_table(corner.folder / f"{run}.dat", need=SAVED)
-        results[run] = run_figures(data, start, t_stop, corner.vdd)
-        if times is None:
-            times = strike_times(data)
-
-    # A positive sign pulls the ring node down, a negative one pushes it up.
-    for run, (timing, sign, node) in STRIKES.items():
-        start = times[timing]
-        ends = (f"xip.xa.{node}", "0") if sign > 0 else ("0", f"xip.xa.{node}")
-        source = fault_source(*ends, CHARGE, start)
+    def run_fault(run, source, start):
         t_stop = start + AFTER
         cpu[run], _ = wholeip.run_started(
             corner, run,
@@ -200,6 +180,21 @@ def main():
         )
         data = read_table(corner.folder / f"{run}.dat", need=SAVED)
         results[run] = run_figures(data, start, t_stop, corner.vdd)
+        return data
+
+    # The flip pushes the UP flop's state node of loop A's PFD up.
+    times = None
+    for offset in FLIP_OFFSETS:
+        start = T_FLIP + offset
+        data = run_fault(f"flip{round(offset * 1e12)}", fault_source("0", "xip.xa.xpfd.qup", CHARGE, start), start)
+        if times is None:
+            times = strike_times(data)
+
+    # A positive sign pulls the ring node down, a negative one pushes it up.
+    for run, (timing, sign, node) in STRIKES.items():
+        start = times[timing]
+        ends = (f"xip.xa.{node}", "0") if sign > 0 else ("0", f"xip.xa.{node}")
+        run_fault(run, fault_source(*ends, CHARGE, start), start)
 
     figures = combine(results)
     figures.update({

@@ -428,7 +428,7 @@ N (``rtl/pump_table.svh``).
      - fast
    * - unity-gain bandwidth over N = 10 to 16 (model)
      - 8.21 to 8.93 MHz
-     - 5.76 to 6.67 MHz
+     - 6.09 to 6.67 MHz
      - 9.76 to 10.59 MHz
    * - least phase margin, sampling delay included (model)
      - 65.8°
@@ -452,7 +452,7 @@ N (``rtl/pump_table.svh``).
      - 23.4 %, 8.6 %
    * - 4 GHz lock point, and its room to the band's nearer end
      - band 14 at 0.362 V, 4.4 %
-     - band 14 at 0.403 V, 2.7 % (not found by the search rule, see below)
+     - band 15 at 0.305 V, 2.7 %
      - band 14 at 0.364 V, 6.4 %
    * - PFD reset pulse, divider delay
      - 44.4 ps, 36.9 ps
@@ -476,10 +476,10 @@ The loops must take turns through a window comparator on Vctrl, which is not bui
 
 At slow, band 15 gives 3.987 GHz at the search point, 0.33 % short of 4.0 GHz, since the strike
 sensor's coupling capacitors load every ring node. The logic then ends its search on band 15 and
-locks there (logic bench, cold start at the slow fit), and the whole-IP benches find band 15 at about
-0.305 V. The model bench's own copy of the search rule still treats that case as a failed
-calibration and takes band 14 at 0.403 V for its rows. This stands in ``signoff/pending``
-(``doc/failures/model-slow-top-band.md``).
+locks there near 0.305 V, in the top band with no band above it
+(``doc/failures/model-slow-top-band.md``). The slow figures of this section come from a model bench
+run at slow after the benches' copy of the search rule was made to follow the logic's; the sign-off
+run of the rest took band 14 at slow.
 
 Jitter estimate
 ---------------
@@ -487,10 +487,10 @@ Jitter estimate
 ngspice has no periodic noise analysis, so the jitter is an estimate. The ring's impulse sensitivity
 comes from 24 small charge kicks in one transient at 4.0 GHz, the device noise from ``.noise`` at
 eight bias points of the cycle, and both are shaped by the closed loop and integrated from 1 to
-125 MHz (model bench, slow). At each bias point the ring's noise is read as one output, the sum of
+125 MHz (model bench, slow, band 15 at 0.305 V). At each bias point the ring's noise is read as one output, the sum of
 every node's noise current weighted by that node's sensitivity, so a device that drives both nodes of
 a stage keeps its correlation (the tail's shares cancel, the input pair's add). The estimate is
-4.68 ps rms against the 5 ps limit (``doc/plots/jitter_slow.png``).
+4.89 ps rms against the 5 ps limit (``doc/plots/jitter_slow.png``).
 
 .. list-table::
    :header-rows: 1
@@ -498,20 +498,20 @@ a stage keeps its correlation (the tail's shares cancel, the input pair's add). 
    * - source (model bench, slow, estimate)
      - rms jitter
    * - ring cells
-     - 4.02 ps
+     - 4.17 ps
    * - ring bias (vcobias)
-     - 2.10 ps
-   * - filter resistor
-     - 0.75 ps
+     - 2.22 ps
    * - pump
-     - 0.74 ps
+     - 0.85 ps
+   * - filter resistor
+     - 0.78 ps
    * - ring loads
-     - 0.48 ps
+     - 0.51 ps
    * - all, summed in power
-     - 4.68 ps
+     - 4.89 ps
 
-The free-running ring gives -76.8 dBc/Hz at 1 MHz, against -68.7 dBc/Hz with the first bias and
-ring. Counted node by node, as before, the ring cells give 3.90 ps. The reference path (refbuf, PFD
+The free-running ring gives -76.3 dBc/Hz at 1 MHz, against -68.7 dBc/Hz with the first bias and
+ring. Counted node by node, as before, the ring cells give 4.06 ps. The reference path (refbuf, PFD
 and dividers) is not in the estimate. The first design gave 11.1 ps, set by the replica OTA's noise
 on vbn; the attempts are in ``doc/failures/model-jitter-bias-noise.md``.
 

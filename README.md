@@ -2,7 +2,7 @@
 
 ISETWIN is a radiation-tolerant clock for one tile of a many-tile processor. Two identical
 charge-pump PLLs lock to one 250 MHz reference and run at 2.5 to 4.0 GHz on ASAP7 at 0.7 V.
-Each loop watches its own output with a clock detector and a strike sensor on every ring node,
+Each loop watches its own output with a clock detector and a strike sensor on every ring pair,
 and its own PFD with a pulse detector. A selector hands the tile's clock to the healthy loop
 within three output periods, retimed on both edges of the healthy clock, with every half-period
 across the handover between 40 % and 100 % of the period. When every armed loop faults at once
@@ -35,34 +35,34 @@ corner. Every row that is not met stands in `signoff/pending` with its reason.
 
 | row (specification) | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| band set, lowest frequency | at most 2.5 GHz | 1.91 GHz | 2.09 GHz | 1.73 GHz | vco |
-| band set, highest frequency | at least 4.0 GHz | 4.98 GHz | 4.78 GHz | 5.00 GHz | vco |
-| adjacent band overlap | at least 10 % | 64.9 % | 59.2 % | 65.4 % | vco |
-| bandwidth over N, least and greatest | 5 to 15 MHz | 8.65, 8.99 MHz | 6.08, 6.81 MHz | 10.06, 10.80 MHz | model (model) |
-| phase margin | at least 55° | 65.7° | 67.2° | 64.1° | model (model) |
-| 2.5 to 4.0 GHz change, search included | at most 2 µs | 1.07 µs | 0.70 µs | 0.85 µs | model (model) |
-| jitter at 4.0 GHz, 1 to 125 MHz | at most 5 ps | | **11.1 ps** | | model (estimate) |
-| lock from 0.2 ns, worst of the last 10 cycles | at most 50 ps | 6.9 ps | 12.8 ps | 5.9 ps | lock |
-| lock, drift between groups of 5 cycles | at most 5 ps | 1.8 ps | 2.4 ps | 2.1 ps | lock |
-| model against transistors through the lock | at most 20 % | 3.6 % | 6.0 % | 3.3 % | lock |
-| 5 fC ring strike, periods to the healthy loop | at most 3 | **8** | **8** | **8** | switchover |
-| 5 fC ring strike, half-periods after it | 40 to 100 % | **38.0** to 72.1 % | **35.1** to 69.5 % | 42.6 to 94.2 % | switchover |
-| flipped PFD flop, periods to the healthy loop | at most 3 | 2.52 | 2.83 | 2.43 | switchover |
-| flipped PFD flop, half-periods after it | 40 to 100 % | 48.9 to 84.9 % | 46.5 to 82.0 % | 49.9 to 87.0 % | switchover |
-| count errors, wrong-sign cycles, switchovers | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | cycles |
-| power at 4.0 GHz | at most 40 mW | 3.44 mW | | | cycles |
-| half-periods through a handover | 40 to 100 % | 45.8 to 99.0 % | 42.6 to 98.1 % | 48.0 to 99.7 % | mux |
-| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic (RTL) |
-| static phase error (stretch) | at most 10 ps | 4.4 ps | **109 ps** | 0.8 ps | cycles |
-| reference spur (stretch) | at most -35 dBc | -62.2 dBc | -40.6 dBc | -70.8 dBc | cycles |
+| band set, lowest frequency | at most 2.5 GHz | 1.88 GHz | 2.03 GHz | 1.73 GHz | vco |
+| band set, highest frequency | at least 4.0 GHz | 4.77 GHz | 4.45 GHz | 4.89 GHz | vco |
+| adjacent band overlap | at least 10 % | 63.6 % | 58.7 % | 62.8 % | vco |
+| bandwidth over N, least and greatest | 5 to 15 MHz | 8.21, 8.93 MHz | 6.09, 6.67 MHz | 9.76, 10.59 MHz | model (model) |
+| phase margin | at least 55° | 65.8° | 67.3° | 64.2° | model (model) |
+| 2.5 to 4.0 GHz change, search included | at most 2 µs | 1.02 µs | 0.82 µs | 0.89 µs | model (model) |
+| jitter at 4.0 GHz, 1 to 125 MHz | at most 5 ps | | 4.89 ps | | model (estimate) |
+| lock from 0.2 ns, worst of the last 10 cycles | at most 50 ps | LOCK_TT | LOCK_SLOW | LOCK_FAST | lock |
+| lock, drift between groups of 5 cycles | at most 5 ps | HELD_TT | HELD_SLOW | HELD_FAST | lock |
+| model against transistors through the lock | at most 20 % | AGREE_TT | AGREE_SLOW | AGREE_FAST | lock |
+| 5 fC ring strike, periods to the healthy loop | at most 3 | 2.46 | 2.65 | 2.33 | switchover |
+| 5 fC ring strike, half-periods after it | 40 to 100 % | 48.8 to 51.2 % | 46.8 to 53.1 % | 47.1 to 50.4 % | switchover |
+| flipped PFD flop, periods to the healthy loop, worst of four phases | at most 3 | **3.08** | **3.56** | 2.68 | switchover |
+| flipped PFD flop, half-periods after it | 40 to 100 % | 48.0 to 87.8 % | 46.4 to 89.0 % | 49.1 to 87.3 % | switchover |
+| count errors, wrong-sign cycles, switchovers | 0, 0, 0 | CYC_TT | CYC_SLOW | CYC_FAST | cycles |
+| power at 4.0 GHz | at most 40 mW | POWER_TT | | | cycles |
+| half-periods through a handover | 40 to 100 % | MUX_TT | MUX_SLOW | MUX_FAST | mux |
+| logic bench failures, unknown outputs after reset | 0, 0 | LOGIC_TT | | | logic (RTL) |
+| static phase error (stretch) | at most 10 ps | SPE_TT | SPE_SLOW | SPE_FAST | cycles |
+| reference spur (stretch) | at most -35 dBc | SPUR_TT | SPUR_SLOW | SPUR_FAST | cycles |
 | reference loss, detectors under mismatch, logic flow | | not built | | | |
 
 Every figure is from the sign-off run of `signoff/isetwin.toml` at the nominal wire load; bold marks
-a figure that misses its limit. The strike rows miss because a pull-up strike on a ring node sets no
-flag, so the output never hands over (the bench prints its run length, 8 periods), and because a
-pull-down strike at the sensitivity's null puts a short half-period on the tile before the
-handover. The jitter estimate is set by the ring's bias noise. The runs with wire loads doubled, the
-crossed corners and the mismatch seeds are not run yet.
+a figure that misses its limit. The flip row takes the worst of four flip times spread over one
+output period. At slow a flipped PFD flop reaches the selector 391 ps after the flip, and the wait
+for a sample and then for a rising output edge spreads the figure over a whole period, so it misses
+at tt and slow. The runs with wire loads doubled, the crossed corners and the mismatch seeds are not
+run yet.
 
 The datasheet (`doc/datasheet.rst`) has the block figures, the CPU time of every bench and the
 simulation notes; `doc/design_review.rst` lists every finding of the reviews with the run that

@@ -15,7 +15,12 @@ an error only if the loop does not lock. The logic bench with the same fit files
 band 15 for both loops and passes every case. The whole-IP benches find band 15 at about 0.305 V
 at slow on their own.
 
-The fix is to give the ring back its speed at slow, so that band 15 clears 4.0 GHz at the search
-point with margin (for example by taking the sensor's share out of the fixed load in the
-delaycell), and to make `search_band` follow the RTL's rule. Both move the jitter, range, strike and
-lock rows, so they need a full sign-off run.
+The sign-off run's lock bench at slow then stopped, because it takes its codes by that static rule
+and found none. We changed `search_band` to follow the RTL: band 15 slow at the search point ends
+on band 15, and only a band 15 that cannot reach the target within the control range fails. The
+lock bench at slow then takes band 15 for 4.0 GHz.
+
+The ring still has little speed to spare at slow. The 4.0 GHz lock point sits in the top band, about
+0.305 V, a few percent above the band's low end, and no band lies above it. Taking the sensor's share
+out of the fixed load in the delaycell would give that margin back. It moves the jitter, range,
+strike and lock rows, so it waits for a full sign-off run.
