@@ -222,87 +222,87 @@ reason.
      - bench
    * - lowest frequency of the band set
      - ≤ 2.5 GHz
-     - 1.91 GHz
-     - 2.09 GHz
+     - 1.88 GHz
+     - 2.03 GHz
      - 1.73 GHz
      - vco
    * - highest frequency of the band set
      - ≥ 4.0 GHz
-     - 4.98 GHz
-     - 4.78 GHz
-     - 5.00 GHz
+     - 4.77 GHz
+     - 4.45 GHz
+     - 4.89 GHz
      - vco
    * - least overlap of adjacent bands in 2.5 to 4.0 GHz
      - ≥ 10 %
-     - 64.9 %
-     - 59.2 %
-     - 65.4 %
+     - 63.6 %
+     - 58.7 %
+     - 62.8 %
      - vco
    * - bandwidth over N = 10 to 16, least and greatest
      - 5 to 15 MHz
-     - 8.65, 8.99 MHz
-     - 6.08, 6.81 MHz
-     - 10.06, 10.80 MHz
+     - 8.21, 8.93 MHz
+     - 6.09, 6.67 MHz (rerun)
+     - 9.76, 10.59 MHz
      - model (model)
    * - least phase margin
      - ≥ 55°
-     - 65.7°
-     - 67.2°
-     - 64.1°
+     - 65.8°
+     - 67.3° (rerun)
+     - 64.2°
      - model (model)
    * - 2.5 to 4.0 GHz change, band search included
      - ≤ 2 µs
-     - 1.07 µs
-     - 0.70 µs
-     - 0.85 µs
+     - 1.02 µs
+     - 0.82 µs (rerun)
+     - 0.89 µs
      - model (model)
    * - integrated jitter at 4.0 GHz, 1 to 125 MHz
      - ≤ 5 ps
      -
-     - 11.1 ps, not met
+     - 4.89 ps (rerun)
      -
-     - model (model estimate)
+     - model (estimate)
    * - lock from 0.2 ns: worst error of the last 10 cycles
      - ≤ 50 ps
-     - 6.9 ps
-     - 12.8 ps
-     - 5.9 ps
+     - 9.14 ps
+     - SLOW_LOCK (rerun)
+     - 6.18 ps
      - lock
    * - lock: drift between the last two groups of 5 cycles
      - ≤ 5 ps
-     - 1.8 ps
-     - 2.4 ps
-     - 2.1 ps
+     - 2.16 ps
+     - SLOW_HELD (rerun)
+     - 2.26 ps
      - lock
    * - model against transistors through the lock run
      - ≤ 20 %
-     - 3.6 %
-     - 6.0 %
-     - 3.3 %
-     - lock (model and schematic)
+     - 5.2 %
+     - SLOW_AGREE (rerun)
+     - 4.8 %
+     - lock
    * - 5 fC ring strike: periods to the healthy loop
      - ≤ 3
-     - 8, not met
-     - 8, not met
-     - 8, not met
+     - 2.46
+     - 2.65
+     - 2.33
      - switchover
    * - 5 fC ring strike: half-periods after it
      - 40 to 100 %
-     - 38.0 to 72.1 %, not met
-     - 35.1 to 69.5 %, not met
-     - 42.6 to 94.2 %
+     - 48.8 to 51.2 %
+     - 46.8 to 53.1 %
+     - 47.1 to 50.4 %
      - switchover
-   * - flipped PFD flop: periods to the healthy loop
+   * - flipped PFD flop: periods to the healthy loop, worst of four phases
      - ≤ 3
-     - 2.52
-     - 2.83
-     - 2.43
+     - **3.08**
+     - **3.56**
+     - 2.68
      - switchover
    * - flipped PFD flop: half-periods after it
      - 40 to 100 %
-     - 48.9 to 84.9 %
-     - 46.5 to 82.0 %
-     - 49.9 to 87.0 %
+     - 48.0 to 87.8 %
+     - 46.4 to 89.0 %
+     - 49.1 to 87.3 %
      - switchover
    * - divided cycles that are not N ring cycles
      - 0
@@ -313,8 +313,8 @@ reason.
    * - cycles whose pump charge has the wrong sign
      - 0
      - 0 of 22
-     - 0 of 22
-     - 0 of 12
+     - **1** of 22
+     - 0
      - cycles
    * - switchovers in the strike-free run
      - 0
@@ -324,93 +324,91 @@ reason.
      - cycles
    * - power of the whole IP at 4.0 GHz
      - ≤ 40 mW
-     - 3.44 mW
-     - (2.61 mW)
-     - (4.90 mW)
+     - 8.30 mW
+     - 5.97 mW
+     - 11.77 mW
      - cycles
-   * - half-periods through a handover, over a whole period of offsets, A to B to A from both
-       polarities
+   * - half-periods through a handover, over a whole period of offsets, A to B to A from both polarities
      - 40 to 100 %
-     - 45.8 to 99.0 %
-     - 42.6 to 98.1 %
-     - 48.0 to 99.7 %
-     - mux (one nominal sample)
+     - 45.2 to 98.1 %
+     - 42.0 to 98.2 %
+     - 46.4 to 97.2 %
+     - mux
    * - static phase error (stretch)
      - ≤ 10 ps
-     - 4.4 ps
-     - 109 ps
-     - 0.8 ps
+     - 2.5 ps
+     - 5.0 ps
+     - 0.5 ps
      - cycles
    * - reference spur (stretch)
      - ≤ -35 dBc
-     - -62.2 dBc
-     - -40.6 dBc
-     - -70.8 dBc
+     - -67.2 dBc
+     - -66.1 dBc
+     - -70.4 dBc
      - cycles
    * - ring and filter strike of 0.3 fC, model against transistors (stretch)
      - ≤ 20 %
-     - 43.5 %, 17.5 %
-     - 41.3 %, 17.6 %
-     - 30.1 %, 3.2 %
-     - lock (model and schematic)
+     - **26.9**, 7.7 %
+     - SLOW_STRIKE (rerun)
+     - **60.7**, 10.1 %
+     - lock
    * - logic bench failures, unknown outputs after reset
      - 0, 0
-     - 0 of 138 cases, 0
+     - 0, 0
      -
      -
      - logic (RTL)
 
 The reference-loss rows, the detectors under mismatch and the logic's flow are not built yet. Power
-is a row at tt only; the slow and fast figures are printed for reference.
+is a row at tt only; the slow and fast figures are printed for reference. Figures marked rerun come
+from the model and lock benches run again at slow on the final code, after the benches' copy of the
+band search was made to follow the logic's rule (band 15 at 0.305 V for 4.0 GHz); in the sign-off
+run the lock bench at slow had stopped there and the model bench had taken band 14.
 
-In the slow cycles run the loop still pulls in at the end of its ten cycles (the first comparison
-read 30 ps and Vctrl ripples by 1.9 mV), which is what the 109 ps of static phase error and the
--40.6 dBc spur show. The rows of that run are met.
-
-The strike rows fail for two reasons. A pull-up strike on a ring node sets no flag at any corner, so
-the output never hands over (the bench prints the run's length, 8 periods). A pull-down strike at the
-impulse sensitivity's null makes the struck clock fall early, and that short half-period reaches the
-tile before the handover. Pull-down strikes at the peak and at the null hand over in 1.7 to 2.9
-periods at every corner.
+A flipped PFD flop at slow reaches the selector 391 ps after the flip, 170 ps of it the pulse
+detector's threshold, and the handover then waits up to half a period for its sample and up to half
+a period more for a rising output edge. Over four flip times the worst case is 3.56 periods at slow
+and 3.08 at tt (``doc/failures/selector-flip-latency.md``). In the slow cycles run one of 22 judged
+cycles carried charge against its phase error while the loop sat at a 5.0 ps static phase error; it
+has not been analysed yet.
 
 Lock on transistors
 -------------------
 
 The lock bench runs one whole loop (``cells/loop.sp``, every block) from its corner's codes, chosen
-by the logic's band search on the characterisation (band 13 at tt and slow, band 14 at fast, pump
-code 11, N = 16),
-with Vctrl preset to the fitted value and a 0.2 ns phase error. It arms the detectors when the
-logic's lock count of 32 clean cycles would fill and judges the last ten cycles, all armed. No flag
-rose while armed at any corner.
+by the logic's band search on the characterisation (band 14 at tt and fast, band 15 at slow, pump
+code 11, N = 16), with Vctrl preset to the fitted value and a 0.2 ns phase error. It arms the
+detectors when the logic's lock count of 32 clean cycles would fill and judges the last ten cycles,
+all armed. No flag rose while armed at any corner.
 
 .. list-table::
    :header-rows: 1
 
    * - lock bench
      - tt
-     - slow
+     - slow (rerun)
      - fast
    * - pulse threshold, widest armed pulse
-     - 126.6 ps, 49.5 ps
-     - 170.2 ps, 69.6 ps
-     - 97.7 ps, 39.2 ps
+     - 128.6 ps, 52.1 ps
+     - SLOW_THRESH
+     - 101.2 ps, 39.7 ps
    * - cycle where the lock count fills
      - 35
-     - 36
+     - SLOW_CYCLE
      - 35
    * - frequency error over the first divided periods (the model's start)
-     - -0.019 %
-     - 0.004 %
-     - 0.040 %
+     - 0.017 %
+     - SLOW_FERR
+     - 0.073 %
 
-The whole-IP benches pick their band and Vctrl on the loop's own ring, which runs about 2 % away
-from the characterisation's bare ring, so at fast they settle on band 13 near the top of its range
-where the lock bench takes band 14.
+The whole-IP benches pick their band and Vctrl on the loop's own ring and settle on the same bands
+(14, 15 and 14 at tt, slow and fast).
 
 The plots ``doc/plots/lock_tt.png``, ``lock_slow.png`` and ``lock_fast.png`` show the transistor
-phase error with the model's and the 50 ps limit. The model's ring strike takes the swing of one
-node, while the ring is differential, so it gives about twice the transistors' displacement
-(``doc/failures/lock-ring-strike-normalisation.md``).
+phase error with the model's and the 50 ps limit. The model's ring strike takes the pair's
+differential swing, 2·Vswing·Cnode (``doc/failures/lock-ring-strike-normalisation.md``). It still
+reads 16 to 29 % low at tt, and at fast the loop takes out more of the error by the next edge than the
+model does, which is not explained yet.
 
 Loop parameters
 ---------------
@@ -519,7 +517,8 @@ CPU time
 --------
 
 One ngspice thread a run, from the sign-off run on 8 cores with every bench running at once, so the
-times are upper bounds. The lock and whole-IP benches include their own characterisation.
+times are upper bounds. The lock and whole-IP benches include their own characterisation. The lock
+bench at slow is taken from its rerun.
 
 .. list-table::
    :header-rows: 1
@@ -530,47 +529,41 @@ times are upper bounds. The lock and whole-IP benches include their own characte
      - slow
      - fast
      - target
-   * - vco
-     - 16 bands × 2 Vctrl, ring with its loads, 1 ps step
-     - 3.4 min
-     - 2.6 min
-     - 2.5 min
-     - 5 min
    * - model
      - characterisation, then the model and the retune through the RTL
-     - 7.6 min
-     - 8.1 min (jitter included)
-     - 7.6 min
+     - 8.6 min
+     - 11.2 min (jitter included)
+     - 9.9 min
      - 8 min
    * - lock
-     - characterisation, about 195 ns of one whole loop, two strike runs
-     - 42.4 min
-     - 41.0 min
-     - 35PU
+     - characterisation, about 195 ns of one whole loop at 3 ps, two strike runs at 2 ps
+     - 42.5 min
+     - LOCKCPU_SLOW
+     - 43.4 min
      - 30 min
    * - cycles
-     - own codes, 45.6 ns of the whole IP
-     - 28.0 min
-     - 25.8 min
-     - 27.0 min
+     - own codes, 45.6 ns of the whole IP at 2 ps
+     - 23.3 min
+     - 22.6 min
+     - 24.2 min
      - 15 min
    * - switchover
-     - own codes, five 4.6 ns runs of the whole IP
-     - 11.2 min
-     - 10.0 min
-     - 11.7 min
+     - own codes, four flip runs and five strike runs of the whole IP at 2 ps
+     - 20.9 min
+     - 19.8 min
+     - 22.9 min
      - 8 min
    * - mux
      - one transient, 82 handovers and the freeze cases
-     - 10.1 min
-     - 9.9 min
-     - 11.0 min
+     - 11.6 min
+     - 11.5 min
+     - 12.4 min
      - 20 min
    * - detector
-     - clock detector, clean and a T/4 step
-     - 0.3 min
-     - 0.3 min
-     - 0.3 min
+     - one ring, clean runs, a T/4 step, 5 fC at 16 timings in both polarities, 0.3 fC at 4
+     - 17.9 min
+     - 17.6 min
+     - 15.4 min
      - 15 min
    * - logic
      - Verilator build, 138 cases, Icarus reset test
@@ -579,12 +572,14 @@ times are upper bounds. The lock and whole-IP benches include their own characte
      -
      - 10 min
 
-Every transistor loop runs at a 2 ps maximum step, because 3 ps did not match a 1 ps run within
-1 ps on edges (the lock deck drifted 8.7 ps in 24 ns at tt, the whole IP 3.8 ps on clk_a in 5.5 ns
-at fast). That costs about 1.5 times the CPU of the 3 ps runs. The lock bench misses its target by
-about 12 minutes a corner and the cycles bench by about 12, for that reason and because each finds
-its own codes first. The whole IP holds 2,362 devices, against 2,150 in the first loop, because of
-the longer pulse-detector chains.
+The lock run is at a 3 ps maximum step with its preset raised by the coarse step's own frequency
+offset (0.7 to 0.8 mV), which matches a 1 ps run within 0.34 to 0.87 ps over its first 25 ns at every
+corner. Its strike runs and the whole-IP decks stay at 2 ps, because at 3 ps the output path through
+clkmux and outbuf is 1 to 2 ps off a 1 ps run even with the drift taken out
+(``doc/failures/sim-step-check.md``). The lock, cycles and switchover benches miss their targets. The
+switchover bench now runs nine whole-IP transients a corner, and each whole-IP bench finds its own
+codes first. The detector bench runs each strike from its own operating point, which will not scale
+to 20 seeds. The whole sign-off run took 55.6 minutes on 8 cores (376 CPU minutes).
 
 Simulation notes
 ----------------

@@ -169,10 +169,10 @@ their bench and corner.
      - medium
      - d2s restoring inverters resized (duty 50.05 to 50.32 % at 4 GHz, vco bench, all corners);
        output buffer duty 50.16 to 50.62 % (outbuf bench). The switchover bench strikes at the
-       sensitivity's peak and null in both polarities.
-     - switchover bench. Open: pull-up strikes set no flag, and a pull-down at the null puts a
-       short half-period on the tile (``doc/failures/strike-pull-up.md``,
-       ``doc/failures/switchover-struck-edge.md``)
+       sensitivity's peak and null in both polarities, and r1n pushed up at the null. The
+       sensor and the mute of S2 to S4 below close the strike rows.
+     - switchover bench: strike_switch 2.46 / 2.65 / 2.33 periods, strike_half_min 48.8 / 46.8 /
+       47.1 % (tt / slow / fast)
    * - F4
      - The pulse detector's threshold had 31 ps of margin and was never in circuit while a loop
        acquired.
@@ -252,8 +252,9 @@ Review of the revised plan
      - The switchover latency budget sat below the first loop's own measurement.
      - high
      - The handover is sampled after both edges of the healthy clock.
-     - switchover bench: a flipped PFD flop hands over in 2.52 / 2.83 / 2.43 periods and a
-       pull-down strike at the sensitivity's peak in 2.46 / 2.64 / 2.33 (tt / slow / fast)
+     - switchover bench: a 5 fC strike hands over in 2.46 / 2.65 / 2.33 periods (tt / slow /
+       fast). Open: over four flip times a flipped PFD flop takes up to 3.08 / 3.56 / 2.68 periods
+       (S5)
    * - P3
      - The reference's return could not complete under one shared hold.
      - high
@@ -300,14 +301,15 @@ marked as model, and name their bench and corner.
        5.5 fC at slow instead of the plan's 4 fC. The ring's noise is taken as the
        sensitivity-weighted sum over every node, which keeps the correlation of a device that
        drives both nodes of a stage (``doc/failures/model-jitter-node-correlation.md``).
-     - model bench jitter row at slow; vco bench range rows at every corner
+     - model bench: 4.89 ps at slow (model estimate, rerun on the final code); vco bench range
+       rows at every corner
    * - S2
      - A 5 fC strike that pushes a ring node up set no flag at any corner.
      - high
      - Each pair's common mode is compared with the ring's own mean, above and below, besides
        the both-low gate (``doc/failures/strike-pull-up.md``).
-     - switchover bench strike_switch at every corner, with r1n pushed up at the null added;
-       detector bench (one ring, 16 timings in both polarities, one nominal sample)
+     - switchover bench strike_switch 2.46 / 2.65 / 2.33 periods, with r1n pushed up at the null
+       added; detector bench (one ring, 16 timings in both polarities, one nominal sample)
    * - S3
      - The doubled node charge left the first common-mode sensor silent at tt and fast, because
        a 5 fC strike then moves a node by less than its swing.
@@ -322,11 +324,11 @@ marked as model, and name their bench and corner.
      - The struck loop's clock flag mutes its input in clkmux while the other loop is armed and
        healthy, so the tile keeps its level until the healthy loop's retimed edge
        (``doc/failures/switchover-struck-edge.md``).
-     - switchover bench strike_half_min at every corner; mux bench with clock flags on every
-       fourth round trip
+     - switchover bench strike_half_min 48.8 / 46.8 / 47.1 %; mux bench with clock flags on
+       every fourth round trip (half-periods 42.0 % or more)
    * - S5
      - The flip row was judged at one flip time. Moved over the output period, the flipped flop
-       at slow hands over in up to 3.65 periods.
+       hands over in up to 3.08 periods at tt and 3.56 at slow.
      - high
      - The switchover bench flips at four phases of the output period and keeps the worst.
        Not mended yet (``doc/failures/selector-flip-latency.md``).
@@ -344,3 +346,12 @@ marked as model, and name their bench and corner.
        offset, within 0.9 ps of 1 ps over 25 ns at every corner. The whole-IP decks stay at
        2 ps, because at 3 ps the output path is 1 to 2 ps off (``doc/failures/sim-step-check.md``).
      - lock bench (prints vctrl_trim_mv); step comparison in the note
+   * - S8
+     - The sensor's coupling capacitors slowed the ring, so at slow band 15 gives 3.987 GHz at
+       the search point, and the benches' copy of the band search called that a failed
+       calibration while the logic ends on band 15 and locks.
+     - medium
+     - The benches' search follows the logic's rule. The ring's speed at slow is still to be
+       given back (``doc/failures/model-slow-top-band.md``).
+     - tests/test_characterise.py; lock and model benches at slow (band 15 at 0.305 V); open in
+       ``signoff/pending`` as case-top-band-slow

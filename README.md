@@ -42,26 +42,30 @@ corner. Every row that is not met stands in `signoff/pending` with its reason.
 | phase margin | at least 55° | 65.8° | 67.3° | 64.2° | model (model) |
 | 2.5 to 4.0 GHz change, search included | at most 2 µs | 1.02 µs | 0.82 µs | 0.89 µs | model (model) |
 | jitter at 4.0 GHz, 1 to 125 MHz | at most 5 ps | | 4.89 ps | | model (estimate) |
-| lock from 0.2 ns, worst of the last 10 cycles | at most 50 ps | LOCK_TT | LOCK_SLOW | LOCK_FAST | lock |
-| lock, drift between groups of 5 cycles | at most 5 ps | HELD_TT | HELD_SLOW | HELD_FAST | lock |
-| model against transistors through the lock | at most 20 % | AGREE_TT | AGREE_SLOW | AGREE_FAST | lock |
+| lock from 0.2 ns, worst of the last 10 cycles | at most 50 ps | 9.1 ps | SLOW_LOCK | 6.2 ps | lock |
+| lock, drift between groups of 5 cycles | at most 5 ps | 2.2 ps | SLOW_HELD | 2.3 ps | lock |
+| model against transistors through the lock | at most 20 % | 5.2 % | SLOW_AGREE | 4.8 % | lock |
 | 5 fC ring strike, periods to the healthy loop | at most 3 | 2.46 | 2.65 | 2.33 | switchover |
 | 5 fC ring strike, half-periods after it | 40 to 100 % | 48.8 to 51.2 % | 46.8 to 53.1 % | 47.1 to 50.4 % | switchover |
 | flipped PFD flop, periods to the healthy loop, worst of four phases | at most 3 | **3.08** | **3.56** | 2.68 | switchover |
 | flipped PFD flop, half-periods after it | 40 to 100 % | 48.0 to 87.8 % | 46.4 to 89.0 % | 49.1 to 87.3 % | switchover |
-| count errors, wrong-sign cycles, switchovers | 0, 0, 0 | CYC_TT | CYC_SLOW | CYC_FAST | cycles |
-| power at 4.0 GHz | at most 40 mW | POWER_TT | | | cycles |
-| half-periods through a handover | 40 to 100 % | MUX_TT | MUX_SLOW | MUX_FAST | mux |
-| logic bench failures, unknown outputs after reset | 0, 0 | LOGIC_TT | | | logic (RTL) |
-| static phase error (stretch) | at most 10 ps | SPE_TT | SPE_SLOW | SPE_FAST | cycles |
-| reference spur (stretch) | at most -35 dBc | SPUR_TT | SPUR_SLOW | SPUR_FAST | cycles |
+| count errors, wrong-sign cycles, switchovers | 0, 0, 0 | 0, 0, 0 | 0, **1**, 0 | 0, 0, 0 | cycles |
+| power at 4.0 GHz | at most 40 mW | 8.30 mW | | | cycles |
+| half-periods through a handover | 40 to 100 % | 45.2 to 98.1 % | 42.0 to 98.2 % | 46.4 to 97.2 % | mux |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic (RTL) |
+| static phase error (stretch) | at most 10 ps | 2.5 ps | 5.0 ps | 0.5 ps | cycles |
+| reference spur (stretch) | at most -35 dBc | -67.2 dBc | -66.1 dBc | -70.4 dBc | cycles |
 | reference loss, detectors under mismatch, logic flow | | not built | | | |
 
 Every figure is from the sign-off run of `signoff/isetwin.toml` at the nominal wire load; bold marks
 a figure that misses its limit. The flip row takes the worst of four flip times spread over one
 output period. At slow a flipped PFD flop reaches the selector 391 ps after the flip, and the wait
 for a sample and then for a rising output edge spreads the figure over a whole period, so it misses
-at tt and slow. The runs with wire loads doubled, the crossed corners and the mismatch seeds are not
+at tt and slow. In the slow cycles run one of 22 judged reference cycles carried pump charge
+against its phase error, with the loop sitting at a 5.0 ps static phase error; that row is open too.
+The slow model and lock figures come from reruns of those benches at slow after the benches' copy of
+the band search was made to follow the logic's rule (band 15 at 0.305 V); the sign-off run had
+stopped there. The runs with wire loads doubled, the crossed corners and the mismatch seeds are not
 run yet.
 
 The datasheet (`doc/datasheet.rst`) has the block figures, the CPU time of every bench and the
