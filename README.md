@@ -23,8 +23,9 @@ ref -refbuf--+-> pfd -up/dn-> pump -> filter -> vcobias -> ring (4 delaycells) -
              |          ^ restart on a reference edge
              +-> loop B (identical)
 selector: armed faults, coincidence window, request latch, hold_a, hold_b, freeze,
-          handover retimed on both edges of the healthy clock -> sel, pol
-clkmux (A, /A, B, /B) -> outbuf -> clk_out (50 fF)        divmux -> clk_ctrl -> isetwin_ctrl
+          handover retimed on both edges of the healthy clock -> sel, pol, mute_a, mute_b
+clkmux (A, /A, B, /B, a muted input held) -> outbuf -> clk_out (50 fF)
+divmux -> clk_ctrl -> isetwin_ctrl
 ```
 
 ## Results
