@@ -265,19 +265,19 @@ reason.
    * - lock from 0.2 ns: worst error of the last 10 cycles
      - ≤ 50 ps
      - 9.14 ps
-     - SLOW_LOCK (rerun)
+     - 14.02 ps (rerun)
      - 6.18 ps
      - lock
    * - lock: drift between the last two groups of 5 cycles
      - ≤ 5 ps
      - 2.16 ps
-     - SLOW_HELD (rerun)
+     - 2.46 ps (rerun)
      - 2.26 ps
      - lock
    * - model against transistors through the lock run
      - ≤ 20 %
      - 5.2 %
-     - SLOW_AGREE (rerun)
+     - 5.9 % (rerun)
      - 4.8 %
      - lock
    * - 5 fC ring strike: periods to the healthy loop
@@ -349,7 +349,7 @@ reason.
    * - ring and filter strike of 0.3 fC, model against transistors (stretch)
      - ≤ 20 %
      - **26.9**, 7.7 %
-     - SLOW_STRIKE (rerun)
+     - 18.2, 3.0 % (rerun)
      - **60.7**, 10.1 %
      - lock
    * - logic bench failures, unknown outputs after reset
@@ -390,15 +390,15 @@ all armed. No flag rose while armed at any corner.
      - fast
    * - pulse threshold, widest armed pulse
      - 128.6 ps, 52.1 ps
-     - SLOW_THRESH
+     - 171.9 ps, 71.1 ps
      - 101.2 ps, 39.7 ps
    * - cycle where the lock count fills
      - 35
-     - SLOW_CYCLE
+     - 36
      - 35
    * - frequency error over the first divided periods (the model's start)
      - 0.017 %
-     - SLOW_FERR
+     - 0.014 %
      - 0.073 %
 
 The whole-IP benches pick their band and Vctrl on the loop's own ring and settle on the same bands
@@ -538,7 +538,7 @@ bench at slow is taken from its rerun.
    * - lock
      - characterisation, about 195 ns of one whole loop at 3 ps, two strike runs at 2 ps
      - 42.5 min
-     - LOCKCPU_SLOW
+     - 39.7 min (rerun)
      - 43.4 min
      - 30 min
    * - cycles

@@ -43,9 +43,9 @@ corner. Every row that is not met stands in `signoff/pending` with its reason.
 | phase margin | at least 55° | 65.8° | 67.3° | 64.2° | model (model) |
 | 2.5 to 4.0 GHz change, search included | at most 2 µs | 1.02 µs | 0.82 µs | 0.89 µs | model (model) |
 | jitter at 4.0 GHz, 1 to 125 MHz | at most 5 ps | | 4.89 ps | | model (estimate) |
-| lock from 0.2 ns, worst of the last 10 cycles | at most 50 ps | 9.1 ps | SLOW_LOCK | 6.2 ps | lock |
-| lock, drift between groups of 5 cycles | at most 5 ps | 2.2 ps | SLOW_HELD | 2.3 ps | lock |
-| model against transistors through the lock | at most 20 % | 5.2 % | SLOW_AGREE | 4.8 % | lock |
+| lock from 0.2 ns, worst of the last 10 cycles | at most 50 ps | 9.1 ps | 14.0 ps | 6.2 ps | lock |
+| lock, drift between groups of 5 cycles | at most 5 ps | 2.2 ps | 2.5 ps | 2.3 ps | lock |
+| model against transistors through the lock | at most 20 % | 5.2 % | 5.9 % | 4.8 % | lock |
 | 5 fC ring strike, periods to the healthy loop | at most 3 | 2.46 | 2.65 | 2.33 | switchover |
 | 5 fC ring strike, half-periods after it | 40 to 100 % | 48.8 to 51.2 % | 46.8 to 53.1 % | 47.1 to 50.4 % | switchover |
 | flipped PFD flop, periods to the healthy loop, worst of four phases | at most 3 | **3.08** | **3.56** | 2.68 | switchover |
