@@ -148,8 +148,9 @@ Figures come from each block's own bench at the corners named (schematic).
      - For each delaycell, a ratioed gate that trips when both outputs are low, and a window on
        the pair's common mode, about 25 mV above and 20 mV below the ring's own mean, taken
        through 100 kΩ resistors with 1.5 fF across each. All are ORed into ``trip``.
-     - every 5 fC strike of either sign flagged within 46 ps at fast and 42 ps at slow (one
-       ring, 16 timings); 0.3 fC and clean runs quiet
+     - 5 fC at 16 timings in each sign: all flagged at tt and slow, within 94 and 64 ps; at fast
+       4 pull-downs and 1 pull-up missed. 0.3 fC and clean runs quiet (detector, one nominal
+       sample, tt / slow / fast)
    * - d2s
      - 22
      - Two mirror-load amplifiers with swapped inputs, restoring inverters and a weak

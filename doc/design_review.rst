@@ -316,7 +316,8 @@ marked as model, and name their bench and corner.
      - high
      - A window of about 20 to 25 mV each side of the ring's mean, with 1.5 fF across each
        sensing resistor.
-     - switchover bench strike_switch at every corner
+     - switchover bench strike_switch at every corner. Open: the detector bench misses 4
+       pull-down and 1 pull-up of 16 timings at fast (detector_catch in ``signoff/pending``)
    * - S4
      - The struck loop's early edge reached the tile as a short half-period (38.0 / 35.1 /
        42.6 % at tt / slow / fast) before the handover.

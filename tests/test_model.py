@@ -262,7 +262,8 @@ def test_simulate_refuses_bad_starts():
 def test_vcodiv_bench_model(tmp_path):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is needed for the behavioural model check"
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT must name the kit's folder"
+    pdk = Path(os.environ["PDK_ROOT"]) / "asap7"
     assert (pdk / "models" / "osdi" / "bsimcmg.osdi").is_file(), f"no ASAP7 models under {pdk}"
 
     deck = (CASES / "vcodiv_check.sp").read_text()

@@ -63,7 +63,10 @@ a figure that misses its limit. The flip row takes the worst of four flip times 
 output period. At slow a flipped PFD flop reaches the selector 391 ps after the flip, and the wait
 for a sample and then for a rising output edge spreads the figure over a whole period, so it misses
 at tt and slow. In the slow cycles run one of 22 judged reference cycles carried pump charge
-against its phase error, with the loop sitting at a 5.0 ps static phase error; that row is open too.
+against its phase error, with the loop sitting at a 5.0 ps static phase error; that row is open too. The
+strike rows are met by the switchover bench's five strikes, but the detector bench (one ring, 16
+timings in each sign) still misses 4 pull-down and 1 pull-up strikes at fast, so detector_catch stays
+open with that figure.
 The slow model and lock figures come from reruns of those benches at slow after the benches' copy of
 the band search was made to follow the logic's rule (band 15 at 0.305 V); the sign-off run had
 stopped there. The runs with wire loads doubled, the crossed corners and the mismatch seeds are not

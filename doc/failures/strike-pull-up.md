@@ -66,3 +66,12 @@ The window's capacitors load each ring node with 1.5 fF (1.2 fF at fast, 1.8 fF 
 On the ring deck every clean run stayed quiet at 2.5 and 4.0 GHz in the lowest and highest band that reach them, at every corner, and the comparator's input stayed at least 25 mV below mref (17 mV below its trip point). 0.3 fC strikes of either polarity left m at least 24 mV below mref at fast and set no flag.
 
 The vco bench gives a range of 1.92 to 4.89 / 2.08 to 4.62 / 1.75 to 4.96 GHz and a band overlap of 65.4 / 59.7 / 65.5 % (tt / slow / fast), against 1.91 to 4.98 / 2.09 to 4.78 / 1.73 to 5.00 GHz before. The resistors and capacitors change the ring's frequency by -1.3 % at tt, -2.6 % at slow and -0.1 % at fast at a fixed vctrl, because the ideal parts scale with the corner. The delay line does not carry them, so its delay falls short of the ring's period by the same share (about 3 ps at tt). The committed fit files predate the change.
+
+## Detector bench in the sign-off run
+
+The committed detector bench (one ring, nominal sample, schematic) with the window gave every strike
+flagged at tt and slow, but missed 4 of 16 pull-downs and 1 of 16 pull-ups at fast, and the slowest
+pull-down flag took 94 ps at tt and 121 ps at fast. The short deck used for the sizing struck a ring
+running at a different point of its band, which is not the bench's. The five strikes of the switchover
+bench all hand over at every corner, but the window needs more overdrive at fast before the strike
+row holds at every timing. Not mended yet; detector_catch stays open with these figures.
