@@ -32,8 +32,9 @@ RISE = 1e-12
 FALL_AT = 2e-12
 SPAN = FALL_AT + TAU - RISE
 
-# The sensor's mean sits behind a 0.4 ns RC (tt) and is still 6 to 8 mV off its final value
-# at 1 ns, so the first pause waits until it has settled. The ring runs clean up to it.
+# The sensor's mean starts from 0 V with a 0.4 ns time constant (tt) and is still 8 to 12 mV off
+# its final value at 1.05 ns, so the first pause waits until it has settled. The ring runs clean
+# up to it.
 CLEAN_FROM = 0.95e-9
 FIRST_PAUSE = 4.0e-9
 
@@ -49,10 +50,10 @@ RESIDUAL = 0.5e-3
 CHARGE_TOLERANCE = 0.01
 
 # The next pause comes this much of a period ahead of the next timing, so that the clear fits
-# and a strike's own phase jump (up to about 35 ps) does not push its successor a period later.
+# and a strike's own phase jump (13 to 14 ps at tt) does not push its successor a period later.
 MARGIN = 3 / 16
 
-PLAN = (detector.strike_plan(5e-15, 16) + detector.strike_plan(0.3e-15, 4))
+PLAN = detector.strike_plan(5e-15, 16) + detector.strike_plan(0.3e-15, 4)
 
 SAVED = ["v(r1p)", "v(r1n)", "v(ckf)", "v(trip)", "v(clr)", "i(vprobe)",
          "v(xstrike.mref)", "v(xstrike.mlow)"]
