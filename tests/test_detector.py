@@ -157,3 +157,16 @@ def test_decks_end_with_their_own_mark():
     strikes = bench.strike_deck(Corner, bench.RING_4G, bench.PLAN, "strikes_seed3")
     assert "wrdata strikes_seed3.dat" in strikes and 'echo "strikes_seed3_done"' in strikes
     assert "Vctrl vctrls 0 0.399" in strikes and "Rb3 vdd band3 1k" in strikes and "Rb1 0 band1 1k" in strikes
+
+
+def test_highest_level_in_each_span():
+    t = timebase(2e-9, 0.5e-12)
+    flag = pulses(t, [0.6e-9], 100e-12)
+    found = detector.highest_between(t, flag, [0.1e-9, 0.5e-9], [0.4e-9, 0.9e-9])
+    assert found[0] == pytest.approx(0.0)
+    assert found[1] == pytest.approx(VDD)
+
+
+def test_ring_period_needs_three_edges():
+    with pytest.raises(ValueError):
+        detector.ring_period(np.array([0.1e-9, 0.35e-9]), 0, 1e-9)
