@@ -69,4 +69,4 @@ Every strike caught in the shared run was caught alone and the reverse, and the 
 | small_strike_flags | 0 | 0 | 0 | 0 | 0 | 0 |
 | CPU (min) | 17.9 | 4.7 | 17.6 | 4.7 | 15.4 | 4.6 |
 
-The old figures are from the last sign-off run, the new ones from `signoff sim` of this bench at each corner, all schematic. CPU is ngspice's own time for the bench's two runs on one thread (280 / 284 / 274 s), on a machine shared with other runs, and the script adds about 2 s. Most pull-ups now flag a few ps later, because mref sits 1 to 3 mV higher once it has settled, though the slowest one at fast (10/16) is 2.7 ps sooner. freq_ghz now comes from the median period over the 1.5 ns before 4 ns instead of one period after 1 ns.
+The old figures are from the last sign-off run, the new ones from `signoff sim` of this bench at each corner, all schematic. CPU is ngspice's own time for the bench's two runs on one thread, the higher of two runs at each corner (252 and 280 s at tt, 254 and 284 s at slow, 274 and 276 s at fast), on a machine shared with other runs. The script adds about 2 s. Most pull-ups now flag a few ps later, because mref sits 1 to 3 mV higher once it has settled, though the slowest one at fast (10/16) is 2.7 ps sooner. freq_ghz now comes from the median period over the 1.5 ns before 4 ns instead of one period after 1 ns.
