@@ -1,0 +1,70 @@
+# Ring speed at slow after the strike sensor
+
+The strike sensor's coupling capacitors load every ring node by about 1.8 fF at slow, and since
+they were added the 4.0 GHz lock point at slow sits in band 15, the top band. In the model bench at
+slow band 15 gave 3.987 GHz at the search point (0.299 V), so the logic ends its search on band 15
+and locks at about 0.305 V with no band above it (doc/failures/model-slow-top-band.md). The
+wire-doubled sign-off slows the ring further.
+
+## Cause
+
+The ring's frequency follows I/(Vswing Cnode). The doubled ring of the jitter work was sized with
+about 11 % to spare at the top of band 15 and very little at the search point, and the sensor's
+share of the node (about 9 %) took that away.
+
+## Fix
+
+We raised the cell current by 9 % at the same swing and node capacitance, rather than taking
+capacitance off the node, because the cells' phase noise falls with current and would rise with a
+smaller node charge. Integer fins set the ratio. The loads go from 10 to 11 fins, the tail from 32
+to 35 and the input pair from 16 to 18. The bias keeps its replica four ring stages wide (tail 140,
+input 72, loads 44 fins) and its reference at the same ratio (Rped 0.41 kohm, Nvi 35 fins, Rdeg
+0.27 kohm), so vbn and vbp stay within 0.4 mV of their old values at every corner and the OTA's
+headroom is unchanged. The OTA itself is left at 48 fins.
+
+Every band moves up by 9 %, and the band step and span as shares of frequency stay where they
+were. 4.0 GHz now locks in band 13 at every corner.
+
+## Figures
+
+Old figures are from the last sign-off run and its reruns on the present cells, new ones from runs
+of this change (schematic). The search point is the model bench's preset level (0.299 V at slow).
+
+| figure | corner | old | new | limit |
+|---|---|---|---|---|
+| range_low (GHz, vco bench) | tt / slow / fast | 1.88 / 2.03 / 1.73 | 2.06 / 2.22 / 1.89 | at most 2.5, 2.25 at fast |
+| range_high (GHz, vco bench) | tt / slow / fast | 4.77 / 4.45 / 4.89 | 5.21 / 4.87 / 5.35 | at least 4.4 at slow |
+| band_overlap (%, vco bench) | tt / slow / fast | 63.6 / 58.7 / 62.8 | 68.9 / 62.3 / 66.3 | at least 10 |
+| band 15 at the search point (GHz, model bench) | slow | 3.987 | 4.351 | at least about 4.15 |
+| band and Vctrl for 4.0 GHz (model bench) | slow | 15, 0.305 V | 13, 0.347 V | band 14 or lower |
+| jitter (ps, model estimate) | slow | 4.89 | 4.47 | at most 5 |
+
+The jitter sources at slow move as follows (model bench, ps): ring cells 4.17 to 3.71, ring bias
+2.22 to 2.11, pump 0.85 to 0.96, filter resistor 0.78 to 0.81, ring loads 0.51 to 0.43. The pump and
+filter shares grow a little because KVCO at the lock point rises from 2.32 to 2.53 GHz/V.
+
+With every wire load doubled (vco bench, slow, wire_scale = 2) band 15 runs from 4.206 to 4.833 GHz
+and band 14 from 3.968 to 4.563 GHz, 0.7 % below the nominal wire loads. Scaled by the model bench's
+curve, band 15 gives about 4.32 GHz and band 14 about 4.08 GHz at the search point, so 4.0 GHz still
+locks in band 13. The vco bench's own pick agrees (band 13 at 0.358 V).
+
+The replica loop carries 9 % more gate load on vbn. We checked it in a development deck with the
+ring and the delay line held (twelve cells, inputs tied) and 30 mV vctrl steps up from 0.25 V and
+down from 0.5 V. vbn settles to 2 % in 0.31 and 0.46 ns at slow (0.29 and 0.44 ns with the old
+cells) and in 0.08 and 0.05 ns at fast (0.08 ns for both before), with at most 3 % overshoot (4.7 %
+before). The same deck gives the tail currents at the 4.0 GHz Vctrl of each corner:
+
+| corner | Vctrl (V) | tail, old cells (uA) | tail, new cells (uA) |
+|---|---|---|---|
+| tt | 0.322 | 213 | 234 |
+| slow | 0.347 | 177 | 195 |
+| fast | 0.337 | 286 | 314 |
+
+## Attempts
+
+| | change | result | kept |
+|---|---|---|---|
+| 1 | cell current 9 % up at the same swing and node, replica and reference scaled alike | figures above | yes |
+
+Taking the sensor's share out of the fixed gate load would have given the speed back at a smaller
+node charge. It was not run, because the cells' noise already sets most of the jitter at slow.
