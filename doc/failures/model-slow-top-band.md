@@ -20,7 +20,15 @@ and found none. We changed `search_band` to follow the RTL: band 15 slow at the 
 on band 15, and only a band 15 that cannot reach the target within the control range fails. The
 lock bench at slow then takes band 15 for 4.0 GHz.
 
-The ring still has little speed to spare at slow. The 4.0 GHz lock point sits in the top band, about
-0.305 V, a few percent above the band's low end, and no band lies above it. Taking the sensor's share
-out of the fixed load in the delaycell would give that margin back. It moves the jitter, range,
-strike and lock rows, so it waits for a full sign-off run.
+That left the ring with little speed to spare at slow. The 4.0 GHz lock point sat in the top band,
+about 0.305 V, a few percent above the band's low end, with no band above it.
+
+## Fix
+
+The delaycell and the bias now run 9 % more current at the same swing and node capacitance (loads
+11 fins, tail 35, pair 18, replica and reference scaled alike), and every band is 9 % faster. In the
+model bench at slow band 15 gives 4.351 GHz at the search point (0.299 V) and the logic's rule ends
+on band 13, which holds 4.0 GHz at 0.347 V. Band 14 gives 4.104 GHz there, so the target has a whole
+band above it. With every wire load doubled the model bench at slow gives 4.318 GHz for band 15 at the
+search point and still ends on band 13. The jitter estimate at slow falls from 4.89 to 4.47 ps. The attempt and its figures are in
+the note "Ring speed at slow after the strike sensor".

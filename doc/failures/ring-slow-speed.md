@@ -3,8 +3,8 @@
 The strike sensor's coupling capacitors load every ring node by about 1.8 fF at slow, and since
 they were added the 4.0 GHz lock point at slow sits in band 15, the top band. In the model bench at
 slow band 15 gave 3.987 GHz at the search point (0.299 V), so the logic ends its search on band 15
-and locks at about 0.305 V with no band above it (doc/failures/model-slow-top-band.md). The
-wire-doubled sign-off slows the ring further.
+and locks at about 0.305 V with no band above it (note "Top band just slow of 4.0 GHz at the
+search point at slow"). The wire-doubled sign-off slows the ring further.
 
 ## Cause
 
@@ -27,8 +27,10 @@ were. 4.0 GHz now locks in band 13 at every corner.
 
 ## Figures
 
-Old figures are from the last sign-off run and its reruns on the present cells, new ones from runs
-of this change (schematic). The search point is the model bench's preset level (0.299 V at slow).
+Old figures are from the last sign-off run and its reruns on the cells before this change, new ones
+from runs of this change (schematic, model figures from the schematic characterisation). The old
+slow model figures come from the rerun that locks in band 15, where the logic's rule ends. The
+search point is the model bench's preset level (0.315 / 0.299 / 0.331 V at tt / slow / fast).
 
 | figure | corner | old | new | limit |
 |---|---|---|---|---|
@@ -37,22 +39,37 @@ of this change (schematic). The search point is the model bench's preset level (
 | band_overlap (%, vco bench) | tt / slow / fast | 63.6 / 58.7 / 62.8 | 68.9 / 62.3 / 66.3 | at least 10 |
 | band 15 at the search point (GHz, model bench) | slow | 3.987 | 4.351 | at least about 4.15 |
 | band and Vctrl for 4.0 GHz (model bench) | slow | 15, 0.305 V | 13, 0.347 V | band 14 or lower |
+| band and Vctrl for 4.0 GHz (model bench) | tt / fast | 14, 0.362 V / 14, 0.364 V | 13, 0.333 V / 13, 0.349 V | |
+| band step at the search point (%, model bench) | tt / slow / fast | 7.36 / 6.07 / 8.65 | 6.80 / 5.67 / 7.91 | |
+| lock room (%, model bench) | tt / slow / fast | 4.43 / 2.68 / 6.38 | 4.46 / 2.72 / 6.43 | above 0 |
+| KVCO at 4.0 GHz (GHz/V, model bench) | tt / slow / fast | 3.23 / 2.32 / 3.65 | 3.11 / 2.53 / 3.57 | |
+| bandwidth, least and greatest (MHz, model) | tt | 8.21, 8.93 | 8.01, 9.05 | 5 to 15 |
+| bandwidth, least and greatest (MHz, model) | slow | 6.09, 6.67 | 6.52, 6.80 | 5 to 15 |
+| bandwidth, least and greatest (MHz, model) | fast | 9.76, 10.59 | 10.09, 10.72 | 5 to 15 |
+| phase margin, least (deg, model) | tt / slow / fast | 65.8 / 67.3 / 64.2 | 65.7 / 67.2 / 64.1 | at least 55 |
+| retune_settle (us, model) | tt / slow / fast | 1.024 / 0.816 / 0.892 | 0.928 / 1.120 / 0.868 | at most 2 |
 | jitter (ps, model estimate) | slow | 4.89 | 4.47 | at most 5 |
+| strike_switch (periods, switchover bench) | slow | 2.65 | 2.65 | at most 3 |
+| strike_half_min (%, switchover bench) | slow | 46.8 | 46.8 | at least 40 |
+| flip_switch (periods, switchover bench) | slow | 3.56 | 3.53 | at most 3, missed before and after |
+
+The retune at slow is slower because 4.0 GHz now locks 48 mV above the search point instead of
+6 mV, so the loop has further to pull after the band search.
 
 The jitter sources at slow move as follows (model bench, ps): ring cells 4.17 to 3.71, ring bias
 2.22 to 2.11, pump 0.85 to 0.96, filter resistor 0.78 to 0.81, ring loads 0.51 to 0.43. The pump and
 filter shares grow a little because KVCO at the lock point rises from 2.32 to 2.53 GHz/V.
 
-With every wire load doubled (vco bench, slow, wire_scale = 2) band 15 runs from 4.206 to 4.833 GHz
-and band 14 from 3.968 to 4.563 GHz, 0.7 % below the nominal wire loads. Scaled by the model bench's
-curve, band 15 gives about 4.32 GHz and band 14 about 4.08 GHz at the search point, so 4.0 GHz still
-locks in band 13. The vco bench's own pick agrees (band 13 at 0.358 V).
+With every wire load doubled (wire_scale = 2) the ring at slow runs 0.7 % slower. The vco bench
+gives 4.206 to 4.833 GHz for band 15 and 3.968 to 4.563 GHz for band 14. The model bench gives
+4.318 GHz for band 15 and 4.075 GHz for band 14 at the search point, so 4.0 GHz still locks in band
+13 (0.358 V), and its jitter estimate is 4.47 ps.
 
 The replica loop carries 9 % more gate load on vbn. We checked it in a development deck with the
 ring and the delay line held (twelve cells, inputs tied) and 30 mV vctrl steps up from 0.25 V and
 down from 0.5 V. vbn settles to 2 % in 0.31 and 0.46 ns at slow (0.29 and 0.44 ns with the old
 cells) and in 0.08 and 0.05 ns at fast (0.08 ns for both before), with at most 3 % overshoot (4.7 %
-before). The same deck gives the tail currents at the 4.0 GHz Vctrl of each corner:
+before). The same deck gives the tail current of one cell at the Vctrl where the new cells lock 4.0 GHz:
 
 | corner | Vctrl (V) | tail, old cells (uA) | tail, new cells (uA) |
 |---|---|---|---|
