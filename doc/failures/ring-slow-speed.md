@@ -77,6 +77,12 @@ before). The same deck gives the tail current of one cell at the Vctrl where the
 | slow | 0.347 | 177 | 195 |
 | fast | 0.337 | 286 | 314 |
 
+The detector bench holds band 13 at a fixed Vctrl for each corner. At fast its 0.431 V now runs
+the ring at 4.31 GHz, where it misses 1 pull-up and 3 pull-down 5 fC strikes of 16 timings (1 and
+4 before, at 3.94 GHz). A copy of its deck with Vctrl at 0.349 V runs at 4.00 GHz and misses no
+pull-up and 1 pull-down strike. The Vctrl that holds 4.0 GHz in band 13 is 0.333 / 0.347 / 0.349 V
+at tt / slow / fast (model bench fits).
+
 ## Attempts
 
 | | change | result | kept |
