@@ -18,7 +18,7 @@ class Ring:
 
 
 # band 13 at 4.0 GHz, Vctrl from each corner's fit file
-RING_4G = Ring("4.0 GHz", 13, {"tt": 0.399, "slow": 0.394, "fast": 0.431})
+RING_4G = Ring("4.0 GHz", 13, {"tt": 0.333, "slow": 0.347, "fast": 0.349})
 
 STEP = 1e-12
 TCLK = 250e-12
