@@ -52,6 +52,10 @@ search point is the model bench's preset level (0.315 / 0.299 / 0.331 V at tt / 
 | strike_switch (periods, switchover bench) | slow | 2.65 | 2.65 | at most 3 |
 | strike_half_min (%, switchover bench) | slow | 46.8 | 46.8 | at least 40 |
 | flip_switch (periods, switchover bench) | slow | 3.56 | 3.53 | at most 3, missed before and after |
+| lock_typical, held (ps, lock bench) | slow | 14.02, 2.46 | 7.60, 1.78 | at most 50, 5 |
+| model_agreement, ring strike, filter strike (%, lock bench) | slow | 5.9, 18.2, 3.0 | 7.2, 13.0, 6.3 | at most 20 |
+| power (mW, cycles bench) | tt | 8.30 | 8.72 | at most 40 |
+| static phase (ps), spur (dBc) (cycles bench) | tt | 2.48, -67.2 | 2.37, -66.9 | at most 10, -35 |
 
 The retune at slow is slower because 4.0 GHz now locks 48 mV above the search point instead of
 6 mV, so the loop has further to pull after the band search.
@@ -87,7 +91,7 @@ at tt / slow / fast (model bench fits).
 
 | | change | result | kept |
 |---|---|---|---|
-| 1 | cell current 9 % up at the same swing and node, replica and reference scaled alike | figures above | yes |
+| 1 | cell current 9 % up at the same swing and node, replica and reference scaled alike | figures above, every row run still met except flip_switch, which was missed before | yes |
 
 Taking the sensor's share out of the fixed gate load would have given the speed back at a smaller
 node charge. It was not run, because the cells' noise already sets most of the jitter at slow.
