@@ -3,9 +3,11 @@
 import json
 import os
 import re
-import resource
 import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor, wait
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -71,32 +73,83 @@ class Corner:
 
 # ngspice
 
+# Independent runs of a bench go side by side, one thread each, and never more than this many at
+# once (ISETWIN_WORKERS sets fewer). The ring bands are always split into RING_PARTS runs, so the
+# files and figures do not depend on the number of workers.
+WORKERS = int(os.environ.get("ISETWIN_WORKERS", "3"))
+RING_PARTS = 3
+SLOTS = threading.BoundedSemaphore(WORKERS)
+
+
+def run_process(command, cwd, out, timeout=None):
+    """Run a command in one of the bench's slots; returns its exit code and its own CPU seconds.
+
+    We reap the child with wait4 so that its CPU time is its own even while other runs of the
+    bench end beside it.
+    """
+    expired = threading.Event()
+    with SLOTS:
+        process = subprocess.Popen(command, cwd=cwd, stdout=out, stderr=subprocess.STDOUT)
+
+        def expire():
+            expired.set()
+            process.kill()
+
+        timer = threading.Timer(timeout, expire) if timeout else None
+        if timer:
+            timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            if timer:
+                timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if expired.is_set():
+        raise subprocess.TimeoutExpired(command, timeout)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def side_by_side(*calls):
+    """Results of the calls, made in threads WORKERS at a time, in the order given.
+
+    Every call runs to its end before the first failure, in that order, is raised.
+    """
+    if not calls:
+        return []
+    with ThreadPoolExecutor(max_workers=min(WORKERS, len(calls))) as pool:
+        futures = [pool.submit(call) for call in calls]
+        wait(futures)
+    for future in futures:
+        if future.exception() is not None:
+            raise future.exception()
+    return [future.result() for future in futures]
+
+
 class Spice:
-    """Runs decks one at a time in one folder and keeps the CPU time they took."""
+    """Runs decks in one folder, side by side where the caller asks, and keeps the CPU time they took."""
 
     def __init__(self, corner, folder):
         self.corner = corner
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.cpu = {}
+        self.lock = threading.Lock()
 
     def run(self, name, body, minutes=20):
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         deck.write_text(f"* {name} at {self.corner.name}, characterisation of the model bench\n"
                         f".include {self.corner.header}\n.include {self.corner.netlist}\n{body}\n.end\n")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=out,
-                                  stderr=subprocess.STDOUT, timeout=60 * minutes)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[name] = self.cpu.get(name, 0.0) + (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+            code, cpu = run_process(["ngspice", "-b", deck.name], self.folder, out, timeout=60 * minutes)
+        with self.lock:
+            self.cpu[name] = self.cpu.get(name, 0.0) + cpu
 
         # ngspice can stop on an error and still exit 0
         text = log.read_text(errors="replace")
         errors = [line for line in text.splitlines() if SPICE_ERROR.search(line)]
-        if done.returncode != 0 or errors or "run_done" not in text:
-            reason = errors[0] if errors else f"exit code {done.returncode}, no end marker"
+        if code != 0 or errors or "run_done" not in text:
+            reason = errors[0] if errors else f"exit code {code}, no end marker"
             raise RuntimeError(f"{log}: {reason.strip()}")
         return text
 
@@ -192,9 +245,9 @@ class RingPoint:
     cextra: float = 0.0
 
 
-def ring_control(points, name, saved=RING_SAVED, step=STEP):
+def ring_control(points, name, saved=RING_SAVED, step=STEP, indices=None):
     lines = [".control", "set wr_vecnames", "set wr_singlescale"]
-    for index, point in enumerate(points):
+    for index, point in zip(indices or range(len(points)), points):
         bits = [(point.band >> bit) & 1 for bit in range(4)]
         lines += [f"alterparam level = {point.vctrl:.6f}", f"alterparam cextra = {point.cextra:.4g}"]
         lines += [f"alterparam b{bit}v = {value}" for bit, value in enumerate(bits)]
@@ -209,8 +262,8 @@ def ring_body(level, extra="", start=0):
     return RING.format(level=level, extra=extra, start=ic, options=options)
 
 
-def ring_deck(points, name, extra="", saved=RING_SAVED, step=STEP, start=0):
-    return ring_body(points[0].vctrl, extra, start) + ring_control(points, name, saved, step)
+def ring_deck(points, name, extra="", saved=RING_SAVED, step=STEP, start=0, indices=None):
+    return ring_body(points[0].vctrl, extra, start) + ring_control(points, name, saved, step, indices)
 
 
 def ring_frequency(t, diff, start):
@@ -256,34 +309,53 @@ def run_alone(spice, name, point):
     raise RuntimeError(f"ring at band {point.band} and {point.vctrl:.4f} V: no retry runs through")
 
 
-def run_ring(spice, name, points):
-    """Frequency and swing at each point from one ngspice run.
+def run_ring(spice, name, points, parts=1):
+    """Frequency and swing at each point, from parts ngspice runs side by side.
 
-    A point that fails is run again alone as RETRIES lists. A point short of whole periods is run
-    again longer.
+    Each run takes every parts-th point and writes NAME_K.dat for point K, so the split leaves the
+    files and the figures as one run would. A point that fails is run again alone as RETRIES lists.
+    A point short of whole periods is run again longer.
     """
     for stale in spice.folder.glob(f"{name}_*.dat"):
         stale.unlink()
-    try:
-        spice.run(name, ring_deck(points, name))
-    except RuntimeError:
-        if not any(spice.folder.glob(f"{name}_*.dat")):
-            raise
 
-    results = []
-    for index, point in enumerate(points):
-        path = spice.folder / f"{name}_{index}.dat"
-        if not complete(path, point.stop):
-            path = run_alone(spice, f"{name}_alone_{index}", point)
+    def run_part(part):
+        indices = list(range(part, len(points), parts))
+        deck = name if parts == 1 else f"{name}_part{part}"
         try:
-            results.append(ring_point(measure.read_table(path, need=["v(r3p)", "v(r3n)", "v(r0p)"]), point.stop))
+            spice.run(deck, ring_deck([points[k] for k in indices], name, indices=indices))
+        except RuntimeError as error:
+            return error
+        return None
+
+    # a failed point leaves no table and is run again below, but a run that wrote none at all fails
+    errors = side_by_side(*[partial(run_part, part) for part in range(min(parts, len(points)))])
+    paths = {index: spice.folder / f"{name}_{index}.dat" for index in range(len(points))}
+    failures = [error for error in errors if error]
+    if failures and not any(path.is_file() for path in paths.values()):
+        raise failures[0]
+    failed = [index for index, point in enumerate(points) if not complete(paths[index], point.stop)]
+    again = side_by_side(*[partial(run_alone, spice, f"{name}_alone_{index}", points[index]) for index in failed])
+    paths.update(zip(failed, again))
+
+    results, short = {}, []
+    for index, point in enumerate(points):
+        try:
+            results[index] = ring_point(measure.read_table(paths[index], need=["v(r3p)", "v(r3n)", "v(r0p)"]),
+                                        point.stop)
         except ValueError as error:
             if "whole periods" not in str(error):
                 raise
-            longer = RingPoint(point.band, point.vctrl, 2.5 * point.stop, point.cextra)
-            spice.run(f"{name}_longer_{index}", ring_deck([longer], f"{name}_longer_{index}"))
-            results.append(ring_point(spice.table(f"{name}_longer_{index}_0.dat"), longer.stop))
-    return results
+            short.append(index)
+
+    def run_longer(index):
+        point = points[index]
+        longer = RingPoint(point.band, point.vctrl, 2.5 * point.stop, point.cextra)
+        spice.run(f"{name}_longer_{index}", ring_deck([longer], f"{name}_longer_{index}"))
+        return ring_point(spice.table(f"{name}_longer_{index}_0.dat"), longer.stop)
+
+    results.update(zip(short, side_by_side(*[partial(run_longer, index) for index in short])))
+    return [results[index] for index in range(len(points))]
 
 
 def stop_for(frequency):
@@ -294,7 +366,7 @@ def measure_bands(spice, levels):
     """Ring frequency of every band at each Vctrl level."""
     # The slowest and fastest bands first, so each run's length can follow its period.
     ends = run_ring(spice, "ring_ends", [RingPoint(0, levels[0], SETTLE + 4.3 / 0.8e9),
-                                         RingPoint(BANDS - 1, levels[0], SETTLE + 4.3 / 2e9)])
+                                         RingPoint(BANDS - 1, levels[0], SETTLE + 4.3 / 2e9)], parts=2)
     period_low, period_high = 1 / ends[0]["f"], 1 / ends[1]["f"]
 
     points = []
@@ -302,7 +374,7 @@ def measure_bands(spice, levels):
         # period at the lowest level, long for the higher ones
         period = (period_low + (period_high - period_low) * band / (BANDS - 1))
         points += [RingPoint(band, level, stop_for(1 / period)) for level in levels]
-    results = run_ring(spice, "ring_bands", points)
+    results = run_ring(spice, "ring_bands", points, parts=RING_PARTS)
 
     bands = []
     for band in range(BANDS):
@@ -791,7 +863,11 @@ def characterise(corner, folder):
     if not VCTRL_MIN < search < VCTRL_MAX:
         raise ValueError(f"preset level {search:.4f} V outside the control range")
     levels = [VCTRL_MIN, search, 0.5 * (search + VCTRL_MAX), VCTRL_MAX]
-    bands = measure_bands(spice, levels)
+
+    # the dividers over three clock phases need nothing from the ring, so they run beside it
+    phases = [k * T_REF / 16 / 3 for k in range(3)]
+    bands, divider = side_by_side(partial(measure_bands, spice, levels),
+                                  partial(measure_divider, spice, corner.vdd, phases))
 
     fit = {
         "generated_by": f"benches/model.py characterisation, corner {corner.name}",
@@ -802,28 +878,27 @@ def characterise(corner, folder):
         **filter_values(corner.netlist, corner.rscale, corner.cscale),
     }
 
-    # lock point of 4.0 GHz: node capacitance and swing there
+    # At the lock point of 4.0 GHz: node capacitance and swing, every pump code and the PFD with
+    # its loads. The table's pump codes go at each N's own lock point.
     top = lock_point(fit, 16)
     stop = stop_for(0.8 * top["target_hz"])
-    bare, loaded = run_ring(spice, "ring_node", [RingPoint(top["band"], top["vctrl"], stop),
-                                                RingPoint(top["band"], top["vctrl"], stop, EXTRA_NODE_C)])
-    fit["cnode_f"] = node_capacitance(bare["f"], loaded["f"], EXTRA_NODE_C)
-    fit["vswing_v"] = bare["swing"]
-
-    # pump: every code at the 4.0 GHz lock point, then the table's codes at each N's lock point
     table = pump_table()
     locks = {n: lock_point(fit, n) for n in DIVIDERS}
     cases = [(code, top["vctrl"]) for code in range(CODES)] + [(table[n], locks[n]["vctrl"]) for n in DIVIDERS]
-    pump = measure_pump(spice, "pump", cases)
-    fit["icp_a"] = [entry["icp"] for entry in pump[:CODES]]
+    ring, pump, pfd_reset = side_by_side(
+        partial(run_ring, spice, "ring_node", [RingPoint(top["band"], top["vctrl"], stop),
+                                               RingPoint(top["band"], top["vctrl"], stop, EXTRA_NODE_C)], 2),
+        partial(measure_pump, spice, "pump", cases),
+        partial(measure_pfd, spice, corner.vdd, top["vctrl"]))
 
-    # dividers over three clock phases, PFD with its loads
-    phases = [k * T_REF / 16 / 3 for k in range(3)]
-    divider = measure_divider(spice, corner.vdd, phases)
+    bare, loaded = ring
+    fit["cnode_f"] = node_capacitance(bare["f"], loaded["f"], EXTRA_NODE_C)
+    fit["vswing_v"] = bare["swing"]
+    fit["icp_a"] = [entry["icp"] for entry in pump[:CODES]]
     offsets = [entry["restart_offset"] for entry in divider]
     fit["div_delay_s"] = float(np.mean([entry["div_delay"] for entry in divider]))
     fit["restart_offset_s"] = [min(offsets), max(offsets)]
-    fit["pfd_reset_s"] = measure_pfd(spice, corner.vdd, top["vctrl"])
+    fit["pfd_reset_s"] = pfd_reset
 
     details = {"bands": bands, "ring_4g": {"band": top["band"], "vctrl": top["vctrl"], "f_bare": bare["f"],
                                            "f_loaded": loaded["f"]},
