@@ -3,8 +3,8 @@
 import math
 import os
 import re
-import resource
 import subprocess
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -129,17 +129,13 @@ def ngspice(folder, name, text):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder,
-                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    code, cpu = characterise.run_process(["ngspice", "-b", deck.name, "-o", log.name], folder, subprocess.DEVNULL)
     text = log.read_text(errors="replace") if log.is_file() else ""
     # ngspice can stop early and still exit 0, so the log must show the deck's last echo
     trouble = [line for line in text.splitlines()
                if re.search(r"timestep too small|^error|aborted|simulation interrupted", line, re.I)]
-    if result.returncode != 0 or trouble or "lock_done = 1" not in text:
-        detail = "; ".join(trouble[:3]) or f"exit {result.returncode}, no lock_done line"
+    if code != 0 or trouble or "lock_done = 1" not in text:
+        detail = "; ".join(trouble[:3]) or f"exit {code}, no lock_done line"
         failure = OperatingPointError if "operating point could not be simulated" in text else RuntimeError
         error = failure(f"{deck}: ngspice run failed ({detail})")
         error.cpu = cpu
@@ -338,6 +334,25 @@ def prerun(codes, folder, header, netlist, vdd, t_ref, step=MAX_STEP_S, first=0)
     }
 
 
+def start_runs(codes, folder, header, netlist, vdd, t_ref, steps):
+    """Short runs at each of steps (run name: maximum step) side by side, the fine step first.
+
+    Every run searches the ring starts from the first one. The operating point does not depend on
+    the step, so they all land on the fine run's start. One that lands on an earlier start is run
+    again from the fine run's, because that is where it would have begun after the fine run.
+    """
+    names = list(steps)
+    runs = dict(zip(names, characterise.side_by_side(
+        *[partial(prerun, codes, folder / name, header, netlist, vdd, t_ref, steps[name]) for name in names])))
+    fine = runs[names[0]]
+    for name in names[1:]:
+        if runs[name]["start"] < fine["start"]:
+            spent = runs[name]["cpu"]
+            runs[name] = prerun(codes, folder / name, header, netlist, vdd, t_ref, steps[name], fine["start"])
+            runs[name]["cpu"] += spent
+    return runs
+
+
 def step_trim(fine, coarse, kvco):
     """Vctrl that brings the ring of the coarse-step run back to the start frequency of the fine one.
 
@@ -369,10 +384,16 @@ def run(fit, workdir, codes=None, stop=STOP_S, strike=True, step=MAX_STEP_S):
 
     # The start is read at the fine step. A coarser step runs the ring slow, so the long run's
     # preset is raised by the Vctrl that gives it the fine run's start frequency.
-    pre = prerun(codes, folder / "lock_start", header, netlist, vdd, t_ref, FINE_STEP_S)
+    steps = {"lock_start": FINE_STEP_S}
+    if step > FINE_STEP_S:
+        steps["lock_start_coarse"] = step
+    if strike and STRIKE_STEP_S > FINE_STEP_S:
+        steps["lock_start_strike"] = STRIKE_STEP_S
+    starts = start_runs(codes, folder, header, netlist, vdd, t_ref, steps)
+    pre = starts["lock_start"]
     trim = 0.0
     if step > FINE_STEP_S:
-        coarse = prerun(codes, folder / "lock_start_coarse", header, netlist, vdd, t_ref, step, pre["start"])
+        coarse = starts["lock_start_coarse"]
         trim = step_trim(pre, coarse, loop.kvco)
         pre["cpu"] += coarse["cpu"]
         figures["step_slowdown_pct"] = 100 * (1 - coarse["f_start"] / pre["f_start"])
@@ -401,7 +422,7 @@ def run(fit, workdir, codes=None, stop=STOP_S, strike=True, step=MAX_STEP_S):
         # the locked Vctrl carries the long run's trim, so it is moved to the strike step's own
         shift = -trim
         if STRIKE_STEP_S > FINE_STEP_S:
-            own = prerun(codes, folder / "lock_start_strike", header, netlist, vdd, t_ref, STRIKE_STEP_S, pre["start"])
+            own = starts["lock_start_strike"]
             shift += step_trim(pre, own, loop.kvco)
             figures["cpu_s"] += own["cpu"]
         data, last = main["data"], main["t"] > main["times"][-1] - t_ref
@@ -520,13 +541,32 @@ def strikes(fit, codes, loop, folder, header, netlist, pre, locked):
     base = dict(vlock=locked["vctrl"], vzero=locked["zero"], tshift=tshift, tstop=stop, tmax=STRIKE_STEP_S)
     codes = dict(codes, vctrl=locked["vctrl"])
 
-    start, cpu = converged(folder / "clean", "lock", deck_values(codes, **base), header, netlist, pre["start"])
-    clean = read_run(folder / "clean", vdd, stop)
-    t_ring = falling_crossing(clean["t"], clean["data"]["v(xl.r1p)"], mid_cycle)
-    cpu += ngspice(folder / "ring", "lock", deck_text(
-        deck_values(codes, qring=Q_STRIKE, tring=t_ring - STRIKE_LEAD, **base), header, netlist, start=start))
-    cpu += ngspice(folder / "filter", "lock", deck_text(
-        deck_values(codes, qfilter=Q_STRIKE, tfilter=mid_cycle, **base), header, netlist, start=start))
+    def clean_then_ring():
+        start, cpu = converged(folder / "clean", "lock", deck_values(codes, **base), header, netlist, pre["start"])
+        clean = read_run(folder / "clean", vdd, stop)
+        t_ring = falling_crossing(clean["t"], clean["data"]["v(xl.r1p)"], mid_cycle)
+        cpu += ngspice(folder / "ring", "lock", deck_text(
+            deck_values(codes, qring=Q_STRIKE, tring=t_ring - STRIKE_LEAD, **base), header, netlist, start=start))
+        return start, cpu, clean, t_ring
+
+    def filter_run(start):
+        return ngspice(folder / "filter", "lock", deck_text(
+            deck_values(codes, qfilter=Q_STRIKE, tfilter=mid_cycle, **base), header, netlist, start=start))
+
+    def filter_guess():
+        try:
+            return filter_run(pre["start"]), None
+        except RuntimeError as error:
+            return getattr(error, "cpu", 0.0), error
+
+    # The filter run needs only the clean run's ring start, which is nearly always the start run's,
+    # so it goes beside the clean run from that start and is run again if the clean run moved on.
+    (start, cpu, clean, t_ring), (filter_cpu, filter_error) = characterise.side_by_side(clean_then_ring, filter_guess)
+    cpu += filter_cpu
+    if start != pre["start"]:
+        cpu += filter_run(start)
+    elif filter_error is not None:
+        raise filter_error
 
     times, errors = paired_errors(clean["ref"], clean["div"], t_ref, stop)
     after = times > mid_cycle

@@ -195,3 +195,36 @@ def test_step_trim():
     assert lockrun.step_trim(coarse, fine, 3.2e9) == pytest.approx(-0.75e-3, rel=1e-6)
     with pytest.raises(ValueError):
         lockrun.step_trim(fine, coarse, 0.0)
+
+
+def fake_starts(monkeypatch, landing):
+    """prerun stand-in: landing(step) is the first ring start whose operating point converges."""
+    calls = []
+
+    def prerun(codes, folder, header, netlist, vdd, t_ref, step=lockrun.MAX_STEP_S, first=0):
+        calls.append((folder.name, first))
+        return {"start": max(first, landing(step)), "cpu": 10.0, "step": step}
+
+    monkeypatch.setattr(lockrun, "prerun", prerun)
+    return calls
+
+
+STEPS = {"lock_start": 1e-12, "lock_start_coarse": 3e-12, "lock_start_strike": 2e-12}
+
+
+def test_start_runs_side_by_side_on_one_start(monkeypatch, tmp_path):
+    calls = fake_starts(monkeypatch, lambda step: 1)
+    runs = lockrun.start_runs({}, tmp_path, "h", "n", 0.7, TREF, STEPS)
+    assert sorted(calls) == [("lock_start", 0), ("lock_start_coarse", 0), ("lock_start_strike", 0)]
+    assert [runs[name]["step"] for name in STEPS] == [1e-12, 3e-12, 2e-12]
+    assert {run["start"] for run in runs.values()} == {1}
+
+
+def test_start_run_that_lands_early_is_run_again(monkeypatch, tmp_path):
+    # the fine run needs start 2; a coarse run that got through at 0 is run again from 2
+    calls = fake_starts(monkeypatch, lambda step: 2 if step == 1e-12 else 0)
+    runs = lockrun.start_runs({}, tmp_path, "h", "n", 0.7, TREF, STEPS)
+    assert ("lock_start_coarse", 2) in calls and ("lock_start_strike", 2) in calls
+    assert runs["lock_start_coarse"]["start"] == 2
+    assert runs["lock_start_coarse"]["cpu"] == 20.0
+    assert runs["lock_start"]["cpu"] == 10.0
