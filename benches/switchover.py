@@ -1,11 +1,14 @@
 """Whole IP in lock at 4.0 GHz on loop A: ring strikes and a flipped PFD flop, then the handover to B."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor, wait
 from dataclasses import replace
+from functools import partial
 
 import numpy as np
 
 from benches import wholeip
+from isetwin import characterise
 from isetwin.measure import crossings, read_table, switchover_periods
 
 PERIOD = 250e-12
@@ -158,7 +161,7 @@ def deck(corner, codes, name, fault, t_stop, step=None):
     lines += wholeip.controls()
     lines += wholeip.instance()
     lines += [fault.replace("{name}", "fault"), ""]
-    bias, _ = wholeip.bias_point(corner, codes.vctrl, codes.icp)
+    bias, _ = wholeip.bias_point(corner, codes.vctrl, codes.icp, f"{name}_bias")
     lines += wholeip.start_in_lock(codes.vctrl, b_ahead=True, bias=bias)
     step = step or corner.step
     lines += [wholeip.options(corner), f".tran {step:g} {t_stop:g} uic", ""]
@@ -174,27 +177,45 @@ def main():
 
     def run_fault(run, source, start):
         t_stop = start + AFTER
-        cpu[run], _ = wholeip.run_started(
+        spent, _ = wholeip.run_started(
             corner, run,
             lambda vctrl: deck(corner, replace(codes, vctrl=vctrl), run, source, t_stop), codes.vctrl
         )
         data = read_table(corner.folder / f"{run}.dat", need=SAVED)
-        results[run] = run_figures(data, start, t_stop, corner.vdd)
-        return data
+        return spent, run_figures(data, start, t_stop, corner.vdd), data
 
-    # The flip pushes the UP flop's state node of loop A's PFD up.
-    times = None
+    # The flip pushes the UP flop's state node of loop A's PFD up. The runs are independent, so
+    # they go side by side, but the strike times come from the first flip run.
+    flips = {}
     for offset in FLIP_OFFSETS:
         start = T_FLIP + offset
-        data = run_fault(f"flip{round(offset * 1e12)}", fault_source("0", "xip.xa.xpfd.qup", CHARGE, start), start)
-        if times is None:
-            times = strike_times(data)
+        flips[f"flip{round(offset * 1e12)}"] = partial(
+            run_fault, f"flip{round(offset * 1e12)}", fault_source("0", "xip.xa.xpfd.qup", CHARGE, start), start)
+    first = next(iter(flips))
+    times = {}
+
+    def first_flip():
+        found = flips[first]()
+        times.update(strike_times(found[2]))
+        return found
 
     # A positive sign pulls the ring node down, a negative one pushes it up.
-    for run, (timing, sign, node) in STRIKES.items():
+    def strike_run(run, timing, sign, node):
         start = times[timing]
         ends = (f"xip.xa.{node}", "0") if sign > 0 else ("0", f"xip.xa.{node}")
-        run_fault(run, fault_source(*ends, CHARGE, start), start)
+        return run_fault(run, fault_source(*ends, CHARGE, start), start)
+
+    with ThreadPoolExecutor(max_workers=characterise.WORKERS) as pool:
+        futures = {first: pool.submit(first_flip)}
+        futures.update({run: pool.submit(call) for run, call in flips.items() if run != first})
+        wait([futures[first]])
+        if futures[first].exception() is None:
+            futures.update({run: pool.submit(strike_run, run, *case) for run, case in STRIKES.items()})
+        wait(futures.values())
+    for run, future in futures.items():
+        if future.exception() is not None:
+            raise future.exception()
+        cpu[run], results[run], _ = future.result()
 
     figures = combine(results)
     figures.update({

@@ -2,8 +2,6 @@
 
 import os
 import re
-import resource
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -155,19 +153,14 @@ def run_ngspice(corner, name, text):
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     deck.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with log.open("w") as out:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name], cwd=corner.folder, stdout=out, stderr=subprocess.STDOUT
-        )
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        code, cpu = characterise.run_process(["ngspice", "-b", deck.name], corner.folder, out)
     output = log.read_text(errors="replace")
     stall = re.search(r"operating point could not be simulated|timestep too small;.*", output, re.IGNORECASE)
     if stall:
         raise StartFailure(f"{deck.name}: {stall.group(0)} (see {log.name})", cpu)
-    if result.returncode != 0:
-        raise RuntimeError(f"{deck.name}: ngspice exit code {result.returncode}, see {log.name}")
+    if code != 0:
+        raise RuntimeError(f"{deck.name}: ngspice exit code {code}, see {log.name}")
     found = [line for line in output.splitlines() if ERRORS.search(line)]
     if found:
         raise RuntimeError(f"{deck.name}: {found[0].strip()} (see {log.name})")
@@ -219,20 +212,20 @@ Xbias vctrl vbn vbp vdd 0 vcobias
 .control
 op
 print all
-echo "bias_done"
+echo "{name}_done"
 .endc
 .end
 """
 
 
-def bias_point(corner, vctrl, icp):
+def bias_point(corner, vctrl, icp, name="bias"):
     """Node voltages of the pump and the ring bias at rest, for a powered-up start."""
     codes = "\n".join(f"R{bit} {'vdd' if value else '0'} icp{bit} 1k" for bit, value in enumerate(bits(icp)))
-    text = BIAS.format(vctrl=vctrl, icp=icp, header=corner.header, netlist=corner.netlist, codes=codes)
-    cpu = run_ngspice(corner, "bias", text)
-    found = dict(re.findall(r"^(x(?:pump|bias)\.\w+|vb[np]) = (\S+)", (corner.folder / "bias.log").read_text(), re.M))
+    text = BIAS.format(vctrl=vctrl, icp=icp, header=corner.header, netlist=corner.netlist, codes=codes, name=name)
+    cpu = run_ngspice(corner, name, text)
+    found = dict(re.findall(r"^(x(?:pump|bias)\.\w+|vb[np]) = (\S+)", (corner.folder / f"{name}.log").read_text(), re.M))
     if "vbn" not in found or not any(node.startswith("xpump.") for node in found):
-        raise RuntimeError("bias: no pump or ring bias voltages in bias.log")
+        raise RuntimeError(f"{name}: no pump or ring bias voltages in {name}.log")
     return {node: float(value) for node, value in found.items()}, cpu
 
 
