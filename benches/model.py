@@ -109,6 +109,10 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     corner = characterise.Corner.from_environment()
 
+    if role == "lock":
+        lock(corner, folder)
+        return
+
     fit, details, cpu = characterise.characterise(corner, folder / "characterisation")
     characterise.write_fit(fit, folder / "fit.json")
     (folder / "characterisation.json").write_text(json.dumps(details, indent=1, default=float) + "\n")
@@ -135,12 +139,25 @@ def main():
         retune(fit, folder)
         if corner.name in JITTER_CORNERS:
             noise(fit, folder, corner, {row["n"]: row for row in rows}[16])
-    else:
-        from isetwin import lockrun
-        for name, value in lockrun.run(fit, folder / "lock").items():
-            show(name, float(value))
-
     show(f"{role}_cpu_s", cpu_seconds())
+
+
+def lock(corner, folder):
+    """The lock run on the codes of the bands the search visits; the model bench prints the rest."""
+    from isetwin import lockrun
+    fit, codes, top, details, cpu = characterise.characterise_lock(corner, folder / "characterisation",
+                                                                   lockrun.TARGET_HZ)
+    (folder / "characterisation.json").write_text(json.dumps(details, indent=1, default=float) + "\n")
+    figures = {"search_vctrl_v": fit["search_vctrl"], "vswing_v": fit["vswing_v"],
+               "cnode_ff": fit["cnode_f"] * 1e15, "qnode_fc": fit["vswing_v"] * fit["cnode_f"] * 1e15,
+               "icp_unit_ua": fit["icp_a"][0] * 1e6, "icp_code15_ua": fit["icp_a"][15] * 1e6,
+               "band_4g": top["band"], "vctrl_4g_v": top["vctrl"], "kvco_4g_ghz_v": top["kvco"] / 1e9,
+               "characterise_cpu_s": sum(cpu.values())}
+    for name, value in figures.items():
+        show(name, value)
+    for name, value in lockrun.run(fit, folder / "lock", codes=codes).items():
+        show(name, float(value))
+    show("lock_cpu_s", cpu_seconds())
 
 
 if __name__ == "__main__":

@@ -362,18 +362,21 @@ def stop_for(frequency):
     return SETTLE + (PERIODS + 1.0) / frequency
 
 
-def measure_bands(spice, levels):
-    """Ring frequency of every band at each Vctrl level."""
-    # The slowest and fastest bands first, so each run's length can follow its period.
+def band_stops(spice, levels):
+    """Stop time of each band's ring runs, from runs of the slowest and fastest bands."""
     ends = run_ring(spice, "ring_ends", [RingPoint(0, levels[0], SETTLE + 4.3 / 0.8e9),
                                          RingPoint(BANDS - 1, levels[0], SETTLE + 4.3 / 2e9)], parts=2)
     period_low, period_high = 1 / ends[0]["f"], 1 / ends[1]["f"]
 
-    points = []
-    for band in range(BANDS):
-        # period at the lowest level, long for the higher ones
-        period = (period_low + (period_high - period_low) * band / (BANDS - 1))
-        points += [RingPoint(band, level, stop_for(1 / period)) for level in levels]
+    # period at the lowest level, long for the higher ones
+    return [stop_for(1 / (period_low + (period_high - period_low) * band / (BANDS - 1))) for band in range(BANDS)]
+
+
+def measure_bands(spice, levels):
+    """Ring frequency of every band at each Vctrl level."""
+    # The slowest and fastest bands first, so each run's length can follow its period.
+    stops = band_stops(spice, levels)
+    points = [RingPoint(band, level, stops[band]) for band in range(BANDS) for level in levels]
     results = run_ring(spice, "ring_bands", points, parts=RING_PARTS)
 
     bands = []
@@ -732,25 +735,33 @@ def vctrl_for(fit, band, target_hz):
     return 0.5 * (low + high)
 
 
-def search_band(fit, target_hz):
+def search_band(fit, target_hz, frequency=None):
     """Band search as the logic runs it: sign-only trials from the top bit at the search point.
 
     Each trial keeps its bit when the ring is still slow of the target, so the search ends on the
     band just below the target there. Band 15 slow at the search point ends on band 15, because the
     logic then closes the loop and fails only if it does not lock, so we raise only when band 15
     cannot reach the target within the control range. Band 0 fast at the search point fails.
+    frequency(band, vctrl) stands in for the fit's curves, and is asked only for the bands visited.
     """
+    if frequency is None:
+        frequency = partial(band_frequency, fit)
+        for band in range(BANDS):
+            band_curve(fit, band)
     search = fit["search_vctrl"]
-    slow = [band_frequency(fit, band, search) < target_hz for band in range(BANDS)]
-    if slow[BANDS - 1]:
-        if band_frequency(fit, BANDS - 1, fit["vctrl_max"]) < target_hz:
+
+    def slow(band):
+        return frequency(band, search) < target_hz
+
+    if slow(BANDS - 1):
+        if frequency(BANDS - 1, fit["vctrl_max"]) < target_hz:
             raise ValueError(f"calibration fails: band 15 does not reach {target_hz / 1e9:.4f} GHz")
         return BANDS - 1
-    if not slow[0]:
+    if not slow(0):
         raise ValueError(f"calibration fails: band 0 is fast of {target_hz / 1e9:.4f} GHz at the search point")
     band = 0
     for bit in (8, 4, 2, 1):
-        if slow[band | bit]:
+        if slow(band | bit):
             band |= bit
     return band
 
@@ -770,13 +781,13 @@ def pump_table(path=PUMP_TABLE):
     return table
 
 
-def pick_codes(fit, n, target_hz=None, table=None):
+def pick_codes(fit, n, target_hz=None, table=None, frequency=None):
     """Band, N code, pump code and the fitted Vctrl for a lock at target_hz (N times the reference by default)."""
     if n not in DIVIDERS:
         raise ValueError(f"N must be one of {DIVIDERS}, not {n}")
     target = n * fit["tref_s"] ** -1 if target_hz is None else float(target_hz)
     table = pump_table() if table is None else table
-    band = search_band(fit, target)
+    band = search_band(fit, target, frequency)
     vctrl = vctrl_for(fit, band, target)
     code = table[n]
     return {"n": n, "n_code": DIVIDERS.index(n), "band": band, "icp_code": code, "target_hz": target,
@@ -907,3 +918,73 @@ def characterise(corner, folder):
                   for n, entry in zip(DIVIDERS, pump[CODES:])],
                "divider": divider, "locks": locks}
     return check_fit(fit), details, spice.cpu
+
+
+# what the lock run needs
+
+def characterise_lock(corner, folder, target_hz):
+    """The codes by the logic's rule and the blocks the lock run reads, measured as cheaply as we can.
+
+    The band search runs ring points only for the bands it visits, each in its own ngspice run,
+    then the chosen band at every level. Each point gives exactly what it gives in the full run of
+    the model bench, so the codes, the pump currents and the node capacitance come out the same.
+    Returns the partial fit, the codes for target_hz and for N = 16 (as the model bench picks
+    them), the details and the CPU time by run.
+    """
+    spice = Spice(corner, folder)
+    search = preset_level(spice)
+    if not VCTRL_MIN < search < VCTRL_MAX:
+        raise ValueError(f"preset level {search:.4f} V outside the control range")
+    levels = [VCTRL_MIN, search, 0.5 * (search + VCTRL_MAX), VCTRL_MAX]
+    stops = band_stops(spice, levels)
+    fit = {
+        "generated_by": f"benches/model.py lock characterisation, corner {corner.name}",
+        "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "rscale": corner.rscale,
+        "cscale": corner.cscale, "wire_scale": corner.wire_scale, "tref_s": T_REF,
+        "vctrl_min": VCTRL_MIN, "vctrl_max": VCTRL_MAX, "search_vctrl": search, "bands": [None] * BANDS,
+        **filter_values(corner.netlist, corner.rscale, corner.cscale),
+    }
+    measured = {}
+
+    def measure(pairs):
+        pairs = [(band, k) for band, k in pairs if (band, k) not in measured]
+        points = [RingPoint(band, levels[k], stops[band]) for band, k in pairs]
+        found = side_by_side(*[partial(run_ring, spice, f"ring_band{band}_{k}", [point])
+                               for (band, k), point in zip(pairs, points)])
+        measured.update({pair: result[0] for pair, result in zip(pairs, found)})
+
+    def whole_band(band):
+        measure([(band, k) for k in range(len(levels))])
+        fit["bands"][band] = {"band": band, "vctrl": [float(v) for v in levels],
+                              "f_hz": [measured[band, k]["f"] for k in range(len(levels))]}
+
+    # At the search point a PCHIP curve returns its knot exactly, so one point stands in for the band.
+    def frequency(band, vctrl):
+        if vctrl == search:
+            measure([(band, 1)])
+            return measured[band, 1]["f"]
+        whole_band(band)
+        return band_frequency(fit, band, vctrl)
+
+    # Every search asks for the top, bottom and middle bands first, so they go together.
+    measure([(BANDS - 1, 1), (0, 1), (BANDS // 2, 1)])
+    targets = (target_hz, 16 / T_REF)
+    for target in targets:
+        whole_band(search_band(fit, target, frequency))
+    lock, top = [pick_codes(fit, 16, target, frequency=frequency) for target in targets]
+
+    stop = stop_for(0.8 * top["target_hz"])
+    cases = [(code, top["vctrl"]) for code in range(CODES)]
+    ring, pump = side_by_side(
+        partial(run_ring, spice, "ring_node", [RingPoint(top["band"], top["vctrl"], stop),
+                                               RingPoint(top["band"], top["vctrl"], stop, EXTRA_NODE_C)], 2),
+        partial(measure_pump, spice, "pump", cases))
+    bare, loaded = ring
+    fit["cnode_f"] = node_capacitance(bare["f"], loaded["f"], EXTRA_NODE_C)
+    fit["vswing_v"] = bare["swing"]
+    fit["icp_a"] = [entry["icp"] for entry in pump]
+
+    details = {"ring_points": [{"band": band, "vctrl": levels[k], **value} for (band, k), value in sorted(measured.items())],
+               "ring_4g": {"band": top["band"], "vctrl": top["vctrl"], "f_bare": bare["f"], "f_loaded": loaded["f"]},
+               "pump": [{"code": code, "vctrl": vctrl, **entry} for (code, vctrl), entry in zip(cases, pump)]}
+    return fit, lock, top, details, spice.cpu

@@ -344,3 +344,49 @@ def test_lock_point_beyond_the_search():
     assert point["vctrl"] == pytest.approx(0.27, abs=1e-3)
     with pytest.raises(ValueError, match="outside every band"):
         ch.lock_point(fit, 16, 20e9, table=TABLE)
+
+
+# the lock bench's own characterisation
+
+def test_lock_characterisation_runs_only_the_visited_bands(monkeypatch, tmp_path):
+    search = 0.3125
+    levels = [ch.VCTRL_MIN, search, 0.5 * (search + ch.VCTRL_MAX), ch.VCTRL_MAX]
+    full = synthetic_fit(search=search)
+    for entry in full["bands"]:
+        entry["vctrl"] = levels
+        entry["f_hz"] = [band_at(full, entry["band"], v) for v in levels]
+    runs = []
+
+    def run_ring(spice, name, points, parts=1):
+        runs.append(name)
+        return [{"f": band_at(full, p.band, p.vctrl) * (0.9 if p.cextra else 1.0), "swing": 0.3} for p in points]
+
+    monkeypatch.setattr(ch, "preset_level", lambda spice: search)
+    monkeypatch.setattr(ch, "band_stops", lambda spice, levels: [2e-9] * ch.BANDS)
+    monkeypatch.setattr(ch, "run_ring", run_ring)
+    monkeypatch.setattr(ch, "measure_pump", lambda spice, name, cases: [
+        {"up": 5e-6 * (code + 1), "dn": 5e-6 * (code + 1), "icp": 5e-6 * (code + 1)} for code, _ in cases])
+    monkeypatch.setattr(ch, "filter_values", lambda netlist, rscale, cscale: {"r_ohm": 1e4, "c1_f": 1e-11, "c2_f": 3e-13})
+    monkeypatch.setattr(ch, "pump_table", lambda: TABLE)
+    corner = ch.Corner("tt", 0.7, 25, 1, 1, 1, tmp_path / "h", tmp_path / "n")
+    fit, lock, top, details, _ = ch.characterise_lock(corner, tmp_path, 4.0e9)
+
+    assert lock == ch.pick_codes(full, 16, 4.0e9, table=TABLE)
+    assert top == ch.pick_codes(full, 16, table=TABLE)
+    assert lock["band"] == 13
+    # the trials 8, 12, 14 and 13 at the search point, bands 15 and 0, then band 13 at every level
+    assert sorted(runs) == sorted(["ring_band15_1", "ring_band0_1", "ring_band8_1", "ring_band12_1",
+                                   "ring_band14_1", "ring_band13_1", "ring_band13_0", "ring_band13_2",
+                                   "ring_band13_3", "ring_node"])
+    assert fit["cnode_f"] == pytest.approx(9 * ch.EXTRA_NODE_C)
+    assert fit["icp_a"][3] == pytest.approx(20e-6)
+
+
+def test_lock_characterisation_fails_when_the_search_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(ch, "preset_level", lambda spice: 0.3125)
+    monkeypatch.setattr(ch, "band_stops", lambda spice, levels: [2e-9] * ch.BANDS)
+    monkeypatch.setattr(ch, "run_ring", lambda spice, name, points, parts=1: [{"f": 5e9, "swing": 0.3}] * len(points))
+    monkeypatch.setattr(ch, "filter_values", lambda netlist, rscale, cscale: {})
+    corner = ch.Corner("tt", 0.7, 25, 1, 1, 1, tmp_path / "h", tmp_path / "n")
+    with pytest.raises(ValueError, match="band 0 is fast"):
+        ch.characterise_lock(corner, tmp_path, 4.0e9)
