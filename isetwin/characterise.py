@@ -309,11 +309,12 @@ def run_alone(spice, name, point):
     raise RuntimeError(f"ring at band {point.band} and {point.vctrl:.4f} V: no retry runs through")
 
 
-def run_ring(spice, name, points, parts=1):
+def run_ring(spice, name, points, parts=1, strict=True):
     """Frequency and swing at each point, from parts ngspice runs side by side.
 
     Each run takes every parts-th point and writes NAME_K.dat for point K, so the split leaves the
-    files and the figures as one run would. A point that fails is run again alone as RETRIES lists.
+    files and the figures as one run would. A point that fails is run again alone as RETRIES lists,
+    but when no point at all wrote its table the call fails at once, unless strict is off.
     A point short of whole periods is run again longer.
     """
     for stale in spice.folder.glob(f"{name}_*.dat"):
@@ -332,7 +333,7 @@ def run_ring(spice, name, points, parts=1):
     errors = side_by_side(*[partial(run_part, part) for part in range(min(parts, len(points)))])
     paths = {index: spice.folder / f"{name}_{index}.dat" for index in range(len(points))}
     failures = [error for error in errors if error]
-    if failures and not any(path.is_file() for path in paths.values()):
+    if strict and failures and not any(path.is_file() for path in paths.values()):
         raise failures[0]
     failed = [index for index, point in enumerate(points) if not complete(paths[index], point.stop)]
     again = side_by_side(*[partial(run_alone, spice, f"{name}_alone_{index}", points[index]) for index in failed])
@@ -949,7 +950,7 @@ def characterise_lock(corner, folder, target_hz):
     def measure(pairs):
         pairs = [(band, k) for band, k in pairs if (band, k) not in measured]
         points = [RingPoint(band, levels[k], stops[band]) for band, k in pairs]
-        found = side_by_side(*[partial(run_ring, spice, f"ring_band{band}_{k}", [point])
+        found = side_by_side(*[partial(run_ring, spice, f"ring_band{band}_{k}", [point], strict=False)
                                for (band, k), point in zip(pairs, points)])
         measured.update({pair: result[0] for pair, result in zip(pairs, found)})
 

@@ -357,7 +357,7 @@ def test_lock_characterisation_runs_only_the_visited_bands(monkeypatch, tmp_path
         entry["f_hz"] = [band_at(full, entry["band"], v) for v in levels]
     runs = []
 
-    def run_ring(spice, name, points, parts=1):
+    def run_ring(spice, name, points, parts=1, strict=True):
         runs.append(name)
         return [{"f": band_at(full, p.band, p.vctrl) * (0.9 if p.cextra else 1.0), "swing": 0.3} for p in points]
 
@@ -385,7 +385,7 @@ def test_lock_characterisation_runs_only_the_visited_bands(monkeypatch, tmp_path
 def test_lock_characterisation_fails_when_the_search_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(ch, "preset_level", lambda spice: 0.3125)
     monkeypatch.setattr(ch, "band_stops", lambda spice, levels: [2e-9] * ch.BANDS)
-    monkeypatch.setattr(ch, "run_ring", lambda spice, name, points, parts=1: [{"f": 5e9, "swing": 0.3}] * len(points))
+    monkeypatch.setattr(ch, "run_ring", lambda spice, name, points, parts=1, strict=True: [{"f": 5e9, "swing": 0.3}] * len(points))
     monkeypatch.setattr(ch, "filter_values", lambda netlist, rscale, cscale: {})
     corner = ch.Corner("tt", 0.7, 25, 1, 1, 1, tmp_path / "h", tmp_path / "n")
     with pytest.raises(ValueError, match="band 0 is fast"):

@@ -136,3 +136,29 @@ def test_ring_part_indices_name_the_tables():
     deck = ch.ring_control(points()[1::3], "ring", indices=[1, 4, 7])
     assert [line.split()[1] for line in deck.splitlines() if line.startswith("wrdata")] == \
         ["ring_1.dat", "ring_4.dat", "ring_7.dat"]
+
+
+def test_lone_point_that_fails_is_run_again_unless_strict(tmp_path):
+    spice = FakeSpice(tmp_path, failing={"single_0.dat"})
+    with pytest.raises(RuntimeError):
+        ch.run_ring(FailingRun(spice), "single", points()[:1])
+    found = ch.run_ring(FailingRun(spice), "single", points()[:1], strict=False)
+    assert found[0]["f"] == pytest.approx(2e9 * 1.25, rel=1e-4)
+
+
+class FailingRun:
+    """An ngspice run that stops with an error whenever its table is missing, as a failed point does."""
+
+    def __init__(self, spice):
+        self.spice = spice
+        self.folder = spice.folder
+
+    def run(self, name, body):
+        self.spice.run(name, body)
+        tables = [line.split()[1] for line in body.splitlines() if line.startswith("wrdata")]
+        if not all((self.folder / table).is_file() for table in tables):
+            raise RuntimeError(f"{name}.log: Error: Transient op failed, timestep too small")
+        return "run_done"
+
+    def table(self, name, need=()):
+        return self.spice.table(name, need)
