@@ -364,18 +364,18 @@ def stop_for(frequency):
 
 
 def band_stops(spice, levels):
-    """Stop time of each band's ring runs, from runs of the slowest and fastest bands."""
+    """Stop time of each band's ring runs, from runs of the slowest and fastest bands.
+
+    Each band runs for the period it has at the lowest level, which is long for the higher ones.
+    """
     ends = run_ring(spice, "ring_ends", [RingPoint(0, levels[0], SETTLE + 4.3 / 0.8e9),
                                          RingPoint(BANDS - 1, levels[0], SETTLE + 4.3 / 2e9)], parts=2)
     period_low, period_high = 1 / ends[0]["f"], 1 / ends[1]["f"]
-
-    # period at the lowest level, long for the higher ones
     return [stop_for(1 / (period_low + (period_high - period_low) * band / (BANDS - 1))) for band in range(BANDS)]
 
 
 def measure_bands(spice, levels):
     """Ring frequency of every band at each Vctrl level."""
-    # The slowest and fastest bands first, so each run's length can follow its period.
     stops = band_stops(spice, levels)
     points = [RingPoint(band, level, stops[band]) for band in range(BANDS) for level in levels]
     results = run_ring(spice, "ring_bands", points, parts=RING_PARTS)
@@ -967,7 +967,7 @@ def characterise_lock(corner, folder, target_hz):
         whole_band(band)
         return band_frequency(fit, band, vctrl)
 
-    # Every search asks for the top, bottom and middle bands first, so they go together.
+    # The search asks for bands 15 and 0 and then nearly always band 8, so the three run together.
     measure([(BANDS - 1, 1), (0, 1), (BANDS // 2, 1)])
     targets = (target_hz, 16 / T_REF)
     for target in targets:
