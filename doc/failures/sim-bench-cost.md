@@ -1,0 +1,137 @@
+# Cost of the model, lock and switchover benches
+
+The sign-off run on 8 workers took 62 minutes against a 60 minute limit. Nearly all of it is ngspice
+CPU, and the cores are saturated until about 45 minutes in. After that the tail was the last lock job
+(it starts only when a model job ends, about 9 minutes in, and ran about 43 minutes on one thread)
+and the three mux jobs. We now run the independent ngspice runs of a bench side by side, at most three
+at once and one thread each, and the lock bench no longer repeats the model bench's 64 ring points.
+Every figure the benches judge came out exactly as before.
+
+## Where the time goes
+
+Inside the benches before the change, at fast for the model and lock benches and at slow for the
+switchover bench, from the log times of `signoff sim` runs:
+
+| bench | step | wall |
+|---|---|---|
+| model or lock | preset operating point | under 1 s |
+| | ring_ends (2 points), one of them retried | 22 s |
+| | ring_bands (64 points in one run) | 6.2 min |
+| | retries of the 20 ring points that failed, one at a time | 2.2 min |
+| | ring_node, pump, divider and PFD, one after another | 1.0 min |
+| lock | start runs at 1, 3 and 2 ps | 1.8, 0.6 and 1.1 min |
+| | lock run at 3 ps | 20.5 min |
+| | clean, ring and filter strike runs at 2 ps | 2.6 to 2.9 min each |
+| switchover | band trials and the Vctrl search (short runs and two 5.6 ns runs) | 4.2 min |
+| | four flip and five strike runs | 1.8 to 2.8 min each, 20.9 min in all |
+
+The lock bench spent 9.4 of its 41 minutes on a characterisation that the model bench runs as well.
+Of that, the lock run reads only the codes for 4.0 GHz, the pump current of its code, R, C1 and C2,
+and the node capacitance and swing for the ring strike's model.
+
+## What was changed
+
+Runs side by side. `characterise.run_process` runs one ngspice in one of three slots and reaps it with
+wait4, so each run's CPU is its own even while others end beside it. `characterise.side_by_side` makes
+independent calls in threads and returns their results in the order given. Every call runs to its
+end, then the first failure in that order is raised, so a failing run still fails the bench. The CPU
+figures the benches print (characterise_cpu_s, cpu_s, lock_cpu_s, model_cpu_s and the switchover
+bench's per-run figures) are still sums over every run, failed starts included. `ISETWIN_WORKERS`
+sets fewer than three slots, which we used to run checks beside other runs.
+
+Characterisation (model bench). The 64 ring points are split into three decks of every third point.
+Each deck writes `ring_bands_K.dat` for point K as the single deck did, and a point that fails is run
+again alone as before, now three at a time. The divider runs beside the ring, and the node
+capacitance, pump and PFD runs go together once the bands are known. ring_ends and ring_node are two
+one-point decks each.
+
+Lock bench. It now measures only what its run reads (`characterise.characterise_lock`). The band
+search asks for a ring point only when the logic's rule visits that band, each point in its own
+ngspice run, and then the chosen band at all four levels. The search always asks for bands 15 and 0
+and nearly always for band 8, so these three run together. The search point is a knot of the band's
+PCHIP curve, and the curve returns a knot exactly, so a lone point answers as the full fit does. The
+16 pump codes and the node capacitance are measured at the 4.0 GHz lock point as before. The divider,
+the PFD and the pump codes at the other N are not run. At tt the search ran 8 band points instead of
+64 (bands 15, 0, 8, 12 and 14, then band 14 at every level).
+
+The three start runs (1, 3 and 2 ps) now run together. Each searches the ring starts from the first
+one. The operating point does not depend on the step, so all of them land on the 1 ps run's start.
+One that lands on an earlier start is run again from the 1 ps run's, because that is where it would
+have begun after it. The filter strike needs only the clean run's ring start, so it runs beside the
+clean run from the start runs' start and is run again if the clean run moved on. The ring strike still
+waits for the clean run, because its time is a crossing of the clean run's r1p.
+
+Switchover bench. The nine fault runs are independent, except that the strike times come from the
+first flip run. The flips start three at a time, and the strikes are queued once the first flip has
+ended. Each run's bias deck has its own name (`flip0_bias`), because two runs writing `bias.log` at
+once would read each other's voltages.
+
+## Checks
+
+Each bench was run at one corner on the code before the change and again after it, and the printed
+figures were compared line by line.
+
+| bench | corner | figures equal | figures changed |
+|---|---|---|---|
+| model | tt | 34 of 34 | the two CPU figures |
+| model | slow | 35 of 35 (jitter_ps 4.88559 ps as before) | the two CPU figures |
+| model | fast | FAST_EQUAL | the two CPU figures |
+| lock | fast | 37 of 37 that both print | the three CPU figures, 12 no longer printed |
+| switchover | slow | 56 of 56 | the 12 CPU figures |
+
+The model bench at tt also wrote the same fit.json and characterisation.json, byte for byte, and the
+split decks wrote byte-identical ring tables. The 8 ring points that fail at tt failed in the split
+decks as in the single one, and took the same retries.
+
+The lock bench's own characterisation was also run against the full one at tt, slow and fast. Band,
+pump code, Vctrl of the lock point (to the last bit), KVCO, search point, the 16 pump currents, node
+capacitance and swing were equal at all three. At slow the search ends in band 15 through the check
+that band 15 reaches 4.0 GHz at 0.5 V. At fast it took the same three retries of band 8 and two of
+band 12 that the full run took for those points.
+
+## Cost after the change
+
+CPU is user plus system time of the whole bench from /usr/bin/time around `signoff sim`, and wall is
+its elapsed time. Every run shared the machine with other designers' runs, so CPU carries 15 to 20 %
+of noise. The same model characterisation at tt took 475, 488 and 574 s of CPU in three runs.
+
+| bench | corner | CPU before (min) | CPU after (min) | wall before (min) | wall after (min) |
+|---|---|---|---|---|---|
+| model | tt | 8.3 | 8.5 | 8.2 | 3.1 |
+| model | slow | 9.9 | 9.7 | 9.7 | 4.7 |
+| model | fast | 9.4 | MODEL_FAST_CPU | 9.3 | MODEL_FAST_WALL |
+| lock | tt | 42.5 (sign-off run) | LOCK_TT_CPU | | LOCK_TT_WALL |
+| lock | fast | 40.7 | 32.2 | 41.3 | 26.7 |
+| switchover | slow | 24.5 | 22.0 | 25.2 | 10.0 |
+
+In the lock bench at fast the characterisation took 1.2 minutes of wall and 107 s of CPU (564 s
+before), the start runs 1.8 minutes, the lock run 17.9 and the strike runs 5.8 (9.0 before). The
+lock run is now more than two thirds of the bench and cannot be split. In the switchover bench at slow
+the nine runs took 5.9 minutes after a 4.1 minute setup.
+
+## Figures that changed
+
+The lock bench no longer prints the characterisation figures it does not measure: pfd_reset_ps,
+div_delay_ps, restart_offset_min_ps, restart_offset_max_ps, f_low_ghz, f_high_ghz,
+pump_mismatch_max_pct, band_span_pct, band_step_pct, search_share, search_share_f and lock_room_pct.
+No row reads them from the lock bench, and the model bench prints each of them at the same corner. The
+lock bench also writes no fit.json, since it holds only the bands the search visited. A band that does
+not rise with Vctrl now fails the model bench alone when the lock search does not visit it. Apart from
+these and the CPU figures, no printed figure changed.
+
+## Not changed
+
+These would save CPU but move judged figures, so each needs its own check at three corners first.
+
+- Switchover start-up. Every fault run repeats the same powered-up start: reset until 0.5 ns, flags
+  cleared until 1.6 ns, arm at 1.7 ns, and the first strike at 2.1 ns. In the tt runs of the last
+  sign-off run 1085 of the 2138 to 2436 time points of each run lie before 2.1 ns, so about 46 % of the
+  nine runs' CPU is the start. Arming and striking 0.5 ns earlier would save about a fifth of it, but
+  the rings' bias still settles over the first few ns, so every switchover figure would move.
+- Ring settling. Each ring point settles for 1 ns before three whole periods are measured, which is 35
+  to 45 % of each run. A shorter settle moves every band frequency, and with it every model figure and
+  the lock point.
+- The lock and strike runs stop 0.6 of a reference period after their last compared edge. Stopping at
+  0.25 of a period would save about 6 % of the strike runs and under 1 % of the lock run.
+- The whole-IP benches (cycles and switchover) each search their band and Vctrl on their own, about 4
+  minutes of CPU a corner, and they cannot share it.
