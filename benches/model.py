@@ -1,4 +1,4 @@
-"""Model bench: block characterisation at the corner, then the model (role model) or the transistor lock run (role lock)."""
+"""Model bench: block characterisation at the corner, then the model (role model), or the lock point alone and the transistor lock run (role lock)."""
 
 import json
 import math
