@@ -75,8 +75,9 @@ figures were compared line by line.
 |---|---|---|---|
 | model | tt | 34 of 34 | the two CPU figures |
 | model | slow | 35 of 35 (jitter_ps 4.88559 ps as before) | the two CPU figures |
-| model | fast | FAST_EQUAL | the two CPU figures |
+| model | fast | 34 of 34, and the same fit.json byte for byte | the two CPU figures |
 | lock | fast | 37 of 37 that both print | the three CPU figures, 12 no longer printed |
+| lock | tt, against the last sign-off run | 37 of 37 that both print | the three CPU figures, 12 no longer printed |
 | switchover | slow | 56 of 56 | the 12 CPU figures |
 
 The model bench at tt also wrote the same fit.json and characterisation.json, byte for byte, and the
@@ -99,8 +100,8 @@ of noise. The same model characterisation at tt took 475, 488 and 574 s of CPU i
 |---|---|---|---|---|---|
 | model | tt | 8.3 | 8.5 | 8.2 | 3.1 |
 | model | slow | 9.9 | 9.7 | 9.7 | 4.7 |
-| model | fast | 9.4 | MODEL_FAST_CPU | 9.3 | MODEL_FAST_WALL |
-| lock | tt | 42.5 (sign-off run) | LOCK_TT_CPU | | LOCK_TT_WALL |
+| model | fast | 9.4 | 9.2 | 9.3 | 3.4 |
+| lock | tt | 42.5 (sign-off run) | 32.1 | | 26.9 |
 | lock | fast | 40.7 | 32.2 | 41.3 | 26.7 |
 | switchover | slow | 24.5 | 22.0 | 25.2 | 10.0 |
 
@@ -108,6 +109,16 @@ In the lock bench at fast the characterisation took 1.2 minutes of wall and 107 
 before), the start runs 1.8 minutes, the lock run 17.9 and the strike runs 5.8 (9.0 before). The
 lock run is now more than two thirds of the bench and cannot be split. In the switchover bench at slow
 the nine runs took 5.9 minutes after a 4.1 minute setup.
+
+## Effect on the sign-off run
+
+The lock bench now costs about 8 minutes less CPU at each corner, about 25 minutes in all, which is 3
+minutes of the 8-core run. The last lock job no longer sets the tail. A rough schedule model (8
+workers in the sign-off run's order, every process sharing the 8 cores, each job's CPU from the last
+sign-off run) gives 50.7 minutes against 55.1 minutes for the old benches. The old benches took 62
+minutes in the real run, so we expect about 57 minutes, with the detector and mux jobs now the tail.
+That leaves little margin, and the CPU that remains is mostly in single long transients (the lock run,
+the cycles run and the mux deck) that cannot be split.
 
 ## Figures that changed
 
