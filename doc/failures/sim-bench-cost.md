@@ -107,7 +107,7 @@ of noise. The same model characterisation at tt took 475, 488 and 574 s of CPU i
 
 In the lock bench at fast the characterisation took 1.2 minutes of wall and 107 s of CPU (564 s
 before), the start runs 1.8 minutes, the lock run 17.9 and the strike runs 5.8 (9.0 before). The
-lock run is now more than two thirds of the bench and cannot be split. In the switchover bench at slow
+lock run is now about two thirds of the bench and cannot be split. In the switchover bench at slow
 the nine runs took 5.9 minutes after a 4.1 minute setup.
 
 ## Effect on the sign-off run
@@ -137,8 +137,8 @@ These would save CPU but move judged figures, so each needs its own check at thr
 - Switchover start-up. Every fault run repeats the same powered-up start: reset until 0.5 ns, flags
   cleared until 1.6 ns, arm at 1.7 ns, and the first strike at 2.1 ns. In the tt runs of the last
   sign-off run 1085 of the 2138 to 2436 time points of each run lie before 2.1 ns, so about 46 % of the
-  nine runs' CPU is the start. Arming and striking 0.5 ns earlier would save about a fifth of it, but
-  the rings' bias still settles over the first few ns, so every switchover figure would move.
+  nine runs' CPU is the start. Arming and striking 0.5 ns earlier would save about 11 % of the runs'
+  CPU, but the rings' bias still settles over the first few ns, so every switchover figure would move.
 - Ring settling. Each ring point settles for 1 ns before three whole periods are measured, which is 35
   to 45 % of each run. A shorter settle moves every band frequency, and with it every model figure and
   the lock point.
