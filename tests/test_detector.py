@@ -156,7 +156,7 @@ def test_decks_end_with_their_own_mark():
     assert "wrdata lone_seed3.dat" in lone and 'echo "lone_seed3_done"' in lone
     strikes = bench.strike_deck(Corner, bench.RING_4G, bench.PLAN, "strikes_seed3")
     assert "wrdata strikes_seed3.dat" in strikes and 'echo "strikes_seed3_done"' in strikes
-    assert "Vctrl vctrls 0 0.399" in strikes and "Rb3 vdd band3 1k" in strikes and "Rb1 0 band1 1k" in strikes
+    assert f"Vctrl vctrls 0 {bench.RING_4G.vctrl['tt']}" in strikes and "Rb3 vdd band3 1k" in strikes and "Rb1 0 band1 1k" in strikes
 
 
 def test_highest_level_in_each_span():
