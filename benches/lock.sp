@@ -2,11 +2,10 @@
 * isetwin.lockrun fills in the values marked with at signs and puts the corner's header and cells first.
 .include $ROOT/cells/loop.sp
 
-.param tref=4n tedge=20p tstart=1n tau=15p
+.param tref=4n tedge=20p tstart=1n
 .param band0=@band0@ band1=@band1@ band2=@band2@ band3=@band3@ n0=@n0@ n1=@n1@
 .param icp0=@icp0@ icp1=@icp1@ icp2=@icp2@ icp3=@icp3@
 .param vlock=@vlock@ vzero=@vzero@ tshift=@tshift@ tarm=@tarm@ hold=@hold@ tstop=@tstop@ tmax=@tmax@
-.param qring=@qring@ tring=@tring@ qfilter=@qfilter@ tfilter=@tfilter@
 
 Vdd vdd 0 {vdd}
 
@@ -67,10 +66,10 @@ Cdnw dnw 0 0.5f
 Cckf ckf 0 0.5f
 
 * strikes
-* Each source rises in 0.1 ps, holds for 0.5 ps and decays with tau, and its peak is scaled so
-* that the whole pulse carries q. The ring strike pulls r1p down, the filter strike charges Vctrl.
-Iring xl.r1p 0 exp(0 {qring/(tau+0.4p)} {tring} 0.1p {tring+0.5p} {tau})
-Ifilter 0 xl.vctrl exp(0 {qfilter/(tau+0.4p)} {tfilter} 0.1p {tfilter+0.5p} {tau})
+* Piecewise-linear sources with a vertex every picosecond, so each carries its charge exactly at
+* any step (isetwin.stimulus). The ring strike pulls r1p down, the filter strike charges Vctrl.
+Iring xl.r1p 0 @ring_source@
+Ifilter 0 xl.vctrl @filter_source@
 
 * Dividers and PFD held until the first reference edge, Vctrl and C1 at their preset. Two ring stages are
 * held apart because the operating point does not converge from the ring's balance point. The

@@ -8,7 +8,7 @@ from functools import partial
 import numpy as np
 
 from benches import wholeip
-from isetwin import characterise
+from isetwin import characterise, stimulus
 from isetwin.measure import crossings, read_table, switchover_periods
 
 PERIOD = 250e-12
@@ -145,10 +145,8 @@ def strike_times(data):
 
 
 def fault_source(node_from, node_to, charge, start):
-    """5 fC exponential current with a 15 ps decay, peak scaled so the pulse carries the charge."""
-    peak = charge / (TAU + 0.4e-12)
-    return (f"I{{name}} {node_from} {node_to} exp(0 {peak:g} {start:g} 0.1p "
-            f"{start + 0.5e-12:g} {TAU:g})")
+    """5 fC with a 1 ps rise and a 15 ps decay, as vertices that carry the charge at any step."""
+    return f"I{{name}} {node_from} {node_to} {stimulus.strike_pwl(charge, start, tau=TAU)}"
 
 
 def deck(corner, codes, name, fault, t_stop, step=None):

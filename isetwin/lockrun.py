@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from isetwin import characterise, measure, model
+from isetwin import characterise, measure, model, stimulus
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "lock.sp"
@@ -99,7 +99,7 @@ def deck_text(values, header, netlist, template=TEMPLATE, start=0):
     if used != set(values):
         raise ValueError(f"deck values {sorted(set(values) ^ used)} given but not used, or used but not given")
     for name, value in values.items():
-        body = body.replace(f"@{name}@", f"{value:.12g}")
+        body = body.replace(f"@{name}@", value if isinstance(value, str) else f"{value:.12g}")
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
 
 
@@ -110,11 +110,18 @@ def deck_values(codes, **overrides):
     values = {f"band{k}": band[k] for k in range(4)}
     values.update({f"icp{k}": icp[k] for k in range(4)})
     values.update(n0=n0, n1=n1, vlock=codes["vctrl"], vzero=codes["vctrl"], tshift=0.0, tarm=1.0, hold=0, tstop=STOP_S,
-                  tmax=MAX_STEP_S, qring=0.0, tring=1.0, qfilter=0.0, tfilter=1.0)
+                  tmax=MAX_STEP_S, ring_source="0", filter_source="0")
+    strikes = {name: overrides.pop(name) for name in ("qring", "tring", "qfilter", "tfilter") if name in overrides}
     unknown = set(overrides) - set(values)
     if unknown:
         raise ValueError(f"unknown deck values {sorted(unknown)}")
     values.update(overrides)
+    for target in ("ring", "filter"):
+        charge, when = strikes.get(f"q{target}", 0.0), strikes.get(f"t{target}")
+        if charge:
+            if when is None:
+                raise ValueError(f"a {target} strike needs its time")
+            values[f"{target}_source"] = stimulus.strike_pwl(charge, when)
     return values
 
 

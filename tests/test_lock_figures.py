@@ -188,6 +188,20 @@ def test_deck_from_template_and_ring_starts():
         lockrun.deck_text(values, "header.spice", "cells.spice")
 
 
+def test_strike_sources_carry_their_charge():
+    codes = lockrun.normalise_codes({"band": 13, "vctrl": 0.35, "icp_code": 11})
+    clean = lockrun.deck_text(lockrun.deck_values(codes), "header.spice", "cells.spice")
+    assert "Iring xl.r1p 0 0\n" in clean and "Ifilter 0 xl.vctrl 0\n" in clean
+    struck = lockrun.deck_values(codes, qring=0.3e-15, tring=50e-9)
+    assert struck["filter_source"] == "0"
+    pairs = [float(x) for x in struck["ring_source"][4:-1].split()]
+    times, current = np.array(pairs[0::2]), np.array(pairs[1::2])
+    assert np.trapezoid(current, times) == pytest.approx(0.3e-15, rel=1e-5)
+    assert times[np.argmax(current)] == pytest.approx(50.001e-9)
+    with pytest.raises(ValueError):
+        lockrun.deck_values(codes, qfilter=0.3e-15)
+
+
 def test_step_trim():
     # a coarse run 0.06 % slow at 4 GHz needs 0.75 mV more at 3.2 GHz/V, and a fast one less
     fine, coarse = {"f_start": 4.0e9}, {"f_start": 4.0e9 * (1 - 6e-4)}
