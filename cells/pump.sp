@@ -22,7 +22,7 @@ Npud uc enb vdd vdd pmos_lvt l=40n nfin=1
 * DN drive takes one more stage so that the sink switch follows dn and the dump switch follows dnb
 Nda dnm dn da vss nmos_lvt l=20n nfin=2 ; 2 fins: stack of two
 Ndb da en vss vss nmos_lvt l=20n nfin=2
-Npda dnm dn vdd vdd pmos_lvt l=20n nfin=1 ; minimum: parallel pull-up
+Npda dnm dn vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: dnm rises as fast as it falls, so the sink switch lets go no later than the UP switch
 Npdb dnm en vdd vdd pmos_lvt l=20n nfin=1
 Ndi dns dnm vss vss nmos_lvt l=40n nfin=1 ; l=40n: slow fall, the sink switch lets go late
 Npdi dns dnm vdd vdd pmos_lvt l=20n nfin=4 ; 4 fins: fast rise turns the sink switch on
