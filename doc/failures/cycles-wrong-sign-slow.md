@@ -15,15 +15,16 @@ The static_phase figure read 2.5, 5.0 and 0.5 ps at tt, slow and fast.
 We measured the zero-charge offset on its own with the offset deck (benches/offset.sp). It drives one
 loop's PFD exactly as the IP does: the reference comes through the pad, the reference buffer and the
 other loop's load, and div comes from the real tspc and counter clocked at 4.0 GHz, loaded by the
-divided-clock mux. The PFD drives the pulse detector and the pump at code 11, and Vctrl is held
-through 10 ohm on the filter. Each reference period is 2 ps shorter than the divided one, so one run
-sweeps the phase error from -4 to +4 ps. The charge is read over 1 ns around each reference edge, as
-the cycles bench reads it. The offset is the phase error (div behind ref is positive) at which that
-charge crosses zero. It splits into the PFD's part, from the difference of its ref-to-UP and
-div-to-DN delays and of its two reset edges, and the pump's part, which is the extra UP width the
-pump needs for zero charge.
+divided-clock mux. The PFD drives the pulse detector and the pump at code 11, and Vctrl is held through
+10 ohm on the filter. Each reference period is 2 ps shorter than the divided one, so one run sweeps the
+phase error from -4 to +4 ps. The charge is read over 1 ns around each reference edge, as the cycles
+bench reads it. The offset is the phase error (div behind ref is positive) at which that charge crosses
+zero. A run takes 5 to 6 CPU minutes. The offset splits into the PFD's part, from the difference of its
+ref-to-UP and div-to-DN delays and of its two reset edges, and the pump's part, which is the extra UP
+width the pump needs for zero charge.
 
-The first sweeps used the same deck with 2 or 3 ps between comparisons, N = 16, on the schematic at a 1 ps time step:
+The first sweeps used the same deck with 2 or 3 ps between comparisons, N = 16, on the schematic at
+a 1 ps time step:
 
 | Corner | Vctrl | Offset | PFD part | Pump part |
 |--------|-------|--------|----------|-----------|
@@ -61,8 +62,8 @@ pulses, then in the offset deck where noted.
 | Npda 4 fins | -1.6 ps | |
 
 Every change that brings the pump alone near zero at slow also makes it fall with Vctrl at tt and
-fast, by 1.1 to 2.5 ps from 0.30 to 0.45 V, against 0.4 to 0.8 ps for the original pump. We did not
-find the cause of that slope in the time we had.
+fast, by 1.1 to 2.5 ps from 0.30 to 0.45 V, against 0.4 to 0.8 ps for the original pump. The cause of
+that slope is not known yet.
 
 ## Fix
 
@@ -76,9 +77,10 @@ no longer lets go after the source switch. The results on the schematic at code 
 | fast | 0.35 V | -0.78 ps | +1.52 / +0.77 / +0.03 / -0.50 ps |
 
 The PFD's part does not depend on Vctrl, so the offset at another Vctrl is the deck's figure moved by
-the change of the pump alone. At slow that keeps it within 0.3 to 0.8 ps from 0.30 to 0.45 V. At tt and
+the change of the pump alone. At slow that keeps it within 0.2 to 0.8 ps from 0.30 to 0.45 V. At tt and
 fast it stays within 1 ps from 0.30 V to about 0.37 V only. It reaches -1.4 ps at 0.40 V and -1.75 ps at
-0.45 V at tt, and -1.5 and -2.1 ps at fast, so the fix is not finished for a lock point above 0.37 V. The reset pulse, the pump current and the filter are unchanged.
+0.45 V at tt, and -1.5 and -2.1 ps at fast, so the fix is not finished for a lock point above
+0.37 V. The reset pulse, the pump current and the filter are unchanged.
 
 ## Check on the cycles bench
 
@@ -87,4 +89,4 @@ judges: lock_count 0, lock_correction 0 with 18 judged cycles, lock_quiet 0 and 
 phase over the last five cycles fell from 5.6 to 3.0 ps, and the charge now runs down to zero with
 the error. The last two cycles of loop A read 1.49 ps with +0.047 fC and 0.56 ps with +0.011 fC, and
 loop B's last read 0.83 ps with +0.010 fC, so the charge crosses zero at +0.3 to +0.6 ps. The dead band
-of 2 ps now holds about 1.5 ps of margin at slow.
+of 2 ps now leaves about 1.4 ps of margin at slow.
