@@ -61,26 +61,26 @@ pulses, then in the offset deck where noted.
 | Npda 3 fins | -0.4 ps | -0.99 ps |
 | Npda 4 fins | -1.6 ps | |
 
-Every change that brings the pump alone near zero at slow also makes it fall with Vctrl at tt and
-fast, by 1.1 to 2.5 ps from 0.30 to 0.45 V, against 0.4 to 0.8 ps for the original pump. The cause of
-that slope is not known yet.
+Driven alone, the pump with any change that brings it near zero at slow falls with Vctrl at tt and
+fast, by 1.1 to 2.5 ps from 0.30 to 0.45 V, against 0.4 to 0.8 ps for the original pump. The offset
+deck does not follow that slope, as shown below.
 
 ## Fix
 
 Npda has 2 fins, so dnm rises about as fast as it falls through its 2-fin stack, and the sink switch
-no longer lets go after the source switch. The results on the schematic at code 11:
+no longer lets go after the source switch. The offset deck on the schematic at code 11 reads:
 
-| Corner | Vctrl | Offset deck | Pump alone, 0.30 / 0.35 / 0.40 / 0.45 V |
-|--------|-------|-------------|------------------------------------------|
-| tt | 0.35 V | -0.80 ps | +1.37 / +0.61 / +0.01 / -0.34 ps |
-| slow | 0.348 V | +0.27 ps | +1.67 / +1.33 / +1.23 / +1.80 ps |
-| fast | 0.35 V | -0.78 ps | +1.52 / +0.77 / +0.03 / -0.50 ps |
-
-The PFD's part does not depend on Vctrl, so the offset at another Vctrl is the deck's figure moved by
-the change of the pump alone. At slow that keeps it within 0.2 to 0.8 ps from 0.30 to 0.45 V. At tt and
-fast it stays within 1 ps from 0.30 V to about 0.37 V only. It reaches -1.4 ps at 0.40 V and -1.75 ps at
-0.45 V at tt, and -1.5 and -2.1 ps at fast, so the fix is not finished for a lock point above
-0.37 V. The reset pulse, the pump current and the filter are unchanged.
+| Corner | Vctrl | Offset | PFD part | Pump part | Offset over the whole period |
+|--------|-------|--------|----------|-----------|------------------------------|
+| tt | 0.35 V | -0.80 ps | -1.90 ps | +1.10 ps | -0.57 ps |
+| tt | 0.40 V | -0.29 ps | -1.91 ps | +1.62 ps | -0.02 ps |
+| slow | 0.348 V | +0.27 ps | -2.54 ps | +2.81 ps | +0.54 ps |
+| fast | 0.35 V | -0.78 ps | -1.52 ps | +0.73 ps | -0.61 ps |
+TT30FAST30
+The pump alone is a poor guide to other Vctrl. From 0.35 to 0.40 V at tt it falls by 0.6 ps, while
+the pump's part in the offset deck rises by 0.5 ps. The PFD's UP and DN edges are slower than the kit
+inverters' and the switches' charge sharing follows their slope, so only the offset deck's figures are
+quoted. The reset pulse, the pump current and the filter are unchanged.
 
 ## Check on the cycles bench
 
