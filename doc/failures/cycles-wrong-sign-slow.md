@@ -76,10 +76,11 @@ no longer lets go after the source switch. The offset deck on the schematic at c
 | tt | 0.40 V | -0.29 ps | -1.91 ps | +1.62 ps | -0.02 ps |
 | slow | 0.348 V | +0.27 ps | -2.54 ps | +2.81 ps | +0.54 ps |
 | fast | 0.35 V | -0.78 ps | -1.52 ps | +0.73 ps | -0.61 ps |
+
 The pump alone is a poor guide to other Vctrl. From 0.35 to 0.40 V at tt it falls by 0.6 ps, while
-the pump's part in the offset deck rises by 0.5 ps. The PFD's UP and DN edges are slower than the kit
-inverters' and the switches' charge sharing follows their slope, so only the offset deck's figures are
-quoted. The reset pulse, the pump current and the filter are unchanged.
+the pump's part in the offset deck rises by 0.5 ps. We take the reason to be the PFD's UP and DN
+edges, which are slower than the kit inverters', but have not checked it. Only the offset deck's
+figures are quoted here. The reset pulse, the pump current and the filter are unchanged.
 
 ## Check on the cycles bench
 
