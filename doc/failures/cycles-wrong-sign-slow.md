@@ -72,10 +72,15 @@ no longer lets go after the source switch. The offset deck on the schematic at c
 
 | Corner | Vctrl | Offset | PFD part | Pump part | Offset over the whole period |
 |--------|-------|--------|----------|-----------|------------------------------|
+| tt | 0.30 V | -1.20 ps | -1.90 ps | +0.69 ps | -1.00 ps |
 | tt | 0.35 V | -0.80 ps | -1.90 ps | +1.10 ps | -0.57 ps |
 | tt | 0.40 V | -0.29 ps | -1.91 ps | +1.62 ps | -0.02 ps |
 | slow | 0.348 V | +0.27 ps | -2.54 ps | +2.81 ps | +0.54 ps |
 | fast | 0.35 V | -0.78 ps | -1.52 ps | +0.73 ps | -0.61 ps |
+
+At tt the offset rises by about 1 ps from 0.30 to 0.40 V and misses the 1 ps aim by 0.2 ps at 0.30 V.
+The PFD's part stays at -1.9 ps over that range, so a faster div edge would centre it, at the cost of
+moving slow above +1 ps. That trade is not made yet.
 
 The pump alone is a poor guide to other Vctrl. From 0.35 to 0.40 V at tt it falls by 0.6 ps, while
 the pump's part in the offset deck rises by 0.5 ps. We take the reason to be the PFD's UP and DN
