@@ -79,8 +79,8 @@ no longer lets go after the source switch. The offset deck on the schematic at c
 | fast | 0.35 V | -0.78 ps | -1.52 ps | +0.73 ps | -0.61 ps |
 
 At tt the offset rises by about 1 ps from 0.30 to 0.40 V and misses the 1 ps aim by 0.2 ps at 0.30 V.
-The PFD's part stays at -1.9 ps over that range, so a faster div edge would centre it, at the cost of
-moving slow above +1 ps. That trade is not made yet.
+The PFD's part stays at -1.9 ps over that range. A faster div edge would shrink it and lift every
+figure, slow's +0.27 ps with them, so it has not been tried yet.
 
 The pump alone is a poor guide to other Vctrl. From 0.35 to 0.40 V at tt it falls by 0.6 ps, while
 the pump's part in the offset deck rises by 0.5 ps. We take the reason to be the PFD's UP and DN
