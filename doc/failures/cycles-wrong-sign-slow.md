@@ -79,10 +79,9 @@ no longer lets go after the source switch. The offset deck on the schematic at c
 | fast | 0.30 V | -1.09 ps | -1.51 ps | +0.42 ps | -0.94 ps |
 | fast | 0.35 V | -0.78 ps | -1.52 ps | +0.73 ps | -0.61 ps |
 
-At tt the offset rises by about 1 ps from 0.30 to 0.40 V. It misses the 1 ps aim by 0.2 ps at tt and
-0.1 ps at fast at 0.30 V.
-The PFD's part stays at -1.9 ps over that range. A faster div edge would shrink it and lift every
-figure, slow's +0.27 ps with them, so it has not been tried yet.
+At tt the offset rises by about 1 ps from 0.30 to 0.40 V. It misses the 1 ps aim by 0.2 ps at tt and 0.1
+ps at fast at 0.30 V. The PFD's part stays at -1.9 ps over that range. A faster div edge would shrink it
+and lift every figure, slow's +0.27 ps with them, so it has not been tried yet.
 
 The pump alone is a poor guide to other Vctrl. From 0.35 to 0.40 V at tt it falls by 0.6 ps, while
 the pump's part in the offset deck rises by 0.5 ps. We take the reason to be the PFD's UP and DN
