@@ -96,3 +96,6 @@ phase over the last five cycles fell from 5.6 to 3.0 ps, and the charge now runs
 the error. The last two cycles of loop A read 1.49 ps with +0.047 fC and 0.56 ps with +0.011 fC, and
 loop B's last read 0.83 ps with +0.010 fC, so the charge crosses zero at +0.3 to +0.6 ps. The dead band
 of 2 ps now leaves about 1.4 ps of margin at slow.
+
+At tt (band 13, 0.333 V) the same bench met every row too: lock_count, lock_correction (14 judged) and
+lock_quiet 0, 8.72 mW, and a static phase of 0.22 ps over the last five cycles.
