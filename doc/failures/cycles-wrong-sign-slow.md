@@ -72,10 +72,16 @@ no longer lets go after the source switch. The offset deck on the schematic at c
 
 | Corner | Vctrl | Offset | PFD part | Pump part | Offset over the whole period |
 |--------|-------|--------|----------|-----------|------------------------------|
+| tt | 0.30 V | -1.20 ps | -1.90 ps | +0.69 ps | -1.00 ps |
 | tt | 0.35 V | -0.80 ps | -1.90 ps | +1.10 ps | -0.57 ps |
 | tt | 0.40 V | -0.29 ps | -1.91 ps | +1.62 ps | -0.02 ps |
 | slow | 0.348 V | +0.27 ps | -2.54 ps | +2.81 ps | +0.54 ps |
+| fast | 0.30 V | -1.09 ps | -1.51 ps | +0.42 ps | -0.94 ps |
 | fast | 0.35 V | -0.78 ps | -1.52 ps | +0.73 ps | -0.61 ps |
+
+At tt the offset rises by about 1 ps from 0.30 to 0.40 V. It misses the 1 ps aim by 0.2 ps at tt and 0.1
+ps at fast at 0.30 V. The PFD's part stays at -1.9 ps over that range. A faster div edge would shrink it
+and lift every figure, slow's +0.27 ps with them, so it has not been tried yet.
 
 The pump alone is a poor guide to other Vctrl. From 0.35 to 0.40 V at tt it falls by 0.6 ps, while
 the pump's part in the offset deck rises by 0.5 ps. We take the reason to be the PFD's UP and DN
@@ -90,3 +96,6 @@ phase over the last five cycles fell from 5.6 to 3.0 ps, and the charge now runs
 the error. The last two cycles of loop A read 1.49 ps with +0.047 fC and 0.56 ps with +0.011 fC, and
 loop B's last read 0.83 ps with +0.010 fC, so the charge crosses zero at +0.3 to +0.6 ps. The dead band
 of 2 ps now leaves about 1.4 ps of margin at slow.
+
+At tt (band 13, 0.333 V) the same bench met every row too: lock_count, lock_correction (14 judged) and
+lock_quiet 0, 8.72 mW, and a static phase of 0.22 ps over the last five cycles.
