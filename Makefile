@@ -40,7 +40,7 @@ plots: build
 # block benches at one corner, outside the sign-off run; the datasheet records their figures
 blocks: build
 	rm -f build/blocks.log
-	for bench in lock_behavioural pump pfd divider outbuf; do \
+	for bench in lock_behavioural pump pfd offset divider outbuf; do \
 	  signoff sim benches/blocks.toml $$bench --corner $(CORNER) >> build/blocks.log 2>&1 || exit 1; \
 	done
 	cat build/blocks.log

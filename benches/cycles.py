@@ -19,7 +19,8 @@ C2 = 0.3e-12
 # comparison is read from the filter between points half a nanosecond either side of it.
 WINDOW = 0.5e-9
 
-# Below this error the PFD offset (about 1.4 ps) sets the sign, so the cycle is not judged.
+# Below this error the loop's zero-charge offset (within 1.2 ps at 0.30 V and up, offset deck)
+# sets the sign, so the cycle is not judged.
 DEAD_BAND = 2e-12
 
 # Each loop must show this many cycles above the dead band, or the run proves no correction.
