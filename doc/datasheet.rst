@@ -115,42 +115,46 @@ Figures come from each block's own bench at the corners named (schematic).
    * - pfd
      - 46
      - Two static flops with an arming node, reset through a NAND and two inverters.
-     - reset pulse 43.8 / 58.6 / 34.6 ps with the pump and pulse detector as loads (model
+     - reset pulse 43.9 / 58.7 / 34.7 ps with the pump and pulse detector as loads (model
        bench characterisation, tt / slow / fast)
    * - pump
      - 80
      - A vdd/6 reference across a resistor of the filter's kind sets the unit current, so Icp·R
        holds over the spread. The reference device's drain is held at Vctrl by a second amplifier,
        so every unit copies it over the whole control range. Make-before-break switches and a sink
-       matched by an amplifier on the dump node.
+       matched by an amplifier on the dump node. The DN drive's first stage pulls up as hard as it
+       pulls down, so the sink switch lets go with the source switch.
      - code 11: 28.6 / 22.1 to 22.6 / 38.1 µA; worst change from Vctrl 0.25 to 0.5 V
-       1.0 / 4.8 / 0.6 %; UP/DN mismatch 0.14 / 2.0 / 0.06 % (pump, tt / slow / fast)
+       1.0 / 4.8 / 0.6 %; UP/DN mismatch 0.14 / 2.0 / 0.06 % (pump, tt / slow / fast). Zero-charge
+       phase offset of PFD and pump in the loop -0.8 / +0.3 / -0.8 ps at 0.35 V, down to -1.2 ps
+       at 0.30 V (offset deck, tt / slow / fast)
    * - filter
      - 0
      - R = 10 kΩ, C1 = 12 pF, C2 = 0.3 pF, all ideal and scaled.
      - zero 1.33 MHz, pole 54 MHz at nominal values
    * - vcobias
      - 12
-     - A 0.45 kΩ pedestal and a degenerated device on Vctrl set vbp through a copy of the load
+     - A 0.41 kΩ pedestal and a degenerated device on Vctrl set vbp through a copy of the load
        pair. A replica half-cell and an OTA set vbn. The reference and the replica are four ring
        stages wide and the OTA has a 48-fin pair, so their noise on vbn and vbp stays below the
        ring cells' own.
-     - tail 105 / 84 / 144 µA at 4 GHz (vco, tt / slow / fast)
+     - one cell's tail 234 / 195 / 314 µA where 4 GHz locks (development deck with the ring
+       and delay line held, tt / slow / fast)
    * - delaycell
      - 17
      - Slvt pair, symmetric loads, a fixed slvt gate capacitor and a 4-bit bank of 420 nm gates
        driven from the band lines on each output. The gate oxide tracks device speed, so the band
-       set spans nearly the same range at every corner. The stage runs at twice the plan's tail
-       current and node capacitance, which the jitter row needs.
-     - Vswing·Cnode 4.2 / 2.9 / 5.4 fC at 4 GHz (vco, tt / slow / fast)
+       set spans nearly the same range at every corner. The stage runs at twice the plan's node
+       capacitance and 2.2 times its tail current, which the jitter row and the top band at slow
+       need.
+     - Vswing·Cnode 4.3 / 3.1 / 6.0 fC at 4 GHz (vco, tt / slow / fast)
    * - strike
      - 82
      - For each delaycell, a ratioed gate that trips when both outputs are low, and a window on
        the pair's common mode, about 25 mV above and 20 mV below the ring's own mean, taken
        through 100 kΩ resistors with 1.5 fF across each. All are ORed into ``trip``.
-     - 5 fC at 16 timings in each sign: all flagged at tt and slow, within 94 and 64 ps; at fast
-       4 pull-downs and 1 pull-up missed. 0.3 fC and clean runs quiet (detector, one nominal
-       sample, tt / slow / fast)
+     - 5 fC at 16 timings in each sign, all flagged within 58 / 66 / 107 ps; 0.3 fC and clean
+       runs quiet (detector, ring at 4.0 GHz in band 13, one nominal sample, tt / slow / fast)
    * - d2s
      - 22
      - Two mirror-load amplifiers with swapped inputs, restoring inverters and a weak
@@ -178,7 +182,7 @@ Figures come from each block's own bench at the corners named (schematic).
      - 156
      - Four copies of the PFD reset path on each side and a sticky latch, so the threshold tracks
        the locked pulse.
-     - threshold 126.6 / 170.2 / 97.7 ps, 2.56 / 2.45 / 2.50 times the widest armed pulse (lock,
+     - threshold 128.6 / 171.9 / 101.2 ps, 2.29 / 2.54 / 2.46 times the widest armed pulse (lock,
        tt / slow / fast)
    * - selector
      - 424
@@ -223,63 +227,63 @@ reason.
      - bench
    * - lowest frequency of the band set
      - ≤ 2.5 GHz
-     - 1.88 GHz
-     - 2.03 GHz
-     - 1.73 GHz
+     - 2.06 GHz
+     - 2.22 GHz
+     - 1.89 GHz
      - vco
    * - highest frequency of the band set
      - ≥ 4.0 GHz
-     - 4.77 GHz
-     - 4.45 GHz
-     - 4.89 GHz
+     - 5.21 GHz
+     - 4.87 GHz
+     - 5.35 GHz
      - vco
    * - least overlap of adjacent bands in 2.5 to 4.0 GHz
      - ≥ 10 %
-     - 63.6 %
-     - 58.7 %
-     - 62.8 %
+     - 68.9 %
+     - 62.3 %
+     - 66.3 %
      - vco
    * - bandwidth over N = 10 to 16, least and greatest
      - 5 to 15 MHz
-     - 8.21, 8.93 MHz
-     - 6.09, 6.67 MHz (rerun)
-     - 9.76, 10.59 MHz
+     - 8.01, 9.05 MHz
+     - 6.52, 6.80 MHz
+     - 10.09, 10.72 MHz
      - model (model)
    * - least phase margin
      - ≥ 55°
-     - 65.8°
-     - 67.3° (rerun)
-     - 64.2°
+     - 65.7°
+     - 67.2°
+     - 64.1°
      - model (model)
    * - 2.5 to 4.0 GHz change, band search included
      - ≤ 2 µs
-     - 1.02 µs
-     - 0.82 µs (rerun)
-     - 0.89 µs
+     - 0.93 µs
+     - 1.12 µs
+     - 0.87 µs
      - model (model)
    * - integrated jitter at 4.0 GHz, 1 to 125 MHz
      - ≤ 5 ps
      -
-     - 4.89 ps (rerun)
+     - 4.47 ps
      -
      - model (estimate)
    * - lock from 0.2 ns: worst error of the last 10 cycles
      - ≤ 50 ps
-     - 9.14 ps
-     - 14.02 ps (rerun)
-     - 6.18 ps
+     - 13.72 ps
+     - 10.99 ps
+     - 7.89 ps
      - lock
    * - lock: drift between the last two groups of 5 cycles
      - ≤ 5 ps
-     - 2.16 ps
-     - 2.46 ps (rerun)
-     - 2.26 ps
+     - 2.33 ps
+     - 1.79 ps
+     - 2.15 ps
      - lock
    * - model against transistors through the lock run
      - ≤ 20 %
-     - 5.2 %
-     - 5.9 % (rerun)
-     - 4.8 %
+     - 3.5 %
+     - 5.7 %
+     - 3.1 %
      - lock
    * - 5 fC ring strike: periods to the healthy loop
      - ≤ 3
@@ -291,19 +295,19 @@ reason.
      - 40 to 100 %
      - 48.8 to 51.2 %
      - 46.8 to 53.1 %
-     - 47.1 to 50.4 %
+     - 47.0 to 50.2 %
      - switchover
    * - flipped PFD flop: periods to the healthy loop, worst of four phases
      - ≤ 3
-     - **3.08**
-     - **3.56**
-     - 2.68
+     - **3.06**
+     - **3.53**
+     - 2.66
      - switchover
    * - flipped PFD flop: half-periods after it
      - 40 to 100 %
-     - 48.0 to 87.8 %
-     - 46.4 to 89.0 %
-     - 49.1 to 87.3 %
+     - 48.1 to 87.8 %
+     - 46.3 to 89.0 %
+     - 49.2 to 87.3 %
      - switchover
    * - divided cycles that are not N ring cycles
      - 0
@@ -313,9 +317,9 @@ reason.
      - cycles
    * - cycles whose pump charge has the wrong sign
      - 0
-     - 0 of 22
-     - **1** of 22
-     - 0
+     - 0 of 14
+     - 0 of 18
+     - 0 of 15
      - cycles
    * - switchovers in the strike-free run
      - 0
@@ -325,9 +329,9 @@ reason.
      - cycles
    * - power of the whole IP at 4.0 GHz
      - ≤ 40 mW
-     - 8.30 mW
-     - 5.97 mW
-     - 11.77 mW
+     - 8.72 mW
+     - 6.63 mW
+     - 12.49 mW
      - cycles
    * - half-periods through a handover, over a whole period of offsets, A to B to A from both polarities
      - 40 to 100 %
@@ -337,21 +341,21 @@ reason.
      - mux
    * - static phase error (stretch)
      - ≤ 10 ps
-     - 2.5 ps
-     - 5.0 ps
-     - 0.5 ps
+     - 0.2 ps
+     - 3.0 ps
+     - 1.5 ps
      - cycles
    * - reference spur (stretch)
      - ≤ -35 dBc
-     - -67.2 dBc
-     - -66.1 dBc
-     - -70.4 dBc
+     - -66.7 dBc
+     - -64.5 dBc
+     - -72.5 dBc
      - cycles
    * - ring and filter strike of 0.3 fC, model against transistors (stretch)
      - ≤ 20 %
-     - **26.9**, 7.7 %
-     - 18.2, 3.0 % (rerun)
-     - **60.7**, 10.1 %
+     - **29.6**, 5.2 %
+     - 17.9, 3.4 %
+     - **66.8**, 9.5 %
      - lock
    * - logic bench failures, unknown outputs after reset
      - 0, 0
@@ -361,24 +365,22 @@ reason.
      - logic (RTL)
 
 The reference-loss rows, the detectors under mismatch and the logic's flow are not built yet. Power
-is a row at tt only; the slow and fast figures are printed for reference. Figures marked rerun come
-from the model and lock benches run again at slow on the final code, after the benches' copy of the
-band search was made to follow the logic's rule (band 15 at 0.305 V for 4.0 GHz); in the sign-off
-run the lock bench at slow had stopped there and the model bench had taken band 14.
+is a row at tt only; the slow and fast figures are printed for reference. Every figure comes from
+one sign-off run of the final cells on a clean clone.
 
-A flipped PFD flop at slow reaches the selector 391 ps after the flip, 170 ps of it the pulse
-detector's threshold, and the handover then waits up to half a period for its sample and up to half
-a period more for a rising output edge. Over four flip times the worst case is 3.56 periods at slow
-and 3.08 at tt (``doc/failures/selector-flip-latency.md``). In the slow cycles run one of 22 judged
-cycles carried charge against its phase error while the loop sat at a 5.0 ps static phase error; it
-has not been analysed yet.
+A flipped PFD flop at slow raises the pulse detector's flag about 210 ps after the flip, 170 ps of it
+the detector's threshold. The selector samples the request 300 to 360 ps after the flag, and the
+healthy loop's first edge then passes the 230 ps path from clock to output. Over four flip times the
+worst case is 3.53 periods at slow and 3.06 at tt (``doc/failures/selector-flip-latency.md``). The
+loop's static phase at slow is still settling over the cycles run's last five cycles; its zero-charge
+offset is +0.3 ps there (offset deck), so no cycle outside the 2 ps dead band pumps the wrong way.
 
 Lock on transistors
 -------------------
 
 The lock bench runs one whole loop (``cells/loop.sp``, every block) from its corner's codes, chosen
-by the logic's band search on the characterisation (band 14 at tt and fast, band 15 at slow, pump
-code 11, N = 16), with Vctrl preset to the fitted value and a 0.2 ns phase error. It arms the
+by the logic's band search on the characterisation (band 13 at every corner, pump code 11,
+N = 16), with Vctrl preset to the fitted value and a 0.2 ns phase error. It arms the
 detectors when the logic's lock count of 32 clean cycles would fill and judges the last ten cycles,
 all armed. No flag rose while armed at any corner.
 
@@ -387,29 +389,32 @@ all armed. No flag rose while armed at any corner.
 
    * - lock bench
      - tt
-     - slow (rerun)
+     - slow
      - fast
    * - pulse threshold, widest armed pulse
-     - 128.6 ps, 52.1 ps
-     - 171.9 ps, 71.1 ps
-     - 101.2 ps, 39.7 ps
+     - 128.6 ps, 56.2 ps
+     - 171.9 ps, 67.8 ps
+     - 101.2 ps, 41.1 ps
    * - cycle where the lock count fills
      - 35
      - 36
      - 35
    * - frequency error over the first divided periods (the model's start)
-     - 0.017 %
-     - 0.014 %
-     - 0.073 %
+     - 0.046 %
+     - -0.025 %
+     - 0.082 %
 
 The whole-IP benches pick their band and Vctrl on the loop's own ring and settle on the same bands
-(14, 15 and 14 at tt, slow and fast).
+(13 at every corner).
 
 The plots ``doc/plots/lock_tt.png``, ``lock_slow.png`` and ``lock_fast.png`` show the transistor
 phase error with the model's and the 50 ps limit. The model's ring strike takes the pair's
 differential swing, 2·Vswing·Cnode (``doc/failures/lock-ring-strike-normalisation.md``). It still
-reads 16 to 29 % low at tt, and at fast the loop takes out more of the error by the next edge than the
-model does, which is not explained yet.
+misses the transistors by 29.6 % at tt and 66.8 % at fast (17.9 % at slow), where the loop takes out
+more of the error by the next edge than the model does, which is not explained yet. Both strikes are
+piecewise-linear currents with a vertex every picosecond, so each carries exactly its charge at any
+time step (``isetwin/stimulus.py``); the earlier exponential source delivered 0.5 to 4 % more than
+its charge at a 2 ps step, depending on where the time grid fell.
 
 Loop parameters
 ---------------
@@ -426,17 +431,17 @@ N (``rtl/pump_table.svh``).
      - slow
      - fast
    * - unity-gain bandwidth over N = 10 to 16 (model)
-     - 8.21 to 8.93 MHz
-     - 6.09 to 6.67 MHz
-     - 9.76 to 10.59 MHz
+     - 8.01 to 9.05 MHz
+     - 6.52 to 6.80 MHz
+     - 10.09 to 10.72 MHz
    * - least phase margin, sampling delay included (model)
-     - 65.8°
-     - 67.3°
-     - 64.2°
+     - 65.7°
+     - 67.2°
+     - 64.1°
    * - 2.5 to 4.0 GHz change to 0.1 %, band search included (model with the RTL in Verilator)
-     - 1.02 µs
-     - 0.82 µs
-     - 0.89 µs
+     - 0.93 µs
+     - 1.12 µs
+     - 0.87 µs
    * - pump unit current
      - 2.41 µA
      - 2.05 µA
@@ -446,39 +451,38 @@ N (``rtl/pump_table.svh``).
      - 0.299 V, 0.20
      - 0.331 V, 0.32
    * - band span S and step D near 4 GHz
-     - 20.3 %, 7.4 %
-     - 14.8 %, 6.1 %
-     - 23.4 %, 8.6 %
+     - 20.5 %, 6.8 %
+     - 15.0 %, 5.7 %
+     - 23.6 %, 7.9 %
    * - 4 GHz lock point, and its room to the band's nearer end
-     - band 14 at 0.362 V, 4.4 %
-     - band 15 at 0.305 V, 2.7 %
-     - band 14 at 0.364 V, 6.4 %
+     - band 13 at 0.333 V, 4.5 %
+     - band 13 at 0.347 V, 2.7 %
+     - band 13 at 0.349 V, 6.4 %
    * - PFD reset pulse, divider delay
-     - 44.4 ps, 36.9 ps
-     - 58.5 ps, 47.8 ps
-     - 34.6 ps, 29.3 ps
+     - 43.9 ps, 36.9 ps
+     - 58.7 ps, 47.8 ps
+     - 34.7 ps, 29.3 ps
    * - first divided edge after a restart, against the reference edge
      - -80 to +87 ps
      - -69 to +98 ps
      - -171 to -4 ps
    * - ring node swing and capacitance, Vswing·Cnode
-     - 0.324 V, 23.8 fF, 7.7 fC
-     - 0.275 V, 20.2 fF, 5.6 fC
-     - 0.349 V, 30.6 fF, 10.7 fC
+     - 0.323 V, 25.7 fF, 8.3 fC
+     - 0.274 V, 21.5 fF, 5.9 fC
+     - 0.348 V, 33.2 fF, 11.6 fC
 
 The vco bench adds the figures of the ring with its real loads. KVCO at the 4 GHz lock point is
-2.99 / 2.17 / 3.41 GHz/V and at most 3.20 / 2.29 / 3.69 GHz/V in the bands that N uses (tt / slow /
+3.09 / 2.28 / 3.49 GHz/V and at most 3.09 / 2.40 / 3.75 GHz/V in the bands that N uses (tt / slow /
 fast). That is above the plan's budget of 3 GHz/V at tt and fast, which the bandwidth rows absorb
-because the pump table was set from the measured KVCO. A band's 4 GHz lock point moves by +17.5 /
-+14.3 / +18.2 % of 4 GHz from -40 to 125 °C, far more than S - D, so no band rides the drift alone.
+because the pump table was set from the measured KVCO. A band's 4 GHz lock point moves by +18.7 /
++16.4 / +19.1 % of 4 GHz from -40 to 125 °C, far more than S - D, so no band rides the drift alone.
 The loops must take turns through a window comparator on Vctrl, which is not built yet.
 
-At slow, band 15 gives 3.987 GHz at the search point, 0.33 % short of 4.0 GHz, since the strike
-sensor's coupling capacitors load every ring node. The logic then ends its search on band 15 and
-locks there near 0.305 V, in the top band with no band above it
-(``doc/failures/model-slow-top-band.md``). The slow figures of this section come from a model bench
-run at slow after the benches' copy of the search rule was made to follow the logic's; the sign-off
-run of the rest took band 14 at slow.
+The ring cell runs 9 % more current than the first doubled cell at the same swing and node
+capacitance, to give back the speed that the strike sensor's coupling capacitors take. Band 15 now
+gives 4.35 GHz at the search point at slow, and 4.0 GHz locks in band 13 at every corner
+(``doc/failures/ring-slow-speed.md``). With every wire load doubled the slow ring runs 0.7 % slower
+and 4.0 GHz still locks in band 13 (model bench at slow, ``-D wire_scale=2``).
 
 Jitter estimate
 ---------------
@@ -486,10 +490,10 @@ Jitter estimate
 ngspice has no periodic noise analysis, so the jitter is an estimate. The ring's impulse sensitivity
 comes from 24 small charge kicks in one transient at 4.0 GHz, the device noise from ``.noise`` at
 eight bias points of the cycle, and both are shaped by the closed loop and integrated from 1 to
-125 MHz (model bench, slow, band 15 at 0.305 V). At each bias point the ring's noise is read as one output, the sum of
+125 MHz (model bench, slow, band 13 at 0.347 V). At each bias point the ring's noise is read as one output, the sum of
 every node's noise current weighted by that node's sensitivity, so a device that drives both nodes of
 a stage keeps its correlation (the tail's shares cancel, the input pair's add). The estimate is
-4.89 ps rms against the 5 ps limit (``doc/plots/jitter_slow.png``).
+4.47 ps rms against the 5 ps limit (``doc/plots/jitter_slow.png``).
 
 .. list-table::
    :header-rows: 1
@@ -497,29 +501,33 @@ a stage keeps its correlation (the tail's shares cancel, the input pair's add). 
    * - source (model bench, slow, estimate)
      - rms jitter
    * - ring cells
-     - 4.17 ps
+     - 3.71 ps
    * - ring bias (vcobias)
-     - 2.22 ps
+     - 2.11 ps
    * - pump
-     - 0.85 ps
+     - 0.96 ps
    * - filter resistor
-     - 0.78 ps
+     - 0.81 ps
    * - ring loads
-     - 0.51 ps
+     - 0.43 ps
    * - all, summed in power
-     - 4.89 ps
+     - 4.47 ps
 
-The free-running ring gives -76.3 dBc/Hz at 1 MHz, against -68.7 dBc/Hz with the first bias and
-ring. Counted node by node, as before, the ring cells give 4.06 ps. The reference path (refbuf, PFD
+The free-running ring gives -76.8 dBc/Hz at 1 MHz, against -68.7 dBc/Hz with the first bias and
+ring. Counted node by node, as before, the ring cells give 3.61 ps. The pump's share grew from
+0.85 ps with the lock point's KVCO (2.53 GHz/V at slow, up from 2.32), while the ring cells' fell
+from 4.17 ps with their 9 % more current. The reference path (refbuf, PFD
 and dividers) is not in the estimate. The first design gave 11.1 ps, set by the replica OTA's noise
 on vbn; the attempts are in ``doc/failures/model-jitter-bias-noise.md``.
 
 CPU time
 --------
 
-One ngspice thread a run, from the sign-off run on 8 cores with every bench running at once, so the
-times are upper bounds. The lock and whole-IP benches include their own characterisation. The lock
-bench at slow is taken from its rerun.
+CPU minutes of one bench at one corner, summed over its ngspice runs (one thread each), from the
+sign-off run on a clean clone with 8 cores. The model, lock and switchover benches run up to three
+independent ngspice runs at once, so 8 bench jobs can hold up to 24 runs on 8 cores, and every time
+here carries that contention (about 15 to 30 % over a quiet machine). Wall time is given where it
+differs.
 
 .. list-table::
    :header-rows: 1
@@ -530,41 +538,49 @@ bench at slow is taken from its rerun.
      - slow
      - fast
      - target
+   * - vco
+     - 16 bands at two Vctrl levels, duty, drift from -40 to 125 °C
+     - 4.0 min
+     - 3.9 min
+     - 4.0 min
+     -
    * - model
-     - characterisation, then the model and the retune through the RTL
-     - 8.6 min
-     - 11.2 min (jitter included)
-     - 9.9 min
+     - characterisation (three ring decks side by side), then the model and the retune through
+       the RTL
+     - 10.5 min
+     - 13.9 min (jitter included)
+     - 13.4 min
      - 8 min
    * - lock
-     - characterisation, about 195 ns of one whole loop at 3 ps, two strike runs at 2 ps
-     - 42.5 min
-     - 39.7 min (rerun)
-     - 43.4 min
+     - the ring points of its own band search, the pump codes, about 195 ns of one whole loop at
+       3 ps, then clean, ring-strike and filter-strike runs at 2 ps
+     - 34.8 min
+     - 31.9 min
+     - 33.7 min
      - 30 min
    * - cycles
      - own codes, 45.6 ns of the whole IP at 2 ps
-     - 23.3 min
-     - 22.6 min
-     - 24.2 min
+     - 25.6 min
+     - 25.0 min
+     - 26.7 min
      - 15 min
    * - switchover
-     - own codes, four flip runs and five strike runs of the whole IP at 2 ps
-     - 20.9 min
-     - 19.8 min
-     - 22.9 min
+     - own codes, four flip runs and five strike runs of the whole IP at 2 ps, three at a time
+     - 27.5 min
+     - 27.1 min
+     - 28.4 min
      - 8 min
    * - mux
      - one transient, 82 handovers and the freeze cases
-     - 11.6 min
-     - 11.5 min
-     - 12.4 min
+     - 12.3 min
+     - 12.1 min
+     - 11.8 min
      - 20 min
    * - detector
-     - one ring, clean runs, a T/4 step, 5 fC at 16 timings in both polarities, 0.3 fC at 4
-     - 17.9 min
-     - 17.6 min
-     - 15.4 min
+     - the lone clock detectors, then one shared transient of one ring with 40 strikes
+     - 5.1 min
+     - 4.5 min
+     - 4.3 min
      - 15 min
    * - logic
      - Verilator build, 138 cases, Icarus reset test
@@ -573,14 +589,16 @@ bench at slow is taken from its rerun.
      -
      - 10 min
 
-The lock run is at a 3 ps maximum step with its preset raised by the coarse step's own frequency
-offset (0.7 to 0.8 mV), which matches a 1 ps run within 0.34 to 0.87 ps over its first 25 ns at every
-corner. Its strike runs and the whole-IP decks stay at 2 ps, because at 3 ps the output path through
-clkmux and outbuf is 1 to 2 ps off a 1 ps run even with the drift taken out
-(``doc/failures/sim-step-check.md``). The lock, cycles and switchover benches miss their targets. The
-switchover bench now runs nine whole-IP transients a corner, and each whole-IP bench finds its own
-codes first. The detector bench runs each strike from its own operating point, which will not scale
-to 20 seeds. The whole sign-off run took 55.6 minutes on 8 cores (376 CPU minutes).
+The vco figures are from single-bench runs (``signoff sim``) on a shared machine. The lock run is
+at a 3 ps maximum step with its preset raised by the coarse step's own frequency offset (0.7 to
+0.8 mV), which matches a 1 ps run within 0.34 to 0.87 ps over its first 25 ns at every corner. Its
+strike runs and the whole-IP decks stay at 2 ps, because at 3 ps the output path through clkmux and
+outbuf is 1 to 2 ps off a 1 ps run even with the drift taken out (``doc/failures/sim-step-check.md``).
+The lock, cycles and switchover benches miss their CPU targets; the lock bench now takes 27 minutes
+of wall instead of 41 by running its independent runs side by side, and the switchover bench 10
+minutes of wall at slow (``doc/failures/sim-bench-cost.md``). The detector bench runs every strike
+in one transient after a 4 ns start (``doc/failures/detector-shared-runs.md``). The whole
+``.ci/run`` took 55.3 minutes of wall on 8 cores (364 CPU minutes), 54.7 of them in the sign-off run.
 
 Simulation notes
 ----------------

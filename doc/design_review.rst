@@ -253,7 +253,7 @@ Review of the revised plan
      - high
      - The handover is sampled after both edges of the healthy clock.
      - switchover bench: a 5 fC strike hands over in 2.46 / 2.65 / 2.33 periods (tt / slow /
-       fast). Open: over four flip times a flipped PFD flop takes up to 3.08 / 3.56 / 2.68 periods
+       fast). Open: over four flip times a flipped PFD flop takes up to 3.06 / 3.53 / 2.66 periods
        (S5)
    * - P3
      - The reference's return could not complete under one shared hold.
@@ -270,9 +270,12 @@ Review of the revised plan
    * - P5
      - The CPU budget did not close.
      - medium
-     - Whole-IP benches at 3 ps where the comparison with 1 ps allows, fast at 2 ps; the mux bench
-       sweeps the phase within one transient.
-     - CPU time of each bench in the datasheet
+     - The lock run at 3 ps, the whole-IP decks at 2 ps (the output path is 1 to 2 ps off at 3 ps);
+       the mux bench sweeps the phase within one transient; the detector bench strikes 40 times in
+       one transient; the model, lock and switchover benches run their independent runs side by
+       side, and the lock bench measures only the ring points its own band search visits.
+     - CPU time of each bench in the datasheet; ``.ci/run`` on a clean clone took 55.3 minutes on
+       8 cores (364 CPU minutes), against 62 before
 
 Review of the calibrated loop
 -----------------------------
@@ -301,7 +304,7 @@ marked as model, and name their bench and corner.
        5.5 fC at slow instead of the plan's 4 fC. The ring's noise is taken as the
        sensitivity-weighted sum over every node, which keeps the correlation of a device that
        drives both nodes of a stage (``doc/failures/model-jitter-node-correlation.md``).
-     - model bench: 4.89 ps at slow (model estimate, rerun on the final code); vco bench range
+     - model bench: 4.47 ps at slow (model estimate, band 13); vco bench range
        rows at every corner
    * - S2
      - A 5 fC strike that pushes a ring node up set no flag at any corner.
@@ -316,8 +319,8 @@ marked as model, and name their bench and corner.
      - high
      - A window of about 20 to 25 mV each side of the ring's mean, with 1.5 fF across each
        sensing resistor.
-     - switchover bench strike_switch at every corner. Open: the detector bench misses 4
-       pull-down and 1 pull-up of 16 timings at fast (detector_catch in ``signoff/pending``)
+     - switchover bench strike_switch at every corner; detector bench, every 5 fC strike flagged at
+       every corner (S10)
    * - S4
      - The struck loop's early edge reached the tile as a short half-period (38.0 / 35.1 /
        42.6 % at tt / slow / fast) before the handover.
@@ -329,7 +332,7 @@ marked as model, and name their bench and corner.
        every fourth round trip (half-periods 42.0 % or more)
    * - S5
      - The flip row was judged at one flip time. Moved over the output period, the flipped flop
-       hands over in up to 3.08 periods at tt and 3.56 at slow.
+       hands over in up to 3.06 periods at tt and 3.53 at slow.
      - high
      - The switchover bench flips at four phases of the output period and keeps the worst.
        Not mended yet (``doc/failures/selector-flip-latency.md``).
@@ -348,11 +351,44 @@ marked as model, and name their bench and corner.
        2 ps, because at 3 ps the output path is 1 to 2 ps off (``doc/failures/sim-step-check.md``).
      - lock bench (prints vctrl_trim_mv); step comparison in the note
    * - S8
-     - The sensor's coupling capacitors slowed the ring, so at slow band 15 gives 3.987 GHz at
+     - The sensor's coupling capacitors slowed the ring, so at slow band 15 gave 3.987 GHz at
        the search point, and the benches' copy of the band search called that a failed
        calibration while the logic ends on band 15 and locks.
      - medium
-     - The benches' search follows the logic's rule. The ring's speed at slow is still to be
-       given back (``doc/failures/model-slow-top-band.md``).
-     - tests/test_characterise.py; lock and model benches at slow (band 15 at 0.305 V); open in
-       ``signoff/pending`` as case-top-band-slow
+     - The benches' search follows the logic's rule. The ring cell and its replica run 9 % more
+       current at the same swing and node capacitance, so band 15 gives 4.35 GHz at the search
+       point at slow and 4.0 GHz locks in band 13 at every corner
+       (``doc/failures/ring-slow-speed.md``).
+     - tests/test_characterise.py; vco bench range_high 5.21 / 4.87 / 5.35 GHz; model and lock
+       benches at every corner (band 13); model bench at slow with wire loads doubled (band 13,
+       4.47 ps)
+   * - S9
+     - lock_correction read 1 at slow. The loop's zero-charge phase offset was +3.0 ps at slow
+       (+1.4 and +1.0 ps at tt and fast), above the cycles bench's 2 ps dead band, because the
+       pump's sink switch let go several picoseconds after the source switch: the DN drive's
+       first stage had a minimum pull-up.
+     - medium
+     - That pull-up has 2 fins, so the sink switch lets go with the source switch. The offset is
+       +0.3 ps at slow and -0.3 to -1.2 ps at tt and fast from Vctrl 0.30 to 0.40 V
+       (``doc/failures/cycles-wrong-sign-slow.md``). The -1.9 ps left in the PFD from the div
+       net's heavier load is not matched yet.
+     - offset deck (``make blocks``); cycles bench lock_correction 0 of 14 / 18 / 15 judged
+       cycles at tt / slow / fast
+   * - S10
+     - The detector bench struck while the strike sensor's reference levels were still settling
+       from power-up (mlow 4 to 12 mV off), which lost or delayed pull-down flags at fast. Its
+       exponential strike source, rising in 0.1 ps, delivered 4.90 to 5.09 fC depending on where
+       the time grid fell.
+     - medium
+     - Every strike is placed in one shared transient after a 4 ns start, against the ring's
+       measured phase, with the flags cleared between strikes; the bench fails if a sensor level
+       is more than 0.5 mV off or the delivered charge more than 1 % off
+       (``doc/failures/detector-shared-runs.md``). The lock and switchover strikes are now
+       piecewise-linear currents that carry their charge exactly at any step.
+     - detector bench: all 5 fC strikes flagged within 58 / 66 / 107 ps; tests/test_detector.py,
+       tests/test_stimulus.py
+   * - S11
+     - The whole CI took 62 minutes against the 60 that P5 allows.
+     - medium
+     - See P5.
+     - ``.ci/run`` on a clean clone, 55.3 minutes

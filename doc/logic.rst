@@ -126,14 +126,14 @@ Cold start
 At reset both loops are preset at band 5 (SAFE_BAND) with N = 16, unarmed. release_a, release_b and
 thaw are held high while reset is asserted, so the selector's pump holds and freeze, which power up
 in no known state, start clear. The selector resets to loop A, which is preset but never restarted,
-so clk_ctrl runs at band 5's search-point frequency over 16 (149, 155 and 141 MHz at tt, slow and
+so clk_ctrl runs at band 5's search-point frequency over 16 (163, 170 and 155 MHz at tt, slow and
 fast, model, from the committed fits). It must stay above about
 80 MHz, because ref_div4 is a 62.5 MHz square wave, and sampled any slower it aliases into gaps
 longer than the reference watch allows. Once ref_div4 has toggled for 32
 clocks the sequencer tunes B at the target N. When B is locked it is armed, and the selector hands the
 output to it because it is the only armed loop. A is then the spare. It is
-released, searched, locked and armed. The cold-start cases settle 679, 555 and 630 reference periods
-(2.7, 2.2 and 2.5 us) after reset at tt, slow and fast, on bands 14, 15 and 14 (logic bench,
+released, searched, locked and armed. The cold-start cases settle 600, 687 and 580 reference periods
+(2.4, 2.7 and 2.3 us) after reset at tt, slow and fast, on band 13 at every corner (logic bench,
 committed fits).
 
 Band search

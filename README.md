@@ -36,41 +36,36 @@ corner. Every row that is not met stands in `signoff/pending` with its reason.
 
 | row (specification) | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| band set, lowest frequency | at most 2.5 GHz | 1.88 GHz | 2.03 GHz | 1.73 GHz | vco |
-| band set, highest frequency | at least 4.0 GHz | 4.77 GHz | 4.45 GHz | 4.89 GHz | vco |
-| adjacent band overlap | at least 10 % | 63.6 % | 58.7 % | 62.8 % | vco |
-| bandwidth over N, least and greatest | 5 to 15 MHz | 8.21, 8.93 MHz | 6.09, 6.67 MHz | 9.76, 10.59 MHz | model (model) |
-| phase margin | at least 55° | 65.8° | 67.3° | 64.2° | model (model) |
-| 2.5 to 4.0 GHz change, search included | at most 2 µs | 1.02 µs | 0.82 µs | 0.89 µs | model (model) |
-| jitter at 4.0 GHz, 1 to 125 MHz | at most 5 ps | | 4.89 ps | | model (estimate) |
-| lock from 0.2 ns, worst of the last 10 cycles | at most 50 ps | 9.1 ps | 14.0 ps | 6.2 ps | lock |
-| lock, drift between groups of 5 cycles | at most 5 ps | 2.2 ps | 2.5 ps | 2.3 ps | lock |
-| model against transistors through the lock | at most 20 % | 5.2 % | 5.9 % | 4.8 % | lock |
+| band set, lowest frequency | at most 2.5 GHz | 2.06 GHz | 2.22 GHz | 1.89 GHz | vco |
+| band set, highest frequency | at least 4.0 GHz | 5.21 GHz | 4.87 GHz | 5.35 GHz | vco |
+| adjacent band overlap | at least 10 % | 68.9 % | 62.3 % | 66.3 % | vco |
+| bandwidth over N, least and greatest | 5 to 15 MHz | 8.01, 9.05 MHz | 6.52, 6.80 MHz | 10.09, 10.72 MHz | model (model) |
+| phase margin | at least 55° | 65.7° | 67.2° | 64.1° | model (model) |
+| 2.5 to 4.0 GHz change, search included | at most 2 µs | 0.93 µs | 1.12 µs | 0.87 µs | model (model) |
+| jitter at 4.0 GHz, 1 to 125 MHz | at most 5 ps | | 4.47 ps | | model (estimate) |
+| lock from 0.2 ns, worst of the last 10 cycles | at most 50 ps | 13.7 ps | 11.0 ps | 7.9 ps | lock |
+| lock, drift between groups of 5 cycles | at most 5 ps | 2.3 ps | 1.8 ps | 2.2 ps | lock |
+| model against transistors through the lock | at most 20 % | 3.5 % | 5.7 % | 3.1 % | lock |
 | 5 fC ring strike, periods to the healthy loop | at most 3 | 2.46 | 2.65 | 2.33 | switchover |
-| 5 fC ring strike, half-periods after it | 40 to 100 % | 48.8 to 51.2 % | 46.8 to 53.1 % | 47.1 to 50.4 % | switchover |
-| flipped PFD flop, periods to the healthy loop, worst of four phases | at most 3 | **3.08** | **3.56** | 2.68 | switchover |
-| flipped PFD flop, half-periods after it | 40 to 100 % | 48.0 to 87.8 % | 46.4 to 89.0 % | 49.1 to 87.3 % | switchover |
-| count errors, wrong-sign cycles, switchovers | 0, 0, 0 | 0, 0, 0 | 0, **1**, 0 | 0, 0, 0 | cycles |
-| power at 4.0 GHz | at most 40 mW | 8.30 mW | | | cycles |
+| 5 fC ring strike, half-periods after it | 40 to 100 % | 48.8 to 51.2 % | 46.8 to 53.1 % | 47.0 to 50.2 % | switchover |
+| flipped PFD flop, periods to the healthy loop, worst of four phases | at most 3 | **3.06** | **3.53** | 2.66 | switchover |
+| flipped PFD flop, half-periods after it | 40 to 100 % | 48.1 to 87.8 % | 46.3 to 89.0 % | 49.2 to 87.3 % | switchover |
+| count errors, wrong-sign cycles, switchovers | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | cycles |
+| power at 4.0 GHz | at most 40 mW | 8.72 mW | | | cycles |
 | half-periods through a handover | 40 to 100 % | 45.2 to 98.1 % | 42.0 to 98.2 % | 46.4 to 97.2 % | mux |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic (RTL) |
-| static phase error (stretch) | at most 10 ps | 2.5 ps | 5.0 ps | 0.5 ps | cycles |
-| reference spur (stretch) | at most -35 dBc | -67.2 dBc | -66.1 dBc | -70.4 dBc | cycles |
+| static phase error (stretch) | at most 10 ps | 0.2 ps | 3.0 ps | 1.5 ps | cycles |
+| reference spur (stretch) | at most -35 dBc | -66.7 dBc | -64.5 dBc | -72.5 dBc | cycles |
 | reference loss, detectors under mismatch, logic flow | | not built | | | |
 
 Every figure is from the sign-off run of `signoff/isetwin.toml` at the nominal wire load; bold marks
 a figure that misses its limit. The flip row takes the worst of four flip times spread over one
-output period. At slow a flipped PFD flop reaches the selector 391 ps after the flip, and the wait
-for a sample and then for a rising output edge spreads the figure over a whole period, so it misses
-at tt and slow. In the slow cycles run one of 22 judged reference cycles carried pump charge
-against its phase error, with the loop sitting at a 5.0 ps static phase error; that row is open too. The
-strike rows are met by the switchover bench's five strikes, but the detector bench (one ring, 16
-timings in each sign) still misses 4 pull-down and 1 pull-up strikes at fast, so detector_catch stays
-open with that figure.
-The slow model and lock figures come from reruns of those benches at slow after the benches' copy of
-the band search was made to follow the logic's rule (band 15 at 0.305 V); the sign-off run had
-stopped there. The runs with wire loads doubled, the crossed corners and the mismatch seeds are not
-run yet.
+output period. At slow a flipped PFD flop raises the pulse detector's flag about 210 ps after the
+flip, the selector samples the request 300 to 360 ps later, and the healthy loop's edge then passes
+the 230 ps clock-to-output path, so the row misses at tt and slow (three attempts recorded). The
+detector bench (one ring at 4.0 GHz, 16 strike timings in each sign in one shared transient, one
+nominal sample) catches every 5 fC strike at every corner; its rows wait for the 20 mismatch seeds.
+The runs with wire loads doubled, the crossed corners and the mismatch seeds are not run yet.
 
 The datasheet (`doc/datasheet.rst`) has the block figures, the CPU time of every bench and the
 simulation notes; `doc/design_review.rst` lists every finding of the reviews with the run that
@@ -88,7 +83,7 @@ make test        # the tests (.ci/run calls this)
 ```
 
 `make test` takes about a minute. `make signoff` runs every bench at tt, slow and fast and takes
-about an hour on 8 cores; its report lands in `build/signoff/isetwin/report.json`. `signoff` judges
+about 55 minutes on 8 cores (364 CPU minutes); its report lands in `build/signoff/isetwin/report.json`. `signoff` judges
 every row of the specification from the benches' printed figures. Its last line is the verdict,
 and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is listed in
 `signoff/pending` with its reason.

@@ -45,6 +45,11 @@ The switchover bench now flips the flop at 2.6 ns and at 62.5, 125 and 187.5 ps 
 
 The bench's slow flip deck with the flip at 2.7 ns gave 3.65 periods. There the first edge through B was a falling one, 3.18 periods after the flip.
 
+On the ring with 9 % more current (4.0 GHz in band 13 at every corner) and with the flip injected as a
+piecewise-linear current that carries exactly 5 fC, the sign-off run gave 3.06 / 3.53 / 2.66 periods at
+tt / slow / fast, worst of the four phases (switchover bench, schematic). The faster ring moved the slow
+figure by 0.03 periods only, because the chain above is set by the pulse detector and the selector.
+
 ## Attempts
 
 | attempt | change | bench and corner | figure (schematic) |
