@@ -172,7 +172,7 @@ their bench and corner.
        sensitivity's peak and null in both polarities, and r1n pushed up at the null. The
        sensor and the mute of S2 to S4 below close the strike rows.
      - switchover bench: strike_switch 2.46 / 2.65 / 2.33 periods, strike_half_min 48.8 / 46.8 /
-       47.1 % (tt / slow / fast)
+       47.0 % (tt / slow / fast)
    * - F4
      - The pulse detector's threshold had 31 ps of margin and was never in circuit while a loop
        acquired.
@@ -184,7 +184,7 @@ their bench and corner.
      - The slow corner reached only 4.09 GHz, 3.84 GHz with doubled wire loads.
      - high
      - Most of each ring node's load is now gate capacitance, whose oxide tracks device speed.
-     - vco bench: 4.78 GHz at slow (4.71 GHz with wire_scale = 2), lowest band at most 2.09 GHz
+     - vco bench: 4.87 GHz at slow (4.83 GHz with wire_scale = 2), lowest band at most 2.22 GHz
        at every corner
    * - F6
      - The pump source lost 14 % at 0.47 V at slow.
@@ -196,7 +196,7 @@ their bench and corner.
      - A pump scaled with N overshot 15 MHz at fast, and the code step was 20 to 25 %.
      - medium
      - A 2.5 µA unit and a table by N (code 11 at every N, 8.3 % to the next code).
-     - model bench: 6.08 to 10.80 MHz and at least 64.1° over every corner and N (model)
+     - model bench: 6.52 to 10.72 MHz and at least 64.1° over every corner and N (model)
    * - F8
      - The whole-IP benches ran pump code 15.
      - high
@@ -207,7 +207,7 @@ their bench and corner.
      - high
      - Codes and Vctrl from the bench's own characterisation by the logic's rule, the whole
        ``loop.sp``, about 160 ns.
-     - lock bench: 6.9 / 12.8 / 5.9 ps worst error and 1.8 / 2.4 / 2.1 ps drift (tt / slow / fast)
+     - lock bench: 13.7 / 11.0 / 7.9 ps worst error and 2.3 / 1.8 / 2.2 ps drift (tt / slow / fast)
    * - F10
      - The whole-IP cycles deck did not start at fast.
      - medium
@@ -266,7 +266,7 @@ Review of the revised plan
      - The model started without the transistors' frequency error.
      - medium
      - The model starts from the phase and frequency error of the lock run's first divided periods.
-     - lock bench: the model follows within 3.6 / 6.0 / 3.3 % of the step (tt / slow / fast)
+     - lock bench: the model follows within 3.5 / 5.7 / 3.1 % of the step (tt / slow / fast)
    * - P5
      - The CPU budget did not close.
      - medium
@@ -328,7 +328,7 @@ marked as model, and name their bench and corner.
      - The struck loop's clock flag mutes its input in clkmux while the other loop is armed and
        healthy, so the tile keeps its level until the healthy loop's retimed edge
        (``doc/failures/switchover-struck-edge.md``).
-     - switchover bench strike_half_min 48.8 / 46.8 / 47.1 %; mux bench with clock flags on
+     - switchover bench strike_half_min 48.8 / 46.8 / 47.0 %; mux bench with clock flags on
        every fourth round trip (half-periods 42.0 % or more)
    * - S5
      - The flip row was judged at one flip time. Moved over the output period, the flipped flop
