@@ -368,8 +368,8 @@ The reference-loss rows, the detectors under mismatch and the logic's flow are n
 is a row at tt only; the slow and fast figures are printed for reference. Every figure comes from
 one sign-off run of the final cells on a clean clone.
 
-A flipped PFD flop at slow raises the pulse detector's flag about 210 ps after the flip, 170 ps of it
-the detector's threshold. The selector samples the request 300 to 360 ps after the flag, and the
+A flipped PFD flop at slow raised the pulse detector's flag about 210 ps after the flip, 170 ps of
+it the detector's threshold, in the slow flip runs of the sign-off run before the ring change. The selector samples the request 300 to 360 ps after the flag, and the
 healthy loop's first edge then passes the 230 ps path from clock to output. Over four flip times the
 worst case is 3.53 periods at slow and 3.06 at tt (``doc/failures/selector-flip-latency.md``). The
 loop's static phase at slow is still settling over the cycles run's last five cycles; its zero-charge

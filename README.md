@@ -61,7 +61,7 @@ corner. Every row that is not met stands in `signoff/pending` with its reason.
 Every figure is from the sign-off run of `signoff/isetwin.toml` at the nominal wire load; bold marks
 a figure that misses its limit. The flip row takes the worst of four flip times spread over one
 output period. At slow a flipped PFD flop raises the pulse detector's flag about 210 ps after the
-flip, the selector samples the request 300 to 360 ps later, and the healthy loop's edge then passes
+flip (slow flip runs of the sign-off run before the ring change), the selector samples the request 300 to 360 ps later, and the healthy loop's edge then passes
 the 230 ps clock-to-output path, so the row misses at tt and slow (three attempts recorded). The
 detector bench (one ring at 4.0 GHz, 16 strike timings in each sign in one shared transient, one
 nominal sample) catches every 5 fC strike at every corner; its rows wait for the 20 mismatch seeds.
