@@ -126,8 +126,9 @@ Figures come from each block's own bench at the corners named (schematic).
        pulls down, so the sink switch lets go with the source switch.
      - code 11: 28.6 / 22.1 to 22.6 / 38.1 µA; worst change from Vctrl 0.25 to 0.5 V
        1.0 / 4.8 / 0.6 %; UP/DN mismatch 0.14 / 2.0 / 0.06 % (pump, tt / slow / fast). Zero-charge
-       phase offset of PFD and pump in the loop -0.8 / +0.3 / -0.8 ps at 0.35 V, down to -1.2 ps
-       at 0.30 V (offset deck, tt / slow / fast)
+       phase offset of PFD and pump in the loop -0.8 / +0.3 / -0.8 ps at 0.35 V (0.348 V at slow),
+       down to -1.2 ps at 0.30 V (offset deck, tt / slow / fast; slow from a 2 ps-step copy of
+       the deck)
    * - filter
      - 0
      - R = 10 kΩ, C1 = 12 pF, C2 = 0.3 pF, all ideal and scaled.
@@ -480,9 +481,10 @@ The loops must take turns through a window comparator on Vctrl, which is not bui
 
 The ring cell runs 9 % more current than the first doubled cell at the same swing and node
 capacitance, to give back the speed that the strike sensor's coupling capacitors take. Band 15 now
-gives 4.35 GHz at the search point at slow, and 4.0 GHz locks in band 13 at every corner
-(``doc/failures/ring-slow-speed.md``). With every wire load doubled the slow ring runs 0.7 % slower
-and 4.0 GHz still locks in band 13 (model bench at slow, ``-D wire_scale=2``).
+gives 4.35 GHz at the search point at slow (model bench characterisation of the schematic, slow),
+and 4.0 GHz locks in band 13 at every corner (``doc/failures/ring-slow-speed.md``). With every wire
+load doubled the slow ring runs 0.7 % slower and 4.0 GHz still locks in band 13 (vco and model
+benches at slow with ``-D wire_scale=2``, schematic, single-bench runs).
 
 Jitter estimate
 ---------------

@@ -369,7 +369,7 @@ marked as model, and name their bench and corner.
        first stage had a minimum pull-up.
      - medium
      - That pull-up has 2 fins, so the sink switch lets go with the source switch. The offset is
-       +0.3 ps at slow and -0.3 to -1.2 ps at tt and fast from Vctrl 0.30 to 0.40 V
+       +0.3 ps at slow (a 2 ps-step copy of the offset deck) and -0.3 to -1.2 ps at tt and fast from Vctrl 0.30 to 0.40 V
        (``doc/failures/cycles-wrong-sign-slow.md``). The -1.9 ps left in the PFD from the div
        net's heavier load is not matched yet.
      - offset deck (``make blocks``); cycles bench lock_correction 0 of 14 / 18 / 15 judged

@@ -75,9 +75,13 @@ no longer lets go after the source switch. The offset deck on the schematic at c
 | tt | 0.30 V | -1.20 ps | -1.90 ps | +0.69 ps | -1.00 ps |
 | tt | 0.35 V | -0.80 ps | -1.90 ps | +1.10 ps | -0.57 ps |
 | tt | 0.40 V | -0.29 ps | -1.91 ps | +1.62 ps | -0.02 ps |
-| slow | 0.348 V | +0.27 ps | -2.54 ps | +2.81 ps | +0.54 ps |
+| slow | 0.348 V | +0.27 ps (see below) | -2.54 ps | +2.81 ps | +0.54 ps |
 | fast | 0.30 V | -1.09 ps | -1.51 ps | +0.42 ps | -0.94 ps |
 | fast | 0.35 V | -0.78 ps | -1.52 ps | +0.73 ps | -0.61 ps |
+
+The slow row comes from a copy of the offset deck run at a 2 ps step with its clock shift set by
+hand, not from the committed deck, which was not run at slow after the fix. The cycles bench at slow
+below agrees with it.
 
 At tt the offset rises by about 1 ps from 0.30 to 0.40 V. It misses the 1 ps aim by 0.2 ps at tt and 0.1
 ps at fast at 0.30 V. The PFD's part stays at -1.9 ps over that range. A faster div edge would shrink it
