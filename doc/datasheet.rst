@@ -139,8 +139,7 @@ Figures come from each block's own bench at the corners named (schematic).
        pair. A replica half-cell and an OTA set vbn. The reference and the replica are four ring
        stages wide and the OTA has a 48-fin pair, so their noise on vbn and vbp stays below the
        ring cells' own.
-     - one cell's tail 234 / 195 / 314 µA where 4 GHz locks (development deck with the ring
-       and delay line held, tt / slow / fast)
+     - ring swing at 4 GHz 0.322 / 0.274 / 0.348 V, set by the replica (vco, tt / slow / fast)
    * - delaycell
      - 17
      - Slvt pair, symmetric loads, a fixed slvt gate capacitor and a 4-bit bank of 420 nm gates
@@ -191,7 +190,7 @@ Figures come from each block's own bench at the corners named (schematic).
        latches for hold_a, hold_b and freeze. The handover is sampled after both edges of the
        healthy clock, with the polarity that keeps the output's level. A loop's clock flag raises
        its mute while the other loop is armed and healthy and the latch is not frozen.
-     - window 77 / 93 / 64 ps (development deck, tt / slow / fast)
+     - see the switchover and mux rows below
    * - clkmux
      - 224
      - Tristate 4:1 multiplexer with a keeper. Each input passes a copy of the selector's path from
