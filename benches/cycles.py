@@ -6,7 +6,8 @@ from dataclasses import replace
 import numpy as np
 
 from benches import wholeip
-from isetwin.measure import crossings, cycle_counts, phase_errors, read_table, tone_amplitude
+from isetwin.measure import (crossings, cycle_counts, cycle_period, paired_skew, period_error, phase_errors,
+                             read_table, tone_amplitude)
 
 N = wholeip.N
 TREF = wholeip.TREF
@@ -29,10 +30,21 @@ MIN_JUDGED = 5
 # The divided clock starts this far behind the reference, inside the pulse detectors' threshold.
 OFFSET = 20e-12
 
+# Over whole reference cycles a locked loop's mean period is the reference period over N
+# exactly, but for the change of its phase against the reference across the span. The lock row
+# bounds that phase at 50 ps, so the ten cycles may move it by 100 ps, 0.25 % of their length.
+LOCK_ERROR = 50e-12
+PERIOD_TOLERANCE = 2 * LOCK_ERROR / (CYCLES * TREF)
+
+# Detector flags, pump holds and freeze are sticky, so one raised after its clear is still high
+# at the first comparison. Each counts once in the quiet figure, as does every move of sel.
+FLAGS = ["v(upw_a)", "v(dnw_a)", "v(ckf_a)", "v(upw_b)", "v(dnw_b)", "v(ckf_b)"]
+HOLDS = ["v(hold_a)", "v(hold_b)", "v(freeze)"]
+
 COLUMNS = [
     "time", "v(xip.ref_a)", "v(xip.div_a)", "v(xip.clk_a)", "v(xip.ref_b)", "v(xip.div_b)",
     "v(xip.clk_b)", "v(xip.xa.vctrl)", "v(xip.xa.xfilter.zero)", "v(xip.xb.vctrl)",
-    "v(xip.xb.xfilter.zero)", "v(sel)", "i(vdd)",
+    "v(xip.xb.xfilter.zero)", "v(sel)", "i(vdd)", "v(clk_out)", *FLAGS, *HOLDS,
 ]
 
 
@@ -83,6 +95,11 @@ def loop_figures(data, loop, vdd, cscale, t_stop):
     }
 
 
+def raised(t, v, level):
+    """Rising edges of a signal, and one more if it is already high at the start."""
+    return crossings(t, v, level, "rise").size + int(v[0] > level)
+
+
 def figures(data, vdd, cscale, t_stop, kvco):
     """Row figures of a run; kvco (Hz/V) of the loops' band turns Vctrl ripple into the spur."""
     missing = [name for name in COLUMNS if name not in data]
@@ -97,9 +114,24 @@ def figures(data, vdd, cscale, t_stop, kvco):
     for name in loop_a:
         results[name] = loop_a[name] + loop_b[name]
 
+    # sel starts on A and every move of it counts from the start edges on, while the sticky
+    # flags, holds and freeze count from the first comparison, well after their clears
     sel = data["v(sel)"]
+    results["sel_moves"] = crossings(t, sel, vdd / 2, "both").size + int(sel[0] > vdd / 2)
     inside = t >= edges_a[0]
-    results["switchovers"] = crossings(t[inside], sel[inside], vdd / 2, "both").size
+    results["flags"] = sum(raised(t[inside], data[name][inside], vdd / 2) for name in FLAGS)
+    results["holds"] = sum(raised(t[inside], data[name][inside], vdd / 2) for name in HOLDS)
+    results["switchovers"] = results["sel_moves"] + results["flags"] + results["holds"]
+
+    # output period over the ten cycles, and the skew between the loops' divided edges
+    reference = edges_a[[0, CYCLES]]
+    out_period = cycle_period(crossings(t, data["v(clk_out)"], vdd / 2, "rise"), reference)
+    ref_period = (reference[1] - reference[0]) / CYCLES
+    error = period_error(out_period, ref_period / N, PERIOD_TOLERANCE, "clk_out")
+    results["period_error_pct"] = 100 * error
+    divided = [crossings(t, data[f"v(xip.div_{loop})"], vdd / 2, "rise") for loop in "ab"]
+    divided = [edges[(edges > reference[0] - TREF / 2) & (edges < reference[1] + TREF / 2)] for edges in divided]
+    results["div_skew_ps"] = 1e12 * np.max(np.abs(paired_skew(*divided, TREF / 2)))
 
     # supply power over whole reference cycles from the first comparison
     span = (t >= edges_a[0]) & (t <= edges_a[CYCLES])
@@ -132,7 +164,7 @@ def deck(corner, codes, tshift, t_stop, step=None, name="cycles"):
     lines += wholeip.start_in_lock(codes.vctrl, b_ahead=False, bias=bias)
     step = step or corner.step
     lines += [wholeip.options(corner), f".tran {step:g} {t_stop:g} uic", ""]
-    saved = " ".join(COLUMNS[1:] + ["v(pol)", "v(hold_a)", "v(hold_b)", "v(clk_out)"])
+    saved = " ".join(COLUMNS[1:] + ["v(pol)"])
     lines += wholeip.run_and_write(name, saved)
     return "\n".join(lines) + "\n"
 

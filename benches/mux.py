@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from isetwin.measure import crossings, half_periods, read_table
+from isetwin.measure import crossings, half_periods, mean_period, open_span, period_error, read_table
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
 COLUMNS = ["v(clk_out)", "v(clk_a)", "v(clk_b)", "v(sel)", "v(pol)", "v(hold_a)", "v(hold_b)", "v(freeze)",
@@ -14,6 +14,16 @@ COLUMNS = ["v(clk_out)", "v(clk_a)", "v(clk_b)", "v(sel)", "v(pol)", "v(hold_a)"
 NAMES = ["tclk", "tslip", "tdiv", "tfirst", "ttrip", "trips", "tsecond", "tdisarm", "tthaw", "trelease", "tstop"]
 SETTLE = 0.5e-9
 MARGIN = 50e-12
+N = 16
+
+# The loop clocks are pulse sources, so ahead of the first fault the output's mean period is
+# the source's exactly and must be the divided clock's tdiv/N. 0.2 % is left for the edges'
+# interpolation at the deck's step.
+PERIOD_TOLERANCE = 2e-3
+LEAST_PERIODS = 3
+
+# span read before the first fault, which starts after the deck's reset ends at 0.32 ns
+PERIOD_SPAN = 1.1e-9
 
 
 def value(text, known):
@@ -79,6 +89,11 @@ def measure(table, timing):
     to_b = level(table, "v(sel)", moves + MARGIN, rail)
     muted = np.where(to_b, level(table, "v(mute_a)", moves, rail), level(table, "v(mute_b)", moves, rail))
 
+    # output period ahead of the first fault
+    rises = crossings(t, table["v(clk_out)"], half, "rise")
+    before = mean_period(rises, timing["tfirst"] - PERIOD_SPAN, timing["tfirst"], LEAST_PERIODS)
+    error = period_error(before, timing["tdiv"] / N, PERIOD_TOLERANCE, "output before the first fault")
+
     # every other half-period of the tile clock once the selection has settled
     edges = crossings(t, table["v(clk_out)"], half, "both")
     spans = half_periods(t, table["v(clk_out)"], half)
@@ -90,6 +105,9 @@ def measure(table, timing):
     judged = spans[settled & ~own]
     if judged.size < 10:
         raise ValueError(f"{judged.size} output half-periods after start-up")
+
+    # an output that stops fails, and its open last half-period counts towards the longest
+    last = open_span(edges, timing["tstop"], period)
 
     # handovers of the sweep, each with its direction, polarity before and phase of B
     sweep_end = timing["tfirst"] + timing["trips"] * timing["ttrip"]
@@ -140,9 +158,10 @@ def measure(table, timing):
 
     return {
         "half_min_pct": 100 * judged.min() / period,
-        "half_max_pct": 100 * judged.max() / period,
+        "half_max_pct": 100 * max(judged.max(), last) / period,
         "held_max_pct": 100 * spans[own].max() / period if own.any() else 0.0,
         "div_half_min_pct": 100 * ctrl.min() / timing["tdiv"],
+        "period_error_pct": 100 * error,
         "handovers": sweep.size,
         "kinds": kinds,
         "checks": checks,
@@ -163,6 +182,7 @@ def main():
     print(f"half_max_pct = {result['half_max_pct']:.1f}")
     print(f"held_max_pct = {result['held_max_pct']:.1f}")
     print(f"div_half_min_pct = {result['div_half_min_pct']:.1f}")
+    print(f"period_error_pct = {result['period_error_pct']:.3f}")
     print(f"handovers = {result['handovers']}")
     if failed:
         raise SystemExit(f"freeze cases failed: {', '.join(failed)}")

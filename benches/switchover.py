@@ -9,10 +9,17 @@ import numpy as np
 
 from benches import wholeip
 from isetwin import characterise, stimulus
-from isetwin.measure import crossings, read_table, switchover_periods
+from isetwin.measure import crossings, mean_period, open_span, period_error, read_table, switchover_periods
 
-PERIOD = 250e-12
+PERIOD = wholeip.TREF / wholeip.N
 TOLERANCE = 10e-12
+
+# The output's mean period before the fault must be TREF/N within 0.2 %. Inside a reference
+# cycle a locked loop's period moves only with the Vctrl ripple (under 0.01 % at the cycles
+# bench's spur), and no reference edge reaches the loops before the fault, so the rest is left
+# for the start Vctrl and the edges' interpolation.
+PERIOD_TOLERANCE = 2e-3
+LEAST_PERIODS = 4
 T_FLIP = 2.6e-9
 # The handover waits for the next edge of the healthy clock, so the row depends on where in the
 # output period the flip lands. We flip at four phases a quarter period apart and keep the worst.
@@ -74,6 +81,8 @@ def run_figures(data, t_fault, t_stop, vdd):
 
     pol_before = np.interp(t_fault, t, data["v(pol)"]) > level
     delay = path_delay(t, out, clock_of(data, "a", pol_before), t_fault, level)
+    before = mean_period(crossings(t, out, level, "rise"), t[0], t_fault, LEAST_PERIODS)
+    error = period_error(before, PERIOD, PERIOD_TOLERANCE, "output before the fault")
 
     switched = data["v(sel)"][-1] > level
     if switched:
@@ -95,18 +104,21 @@ def run_figures(data, t_fault, t_stop, vdd):
     periods = max(aligned, by_sel)
 
     # The fault reaches the output one path delay later, and the half-period it lands in is its own.
+    # An output that stops fails, and its open last half-period counts towards the longest.
     edges = crossings(t, out, level, "both")
     halves = np.diff(edges[edges > t_fault + delay])
     if halves.size < 4:
         raise ValueError("fewer than four output half-periods after the fault")
+    last = open_span(edges, t_stop, PERIOD)
     return {
         "periods": periods,
         "aligned_periods": aligned,
         "sel_periods": by_sel,
         "half_min_pct": 100 * halves.min() / PERIOD,
-        "half_max_pct": 100 * halves.max() / PERIOD,
+        "half_max_pct": 100 * max(halves.max(), last) / PERIOD,
         "switched": int(switched),
         "delay_ps": 1e12 * delay,
+        "period_error_pct": 100 * error,
     }
 
 
@@ -125,7 +137,7 @@ def combine(results):
         "flip_half_max_pct": max(run["half_max_pct"] for run in flips),
     }
     for run, values in results.items():
-        for name in ("periods", "half_min_pct", "half_max_pct", "switched", "delay_ps"):
+        for name in ("periods", "half_min_pct", "half_max_pct", "switched", "delay_ps", "period_error_pct"):
             figures[f"{run}_{name}"] = values[name]
     return figures
 

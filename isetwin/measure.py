@@ -159,11 +159,12 @@ def switchover_periods(t, out, healthy, t_fault, period, level, tolerance, settl
     """Output periods from t_fault to the first output edge after which out tracks healthy.
 
     From that edge to the end every output rising edge must lie within tolerance of a
-    healthy rising edge and every healthy edge in that span must have its output edge,
-    over at least `settle` output edges. healthy must already carry the path delay.
+    healthy rising edge and every healthy edge up to the end of the data must have its output
+    edge, over at least `settle` output edges. healthy must already carry the path delay.
     """
     if period <= 0 or tolerance <= 0:
         raise ValueError("period and tolerance must be positive")
+    t, _ = _trace(t, out)
     out_edges = crossings(t, out, level, "rise")
     healthy_edges = crossings(t, healthy, level, "rise")
     out_edges = out_edges[out_edges >= t_fault]
@@ -175,8 +176,9 @@ def switchover_periods(t, out, healthy, t_fault, period, level, tolerance, settl
 
     out_ok = matched(out_edges, healthy_edges)
 
-    # healthy edges with no output edge, inside the span the output covers
-    inside = (healthy_edges >= t_fault) & (healthy_edges <= out_edges[-1] + tolerance)
+    # Every healthy edge up to the end of the data needs its output edge, so an output that
+    # stops after the handover never settles.
+    inside = (healthy_edges >= t_fault) & (healthy_edges <= t[-1] - tolerance)
     orphans = healthy_edges[inside][~matched(healthy_edges[inside], out_edges)]
 
     bad = np.flatnonzero(~out_ok)
@@ -186,6 +188,86 @@ def switchover_periods(t, out, healthy, t_fault, period, level, tolerance, settl
     if out_edges.size - first < settle:
         raise ValueError("output never settles onto the healthy clock")
     return (out_edges[first] - t_fault) / period
+
+
+def open_span(edges, stop, period):
+    """Time from the last edge to the stop, which must be at most half a period."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0:
+        raise ValueError("no output edge")
+    span = max(stop - edges[-1], 0.0)
+    if span > period / 2:
+        raise ValueError(
+            f"output stopped: its last edge at {edges[-1]:.4g} s is {span * 1e12:.1f} ps before "
+            f"the stop at {stop:.4g} s, over half a period"
+        )
+    return span
+
+
+def mean_period(edges, start, stop, least=2):
+    """Mean period of the rising edges from the first at or after start to the last at or before stop."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    count = inside.size - 1
+    if count < least:
+        raise ValueError(
+            f"{max(count, 0)} whole periods between {start:.4g} and {stop:.4g} s, need {least}"
+        )
+    return (inside[-1] - inside[0]) / count
+
+
+def cycle_period(edges, reference_edges):
+    """Mean period of edges over whole reference cycles, the first to the last reference edge.
+
+    Each end takes the clock edge nearest its reference edge, so the mean is off only by the
+    change of the clock's phase against the reference over the span.
+    """
+    edges = np.sort(np.asarray(edges, dtype=float))
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    if reference_edges.size < 2:
+        raise ValueError("need two reference edges for a whole cycle")
+    if edges.size < 2:
+        raise ValueError("fewer than two clock edges")
+    ends = reference_edges[[0, -1]]
+    if ends[0] < edges[0] or ends[1] > edges[-1]:
+        raise ValueError("the clock's edges do not cover the reference cycles")
+    first, last = _nearest(ends, edges)
+    if last <= first:
+        raise ValueError("no whole clock period within the reference cycles")
+    return (edges[last] - edges[first]) / (last - first)
+
+
+def period_error(measured, expected, tolerance, what="output"):
+    """Relative error of a measured period, which must lie within tolerance."""
+    if expected <= 0 or tolerance <= 0:
+        raise ValueError("expected period and tolerance must be positive")
+    if not np.isfinite(measured):
+        raise ValueError(f"{what} period is not a number")
+    error = measured / expected - 1
+    if abs(error) > tolerance:
+        raise ValueError(
+            f"{what} period {measured * 1e12:.2f} ps is {100 * error:+.2f} % off "
+            f"{expected * 1e12:.2f} ps, over the {100 * tolerance:g} % allowed"
+        )
+    return error
+
+
+def paired_skew(first, second, window):
+    """second minus first for edges paired within window, every edge of both paired once."""
+    first = np.sort(np.asarray(first, dtype=float))
+    second = np.sort(np.asarray(second, dtype=float))
+    if first.size == 0 or second.size == 0:
+        raise ValueError("no edge to pair")
+    if first.size != second.size:
+        raise ValueError(f"{first.size} edges against {second.size}")
+    partner = _nearest(first, second)
+    if np.unique(partner).size != partner.size:
+        raise ValueError("two edges share one partner")
+    skew = second[partner] - first
+    if np.any(np.abs(skew) >= window):
+        late = first[np.abs(skew) >= window][0]
+        raise ValueError(f"edge at {late:.4g} s has no partner within {window * 1e12:.0f} ps")
+    return skew
 
 
 def band_overlap(bands):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches import cycles
-from waves import VDD, pulses, timebase
+from waves import VDD, pulses, square, timebase
 
 TREF = 4e-9
 START = 1e-9
@@ -40,7 +40,9 @@ def loop_waves(t, errors, pump_sign=1, stop_after=None, lost_clock=None):
     }
 
 
-def run_data(errors_a, errors_b=None, stop=STOP, sel_rise=None, current=-5e-3, ripple=0.0, **options):
+def run_data(errors_a, errors_b=None, stop=STOP, sel_rise=None, current=-5e-3, ripple=0.0, raised=None,
+             **options):
+    """Both loops and the tile clock on A; raised maps a flag, hold or freeze to the time it rises."""
     t = timebase(stop, 2e-12)
     data = {"time": t}
     for loop, errors in (("a", errors_a), ("b", errors_a if errors_b is None else errors_b)):
@@ -53,6 +55,11 @@ def run_data(errors_a, errors_b=None, stop=STOP, sel_rise=None, current=-5e-3, r
     data["v(xip.xa.vctrl)"] = data["v(xip.xa.vctrl)"] + ripple * np.sin(2 * np.pi * t / TREF)
     data["v(sel)"] = np.zeros_like(t) if sel_rise is None else VDD * (t > sel_rise)
     data["i(vdd)"] = np.full_like(t, current)
+    data["v(clk_out)"] = loop_waves(t, errors_a)["clk"]
+    for name in cycles.FLAGS + cycles.HOLDS:
+        data[name] = np.zeros_like(t)
+    for name, time in (raised or {}).items():
+        data[name] = VDD * (t > time)
     return data
 
 
@@ -71,6 +78,8 @@ def test_locked_run():
     assert result["wrong_sign"] == 0
     assert result["judged"] == 2 * EDGES
     assert result["switchovers"] == 0
+    assert result["div_skew_ps"] == pytest.approx(0, abs=0.05)
+    assert result["period_error_pct"] == pytest.approx(100 * (errors[10] - errors[0]) / (10 * TREF), abs=0.005)
     assert result["power_mw"] == pytest.approx(3.5, rel=1e-3)
     assert result["initial_phase_ps"] == pytest.approx(20, abs=0.05)
     assert result["static_phase_signed_ps"] == pytest.approx(1e12 * np.mean(errors[-5:]), abs=0.05)
@@ -98,7 +107,74 @@ def test_lost_ring_edge_is_a_count_error():
 
 
 def test_select_change_is_counted():
-    assert figures(run_data(decaying(), sel_rise=20e-9))["switchovers"] == 1
+    result = figures(run_data(decaying(), sel_rise=20e-9))
+    assert result["switchovers"] == 1
+    assert result["sel_moves"] == 1
+
+
+@pytest.mark.parametrize("time", [2e-9, 0.3e-9])
+def test_select_moved_before_the_first_comparison_is_counted(time):
+    # on B from 2 ns, or already on B when the start edges end
+    result = figures(run_data(decaying(), sel_rise=time))
+    assert result["sel_moves"] == 1
+    assert result["switchovers"] == 1
+
+
+def test_select_moved_and_back_before_the_first_comparison_is_counted():
+    data = run_data(decaying())
+    t = data["time"]
+    data["v(sel)"] = VDD * ((t > 2e-9) & (t < 2.5e-9))
+    assert figures(data)["sel_moves"] == 2
+
+
+@pytest.mark.parametrize("name", cycles.FLAGS + cycles.HOLDS)
+def test_flag_hold_or_freeze_is_counted(name):
+    # raised on the spare or the selected loop, during the cycles or between the clear and them
+    for time in (2e-9, 23e-9):
+        result = figures(run_data(decaying(), raised={name: time}))
+        assert result["switchovers"] == 1
+        assert result["sel_moves"] == 0
+        assert result["flags" if name in cycles.FLAGS else "holds"] == 1
+
+
+def test_flag_of_the_start_cleared_is_left_out():
+    data = run_data(decaying())
+    t = data["time"]
+    data["v(ckf_b)"] = VDD * ((t > 0.6e-9) & (t < 1.62e-9))
+    assert figures(data)["switchovers"] == 0
+
+
+def test_every_flag_counts():
+    raised = {"v(ckf_b)": 9e-9, "v(upw_b)": 30e-9, "v(freeze)": 40e-9}
+    result = figures(run_data(decaying(), sel_rise=35e-9, raised=raised))
+    assert (result["flags"], result["holds"], result["sel_moves"], result["switchovers"]) == (2, 1, 1, 4)
+
+
+@pytest.mark.parametrize("period", [245.7e-12, 254.3e-12])
+def test_off_frequency_output_fails(period):
+    data = run_data(decaying())
+    data["v(clk_out)"] = square(data["time"], period)
+    with pytest.raises(ValueError, match="clk_out period"):
+        figures(data)
+
+
+def test_lost_output_edge_fails():
+    # one edge of 160 lost is 0.6 % over the ten cycles
+    data = run_data(decaying())
+    t = data["time"]
+    data["v(clk_out)"] = np.where((t > 20.1e-9) & (t < 20.4e-9), 0.0, square(t, 250e-12))
+    with pytest.raises(ValueError, match="clk_out period"):
+        figures(data)
+
+
+@pytest.mark.parametrize("skews", [(7e-12, -12e-12), (-12e-12, 7e-12)])
+def test_divided_skew_is_the_largest(skews):
+    errors = decaying()
+    shifted = errors.copy()
+    shifted[[2, 8]] += skews
+    assert figures(run_data(errors, shifted))["div_skew_ps"] == pytest.approx(12, abs=0.05)
+    assert figures(run_data(shifted, errors))["div_skew_ps"] == pytest.approx(12, abs=0.05)
+
 
 
 def test_stopped_divider_fails():
@@ -118,9 +194,10 @@ def test_run_cut_short_fails():
         figures(run_data(decaying(), stop=STOP - 2e-9), stop=STOP)
 
 
-def test_missing_column_fails():
+@pytest.mark.parametrize("name", ["i(vdd)", "v(clk_out)", "v(ckf_b)", "v(freeze)"])
+def test_missing_column_fails(name):
     data = run_data(decaying())
-    del data["i(vdd)"]
+    del data[name]
     with pytest.raises(ValueError, match="missing"):
         figures(data)
 

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -282,6 +283,16 @@ def test_switchover_missing_edge_is_not_settled():
     assert periods == pytest.approx((2.88e-9 - t_fault) / T, abs=1e-3)
 
 
+def test_switchover_output_stopped_after_the_handover():
+    t = timebase(5e-9, 0.5e-12)
+    out, healthy = handover(t, 1.45e-9, 100e-12)
+    measure.switchover_periods(t, out, healthy, 1.0e-9, T, 0.35, 5e-12)
+    # every output edge up to 3.9 ns lies on B, but B's edges after it have none
+    out = np.where(t > 3.9e-9, 0.0, out)
+    with pytest.raises(ValueError, match="never settles"):
+        measure.switchover_periods(t, out, healthy, 1.0e-9, T, 0.35, 5e-12)
+
+
 def test_switchover_never_settles():
     t = timebase(4e-9, 0.5e-12)
     clock_a = square(t, T, delay=30e-12)
@@ -290,6 +301,81 @@ def test_switchover_never_settles():
         measure.switchover_periods(t, clock_a, clock_b, 1e-9, T, 0.35, 5e-12)
     with pytest.raises(ValueError):
         measure.switchover_periods(t, np.zeros_like(t), clock_b, 1e-9, T, 0.35, 5e-12)
+
+
+# stopped and off-frequency clocks
+
+def test_open_span_known():
+    assert measure.open_span([1e-9, 1.2e-9], 1.3e-9, T) == pytest.approx(100e-12)
+    assert measure.open_span([1e-9, 1.3e-9], 1.3e-9, T) == 0.0
+    with pytest.raises(ValueError, match="output stopped"):
+        measure.open_span([1e-9, 1.17e-9], 1.3e-9, T)
+
+
+def test_open_span_needs_an_edge():
+    with pytest.raises(ValueError):
+        measure.open_span([], 1.3e-9, T)
+
+
+def test_mean_period_known():
+    t = timebase(3e-9, 0.5e-12)
+    edges = measure.crossings(t, square(t, 240e-12, delay=10e-12), 0.35, "rise")
+    assert measure.mean_period(edges, 0.5e-9, 2.5e-9) == pytest.approx(240e-12, rel=1e-4)
+    with pytest.raises(ValueError, match="1 whole periods"):
+        measure.mean_period(edges, 0.5e-9, 1.0e-9)
+    with pytest.raises(ValueError, match="0 whole periods"):
+        measure.mean_period([], 0.5e-9, 2.5e-9)
+
+
+def test_cycle_period_takes_the_nearest_edges():
+    # 16 periods of 250 ps a cycle, drifting 8 ps later over two cycles
+    edges = 1e-9 + 250e-12 * np.arange(40) + 0.25e-12 * np.arange(40)
+    reference = np.array([1e-9 + 4 * 250e-12, 1e-9 + 36 * 250e-12])
+    assert measure.cycle_period(edges, reference) == pytest.approx(250.25e-12, rel=1e-6)
+    # a lost edge shows as a longer mean period
+    assert measure.cycle_period(np.delete(edges, 20), reference) == pytest.approx(
+        (edges[36] - edges[4]) / 31, rel=1e-6)
+
+
+def test_cycle_period_needs_edges_over_the_cycles():
+    edges = 1e-9 + 250e-12 * np.arange(20)
+    with pytest.raises(ValueError):
+        measure.cycle_period(edges, np.array([2e-9, 10e-9]))
+    with pytest.raises(ValueError):
+        measure.cycle_period(edges, np.array([2e-9]))
+
+
+@pytest.mark.parametrize("measured, error", [(245.7e-12, -1.72), (254.3e-12, 1.72)])
+def test_period_error_sign_and_limit(measured, error):
+    with pytest.raises(ValueError, match=re.escape(f"{error:+.2f} % off 250.00 ps")):
+        measure.period_error(measured, 250e-12, 2e-3)
+    assert 100 * measure.period_error(measured, 250e-12, 0.02) == pytest.approx(error, abs=0.01)
+
+
+def test_period_error_garbled():
+    with pytest.raises(ValueError):
+        measure.period_error(float("nan"), 250e-12, 2e-3)
+    with pytest.raises(ValueError):
+        measure.period_error(250e-12, 0.0, 2e-3)
+
+
+def test_paired_skew_known():
+    first = np.array([1e-9, 5e-9, 9e-9])
+    second = first + np.array([3e-12, -7e-12, 1e-12])
+    assert measure.paired_skew(first, second, 2e-9) == pytest.approx([3e-12, -7e-12, 1e-12], abs=1e-18)
+    assert measure.paired_skew(second, first, 2e-9) == pytest.approx([-3e-12, 7e-12, -1e-12], abs=1e-18)
+
+
+@pytest.mark.parametrize("second", [
+    [1e-9, 5e-9],
+    [1e-9, 5e-9, 9e-9, 13e-9],
+    [1e-9, 7.5e-9, 9e-9],
+    [1e-9, 1.1e-9, 9e-9],
+    [],
+])
+def test_paired_skew_unpaired_fails(second):
+    with pytest.raises(ValueError):
+        measure.paired_skew(np.array([1e-9, 5e-9, 9e-9]), np.array(second), 2e-9)
 
 
 # band overlap

@@ -263,6 +263,45 @@ def test_missing_column_fails(tmp_path, monkeypatch, capsys, nominal):
         figures_of(tmp_path, table, monkeypatch, capsys)
 
 
+def test_output_dead_at_the_end_fails(tmp_path, monkeypatch, capsys, nominal):
+    # clk_out held low for the last 6.5 ns, through the release, with every freeze case still met
+    table = {name: column.copy() for name, column in nominal.items()}
+    table["v(clk_out)"][table["time"] > TIMING["tstop"] - 6.5e-9] = 0
+    with pytest.raises(ValueError, match="output stopped"):
+        figures_of(tmp_path, table, monkeypatch, capsys)
+
+
+def test_one_missing_last_edge_fails(tmp_path, monkeypatch, capsys, nominal):
+    # the last edge falls 74.5 ps before the stop, the one ahead of it 199.5 ps
+    table = {name: column.copy() for name, column in nominal.items()}
+    last = output_edges(table)[-1]
+    assert TIMING["tstop"] - last < PERIOD / 2
+    table["v(clk_out)"][table["time"] > last - STEP] = table["v(clk_out)"][np.searchsorted(table["time"], last - STEP)]
+    with pytest.raises(ValueError, match="199.5 ps before the stop"):
+        figures_of(tmp_path, table, monkeypatch, capsys)
+
+
+@pytest.mark.parametrize("ratio", [0.983, 1.017])
+def test_off_frequency_output_fails(tmp_path, monkeypatch, capsys, nominal, ratio):
+    table = {name: column.copy() for name, column in nominal.items()}
+    t = table["time"]
+    early = t < TIMING["tfirst"]
+    table["v(clk_out)"][early] = VDD * clock(t[early], ratio * PERIOD)
+    with pytest.raises(ValueError, match="output before the first fault"):
+        figures_of(tmp_path, table, monkeypatch, capsys)
+
+
+def test_output_against_the_decks_own_divided_period(tmp_path, monkeypatch, capsys, nominal):
+    # the synthetic clocks' edges sit on the 1 ps grid, which leaves 0.13 % over three periods
+    figures = figures_of(tmp_path, nominal, monkeypatch, capsys)
+    assert figures["period_error_pct"] == pytest.approx(0, abs=0.15)
+    write_run(tmp_path, nominal)
+    deck = tmp_path / "run.sp"
+    deck.write_text(deck.read_text().replace("tdiv=4n", "tdiv=4.1n"))
+    with pytest.raises(ValueError, match=r"off 256.25 ps"):
+        waves.run_main(mux.main, tmp_path, monkeypatch, capsys)
+
+
 def test_deck_without_timing_fails():
     with pytest.raises(ValueError, match="not found"):
         mux.deck_timing(small_deck().replace("tdiv=", "tdivided="))

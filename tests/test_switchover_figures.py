@@ -11,14 +11,14 @@ DELAY = 40e-12
 SKEW = 100e-12
 
 
-def run_data(switch=None, inverted=False, stop=STOP):
+def run_data(switch=None, inverted=False, stop=STOP, period=T):
     """Loop A on the output until switch, then B (or /B) through the same 40 ps path."""
     t = timebase(stop + 0.1e-12, 0.5e-12)
-    a = square(t, T, delay=30e-12)
-    b = square(t, T, delay=30e-12 + SKEW)
-    bn = square(t, T, delay=30e-12 + SKEW + T / 2)
-    out_a = square(t, T, delay=30e-12 + DELAY)
-    out_b = square(t, T, delay=30e-12 + SKEW + DELAY + (T / 2 if inverted else 0))
+    a = square(t, period, delay=30e-12)
+    b = square(t, period, delay=30e-12 + SKEW)
+    bn = square(t, period, delay=30e-12 + SKEW + period / 2)
+    out_a = square(t, period, delay=30e-12 + DELAY)
+    out_b = square(t, period, delay=30e-12 + SKEW + DELAY + (period / 2 if inverted else 0))
     after = np.zeros_like(t, dtype=bool) if switch is None else t >= switch
     return {
         "time": t,
@@ -92,8 +92,51 @@ def test_dead_output_fails():
         figures(data)
 
 
+# stopped or off-frequency output
+
+def test_output_stopped_after_the_handover_fails():
+    # B's output held low from 3.9 ns to the stop at 4.6 ns
+    data = run_data(switch=3.3e-9)
+    data["v(clk_out)"] = np.where(data["time"] > 3.9e-9, 0.0, data["v(clk_out)"])
+    with pytest.raises(ValueError, match="never settles"):
+        figures(data)
+
+
+def test_output_stopped_without_a_handover_fails():
+    data = run_data()
+    data["v(clk_out)"] = np.where(data["time"] > 4.2e-9, 0.0, data["v(clk_out)"])
+    with pytest.raises(ValueError, match="output stopped"):
+        figures(data)
+
+
+def test_last_edge_within_half_a_period_of_the_stop():
+    # B's output falls at 4.545 ns and then misses its rise at 4.67 ns, too close to the stop to
+    # be matched, so only the open span judges it: 120 ps passes and 130 ps fails
+    def stopped(stop):
+        data = run_data(switch=3.3e-9, stop=stop)
+        data["v(clk_out)"] = np.where(data["time"] > 4.6e-9, 0.0, data["v(clk_out)"])
+        return figures(data, stop=stop)
+
+    assert stopped(4.665e-9)["half_max_pct"] == pytest.approx(90, abs=0.5)
+    with pytest.raises(ValueError, match="output stopped"):
+        stopped(4.675e-9)
+
+
+@pytest.mark.parametrize("period", [245.7e-12, 254.3e-12])
+def test_off_frequency_clock_fails(period):
+    with pytest.raises(ValueError, match="period .* off 250.00 ps"):
+        figures(run_data(switch=3.3e-9, period=period))
+
+
+@pytest.mark.parametrize("period", [249.6e-12, 250.4e-12])
+def test_period_within_tolerance_passes(period):
+    result = figures(run_data(switch=3.3e-9, period=period))
+    assert result["period_error_pct"] == pytest.approx(100 * (period / T - 1), abs=0.01)
+
+
 def run(periods, low, high):
-    return {"periods": periods, "half_min_pct": low, "half_max_pct": high, "switched": 1, "delay_ps": 40}
+    return {"periods": periods, "half_min_pct": low, "half_max_pct": high, "switched": 1, "delay_ps": 40,
+            "period_error_pct": 0.0}
 
 
 def test_worst_strike_in_either_order():
@@ -165,7 +208,7 @@ def fake_bench(monkeypatch, tmp_path, failing=()):
     monkeypatch.setattr(switchover, "strike_times", lambda data: {"peak": 2.2e-9, "null": 2.26e-9})
     monkeypatch.setattr(switchover, "run_figures", lambda data, start, stop, vdd: {
         "periods": 3.0 if data["run"] == "flip125" else 2.0, "half_min_pct": 47.0, "half_max_pct": 53.0,
-        "switched": 1, "delay_ps": start * 1e12})
+        "switched": 1, "delay_ps": start * 1e12, "period_error_pct": 0.0})
     return started
 
 
