@@ -16,8 +16,8 @@ TOLERANCE = 10e-12
 
 # The output's mean period before the fault must be TREF/N within 0.2 %. Inside a reference
 # cycle a locked loop's period moves only with the Vctrl ripple (under 0.01 % at the cycles
-# bench's spur), and no reference edge reaches the loops before the fault, so the rest is left
-# for the start Vctrl and the edges' interpolation.
+# bench's spur), and the PFDs make no comparison before the fault, so the rest is left for the
+# start Vctrl and the edges' interpolation.
 PERIOD_TOLERANCE = 2e-3
 LEAST_PERIODS = 4
 T_FLIP = 2.6e-9
