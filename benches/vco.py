@@ -9,9 +9,9 @@ from isetwin import measure
 
 LEVELS = (0.25, 0.5)
 SEARCH_SHARE = 0.25
-START = 0.5e-9
 TARGET_LOW, TARGET_HIGH = 2.5e9, 4.0e9
 BANDS = 16
+ENDS = {"cold": -40.0, "hot": 125.0}
 
 # probe ramp of the bank unit, as in the deck
 PROBE_FROM, PROBE_TO = 0.1e-9, 0.4e-9
@@ -36,22 +36,36 @@ def duty(t, v, level):
     return float(np.mean(cycle_duties(t, v, level)))
 
 
+def settled(t, clk, level):
+    """Rising edges of the settled cycles and the samples from the last one before them.
+
+    The ring's first cycle after the held start runs up to 2 % short when hot, so every figure
+    starts at the second rising edge and needs two whole cycles after it.
+    """
+    rises = measure.crossings(t, clk, level, "rise")
+    if rises.size < 4:
+        raise ValueError(f"{rises.size} rising edges, need 4 for two settled periods")
+    first = max(int(np.searchsorted(t, rises[1])) - 1, 0)
+    return rises[1:], np.arange(t.size) >= first
+
+
 def measure_point(path):
-    data = measure.read_table(path, need=["v(clk)", "v(clkb)", "v(r0p)", "v(vctrl)", "v(vdd)"])
+    data = measure.read_table(path, need=["v(clk)", "v(clkb)", "v(r0p)", "v(vctrl)", "v(vdd)", "v(temp_mark)"])
     t = data["time"]
     vdd = float(np.median(data["v(vdd)"]))
-    keep = t >= START
+    rises, keep = settled(t, data["v(clk)"], vdd / 2)
     tw = t[keep]
     clk = data["v(clk)"][keep]
-    cycle = measure.periods(tw, clk, vdd / 2)
+    cycle = np.diff(rises)
     node = data["v(r0p)"][keep]
     point = {
-        "f": measure.frequency(tw, clk, vdd / 2),
+        "f": float(cycle.size / (rises[-1] - rises[0])),
         "vctrl": float(np.mean(data["v(vctrl)"][keep])),
         "drift": float(abs(cycle[-1] - cycle[0]) / np.mean(cycle)),
         "duty_clk": duty(tw, clk, vdd / 2),
         "duty_clkb": duty(tw, data["v(clkb)"][keep], vdd / 2),
         "swing": float(node.max() - node.min()),
+        "temp": run_temperature(data),
     }
     if "v(xbias.rep)" in data:
         point["replica"] = float(np.mean(data["v(xbias.rep)"][keep] - data["v(vbp)"][keep]))
@@ -81,6 +95,29 @@ def lock_band(low, high):
     band = int(below[-1])
     vctrl = LEVELS[0] + (LEVELS[1] - LEVELS[0]) * (TARGET_HIGH - low[band]) / (high[band] - low[band])
     return band, min(vctrl, LEVELS[1]), search
+
+
+def run_temperature(data):
+    return float(np.median(data["v(temp_mark)"]))
+
+
+def end_runs(folder):
+    """The 4 GHz point at both ends of the temperature range, by the temperature each run records.
+
+    The deck skips the end run that its own temperature already covers, so the lock run stands in
+    for that end.
+    """
+    lock = folder / "vco_lock.dat"
+    runs = {}
+    for name, temperature in ENDS.items():
+        path = folder / f"vco_{name}.dat"
+        if not path.is_file():
+            path = lock
+        data = measure.read_table(path, need=["v(temp_mark)"])
+        if abs(run_temperature(data) - temperature) > 0.5:
+            raise ValueError(f"{path.name} ran at {run_temperature(data):g} C, the {name} end is {temperature:g} C")
+        runs[name] = measure_point(path)
+    return runs
 
 
 def band_bits(data):
@@ -113,29 +150,34 @@ def main():
         cnode[code] = middle[code + 1] * unit / (middle[code + 1] - middle[code])
     cnode[-1] = cnode[-2] - unit
 
-    # 4 GHz lock point; the deck made the same choice and ran it at three temperatures
+    # 4 GHz lock point; the deck made the same choice and ran it at its own temperature and both ends
     band4, vctrl4, search = lock_band(f[:, 0], f[:, 1])
     lock = measure.read_table(folder / "vco_lock.dat",
-                              need=["v(clk)", "v(clkb)", "v(vctrl)", "v(vdd)"]
+                              need=["v(clk)", "v(clkb)", "v(vctrl)", "v(vdd)", "v(temp_mark)"]
                               + [f"v(band{bit})" for bit in range(4)])
     if band_bits(lock) != band4:
         raise ValueError(f"the deck ran band {band_bits(lock)} at 4 GHz, the waveforms pick band {band4}")
     point4 = measure_point(folder / "vco_lock.dat")
     if abs(point4["vctrl"] - vctrl4) > 2e-3:
         raise ValueError(f"the deck ran vctrl {point4['vctrl']:.4f} V at 4 GHz, the waveforms give {vctrl4:.4f} V")
+    for code, band in enumerate(bands):
+        if any(abs(point["temp"] - point4["temp"]) > 0.5 for point in band):
+            raise ValueError(f"band {code} ran at another temperature than the 4 GHz point")
     temperatures = {}
-    for name in ("cold", "hot"):
-        run = measure_point(folder / f"vco_{name}.dat")
+    for name, run in end_runs(folder).items():
         if abs(run["vctrl"] - point4["vctrl"]) > 1e-3:
             raise ValueError(f"the {name} run is not at the 4 GHz vctrl")
         temperatures[name] = run["f"]
 
-    keep = lock["time"] >= START
     vdd = float(np.median(lock["v(vdd)"]))
+    keep = settled(lock["time"], lock["v(clk)"], vdd / 2)[1]
     duties = np.concatenate([cycle_duties(lock["time"][keep], lock[name][keep], vdd / 2)
                              for name in ("v(clk)", "v(clkb)")])
     span4 = (f[band4, 1] - f[band4, 0]) / TARGET_HIGH
-    step4 = (search[band4 + 1] - search[band4]) / TARGET_HIGH if band4 < BANDS - 1 else float("nan")
+
+    # The top band has no band above it, so its step is taken from the band below.
+    above = min(band4 + 1, BANDS - 1)
+    step4 = (search[above] - search[above - 1]) / TARGET_HIGH
 
     rows = ["| band | f at 0.25 V (GHz) | f at 0.50 V (GHz) | KVCO (GHz/V) "
             "| overlap with next (%) | Cnode (fF) | Vswing (V) | clk duty (%) |",
@@ -151,8 +193,10 @@ def main():
                     f"| {kvco[code] / 1e9:.2f} | {overlap} | {cnode[code] * 1e15:.2f} "
                     f"| {middle_point['swing']:.3f} | {100 * middle_point['duty_clk']:.1f} |")
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    temperature = run_temperature(lock)
     (folder / "vco_bands.md").write_text(
-        f"Band table of the vco bench at corner {corner} (schematic).\n\n" + "\n".join(rows) + "\n")
+        f"Band table of the vco bench at corner {corner} and {temperature:g} C (schematic).\n\n"
+        + "\n".join(rows) + "\n")
 
     points = [point for band in bands for point in band]
     sweep_duties = [100 * point[key] for point in points for key in ("duty_clk", "duty_clkb")]

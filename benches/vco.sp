@@ -1,9 +1,10 @@
 * vco: ring, bias, bank, strike sensors and d2s over band code and vctrl, and the 4 GHz point over temperature
 .param b0v=1 b1v=1 b2v=1 b3v=1 level=0.25
 
-* supply and corner markers for the post script
+* supply, corner and temperature markers for the post script
 Vdd vdd 0 {vdd}
 Vmark_cscale cscale_mark 0 {cscale}
+Bmark_temp temp_mark 0 v=temper
 
 * vctrl held through the filter's shunt capacitor
 Vctrl vsrc 0 {level}
@@ -62,23 +63,43 @@ Nunit_off unit_off probe unit_off 0 nmos_slvt l=420n nfin=1
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-set columns = "v(clk) v(clkb) v(r3p) v(r3n) v(r0p) v(r0n) v(trip) v(vctrl) v(vbp) v(xbias.rep) v(cscale_mark) v(vdd) i(vunit_on) i(vunit_off) v(probe)"
-set lock_columns = "v(clk) v(clkb) v(r0p) v(r0n) v(vctrl) v(band0) v(band1) v(band2) v(band3) v(vdd)"
+set columns = "v(clk) v(clkb) v(r3p) v(r3n) v(r0p) v(r0n) v(trip) v(vctrl) v(vbp) v(xbias.rep) v(cscale_mark) v(temp_mark) v(vdd) i(vunit_on) i(vunit_off) v(probe)"
+set lock_columns = "v(clk) v(clkb) v(r0p) v(r0n) v(vctrl) v(band0) v(band1) v(band2) v(band3) v(vdd) v(temp_mark)"
 let fs = vector(16) * 0
 let fl = vector(16) * 0
 let fh = vector(16) * 0
-let c = 0
-while c < 16
+let pl = vector(16) * 0
+let ph = vector(16) * 0
+let c = 15
+while c >= 0
   let b0 = c % 2
   let b1 = floor(c / 2) % 2
   let b2 = floor(c / 4) % 2
   let b3 = floor(c / 8) % 2
-  * Each run holds 3.2 periods of the band at its slowest corner after a 0.5 ns start, and each
-  * end of the vctrl range gets its own run, because the replica loop needs several ns to
-  * follow a step. The step is held at 1 ps in every band, because at fast (-40 C) 2 ps stalled
-  * trap at a ring edge with the gate bank.
-  let scale = 1 + (15 - c) * 0.083
-  let stop = 0.5e-9 + 3.2 * 250e-12 * scale
+
+  * run lengths from the ring's own speed
+  * The figures take two periods from the second rising edge, because the first cycle after the
+  * held start runs up to 2 % short when hot. The first edge comes 0.69 to 0.96 periods after the
+  * start, so a run of 4.2 predicted periods holds the fourth edge as long as the prediction is no
+  * more than 6 % short. Band 15 at 0.25 V is predicted at 3 GHz, below its slowest figure
+  * (3.48 GHz at slow and -40 C), and band 14 from band 15 with 10 % added. Lower bands carry on
+  * the ratio of the two bands above, which errs long because the step between bands shrinks
+  * towards band 0 (7.4 % down to 3.3 %). The 0.5 V point takes its own band's 0.25 V period,
+  * scaled as in the band above.
+  if c = 15
+    let estlow = 1 / 3e9
+  else
+    if c = 14
+      let estlow = 1.1 * pl[15]
+    else
+      let estlow = pl[c + 1] * pl[c + 1] / pl[c + 2]
+    end
+  end
+  let stoplow = 4.2 * estlow
+
+  * The step is held at 1 ps in every band, because at fast (-40 C) 2 ps stalled trap at a ring
+  * edge with the gate bank. Each end of the vctrl range gets its own run, because the replica loop
+  * needs several ns to follow a step.
   alterparam b0v = $&b0
   alterparam b1v = $&b1
   alterparam b2v = $&b2
@@ -86,21 +107,30 @@ while c < 16
   set number = "$&c"
   alterparam level = 0.25
   reset
-  tran 1p $&stop 0 1p
+  tran 1p $&stoplow 0 1p
   wrdata vco_band{$number}_0.25.dat $columns
   let vhalf = v(vdd)[length(time) - 1] / 2
-  meas tran first when v(clk)=$&vhalf rise=1 td=0.5n > vco_meas.log
-  meas tran last when v(clk)=$&vhalf rise=3 td=0.5n > vco_meas.log
-  let fl[c] = 2 / (last - first)
+  meas tran first when v(clk)=$&vhalf rise=2 > vco_meas.log
+  meas tran last when v(clk)=$&vhalf rise=4 > vco_meas.log
+  let pl[c] = (last - first) / 2
+  let fl[c] = 1 / pl[c]
+
+  if c = 15
+    let esthigh = pl[c]
+  else
+    let esthigh = pl[c] * ph[c + 1] / pl[c + 1]
+  end
+  let stophigh = 4.2 * esthigh
   alterparam level = 0.5
   reset
-  tran 1p $&stop 0 1p
+  tran 1p $&stophigh 0 1p
   wrdata vco_band{$number}_0.5.dat $columns
   let vhalf = v(vdd)[length(time) - 1] / 2
-  meas tran first when v(clk)=$&vhalf rise=1 td=0.5n > vco_meas.log
-  meas tran last when v(clk)=$&vhalf rise=3 td=0.5n > vco_meas.log
-  let fh[c] = 2 / (last - first)
-  let c = c + 1
+  meas tran first when v(clk)=$&vhalf rise=2 > vco_meas.log
+  meas tran last when v(clk)=$&vhalf rise=4 > vco_meas.log
+  let ph[c] = (last - first) / 2
+  let fh[c] = 1 / ph[c]
+  let c = c - 1
 end
 
 * band the search ends on for 4.0 GHz, from a search point a quarter of the way up the range
@@ -131,15 +161,24 @@ alterparam b3v = $&b3
 alterparam level = $&vlock
 reset
 
-* that band's 4 GHz point at the corner's own temperature, then at both ends of the range
+* that band's 4 GHz point at the deck's own temperature, then at each end of the range it is not at
+* The ends only need a frequency, and 4.2 periods of 325 ps cover a lock point 27 % below 4 GHz.
 tran 1p 2.6n 0 1p
 wrdata vco_lock.dat $lock_columns
-option temp=-40
-tran 1p 2.6n 0 1p
-wrdata vco_cold.dat $lock_columns
-option temp=125
-tran 1p 2.6n 0 1p
-wrdata vco_hot.dat $lock_columns
-rusage totcputime
+* The temperature is kept as a variable, because a vector belongs to the plot of the run before it.
+let own = v(temp_mark)[0]
+set own = "$&own"
+let stopend = 4.2 * 325e-12
+set stopend = "$&stopend"
+if $own > -39.5
+  option temp=-40
+  tran 1p $stopend 0 1p
+  wrdata vco_cold.dat $lock_columns
+end
+if $own < 124.5
+  option temp=125
+  tran 1p $stopend 0 1p
+  wrdata vco_hot.dat $lock_columns
+end
 .endc
 .end

@@ -14,6 +14,12 @@ STEP = 60e-12
 RAMP = 20e-12
 VBP = 0.4
 CSCALE = 1.2
+TEMP = 25.0
+
+# the ring's first rising edge after the held start, and its first cycle, short and lopsided
+FIRST_RISE = 0.3e-9
+FIRST_CYCLE = 0.9
+FIRST_DUTY = 0.3
 
 # ring model f = K / C, with one bank unit more for every code below 15
 UNIT = 1.572e-15
@@ -54,17 +60,21 @@ def probe_columns(t):
 
 
 def clock_edges(frequency, duty=0.5, drift=0.0, cycles=5, duties=None):
-    """Rising and falling edges after START, with drift shared between the first two cycles."""
+    """Rising and falling edges of a first cycle that must not count, then cycles more.
+
+    The drift is shared between the two cycles after the first one, so f is unchanged.
+    """
     period = 1 / frequency
     lengths = np.ones(cycles) * period
     lengths[:2] *= [1 + drift, 1 - drift]
-    rises = vco.START + 0.2 * period + np.concatenate([[0], np.cumsum(lengths[:-1])])
-    duties = np.resize(duties if duties is not None else [duty], cycles)
+    lengths = np.concatenate([[FIRST_CYCLE * period], lengths])
+    rises = FIRST_RISE + np.concatenate([[0], np.cumsum(lengths[:-1])])
+    duties = np.concatenate([[FIRST_DUTY], np.resize(duties if duties is not None else [duty], cycles)])
     return rises, np.ravel(np.column_stack([rises, rises + duties * lengths]))
 
 
-def lock_table(frequency, band, vctrl, duties=(0.5,), cycles=8):
-    """Columns of one run of the 4 GHz point, with its band bits and vctrl."""
+def lock_table(frequency, band, vctrl, duties=(0.5,), cycles=8, temp=TEMP):
+    """Columns of one run of the 4 GHz point, with its band bits, vctrl and temperature."""
     rises, edges = clock_edges(frequency, cycles=cycles, duties=list(duties))
     t = timebase(rises[-1] + 1 / frequency, edges)
     clk = wave(t, edges)
@@ -76,24 +86,26 @@ def lock_table(frequency, band, vctrl, duties=(0.5,), cycles=8):
         "v(r0n)": VDD - 0.3 * clk / VDD,
         "v(vctrl)": np.full_like(t, vctrl),
         "v(vdd)": np.full_like(t, VDD),
+        "v(temp_mark)": np.full_like(t, temp),
     }
     for bit in range(4):
         columns[f"v(band{bit})"] = np.full_like(t, VDD * ((band >> bit) & 1))
     return columns
 
 
-def point_table(frequency, duty=0.5, swing=0.3, replica=2e-3, drift=0.0, trip=0.01, level=0.25):
+def point_table(frequency, duty=0.5, swing=0.3, replica=2e-3, drift=0.0, trip=0.01, level=0.25,
+                cycles=5, temp=TEMP):
     """Columns of one run, with drift shared between the first two cycles so f is unchanged."""
     period = 1 / frequency
-    rises, edges = clock_edges(frequency, duty, drift)
+    rises, edges = clock_edges(frequency, duty, drift, cycles)
     t = timebase(rises[-1] + period, edges)
     clk = wave(t, edges)
     clkb = wave(t, edges, start_high=True)
 
-    # startup before START must not count
-    rep = np.where(t < vco.START, VBP + 0.1, VBP + replica)
-    strike = np.where((t > 0.1e-9) & (t < 0.2e-9), 0.5, 0.01)
-    strike[np.searchsorted(t, vco.START + 0.1e-9)] = trip
+    # the start before the second rising edge must not count
+    rep = np.where(t < rises[1] - RAMP, VBP + 0.1, VBP + replica)
+    strike = np.where((t > 0.1e-9) & (t < rises[1] - RAMP), 0.5, 0.01)
+    strike[np.searchsorted(t, rises[1] + 0.1e-9)] = trip
 
     columns = {
         "time": t,
@@ -108,6 +120,7 @@ def point_table(frequency, duty=0.5, swing=0.3, replica=2e-3, drift=0.0, trip=0.
         "v(vbp)": np.full_like(t, VBP),
         "v(xbias.rep)": rep,
         "v(cscale_mark)": np.full_like(t, CSCALE),
+        "v(temp_mark)": np.full_like(t, temp),
         "v(vdd)": np.full_like(t, VDD),
         **probe_columns(t),
     }
@@ -123,18 +136,24 @@ def expected_lock(frequencies):
     return band, vctrl
 
 
-def write_bands(folder, frequencies, special=None, lock=None, drift_ghz=(-0.3, 0.4), duties=(0.5,)):
-    """One file a band and vctrl level, frequencies in Hz as [band, level], and the 4 GHz runs."""
+def write_bands(folder, frequencies, special=None, lock=None, drift_ghz=(-0.3, 0.4), duties=(0.5,), temp=TEMP):
+    """One file a band and vctrl level, frequencies in Hz as [band, level], and the 4 GHz runs.
+
+    As in the deck, an end of the temperature range that the runs' own temperature covers gets no
+    run of its own.
+    """
     special = special or {}
     for band in range(BANDS):
         for index, level in enumerate(LEVELS):
-            options = special.get((band, index), {})
+            options = {"temp": temp, **special.get((band, index), {})}
             table = point_table(frequencies[band, index], level=float(level), **options)
             write_table(folder / f"vco_band{band}_{level}.dat", table)
     band, vctrl = lock or expected_lock(frequencies)
-    write_table(folder / "vco_lock.dat", lock_table(4e9, band, vctrl, duties))
-    write_table(folder / "vco_cold.dat", lock_table(4e9 + 1e9 * drift_ghz[0], band, vctrl))
-    write_table(folder / "vco_hot.dat", lock_table(4e9 + 1e9 * drift_ghz[1], band, vctrl))
+    write_table(folder / "vco_lock.dat", lock_table(4e9, band, vctrl, duties, temp=temp))
+    if temp != -40:
+        write_table(folder / "vco_cold.dat", lock_table(4e9 + 1e9 * drift_ghz[0], band, vctrl, temp=-40))
+    if temp != 125:
+        write_table(folder / "vco_hot.dat", lock_table(4e9 + 1e9 * drift_ghz[1], band, vctrl, temp=125))
 
 
 def run_main(folder, monkeypatch, capsys):
@@ -304,7 +323,7 @@ def test_stopped_ring_fails(good_sweep, monkeypatch, capsys):
     table = point_table(model_bands()[1][9, 1])
     table["v(clk)"] = np.full_like(table["time"], VDD)
     write_table(path, table)
-    with pytest.raises(ValueError, match="whole periods"):
+    with pytest.raises(ValueError, match="0 rising edges, need 4"):
         run_main(good_sweep, monkeypatch, capsys)
 
 
@@ -326,7 +345,29 @@ def test_lock_run_at_another_vctrl_fails(tmp_path, monkeypatch, capsys):
 
 def test_missing_temperature_run_fails(good_sweep, monkeypatch, capsys):
     (good_sweep / "vco_hot.dat").unlink()
-    with pytest.raises(ValueError, match="no such file"):
+    with pytest.raises(ValueError, match="vco_lock.dat ran at 25 C, the hot end is 125 C"):
+        run_main(good_sweep, monkeypatch, capsys)
+
+
+def test_end_run_at_another_temperature_fails(good_sweep, monkeypatch, capsys):
+    band, vctrl = expected_lock(model_bands()[1])
+    write_table(good_sweep / "vco_cold.dat", lock_table(3.7e9, band, vctrl, temp=25))
+    with pytest.raises(ValueError, match="vco_cold.dat ran at 25 C, the cold end is -40 C"):
+        run_main(good_sweep, monkeypatch, capsys)
+
+
+def test_band_at_another_temperature_fails(tmp_path, monkeypatch, capsys):
+    frequencies = model_bands()[1]
+    write_bands(tmp_path, frequencies, special={(5, 1): {"temp": 125}})
+    with pytest.raises(ValueError, match="band 5 ran at another temperature"):
+        run_main(tmp_path, monkeypatch, capsys)
+
+
+def test_short_run_fails(good_sweep, monkeypatch, capsys):
+    # a run that stops after its third rising edge holds one settled period
+    path = good_sweep / f"vco_band15_{LEVELS[0]}.dat"
+    write_table(path, point_table(model_bands()[1][15, 0], cycles=2))
+    with pytest.raises(ValueError, match="3 rising edges, need 4"):
         run_main(good_sweep, monkeypatch, capsys)
 
 
@@ -336,3 +377,45 @@ def test_bands_out_of_order_fail(tmp_path, monkeypatch, capsys):
     write_bands(tmp_path, frequencies)
     with pytest.raises(ValueError, match="do not rise"):
         run_main(tmp_path, monkeypatch, capsys)
+
+
+# runs at the ends of the temperature range
+
+@pytest.mark.parametrize("temp", [-40, 125])
+def test_lock_run_stands_in_for_its_own_end(tmp_path, monkeypatch, capsys, temp):
+    # the cold end runs 0.6 GHz below the hot one either way round
+    drift_ghz = (-0.6, 0.0) if temp == 125 else (0.0, 0.6)
+    write_bands(tmp_path, model_bands()[1], drift_ghz=drift_ghz, temp=temp)
+    assert not (tmp_path / ("vco_hot.dat" if temp == 125 else "vco_cold.dat")).exists()
+    figures = run_main(tmp_path, monkeypatch, capsys)
+    assert figures["drift_pct"] == pytest.approx(100 * 0.6 / 4, rel=1e-3)
+    assert f"and {temp} C" in (tmp_path / "vco_bands.md").read_text()
+
+
+def test_top_band_takes_its_step_from_below(tmp_path, monkeypatch, capsys):
+    # slowed by a fifth, every band's search point is below 4 GHz, so the search ends on band 15
+    frequencies = 0.8 * model_bands()[1]
+    write_bands(tmp_path, frequencies, lock=(15, 0.25 + 0.25 * (4e9 - frequencies[15, 0])
+                                            / (frequencies[15, 1] - frequencies[15, 0])))
+    figures = run_main(tmp_path, monkeypatch, capsys)
+    search = frequencies[:, 0] + 0.25 * (frequencies[:, 1] - frequencies[:, 0])
+    assert figures["band_at_4g"] == 15
+    assert figures["step_4g_pct"] == pytest.approx(100 * (search[15] - search[14]) / 4e9, rel=1e-3)
+    assert figures["lock_margin_pct"] == pytest.approx(100 * (frequencies[15, 1] - 4e9) / 4e9, rel=1e-3)
+
+
+def test_run_lengths_hold_the_fourth_edge():
+    """The deck's predictions leave room for two periods after the second rising edge."""
+    text = DECK.read_text()
+    share = float(re.search(r"let stoplow = ([0-9.]+) \* estlow", text).group(1))
+    assert re.search(r"let stophigh = " + re.escape(str(share)) + r" \* esthigh", text)
+    first = float(re.search(r"let estlow = 1 / ([0-9.e]+)", text).group(1))
+    second = float(re.search(r"let estlow = ([0-9.]+) \* pl\[15\]", text).group(1))
+    assert "rise=2" in text and "rise=4" in text
+
+    # the first edge comes up to 0.96 periods after the start, band 15 at 0.25 V runs 3.48 GHz
+    # at slow and -40 C, and band 14 lies up to 7.4 % below it
+    edges = 3 + 0.96
+    assert share / edges / first > 1 / 3.48e9
+    assert share / edges * second > 1.074
+    assert share / edges < 1.1
