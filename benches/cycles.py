@@ -29,6 +29,10 @@ MIN_JUDGED = 5
 # The divided clock starts this far behind the reference, inside the pulse detectors' threshold.
 OFFSET = 20e-12
 
+# Maximum time step. The codes are searched at the same step, which takes out the coarse step's
+# slower ring, and the figures here are read from the loops' own edges, not the output path.
+STEP = 3e-12
+
 COLUMNS = [
     "time", "v(xip.ref_a)", "v(xip.div_a)", "v(xip.clk_a)", "v(xip.ref_b)", "v(xip.div_b)",
     "v(xip.clk_b)", "v(xip.xa.vctrl)", "v(xip.xa.xfilter.zero)", "v(xip.xb.vctrl)",
@@ -129,7 +133,7 @@ def deck(corner, codes, tshift, t_stop, step=None, name="cycles"):
     lines += wholeip.controls()
     lines += wholeip.instance()
     bias, _ = wholeip.bias_point(corner, codes.vctrl, codes.icp)
-    lines += wholeip.start_in_lock(codes.vctrl, b_ahead=False, bias=bias)
+    lines += wholeip.start_in_lock(codes.vctrl, bias)
     step = step or corner.step
     lines += [wholeip.options(corner), f".tran {step:g} {t_stop:g} uic", ""]
     saved = " ".join(COLUMNS[1:] + ["v(pol)", "v(hold_a)", "v(hold_b)", "v(clk_out)"])
@@ -153,7 +157,7 @@ STEP_CHECK = ["v(xip.clk_a)", "v(xip.clk_b)", "v(xip.div_a)", "v(xip.div_b)", "v
 
 
 def main():
-    corner = wholeip.Corner.from_environment()
+    corner = replace(wholeip.Corner.from_environment(), max_step=STEP)
     codes, setup_cpu = wholeip.pick_codes(corner)
 
     # The first reference edge restarts the dividers, and the later ones are shifted so that

@@ -1,7 +1,6 @@
 """Whole IP in lock at 4.0 GHz on loop A: ring strikes and a flipped PFD flop, then the handover to B."""
 
 import sys
-from concurrent.futures import ThreadPoolExecutor, wait
 from dataclasses import replace
 from functools import partial
 
@@ -13,17 +12,40 @@ from isetwin.measure import crossings, read_table, switchover_periods
 
 PERIOD = 250e-12
 TOLERANCE = 10e-12
-T_FLIP = 2.6e-9
-# The handover waits for the next edge of the healthy clock, so the row depends on where in the
-# output period the flip lands. We flip at four phases a quarter period apart and keep the worst.
-FLIP_OFFSETS = (0.0, 62.5e-12, 125e-12, 187.5e-12)
 AFTER = 2.0e-9
 TAU = 15e-12
 CHARGE = 5e-15
 
-# The flip run is clean up to the flip, so the strike times are read from its ring node r1p
-# in this span before it.
-STRIKE_SEARCH = 2.1e-9
+# The rings run within 0.3 % of their period from 0.5 ns on, but the start holds the clock
+# detector's flag set until 1.07 ns (slow), so the flags are cleared until 1.3 ns and both loops
+# armed at 1.4 ns. Faults come from 1.7 ns on, and the clean runs check that no flag rises after
+# the clear.
+CLEAR_UNTIL = 1.3e-9
+ARM_AT = 1.4e-9
+FAULTS_FROM = 1.7e-9
+
+# The handover waits for an edge of the healthy clock, so the flip's figure depends on where in
+# the ring's period it lands. These are the two worst of the four flip times of the last sign-off
+# run at slow (3.55 and 3.30 periods), as fractions of a period after the healthy clock's rising
+# edge, the worse first. The flip deck's sweep will give the worst phases here. The runs at the
+# loops' phase spread go at the first.
+FLIP_PHASES = (0.86, 0.12)
+
+# Two loops locked to one reference sit apart by their static phase errors. We take one loop's
+# static phase (cycles bench: 0.2 / 3.0 / 1.5 ps at tt / slow / fast) plus its pump's UP/DN
+# mismatch over the PFD reset pulse (0.14 / 2.0 / 0.06 % of 43.9 / 58.7 / 34.7 ps, pump and model
+# benches), all schematic, and run the flips with B that far ahead of A and behind it.
+SPREAD = {"tt": 0.3e-12, "slow": 4.2e-12, "fast": 1.5e-12}
+
+# B's lag follows the low side of its held stages by about -0.053 ps/mV near zero (slow), and bends
+# away from a line further out (-5.20 and +3.65 ps at +79 and -79 mV). Two clean runs start B at
+# this slope's shift for the spread, ahead and behind, and each fault run at the spread scales its
+# side's probe through zero, where both rings start alike.
+LAG_PER_VOLT = -0.053e-12 / 1e-3
+
+# Every run must hold B this close to its aim before the fault, or it is not the case it names.
+LAG_TOLERANCE = 0.2
+LAG_FLOOR = 0.2e-12
 
 # Pushing the low node r1n up at r1p's null closes the pair's gap as pulling r1p down does, and is
 # caught by the slower common-mode path of the strike sensor, so it is run as a case of its own.
@@ -36,8 +58,9 @@ STRIKES = {
 }
 COLUMNS = ["time", "v(clk_out)", "v(xip.clk_a)", "v(xip.clkb_a)", "v(xip.clk_b)",
            "v(xip.clkb_b)", "v(sel)", "v(pol)"]
-SAVED = COLUMNS[1:] + ["v(hold_a)", "v(hold_b)", "v(freeze)", "v(ckf_a)", "v(upw_a)", "v(dnw_a)",
-                       "v(xip.xa.r1p)", "v(xip.xa.r1n)"]
+FLAGS = ["v(hold_a)", "v(hold_b)", "v(freeze)", "v(ckf_a)", "v(upw_a)", "v(dnw_a)", "v(ckf_b)", "v(upw_b)",
+         "v(dnw_b)"]
+SAVED = COLUMNS[1:] + FLAGS + ["v(xip.xa.r1p)", "v(xip.xa.r1n)"]
 
 
 def clock_of(data, loop, inverted):
@@ -134,14 +157,46 @@ def strike_times(data):
     """Impulse-sensitivity peak (rising crossing of r1p over r1n) and null (r1p at its plateau)."""
     t = data["time"]
     difference = data["v(xip.xa.r1p)"] - data["v(xip.xa.r1n)"]
-    window = (t >= STRIKE_SEARCH) & (t < T_FLIP)
+    window = (t >= FAULTS_FROM) & (t < FAULTS_FROM + 2 * PERIOD)
     rises = crossings(t[window], difference[window], 0.0, "rise")
     falls = crossings(t[window], difference[window], 0.0, "fall")
     if rises.size == 0 or not np.any(falls > rises[0]):
-        raise ValueError("ring node r1p does not swing before the flip")
+        raise ValueError("ring node r1p does not swing after the arm")
     peak = rises[0]
     null = 0.5 * (peak + falls[falls > peak][0])
     return {"peak": peak, "null": null}
+
+
+def quiet_after_clear(data, level):
+    """Names of the flags, holds and freeze that rise after the clear in a run with no fault."""
+    after = data["time"] > CLEAR_UNTIL + wholeip.TEDGE
+    return [name for name in FLAGS if np.any(data[name][after] > level)]
+
+
+def flip_times(data, level, phases=FLIP_PHASES):
+    """Flip times at the given fractions of a period after loop A's first rising edge from FAULTS_FROM."""
+    rises = crossings(data["time"], data["v(xip.clk_a)"], level, "rise")
+    rises = rises[rises >= FAULTS_FROM]
+    if rises.size < 2:
+        raise ValueError("loop A has under two rising edges after the arm")
+    period = rises[1] - rises[0]
+    return [rises[0] + phase * period for phase in phases]
+
+
+def b_lag(data, level, before, span=0.5e-9):
+    """Median lag of loop B's rising edges behind loop A's nearest ones over span before a time."""
+    t = data["time"]
+    a = crossings(t, data["v(xip.clk_a)"], level, "rise")
+    b = crossings(t, data["v(xip.clk_b)"], level, "rise")
+    a = a[(a >= before - span) & (a < before)]
+    b = b[(b >= before - span) & (b < before)]
+    if a.size < 2 or b.size < 2:
+        raise ValueError(f"{a.size} edges of A and {b.size} of B in the {span * 1e9:g} ns before {before:.4g} s")
+    nearest = a[np.abs(a[None, :] - b[:, None]).argmin(axis=1)]
+    lags = b - nearest
+    if np.max(np.abs(lags)) > PERIOD / 4:
+        raise ValueError(f"loop B sits {1e12 * np.max(np.abs(lags)):.1f} ps from A, not beside it")
+    return float(np.median(lags))
 
 
 def fault_source(node_from, node_to, charge, start):
@@ -149,18 +204,19 @@ def fault_source(node_from, node_to, charge, start):
     return f"I{{name}} {node_from} {node_to} {stimulus.strike_pwl(charge, start, tau=TAU)}"
 
 
-def deck(corner, codes, name, fault, t_stop, step=None):
+def deck(corner, codes, name, fault, t_stop, b_shift=0.0, step=None):
     lines = [f"* {name}: whole IP in lock at 4.0 GHz on loop A, band {codes.band}, pump code {codes.icp}"]
     lines += wholeip.includes(corner)
     lines += wholeip.supplies()
     lines += wholeip.reference()
     lines += wholeip.code_lines("a", codes.band, codes.icp)
     lines += wholeip.code_lines("b", codes.band, codes.icp)
-    lines += wholeip.controls()
+    lines += wholeip.controls(clear_until=CLEAR_UNTIL, arm_at=ARM_AT)
     lines += wholeip.instance()
-    lines += [fault.replace("{name}", "fault"), ""]
+    if fault:
+        lines += [fault.replace("{name}", "fault"), ""]
     bias, _ = wholeip.bias_point(corner, codes.vctrl, codes.icp, f"{name}_bias")
-    lines += wholeip.start_in_lock(codes.vctrl, b_ahead=True, bias=bias)
+    lines += wholeip.start_in_lock(codes.vctrl, bias, b_shift)
     step = step or corner.step
     lines += [wholeip.options(corner), f".tran {step:g} {t_stop:g} uic", ""]
     saved = " ".join(SAVED)
@@ -170,50 +226,63 @@ def deck(corner, codes, name, fault, t_stop, step=None):
 
 def main():
     corner = wholeip.Corner.from_environment()
+    if corner.name not in SPREAD:
+        raise SystemExit(f"no phase spread for corner {corner.name}")
     codes, setup_cpu = wholeip.pick_codes(corner)
-    results, cpu = {}, {}
+    level = corner.vdd / 2
+    results, cpu, lags = {}, {}, {}
 
-    def run_fault(run, source, start):
-        t_stop = start + AFTER
+    def run(name, fault, t_stop, b_shift=0.0):
         spent, _ = wholeip.run_started(
-            corner, run,
-            lambda vctrl: deck(corner, replace(codes, vctrl=vctrl), run, source, t_stop), codes.vctrl
+            corner, name,
+            lambda vctrl: deck(corner, replace(codes, vctrl=vctrl), name, fault, t_stop, b_shift), codes.vctrl
         )
-        data = read_table(corner.folder / f"{run}.dat", need=SAVED)
-        return spent, run_figures(data, start, t_stop, corner.vdd), data
+        return spent, read_table(corner.folder / f"{name}.dat", need=SAVED)
 
-    # The flip pushes the UP flop's state node of loop A's PFD up. The runs are independent, so
-    # they go side by side, but the strike times come from the first flip run.
-    flips = {}
-    for offset in FLIP_OFFSETS:
-        start = T_FLIP + offset
-        flips[f"flip{round(offset * 1e12)}"] = partial(
-            run_fault, f"flip{round(offset * 1e12)}", fault_source("0", "xip.xa.xpfd.qup", CHARGE, start), start)
-    first = next(iter(flips))
-    times = {}
+    def run_fault(name, source, start, b_shift=0.0):
+        spent, data = run(name, source, start + AFTER, b_shift)
+        lags[name] = b_lag(data, level, start)
+        return spent, run_figures(data, start, start + AFTER, corner.vdd)
 
-    def first_flip():
-        found = flips[first]()
-        times.update(strike_times(found[2]))
-        return found
+    # Two clean runs up to the faults, with B at about the spread either way. A's ring gives the
+    # strike and flip times, and B's lag the shift that sets it at the spread.
+    spread = SPREAD[corner.name]
+    aims = {"": 0.0, "_ahead": -spread, "_behind": spread}
+    probe_stop = FAULTS_FROM + 3 * PERIOD
+    probes = {side: f"probe{side}" for side in ("_ahead", "_behind")}
+    clean = characterise.side_by_side(
+        *[partial(run, name, None, probe_stop, aims[side] / LAG_PER_VOLT) for side, name in probes.items()])
+    shifts = {"": 0.0}
+    for (side, name), (spent, data) in zip(probes.items(), clean):
+        cpu[name] = spent
+        raised = quiet_after_clear(data, level)
+        if raised:
+            raise RuntimeError(f"{name}: {', '.join(raised)} rise after the clear with no fault")
+        lags[name] = b_lag(data, level, probe_stop)
+        if not 0.5 < lags[name] / aims[side] < 2:
+            raise RuntimeError(f"{name}: B lags {1e12 * lags[name]:.2f} ps, aimed at {1e12 * aims[side]:.2f} ps")
+        shifts[side] = aims[side] / LAG_PER_VOLT * aims[side] / lags[name]
+    ring = clean[0][1]
+    times = strike_times(ring)
 
-    # A positive sign pulls the ring node down, a negative one pushes it up.
-    def strike_run(run, timing, sign, node):
-        start = times[timing]
+    # A positive sign pulls the ring node down, a negative one pushes it up. The flip pushes the
+    # UP flop's state node of loop A's PFD up.
+    calls = {}
+    for name, (timing, sign, node) in STRIKES.items():
         ends = (f"xip.xa.{node}", "0") if sign > 0 else ("0", f"xip.xa.{node}")
-        return run_fault(run, fault_source(*ends, CHARGE, start), start)
+        calls[name] = (fault_source(*ends, CHARGE, times[timing]), times[timing], 0.0)
+    for index, (phase, start) in enumerate(zip(FLIP_PHASES, flip_times(ring, level))):
+        flip = fault_source("0", "xip.xa.xpfd.qup", CHARGE, start)
+        for side, shift in shifts.items() if index == 0 else [("", 0.0)]:
+            calls[f"flip{round(phase * 100)}{side}"] = (flip, start, shift)
 
-    with ThreadPoolExecutor(max_workers=characterise.WORKERS) as pool:
-        futures = {first: pool.submit(first_flip)}
-        futures.update({run: pool.submit(call) for run, call in flips.items() if run != first})
-        wait([futures[first]])
-        if futures[first].exception() is None:
-            futures.update({run: pool.submit(strike_run, run, *case) for run, case in STRIKES.items()})
-        wait(futures.values())
-    for run, future in futures.items():
-        if future.exception() is not None:
-            raise future.exception()
-        cpu[run], results[run], _ = future.result()
+    found = characterise.side_by_side(*[partial(run_fault, name, *call) for name, call in calls.items()])
+    for name, (spent, figures) in zip(calls, found):
+        cpu[name], results[name] = spent, figures
+    for name in calls:
+        aim = next(aims[side] for side in ("_ahead", "_behind", "") if name.endswith(side))
+        if abs(lags[name] - aim) > max(LAG_FLOOR, LAG_TOLERANCE * abs(aim)):
+            raise RuntimeError(f"{name}: B lags {1e12 * lags[name]:.2f} ps, aimed at {1e12 * aim:.2f} ps")
 
     figures = combine(results)
     figures.update({
@@ -222,12 +291,20 @@ def main():
         "icp_code": codes.icp,
         "strike_peak_ns": times["peak"] * 1e9,
         "strike_null_ns": times["null"] * 1e9,
+        "spread_ps": spread * 1e12,
+    })
+    for name, shift in shifts.items():
+        if name:
+            figures[f"shift{name}_mv"] = shift * 1e3
+    for name, lag in lags.items():
+        figures[f"{name}_b_lag_ps"] = lag * 1e12
+    figures.update({
         "setup_cpu_s": setup_cpu,
-        "flip_cpu_s": sum(value for run, value in cpu.items() if run.startswith("flip")),
+        "flip_cpu_s": sum(value for name, value in cpu.items() if name.startswith("flip")),
         "cpu_s": sum(cpu.values()),
     })
-    for run, value in cpu.items():
-        figures[f"{run}_cpu_s"] = value
+    for name, value in cpu.items():
+        figures[f"{name}_cpu_s"] = value
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -48,6 +48,7 @@ class Corner:
     folder: Path
     header: Path
     netlist: Path
+    max_step: float = None
 
     @classmethod
     def from_environment(cls):
@@ -69,7 +70,7 @@ class Corner:
 
     @property
     def step(self):
-        return STEPS.get(self.name, STEP)
+        return self.max_step or STEPS.get(self.name, STEP)
 
 
 def bits(code, width=4):
@@ -462,18 +463,19 @@ def instance():
     ]
 
 
-def start_in_lock(vctrl, b_ahead, bias):
+def start_in_lock(vctrl, bias, b_shift=0.0):
     """Dividers held until the first reference edge, Vctrl at its lock value, selector on A.
 
-    Two stages of each ring are held apart because the operating point does not converge from
-    the ring's balance point. With b_ahead loop B starts one stage (T/8) ahead of loop A.
+    Stages 0 and 2 of each ring are held apart because the operating point does not converge
+    from the ring's balance point. Both rings start alike, so their edges come out together, as
+    those of two loops locked to one reference do. b_shift (V) moves the low side of loop B's held
+    stages, which starts B a few ps away from A (later for a positive shift).
     """
-    held_b = ("r1", "r3") if b_ahead else ("r0", "r2")
     nodes = [(f"xip.x{loop}.rstdiv", "{vdd}") for loop in "ab"]
     nodes += [(f"xip.x{loop}.{node}", f"{vctrl:.6f}") for loop in "ab" for node in ("vctrl", "xfilter.zero")]
-    for loop, stages in (("a", ("r0", "r2")), ("b", held_b)):
-        for stage in stages:
-            nodes += [(f"xip.x{loop}.{stage}p", "{vdd}"), (f"xip.x{loop}.{stage}n", "{vdd-0.3}")]
+    for loop, low in (("a", "{vdd-0.3}"), ("b", f"{{vdd-0.3{b_shift:+.6f}}}" if b_shift else "{vdd-0.3}")):
+        for stage in ("r0", "r2"):
+            nodes += [(f"xip.x{loop}.{stage}p", "{vdd}"), (f"xip.x{loop}.{stage}n", low)]
     nodes += pulse_rest("xip.xa.xpulse.") + pulse_rest("xip.xb.xpulse.")
     nodes += biased("xip.xa.", bias) + biased("xip.xb.", bias)
     nodes += SELECTOR_START

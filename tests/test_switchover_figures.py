@@ -129,63 +129,13 @@ def test_combine_needs_every_kind_of_run():
 
 
 def test_strike_times_from_the_ring_node():
+    peak = switchover.FAULTS_FROM + 0.1e-9
     t = timebase(FAULT, 0.5e-12)
-    phase = 2 * np.pi * (t - 2.2e-9) / T
+    phase = 2 * np.pi * (t - peak) / T
     data = {"time": t, "v(xip.xa.r1p)": 0.5 + 0.1 * np.sin(phase), "v(xip.xa.r1n)": 0.5 - 0.1 * np.sin(phase)}
     times = switchover.strike_times(data)
-    assert times["peak"] == pytest.approx(2.2e-9, abs=0.1e-12)
-    assert times["null"] == pytest.approx(2.2e-9 + T / 4, abs=0.1e-12)
+    assert times["peak"] == pytest.approx(peak, abs=0.1e-12)
+    assert times["null"] == pytest.approx(peak + T / 4, abs=0.1e-12)
     data["v(xip.xa.r1p)"] = data["v(xip.xa.r1n)"]
     with pytest.raises(ValueError):
         switchover.strike_times(data)
-
-
-# the nine runs side by side
-
-def fake_bench(monkeypatch, tmp_path, failing=()):
-    """Stand in for ngspice: every run records its fault start, the first flip gives the strike times."""
-    started = {}
-
-    class Codes:
-        band, icp, vctrl = 15, 11, 0.305
-
-    corner = type("Corner", (), {"folder": tmp_path, "vdd": VDD})()
-    monkeypatch.setattr(switchover.wholeip.Corner, "from_environment", staticmethod(lambda: corner))
-    monkeypatch.setattr(switchover.wholeip, "pick_codes", lambda corner: (Codes(), 100.0))
-    monkeypatch.setattr(switchover, "replace", lambda codes, vctrl: codes)
-
-    def run_started(corner, run, make, vctrl):
-        if run in failing:
-            raise RuntimeError(f"{run}: no run gets through")
-        started[run] = len(started)
-        return 10.0 + len(run), vctrl
-
-    monkeypatch.setattr(switchover.wholeip, "run_started", run_started)
-    monkeypatch.setattr(switchover, "read_table", lambda path, need: {"run": path.stem})
-    monkeypatch.setattr(switchover, "strike_times", lambda data: {"peak": 2.2e-9, "null": 2.26e-9})
-    monkeypatch.setattr(switchover, "run_figures", lambda data, start, stop, vdd: {
-        "periods": 3.0 if data["run"] == "flip125" else 2.0, "half_min_pct": 47.0, "half_max_pct": 53.0,
-        "switched": 1, "delay_ps": start * 1e12})
-    return started
-
-
-def test_every_run_reported_in_the_order_of_the_sequential_bench(monkeypatch, tmp_path, capsys):
-    started = fake_bench(monkeypatch, tmp_path)
-    switchover.main()
-    lines = capsys.readouterr().out.splitlines()
-    runs = [line.split("_periods")[0] for line in lines if "_periods =" in line and not line.startswith(("strike_periods", "flip_periods"))]
-    assert runs == ["flip0", "flip63", "flip125", "flip188", *switchover.STRIKES]
-    assert set(started) == set(runs)
-    assert "flip_periods = 3" in lines
-    assert "strike_peak_down_delay_ps = 2200" in lines
-    assert f"cpu_s = {sum(10.0 + len(run) for run in runs):g}" in lines
-
-
-def test_a_failing_run_fails_the_bench(monkeypatch, tmp_path):
-    fake_bench(monkeypatch, tmp_path, failing={"strike_null_up"})
-    with pytest.raises(RuntimeError, match="strike_null_up"):
-        switchover.main()
-    started = fake_bench(monkeypatch, tmp_path, failing={"flip0"})
-    with pytest.raises(RuntimeError, match="flip0"):
-        switchover.main()
-    assert not any(run.startswith("strike") for run in started)

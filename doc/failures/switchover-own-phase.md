@@ -1,0 +1,43 @@
+# Switchover at the loops' own phase
+
+The switchover bench used to start loop B one ring stage (T/8, 31 ps) ahead of loop A. Two loops
+locked to one reference sit within a few ps of each other, so the bench now starts both rings from
+the same held stages, and their rising edges come out together (B's lag 0.000 ps before the fault,
+slow). With B at A's phase the ring strike at r1p's null misses the 3-period row at slow.
+
+## Figures
+
+Switchover bench at slow, schematic, 2 ps step, faults from 1.7 ns on. The lag is B's rising edges
+behind A's over the 0.5 ns before the fault. The earlier bench (B a stage ahead, faults from 2.1 ns)
+is given for the same cases.
+
+| case | B's lag (ps) | periods | half-periods (%) | B a stage ahead: periods |
+|---|---|---|---|---|
+| strike_peak_down | 0.0 | 2.774 | 46.8 to 53.1 | 2.653 |
+| strike_peak_up | 0.0 | 2.296 | 45.6 to 53.6 | 2.653 |
+| strike_null_down | 0.0 | **3.049** | 46.6 to 53.6 | 2.405 |
+| strike_null_up | 0.0 | 2.526 | 46.9 to 53.1 | 2.405 |
+| strike_null_up_r1n | 0.0 | **3.049** | 46.6 to 53.6 | 2.405 |
+| flip86 | 0.0 | **3.063** | 46.6 to 53.5 | 3.534 (2.725 ns) |
+| flip86_ahead | -5.20 | **3.042** | 46.6 to 53.5 | |
+| flip86_behind | +3.65 | **3.078** | 46.6 to 53.5 | |
+| flip12 | 0.0 | 2.802 | 46.5 to 53.5 | 3.284 (2.7875 ns) |
+| flip12_ahead | -5.20 | 2.781 | 46.5 to 53.5 | |
+
+In all of them the clock detector or pulse detector flags A 56 to 66 ps after a strike and 212 ps
+after a flip. For the strikes, sel rises 281 ps after B's first edge behind the flag, at either
+phase of B. At the loops' own phase that edge comes 30 ps later than with B a stage ahead, and the
+two null strikes that miss hand over with pol 0, so the first edge through B is a falling one and
+the row waits half a period more for the next rising edge. strike_null_up takes the same sample
+with pol 1 and gives 2.526 periods.
+
+The flips' half-periods stay under 54 % at the loops' own phase (89.0 % with B a stage ahead),
+because B's edges no longer fall between A's.
+
+## Open
+
+The strike row is missed at slow by 0.05 periods. The handover's latency from the flag is the
+window, the request latch and the wait for a sample on C, and the rising-edge count adds up to half a
+period on top. The selector's retiming is another branch's work, so no fix was tried here. The
+switchover bench now runs the slow corner at the loops' own phase and at the spread of their static
+phase either way, and the figures above are the first such run.
