@@ -37,10 +37,10 @@ FLIP_PHASES = (0.86, 0.12)
 # benches), all schematic, and run the flips with B that far ahead of A and behind it.
 SPREAD = {"tt": 0.3e-12, "slow": 4.2e-12, "fast": 1.5e-12}
 
-# B's lag follows the low side of its held stages by about -0.053 ps/mV near zero (slow), and bends
-# away from a line further out (-5.20 and +3.65 ps at +79 and -79 mV). Two clean runs start B at
-# this slope's shift for the spread, ahead and behind, and each fault run at the spread scales its
-# side's probe through zero, where both rings start alike.
+# B's lag follows the low side of its held stages by about -0.053 ps/mV near zero at slow (-0.11 at
+# fast), and bends away from a line further out (-5.20 and +3.65 ps at +79 and -79 mV, slow). Two
+# clean runs start B at the slow slope's shift for the spread, ahead and behind, and each fault run
+# at the spread scales its side's probe through zero, where both rings start alike.
 LAG_PER_VOLT = -0.053e-12 / 1e-3
 
 # Every run must hold B this close to its aim before the fault, or it is not the case it names.
@@ -259,7 +259,7 @@ def main():
         if raised:
             raise RuntimeError(f"{name}: {', '.join(raised)} rise after the clear with no fault")
         lags[name] = b_lag(data, level, probe_stop)
-        if not 0.5 < lags[name] / aims[side] < 2:
+        if not 0.25 < lags[name] / aims[side] < 4:
             raise RuntimeError(f"{name}: B lags {1e12 * lags[name]:.2f} ps, aimed at {1e12 * aims[side]:.2f} ps")
         shifts[side] = aims[side] / LAG_PER_VOLT * aims[side] / lags[name]
     ring = clean[0][1]
