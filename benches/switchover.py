@@ -27,8 +27,9 @@ FAULTS_FROM = 1.7e-9
 # The handover waits for an edge of the healthy clock, so the flip's figure depends on where in
 # the ring's period it lands. These are the two worst of the four flip times of the last sign-off
 # run at slow (3.55 and 3.30 periods), as fractions of a period after the healthy clock's rising
-# edge, the worse first. The flip deck's sweep will give the worst phases here. The runs at the
-# loops' phase spread go at the first.
+# edge, the worse first. They are placed after a rising edge of clk_a, which B shares at the loops'
+# own phase. The flip deck's sweep will give the worst phases here. The runs at the loops' phase
+# spread go at the first.
 FLIP_PHASES = (0.86, 0.12)
 
 # Two loops locked to one reference sit apart by their static phase errors. We take one loop's

@@ -146,3 +146,44 @@ These would save CPU but move judged figures, so each needs its own check at thr
   0.25 of a period would save about 6 % of the strike runs and under 1 % of the lock run.
 - The whole-IP benches (cycles and switchover) each search their band and Vctrl on their own, about 4
   minutes of CPU a corner, and they cannot share it.
+
+# Second pass: switchover at the loops' own phase, cycles at 3 ps
+
+The last sign-off run on 8 cores took 55 minutes of wall and 364 CPU minutes, against an aim of 45
+and 300, while the vco bench now also runs at -40 and 125 °C at every corner and the switchover
+bench gains runs at the loops' static phase spread. This pass changed the switchover bench's start
+and runs and the cycles bench's step.
+
+## What was changed
+
+Switchover bench. The runs no longer start B a ring stage ahead of A. Both rings start from the same
+held stages, and the runs at the spread start B a few ps off by moving the low side of its held
+stages (`b_shift`). The flags are cleared until 1.3 ns instead of 1.6 ns and both loops armed at
+1.4 ns instead of 1.7 ns, and the faults come from 1.7 ns on instead of 2.1 to 2.79 ns. At slow
+the start holds the clock detector's flag set until 1.07 ns, and the ring's period is within 0.3 %
+of its final value from 0.5 ns on. Two clean runs of 2.45 ns come first, with B started near the
+spread ahead and behind. They give the strike times, the flip times (fractions of a period after
+a rising edge of clk_a) and the shift that puts B at the spread, and they fail the bench if any
+flag, hold or freeze rises after the clear. Then the five strikes and the flips run three at a
+time: the worse flip phase at the loops' own phase and at the spread either way, and the other
+phase at the loops' own phase. That is eleven runs against nine. Every run prints B's lag before
+its fault, and the bench fails when a run's lag is off its aim by more than 20 % (0.2 ps at
+least).
+
+Cycles bench. The deck and its own code search run at a 3 ps maximum step instead of 2 ps. The
+figures are read from the loops' own edges (reference and divided clocks, filter nodes, supply
+current), not from the output path, whose edges 3 ps moves by 1 to 2 ps.
+
+## Checks
+
+The earlier start was checked at slow on the two strike cases at the loops' own phase, with the old
+start (flags cleared until 1.6 ns, arm at 1.7 ns) and the strike one ring period later at the same
+phase of r1p, against the new start (switchover bench's decks, schematic).
+
+| case | old start: periods, half-periods | new start: periods, half-periods |
+|---|---|---|
+| strike_null_down | 3.047, 46.6 to 53.6 % | 3.049, 46.6 to 53.6 % |
+| strike_peak_down | 2.774, 46.8 to 53.1 % | 2.774, 46.8 to 53.1 % |
+
+The move to the loops' own phase changes the figures themselves, which
+`doc/failures/switchover-own-phase.md` gives case by case.

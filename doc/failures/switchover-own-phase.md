@@ -8,8 +8,10 @@ slow). With B at A's phase the ring strike at r1p's null misses the 3-period row
 ## Figures
 
 Switchover bench at slow, schematic, 2 ps step, faults from 1.7 ns on. The lag is B's rising edges
-behind A's over the 0.5 ns before the fault. The earlier bench (B a stage ahead, faults from 2.1 ns)
-is given for the same cases.
+behind A's over the 0.5 ns before the fault. The spread runs of this first run started B at a shift
+from a linear slope and landed at -5.20 and +3.65 ps against an aim of 4.2 ps either way, so the
+bench now aims them from two clean probes, one on each side. The earlier bench (B a stage ahead,
+faults from 2.1 ns) is given for the same cases.
 
 | case | B's lag (ps) | periods | half-periods (%) | B a stage ahead: periods |
 |---|---|---|---|---|
@@ -23,21 +25,26 @@ is given for the same cases.
 | flip86_behind | +3.65 | **3.078** | 46.6 to 53.5 | |
 | flip12 | 0.0 | 2.802 | 46.5 to 53.5 | 3.284 (2.7875 ns) |
 | flip12_ahead | -5.20 | 2.781 | 46.5 to 53.5 | |
+| flip12_behind | +3.65 | 2.817 | 46.5 to 53.5 | |
 
 In all of them the clock detector or pulse detector flags A 56 to 66 ps after a strike and 212 ps
 after a flip. For the strikes, sel rises 281 ps after B's first edge behind the flag, at either
 phase of B. At the loops' own phase that edge comes 30 ps later than with B a stage ahead, and the
 two null strikes that miss hand over with pol 0, so the first edge through B is a falling one and
-the row waits half a period more for the next rising edge. strike_null_up takes the same sample
-with pol 1 and gives 2.526 periods.
+the row waits half a period more for the next rising edge. strike_null_up takes the same sample with
+pol 1 and gives 2.526 periods.
 
-The flips' half-periods stay under 54 % at the loops' own phase (89.0 % with B a stage ahead),
-because B's edges no longer fall between A's.
+The flips' half-periods stay under 54 % at the loops' own phase and at the spread, against 89.0 %
+with B a stage ahead.
+
+The earlier start is not the cause. The same two strikes at the loops' own phase with the old start
+(flags cleared until 1.6 ns, arm at 1.7 ns, the strike one ring period later at the same phase of
+r1p) gave 3.047 and 2.774 periods with the same half-periods (slow, schematic).
 
 ## Open
 
 The strike row is missed at slow by 0.05 periods. The handover's latency from the flag is the
-window, the request latch and the wait for a sample on C, and the rising-edge count adds up to half a
-period on top. The selector's retiming is another branch's work, so no fix was tried here. The
+window, the request latch and the wait for a sample on C, and the rising-edge count adds up to half
+a period on top. The selector's retiming is another branch's work, so no fix was tried here. The
 switchover bench now runs the slow corner at the loops' own phase and at the spread of their static
 phase either way, and the figures above are the first such run.
