@@ -24,7 +24,8 @@ DEFAULT_SHUNT = 1e9
 
 # Maximum time step. Against 1 ps a coarser step runs the rings slow (0.02 % at 2 ps, 0.06 % at
 # 3 ps), which the Vctrl search takes out because it runs at the same step. At 3 ps clkmux and
-# outbuf also place the output's edges 1 to 2 ps late, so every corner runs at 2 ps.
+# outbuf also place the output's edges 1 to 2 ps late, so the switchover runs stay at 2 ps. A bench
+# that reads no output edge may set its own Corner.max_step.
 STEPS = {}
 STEP = 2e-12
 

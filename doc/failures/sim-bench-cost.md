@@ -147,14 +147,14 @@ These would save CPU but move judged figures, so each needs its own check at thr
 - The whole-IP benches (cycles and switchover) each search their band and Vctrl on their own, about 4
   minutes of CPU a corner, and they cannot share it.
 
-# Second pass: switchover at the loops' own phase, cycles at 3 ps
+## Second pass: switchover at the loops' own phase, cycles at 3 ps
 
 The last sign-off run on 8 cores took 55 minutes of wall and 364 CPU minutes, against an aim of 45
 and 300, while the vco bench now also runs at -40 and 125 °C at every corner and the switchover
 bench gains runs at the loops' static phase spread. This pass changed the switchover bench's start
 and runs and the cycles bench's step.
 
-## What was changed
+### What was changed
 
 Switchover bench. The runs no longer start B a ring stage ahead of A. Both rings start from the same
 held stages, and the runs at the spread start B a few ps off by moving the low side of its held
@@ -174,7 +174,7 @@ Cycles bench. The deck and its own code search run at a 3 ps maximum step instea
 figures are read from the loops' own edges (reference and divided clocks, filter nodes, supply
 current), not from the output path, whose edges 3 ps moves by 1 to 2 ps.
 
-## Checks
+### Checks
 
 The earlier start was checked at slow on the two strike cases at the loops' own phase, with the old
 start (flags cleared until 1.6 ns, arm at 1.7 ns) and the strike one ring period later at the same
@@ -187,3 +187,42 @@ phase of r1p, against the new start (switchover bench's decks, schematic).
 
 The move to the loops' own phase changes the figures themselves, which
 `doc/failures/switchover-own-phase.md` gives case by case.
+
+The cycles bench was run at slow, where the wrong-sign check has the least room, at 2 ps (the bench
+as it was) and at 3 ps, each with its own code search (schematic).
+
+| figure | 2 ps | 3 ps |
+|---|---|---|
+| count errors, wrong-sign cycles, switchovers | 0, 0, 0 | 0, 0, 0 |
+| cycles judged (above the 2 ps dead band) | 18 | 18 |
+| power | 6.629 mW | 6.632 mW |
+| static phase error | 3.030 ps | 2.996 ps |
+| first compared phase error | 21.40 ps | 21.37 ps |
+| Vctrl ripple at 250 MHz | 124.3 µV | 120.7 µV |
+| reference spur | -64.48 dBc | -64.73 dBc |
+| Vctrl of the codes, KVCO | 0.347832 V, 2.4030 GHz/V | 0.348314 V, 2.4029 GHz/V |
+
+The coarser step runs the ring 0.02 to 0.06 % slow, and the code search at the same step takes it
+out with 0.48 mV more Vctrl. Every judged figure moves by less than 1 % of its value, and the static
+phase error by 0.03 ps.
+
+### Cost
+
+CPU is ngspice's own user and system time as the benches print it. These runs shared the machine
+with other runs and often had more ngspice processes than cores, so every CPU figure
+here is 20 to 40 % above a sign-off run's. Time points (rows of each run's written table) do not
+depend on the load, so they are given as well.
+
+| bench, slow | before | after |
+|---|---|---|
+| switchover, fault and clean runs | 9 runs, 23,673 points, 1933 s | 13 runs, 28,705 points, 3074 s (first version) |
+| switchover, code search | 364 s | 444 s |
+| cycles, the run | 22,981 points, 2200 s | 15,385 points, 1617 s |
+| cycles, code search | 451 s | 317 s |
+| cycles, whole bench | 2660 s CPU, 44.4 min wall | 1942 s CPU, 32.5 min wall |
+
+A fault run now holds 2,317 to 2,412 points against 2,510 to 2,802, because it starts its fault
+0.2 to 1.1 ns sooner. The first version of the new bench ran an unshifted clean run beside a probe
+and the spread at both flip phases, 13 runs. The committed one runs two probes, five strikes and four
+flips, 11 runs of about 24,100 points, 2 % more than the nine runs before with the spread runs
+included. The cycles run at 3 ps takes 33 % fewer points and 27 % less CPU for the whole bench.
