@@ -226,3 +226,36 @@ A fault run now holds 2,317 to 2,412 points against 2,510 to 2,802, because it s
 and the spread at both flip phases, 13 runs. The committed one runs two probes, five strikes and four
 flips, 11 runs of about 24,100 points, 2 % more than the nine runs before with the spread runs
 included. The cycles run at 3 ps takes 33 % fewer points and 27 % less CPU for the whole bench.
+
+### Effect on the sign-off run
+
+The schedule model of the first pass (8 jobs at once on 8 cores, every process sharing the cores,
+each job's CPU from the last sign-off run) gives 361 CPU minutes and 51 to 54 minutes of wall for
+the last sign-off run, against 364 and 55 measured. Its figures for the tree as it will be:
+
+| tree | CPU (min) | wall, jobs by bench (min) | wall, jobs by corner (min) |
+|---|---|---|---|
+| last sign-off run | 361 | 50.6 | 54.4 |
+| vco bench at three temperatures a corner | 385 | 53.5 | 58.9 |
+| and cycles at 3 ps, switchover with 11 runs | 366 | 47.6 | 58.6 |
+| and the pulse detector 130 devices lighter a loop (whole-IP and lock runs 11.5 % cheaper) | 339 | 44.7 | 54.0 |
+| and 4 minutes more of mux and a 3 minute flip deck a corner | 359 | 49.0 | 55.8 |
+
+The sign-off run is CPU-bound, so its wall is about its CPU over 8 cores plus the tail. With jobs
+taken corner by corner, the last lock job's 195 ns run sets the tail. The aim of 300 CPU minutes
+and 45 minutes is not met by these changes alone.
+
+### Not changed
+
+- The lock run's length is set by the arm: the logic's lock count of 32 clean cycles (8 slots of 4),
+  2 cycles of margin and 11 armed cycles, so about 47 compared cycles and 195 ns. Its rows could be
+  judged sooner without the arm, but the armed cycles give the widest locked pulse and the armed
+  flags, which the pulse detector's threshold is sized from.
+- The switchover runs stop 2.0 ns (8 periods) after their fault, because the figures refuse a
+  shorter run. 1.5 ns would save about 11 % of the fault runs.
+- The model bench's ring points settle 1.0 ns before three periods are measured, while the loop's
+  ring under hold is within 0.3 % of its period from 0.5 ns on (slow). A shorter settle would move
+  every band frequency, so it needs the model and lock benches checked at three corners.
+- The whole-IP benches' code search runs two 5.6 ns ring runs to read the divider's delay, which only
+  the cycles bench uses. The switchover bench could stop them at about 3.5 ns, about a CPU minute
+  a corner.
