@@ -102,3 +102,14 @@ def test_start_that_never_gets_through(monkeypatch, tmp_path):
     monkeypatch.setattr(wholeip, "run_ngspice", run_ngspice)
     with pytest.raises(RuntimeError, match="no run gets through"):
         wholeip.run_started(corner(tmp_path), "run", repr, 0.35)
+
+
+def test_start_shift_moves_only_loop_b_low_side():
+    bias = {"vbn": 0.4}
+    alike = " ".join(wholeip.start_in_lock(0.35, bias))
+    assert "v(xip.xa.r0n)={vdd-0.3}" in alike and "v(xip.xb.r0n)={vdd-0.3}" in alike
+    assert "v(xip.xa.r1p)" not in alike and "v(xip.xb.r1p)" not in alike
+    shifted = " ".join(wholeip.start_in_lock(0.35, bias, b_shift=-0.0125))
+    assert "v(xip.xb.r0n)={vdd-0.3-0.012500}" in shifted and "v(xip.xb.r2n)={vdd-0.3-0.012500}" in shifted
+    assert "v(xip.xa.r0n)={vdd-0.3}" in shifted and "v(xip.xb.r0p)={vdd}" in shifted
+    assert "+0.0" not in " ".join(wholeip.start_in_lock(0.35, bias, b_shift=0.0))
