@@ -206,6 +206,12 @@ The coarser step runs the ring 0.02 to 0.06 % slow, and the code search at the s
 out with 0.48 mV more Vctrl. Every judged figure moves by less than 1 % of its value, and the static
 phase error by 0.03 ps.
 
+At tt the 3 ps run gave count errors, wrong-sign cycles and switchovers of 0, 0 and 0 (12 cycles
+judged), 8.724 mW, a static phase error of 0.33 ps and a spur of -69.2 dBc (ripple 57.0 µV). The
+last sign-off run gave 8.72 mW, 0.2 ps and -66.7 dBc there at 2 ps, on the tree of that run. The
+spur's ripple is 25 % smaller, against 3 % at slow, so the spur at tt wants a 2 ps run of the same
+tree, which was not made. The spur is a stretch row with more than 30 dB to spare.
+
 ### Cost
 
 CPU is ngspice's own user and system time as the benches print it. These runs shared the machine
@@ -220,6 +226,14 @@ depend on the load, so they are given as well.
 | cycles, the run | 22,981 points, 2200 s | 15,385 points, 1617 s |
 | cycles, code search | 451 s | 317 s |
 | cycles, whole bench | 2660 s CPU, 44.4 min wall | 1942 s CPU, 32.5 min wall |
+
+The switchover bench took 29.6 minutes of wall at slow with three workers (first version). At tt and
+fast, run with one worker beside other runs, it reached its 45-minute time-out before its last two
+runs (2432 and 2560 s of CPU by then), and those two were run from the bench's own decks after it.
+In CI it runs three at a time.
+
+At tt the 3 ps cycles bench took 2272 s of CPU (run 1893 s, 15,379 points; code search 370 s) and
+38.1 minutes of wall.
 
 A fault run now holds 2,317 to 2,412 points against 2,510 to 2,802, because it starts its fault
 0.2 to 1.1 ns sooner. The first version of the new bench ran an unshifted clean run beside a probe
