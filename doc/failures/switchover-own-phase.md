@@ -41,7 +41,10 @@ The earlier start is not the cause. The same two strikes at the loops' own phase
 (flags cleared until 1.6 ns, arm at 1.7 ns, the strike one ring period later at the same phase of
 r1p) gave 3.047 and 2.774 periods with the same half-periods (slow, schematic).
 
-At tt and fast the loops' own phase helps. The bench at tt and fast (schematic, same start) gave:
+At tt and fast the loops' own phase helps. The bench at tt and fast (schematic, same start) gave the
+figures below. Its last two runs at each corner were run from the bench's own decks after the bench,
+run with one worker, reached its time-out. At tt the worse flip phase is the second one, so the
+worst phases differ between corners.
 
 | case | tt: periods, half-periods (%) | fast: periods, half-periods (%) |
 |---|---|---|
@@ -52,13 +55,13 @@ At tt and fast the loops' own phase helps. The bench at tt and fast (schematic, 
 | strike_null_up_r1n | 1.853, 48.5 to 51.7 | 1.713, 49.3 to 50.8 |
 | flip86 | 1.902, 48.5 to 51.7 | 1.772, 49.3 to 50.8 |
 | flip86_ahead (B -0.29 / -1.50 ps) | 1.901, 48.5 to 51.7 | 1.767, 49.2 to 50.7 |
-| flip86_behind | FLIP86_BEHIND_TT | FLIP86_BEHIND_FAST |
-| flip12 | FLIP12_TT | FLIP12_FAST |
+| flip86_behind (B +0.31 / +1.47 ps) | 1.903, 48.5 to 51.7 | 1.778, 49.3 to 50.8 |
+| flip12 | 2.635, 48.1 to 51.7 | 1.515, 49.3 to 50.8 |
 
 At the loops' own phase the output through A already lines up with B, so a flip's figure is set by
 the first output edge after sel moves (flip86 at slow: aligned 0.06 periods, sel 3.06). A strike
-moves A's edges, and there the alignment with B sets it (strike_null_down at slow: aligned 3.05,
-sel 2.09).
+moves A's edges, and there the alignment with B sets it (strike_null_down at slow: aligned 3.05, sel
+2.09).
 
 ## Open
 
