@@ -29,10 +29,10 @@ faults from 2.1 ns) is given for the same cases.
 
 In all of them the clock detector or pulse detector flags A 56 to 66 ps after a strike and 212 ps
 after a flip. For the strikes, sel rises 281 ps after B's first edge behind the flag, at either
-phase of B. At the loops' own phase that edge comes 30 ps later than with B a stage ahead, and the
-two null strikes that miss hand over with pol 0, so the first edge through B is a falling one and
-the row waits half a period more for the next rising edge. strike_null_up takes the same sample with
-pol 1 and gives 2.526 periods.
+phase of B, and at the loops' own phase that edge comes 30 ps later than with B a stage ahead. In
+the two null strikes that miss, the first output rising edge after sel (2.09 periods) is not yet
+within 10 ps of B's, and the next one is, at 3.05 periods. strike_null_up, sampled on the same edge
+with pol 1 instead of 0, lines up at 2.53 periods.
 
 The flips' half-periods stay under 54 % at the loops' own phase and at the spread, against 89.0 %
 with B a stage ahead.
@@ -67,6 +67,6 @@ moves A's edges, and there the alignment with B sets it (strike_null_down at slo
 
 The strike row is missed at slow by 0.05 periods. The handover's latency from the flag is the
 window, the request latch and the wait for a sample on C, and the rising-edge count adds up to half
-a period on top. The selector's retiming is another branch's work, so no fix was tried here. The
-switchover bench now runs the slow corner at the loops' own phase and at the spread of their static
-phase either way, and the figures above are the first such run.
+a period on top. No fix was tried in the selector here. The switchover bench now runs the slow
+corner at the loops' own phase and at the spread of their static phase either way, and the figures
+above are the first such run.
