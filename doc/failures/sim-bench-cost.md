@@ -203,8 +203,8 @@ as it was) and at 3 ps, each with its own code search (schematic).
 | Vctrl of the codes, KVCO | 0.347832 V, 2.4030 GHz/V | 0.348314 V, 2.4029 GHz/V |
 
 The coarser step runs the ring 0.02 to 0.06 % slow, and the code search at the same step takes it
-out with 0.48 mV more Vctrl. Every judged figure moves by less than 1 % of its value, and the static
-phase error by 0.03 ps.
+out with 0.48 mV more Vctrl. The power moves by 0.04 %, the static phase error by 0.03 ps and the
+spur by 0.26 dB, and the counts do not move.
 
 At tt the 3 ps run gave count errors, wrong-sign cycles and switchovers of 0, 0 and 0 (12 cycles
 judged), 8.724 mW, a static phase error of 0.33 ps and a spur of -69.2 dBc (ripple 57.0 µV). The

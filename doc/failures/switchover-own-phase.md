@@ -28,7 +28,7 @@ faults from 2.1 ns) is given for the same cases.
 | flip12_behind | +3.65 | 2.817 | 46.5 to 53.5 | |
 
 In all of them the clock detector or pulse detector flags A 56 to 66 ps after a strike and 212 ps
-after a flip. For the strikes, sel rises 281 ps after B's first edge behind the flag, at either
+after a flip. For the strikes, sel rises 281 to 287 ps after B's first edge behind the flag, at either
 phase of B, and at the loops' own phase that edge comes 30 ps later than with B a stage ahead. In
 the two null strikes that miss, the first output rising edge after sel (2.09 periods) is not yet
 within 10 ps of B's, and the next one is, at 3.05 periods. strike_null_up, sampled on the same edge
