@@ -146,3 +146,130 @@ These would save CPU but move judged figures, so each needs its own check at thr
   0.25 of a period would save about 6 % of the strike runs and under 1 % of the lock run.
 - The whole-IP benches (cycles and switchover) each search their band and Vctrl on their own, about 4
   minutes of CPU a corner, and they cannot share it.
+
+## Second pass: switchover at the loops' own phase, cycles at 3 ps
+
+The last sign-off run on 8 cores took 55 minutes of wall and 364 CPU minutes, against an aim of 45
+and 300, while the vco bench now also runs at -40 and 125 °C at every corner and the switchover
+bench gains runs at the loops' static phase spread. This pass changed the switchover bench's start
+and runs and the cycles bench's step.
+
+### What was changed
+
+Switchover bench. The runs no longer start B a ring stage ahead of A. Both rings start from the same
+held stages, and the runs at the spread start B a few ps off by moving the low side of its held
+stages (`b_shift`). The flags are cleared until 1.3 ns instead of 1.6 ns and both loops armed at
+1.4 ns instead of 1.7 ns, and the faults come from 1.7 ns on instead of 2.1 to 2.79 ns. At slow
+the start holds the clock detector's flag set until 1.07 ns, and the ring's period is within 0.3 %
+of its final value from 0.5 ns on. Two clean runs of 2.45 ns come first, with B started near the
+spread ahead and behind. They give the strike times, the flip times (fractions of a period after
+a rising edge of clk_a) and the shift that puts B at the spread, and they fail the bench if any
+flag, hold or freeze rises after the clear. Then the five strikes and the flips run three at a
+time: the worse flip phase at the loops' own phase and at the spread either way, and the other
+phase at the loops' own phase. That is eleven runs against nine. Every run prints B's lag before
+its fault, and the bench fails when a run's lag is off its aim by more than 20 % (0.2 ps at
+least).
+
+Cycles bench. The deck and its own code search run at a 3 ps maximum step instead of 2 ps. The
+figures are read from the loops' own edges (reference and divided clocks, filter nodes, supply
+current), not from the output path, whose edges 3 ps moves by 1 to 2 ps.
+
+### Checks
+
+The earlier start was checked at slow on the two strike cases at the loops' own phase, with the old
+start (flags cleared until 1.6 ns, arm at 1.7 ns) and the strike one ring period later at the same
+phase of r1p, against the new start (switchover bench's decks, schematic).
+
+| case | old start: periods, half-periods | new start: periods, half-periods |
+|---|---|---|
+| strike_null_down | 3.047, 46.6 to 53.6 % | 3.049, 46.6 to 53.6 % |
+| strike_peak_down | 2.774, 46.8 to 53.1 % | 2.774, 46.8 to 53.1 % |
+
+The move to the loops' own phase changes the figures themselves, which
+`doc/failures/switchover-own-phase.md` gives case by case.
+
+The cycles bench was run at slow, where the wrong-sign check has the least room, at 2 ps (the bench
+as it was) and at 3 ps, each with its own code search (schematic).
+
+| figure | 2 ps | 3 ps |
+|---|---|---|
+| count errors, wrong-sign cycles, switchovers | 0, 0, 0 | 0, 0, 0 |
+| cycles judged (above the 2 ps dead band) | 18 | 18 |
+| power | 6.629 mW | 6.632 mW |
+| static phase error | 3.030 ps | 2.996 ps |
+| first compared phase error | 21.40 ps | 21.37 ps |
+| Vctrl ripple at 250 MHz | 124.3 µV | 120.7 µV |
+| reference spur | -64.48 dBc | -64.73 dBc |
+| Vctrl of the codes, KVCO | 0.347832 V, 2.4030 GHz/V | 0.348314 V, 2.4029 GHz/V |
+
+The coarser step runs the ring 0.02 to 0.06 % slow, and the code search at the same step takes it
+out with 0.48 mV more Vctrl. The power moves by 0.04 %, the static phase error by 0.03 ps and the
+spur by 0.26 dB, and the counts do not move.
+
+At tt the 3 ps run gave count errors, wrong-sign cycles and switchovers of 0, 0 and 0 (12 cycles
+judged), 8.724 mW, a static phase error of 0.33 ps and a spur of -69.2 dBc (ripple 57.0 µV). The
+last sign-off run gave 8.72 mW, 0.2 ps and -66.7 dBc there at 2 ps, on the tree of that run. The
+spur's ripple is 25 % smaller, against 3 % at slow, so the spur at tt wants a 2 ps run of the same
+tree, which was not made. The spur is a stretch row with more than 30 dB to spare.
+
+### Cost
+
+CPU is ngspice's own user and system time as the benches print it. These runs shared the machine
+with other runs and often had more ngspice processes than cores, so every CPU figure
+here is 20 to 40 % above a sign-off run's. Time points (rows of each run's written table) do not
+depend on the load, so they are given as well.
+
+| bench, slow | before | after |
+|---|---|---|
+| switchover, fault and clean runs | 9 runs, 23,673 points, 1933 s | 13 runs, 28,705 points, 3074 s (first version) |
+| switchover, code search | 364 s | 444 s |
+| cycles, the run | 22,981 points, 2200 s | 15,385 points, 1617 s |
+| cycles, code search | 451 s | 317 s |
+| cycles, whole bench | 2660 s CPU, 44.4 min wall | 1942 s CPU, 32.5 min wall |
+
+The switchover bench took 29.6 minutes of wall at slow with three workers (first version). At tt and
+fast, run with one worker beside other runs, it reached its 45-minute time-out before its last two
+runs (2432 and 2560 s of CPU by then), and those two were run from the bench's own decks after it.
+In CI it runs three at a time.
+
+At tt the 3 ps cycles bench took 2272 s of CPU (run 1893 s, 15,379 points; code search 370 s) and
+38.1 minutes of wall.
+
+A fault run now holds 2,317 to 2,412 points against 2,510 to 2,802, because it starts its fault
+0.2 to 1.1 ns sooner. The first version of the new bench ran an unshifted clean run beside a probe
+and the spread at both flip phases, 13 runs. The committed one runs two probes, five strikes and four
+flips, 11 runs of about 24,100 points, 2 % more than the nine runs before with the spread runs
+included. The cycles run at 3 ps takes 33 % fewer points and 27 % less CPU for the whole bench.
+
+### Effect on the sign-off run
+
+The schedule model of the first pass (8 jobs at once on 8 cores, every process sharing the cores,
+each job's CPU from the last sign-off run) gives 361 CPU minutes and 51 to 54 minutes of wall for
+the last sign-off run, against 364 and 55 measured. Its figures for the tree as it will be:
+
+| tree | CPU (min) | wall, jobs by bench (min) | wall, jobs by corner (min) |
+|---|---|---|---|
+| last sign-off run | 361 | 50.6 | 54.4 |
+| vco bench at three temperatures a corner | 385 | 53.5 | 58.9 |
+| and cycles at 3 ps, switchover with 11 runs | 366 | 47.6 | 58.6 |
+| and the pulse detector 130 devices lighter a loop (whole-IP and lock runs 11.5 % cheaper) | 339 | 44.7 | 54.0 |
+| and 4 minutes more of mux and a 3 minute flip deck a corner | 359 | 49.0 | 55.8 |
+
+The sign-off run is CPU-bound, so its wall is about its CPU over 8 cores plus the tail. With jobs
+taken corner by corner, the last lock job's 195 ns run sets the tail. The aim of 300 CPU minutes
+and 45 minutes is not met by these changes alone.
+
+### Not changed
+
+- The lock run's length is set by the arm: the logic's lock count of 32 clean cycles (8 slots of 4),
+  2 cycles of margin and 11 armed cycles, so about 47 compared cycles and 195 ns. Its rows could be
+  judged sooner without the arm, but the armed cycles give the widest locked pulse and the armed
+  flags, which the pulse detector's threshold is sized from.
+- The switchover runs stop 2.0 ns (8 periods) after their fault, because the figures refuse a
+  shorter run. 1.5 ns would save about 11 % of the fault runs.
+- The model bench's ring points settle 1.0 ns before three periods are measured, while the loop's
+  ring under hold is within 0.3 % of its period from 0.5 ns on (slow). A shorter settle would move
+  every band frequency, so it needs the model and lock benches checked at three corners.
+- The whole-IP benches' code search runs two 5.6 ns ring runs to read the divider's delay, which only
+  the cycles bench uses. The switchover bench could stop them at about 3.5 ns, about a CPU minute
+  a corner.
