@@ -77,8 +77,8 @@ Ifilter 0 xl.vctrl @filter_source@
 * source stepping both failed at tt.
 .ic v(xl.rstdiv)={vdd} v(xl.vctrl)={vlock} v(xl.xfilter.zero)={vzero}
 + v(xl.r0p)={vdd} v(xl.r0n)={vdd-0.3} v(xl.r2p)={vdd} v(xl.r2n)={vdd-0.3}
-+ v(xl.xpulse.ua7)={vdd} v(xl.xpulse.ub7)=0 v(xl.xpulse.uc7)={vdd} v(xl.xpulse.upd)=0
-+ v(xl.xpulse.da7)={vdd} v(xl.xpulse.db7)=0 v(xl.xpulse.dc7)={vdd} v(xl.xpulse.dnd)=0
++ v(xl.xpulse.ua5)={vdd} v(xl.xpulse.ua7)={vdd} v(xl.xpulse.upd)=0
++ v(xl.xpulse.da5)={vdd} v(xl.xpulse.da7)={vdd} v(xl.xpulse.dnd)=0
 .options method=trap reltol=1e-3 vntol=1e-5 rshunt=1e9 itl4=40 klu
 * A 3 ps step runs the ring about 0.06 % slow against 1 ps (trapezoidal period error), so
 * isetwin.lockrun raises vlock by the Vctrl that gives the 1 ps start frequency. The first 25 ns then

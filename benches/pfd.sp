@@ -37,6 +37,8 @@ Rload_b 0 vctrl_b 1k
 Xpump_b up_b upb_b dn_b dnb_b vdd preset icp icp icp icp vctrl_b vdd 0 pump
 
 .csparam vhalf={vdd/2}
+* The pulse detector's copies start at their rest levels, because the operating point failed at fast without them.
+.ic v(xdet.ua5)={vdd} v(xdet.ua7)={vdd} v(xdet.upd)=0 v(xdet.da5)={vdd} v(xdet.da7)={vdd} v(xdet.dnd)=0
 .options method=trap
 .tran 1p 9n
 
@@ -68,11 +70,9 @@ foreach d 0 2p -2p
   if k = 0
     meas tran wup trig v(up) val=$&h rise=2 targ v(up) val=$&h fall=2
     meas tran wdn trig v(dn) val=$&h rise=2 targ v(dn) val=$&h fall=2
-    meas tran dly trig v(up) val=$&h rise=2 targ v(xdet.upd) val=$&h rise=2
     meas tran ta when v(ref_a)=$&h rise=2
     meas tran tb when v(ref_b)=$&h rise=2
     let reset_ps = 0.5e12 * (wup + wdn)
-    let threshold_ps = 1e12 * dly
     let skew_ps = 1e12 * abs(ta - tb)
     let locked_flags = (v(upw)[length(upw)-1] gt h) + (v(dnw)[length(dnw)-1] gt h)
     let q0 = qfc
@@ -96,15 +96,23 @@ foreach d 0 2p -2p
   destroy all
 end
 
-* a pulse 30 ps wider than the threshold must be flagged
-let dwide = (threshold_ps - reset_ps + 30) * 1e-12
+* threshold: UP alone for 200 ps, from its rise to the delayed copy's
+alterparam dphi = 200p
+reset
+run
+meas tran dly trig v(up) val=$&h rise=2 targ v(xdet.upd) val=$&h rise=2
+let threshold_ps = 1e12 * dly
+destroy all
+
+* UP alone for 30 ps longer than the threshold must be flagged
+let dwide = (threshold_ps + 30) * 1e-12
 alterparam dphi = $&dwide
 reset
 run
-meas tran wwide trig v(up) val=$&h rise=2 targ v(up) val=$&h fall=2
+meas tran wwide trig v(up) val=$&h rise=2 targ v(dn) val=$&h rise=2
 let wide_ps = 1e12 * wwide
 let missed = v(upw)[length(upw)-1] lt h
-echo "UP pulse of $&wide_ps ps gives upw $&missed missed"
+echo "UP alone for $&wide_ps ps gives upw $&missed missed"
 
 * static offset: phase error where the net charge crosses zero
 let slope = (q1 - q2) / (e1 - e2)

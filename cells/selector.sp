@@ -7,16 +7,16 @@ Xarman arm_a arm_an vdd vss selector_inv
 Xarmbn arm_b arm_bn vdd vss selector_inv
 Xflaga ckf_a upw_a dnw_a flag_an vdd vss selector_nor3
 Xflagb ckf_b upw_b dnw_b flag_bn vdd vss selector_nor3
-Xfaulta arm_an flag_an fault_a vdd vss selector_nor2
-Xfaultb arm_bn flag_bn fault_b vdd vss selector_nor2
+Xfaulta arm_an flag_an fault_a vdd vss selector_nor2 n=2
+Xfaultb arm_bn flag_bn fault_b vdd vss selector_nor2 n=2
 
 * coincidence window
 Xwina fault_a late_a late_an vdd vss selector_window
 Xwinb fault_b late_b late_bn vdd vss selector_window
 
 * other loop armed and healthy
-Xoka arm_an fault_a ok_a vdd vss selector_nor2
-Xokb arm_bn fault_b ok_b vdd vss selector_nor2
+Xoka arm_an fault_a ok_a vdd vss selector_nor2 n=2
+Xokb arm_bn fault_b ok_b vdd vss selector_nor2 n=2
 
 * mutes, a loop's clock flag while the other loop can take over
 * A strike moves the struck ring's next edges at once, and the first of them reaches the tile
@@ -39,8 +39,8 @@ Xsetb to_b_n only_b_n set_b vdd vss selector_nand2
 Xtoa late_b ok_a freeze_n to_a_n vdd vss selector_nand3
 Xonlya arm_bn freeze_n only_a_n vdd vss selector_nand2
 Xseta to_a_n only_a_n set_a vdd vss selector_nand2
-Xreq set_a req_n req vdd vss selector_nor2
-Xreqn set_b req req_n vdd vss selector_nor2
+Xreq set_a req_n req vdd vss selector_nor2 n=2
+Xreqn set_b req req_n vdd vss selector_nor2 n=2
 
 * every armed loop faulted
 * Lost is built from the late faults, not from arm, so arming or disarming a loop cannot glitch it.
@@ -241,21 +241,22 @@ Cw_m1 m1 vss {cwire*wire_scale}
 Cw_m2 m2 vss {cwire*wire_scale}
 .ends selector_nand3
 
-.subckt selector_nor2 a b y vdd vss
+* n = 2 where a falling output is on the fault path
+.subckt selector_nor2 a b y vdd vss n=1
 Npa m a vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins: stack of two
 Npb y b m vdd pmos_lvt l=20n nfin=3
-Nna y a vss vss nmos_lvt l=20n nfin=1
-Nnb y b vss vss nmos_lvt l=20n nfin=1
+Nna y a vss vss nmos_lvt l=20n nfin={n}
+Nnb y b vss vss nmos_lvt l=20n nfin={n}
 Cw_m m vss {cwire*wire_scale}
 .ends selector_nor2
 
 .subckt selector_nor3 a b c y vdd vss
-Npa m1 a vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins: stack of three, flags are slow signals
+Npa m1 a vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins: stack of three, it only clears
 Npb m2 b m1 vdd pmos_lvt l=20n nfin=3
 Npc y c m2 vdd pmos_lvt l=20n nfin=3
-Nna y a vss vss nmos_lvt l=20n nfin=1
-Nnb y b vss vss nmos_lvt l=20n nfin=1
-Nnc y c vss vss nmos_lvt l=20n nfin=1
+Nna y a vss vss nmos_lvt l=20n nfin=2 ; 2 fins: a rising flag starts the fault path
+Nnb y b vss vss nmos_lvt l=20n nfin=2
+Nnc y c vss vss nmos_lvt l=20n nfin=2
 Cw_m1 m1 vss {cwire*wire_scale}
 Cw_m2 m2 vss {cwire*wire_scale}
 .ends selector_nor3
@@ -349,28 +350,20 @@ Xc clear qn q vdd vss selector_nor2
 Cw_q q vss {cwire*wire_scale}
 .ends selector_hold
 
-* coincidence window, about 77 ps
-* The delay is mostly an ideal R into gate capacitance, so it spreads less over the corners than
-* a chain of gates (schematic stage deck: 77 ps at tt, 93 ps at slow, 64 ps at fast).
+* coincidence window
+* One RC stage between fast gates sets the delay, so it spreads with the ideal R and C more than
+* with the gates.
 .subckt selector_window a y yb vdd vss
-Np1 w0 a vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin: only the RC matters
-Nn1 w0 a vss vss nmos_rvt l=20n nfin=1
-Rw1 w0 w1 {28k*rscale}
-Ncp1 wl1 w1 vdd vdd pmos_rvt l=20n nfin=4 ; load inverter, 4+4 fins of gate as the window capacitor
-Ncn1 wl1 w1 vss vss nmos_rvt l=20n nfin=4
-Np2 w2 w1 vdd vdd pmos_rvt l=20n nfin=1
-Nn2 w2 w1 vss vss nmos_rvt l=20n nfin=1
-Rw2 w2 w3 {28k*rscale}
-Ncp2 wl3 w3 vdd vdd pmos_rvt l=20n nfin=4
-Ncn2 wl3 w3 vss vss nmos_rvt l=20n nfin=4
-Np3 yb w3 vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin: squares up the slow edge
-Nn3 yb w3 vss vss nmos_rvt l=20n nfin=1
-Np4 y yb vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: three gates and wire
-Nn4 y yb vss vss nmos_lvt l=20n nfin=2
+Np1 w0 a vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: drives the resistor without adding gate delay
+Nn1 w0 a vss vss nmos_lvt l=20n nfin=2
+Rw w0 w1 {50k*rscale}
+Ncp wl w1 vdd vdd pmos_rvt l=20n nfin=4 ; load inverter, 4+4 fins of gate as the window capacitor
+Ncn wl w1 vss vss nmos_rvt l=20n nfin=4
+Np2 y w1 vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: squares up the slow edge, drives two gates and yb
+Nn2 y w1 vss vss nmos_lvt l=20n nfin=2
+Np3 yb y vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: two gates and wire
+Nn3 yb y vss vss nmos_lvt l=20n nfin=2
 Cw_w0 w0 vss {cwire*wire_scale}
 Cw_w1 w1 vss {cwire*wire_scale}
-Cw_w2 w2 vss {cwire*wire_scale}
-Cw_w3 w3 vss {cwire*wire_scale}
-Cw_wl1 wl1 vss {cwire*wire_scale}
-Cw_wl3 wl3 vss {cwire*wire_scale}
+Cw_wl wl vss {cwire*wire_scale}
 .ends selector_window

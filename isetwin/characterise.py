@@ -590,8 +590,9 @@ def measure_divider(spice, vdd, phases):
 PFD = """\
 Vdd vdd 0 {{vdd}}
 
-* reference and divided clock rise together through 200 ohm with 20 ps edges
-Vref refs 0 pwl(0 0 {edge} 0 {edge_end} {{vdd}})
+* reference and divided clock rise together through 200 ohm with 20 ps edges, then the reference
+* alone, which leaves UP unmatched for the pulse detector to time
+Vref refs 0 pwl(0 0 {edge} 0 {edge_end} {{vdd}} {lone_fall} {{vdd}} {lone_fall_end} 0 {lone} 0 {lone_end} {{vdd}})
 Vfb fbs 0 pwl(0 0 {edge} 0 {edge_end} {{vdd}})
 Rref refs ref 200
 Rfb fbs fb 200
@@ -617,15 +618,16 @@ Xfilter vctrl 0 filter
 .control
 set wr_vecnames
 set wr_singlescale
-save v(up) v(dn)
+save v(up) v(dn) v(xpulse.upd)
 tran 2p {stop} 0 2p
-wrdata pfd.dat v(up) v(dn)
+wrdata pfd.dat v(up) v(dn) v(xpulse.upd)
 echo run_done
 .endc
 """
 
 PFD_EDGE = 0.2e-9
-PFD_STOP = 0.5e-9
+PFD_LONE = 0.6e-9
+PFD_STOP = 0.9e-9
 
 
 def pfd_reset(data, vdd):
@@ -637,7 +639,7 @@ def pfd_reset(data, vdd):
     for name in ("v(up)", "v(dn)"):
         rises = measure.crossings(t, data[name], vdd / 2, "rise")
         falls = measure.crossings(t, data[name], vdd / 2, "fall")
-        rises = rises[rises > PFD_EDGE]
+        rises = rises[(rises > PFD_EDGE) & (rises < PFD_LONE)]
         if rises.size == 0:
             raise ValueError(f"no {name} pulse")
         falls = falls[falls > rises[0]]
@@ -647,10 +649,32 @@ def pfd_reset(data, vdd):
     return max(widths)
 
 
+def pulse_threshold(data, vdd):
+    """Delay from the rise of a lone UP to the pulse detector's delayed copy: the width of an
+    unmatched part that sets the flag."""
+    t = data["time"]
+    level = vdd / 2
+    rises = measure.crossings(t, data["v(up)"], level, "rise")
+    rises = rises[rises > PFD_LONE]
+    if rises.size == 0:
+        raise ValueError("no lone UP pulse")
+    if np.interp(rises[0], t, data["v(dn)"]) > level:
+        raise ValueError("DN is high at the lone UP pulse")
+    late = measure.crossings(t, data["v(xpulse.upd)"], level, "rise")
+    late = late[late > rises[0]]
+    if late.size == 0:
+        raise ValueError("the pulse detector's copy does not follow the lone UP pulse")
+    return late[0] - rises[0]
+
+
 def measure_pfd(spice, vdd, vctrl):
-    spice.run("pfd", PFD.format(edge=f"{PFD_EDGE:.4g}", edge_end=f"{PFD_EDGE + 20e-12:.4g}",
-                                vctrl=f"{vctrl:.6f}", stop=f"{PFD_STOP:.4g}"))
-    return pfd_reset(spice.table("pfd.dat", need=["v(up)", "v(dn)"]), vdd)
+    """PFD reset delay and pulse detector threshold, in seconds."""
+    times = {"edge": PFD_EDGE, "edge_end": PFD_EDGE + 20e-12, "lone_fall": PFD_LONE - 0.2e-9,
+             "lone_fall_end": PFD_LONE - 0.18e-9, "lone": PFD_LONE, "lone_end": PFD_LONE + 20e-12,
+             "stop": PFD_STOP}
+    spice.run("pfd", PFD.format(vctrl=f"{vctrl:.6f}", **{key: f"{value:.4g}" for key, value in times.items()}))
+    data = spice.table("pfd.dat", need=["v(up)", "v(dn)", "v(xpulse.upd)"])
+    return pfd_reset(data, vdd), pulse_threshold(data, vdd)
 
 
 # filter, read from the netlist
@@ -897,7 +921,7 @@ def characterise(corner, folder):
     table = pump_table()
     locks = {n: lock_point(fit, n) for n in DIVIDERS}
     cases = [(code, top["vctrl"]) for code in range(CODES)] + [(table[n], locks[n]["vctrl"]) for n in DIVIDERS]
-    ring, pump, pfd_reset = side_by_side(
+    ring, pump, (pfd_reset, threshold) = side_by_side(
         partial(run_ring, spice, "ring_node", [RingPoint(top["band"], top["vctrl"], stop),
                                                RingPoint(top["band"], top["vctrl"], stop, EXTRA_NODE_C)], 2),
         partial(measure_pump, spice, "pump", cases),
@@ -911,6 +935,7 @@ def characterise(corner, folder):
     fit["div_delay_s"] = float(np.mean([entry["div_delay"] for entry in divider]))
     fit["restart_offset_s"] = [min(offsets), max(offsets)]
     fit["pfd_reset_s"] = pfd_reset
+    fit["pulse_threshold_s"] = threshold
 
     details = {"bands": bands, "ring_4g": {"band": top["band"], "vctrl": top["vctrl"], "f_bare": bare["f"],
                                            "f_loaded": loaded["f"]},

@@ -243,15 +243,22 @@ def rule_arm_cycle(widest, threshold, count=LOCK_COUNT):
     return None
 
 
-def delay_threshold(t, pulse, delayed, level):
-    """Median delay from a pulse's rise to its delayed copy's rise, over pulses the copy follows."""
-    rises = measure.crossings(t, pulse, level, "rise")
+def unmatched(t, pulse, other, level):
+    """(start, width) of every stretch where pulse is high and other is low, the part of a PFD
+    pulse that the pulse detector times."""
+    lone = np.where((np.asarray(pulse) > level) & (np.asarray(other) <= level), 1.0, 0.0)
+    return pulses(t, lone, 0.5)
+
+
+def delay_threshold(t, pulse, other, delayed, level):
+    """Median delay from the start of pulse's unmatched part to its delayed copy's rise, over the
+    unmatched parts the copy follows while they last."""
     late = measure.crossings(t, delayed, level, "rise")
     delays = []
-    for rise in rises:
-        after = late[late > rise]
-        if after.size and after[0] - rise < 0.5e-9:
-            delays.append(after[0] - rise)
+    for start, width in unmatched(t, pulse, other, level):
+        after = late[late > start]
+        if after.size and after[0] - start <= width:
+            delays.append(after[0] - start)
     return float(np.median(delays)) if delays else math.nan
 
 
@@ -316,7 +323,7 @@ def read_run(folder, vdd, stop):
 
 def prerun(codes, folder, header, netlist, vdd, t_ref, step=MAX_STEP_S, first=0):
     """Short run with the second reference edge 1 ns late: the free first divided edge, the start
-    frequency, the PFD reset pulse (UP at that edge) and the pulse detector's delay (the wide DN)."""
+    frequency and the pulse detector's delay (the lone DN)."""
     stop = T_START + t_ref + 1.4e-9
     values = deck_values(codes, tshift=1e-9, tstop=stop, tmax=step)
     start, cpu = converged(folder, "lock", values, header, netlist, first)
@@ -326,16 +333,11 @@ def prerun(codes, folder, header, netlist, vdd, t_ref, step=MAX_STEP_S, first=0)
     first = run["div"][run["div"] > release + t_ref / 2]
     if first.size == 0:
         raise ValueError("no divided edge after the release in the short run")
-    ups = pulses(t, data["v(xl.up)"], vdd / 2)
-    ups = ups[ups[:, 0] > release + t_ref / 2]
-    if ups.size == 0:
-        raise ValueError("no UP pulse at the second reference edge in the short run")
     return {
         "release": release,
         "first_div": first[0],
         "f_start": start_state(run["clk"], release, first[0]),
-        "reset_pulse": ups[0, 1],
-        "threshold": delay_threshold(t, data["v(xl.dn)"], data["v(xl.xpulse.dnd)"], vdd / 2),
+        "threshold": delay_threshold(t, data["v(xl.dn)"], data["v(xl.up)"], data["v(xl.xpulse.dnd)"], vdd / 2),
         "start": start,
         "cpu": cpu,
     }
@@ -372,9 +374,12 @@ def step_trim(fine, coarse, kvco):
 
 
 def planned_arm(loop, pre, first_error, horizon, margin=2):
-    """Compared cycle after which arm rises: the model's lock count plus a margin, or None."""
+    """Compared cycle after which arm rises: the model's lock count plus a margin, or None.
+
+    The detector times only the unmatched part of a pulse, which in the model is the phase error.
+    """
     track = model_track(loop, first_error, pre["f_start"], horizon)
-    widths = pre["reset_pulse"] + np.abs(track)
+    widths = np.abs(track)
     k = rule_arm_cycle(widths, pre["threshold"])
     return None if k is None else k + margin
 
@@ -466,11 +471,10 @@ def judge(run, t_ref, vdd, tarm, loop):
     times, errors = paired_errors(run["ref"], run["div"], t_ref, t[-1])
     figures = lock_figures(times, errors)
 
-    ups = pulses(t, data["v(xl.up)"], level)
-    dns = pulses(t, data["v(xl.dn)"], level)
-    widest = widest_by_cycle(times, t_ref, ups, dns)
-    threshold = np.nanmedian([delay_threshold(t, data["v(xl.up)"], data["v(xl.xpulse.upd)"], level),
-                              delay_threshold(t, data["v(xl.dn)"], data["v(xl.xpulse.dnd)"], level)])
+    up, dn = data["v(xl.up)"], data["v(xl.dn)"]
+    widest = widest_by_cycle(times, t_ref, unmatched(t, up, dn, level), unmatched(t, dn, up, level))
+    threshold = np.nanmedian([delay_threshold(t, up, dn, data["v(xl.xpulse.upd)"], level),
+                              delay_threshold(t, dn, up, data["v(xl.xpulse.dnd)"], level)])
     if not np.isfinite(threshold):
         raise ValueError("no pulse wide enough to read the pulse detector's delay")
     rule = rule_arm_cycle(widest, threshold)
@@ -484,7 +488,7 @@ def judge(run, t_ref, vdd, tarm, loop):
         figures["arm_early_cycles"] = max(0, filled - int(np.count_nonzero(times < tarm)) + 1)
         after = t > tarm + 0.1e-9
         figures["armed_flags"] = sum(int(np.any(data[name][after] > level)) for name in ("v(upw)", "v(dnw)", "v(ckf)"))
-        figures["widest_locked_pulse_ps"] = float(np.max(widest[armed])) * 1e12
+        figures["widest_locked_unmatched_ps"] = float(np.max(widest[armed])) * 1e12
         figures["pulse_margin"] = threshold / float(np.max(widest[armed]))
 
     release = run["ref"][0]

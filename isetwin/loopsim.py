@@ -26,12 +26,17 @@ def check_fit(fit):
     if not fit["vctrl_min"] < fit["search_vctrl"] < fit["vctrl_max"]:
         raise ValueError("fit search_vctrl must lie inside vctrl_min to vctrl_max")
     threshold = fit.get("pulse_threshold_s")
-    if threshold is not None and not threshold > fit["pfd_reset_s"]:
-        raise ValueError("fit pulse_threshold_s must exceed pfd_reset_s")
+    if threshold is not None and not 0 < threshold < fit["tref_s"] / 2:
+        raise ValueError("fit pulse_threshold_s must lie between 0 and half the reference period")
 
 
 def pulse_threshold(fit):
-    return fit.get("pulse_threshold_s") or 2 * fit["pfd_reset_s"]
+    """Width of an unmatched PFD pulse part that sets a flag.
+
+    A fit written before the characterisation measured it takes the PFD reset delay, which is
+    about 1.3 times the threshold at tt and slow (pfd bench, schematic).
+    """
+    return fit.get("pulse_threshold_s") or fit["pfd_reset_s"]
 
 
 @dataclass
@@ -69,7 +74,7 @@ class LoopSim:
         self.fit = load_fit(fit)
         self.rng = rng
         self.restart_share = restart_share
-        self.threshold = pulse_threshold(self.fit) - self.fit["pfd_reset_s"]
+        self.threshold = pulse_threshold(self.fit)
         v = self.fit["search_vctrl"] if vctrl is None else vctrl
         self.state = model.State(v1=v, v2=v, theta=0.0)
         self.time = 0.0

@@ -123,6 +123,29 @@ def test_pfd_without_pulse_fails():
         ch.pfd_reset({"time": t, "v(up)": np.zeros_like(t), "v(dn)": square(t, 0.23e-9, 1e-9, 40e-12)}, 0.7)
 
 
+def lone_up(delay=45e-12):
+    t = np.arange(0, ch.PFD_STOP, 0.25e-12)
+    return {"time": t, "v(up)": square(t, 0.61e-9, 1e-9, 0.5e-9), "v(dn)": np.zeros_like(t),
+            "v(xpulse.upd)": square(t, 0.61e-9 + delay, 1e-9, 0.5e-9)}
+
+
+def test_pulse_threshold_from_the_lone_up_pulse():
+    for delay in (45e-12, 90e-12):
+        assert ch.pulse_threshold(lone_up(delay), 0.7) == pytest.approx(delay, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda d: d.update({"v(xpulse.upd)": np.zeros_like(d["time"])}),
+    lambda d: d.update({"v(dn)": np.full_like(d["time"], 0.7)}),
+    lambda d: d.update({"v(up)": np.zeros_like(d["time"])}),
+])
+def test_pulse_threshold_garbled_fails(garble):
+    data = lone_up()
+    garble(data)
+    with pytest.raises(ValueError):
+        ch.pulse_threshold(data, 0.7)
+
+
 # band search by the logic's rule
 
 def test_search_ends_on_the_band_just_below_at_the_search_point():

@@ -101,6 +101,33 @@ def test_pulses_and_widest_by_cycle():
     assert swapped == pytest.approx(widest)
 
 
+def lone_parts():
+    """UP 14 ps ahead of DN in lock, then DN alone for 300 ps with its delayed copy 45 ps on."""
+    t = np.arange(0, 3e-9, 1e-12)
+    up = np.where((t >= 1.000e-9) & (t < 1.060e-9), 0.7, 0.0)
+    dn = np.where((t >= 1.014e-9) & (t < 1.060e-9), 0.7, 0.0)
+    dn = np.where((t >= 2.0e-9) & (t < 2.3e-9), 0.7, dn)
+    late_dn = np.where(t >= 2.045e-9, 0.7, 0.0)
+    return t, up, dn, late_dn
+
+
+def test_unmatched_parts_of_pfd_pulses():
+    t, up, dn, _ = lone_parts()
+    up_only = lockrun.unmatched(t, up, dn, 0.35)
+    dn_only = lockrun.unmatched(t, dn, up, 0.35)
+    assert up_only[:, 1] * 1e12 == pytest.approx([14], abs=1.5)
+    assert up_only[:, 0] == pytest.approx([1e-9], abs=1.5e-12)
+    assert dn_only[:, 1] * 1e12 == pytest.approx([300], abs=1.5)
+
+
+def test_delay_threshold_from_the_lone_part():
+    t, up, dn, late_dn = lone_parts()
+    assert lockrun.delay_threshold(t, dn, up, late_dn, 0.35) * 1e12 == pytest.approx(45, abs=1.5)
+    # a copy that rises after the lone part has ended belongs to no part
+    assert np.isnan(lockrun.delay_threshold(t, up, dn, np.where(t >= 1.03e-9, 0.7, 0.0), 0.35))
+    assert np.isnan(lockrun.delay_threshold(t, dn, up, np.zeros_like(t), 0.35))
+
+
 def test_lock_count():
     widths = np.array([200, 150, 120] + [50] * 40) * 1e-12
     assert lockrun.rule_arm_cycle(widths, 130e-12) == 2 + 31

@@ -34,7 +34,8 @@ def preset_loop(fit, band, share):
     lambda f: f.update(bands=f["bands"][::-1]),
     lambda f: f["bands"][3].update(f_hz=f["bands"][3]["f_hz"][::-1]),
     lambda f: f["bands"][3].update(vctrl=f["bands"][3]["vctrl"][:2]),
-    lambda f: f.update(pulse_threshold_s=f["pfd_reset_s"] / 2),
+    lambda f: f.update(pulse_threshold_s=0.0),
+    lambda f: f.update(pulse_threshold_s=f["tref_s"]),
 ])
 def test_garbled_fit_fails(fit, garble):
     broken = copy.deepcopy(fit)
@@ -128,6 +129,16 @@ def test_lost_reference_gives_wide_down_pulses(fit):
     controls.restart = False
     loop.step(controls, TREF, reference=False)
     assert (loop.flags.upw, loop.flags.dnw) == (False, True)
+
+
+def test_flag_times_the_unmatched_part_alone(fit):
+    fit = dict(fit, pulse_threshold_s=45e-12)
+    for width, flagged in ((40e-12, False), (50e-12, True)):
+        loop = loopsim.LoopSim(fit, random.Random(1))
+        loop._pfd_move(-1)
+        loop.time = width
+        loop._judge_pulse()
+        assert (loop.flags.upw, loop.flags.dnw) == (False, flagged)
 
 
 def test_ring_kick_sets_clock_fault(fit):
