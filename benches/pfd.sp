@@ -37,8 +37,6 @@ Rload_b 0 vctrl_b 1k
 Xpump_b up_b upb_b dn_b dnb_b vdd preset icp icp icp icp vctrl_b vdd 0 pump
 
 .csparam vhalf={vdd/2}
-* The pulse detector's copies start at their rest levels, because the operating point failed at fast without them.
-.ic v(xdet.ua5)={vdd} v(xdet.ua7)={vdd} v(xdet.upd)=0 v(xdet.da5)={vdd} v(xdet.da7)={vdd} v(xdet.dnd)=0
 .options method=trap
 .tran 1p 9n
 

@@ -350,9 +350,10 @@ Xc clear qn q vdd vss selector_nor2
 Cw_q q vss {cwire*wire_scale}
 .ends selector_hold
 
-* coincidence window
+* coincidence window, 49.5 / 56.6 / 43.5 ps at tt / slow / fast (flip deck)
 * One RC stage between fast gates sets the delay, so it spreads with the ideal R and C more than
-* with the gates.
+* with the gates. It covers the divided edges' skew of two loops at the static phase error row
+* (2 x 10 ps) and the reference buffer's (5 ps), with the rest for the detectors' mismatch.
 .subckt selector_window a y yb vdd vss
 Np1 w0 a vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: drives the resistor without adding gate delay
 Nn1 w0 a vss vss nmos_lvt l=20n nfin=2

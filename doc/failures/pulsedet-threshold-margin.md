@@ -28,3 +28,23 @@ reaches the selector that much later. The switchover latency budget must carry i
 The operating point of the lock deck failed at tt with the longer chains (dynamic and true gmin
 stepping and source stepping all failed). Holding the last stage of each copy at its rest level
 with `.ic` made it converge. Decks that hold the whole IP may need the same.
+
+## The unmatched part
+
+Four copies put the flag about 200 ps after a flipped PFD flop at slow, which kept the handover
+over three periods (`selector-flip-latency.md`). The detector now times only the unmatched part of
+a pulse, UP and not DN or DN and not UP, against one copy of the reset path from the AND gate to the
+flop's output. The flag sets while that part and its delayed copy are both high, so a part shorter
+than the copy never sets it. In lock the part is the static phase error and the skew of the two
+flops, about 4 ps with both inputs driven alike (flip deck, slow, schematic), while a flipped flop
+or a stopped reference leaves a lone pulse that runs to the next edge.
+
+| corner | threshold (pfd bench, schematic) | reset pulse |
+|---|---|---|
+| tt | 33.5 ps | 44.0 ps |
+| slow | 45.5 ps | 59.3 ps |
+
+The threshold stays at about 0.76 of the reset pulse, so it tracks the corners as the reset does.
+An UP pulse left alone for 30 ps more than the threshold set its flag, and the locked runs set none,
+at both corners. The pulse detector has 72 devices instead of 156. The lock bench's margin, the
+threshold over the widest armed unmatched part, was not run with this detector.
