@@ -50,6 +50,12 @@ logic: build
 	python3 -m benches.logic
 
 # fit files of every corner from the model bench's characterisation, committed for the logic bench
+# flip latency over eight phases, both flops and both directions on a short deck; the switchover
+# bench's whole-IP flips go at the worst phases it finds, which the datasheet records
+.PHONY: flip
+flip: build
+	signoff sim benches/blocks.toml flip --corner $(CORNER)
+
 .PHONY: fits
 FIT_CORNERS ?= tt slow fast
 fits: build

@@ -32,12 +32,13 @@ ARM_AT = 1.4e-9
 FAULTS_FROM = 1.7e-9
 
 # The handover waits for an edge of the healthy clock, so the flip's figure depends on where in
-# the ring's period it lands. These are the two worst of the four flip times of the last sign-off
-# run at slow (3.55 and 3.30 periods), as fractions of a period after the healthy clock's rising
-# edge, the worse first. They are placed after a rising edge of clk_a, which B shares at the loops'
-# own phase. The flip deck's sweep will give the worst phases here. The runs at the loops' phase
-# spread go at the first.
-FLIP_PHASES = (0.86, 0.12)
+# the ring's period it lands. The flip deck (benches/flip.py, make flip) sweeps eight phases in
+# half a period, both flops and both directions, at each corner. Its worst cases sat at the ends
+# of that sweep, 7.4 ps after the healthy clock's rising edge at tt and fast and 116.8 ps after it
+# at slow, where the request just misses a sample. The whole-IP flips go at those two phases, as
+# fractions of a period after a rising edge of clk_a, which B shares at the loops' own phase. The
+# first of a corner's pair is its sweep's worst, and the runs at the phase spread go there too.
+FLIP_PHASES = {"tt": (0.03, 0.47), "slow": (0.47, 0.03), "fast": (0.03, 0.47)}
 
 # Two loops locked to one reference sit apart by their static phase errors. We take one loop's
 # static phase (cycles bench: 0.2 / 3.0 / 1.5 ps at tt / slow / fast) plus its pump's UP/DN
@@ -186,7 +187,7 @@ def quiet_after_clear(data, level):
     return [name for name in FLAGS if np.any(data[name][after] > level)]
 
 
-def flip_times(data, level, phases=FLIP_PHASES):
+def flip_times(data, level, phases):
     """Flip times at the given fractions of a period after loop A's first rising edge from FAULTS_FROM."""
     rises = crossings(data["time"], data["v(xip.clk_a)"], level, "rise")
     rises = rises[rises >= FAULTS_FROM]
@@ -239,8 +240,8 @@ def deck(corner, codes, name, fault, t_stop, b_shift=0.0, step=None):
 
 def main():
     corner = wholeip.Corner.from_environment()
-    if corner.name not in SPREAD:
-        raise SystemExit(f"no phase spread for corner {corner.name}")
+    if corner.name not in SPREAD or corner.name not in FLIP_PHASES:
+        raise SystemExit(f"no phase spread or flip phases for corner {corner.name}")
     codes, setup_cpu = wholeip.pick_codes(corner)
     level = corner.vdd / 2
     results, cpu, lags = {}, {}, {}
@@ -284,7 +285,8 @@ def main():
     for name, (timing, sign, node) in STRIKES.items():
         ends = (f"xip.xa.{node}", "0") if sign > 0 else ("0", f"xip.xa.{node}")
         calls[name] = (fault_source(*ends, CHARGE, times[timing]), times[timing], 0.0)
-    for index, (phase, start) in enumerate(zip(FLIP_PHASES, flip_times(ring, level))):
+    phases = FLIP_PHASES[corner.name]
+    for index, (phase, start) in enumerate(zip(phases, flip_times(ring, level, phases))):
         flip = fault_source("0", "xip.xa.xpfd.qup", CHARGE, start)
         for side, shift in shifts.items() if index == 0 else [("", 0.0)]:
             calls[f"flip{round(phase * 100)}{side}"] = (flip, start, shift)

@@ -6,7 +6,7 @@ from waves import VDD, square, timebase
 
 T = 250e-12
 LEVEL = VDD / 2
-FLIPS = [f"flip{round(phase * 100)}" for phase in switchover.FLIP_PHASES]
+FLIPS = [f"flip{round(phase * 100)}" for phase in switchover.FLIP_PHASES["slow"]]
 
 
 def clocks(lag, stop=3.2e-9, delay=30e-12):
@@ -57,7 +57,7 @@ def test_flip_times_need_loop_a_running():
     data = clocks(0.0)
     data["v(xip.clk_a)"] = np.zeros_like(data["time"])
     with pytest.raises(ValueError, match="loop A"):
-        switchover.flip_times(data, LEVEL)
+        switchover.flip_times(data, LEVEL, (0.0,))
 
 
 # the runs side by side
@@ -95,7 +95,7 @@ def fake_bench(monkeypatch, tmp_path, failing=(), own=0.0, per_mv=-0.06e-12, cor
     monkeypatch.setattr(switchover, "read_table", lambda path, need: {"run": path.stem})
     monkeypatch.setattr(switchover, "quiet_after_clear", lambda data, level: list(raised) if data["run"] == "probe_behind" else [])
     monkeypatch.setattr(switchover, "strike_times", lambda data: {"peak": 2.2e-9, "null": 2.26e-9})
-    monkeypatch.setattr(switchover, "flip_times", lambda data, level: [2.3e-9, 2.36e-9])
+    monkeypatch.setattr(switchover, "flip_times", lambda data, level, phases: [2.3e-9, 2.36e-9])
     monkeypatch.setattr(switchover, "b_lag", lambda data, level, before: own + per_mv * 1e3 * started[data["run"]][2])
     monkeypatch.setattr(switchover, "run_figures", lambda data, start, stop, vdd: {
         "periods": 3.0 if data["run"] == f"{FLIPS[0]}_behind" else 2.0, "half_min_pct": 47.0, "half_max_pct": 53.0, "period_error_pct": 0.0,
