@@ -2,10 +2,15 @@
 
 import os
 import re
+from functools import partial
 from pathlib import Path
 
 import numpy as np
 
+from benches import muxclocks
+from benches.detector import RING_4G, bias_lines, ring_lines
+from benches.wholeip import Corner, note, run_ngspice
+from isetwin import characterise
 from isetwin.measure import crossings, half_periods, read_table
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
@@ -149,24 +154,376 @@ def measure(table, timing):
     }
 
 
+# close-ups
+
+CLOSE_COLUMNS = ["v(clk_out)", "v(clk_a)", "v(clk_b)", "v(sel)", "v(pol)", "v(tile)", "v(xmux.a_d)", "v(xmux.b_d)",
+                 "v(xsel.f_a)", "v(xsel.f_b)", "v(xsel.xsidea.p1)", "v(xsel.xsideb.p1)",
+                 "v(xsel.xsidea.p2)", "v(xsel.xsideb.p2)"]
+
+
+def wrapped(value, period):
+    return (value + period / 2) % period - period / 2
+
+
+def next_after(events, times):
+    """The first of events at or after each of times; fails if one has none."""
+    index = np.searchsorted(events, times)
+    if np.any(index >= events.size):
+        raise ValueError("an edge has no following event")
+    return events[index]
+
+
+def last_before(events, times):
+    index = np.searchsorted(events, times) - 1
+    if np.any(index < 0):
+        raise ValueError("an event has no earlier edge")
+    return events[index]
+
+
+def path_delays(table, rail, start):
+    """Clock-to-sel and clkmux copy delays, in seconds, from the run's internal nodes.
+
+    A handover is traced back from sel through the update pulse p2 and the sample pulse p1 of
+    the new loop's side to the clock edge that started them.
+    """
+    t = table["time"]
+    half = rail / 2
+
+    def edges(name, kind):
+        found = crossings(t, table[name], half, kind)
+        return found[found >= start]
+
+    # The copy takes about half a period, so like edges are matched.
+    copies = []
+    for loop in ("a", "b"):
+        for kind in ("rise", "fall"):
+            copy = edges(f"v(xmux.{loop}_d)", kind)
+            clock = edges(f"v(clk_{loop})", kind)
+            clock = clock[clock < copy[-1]]
+            copies.append(np.median(next_after(copy, clock) - clock))
+
+    moves = edges("v(sel)", "both")
+    to_b = np.interp(moves + MARGIN, t, table["v(sel)"]) > half
+    to_sel = []
+    for move, target in zip(moves, to_b):
+        side = "b" if target else "a"
+        update = last_before(edges(f"v(xsel.xside{side}.p2)", "fall"), move)
+        close = last_before(edges(f"v(xsel.xside{side}.p1)", "fall"), update)
+        to_sel.append(move - last_before(edges(f"v(clk_{side})", "both"), close))
+    return {"copy": float(np.mean(copies)), "to_sel_min": min(to_sel), "to_sel_max": max(to_sel)}
+
+
+# A sample near its lag can resolve either way, so seen and missed edges may overlap by this much.
+LAG_SPREAD = 2e-12
+
+
+def sample_lags(results):
+    """Where the sample stops seeing the old clock's edge, for each direction and coincidence.
+
+    The old edge lags the healthy one by the offset on a return to A and by minus the offset on
+    a handover to B. Near like edges a seen old edge keeps pol, and near unlike edges it turns it
+    over. The lag lies between the latest edge seen and the earliest one missed.
+    """
+    lags = {}
+    for to_b in (True, False):
+        for aligned in (True, False):
+            lag, seen = [], []
+            for result in results:
+                chosen = (result["to_b"] == to_b) & (result["aligned"] == aligned)
+                lag.append(np.where(to_b, -1, 1) * result["offset"][chosen])
+                turned = result["pol_before"][chosen] != result["pol_after"][chosen]
+                seen.append(turned != aligned)
+            lag, seen = np.concatenate(lag), np.concatenate(seen)
+            name = f"to {'B' if to_b else 'A'} near {'like' if aligned else 'unlike'} edges"
+            if not np.any(seen) or np.all(seen):
+                raise ValueError(f"close-ups {name}: the sample {'never' if not np.any(seen) else 'always'} "
+                                 f"sees the old edge")
+            latest, earliest = lag[seen].max(), lag[~seen].min()
+            if earliest < latest - LAG_SPREAD:
+                raise ValueError(f"close-ups {name}: an old edge {earliest * 1e12:.1f} ps late was missed and "
+                                 f"one {latest * 1e12:.1f} ps late was seen")
+            lags[name] = (latest + earliest) / 2
+    return lags
+
+
+def high_excess(table, moves, period, rail, start):
+    """Mean high time of the tile clock less half a period, for each (sel, pol) held in the run."""
+    t = table["time"]
+    half = rail / 2
+    rises = crossings(t, table["v(clk_out)"], half, "rise")
+    falls = crossings(t, table["v(clk_out)"], half, "fall")
+    rises = rises[(rises >= start) & (rises < falls[-1])]
+    ends = next_after(falls, rises)
+    near = np.zeros(rises.size, dtype=bool)
+    for move in moves:
+        near |= (ends > move - period) & (rises < move + 2 * period)
+    states = {}
+    for rise, end in zip(rises[~near], ends[~near]):
+        key = (int(level(table, "v(sel)", rise, rail)), int(level(table, "v(pol)", rise, rail)))
+        states.setdefault(key, []).append(end - rise)
+    if not states:
+        raise ValueError("no steady tile clock period between the handovers")
+    return {key: float(np.mean(values)) - period / 2 for key, values in states.items()}
+
+
+def closeup(table, timing):
+    """Half-periods through every handover of a close-up run, with the offset of B at each."""
+    t = table["time"]
+    period = timing["tclk"]
+    if t[-1] < timing["tstop"] - 1e-12:
+        raise ValueError(f"run stops at {t[-1]:.4g} s, the deck asks for {timing['tstop']:.4g} s")
+    rail = table["v(clk_a)"].max()
+    half = rail / 2
+
+    start = timing["tfirst"] - SETTLE
+    moves = crossings(t, table["v(sel)"], half, "both")
+    moves = moves[moves > timing["tfirst"]]
+    expected = 2 * int(round(timing["trips"]))
+    if moves.size != expected:
+        raise ValueError(f"{moves.size} handovers in the close-up, {expected} expected")
+    to_b = level(table, "v(sel)", moves + MARGIN, rail)
+    pol_before = level(table, "v(pol)", moves - MARGIN, rail)
+    pol_after = level(table, "v(pol)", moves + MARGIN, rail)
+    phases = offsets(table, moves, period, rail)
+    aligned = np.abs(wrapped(phases, period)) < period / 4
+    offset = np.where(aligned, wrapped(phases, period), wrapped(phases - period / 2, period))
+
+    edges = crossings(t, table["v(clk_out)"], half, "both")
+    spans = np.diff(edges)
+    judged = edges[:-1] >= start
+    if np.sum(judged) < 10:
+        raise ValueError(f"{np.sum(judged)} output half-periods after start-up")
+    shortest, longest = [], []
+    for move in moves:
+        near = judged & (edges[1:] > move - period / 2) & (edges[:-1] < move + 1.5 * period)
+        if not np.any(near):
+            raise ValueError(f"no output edge around the handover at {move:.4g} s")
+        shortest.append(spans[near].min())
+        longest.append(spans[near].max())
+    return {
+        "half_min": spans[judged].min(),
+        "half_max": spans[judged].max(),
+        "offset": offset,
+        "aligned": aligned,
+        "to_b": to_b,
+        "pol_before": pol_before,
+        "pol_after": pol_after,
+        "shortest": np.array(shortest),
+        "longest": np.array(longest),
+        "excess": high_excess(table, moves, period, rail, start),
+        "delays": path_delays(table, rail, start),
+    }
+
+
+def coverage(results, coincidence):
+    """Largest step in offset between handovers of one kind, over the runs of one coincidence.
+
+    Every direction must have been met from both polarities through the whole scan.
+    """
+    gaps = {}
+    for direction in (True, False):
+        for pol in (False, True):
+            found = []
+            for result in results:
+                chosen = (result["to_b"] == direction) & (result["pol_before"] == pol)
+                chosen &= result["aligned"] == (coincidence == "aligned")
+                found.append(result["offset"][chosen])
+            found = np.sort(np.concatenate(found))
+            name = f"to {'B' if direction else 'A'} from pol = {int(pol)}"
+            if found.size < 2:
+                raise ValueError(f"{coincidence} close-ups: no handovers {name}")
+            inside = np.concatenate([[-CLOSE_SPAN], found[np.abs(found) < CLOSE_SPAN], [CLOSE_SPAN]])
+            gaps[name] = float(np.max(np.diff(inside)))
+    return gaps
+
+
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
-    timing = deck_timing((run / "run.sp").read_text())
-    table = read_table(run / "mux.txt", need=COLUMNS)
+    timing = deck_timing((run / "sweep.sp").read_text())
+    table = read_table(run / "sweep.txt", need=COLUMNS)
     result = measure(table, timing)
+    period = timing["tclk"]
+    close = {}
+    for coincidence, _, start_pol in CLOSEUPS:
+        name = closeup_name(coincidence, start_pol)
+        close[name] = closeup(read_table(run / f"{name}.txt", need=["time", *CLOSE_COLUMNS]),
+                              deck_timing((run / f"{name}.sp").read_text()))
+    gaps = {coincidence: coverage([close[closeup_name(c, p)] for c, _, p in CLOSEUPS if c == coincidence], coincidence)
+            for coincidence in dict.fromkeys(c for c, _, _ in CLOSEUPS)}
+
     for kind, count in result["kinds"].items():
         print(f"# handovers {kind}: {count}")
     failed = [name for name, passed in result["checks"].items() if not passed]
     for name in result["checks"]:
         print(f"# {name}: {'no' if name in failed else 'yes'}")
-    print(f"half_min_pct = {result['half_min_pct']:.1f}")
-    print(f"half_max_pct = {result['half_max_pct']:.1f}")
+    for coincidence, kinds in gaps.items():
+        for kind, gap in kinds.items():
+            print(f"# {coincidence} close-ups, largest offset step {kind}: {gap * 1e12:.2f} ps")
+    for name, found in close.items():
+        worst = np.argmin(found["shortest"]), np.argmax(found["longest"])
+        print(f"# {name}: shortest {found['shortest'].min() * 1e12:.1f} ps at offset "
+              f"{found['offset'][worst[0]] * 1e12:+.1f} ps, longest {found['longest'].max() * 1e12:.1f} ps at offset "
+              f"{found['offset'][worst[1]] * 1e12:+.1f} ps")
+        for (sel, pol), excess in sorted(found["excess"].items()):
+            print(f"# {name}: tile high time less T/2 on sel = {sel}, pol = {pol}: {excess * 1e12:+.2f} ps")
+
+    close_min = min(found["half_min"] for found in close.values())
+    close_max = max(found["half_max"] for found in close.values())
+    excess = [value for found in close.values() for value in found["excess"].values()]
+    delays = [found["delays"] for found in close.values()]
+    print(f"half_min_pct = {100 * min(result['half_min_pct'] / 100 * period, close_min) / period:.1f}")
+    print(f"half_max_pct = {100 * max(result['half_max_pct'] / 100 * period, close_max) / period:.1f}")
+    print(f"sweep_half_min_pct = {result['half_min_pct']:.1f}")
+    print(f"sweep_half_max_pct = {result['half_max_pct']:.1f}")
+    print(f"close_half_min_pct = {100 * close_min / period:.1f}")
+    print(f"close_half_max_pct = {100 * close_max / period:.1f}")
     print(f"held_max_pct = {result['held_max_pct']:.1f}")
     print(f"div_half_min_pct = {result['div_half_min_pct']:.1f}")
     print(f"handovers = {result['handovers']}")
+    print(f"close_handovers = {sum(found['offset'].size for found in close.values())}")
+    print(f"close_step_max_ps = {1e12 * max(gap for kinds in gaps.values() for gap in kinds.values()):.2f}")
+    print(f"tile_excess_min_ps = {1e12 * min(excess):.2f}")
+    print(f"tile_excess_max_ps = {1e12 * max(excess):.2f}")
+    lags = sample_lags(list(close.values()))
+    for name, lag in lags.items():
+        print(f"# sample lag, {name}: {lag * 1e12:.2f} ps")
+    print(f"sample_lag_min_ps = {1e12 * min(lags.values()):.2f}")
+    print(f"sample_lag_max_ps = {1e12 * max(lags.values()):.2f}")
+    print(f"clock_to_sel_min_ps = {1e12 * min(found['to_sel_min'] for found in delays):.1f}")
+    print(f"clock_to_sel_max_ps = {1e12 * max(found['to_sel_max'] for found in delays):.1f}")
+    print(f"copy_delay_ps = {1e12 * np.mean([found['copy'] for found in delays]):.1f}")
+    print(f"period_ps = {1e12 * period:.2f}")
     if failed:
         raise SystemExit(f"freeze cases failed: {', '.join(failed)}")
 
 
-if __name__ == "__main__":
+# decks and runs
+
+DECK = Path(__file__).resolve().parent / "mux.sp"
+SAVED = ("v(clk_out) v(clk_a) v(clk_b) v(sel) v(pol) v(hold_a) v(hold_b) v(freeze) v(clk_ctrl) v(mute_a) v(mute_b)"
+         " v(ckf_a) v(ckf_b) v(tile) v(xmux.a_d) v(xmux.b_d) v(xsel.f_a) v(xsel.f_b)"
+         " v(xsel.xsidea.p1) v(xsel.xsideb.p1) v(xsel.xsidea.p2) v(xsel.xsideb.p2)")
+STEP = 2e-12
+
+# The ring runs at band 13 and each corner's 4.0 GHz Vctrl, as in the detector bench, and is
+# recorded at 1 ps once it has settled.
+RECORD_STEP = 1e-12
+RECORD_SETTLE = 1.2e-9
+RECORD_STOP = 2.6e-9
+
+# Close-ups: B slips 1 ps a round trip through 15 ps either side of a coincidence with A, one run
+# for each coincidence and starting polarity, and the runs from pol = 1 start 0.5 ps later, so the
+# two runs of a coincidence step the offset by 0.5 ps between them. B's edges meet A's like edges
+# at an offset of 0 and A's unlike edges at T/2. A run from pol = 1 starts with one round trip at
+# -T/4, which leaves pol at 1, and B then moves to the start of the scan in about five periods.
+CLOSE_SPAN = 15e-12
+CLOSE_STEP = 1e-12
+CLOSE_TRIP = 1.0e-9
+CLOSE_WIDTH = 300e-12
+CLOSEUPS = (("aligned", 0.0, 0), ("aligned", 0.0, 1), ("opposed", 0.5, 0), ("opposed", 0.5, 1))
+
+
+def closeup_name(coincidence, start_pol):
+    return f"close_{coincidence}_pol{start_pol}"
+
+
+def record_deck(corner):
+    lines = [f"* ring at {RING_4G.label}, recorded for the mux bench", f".include {corner.header}",
+             f".include {corner.netlist}", *bias_lines(RING_4G, corner), *ring_lines(),
+             "Vclr clrs 0 PULSE({vdd} 0 0.9n 20p 20p 1 2)", "Rclr clrs clr 1k",
+             ".ic v(r0p)={vdd} v(xline.d4p)={vdd}", ".options method=trap klu rshunt=1e9 reltol=1e-3",
+             ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale", "save v(r3p) v(r3n)",
+             f"tran {RECORD_STEP:.3g} {RECORD_STOP:.4g} 0 {RECORD_STEP:.3g}", "rusage time",
+             "wrdata record.txt v(r3p) v(r3n)", "echo record_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def record_ring(corner):
+    cpu = run_ngspice(corner, "record", record_deck(corner))
+    data = read_table(corner.folder / "record.txt", need=["v(r3p)", "v(r3n)"])
+    if data["time"][-1] < 0.999 * RECORD_STOP:
+        raise ValueError(f"ring record stops at {data['time'][-1]:.4g} s")
+    return muxclocks.ring_wave(data["time"], data["v(r3p)"], data["v(r3n)"], RECORD_SETTLE), cpu
+
+
+def set_params(text, values):
+    """The deck with each named .param set to a new value."""
+    for name, value in values.items():
+        text, count = re.subn(rf"(?m)^(\.param\b.*?\b{name}=)(\{{[^}}]*\}}|\S+)", rf"\g<1>{value}", text)
+        if count != 1:
+            raise ValueError(f"deck parameter {name} found {count} times")
+    return text
+
+
+def deck_text(corner, name, wave, offsets, params):
+    """The mux deck with both loops' clocks, B late on A by offsets (time, offset) points."""
+    body = set_params(DECK.read_text(), {"tclk": f"{wave['period']:.6e}", **params})
+    title, rest = body.split("\n", 1)
+    marker = "* loop clocks\n"
+    if marker not in rest:
+        raise ValueError("no loop clock section in the mux deck")
+    clocks = [*muxclocks.loop_lines("a", wave, [(0.0, 0.0)]), *muxclocks.loop_lines("b", wave, offsets), ""]
+    head, tail = rest.split(marker, 1)
+    paragraph, tail = tail.split("\n\n", 1)
+    control = [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale", "run", "rusage time",
+               f"wrdata {name}.txt {SAVED}", f"echo {name}_done", ".endc", ".end"]
+    return "\n".join([f"{title}, {name} at {corner.name}", f".include {corner.header}", f".include {corner.netlist}",
+                      head + marker + paragraph, "", *clocks, tail.rstrip(), *control]) + "\n"
+
+
+def sweep_deck(corner, wave):
+    text = DECK.read_text()
+    timing = deck_timing(set_params(text, {"tclk": f"{wave['period']:.6e}"}))
+    slip = timing["tslip"] / timing["tclk"]
+    return deck_text(corner, "sweep", wave, [(0.0, 0.0), (timing["tstop"], slip * timing["tstop"])], {})
+
+
+def closeup_offsets(period, timing, centre, start_pol):
+    """B's offset over a close-up run as (time, offset) points."""
+    first = timing["tfirst"]
+    start = centre * period - CLOSE_SPAN + start_pol * CLOSE_STEP / 2
+    scan = [(first, start), (first + timing["trips"] * timing["ttrip"], start + CLOSE_STEP * timing["trips"])]
+    if not start_pol:
+        return [(0.0, start), *scan]
+    ahead = -period / 4
+    shift = (start - ahead + period / 2) % period - period / 2 + ahead - start
+    moved = timing["tprep"] + 1.1e-9
+    return [(0.0, ahead), (moved, ahead), *[(time, offset + shift) for time, offset in scan]]
+
+
+def closeup_params(start_pol):
+    return {"ttrip": f"{CLOSE_TRIP:.4g}", "twidth": f"{CLOSE_WIDTH:.4g}", "mutes": "0", "prep": str(start_pol),
+            "trips": str(int(round(2 * CLOSE_SPAN / CLOSE_STEP)) + 1),
+            "tfirst": "3.5n" if start_pol else "1.5n", "tstop": "{tfirst+trips*ttrip+0.3n}"}
+
+
+def closeup_deck(corner, wave, coincidence, centre, start_pol):
+    params = closeup_params(start_pol)
+    text = set_params(DECK.read_text(), {"tclk": f"{wave['period']:.6e}", **params})
+    offsets = closeup_offsets(wave["period"], deck_timing(text), centre, start_pol)
+    name = closeup_name(coincidence, start_pol)
+    return name, deck_text(corner, name, wave, offsets, params)
+
+
+def run_decks(corner):
+    """Record the ring, then run the sweep and the close-ups side by side; returns CPU seconds by run."""
+    wave, cpu = record_ring(corner)
+    decks = [("sweep", sweep_deck(corner, wave))]
+    decks += [closeup_deck(corner, wave, *closeup) for closeup in CLOSEUPS]
+    times = characterise.side_by_side(*[partial(run_ngspice, corner, name, text) for name, text in decks])
+    return {"record": cpu, **{name: value for (name, _), value in zip(decks, times)}}
+
+
+def bench():
+    corner = Corner.from_environment()
+    cpu = run_decks(corner)
+    for name, value in cpu.items():
+        note(corner, f"{name}: ngspice CPU {value:.1f} s")
     main()
+    for name, value in cpu.items():
+        print(f"{name}_cpu_s = {value:.1f}")
+    print(f"cpu_s = {sum(cpu.values()):.1f}")
+
+
+if __name__ == "__main__":
+    bench()

@@ -1,19 +1,13 @@
 * mux: selector, clkmux, divmux and outbuf through repeated handovers A to B to A over the phase of loop B
 .param tclk=250p tslip=1p tdiv=4n tskew=40p
-.param ttrip=1525p tfirst=1.5n trips=41 twidth=400p
+.param ttrip=1525p tfirst=1.5n trips=41 twidth=400p mutes=1 prep=0 tprep=1n
 .param tsecond={tfirst+trips*ttrip+1n} tdisarm={tsecond+3n} tthaw={tsecond+4.5n} trelease={tsecond+6n}
 .param tstop={tsecond+7n}
 
-* loop clocks, true and complement, through kit inverters (so each source is inverted here)
-* B runs tslip slower than A, so its phase against A sweeps a whole period over the handovers.
-Vas as 0 PULSE({vdd} 0 0 20p 20p {tclk/2-20p} {tclk})
-Vans ans 0 PULSE(0 {vdd} 0 20p 20p {tclk/2-20p} {tclk})
-Vbs bs 0 PULSE({vdd} 0 0 20p 20p {(tclk+tslip)/2-20p} {tclk+tslip})
-Vbns bns 0 PULSE(0 {vdd} 0 20p 20p {(tclk+tslip)/2-20p} {tclk+tslip})
-Xia 0 vdd as clk_a INVx2_ASAP7_75t_R
-Xian 0 vdd ans clkb_a INVx2_ASAP7_75t_R
-Xib 0 vdd bs clk_b INVx2_ASAP7_75t_R
-Xibn 0 vdd bns clkb_b INVx2_ASAP7_75t_R
+* loop clocks
+* The bench script places both loops here, each a ring recorded at the corner and replayed into the
+* loop's own d2s with the d2s's other loads. B is late on A by an offset that the script sets over
+* time, tslip a period in this sweep, so its phase against A sweeps a whole period over the handovers.
 
 * divided clocks, B a little behind A as between two locked loops
 Vdas das 0 PULSE({vdd} 0 {0.3n} 20p 20p {tdiv/2-20p} {tdiv})
@@ -22,16 +16,19 @@ Xida 0 vdd das div_a INVx2_ASAP7_75t_R
 Xidb 0 vdd dbs div_b INVx2_ASAP7_75t_R
 
 * fault flags: A and then B for every round trip, then the second-fault case
-* Every round trip raises the pump flags. Every fourth one raises the clock flags with them, which
+* Every round trip raises the pump flags. With mutes=1 every fourth one raises the clock flags with them, which
 * mutes the old loop, so the sweep covers handovers from a live clock and from a held output. A
 * clock flag stays up until just before the other loop's fault, because the mute must last until
 * the handover, as the sticky flag of the loop does. The flags reach the selector through 1 kohm.
-* The second fault (B after A) comes from a step on the clock flags.
-Vua1 uas 0 PULSE(0 {vdd} {tfirst} 20p 20p {twidth} {ttrip} {trips})
-Vub1 ubs 0 PULSE(0 {vdd} {tfirst+ttrip/2} 20p 20p {twidth} {ttrip} {trips})
-Vfa1 fa1 0 PULSE(0 {vdd} {tfirst+3*ttrip} 20p 20p {ttrip/2-100p} {4*ttrip} {floor(trips/4)})
+* The second fault (B after A) comes from a step on the clock flags. With prep=1 one more round trip
+* at tprep comes ahead of the others.
+Vua1 uas ua0 PULSE(0 {vdd} {tfirst} 20p 20p {twidth} {ttrip} {trips})
+Vub1 ubs ub0 PULSE(0 {vdd} {tfirst+ttrip/2} 20p 20p {twidth} {ttrip} {trips})
+Vua0 ua0 0 PULSE(0 {vdd*prep} {tprep} 20p 20p {twidth} {ttrip} 1)
+Vub0 ub0 0 PULSE(0 {vdd*prep} {tprep+ttrip/2} 20p 20p {twidth} {ttrip} 1)
+Vfa1 fa1 0 PULSE(0 {vdd*mutes} {tfirst+3*ttrip} 20p 20p {ttrip/2-100p} {4*ttrip} {floor(trips/4)})
 Vfa2 fas fa1 PWL(0 0 {tsecond} 0 {tsecond+20p} {vdd} {tdisarm-0.5n} {vdd} {tdisarm-0.5n+20p} 0)
-Vfb1 fb1 0 PULSE(0 {vdd} {tfirst+3*ttrip+ttrip/2} 20p 20p {ttrip/2-100p} {4*ttrip} {floor(trips/4)})
+Vfb1 fb1 0 PULSE(0 {vdd*mutes} {tfirst+3*ttrip+ttrip/2} 20p 20p {ttrip/2-100p} {4*ttrip} {floor(trips/4)})
 Vfb2 fbs fb1 PWL(0 0 {tsecond+1n} 0 {tsecond+1n+20p} {vdd})
 Rckfa fas ckf_a 1k
 Rckfb fbs ckf_b 1k
@@ -76,13 +73,3 @@ Xlsel 0 vdd sel sel_pin INVx2_ASAP7_75t_R
 .options method=trap
 .tran 2p {tstop} uic
 
-.control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
-run
-rusage time
-wrdata mux.txt v(clk_out) v(clk_a) v(clk_b) v(sel) v(pol) v(hold_a) v(hold_b) v(freeze) v(clk_ctrl)
-+ v(mute_a) v(mute_b) v(ckf_a) v(ckf_b)
-.endc
-.end

@@ -67,27 +67,33 @@ Cw_out out vss {cwire*wire_scale}
 * copy of the selector's delay from the sampled instant to this mux's decode
 * The path runs from the other clock's sample point (inverter, short stage, inverter) on through
 * the resolve stage, the flop's slave gate and output, the output gate and buffers, the decode
-* rail's pass gate and one decode gate. The resolve stage is 68 kohm against the selector's
-* 40 kohm and two more inverters follow the buffers. They stand for the loads on the update pulse
-* and on sel. The switch then lands between the healthy clock's edge and the sampled instant,
-* where an early switch is harmless and a late one would let an edge of the old clock through.
+* rail's pass gate and one decode gate. Two more inverters follow the buffers and stand for the
+* loads on the update pulse and on sel. The switch then lands between the healthy clock's edge
+* and the sampled instant, where an early switch is harmless and a late one would let an edge of
+* the old clock through.
+* The resolve stage's copy is split in two around the sample point's inverter, 12 kohm ahead of
+* it and 20 kohm behind. An RC stage stretches one phase more than the other, and more so at fast
+* than at slow, while the gates behind the copy stretch the high phase most at slow. With the
+* copy's stages on both phases, and the first buffer's pmos weak, the tile clock's high time from
+* the loops' own clocks stays within 1.4 ps of half a period at every corner, against 8.9 ps at
+* slow with one 68 kohm stage.
 * The pass gate sits between buffers, because in front of the decode gate its slow edge moved
 * the tile clock's duty by 2.5 ps at slow.
 * The same pass gate turns off while the loop is muted, and a clocked keeper then holds zr, so the
 * tile keeps its level until the healthy loop takes over. We hold late in the path so that the
-* flag has the most time to get ahead of the struck clock's first moved edge. The keeper's load
-* took 2 kohm off the resolve stage to keep the switch where it was.
+* flag has the most time to get ahead of the struck clock's first moved edge.
 .subckt clkmux_match in out mute mute_n vdd vss
 Xc0 in c0 vdd vss clkmux_inv
 Xs1 c0 c1 vdd vss clkmux_stage r=20k
-Xf c1 f vdd vss clkmux_inv
-Xs2 f s2 vdd vss clkmux_stage r=68k
+Xs3 c1 s3 vdd vss clkmux_stage r=12k
+Xf s3 f vdd vss clkmux_inv
+Xs2 f s2 vdd vss clkmux_stage r=20k
 Nnt1 s2 vdd lt vss nmos_lvt l=20n nfin=2 ; slave gate, always on
 Npt1 s2 vss lt vdd pmos_lvt l=20n nfin=2
 Xq lt q vdd vss clkmux_inv
 Nnt2 q vdd x vss nmos_lvt l=20n nfin=1 ; output gate, always on
 Npt2 q vss x vdd pmos_lvt l=20n nfin=1
-Xb1 x y vdd vss clkmux_inv
+Xb1 x y vdd vss clkmux_skew
 Xb2 y z vdd vss clkmux_inv
 Nnr z mute_n zr vss nmos_lvt l=20n nfin=2 ; 2+2 fins: as the decode rail's pass gate
 Npr z mute zr vdd pmos_lvt l=20n nfin=2
@@ -100,6 +106,7 @@ Xb4 v w vdd vss clkmux_inv
 Xdec w vss out vdd vss clkmux_nor2
 Cw_c0 c0 vss {cwire*wire_scale}
 Cw_c1 c1 vss {cwire*wire_scale}
+Cw_s3 s3 vss {cwire*wire_scale}
 Cw_f f vss {cwire*wire_scale}
 Cw_s2 s2 vss {cwire*wire_scale}
 Cw_lt lt vss {cwire*wire_scale}
@@ -119,6 +126,12 @@ Cw_kn kn vss {cwire*wire_scale}
 Np y a vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: as the selector's
 Nn y a vss vss nmos_lvt l=20n nfin=2
 .ends clkmux_inv
+
+* inverter with a slow rise, which takes the excess off the tile clock's high time
+.subckt clkmux_skew a y vdd vss
+Np y a vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin against 4: a slow rise and a fast fall
+Nn y a vss vss nmos_lvt l=20n nfin=4
+.ends clkmux_skew
 
 .subckt clkmux_pass a y vdd vss
 Nn a vdd y vss nmos_lvt l=20n nfin=2 ; 2+2 fins: delay of the 2-fin inverter into four decode gates

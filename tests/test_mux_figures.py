@@ -1,3 +1,4 @@
+import functools
 import re
 from pathlib import Path
 
@@ -108,13 +109,95 @@ def output_edges(table):
     return table["time"][index] + STEP / 2
 
 
-def write_run(folder, table):
-    (folder / "run.sp").write_text(small_deck())
-    write_table(folder / "mux.txt", table)
+# close-ups by the same rule, with the selector's internal nodes
+CLOSE_STEP = 1e-12
+CLOSE_SAMPLE = 10.25e-12
+SEL_LATE = 100e-12
+FLIP_AFTER = 4e-12
+UPDATE = 30e-12
+COPY = 130e-12
 
 
-def figures_of(folder, table, monkeypatch, capsys):
-    write_run(folder, table)
+def closeup_timing(start_pol):
+    text = mux.set_params(DECK.read_text(), {**mux.closeup_params(start_pol), "tclk": f"{PERIOD:g}"})
+    return text, mux.deck_timing(text)
+
+
+def late(t, signal, delay):
+    return np.interp(t - delay, t, signal.astype(float)) > 0.5
+
+
+def pulses(t, clock, start, end):
+    edges = t[1:][clock[1:] != clock[:-1]]
+    high = np.zeros(t.size, dtype=bool)
+    for edge in edges:
+        high |= (t >= edge + start) & (t < edge + end)
+    return high
+
+
+def closeup_table(centre, start_pol, sample=CLOSE_SAMPLE, stretch=0.0, drop_pol=False):
+    """A close-up run by the rule: the old clock is sampled `sample` after the new clock's edge, the
+    output switches there, and sel and pol follow SEL_LATE later. stretch widens every high phase
+    of the tile clock. The sample falls between time points, so it never ties with an edge."""
+    _, timing = closeup_timing(start_pol)
+    t = np.arange(0, timing["tstop"] + CLOSE_STEP / 2, CLOSE_STEP)
+    points = mux.closeup_offsets(PERIOD, timing, centre, start_pol)
+    offset = np.interp(t, [time for time, _ in points], [value for _, value in points])
+    clocks = {"a": clock(t, PERIOD), "b": ((t - offset) % PERIOD) < PERIOD / 2}
+    sel = np.zeros(t.size, dtype=bool)
+    pol = np.zeros(t.size, dtype=bool)
+    out = clocks["a"].copy()
+    requests = [(timing["tfirst"] + trip * timing["ttrip"], target) for trip in range(int(timing["trips"]))
+                for target in (True, False)]
+    if start_pol:
+        requests = [(timing["tprep"], True), (timing["tprep"], False)] + requests
+    for start, target in requests:
+        time = start + WAIT + (0 if target else timing["ttrip"] / 2)
+        new, old = ("b", "a") if target else ("a", "b")
+        level = clocks[new]
+        after = np.flatnonzero((t >= time)[1:] & (level[1:] != level[:-1]))[0] + 1
+        sampled = t[after] - CLOSE_STEP / 2 + sample
+        at = np.searchsorted(t, sampled)
+        pol_new = level[at] ^ (np.interp(sampled, t, clocks[old].astype(float)) > 0.5) ^ pol[at]
+        if drop_pol:
+            pol_new = False
+        moved = np.searchsorted(t, t[at] + SEL_LATE)
+        sel[moved:] = target
+        pol[moved:] = pol_new
+        out[at:] = level[at:] ^ pol_new
+    if stretch > 0:
+        out = out | late(t, out, -stretch / 2) | late(t, out, stretch / 2)
+    elif stretch < 0:
+        out = out & late(t, out, stretch / 2) & late(t, out, -stretch / 2)
+    columns = {"time": t, "v(clk_out)": out, "v(clk_a)": clocks["a"], "v(clk_b)": clocks["b"], "v(sel)": sel,
+               "v(pol)": pol, "v(tile)": out}
+    for loop in ("a", "b"):
+        columns[f"v(xmux.{loop}_d)"] = late(t, clocks[loop], COPY)
+        columns[f"v(xsel.f_{loop})"] = late(t, clocks[loop], FLIP_AFTER)
+        columns[f"v(xsel.xside{loop}.p1)"] = pulses(t, clocks[loop], 2e-12, sample + FLIP_AFTER)
+        columns[f"v(xsel.xside{loop}.p2)"] = pulses(t, clocks[loop], sample + FLIP_AFTER, UPDATE + sample)
+    return {name: VDD * np.asarray(column, dtype=float) if name != "time" else column
+            for name, column in columns.items()}
+
+
+@functools.lru_cache(maxsize=None)
+def nominal_closeups():
+    return {mux.closeup_name(coincidence, start_pol): closeup_table(centre, start_pol)
+            for coincidence, centre, start_pol in mux.CLOSEUPS}
+
+
+def write_run(folder, table, close=None):
+    (folder / "sweep.sp").write_text(small_deck())
+    write_table(folder / "sweep.txt", table)
+    for coincidence, _, start_pol in mux.CLOSEUPS:
+        name = mux.closeup_name(coincidence, start_pol)
+        (folder / f"{name}.sp").write_text(closeup_timing(start_pol)[0])
+        if close is not None and name in close:
+            write_table(folder / f"{name}.txt", close[name])
+
+
+def figures_of(folder, table, monkeypatch, capsys, close=None):
+    write_run(folder, table, close if close is not None else nominal_closeups())
     return waves.run_main(mux.main, folder, monkeypatch, capsys)
 
 
@@ -148,12 +231,12 @@ def test_nominal_figures(tmp_path, monkeypatch, capsys, nominal):
     keep[held] = False
     judged = spans[keep & (edges[:-1] >= TIMING["tfirst"] - mux.SETTLE)]
     figures = figures_of(tmp_path, nominal, monkeypatch, capsys)
-    assert figures["half_min_pct"] == pytest.approx(100 * judged.min() / PERIOD, abs=0.1)
-    assert figures["half_max_pct"] == pytest.approx(100 * judged.max() / PERIOD, abs=0.1)
+    assert figures["sweep_half_min_pct"] == pytest.approx(100 * judged.min() / PERIOD, abs=0.1)
+    assert figures["sweep_half_max_pct"] == pytest.approx(100 * judged.max() / PERIOD, abs=0.1)
     assert figures["held_max_pct"] == pytest.approx(100 * spans[held].max() / PERIOD, abs=0.1)
     # the rule keeps every half-period across a handover between T/2 and T, less the sample delay
-    assert 100 * (PERIOD / 2 - SAMPLE) / PERIOD - 0.5 < figures["half_min_pct"] < 50
-    assert 50 < figures["half_max_pct"] < 100 * (PERIOD + SLIP - SAMPLE) / PERIOD + 0.5
+    assert 100 * (PERIOD / 2 - SAMPLE) / PERIOD - 0.5 < figures["sweep_half_min_pct"] < 50
+    assert 50 < figures["sweep_half_max_pct"] < 100 * (PERIOD + SLIP - SAMPLE) / PERIOD + 0.5
     assert figures["handovers"] == 2 * TRIPS
     assert figures["div_half_min_pct"] == pytest.approx(50, abs=0.1)
 
@@ -230,8 +313,8 @@ def test_return_from_complement_missing_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_unswept_phase_fails(tmp_path, monkeypatch, capsys, nominal):
-    write_run(tmp_path, nominal)
-    deck = tmp_path / "run.sp"
+    write_run(tmp_path, nominal, nominal_closeups())
+    deck = tmp_path / "sweep.sp"
     deck.write_text(re.sub(r"tslip=\S+", "tslip=1p", deck.read_text()))
     timing = mux.deck_timing(deck.read_text())
     table = {name: column.copy() for name, column in nominal.items()}
@@ -246,8 +329,8 @@ def test_selection_moved_under_freeze_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_garbled_table_fails(tmp_path, monkeypatch, capsys, nominal):
-    write_run(tmp_path, nominal)
-    path = tmp_path / "mux.txt"
+    write_run(tmp_path, nominal, nominal_closeups())
+    path = tmp_path / "sweep.txt"
     lines = path.read_text().splitlines()
     fields = lines[500].split()
     fields[1] = "1.2.3"
@@ -266,3 +349,82 @@ def test_missing_column_fails(tmp_path, monkeypatch, capsys, nominal):
 def test_deck_without_timing_fails():
     with pytest.raises(ValueError, match="not found"):
         mux.deck_timing(small_deck().replace("tdiv=", "tdivided="))
+
+
+# close-ups
+
+def closeup_figures(tmp_path, monkeypatch, capsys, nominal, **changes):
+    close = dict(nominal_closeups())
+    for name, table in changes.items():
+        close[name] = table
+    return figures_of(tmp_path, nominal, monkeypatch, capsys, close)
+
+
+def test_closeup_known_answers(tmp_path, monkeypatch, capsys, nominal):
+    figures = closeup_figures(tmp_path, monkeypatch, capsys, nominal)
+    assert figures["sample_lag_min_ps"] == pytest.approx(1e12 * SAMPLE, abs=1.1)
+    assert figures["sample_lag_max_ps"] == pytest.approx(1e12 * SAMPLE, abs=1.1)
+    assert figures["copy_delay_ps"] == pytest.approx(1e12 * COPY, abs=0.6)
+    assert figures["clock_to_sel_min_ps"] == pytest.approx(1e12 * (SAMPLE + SEL_LATE), abs=5)
+    assert figures["clock_to_sel_max_ps"] == pytest.approx(1e12 * (SAMPLE + SEL_LATE), abs=5)
+    assert figures["tile_excess_min_ps"] == pytest.approx(0, abs=1.1)
+    assert figures["tile_excess_max_ps"] == pytest.approx(0, abs=1.1)
+    assert figures["close_handovers"] == 4 * 2 * 31
+    assert figures["close_step_max_ps"] <= 2.0
+
+    # An old edge a little later than the sample holds the output for T less its lag, and one a
+    # little earlier leaves T/2 less its lag.
+    assert figures["close_half_max_pct"] == pytest.approx(100 * (PERIOD - SAMPLE) / PERIOD, abs=0.5)
+    assert figures["close_half_min_pct"] == pytest.approx(100 * (PERIOD / 2 - SAMPLE) / PERIOD, abs=0.5)
+    assert figures["half_min_pct"] == min(figures["close_half_min_pct"], figures["sweep_half_min_pct"])
+    assert figures["half_max_pct"] == max(figures["close_half_max_pct"], figures["sweep_half_max_pct"])
+
+
+@pytest.mark.parametrize("stretch", [4e-12, -4e-12])
+def test_tile_high_time_excess(tmp_path, monkeypatch, capsys, nominal, stretch):
+    name = mux.closeup_name("aligned", 0)
+    figures = closeup_figures(tmp_path, monkeypatch, capsys, nominal, **{name: closeup_table(0.0, 0, stretch=stretch)})
+    worst = figures["tile_excess_max_ps"] if stretch > 0 else figures["tile_excess_min_ps"]
+    assert worst == pytest.approx(1e12 * stretch, abs=1.1)
+
+
+@pytest.mark.parametrize("samples", [(14e-12, 4e-12), (4e-12, 14e-12)])
+def test_closeup_worst_taken_over_runs(tmp_path, monkeypatch, capsys, nominal, samples):
+    # a later sample near one coincidence and an earlier one near the other, in either order
+    changes = {mux.closeup_name(coincidence, pol): closeup_table(centre, pol, sample=sample + 0.25e-12)
+               for (coincidence, centre), sample in zip((("aligned", 0.0), ("opposed", 0.5)), samples)
+               for pol in (0, 1)}
+    figures = closeup_figures(tmp_path, monkeypatch, capsys, nominal, **changes)
+    assert figures["close_half_min_pct"] == pytest.approx(100 * (PERIOD / 2 - 14e-12) / PERIOD, abs=0.5)
+    assert figures["close_half_max_pct"] == pytest.approx(100 * (PERIOD - 4e-12) / PERIOD, abs=0.5)
+    assert figures["sample_lag_min_ps"] == pytest.approx(4, abs=1.1)
+    assert figures["sample_lag_max_ps"] == pytest.approx(14, abs=1.1)
+
+
+def test_closeup_missing_polarity_fails(tmp_path, monkeypatch, capsys, nominal):
+    changes = {mux.closeup_name("aligned", pol): closeup_table(0.0, pol, drop_pol=True) for pol in (0, 1)}
+    with pytest.raises(ValueError, match="from pol = 1"):
+        closeup_figures(tmp_path, monkeypatch, capsys, nominal, **changes)
+
+
+def test_closeup_missing_run_fails(tmp_path, monkeypatch, capsys, nominal):
+    close = dict(nominal_closeups())
+    del close[mux.closeup_name("opposed", 1)]
+    with pytest.raises(ValueError, match="no such file"):
+        figures_of(tmp_path, nominal, monkeypatch, capsys, close)
+
+
+def test_closeup_cut_short_fails(tmp_path, monkeypatch, capsys, nominal):
+    name = mux.closeup_name("aligned", 1)
+    table = nominal_closeups()[name]
+    keep = table["time"] < table["time"][-1] - 2e-9
+    with pytest.raises(ValueError, match="run stops"):
+        closeup_figures(tmp_path, monkeypatch, capsys, nominal, **{name: {key: value[keep] for key, value in table.items()}})
+
+
+def test_closeup_without_handovers_fails(tmp_path, monkeypatch, capsys, nominal):
+    name = mux.closeup_name("opposed", 0)
+    table = dict(nominal_closeups()[name])
+    table["v(sel)"] = np.zeros(table["time"].size)
+    with pytest.raises(ValueError, match="0 handovers in the close-up"):
+        closeup_figures(tmp_path, monkeypatch, capsys, nominal, **{name: table})
