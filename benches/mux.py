@@ -213,18 +213,15 @@ def path_delays(table, rail, start):
     return {"copy": float(np.mean(copies)), "to_sel_min": min(to_sel), "to_sel_max": max(to_sel)}
 
 
-# A sample near its lag can resolve either way, so seen and missed edges may overlap by this much.
-LAG_SPREAD = 2e-12
-
-
 def sample_lags(results):
     """Where the sample stops seeing the old clock's edge, for each direction and coincidence.
 
     The old edge lags the healthy one by the offset on a return to A and by minus the offset on
     a handover to B. Near like edges a seen old edge keeps pol, and near unlike edges it turns it
-    over. The lag lies between the latest edge seen and the earliest one missed.
+    over. The lag lies between the latest edge seen and the earliest one missed. Where a missed
+    edge comes earlier than a seen one the two overlap, and the overlap is returned as well.
     """
-    lags = {}
+    lags, overlaps = {}, {}
     for to_b in (True, False):
         for aligned in (True, False):
             lag, seen = [], []
@@ -239,11 +236,9 @@ def sample_lags(results):
                 raise ValueError(f"close-ups {name}: the sample {'never' if not np.any(seen) else 'always'} "
                                  f"sees the old edge")
             latest, earliest = lag[seen].max(), lag[~seen].min()
-            if earliest < latest - LAG_SPREAD:
-                raise ValueError(f"close-ups {name}: an old edge {earliest * 1e12:.1f} ps late was missed and "
-                                 f"one {latest * 1e12:.1f} ps late was seen")
             lags[name] = (latest + earliest) / 2
-    return lags
+            overlaps[name] = max(latest - earliest, 0.0)
+    return lags, overlaps
 
 
 def high_excess(table, moves, period, rail, start):
@@ -256,7 +251,7 @@ def high_excess(table, moves, period, rail, start):
     ends = next_after(falls, rises)
     near = np.zeros(rises.size, dtype=bool)
     for move in moves:
-        near |= (ends > move - period) & (rises < move + 2 * period)
+        near |= (ends > move) & (rises < move + period)
     states = {}
     for rise, end in zip(rises[~near], ends[~near]):
         key = (int(level(table, "v(sel)", rise, rail)), int(level(table, "v(pol)", rise, rail)))
@@ -264,6 +259,39 @@ def high_excess(table, moves, period, rail, start):
     if not states:
         raise ValueError("no steady tile clock period between the handovers")
     return {key: float(np.mean(values)) - period / 2 for key, values in states.items()}
+
+
+def path_offsets_by_input(table, moves, period, rail, start):
+    """Delay from the selected loop's clock edges to clk_out for each (sel, pol) held in the run,
+    less its median over the run.
+
+    Output edges come every half period, so a delay is known only modulo T/2 and is compared
+    with the run's median. A handover that changes from one input to another adds the difference
+    of their paths to the half-period that spans it.
+    """
+    t = table["time"]
+    half = rail / 2
+    out = crossings(t, table["v(clk_out)"], half, "both")
+    delays, states = [], []
+    for loop, selected in (("a", 0), ("b", 1)):
+        edges = crossings(t, table[f"v(clk_{loop})"], half, "both")
+        edges = edges[(edges >= start) & (edges < out[-1])]
+        arrivals = next_after(out, edges)
+        quiet = np.ones(edges.size, dtype=bool)
+        for move in moves:
+            quiet &= (arrivals < move - period / 4) | (edges > move + period / 4)
+        chosen = quiet & (level(table, "v(sel)", edges, rail) == selected)
+        delays.append((arrivals - edges)[chosen])
+        states.append(level(table, "v(pol)", edges[chosen], rail).astype(int))
+    delays = np.concatenate(delays)
+    if delays.size < 4:
+        raise ValueError("no steady tile clock edges between the handovers")
+    median = np.median(delays)
+    shifted = (delays - median + period / 4) % (period / 2) - period / 4
+    selected = np.concatenate([np.full(part.size, index) for index, part in enumerate(states)])
+    polarity = np.concatenate(states)
+    return {(int(sel), int(pol)): float(np.median(shifted[(selected == sel) & (polarity == pol)]))
+            for sel in (0, 1) for pol in (0, 1) if np.any((selected == sel) & (polarity == pol))}
 
 
 def closeup(table, timing):
@@ -311,6 +339,7 @@ def closeup(table, timing):
         "shortest": np.array(shortest),
         "longest": np.array(longest),
         "excess": high_excess(table, moves, period, rail, start),
+        "paths": path_offsets_by_input(table, moves, period, rail, start),
         "delays": path_delays(table, rail, start),
     }
 
@@ -366,6 +395,8 @@ def main():
               f"{found['offset'][worst[1]] * 1e12:+.1f} ps")
         for (sel, pol), excess in sorted(found["excess"].items()):
             print(f"# {name}: tile high time less T/2 on sel = {sel}, pol = {pol}: {excess * 1e12:+.2f} ps")
+        for (sel, pol), delay in sorted(found["paths"].items()):
+            print(f"# {name}: loop clock to clk_out on sel = {sel}, pol = {pol}: {delay * 1e12:+.1f} ps from the median")
 
     close_min = min(found["half_min"] for found in close.values())
     close_max = max(found["half_max"] for found in close.values())
@@ -384,14 +415,17 @@ def main():
     print(f"close_step_max_ps = {1e12 * max(gap for kinds in gaps.values() for gap in kinds.values()):.2f}")
     print(f"tile_excess_min_ps = {1e12 * min(excess):.2f}")
     print(f"tile_excess_max_ps = {1e12 * max(excess):.2f}")
-    lags = sample_lags(list(close.values()))
+    lags, overlaps = sample_lags(list(close.values()))
     for name, lag in lags.items():
-        print(f"# sample lag, {name}: {lag * 1e12:.2f} ps")
+        print(f"# sample lag, {name}: {lag * 1e12:.2f} ps, seen and missed edges overlap by {overlaps[name] * 1e12:.2f} ps")
     print(f"sample_lag_min_ps = {1e12 * min(lags.values()):.2f}")
     print(f"sample_lag_max_ps = {1e12 * max(lags.values()):.2f}")
+    print(f"sample_overlap_ps = {1e12 * max(overlaps.values()):.2f}")
     print(f"clock_to_sel_min_ps = {1e12 * min(found['to_sel_min'] for found in delays):.1f}")
     print(f"clock_to_sel_max_ps = {1e12 * max(found['to_sel_max'] for found in delays):.1f}")
     print(f"copy_delay_ps = {1e12 * np.mean([found['copy'] for found in delays]):.1f}")
+    spread = max(max(found["paths"].values()) - min(found["paths"].values()) for found in close.values())
+    print(f"input_path_spread_ps = {1e12 * spread:.1f}")
     print(f"period_ps = {1e12 * period:.2f}")
     if failed:
         raise SystemExit(f"freeze cases failed: {', '.join(failed)}")

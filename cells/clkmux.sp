@@ -2,12 +2,21 @@
 .subckt clkmux a an b bn sel pol mute_a mute_b out vdd vss
 
 * matched delay of each clock input, held while its loop is muted
+* The complement inputs pass two weak inverters first. A loop's true clock also drives the
+* selector, the divider and the clock detector, so its edges leave the d2s later and slower, and
+* without them the complement path reached clk_out 14.8 ps sooner at slow, 10.5 ps at tt and
+* 8.0 ps at fast. A handover between a true and a complement input added that to the spanning
+* half-period. Gate delays set the difference, so gates take it out at every corner.
 Xmutean mute_a mute_an vdd vss clkmux_inv
 Xmutebn mute_b mute_bn vdd vss clkmux_inv
 Xda a a_d mute_a mute_an vdd vss clkmux_match
-Xdan an an_d mute_a mute_an vdd vss clkmux_match
+Xlan1 an an1 vdd vss clkmux_weak
+Xlan2 an1 an2 vdd vss clkmux_weak
+Xdan an2 an_d mute_a mute_an vdd vss clkmux_match
 Xdb b b_d mute_b mute_bn vdd vss clkmux_match
-Xdbn bn bn_d mute_b mute_bn vdd vss clkmux_match
+Xlbn1 bn bn1 vdd vss clkmux_weak
+Xlbn2 bn1 bn2 vdd vss clkmux_weak
+Xdbn bn2 bn_d mute_b mute_bn vdd vss clkmux_match
 
 * decode rails
 * The true rails pass an always-on pass gate that matches the complement's inverter. With sel and
@@ -45,6 +54,10 @@ Nnk mix out vss vss nmos_rvt l=40n nfin=1 ; weak keeper
 Cw_mute_an mute_an vss {cwire*wire_scale}
 Cw_mute_bn mute_bn vss {cwire*wire_scale}
 Cw_a_d a_d vss {cwire*wire_scale}
+Cw_an1 an1 vss {cwire*wire_scale}
+Cw_an2 an2 vss {cwire*wire_scale}
+Cw_bn1 bn1 vss {cwire*wire_scale}
+Cw_bn2 bn2 vss {cwire*wire_scale}
 Cw_an_d an_d vss {cwire*wire_scale}
 Cw_b_d b_d vss {cwire*wire_scale}
 Cw_bn_d bn_d vss {cwire*wire_scale}
@@ -126,6 +139,12 @@ Cw_kn kn vss {cwire*wire_scale}
 Np y a vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: as the selector's
 Nn y a vss vss nmos_lvt l=20n nfin=2
 .ends clkmux_inv
+
+* weak inverter, the complement inputs' delay
+.subckt clkmux_weak a y vdd vss
+Np y a vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: the delay that matches the true clock's heavier load
+Nn y a vss vss nmos_lvt l=20n nfin=1
+.ends clkmux_weak
 
 * inverter with a slow rise, which takes the excess off the tile clock's high time
 .subckt clkmux_skew a y vdd vss

@@ -135,7 +135,7 @@ def pulses(t, clock, start, end):
     return high
 
 
-def closeup_table(centre, start_pol, sample=CLOSE_SAMPLE, stretch=0.0, drop_pol=False):
+def closeup_table(centre, start_pol, sample=CLOSE_SAMPLE, stretch=0.0, drop_pol=False, complement_late=0.0):
     """A close-up run by the rule: the old clock is sampled `sample` after the new clock's edge, the
     output switches there, and sel and pol follow SEL_LATE later. stretch widens every high phase
     of the tile clock. The sample falls between time points, so it never ties with an edge."""
@@ -165,6 +165,8 @@ def closeup_table(centre, start_pol, sample=CLOSE_SAMPLE, stretch=0.0, drop_pol=
         sel[moved:] = target
         pol[moved:] = pol_new
         out[at:] = level[at:] ^ pol_new
+    if complement_late:
+        out = np.where(pol, late(t, out, complement_late), out)
     if stretch > 0:
         out = out | late(t, out, -stretch / 2) | late(t, out, stretch / 2)
     elif stretch < 0:
@@ -378,6 +380,15 @@ def test_closeup_known_answers(tmp_path, monkeypatch, capsys, nominal):
     assert figures["close_half_min_pct"] == pytest.approx(100 * (PERIOD / 2 - SAMPLE) / PERIOD, abs=0.5)
     assert figures["half_min_pct"] == min(figures["close_half_min_pct"], figures["sweep_half_min_pct"])
     assert figures["half_max_pct"] == max(figures["close_half_max_pct"], figures["sweep_half_max_pct"])
+
+
+def test_input_path_spread(tmp_path, monkeypatch, capsys, nominal):
+    name = mux.closeup_name("opposed", 1)
+    figures = closeup_figures(tmp_path, monkeypatch, capsys, nominal)
+    assert figures["input_path_spread_ps"] == pytest.approx(0, abs=1.1)
+    table = closeup_table(0.5, 1, complement_late=12e-12)
+    figures = closeup_figures(tmp_path, monkeypatch, capsys, nominal, **{name: table})
+    assert figures["input_path_spread_ps"] == pytest.approx(12, abs=1.1)
 
 
 @pytest.mark.parametrize("stretch", [4e-12, -4e-12])
