@@ -24,6 +24,14 @@ The resolve stage's copy is split into a 12 kohm stage ahead of the sample point
 
 The split adds an RC stage's fixed gate delay and removes 36 kohm, so the copy is 6.5 ps shorter at tt and 10 ps shorter at fast, where gates are fast against the RC. The mux bench's close-ups show whether the switch still lands at the sampled instant there.
 
+The deck above left out the selector's clock input on clk. With it, and with the two weak inverters that now match the complement path to the true one (`clkmux-true-complement-paths.md`), the same deck gives the figures below (schematic). The true input misses the 1.5 ps target at tt and fast, because the heavier load on clk lengthens its high phase there more than at slow.
+
+| corner | e, pol = 0 (ps) | e, pol = 1 (ps) |
+|---|---|---|
+| slow | -0.5 | -1.1 |
+| tt | +1.9 | -0.5 |
+| fast | +2.3 | -0.1 |
+
 ## Attempts that did not work
 
 All figures are e from the same short deck (schematic), pol = 0 and pol = 1.

@@ -6,6 +6,16 @@ The steady output of the same run shows where it comes from. A falling edge of c
 
 The old mux bench drove both rails from equal kit inverters and did not show it.
 
-## Status
+The same difference made the shortest half-periods. With the complement faster, an old edge that the sample saw before the healthy edge can reach the mix node after the switch, and the output then toggles twice. The close-up from pol = 1 near unlike edges at slow left a 24.1 ps runt (9.6 %) 44 ps after sel moved on a handover to B with the old edge 7.9 ps ahead of the healthy one, and the coarse sweep's shortest half-period fell to 36.6 %.
 
-Not mended yet. The copy on the complement inputs needs about 14.5 ps more delay at slow, or the two rails need equal loads at the d2s, and the share at tt and fast must be measured first, because the difference is set by gate delays and a resistor in the copy would not follow it over the corners. The figures for tt and fast come from the same bench and are in the bench's steady-output spans.
+## Fix
+
+Each complement input of clkmux now passes two 1-fin inverters ahead of its copy. We measured the paths in a short deck that replays the corner's ring into the loops' d2s with the divider, the clock detector's input gates and the selector's clock input on clk, and drives clkmux and outbuf into 50 fF with sel = 0 (schematic, 1 ps step). The table gives the true path's delay to clk_out less the complement's, modulo half a period.
+
+| change | slow (ps) | tt (ps) | fast (ps) |
+|---|---|---|---|
+| none | +14.8 | +10.5 | +8.0 |
+| two 2-fin inverters ahead of the complement copies | +5.2 | +3.5 | +2.6 |
+| two 1-fin inverters | +0.8 | +0.3 | +0.3 |
+
+The difference comes from gate delays, and the inverters follow it over the corners. An RC stage in the copies would not, because its delay per kilohm changes by under 10 % from fast to slow (0.59 and 0.64 ps per kilohm in the same deck), while the difference grows 1.85 times.

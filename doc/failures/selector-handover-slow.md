@@ -45,3 +45,11 @@ Sampling the other clock one short stage earlier (f_out behind c0 instead of c1)
 The short deck also steps through offsets that the sweep does not reach. At slow, a return from /B to A that keeps pol at 1, with B rising 2 ps after A falls, holds the output for 253.6 ps (101.4 %), and it held it for 253.0 ps before the fix. The sample is taken only 1 to 2 ps after the healthy edge at slow, so when it misses an old edge that close, the output waits almost a whole period, and the tile clock's 128.7 ps high time adds the rest. A later sample with the switch kept where it is would cure it, but the one way we tried (above) broke other offsets.
 
 Such a half-period lasts T − δ plus the tile clock's excess high time, where δ is the old edge's lag behind the healthy edge and is just larger than the sample's lag s. In the mux bench at slow the tile clock is high for 128.6 ps, 3.6 ps over T/2, so an old edge from about 2 to 3.6 ps after the healthy edge gives more than T. The sweep moves B by 6.1 ps a trip and meets that window only by chance. With the mute in clkmux it gave 98.2 % at slow, so it missed the window again. In the whole IP at slow the tile clock is high for 131.0 ps against 123.7 ps on clk_a (switchover bench's flip run before the flip, schematic), so the window there is about 6 ps wide and such a return could reach about 103 %. At tt and fast the tile is high for 127.4 and 126.3 ps against 124.2 and 125.4 ps on clk_a. The recorded loop clocks of the slow run, replayed through clkmux and outbuf alone, give 130.7 ps from 124.1 ps. The resolve stage's copy takes 5.4 ps off the high time, and the stages behind it add 12.0 ps, of which the decode gate's copy adds 4.3 ps, clkmux's output inverter 2.1 ps and outbuf 3.0 ps. The mux bench's kit inverters give the chain different edges, which is why its tile clock is closer to 50 %. Bringing the tile clock's duty at slow back to 50 % with the loop's own clocks at the input would close most of the window, and a sample about 5 ps later at slow would close the rest. Neither was tried yet.
+
+## Outcome with the loops' own clocks
+
+The mux bench now replays the corner's recorded ring into both loops' d2s, with the divider and the clock detector's input gates on each clock, and adds close-ups that step B through 15 ps either side of both coincidences with A. With those clocks the earlier circuit held the output for up to 267.4 ps (106.9 %) at slow, in a close-up that stepped B by 0.5 ps from pol = 0 and pol = 1 near like edges (schematic). The same close-ups put the sample 5.5 to 5.7 ps after the healthy edge near like edges at slow, 3.6 ps near unlike edges on a return to A, and about 2.8 ps before it near unlike edges on a handover to B, where seen and missed edges overlapped by 10 ps.
+
+Two changes in clkmux followed. The tile clock's high time now stays within 1.1 ps of half a period at slow in the bench (`clkmux-tile-duty-loop-clocks.md`). A handover between a true and a complement input had added 14.5 ps to the spanning half-period, because the true clock's heavier load made its path slower, and two weak inverters on the complement inputs now take that out (`clkmux-true-complement-paths.md`). In the close-up from pol = 0 near like edges at slow the half-periods then lie between 114.9 and 244.5 ps (45.9 to 97.8 %), against 109.4 to 267.4 ps before, leaving out the 369.6 ps span of the polarity move below.
+
+The sample's lag, the tristate cut-off and the resolve stage are unchanged. A return to A also once moved pol without sel at slow (`selector-polarity-without-selection.md`).
