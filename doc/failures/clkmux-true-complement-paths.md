@@ -19,3 +19,5 @@ Each complement input of clkmux now passes two 1-fin inverters ahead of its copy
 | two 1-fin inverters | +0.8 | +0.3 | +0.3 |
 
 The difference comes from gate delays, and the inverters follow it over the corners. An RC stage in the copies would not, because its delay per kilohm changes by under 10 % from fast to slow (0.59 and 0.64 ps per kilohm in the same deck), while the difference grows 1.85 times.
+
+In the whole mux bench at slow the paths through the four inputs then lie within 1.2 ps of each other, and the close-ups near like edges give 45.4 to 97.9 % against 47.9 to 103.4 % before (schematic). The runt near unlike edges stayed (`selector-handover-slow.md`).

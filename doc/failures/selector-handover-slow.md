@@ -52,4 +52,13 @@ The mux bench now replays the corner's recorded ring into both loops' d2s, with 
 
 Two changes in clkmux followed. The tile clock's high time now stays within 1.1 ps of half a period at slow in the bench (`clkmux-tile-duty-loop-clocks.md`). A handover between a true and a complement input had added 14.5 ps to the spanning half-period, because the true clock's heavier load made its path slower, and two weak inverters on the complement inputs now take that out (`clkmux-true-complement-paths.md`). In the close-up from pol = 0 near like edges at slow the half-periods then lie between 114.9 and 244.5 ps (45.9 to 97.8 %), against 109.4 to 267.4 ps before, leaving out the 369.6 ps span of the polarity move below.
 
-The sample's lag, the tristate cut-off and the resolve stage are unchanged. A return to A also once moved pol without sel at slow (`selector-polarity-without-selection.md`).
+The whole mux bench at slow with both changes (schematic) gives the figures below. The sweep and the close-ups near like edges meet the rows. The close-ups near unlike edges do not.
+
+| run | shortest (%) | longest (%) |
+|---|---|---|
+| coarse sweep | 42.4 | 98.0 |
+| near like edges, from pol = 0 and pol = 1 | 45.4 | 97.9 |
+| near unlike edges, from pol = 0 | 40.1 | 99.9 |
+| near unlike edges, from pol = 1 | 9.5 | 100.1 |
+
+The 23.9 ps runt comes on a handover to B with A's edge 7.9 ps ahead of B's unlike edge, the same offset and size as before the path fix (24.1 ps), so the paths did not cause it. Near unlike edges on a handover to B the sample lies about 2.8 ps ahead of the healthy edge, and seen and missed old edges overlap over 10 ps of offset (the other three cases place it 3.6 to 5.7 ps after the edge with at most 1 ps of overlap). The sample's lag thus depends on the direction of the sampled clock's edge by more than 8 ps, while clkmux's copy assumes one lag. Setting that lag by design, equal for both directions of the sampled edge and above the loops' offset spread plus e, is the next step, together with the tristate cut-off and the shorter resolve stage, none of which is changed yet. A return to A also once moved pol without sel at slow (`selector-polarity-without-selection.md`).
