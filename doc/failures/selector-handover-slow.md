@@ -61,4 +61,6 @@ The whole mux bench at slow with both changes (schematic) gives the figures belo
 | near unlike edges, from pol = 0 | 40.1 | 99.9 |
 | near unlike edges, from pol = 1 | 9.5 | 100.1 |
 
+At tt and fast only the close-up from pol = 0 near like edges was run (schematic). It gives 46.8 to 99.0 % at tt and 47.3 to 99.2 % at fast, with the sample 3.5 to 4.1 ps after the healthy edge and the tile clock high for up to 2.0 ps (tt) and 2.4 ps (fast) more than half a period on B, so the longest half-period keeps only about 2 ps of room there.
+
 The 23.9 ps runt comes on a handover to B with A's edge 7.9 ps ahead of B's unlike edge, the same offset and size as before the path fix (24.1 ps), so the paths did not cause it. Near unlike edges on a handover to B the sample lies about 2.8 ps ahead of the healthy edge, and seen and missed old edges overlap over 10 ps of offset (the other three cases place it 3.6 to 5.7 ps after the edge with at most 1 ps of overlap). The sample's lag thus depends on the direction of the sampled clock's edge by more than 8 ps, while clkmux's copy assumes one lag. Setting that lag by design, equal for both directions of the sampled edge and above the loops' offset spread plus e, is the next step, together with the tristate cut-off and the shorter resolve stage, none of which is changed yet. A return to A also once moved pol without sel at slow (`selector-polarity-without-selection.md`).
