@@ -56,6 +56,11 @@ logic: build
 flip: build
 	signoff sim benches/blocks.toml flip --corner $(CORNER)
 
+# the mux bench with its close-ups through both coincidences, 0.5 ps apart over both polarities
+.PHONY: mux-close
+mux-close: build
+	signoff sim benches/blocks.toml mux_close --corner $(CORNER)
+
 .PHONY: fits
 FIT_CORNERS ?= tt slow fast
 fits: build
