@@ -43,7 +43,10 @@ HOLDS = ["v(hold_a)", "v(hold_b)", "v(freeze)"]
 
 # Maximum time step. The codes are searched at the same step, which takes out the coarse step's
 # slower ring. The figures come from the loops' own edges, and the output's only from its mean
-# period, which a coarse step's constant delay through the output path does not move.
+# period, which a coarse step's constant delay through the output path does not move. At fast the
+# powered-up start stalled at 3 ps with a time step too small on every Vctrl nudge (sign-off run),
+# so fast keeps the 2 ps step that the whole-IP decks use.
+STEPS = {"fast": 2e-12}
 STEP = 3e-12
 
 COLUMNS = [
@@ -190,7 +193,8 @@ STEP_CHECK = ["v(xip.clk_a)", "v(xip.clk_b)", "v(xip.div_a)", "v(xip.div_b)", "v
 
 
 def main():
-    corner = replace(wholeip.Corner.from_environment(), max_step=STEP)
+    corner = wholeip.Corner.from_environment()
+    corner = replace(corner, max_step=STEPS.get(corner.name, STEP))
     codes, setup_cpu = wholeip.pick_codes(corner)
 
     # The first reference edge restarts the dividers, and the later ones are shifted so that

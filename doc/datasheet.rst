@@ -97,7 +97,7 @@ Pins
 Blocks
 ------
 
-Device counts are BSIM-CMG transistors, flattened. The whole IP holds 2,498 (880 a loop).
+Device counts are BSIM-CMG transistors, flattened. The whole IP holds 2,354 (796 a loop).
 Figures come from each block's own bench at the corners named (schematic).
 
 .. list-table::
@@ -179,29 +179,32 @@ Figures come from each block's own bench at the corners named (schematic).
      - Two d2s converters, XOR, one delaycell as a T/8 width filter, sticky flag.
      - clean clock quiet, T/4 step flagged (detector, tt, slow, fast)
    * - pulsedet
-     - 156
-     - Four copies of the PFD reset path on each side and a sticky latch, so the threshold tracks
-       the locked pulse.
-     - threshold 128.6 / 171.9 / 101.2 ps, 2.29 / 2.54 / 2.46 times the widest armed pulse (lock,
-       tt / slow / fast)
+     - 72
+     - Times only the unmatched part of a pulse (UP and not DN, DN and not UP) against one copy of
+       the PFD reset path, so the threshold tracks the reset delay while a locked pulse, whose two
+       sides rise within a few ps, never reaches it. A sticky latch on each side.
+     - threshold 33.5 / 45.5 ps on a lone UP pulse (pfd bench, tt / slow; the pfd bench does not
+       start at fast); 3.0 / 3.8 times the widest armed unmatched part (lock, tt / slow)
    * - selector
-     - 424
-     - Armed faults, a coincidence window, a request latch gated by the freeze, and set-dominant
+     - 416
+     - Armed faults, a one-stage RC coincidence window, a request latch gated by the freeze, and set-dominant
        latches for hold_a, hold_b and freeze. The handover is sampled after both edges of the
        healthy clock, with the polarity that keeps the output's level. A loop's clock flag raises
        its mute while the other loop is armed and healthy and the latch is not frozen.
      - see the switchover and mux rows below
    * - clkmux
-     - 224
+     - 256
      - Tristate 4:1 multiplexer with a keeper. Each input passes a copy of the selector's path from
-       the sample to the decode, and the decode takes sel and pol on matched true and complement
-       rails. A muted input is held by a clocked keeper inside its matched path, so the tile keeps
+       the sample to the decode, with the resolve stage's copy split around the sample point's
+       inverter so that the tile's high time stays at T/2. Each complement input passes two weak
+       inverters first, which match it to the true input's heavier load. The decode takes sel and
+       pol on matched true and complement rails. A muted input is held by a clocked keeper inside its matched path, so the tile keeps
        its level until the healthy loop takes over.
      - see the mux rows below
    * - divmux
      - 74
      - A flop on each divided clock; the new clock takes the output at its own falling edge.
-     - shortest half-period 48.9 to 49.3 % of 4 ns (mux, every corner)
+     - shortest half-period 49.1 / 48.9 % of 4 ns (mux, tt / slow)
    * - outbuf
      - 4
      - Slvt predriver through a 2.7 kΩ gate resistor into a 60/80-fin output stage, 50 fF load.
@@ -225,23 +228,23 @@ reason.
      - slow
      - fast
      - bench
-   * - lowest frequency of the band set
+   * - lowest frequency of the band set, at -40 and 125 °C
      - ≤ 2.5 GHz
-     - 2.06 GHz
-     - 2.22 GHz
-     - 1.89 GHz
+     - 1.89, 2.35 GHz
+     - 1.78, 2.23 GHz
+     - 1.89, 2.34 GHz
      - vco
-   * - highest frequency of the band set
+   * - highest frequency of the band set, at -40 and 125 °C
      - ≥ 4.0 GHz
-     - 5.21 GHz
-     - 4.87 GHz
-     - 5.35 GHz
+     - 4.97, 5.61 GHz
+     - 4.34, 4.87 GHz
+     - 5.35, 6.05 GHz
      - vco
-   * - least overlap of adjacent bands in 2.5 to 4.0 GHz
+   * - least overlap of adjacent bands in 2.5 to 4.0 GHz, at -40 and 125 °C
      - ≥ 10 %
-     - 68.9 %
-     - 62.3 %
-     - 66.3 %
+     - 71.5, 64.6 %
+     - 74.3, 62.2 %
+     - 66.4, 59.6 %
      - vco
    * - bandwidth over N = 10 to 16, least and greatest
      - 5 to 15 MHz
@@ -257,9 +260,9 @@ reason.
      - model (model)
    * - 2.5 to 4.0 GHz change, band search included
      - ≤ 2 µs
-     - 0.93 µs
-     - 1.12 µs
-     - 0.87 µs
+     - 0.94 µs
+     - 1.17 µs
+     - 0.88 µs
      - model (model)
    * - integrated jitter at 4.0 GHz, 1 to 125 MHz
      - ≤ 5 ps
@@ -269,93 +272,93 @@ reason.
      - model (estimate)
    * - lock from 0.2 ns: worst error of the last 10 cycles
      - ≤ 50 ps
-     - 13.72 ps
-     - 10.99 ps
-     - 7.89 ps
+     - 12.52 ps
+     - 9.84 ps
+     - 2.37 ps (bench stopped after it)
      - lock
    * - lock: drift between the last two groups of 5 cycles
      - ≤ 5 ps
-     - 2.33 ps
-     - 1.79 ps
-     - 2.15 ps
+     - 2.28 ps
+     - 1.53 ps
+     - 0.63 ps (bench stopped after it)
      - lock
    * - model against transistors through the lock run
      - ≤ 20 %
      - 3.5 %
      - 5.7 %
-     - 3.1 %
+     - **no figure**
      - lock
    * - 5 fC ring strike: periods to the healthy loop
      - ≤ 3
-     - 2.46
-     - 2.65
-     - 2.33
+     - 2.61
+     - **no figure**
+     - 1.93
      - switchover
    * - 5 fC ring strike: half-periods after it
      - 40 to 100 %
-     - 48.8 to 51.2 %
-     - 46.8 to 53.1 %
-     - 47.0 to 50.2 %
+     - 46.2 to 50.4 %
+     - **no figure**
+     - 49.6 to 50.6 %
      - switchover
-   * - flipped PFD flop: periods to the healthy loop, worst of four phases
+   * - flipped PFD flop: periods to the healthy loop, at the flip deck's worst phases
      - ≤ 3
-     - **3.06**
-     - **3.53**
-     - 2.66
+     - 1.71
+     - **no figure**
+     - 1.58
      - switchover
    * - flipped PFD flop: half-periods after it
      - 40 to 100 %
-     - 48.1 to 87.8 %
-     - 46.3 to 89.0 %
-     - 49.2 to 87.3 %
+     - 48.1 to 51.7 %
+     - **no figure**
+     - 48.6 to 51.3 %
      - switchover
    * - divided cycles that are not N ring cycles
      - 0
      - 0
      - 0
-     - 0
+     - **no figure**
      - cycles
    * - cycles whose pump charge has the wrong sign
      - 0
-     - 0 of 14
-     - 0 of 18
-     - 0 of 15
+     - 0
+     - 0
+     - **no figure**
      - cycles
-   * - switchovers in the strike-free run
+   * - switchovers, detector flags, holds and freeze in the strike-free run
      - 0
      - 0
      - 0
-     - 0
+     - **no figure**
      - cycles
    * - power of the whole IP at 4.0 GHz
      - ≤ 40 mW
-     - 8.72 mW
-     - 6.63 mW
-     - 12.49 mW
+     - 8.73 mW
+     - 6.64 mW
+     - 
      - cycles
-   * - half-periods through a handover, over a whole period of offsets, A to B to A from both polarities
+   * - half-periods through a handover, coarse sweep over a whole period on the loops' own clocks, A to B to A from both polarities
      - 40 to 100 %
-     - 45.2 to 98.1 %
-     - 42.0 to 98.2 %
-     - 46.4 to 97.2 %
+     - 41.3 to 97.6 %
+     - **31.0** to 97.4 %
+     - **no figure**
      - mux
    * - static phase error (stretch)
      - ≤ 10 ps
-     - 0.2 ps
-     - 3.0 ps
-     - 1.5 ps
+     - 0.25 ps
+     - 3.11 ps
+     - 
      - cycles
    * - reference spur (stretch)
      - ≤ -35 dBc
-     - -66.7 dBc
-     - -64.5 dBc
-     - -72.5 dBc
+     - -68.5 dBc
+     - -64.8 dBc
+     - 
      - cycles
    * - ring and filter strike of 0.3 fC, model against transistors (stretch)
      - ≤ 20 %
-     - **29.6**, 5.2 %
-     - 17.9, 3.4 %
-     - **66.8**, 9.5 %
+     - **32.3**, 3.5 %
+     - 15.3, 3.8 %
+     - 
      - lock
    * - logic bench failures, unknown outputs after reset
      - 0, 0
@@ -365,15 +368,31 @@ reason.
      - logic (RTL)
 
 The reference-loss rows, the detectors under mismatch and the logic's flow are not built yet. Power
-is a row at tt only; the slow and fast figures are printed for reference. Every figure comes from
-one sign-off run of the final cells on a clean clone.
+is a row at tt only; the slow figure is printed for reference. Every figure comes from one sign-off
+run on a clean clone. Three benches stopped at fast in that run. The cycles run stalled at its
+powered-up start at the 3 ps step and now keeps 2 ps at fast. The lock bench printed its lock
+figures and then stopped on a pulse margin it could not form, because every armed unmatched part
+fell between two saved points; it now takes the run's largest time step as the least width. The
+mux bench's sweep deck stalled at 54 ps, which is open (``signoff/pending``). The fast column's
+blanks wait for the next run.
 
-A flipped PFD flop at slow raised the pulse detector's flag about 210 ps after the flip, 170 ps of
-it the detector's threshold, in the slow flip runs of the sign-off run before the ring change. The selector samples the request 300 to 360 ps after the flag, and the
-healthy loop's first edge then passes the 230 ps path from clock to output. Over four flip times the
-worst case is 3.53 periods at slow and 3.06 at tt (``doc/failures/selector-flip-latency.md``). The
-loop's static phase at slow is still settling over the cycles run's last five cycles; its zero-charge
-offset is +0.3 ps there (offset deck), so no cycle outside the 2 ps dead band pumps the wrong way.
+The switchover runs start both loops from the same held ring stages, so their edges come out
+together, as two loops locked to one reference run. The flip runs go at the two phases where the flip
+deck found its worst cases (``make flip``: eight phases in half a period, both PFD flops, both
+directions), and the worse of them runs again with loop B 0.3 / 4.2 / 1.5 ps ahead of and behind A,
+the loops' static phase spread at tt / slow / fast. At slow the bench gave no figure. After two of the
+strikes the output followed /B 12.9 ps later than A's path delay, beyond the row's 10 ps match,
+because clkmux's complement inputs were matched on the mux bench's stand-in loads and not on the
+IP's own (``doc/failures/clkmux-complement-path-ip.md``). The other seven runs at slow gave
+strikes of 2.06 to 2.31 periods and flips of 1.93 to 2.48, with half-periods of 47.4 to 53.4 %.
+
+A flipped flop now reaches the request at the healthy side 212.9 ps after the flip at slow, against
+391.4 ps before, because the pulse detector times only the unmatched part of a pulse (threshold and
+flag 74.7 ps against 197.1) and the window is one RC stage (56.6 ps against 115.9) (flip deck, slow,
+schematic). The flip deck's worst case over its 32 flips is 1.73 / 2.46 / 1.60 periods at tt / slow /
+fast (``doc/failures/selector-flip-latency.md``). When the reference stops, both loops flag within
+0.1 to 0.3 ps of each other in the flip deck, and the two loops' divided edges sit 0.21 / 0.26 ps
+apart in the cycles run at tt / slow, far inside the 49.5 / 56.6 / 43.5 ps window.
 
 Lock on transistors
 -------------------
@@ -382,7 +401,8 @@ The lock bench runs one whole loop (``cells/loop.sp``, every block) from its cor
 by the logic's band search on the characterisation (band 13 at every corner, pump code 11,
 N = 16), with Vctrl preset to the fitted value and a 0.2 ns phase error. It arms the
 detectors when the logic's lock count of 32 clean cycles would fill and judges the last ten cycles,
-all armed. No flag rose while armed at any corner.
+all armed. No flag rose while armed at any corner. The unmatched parts are read on the run's 3 ps
+time grid, so the widest of them is a multiple of 3 ps.
 
 .. list-table::
    :header-rows: 1
@@ -391,14 +411,10 @@ all armed. No flag rose while armed at any corner.
      - tt
      - slow
      - fast
-   * - pulse threshold, widest armed pulse
-     - 128.6 ps, 56.2 ps
-     - 171.9 ps, 67.8 ps
-     - 101.2 ps, 41.1 ps
-   * - cycle where the lock count fills
-     - 35
-     - 36
-     - 35
+   * - pulse threshold, widest armed unmatched part
+     - 36.5 ps, 12.0 ps
+     - 45.2 ps, 12.0 ps
+     - 27.7 ps, below the run's 3 ps grid
    * - frequency error over the first divided periods (the model's start)
      - 0.046 %
      - -0.025 %
@@ -525,10 +541,9 @@ CPU time
 --------
 
 CPU minutes of one bench at one corner, summed over its ngspice runs (one thread each), from the
-sign-off run on a clean clone with 8 cores. The model, lock and switchover benches run up to three
-independent ngspice runs at once, so 8 bench jobs can hold up to 24 runs on 8 cores, and every time
-here carries that contention (about 15 to 30 % over a quiet machine). Wall time is given where it
-differs.
+sign-off run on a clean clone with 8 cores. signoff keeps 8 bench jobs going and the model, lock,
+switchover and mux benches run up to three ngspice runs each, so up to 24 runs shared the 8 cores
+and every time here carries that contention. A dash marks a bench that stopped at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -540,48 +555,51 @@ differs.
      - fast
      - target
    * - vco
-     - 16 bands at two Vctrl levels, duty, drift from -40 to 125 °C
-     - 4.0 min
-     - 3.9 min
-     - 4.0 min
-     -
+     - 16 bands at two Vctrl levels, at -40 and 125 °C (two runs a corner), each run sized from
+       the band's own speed
+     - about 4 min a run
+     - about 4 min a run
+     - about 4 min a run
+     - 5 min
    * - model
      - characterisation (three ring decks side by side), then the model and the retune through
        the RTL
-     - 10.5 min
-     - 13.9 min (jitter included)
-     - 13.4 min
+     - 21.9 min
+     - 28.4 min (jitter included)
+     - 25.3 min
      - 8 min
    * - lock
      - the ring points of its own band search, the pump codes, about 195 ns of one whole loop at
        3 ps, then clean, ring-strike and filter-strike runs at 2 ps
-     - 34.8 min
-     - 31.9 min
-     - 33.7 min
+     - 54.6 min
+     - 51.8 min
+     - \-
      - 30 min
    * - cycles
-     - own codes, 45.6 ns of the whole IP at 2 ps
-     - 25.6 min
-     - 25.0 min
-     - 26.7 min
+     - own codes, 45.6 ns of the whole IP at 3 ps (2 ps at fast)
+     - 23.7 min
+     - 21.5 min
+     - \-
      - 15 min
    * - switchover
-     - own codes, four flip runs and five strike runs of the whole IP at 2 ps, three at a time
-     - 27.5 min
-     - 27.1 min
-     - 28.4 min
+     - own codes, two clean probe runs, five strikes and four flips of the whole IP at 2 ps,
+       three at a time
+     - 38.5 min
+     - \-
+     - 39.3 min
      - 8 min
    * - mux
-     - one transient, 82 handovers and the freeze cases
-     - 12.3 min
-     - 12.1 min
-     - 11.8 min
+     - the corner's ring recorded, then one coarse sweep of 82 handovers and the freeze cases,
+       both loops' clocks through their own d2s
+     - 17.3 min
+     - 16.7 min
+     - \-
      - 20 min
    * - detector
      - the lone clock detectors, then one shared transient of one ring with 40 strikes
-     - 5.1 min
-     - 4.5 min
-     - 4.3 min
+     - 6.8 min
+     - 6.9 min
+     - 7.3 min
      - 15 min
    * - logic
      - Verilator build, 138 cases, Icarus reset test
@@ -590,16 +608,19 @@ differs.
      -
      - 10 min
 
-The vco figures are from single-bench runs (``signoff sim``) on a shared machine. The lock run is
-at a 3 ps maximum step with its preset raised by the coarse step's own frequency offset (0.7 to
-0.8 mV), which matches a 1 ps run within 0.34 to 0.87 ps over its first 25 ns at every corner. Its
-strike runs and the whole-IP decks stay at 2 ps, because at 3 ps the output path through clkmux and
-outbuf is 1 to 2 ps off a 1 ps run even with the drift taken out (``doc/failures/sim-step-check.md``).
-The lock, cycles and switchover benches miss their CPU targets; the lock bench now takes 27 minutes
-of wall instead of 41 by running its independent runs side by side, and the switchover bench 10
-minutes of wall at slow (``doc/failures/sim-bench-cost.md``). The detector bench runs every strike
-in one transient after a 4 ns start (``doc/failures/detector-shared-runs.md``). The whole
-``.ci/run`` took 55.3 minutes of wall on 8 cores (364 CPU minutes), 54.7 of them in the sign-off run.
+The whole ``.ci/run`` took 82.8 minutes of wall and 560 CPU minutes on 8 cores, 3 minutes of it in
+the tests, against 55.3 minutes and 364 CPU minutes for the tree before. It misses the 45 minutes and 300 CPU minutes asked of it
+(``ci-time`` in ``signoff/pending``). The vco bench now runs twice a corner, the switchover bench
+runs eleven whole-IP runs instead of nine, and the mux bench drives both loops' clocks through their
+own d2s. The cycles run moved to a 3 ps step, which matched 2 ps at slow (counts, sign and
+switchovers equal, power within 0.05 %, static phase within 0.04 ps), and saves 27 % there
+(``doc/failures/sim-bench-cost.md``). The flip deck (``make flip``, 37 to 46 CPU minutes a
+corner on a loaded machine) and the mux close-ups (``make mux-close``, 49 more at slow) run outside
+the sign-off run. The lock run is at a 3 ps maximum step with its preset raised by the coarse
+step's own frequency offset (0.7 to 0.8 mV), which matches a 1 ps run within 0.34 to 0.87 ps over
+its first 25 ns at every corner. Its strike runs and the other whole-IP decks stay at 2 ps, because
+at 3 ps the output path through clkmux and outbuf is 1 to 2 ps off a 1 ps run even with the drift
+taken out (``doc/failures/sim-step-check.md``).
 
 Simulation notes
 ----------------
@@ -617,4 +638,7 @@ Plots
 
 The plots are made by ``python3 -m isetwin.plots build/signoff`` from the sign-off run's vco, lock and
 model benches: ``tuning_CORNER.png`` (ring frequency by band and Vctrl), ``lock_CORNER.png`` (lock
-transient with the model and the limit) and ``jitter_slow.png`` (the jitter estimate by source).
+transient with the model and the limit) and ``jitter_slow.png`` (the jitter estimate by source). The
+committed tuning and lock plots come from the sign-off run before the vco bench moved to -40 and
+125 °C and before the pulse detector changed; ``make plots`` now draws both temperatures in each
+tuning plot, and they have not been made again yet.

@@ -392,3 +392,122 @@ marked as model, and name their bench and corner.
      - medium
      - See P5.
      - ``.ci/run`` on a clean clone, 55.3 minutes
+
+Review of the calibrated loop at its hardest cases
+--------------------------------------------------
+
+The calibrated loop was read once more as at a design review: the cells, the benches and their
+measurement code, the logic and its bench, the model and the jitter estimate, with short runs to
+confirm each case. Nine faults came out of it (K1 to K9). K1 to K3 are mended here. K4 to K9 are
+the work of the next steps of the plan, and their rows say which pending key stands for them until
+then. Figures are from the schematic unless marked as model, and name their bench and corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 32 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - The handover was judged away from its hardest phase. The switchover runs started loop B one
+       stage (T/8) ahead of A, while two loops locked to one reference run within a few ps, and a
+       flip leaves A there. A return from /B to A at slow held the output 253.6 ps (101.4 %),
+       because the sample lags the healthy edge by 1 to 2 ps while the tile was high 131.0 of
+       245.7 ps. The mux sweep's 6.1 ps steps met that window only by chance.
+     - high
+     - The switchover runs start both rings from the same held stages (B's lag 0.000 ps before
+       the fault) and run the worst flip phase again with B at the loops' static phase spread
+       either way (0.3 / 4.2 / 1.5 ps). The mux bench drives the selector with the corner's own
+       ring replayed through each loop's d2s, and its close-ups step the offset 0.5 ps apart over
+       both polarities within 15 ps of both coincidences (``make mux-close``). In clkmux the
+       resolve stage's copy is split around the sample point's inverter and each complement input
+       passes two weak inverters, so the tile's high time is within 1.2 ps of T/2 at slow (it was
+       8.6 ps over) but still 0.7 to 2.4 ps over at tt and fast, and in the mux bench the four
+       input paths agree within 1.2 ps (the complement path was 14.8 ps faster). In the whole IP
+       the complement path came out 12.9 ps slower at slow instead, because the mux bench's
+       stand-in loads differ from the IP's. Open: the sample's lag is not yet set by design and the tristate cut-off is
+       unchanged. The close-ups at slow still show a 23.9 ps runt (9.5 %) on a handover to B near
+       unlike edges, because the sample's lag moves by more than 8 ps with the sampled edge's
+       direction (``case-handover-sample-slow`` in ``signoff/pending``).
+     - switchover rows at the loops' own phase and the spread: strikes 2.61 / 1.93 periods and flips 1.71 / 1.58 at tt / fast, half-periods 46.2 to 51.7 % (sign-off run); no figure at slow, where two strike runs hand over through a complement path 12.9 ps too slow (pending, ``doc/failures/clkmux-complement-path-ip.md``); mux rows (coarse sweep) 41.3 to 97.6 % at
+       tt, a 31.0 % runt at slow and no figure at fast (pending, sign-off run); mux close-ups at slow 9.5 to 100.1 %, schematic
+   * - K2
+     - A tile clock that stops after the handover passed. The switchover and mux figures judged
+       only spans between output edges, the quiet run counted only sel, and the rows divided by
+       250 ps whatever the output's period.
+     - high
+     - Every run fails when its last output edge lies more than T/2 before the stop, and the open
+       last span counts in half_max. The quiet figure counts every detector flag of both loops,
+       both pump holds and the freeze as well as each move of sel. Each run checks its output
+       period before the fault against N times the reference period (0.2 % in the switchover and
+       mux runs, 0.25 % over the cycles run's ten reference cycles).
+     - tests of the switchover, mux and cycles figures with an output forced low after the
+       handover, a flag raised on the spare and clocks 1.7 % off frequency
+   * - K3
+     - A flipped PFD flop took 3.53 periods at slow. The chain from the flip to the request at the
+       healthy side was 391 ps: a pulse detector threshold of 170 ps over the whole pulse, a
+       116 ps coincidence window and the request latch. Only A's UP flop was flipped, at four
+       phases.
+     - high
+     - The pulse detector times only the unmatched part of a pulse (UP and not DN, DN and not UP)
+       against one copy of the PFD reset path, so its threshold is 33.5 / 45.5 ps at tt / slow
+       (pfd bench) against about 4 ps of locked unmatched pulse, and it has 72 devices instead of
+       156. The window is one RC stage between fast gates, 49.5 / 56.6 / 43.5 ps, against a 0.1 to
+       0.3 ps skew of the two loops' flags when the reference stops (flip deck). The chain to the
+       request is 212.9 ps at slow. The flip deck sweeps eight phases in half a period, both flops
+       and both directions (``make flip``), and the whole-IP flips go at its worst phases.
+     - flip deck 1.73 / 2.46 / 1.60 periods, worst of 32 cases; switchover flip rows 1.71 / 1.58 periods at tt / fast, and 1.93 to 2.48 periods in the slow runs that gave figures (sign-off run)
+   * - K4
+     - The strike sensor's trip levels sit 16 mV above the clean common-mode maximum at fast and
+       12 mV below its minimum, while one comparator's input pair alone gives about 21 mV sigma
+       at 15 mV a device, and each loop has eight. Most of 20 seeds would false-flag or miss. The
+       clock detector's residue (about 7 to 9 ps sigma against its 31 ps filter) is the next
+       most exposed.
+     - high
+     - Later work: an offset trimmed or auto-zeroed in clean lock, or a window with several sigma
+       of room, and the detector's residue checked over the seeds.
+     - not yet run; ``isetwin:spec:detector_quiet`` and ``isetwin:spec:detector_catch`` in ``signoff/pending``
+   * - K5
+     - The ring's slowest point is cold. At slow and -40 °C the vco deck's runs, sized from the
+       slow corner's speed, ended before their third edge and gave no figure. Stretched, band 15
+       spans 3.48 to 4.34 GHz there, 8.5 % above 4.0 GHz against the plan's 10 %, and at fast
+       and 125 °C band 0 comes down to 2.34 GHz.
+     - high
+     - The range rows are now judged at -40 and 125 °C at every corner, and the vco deck sizes
+       its runs from each band's frequency at its temperature (``doc/failures/vco-bench-cold-stop.md``). The ring's temperature
+       coefficient and its 10 % to spare at both ends are later work.
+     - vco bench at -40 and 125 °C at every corner: fmax 4.34 GHz at slow and -40 °C, fmin 2.34 GHz at fast and 125 °C (sign-off run); ``case-band-drift`` in ``signoff/pending``
+   * - K6
+     - divmux is glitch-free only between aligned clocks. At cold start A runs free at about
+       163 MHz while B is locked, and divmux alone at tt left high phases after the switch from
+       2004 ps down to 118 ps, 8 of 24 phases under 40 % of the reference period.
+     - high
+     - Later work: the old clock finishes its high phase before the new one is enabled, with a
+       pass-over for a stopped old clock.
+     - not yet run; ``divmux-unaligned`` in ``signoff/pending``
+   * - K7
+     - The logic can thaw onto a failed loop after a reference return, and a register write two
+       clocks after another is cleared, leaving the tile at 4.0 GHz with the target reading 10.
+     - high
+     - Later work: thaw only once a locked spare is armed, decide the search when the tune is
+       issued, and let a write win over the clear.
+     - not yet run; ``logic-thaw-write`` in ``signoff/pending``
+   * - K8
+     - The logic bench's loop model is kinder than the circuit: its pulse threshold, restart
+       offsets, holds at step boundaries and clipped Vctrl. A release of the selected loop at the
+       return, planted on a copy, passed both reference cases while the output fell 2.8 %.
+     - medium
+     - Later work: thresholds and offsets from each corner's fit, pulses and holds inside the
+       step, the pump's compliance in place of clipping, the output checked every step.
+     - not yet run; ``logic-model-fidelity`` in ``signoff/pending``
+   * - K9
+     - The pump's .noise deck holds UP and DN on at DC, so the matching amplifier's input is set
+       by leakage and its noise may drop out, while each resistor's thermal noise is counted
+       twice.
+     - medium
+     - Later work: bias points from the operating point with the matching loop closed, and each
+       source counted once, checked against onoise on a resistor deck.
+     - not yet run; ``jitter-pump-noise`` in ``signoff/pending``

@@ -488,8 +488,13 @@ def judge(run, t_ref, vdd, tarm, loop):
         figures["arm_early_cycles"] = max(0, filled - int(np.count_nonzero(times < tarm)) + 1)
         after = t > tarm + 0.1e-9
         figures["armed_flags"] = sum(int(np.any(data[name][after] > level)) for name in ("v(upw)", "v(dnw)", "v(ckf)"))
-        figures["widest_locked_unmatched_ps"] = float(np.max(widest[armed])) * 1e12
-        figures["pulse_margin"] = threshold / float(np.max(widest[armed]))
+        # An unmatched part shorter than the run's time step can fall between two saved points and
+        # read as zero (fast), so the widest is taken as at least the largest step while armed.
+        resolution = float(np.max(np.diff(t[after])))
+        widest_armed = max(float(np.max(widest[armed])), resolution)
+        figures["unmatched_resolution_ps"] = resolution * 1e12
+        figures["widest_locked_unmatched_ps"] = widest_armed * 1e12
+        figures["pulse_margin"] = threshold / widest_armed
 
     release = run["ref"][0]
     f_start = start_state(run["clk"], release, times[0] + errors[0])

@@ -36,36 +36,47 @@ corner. Every row that is not met stands in `signoff/pending` with its reason.
 
 | row (specification) | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| band set, lowest frequency | at most 2.5 GHz | 2.06 GHz | 2.22 GHz | 1.89 GHz | vco |
-| band set, highest frequency | at least 4.0 GHz | 5.21 GHz | 4.87 GHz | 5.35 GHz | vco |
-| adjacent band overlap | at least 10 % | 68.9 % | 62.3 % | 66.3 % | vco |
+| band set, lowest frequency, at -40 and 125 °C | at most 2.5 GHz | 1.89, 2.35 GHz | 1.78, 2.23 GHz | 1.89, 2.34 GHz | vco |
+| band set, highest frequency, at -40 and 125 °C | at least 4.0 GHz | 4.97, 5.61 GHz | 4.34, 4.87 GHz | 5.35, 6.05 GHz | vco |
+| adjacent band overlap, at -40 and 125 °C | at least 10 % | 71.5, 64.6 % | 74.3, 62.2 % | 66.4, 59.6 % | vco |
 | bandwidth over N, least and greatest | 5 to 15 MHz | 8.01, 9.05 MHz | 6.52, 6.80 MHz | 10.09, 10.72 MHz | model (model) |
 | phase margin | at least 55° | 65.7° | 67.2° | 64.1° | model (model) |
-| 2.5 to 4.0 GHz change, search included | at most 2 µs | 0.93 µs | 1.12 µs | 0.87 µs | model (model) |
+| 2.5 to 4.0 GHz change, search included | at most 2 µs | 0.94 µs | 1.17 µs | 0.88 µs | model (model) |
 | jitter at 4.0 GHz, 1 to 125 MHz | at most 5 ps | | 4.47 ps | | model (estimate) |
-| lock from 0.2 ns, worst of the last 10 cycles | at most 50 ps | 13.7 ps | 11.0 ps | 7.9 ps | lock |
-| lock, drift between groups of 5 cycles | at most 5 ps | 2.3 ps | 1.8 ps | 2.2 ps | lock |
-| model against transistors through the lock | at most 20 % | 3.5 % | 5.7 % | 3.1 % | lock |
-| 5 fC ring strike, periods to the healthy loop | at most 3 | 2.46 | 2.65 | 2.33 | switchover |
-| 5 fC ring strike, half-periods after it | 40 to 100 % | 48.8 to 51.2 % | 46.8 to 53.1 % | 47.0 to 50.2 % | switchover |
-| flipped PFD flop, periods to the healthy loop, worst of four phases | at most 3 | **3.06** | **3.53** | 2.66 | switchover |
-| flipped PFD flop, half-periods after it | 40 to 100 % | 48.1 to 87.8 % | 46.3 to 89.0 % | 49.2 to 87.3 % | switchover |
-| count errors, wrong-sign cycles, switchovers | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | cycles |
-| power at 4.0 GHz | at most 40 mW | 8.72 mW | | | cycles |
-| half-periods through a handover | 40 to 100 % | 45.2 to 98.1 % | 42.0 to 98.2 % | 46.4 to 97.2 % | mux |
+| lock from 0.2 ns, worst of the last 10 cycles | at most 50 ps | 12.5 ps | 9.8 ps | 2.4 ps | lock |
+| lock, drift between groups of 5 cycles | at most 5 ps | 2.3 ps | 1.5 ps | 0.6 ps | lock |
+| model against transistors through the lock | at most 20 % | 3.5 % | 5.7 % | **no figure** | lock |
+| 5 fC ring strike, periods to the healthy loop | at most 3 | 2.61 | **no figure** | 1.93 | switchover |
+| 5 fC ring strike, half-periods after it | 40 to 100 % | 46.2 to 50.4 % | **no figure** | 49.6 to 50.6 % | switchover |
+| flipped PFD flop, periods to the healthy loop, at the flip deck's worst phases | at most 3 | 1.71 | **no figure** | 1.58 | switchover |
+| flipped PFD flop, half-periods after it | 40 to 100 % | 48.1 to 51.7 % | **no figure** | 48.6 to 51.3 % | switchover |
+| count errors, wrong-sign cycles, switchovers and flags | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | **no figure** | cycles |
+| power at 4.0 GHz | at most 40 mW | 8.73 mW | | | cycles |
+| half-periods through a handover, coarse sweep on the loops' own clocks | 40 to 100 % | 41.3 to 97.6 % | **31.0** to 97.4 % | **no figure** | mux |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic (RTL) |
-| static phase error (stretch) | at most 10 ps | 0.2 ps | 3.0 ps | 1.5 ps | cycles |
-| reference spur (stretch) | at most -35 dBc | -66.7 dBc | -64.5 dBc | -72.5 dBc | cycles |
+| static phase error (stretch) | at most 10 ps | 0.2 ps | 3.1 ps | | cycles |
+| reference spur (stretch) | at most -35 dBc | -68.5 dBc | -64.8 dBc | | cycles |
 | reference loss, detectors under mismatch, logic flow | | not built | | | |
 
-Every figure is from the sign-off run of `signoff/isetwin.toml` at the nominal wire load; bold marks
-a figure that misses its limit. The flip row takes the worst of four flip times spread over one
-output period. At slow a flipped PFD flop raises the pulse detector's flag about 210 ps after the
-flip (slow flip runs of the sign-off run before the ring change), the selector samples the request 300 to 360 ps later, and the healthy loop's edge then passes
-the 230 ps clock-to-output path, so the row misses at tt and slow (three attempts recorded). The
-detector bench (one ring at 4.0 GHz, 16 strike timings in each sign in one shared transient, one
-nominal sample) catches every 5 fC strike at every corner; its rows wait for the 20 mismatch seeds.
-The runs with wire loads doubled, the crossed corners and the mismatch seeds are not run yet.
+Every figure is from the sign-off run of `signoff/isetwin.toml` at the nominal wire load on a
+clean clone; bold marks a row that is not met. The range rows are judged at -40 and 125 °C at every
+corner. The switchover runs start both loops at the phase they take when locked to one reference,
+and the worst flip phase runs again with loop B at the loops' static phase spread either way. The
+flip runs go at the worst phases of the flip deck (`make flip`), which sweeps eight phases in half a
+period, both PFD flops and both directions. The pulse detector now times only the unmatched part of
+a pulse, so its threshold is 33.5 / 45.5 ps at tt / slow instead of 128.6 / 171.9 ps, and the chain
+from a flip to the request at the healthy side is 212.9 ps at slow instead of 391.4 ps (flip deck).
+At slow the switchover bench gave no figure. Two strike runs handed over to /B, whose path through
+clkmux is 12.9 ps longer than A's in the whole IP, beyond the row's 10 ps match. The other seven runs
+at slow gave 2.06 to 2.48 periods (`doc/failures/clkmux-complement-path-ip.md`). The mux bench now
+replays the corner's own ring through each loop's d2s. Its close-ups through both coincidences run
+outside the sign-off run (`make mux-close`) and still show a 9.5 % runt at slow. The detector bench
+(one ring at 4.0 GHz, 16 strike timings in each sign in one shared transient, one nominal sample)
+catches every 5 fC strike at every corner, and its rows wait for the 20 mismatch seeds. At fast the
+cycles run stalled at its start at the 3 ps step (it now keeps 2 ps there), the lock bench stopped
+on a pulse margin it could not form after printing its lock figures (now mended), and the mux
+sweep deck stalled at its start (open). The runs
+with wire loads doubled, the crossed corners and the mismatch seeds are not run yet.
 
 The datasheet (`doc/datasheet.rst`) has the block figures, the CPU time of every bench and the
 simulation notes; `doc/design_review.rst` lists every finding of the reviews with the run that
@@ -82,8 +93,8 @@ make signoff     # sign-off of the IP: signoff run signoff/isetwin.toml
 make test        # the tests (.ci/run calls this)
 ```
 
-`make test` takes about a minute. `make signoff` runs every bench at tt, slow and fast and takes
-about 55 minutes on 8 cores (364 CPU minutes); its report lands in `build/signoff/isetwin/report.json`. `signoff` judges
+`make test` takes about three minutes. `make signoff` runs every bench at tt, slow and fast and took
+80 minutes on 8 cores (560 CPU minutes) in the last clean-clone run; its report lands in `build/signoff/isetwin/report.json`. `signoff` judges
 every row of the specification from the benches' printed figures. Its last line is the verdict,
 and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is listed in
 `signoff/pending` with its reason.
@@ -91,6 +102,8 @@ and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failin
 While designing, one bench runs at one corner with `make sim-lock CORNER=tt` (any bench name in
 place of `lock`). Longer jobs are make targets whose results are recorded in the datasheet:
 `make blocks CORNER=...` (pump, PFD, divider, output buffer and the behavioural lock),
+`make flip CORNER=...` (the flip deck's sweep), `make mux-close CORNER=...` (the mux bench with its
+close-ups),
 `make fits` (the characterisation at every corner, written to `isetwin/fits/` for the logic bench),
 `make logic` (the logic bench alone) and `make plots`.
 
