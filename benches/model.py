@@ -5,6 +5,7 @@ import math
 import os
 import resource
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -145,6 +146,7 @@ def main():
 def lock(corner, folder):
     """The lock run on the codes of the bands the search visits; the model bench prints the rest."""
     from isetwin import lockrun
+    began = time.monotonic()
     fit, codes, top, details, cpu = characterise.characterise_lock(corner, folder / "characterisation",
                                                                    lockrun.TARGET_HZ)
     (folder / "characterisation.json").write_text(json.dumps(details, indent=1, default=float) + "\n")
@@ -158,6 +160,7 @@ def lock(corner, folder):
     for name, value in lockrun.run(fit, folder / "lock", codes=codes).items():
         show(name, float(value))
     show("lock_cpu_s", cpu_seconds())
+    show("lock_wall_s", time.monotonic() - began)
 
 
 if __name__ == "__main__":

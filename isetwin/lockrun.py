@@ -26,6 +26,9 @@ FINE_STEP_S = 1e-12
 # and the edges of the two runs scatter by 0.2 ps against each other, so the strike runs use 2 ps.
 STRIKE_STEP_S = 2e-12
 
+# The start runs stop this long after the first divided edge is due, before the late reference edge.
+START_AFTER_DIV = 0.4e-9
+
 T_START = 1e-9
 LOCK_COUNT = 32
 LAST = 10
@@ -210,8 +213,9 @@ def lock_figures(times, errors):
     }
 
 
-def pulses(t, v, level):
-    """(start, width) of every high pulse that starts and ends inside the trace."""
+def pulses(t, v, level, open_end=False):
+    """(start, width) of every high pulse that starts and ends inside the trace, and with open_end
+    also the one still high at its end, up to the last point."""
     rises = measure.crossings(t, v, level, "rise")
     falls = measure.crossings(t, v, level, "fall")
     out = []
@@ -219,6 +223,8 @@ def pulses(t, v, level):
         later = falls[falls > rise]
         if later.size:
             out.append((rise, later[0] - rise))
+        elif open_end:
+            out.append((rise, t[-1] - rise))
     return np.array(out).reshape(-1, 2)
 
 
@@ -243,19 +249,19 @@ def rule_arm_cycle(widest, threshold, count=LOCK_COUNT):
     return None
 
 
-def unmatched(t, pulse, other, level):
+def unmatched(t, pulse, other, level, open_end=False):
     """(start, width) of every stretch where pulse is high and other is low, the part of a PFD
     pulse that the pulse detector times."""
     lone = np.where((np.asarray(pulse) > level) & (np.asarray(other) <= level), 1.0, 0.0)
-    return pulses(t, lone, 0.5)
+    return pulses(t, lone, 0.5, open_end)
 
 
-def delay_threshold(t, pulse, other, delayed, level):
+def delay_threshold(t, pulse, other, delayed, level, open_end=False):
     """Median delay from the start of pulse's unmatched part to its delayed copy's rise, over the
     unmatched parts the copy follows while they last."""
     late = measure.crossings(t, delayed, level, "rise")
     delays = []
-    for start, width in unmatched(t, pulse, other, level):
+    for start, width in unmatched(t, pulse, other, level, open_end):
         after = late[late > start]
         if after.size and after[0] - start <= width:
             delays.append(after[0] - start)
@@ -323,8 +329,11 @@ def read_run(folder, vdd, stop):
 
 def prerun(codes, folder, header, netlist, vdd, t_ref, step=MAX_STEP_S, first=0):
     """Short run with the second reference edge 1 ns late: the free first divided edge, the start
-    frequency and the pulse detector's delay (the lone DN)."""
-    stop = T_START + t_ref + 1.4e-9
+    frequency and the pulse detector's delay (the lone DN).
+
+    The run stops before the late edge, so the lone DN is still high at its end and is timed open.
+    """
+    stop = T_START + t_ref + START_AFTER_DIV
     values = deck_values(codes, tshift=1e-9, tstop=stop, tmax=step)
     start, cpu = converged(folder, "lock", values, header, netlist, first)
     run = read_run(folder, vdd, stop)
@@ -337,9 +346,11 @@ def prerun(codes, folder, header, netlist, vdd, t_ref, step=MAX_STEP_S, first=0)
         "release": release,
         "first_div": first[0],
         "f_start": start_state(run["clk"], release, first[0]),
-        "threshold": delay_threshold(t, data["v(xl.dn)"], data["v(xl.up)"], data["v(xl.xpulse.dnd)"], vdd / 2),
+        "threshold": delay_threshold(t, data["v(xl.dn)"], data["v(xl.up)"], data["v(xl.xpulse.dnd)"], vdd / 2,
+                                     open_end=True),
         "start": start,
         "cpu": cpu,
+        "points": t.size,
     }
 
 
@@ -360,6 +371,28 @@ def start_runs(codes, folder, header, netlist, vdd, t_ref, steps):
             runs[name] = prerun(codes, folder / name, header, netlist, vdd, t_ref, steps[name], fine["start"])
             runs[name]["cpu"] += spent
     return runs
+
+
+def frequency_at_step(fine, coarse, step):
+    """Start frequency at another maximum step, from the fine and coarse runs.
+
+    The period error of trapezoidal steps grows with the square of the step, which the start runs
+    of the last sign-off run followed within 4 % of the 1 to 3 ps difference at every corner.
+    """
+    (fine_step, f_fine), (coarse_step, f_coarse) = fine, coarse
+    if not 0 < fine_step < coarse_step:
+        raise ValueError(f"steps {fine_step:g} and {coarse_step:g} s are not fine then coarse")
+    share = (step ** 2 - fine_step ** 2) / (coarse_step ** 2 - fine_step ** 2)
+    return f_fine + share * (f_coarse - f_fine)
+
+
+def locked_state(codes, f_at_step, f_lock, kvco):
+    """Settled start for the strike runs: Vctrl and the zero where the ring at the strike step runs
+    at f_lock, and no phase error."""
+    if not kvco > 0:
+        raise ValueError(f"KVCO {kvco:g} Hz/V is not positive")
+    vctrl = codes["vctrl"] + (f_lock - f_at_step) / kvco
+    return {"vctrl": vctrl, "zero": vctrl, "error": 0.0}
 
 
 def step_trim(fine, coarse, kvco):
@@ -393,21 +426,22 @@ def run(fit, workdir, codes=None, stop=STOP_S, strike=True, step=MAX_STEP_S):
     folder = Path(workdir)
     figures = {"band": codes["band"], "icp_code": codes["icp"], "vctrl_preset_v": codes["vctrl"],
                "kvco_ghz_per_v": loop.kvco / 1e9, "icp_ua": loop.icp * 1e6}
+    if strike and not step > FINE_STEP_S:
+        raise ValueError("the strike runs take their step's frequency from a coarse start run")
 
     # The start is read at the fine step. A coarser step runs the ring slow, so the long run's
     # preset is raised by the Vctrl that gives it the fine run's start frequency.
     steps = {"lock_start": FINE_STEP_S}
     if step > FINE_STEP_S:
         steps["lock_start_coarse"] = step
-    if strike and STRIKE_STEP_S > FINE_STEP_S:
-        steps["lock_start_strike"] = STRIKE_STEP_S
     starts = start_runs(codes, folder, header, netlist, vdd, t_ref, steps)
     pre = starts["lock_start"]
+    figures.update(start_cpu_s=pre["cpu"], start_points=pre["points"])
     trim = 0.0
     if step > FINE_STEP_S:
         coarse = starts["lock_start_coarse"]
         trim = step_trim(pre, coarse, loop.kvco)
-        pre["cpu"] += coarse["cpu"]
+        figures.update(start_coarse_cpu_s=coarse["cpu"], start_coarse_points=coarse["points"])
         figures["step_slowdown_pct"] = 100 * (1 - coarse["f_start"] / pre["f_start"])
     figures["vctrl_trim_mv"] = 1e3 * trim
     tshift = pre["first_div"] - STEP_S - pre["release"] - t_ref
@@ -421,29 +455,30 @@ def run(fit, workdir, codes=None, stop=STOP_S, strike=True, step=MAX_STEP_S):
         cycles = max(cycles, arm + LAST + 1)
     stop = pre["release"] + cycles * t_ref + tshift + 0.6 * t_ref
     tarm = pre["release"] + (arm + 1) * t_ref + tshift + t_ref / 2 if arm is not None else 1.0
-
     preset = codes["vctrl"] + trim
-    values = deck_values(codes, vlock=preset, vzero=preset, tshift=tshift, tarm=tarm, tstop=stop, tmax=step)
-    _, cpu = converged(folder / "lock", "lock", values, header, netlist, pre["start"])
-    main = read_run(folder / "lock", vdd, stop)
-    figures.update(judge(main, t_ref, vdd, tarm, loop))
-    figures["cpu_s"] = pre["cpu"] + cpu
-    write_track(folder / "lock" / "track.csv", main, tarm)
+
+    def main_run():
+        values = deck_values(codes, vlock=preset, vzero=preset, tshift=tshift, tarm=tarm, tstop=stop, tmax=step)
+        _, cpu = converged(folder / "lock", "lock", values, header, netlist, pre["start"])
+        main = read_run(folder / "lock", vdd, stop)
+        found = judge(main, t_ref, vdd, tarm, loop)
+        write_track(folder / "lock" / "track.csv", main, tarm)
+        return {**found, "main_cpu_s": cpu, "main_points": main["t"].size}
+
+    # The strikes start from a settled loop whose Vctrl is read from the start runs, so they run
+    # beside the long run instead of after it.
+    def strike_runs():
+        f_strike = frequency_at_step((FINE_STEP_S, pre["f_start"]), (step, coarse["f_start"]), STRIKE_STEP_S)
+        locked = locked_state(codes, f_strike, loop.n * loop.f_ref, loop.kvco)
+        return strikes(fit, codes, loop, folder / "strike", header, netlist, pre, locked)
 
     if strike:
-        # the locked Vctrl carries the long run's trim, so it is moved to the strike step's own
-        shift = -trim
-        if STRIKE_STEP_S > FINE_STEP_S:
-            own = starts["lock_start_strike"]
-            shift += step_trim(pre, own, loop.kvco)
-            figures["cpu_s"] += own["cpu"]
-        data, last = main["data"], main["t"] > main["times"][-1] - t_ref
-        locked = {"vctrl": float(np.mean(data["v(xl.vctrl)"][last])) + shift,
-                  "zero": float(np.mean(data["v(xl.xfilter.zero)"][last])) + shift,
-                  "error": float(np.mean(main["errors"][-LAST:]))}
-        found, cpu = strikes(fit, codes, loop, folder / "strike", header, netlist, pre, locked)
+        found, struck = characterise.side_by_side(main_run, strike_runs)
         figures.update(found)
-        figures["cpu_s"] += cpu
+        figures.update(struck)
+    else:
+        figures.update(main_run())
+    figures["cpu_s"] = sum(value for name, value in figures.items() if name.endswith("_cpu_s"))
     return figures
 
 
@@ -541,8 +576,8 @@ def displacement_error_pct(transistor, modelled):
 def strikes(fit, codes, loop, folder, header, netlist, pre, locked):
     """Ring and filter strikes of Q_STRIKE on the loop started in lock, each against a clean run.
 
-    locked holds the end of the lock run: vctrl and zero (C1) in volts and the mean phase error.
-    Returns the figures and the CPU seconds.
+    locked holds the start state: vctrl and zero (C1) in volts and the phase error. Returns the
+    figures, the CPU seconds of each run among them.
     """
     vdd = float(fit["vdd"])
     t_ref = loop.t_ref
@@ -558,12 +593,13 @@ def strikes(fit, codes, loop, folder, header, netlist, pre, locked):
     codes = dict(codes, vctrl=locked["vctrl"])
 
     def clean_then_ring():
-        start, cpu = converged(folder / "clean", "lock", deck_values(codes, **base), header, netlist, pre["start"])
+        start, clean_cpu = converged(folder / "clean", "lock", deck_values(codes, **base), header, netlist,
+                                     pre["start"])
         clean = read_run(folder / "clean", vdd, stop)
         t_ring = falling_crossing(clean["t"], clean["data"]["v(xl.r1p)"], mid_cycle)
-        cpu += ngspice(folder / "ring", "lock", deck_text(
+        ring_cpu = ngspice(folder / "ring", "lock", deck_text(
             deck_values(codes, qring=Q_STRIKE, tring=t_ring - STRIKE_LEAD, **base), header, netlist, start=start))
-        return start, cpu, clean, t_ring
+        return start, clean_cpu, ring_cpu, clean, t_ring
 
     def filter_run(start):
         return ngspice(folder / "filter", "lock", deck_text(
@@ -577,10 +613,10 @@ def strikes(fit, codes, loop, folder, header, netlist, pre, locked):
 
     # The filter run needs only the clean run's ring start, which is nearly always the start run's,
     # so it goes beside the clean run from that start and is run again if the clean run moved on.
-    (start, cpu, clean, t_ring), (filter_cpu, filter_error) = characterise.side_by_side(clean_then_ring, filter_guess)
-    cpu += filter_cpu
+    (start, clean_cpu, ring_cpu, clean, t_ring), (filter_cpu, filter_error) = characterise.side_by_side(
+        clean_then_ring, filter_guess)
     if start != pre["start"]:
-        cpu += filter_run(start)
+        filter_cpu += filter_run(start)
     elif filter_error is not None:
         raise filter_error
 
@@ -588,7 +624,8 @@ def strikes(fit, codes, loop, folder, header, netlist, pre, locked):
     after = times > mid_cycle
     model_clean = model.simulate(loop, times.size, phase_error=errors[0]).errors
     kick = model.ring_strike_phase(Q_STRIKE, fit["vswing_v"], fit["cnode_f"]) / (2 * math.pi)
-    figures = {}
+    figures = {"strike_vctrl_v": locked["vctrl"], "strike_clean_cpu_s": clean_cpu, "strike_ring_cpu_s": ring_cpu,
+               "strike_filter_cpu_s": filter_cpu, "strike_clean_points": clean["t"].size}
     for name, strike_time, kicks in (("ring", t_ring, {"ring_kicks": [(t_ring - times[0], kick)]}),
                                      ("filter", mid_cycle, {"filter_kicks": [(mid_cycle - times[0], Q_STRIKE)]})):
         struck = read_run(folder / name, vdd, stop)
@@ -598,7 +635,7 @@ def strikes(fit, codes, loop, folder, header, netlist, pre, locked):
         figures[f"{name}_strike_ps"] = float(moved[np.argmax(np.abs(moved))]) * 1e12
         figures[f"{name}_strike_model_ps"] = float(modelled[np.argmax(np.abs(modelled))]) * 1e12
         figures[f"{name}_strike_error_pct"] = displacement_error_pct(moved, modelled)
-    return figures, cpu
+    return figures
 
 
 # step check
