@@ -418,6 +418,8 @@ def planned_arm(loop, pre, first_error, horizon, margin=2):
 
 
 def run(fit, workdir, codes=None, stop=STOP_S, strike=True, step=MAX_STEP_S):
+    if strike and not step > FINE_STEP_S:
+        raise ValueError("the strike runs take their step's frequency from a coarse start run")
     header, netlist = environment()
     codes = normalise_codes(codes) if codes is not None else pick(fit)
     vdd = float(fit["vdd"])
@@ -426,8 +428,6 @@ def run(fit, workdir, codes=None, stop=STOP_S, strike=True, step=MAX_STEP_S):
     folder = Path(workdir)
     figures = {"band": codes["band"], "icp_code": codes["icp"], "vctrl_preset_v": codes["vctrl"],
                "kvco_ghz_per_v": loop.kvco / 1e9, "icp_ua": loop.icp * 1e6}
-    if strike and not step > FINE_STEP_S:
-        raise ValueError("the strike runs take their step's frequency from a coarse start run")
 
     # The start is read at the fine step. A coarser step runs the ring slow, so the long run's
     # preset is raised by the Vctrl that gives it the fine run's start frequency.
