@@ -273,3 +273,129 @@ and 45 minutes is not met by these changes alone.
 - The whole-IP benches' code search runs two 5.6 ns ring runs to read the divider's delay, which only
   the cycles bench uses. The switchover bench could stop them at about 3.5 ns, about a CPU minute
   a corner.
+
+## Third pass: the lock bench's start and strike runs
+
+The lock bench took 3017 / 2857 s of ngspice CPU and 59 / 57 minutes of wall at tt / slow in the last
+sign-off run, against a budget of 25 CPU minutes and 30 minutes of wall a corner. This pass moved
+the strike runs beside the lock run and cut the start runs. It does not reach the budget, for the
+reasons below.
+
+### Where the time goes
+
+A time point of the lock deck (808 devices, 1,997 equations) costs about 30 ms of CPU: 3.6 Newton
+iterations a point, 92 % of it in device load (`rusage all` on a 2 ns run of the tt deck, 682 points,
+2451 iterations). The step sits at its 3 ps maximum through the whole run, so CPU follows the
+simulated time. We tried `vntol=1e-4`, `reltol=2e-3` and `abstol=1e-10 chgtol=1e-13` on the same
+2 ns: 2485, 2371 and 2407 iterations for 682 to 685 points, so the tolerances buy nothing.
+
+Time points of each run (rows of its table), sign-off run, schematic:
+
+| run | step | tt | slow | fast |
+|---|---|---|---|---|
+| start, 6.4 ns | 1 ps | 6,426 | 6,426 | 6,426 |
+| start | 3 ps | 2,172 | 2,161 | 2,163 |
+| start | 2 ps | 3,230 | 3,226 | 3,228 |
+| lock run | 3 ps | 68,958 (203 ns) | 71,127 (209 ns) | 88,675 (261 ns) |
+| clean, ring and filter strikes | 2 ps | 36,203 | 36,207 | 36,148 |
+
+The lock run is 59 to 65 % of the bench. Its length is set by the arm at the logic's own lock count
+(cycle 37 / 39 / 50 at tt / slow / fast, then 2 of margin and 11 armed cycles), so the run is one
+piece from the 0.2 ns error to the end of the armed cycles.
+
+### What was changed
+
+Strike runs. They no longer start from the lock run's end. Their loop starts settled: Vctrl and the
+zero both at the preset moved by (N·fref - f)/KVCO, where f is the ring's start frequency at the
+strike runs' 2 ps step, and no phase error. The clean run and the filter strike now run beside the
+lock run, and the ring strike follows the clean run.
+
+No 2 ps start run. The start frequency at 2 ps comes from the 1 ps and 3 ps runs, because the
+trapezoidal period error grows with the square of the step. In the sign-off run's start runs the
+2 ps frequency lay 0.374, 0.376 and 0.360 of the way from the 1 ps to the 3 ps one (tt, slow, fast),
+against 0.375 from the square law. The worst of these, at fast, is 40 kHz, or 11 µV of Vctrl.
+
+Shorter start runs. The 1 ps and 3 ps start runs stop 0.4 ns after the first divided edge is due
+(5.4 ns) instead of 1.4 ns (6.4 ns). The late reference edge then falls after the stop, so the lone
+DN pulse is still high at the end and its delay is read on the open pulse. On the sign-off run's
+1 ps start runs cut at 5.4 ns the pulse detector's delay and the start frequency came out equal to
+the last bit at tt, slow and fast.
+
+Every run now prints its CPU and its time points (start_cpu_s, main_cpu_s, strike_clean_cpu_s and
+so on), and the bench prints lock_wall_s.
+
+### Figures before and after
+
+Before is the last sign-off run, and after is `signoff sim` of this tree on one worker (schematic). The
+lock run's deck values came out the same to the last digit, and its table (lock.dat) and track are
+byte for byte equal to the sign-off run's at tt and slow, so every figure of the lock run is unchanged.
+
+| figure | tt before | tt after | slow before | slow after |
+|---|---|---|---|---|
+| phase error, last 10 cycles | 12.52 ps | 12.52 ps | 9.84 ps | 9.84 ps |
+| drift | 2.28 ps | 2.28 ps | 1.53 ps | 1.53 ps |
+| model agreement | 3.52 % | 3.52 % | 5.72 % | 5.72 % |
+| pulse margin (threshold, widest armed) | 3.04 (36.5, 12 ps) | 3.04 | 3.76 (45.2, 12 ps) | 3.76 |
+| ring strike, transistors and model | -0.795, -0.628 ps | -0.773, -0.628 ps | -1.016, -0.881 ps | -1.023, -0.881 ps |
+| ring strike error | 32.3 % | 23.1 % | 15.3 % | 16.0 % |
+| filter strike, transistors and model | -1.863, -1.863 ps | -1.836, -1.863 ps | -1.754, -1.803 ps | -1.740, -1.803 ps |
+| filter strike error | 3.53 % | 3.78 % | 3.84 % | 3.81 % |
+
+The strike figures moved with the start state. The sign-off run started them from the end of the lock
+run, with 10.5 ps (tt) and 8.3 ps (slow) of phase error still on the zero's tail and at tt the zero
+0.74 mV above Vctrl. Now they start settled. The transistors' ring displacement moved by 0.02 ps at
+tt and 0.01 ps at slow, and the ring strike error by 9 points at tt and 0.8 at slow, because the
+largest difference between the two tracks fell from 0.20 to 0.14 ps at tt. We have no figure for the
+scatter of two 2 ps runs from one state, so part of the 0.06 ps may be the step's own. The row is a
+stretch row and is missed at tt both before and after.
+
+Cost. The CPU here is ngspice's own user and system time as the bench prints it. The machine carried
+7 to 8 other ngspice runs throughout, so a time point cost 22 to 34 ms against about 26 ms in the
+sign-off run. The time points don't depend on the load, so they are given as well.
+
+| | tt before | tt after | slow before | slow after |
+|---|---|---|---|---|
+| time points, all runs | 116,989 | 112,399 | 119,147 | 114,553 |
+| start runs, CPU (1 ps + 3 ps) | not printed | 121 + 55 s | not printed | 121 + 46 s |
+| lock run, CPU | not printed | 2083 s | not printed | 1798 s |
+| strike runs, CPU (clean + ring + filter) | not printed | 320 + 378 + 410 s | not printed | 307 + 348 + 372 s |
+| ngspice CPU, all runs (cpu_s) | 3017 s | 3368 s | 2857 s | 2993 s |
+| bench CPU (lock_cpu_s) | 3277 s | 3556 s | 3107 s | 3216 s |
+| bench wall | 59.4 min, 3 workers | 60.1 min, 1 worker | 57.0 min, 3 workers | 54.3 min, 1 worker |
+
+The runs drop 3.9 % of their time points at both corners, so the bench's CPU drops by about 4 % at
+equal load. The higher CPU after comes from the load. With three workers the run times above give
+about 3.6 min of characterisation, 2.0 min of start runs and then the lock run alone, 35.3 / 30.2 min
+here, so about 41 / 36 minutes of wall against 59 / 57. In the sign-off run the lock run took 43 / 41
+minutes of wall and the start runs about 5 minutes, which gives about 51 / 49 minutes there.
+
+### What is left
+
+The budget cannot be reached with the lock run as it is. At 3 ps the 0.2 ns lock to the end of the
+armed cycles alone is 69k to 89k time points, about 1,800 to 2,700 s of CPU and 30 to 45 minutes of
+wall, above both budgets before anything else runs.
+
+Armed cycles as their own run. The lock rows could be judged on a run that stops at 160 ns, with the
+armed cycles run beside it from the state the model predicts at the arm cycle. On the sign-off run's
+tracks the last 10 cycles before 160 ns give:
+
+| corner | phase error, drift at 160 ns | at the end now |
+|---|---|---|
+| tt | 20.2 ps, 3.71 ps | 12.5 ps, 2.28 ps |
+| slow | 14.4 ps, 1.69 ps | 9.8 ps, 1.53 ps |
+| fast | 15.8 ps, 4.22 ps | 2.4 ps, 0.63 ps |
+
+The drift at fast comes within 0.8 ps of its 5 ps limit, and at 140 ns it is 5.67 ps. The armed run
+needs about 2 cycles of lead and 11 armed cycles, about 53 ns, so the two runs take 213 ns of
+simulated time against 203 / 209 / 261 ns now. Their time points rise by 5 % at tt and 2 % at slow
+and drop 18 % at fast, while the lock run's wall drops to about 27 minutes. It also needs the zero's voltage from the
+model, which model.simulate does not return yet. It was not built.
+
+On the whole IP 3 ps and 4 ps saved 26 % and 38 % of the CPU against 2 ps, so a 4 ps lock run would
+save about 16 %. But 4 ps failed one probe start in eight there, and a failure late in the lock run
+costs the whole run again. It was not tried here.
+
+The strike runs take about a third of the points. At 3 ps their time points part after the strike
+and the edges scatter by 0.2 ps between the clean and the struck run. A clean run with the same
+source vertices as a struck run (zero charge) would share its time grid and could run at 3 ps, but
+the ring strike's time comes from the clean run, so that needs a fourth run. It was not tried.
