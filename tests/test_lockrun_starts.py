@@ -70,3 +70,41 @@ def test_strikes_need_a_coarse_start_run():
     with pytest.raises(ValueError, match="coarse start run"):
         lockrun.run({"vdd": 0.7, "tref_s": 4e-9}, "unused", codes={"band": 13, "vctrl": 0.33, "icp": 11, "kvco": 3e9},
                     step=lockrun.FINE_STEP_S)
+
+
+def judged(armed_pulse_ps):
+    """A synthetic lock run: 1 ps points up to the arm and 3 ps after, a lone DN with its delayed
+    copy 40 ps on, and an optional lone UP of armed_pulse_ps in an armed cycle."""
+    t_ref, release, vdd = 4e-9, 1e-9, 0.7
+    ref = release + t_ref * np.arange(21)
+    div = ref[1:] + 0.2e-9 * 0.5 ** np.arange(20) + 2e-12
+    tarm = ref[12] + 2e-9
+    t = np.concatenate([np.arange(0, tarm, 1e-12), np.arange(tarm, ref[-1] + 0.6 * t_ref, 3e-12)])
+
+    def level(spans):
+        return np.where(np.any([(t >= a) & (t < b) for a, b in spans], axis=0), vdd, 0.0)
+
+    dn = level([(5.0e-9, 5.2e-9)])
+    up = level([(ref[16] - 30e-12, ref[16] - 30e-12 + armed_pulse_ps * 1e-12)] if armed_pulse_ps else [(0, 0)])
+    data = {"v(xl.up)": up, "v(xl.dn)": dn, "v(xl.xpulse.upd)": np.zeros_like(t),
+            "v(xl.xpulse.dnd)": level([(5.04e-9, 5.25e-9)])}
+    data.update({name: np.zeros_like(t) for name in ("v(upw)", "v(dnw)", "v(ckf)")})
+    run = {"data": data, "t": t, "ref": ref, "div": div, "clk": release + 0.25e-9 * np.arange(1, 340)}
+    loop = lockrun.model.Loop(icp=28e-6, kvco=3.1e9, n=16, v0=0.33)
+    return lockrun.judge(run, t_ref, vdd, tarm, loop)
+
+
+def test_armed_pulse_under_the_step_reads_as_the_step():
+    figures = judged(0)
+    assert figures["pulse_threshold_ps"] == pytest.approx(40, abs=1.5)
+    assert figures["unmatched_resolution_ps"] == pytest.approx(3, abs=1e-6)
+    assert figures["widest_locked_unmatched_ps"] == pytest.approx(3, abs=1e-6)
+    assert figures["pulse_margin"] == pytest.approx(figures["pulse_threshold_ps"] / 3, rel=1e-9)
+    assert figures["armed_flags"] == 0
+
+
+def test_armed_pulse_wider_than_the_step_sets_the_margin():
+    figures = judged(12)
+    assert figures["widest_locked_unmatched_ps"] == pytest.approx(12, abs=3)
+    assert figures["pulse_margin"] == pytest.approx(figures["pulse_threshold_ps"] / figures["widest_locked_unmatched_ps"])
+    assert figures["pulse_margin"] < judged(0)["pulse_margin"] / 2
