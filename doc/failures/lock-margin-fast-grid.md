@@ -13,6 +13,7 @@ test of its own.
 
 The sign-off run's fast lock table, judged again by the present code, gives a widest armed unmatched
 part of 3.0 ps (the step), a threshold of 27.7 ps and a margin of 9.2, with 2.37 ps, 0.63 ps of drift
-and 2.96 % model agreement (schematic). The lock run's deck is the same at fast as in that run, and at
-tt and slow its table came out byte for byte equal when run again. `tests/test_lockrun_starts.py`
+and 2.96 % model agreement (schematic). The present start runs at fast give that run's start frequency
+and first divided edge to the last bit, so the lock run's deck is the same, and at tt and slow its
+table came out byte for byte equal when run again. `tests/test_lockrun_starts.py`
 checks the floor on a synthetic run, with an armed pulse under the step and one of 12 ps.
