@@ -349,6 +349,23 @@ largest difference between the two tracks fell from 0.20 to 0.14 ps at tt. We ha
 scatter of two 2 ps runs from one state, so part of the 0.06 ps may be the step's own. The row is a
 stretch row and is missed at tt both before and after.
 
+At fast the bench was not run whole. The characterisation, the start runs and the strike runs ran
+from this tree on two workers, and the sign-off run's fast lock table was judged by the present code
+(its start runs gave the same start frequency and first divided edge to the last bit). The lock
+figures are 2.37 ps, 0.63 ps of drift, 2.96 % agreement and a margin of 9.2 on the 3 ps floor. The
+sign-off run computed its fast strike figures but stopped before printing them, and its strike
+tables give the before column below.
+
+| figure, fast | before | after |
+|---|---|---|
+| ring strike, transistors and model | -0.670, -0.450 ps | -0.600, -0.450 ps |
+| ring strike error | 49.1 % | 38.2 % |
+| filter strike, transistors and model | -1.704, -1.798 ps | -1.701, -1.797 ps |
+| filter strike error | 5.64 % | 5.36 % |
+
+The ring displacement moved by 0.07 ps at fast, so the state of the loop at the strike matters more
+there. The fast strike runs took 375, 342 and 352 s of CPU and 11,813 points for the clean run.
+
 Cost. The CPU here is ngspice's own user and system time as the bench prints it. The machine carried
 7 to 8 other ngspice runs throughout, so a time point cost 22 to 34 ms against about 26 ms in the
 sign-off run. The time points don't depend on the load, so they are given as well.
