@@ -377,7 +377,7 @@ def frequency_at_step(fine, coarse, step):
     """Start frequency at another maximum step, from the fine and coarse runs.
 
     The period error of trapezoidal steps grows with the square of the step, which the start runs
-    of the last sign-off run followed within 4 % of the 1 to 3 ps difference at every corner.
+    of the last sign-off run followed within 1.5 % of the 1 to 3 ps difference at every corner.
     """
     (fine_step, f_fine), (coarse_step, f_coarse) = fine, coarse
     if not 0 < fine_step < coarse_step:
