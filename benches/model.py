@@ -45,7 +45,9 @@ def characterisation_figures(fit, details):
                "restart_offset_min_ps": fit["restart_offset_s"][0] * 1e12,
                "restart_offset_max_ps": fit["restart_offset_s"][1] * 1e12,
                "icp_unit_ua": fit["icp_a"][0] * 1e6, "icp_code15_ua": fit["icp_a"][15] * 1e6,
-               "f_low_ghz": fit["bands"][0]["f_hz"][0] / 1e9, "f_high_ghz": fit["bands"][-1]["f_hz"][-1] / 1e9}
+               "f_low_ghz": fit["bands"][0]["f_hz"][0] / 1e9, "f_high_ghz": fit["bands"][-1]["f_hz"][-1] / 1e9,
+               "ring_step_correction_4g_pct": 100 * (characterise.at_step({"f": 4e9, "step": characterise.GRID.step},
+                                                                          details["ring_step_c"]) / 4e9 - 1)}
     mismatch = [abs(entry["up"] - entry["dn"]) / entry["icp"] for entry in details["pump"]]
     figures["pump_mismatch_max_pct"] = 100 * max(mismatch)
     return figures
@@ -115,7 +117,7 @@ def main():
 
     fit, details, cpu = characterise.characterise(corner, folder / "characterisation")
     characterise.write_fit(fit, folder / "fit.json")
-    (folder / "characterisation.json").write_text(json.dumps(details, indent=1, default=float) + "\n")
+    (folder / "characterisation.json").write_text(json.dumps({**details, "cpu_s": cpu}, indent=1, default=float) + "\n")
     cpu_characterisation = sum(cpu.values())
 
     codes = characterise.lock_point(fit, 16)

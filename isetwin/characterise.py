@@ -33,6 +33,28 @@ SETTLE = 1.0e-9
 PERIODS = 3
 EXTRA_NODE_C = 1e-15
 
+
+@dataclass(frozen=True)
+class RingTiming:
+    step: float = STEP
+    settle: float = SETTLE
+    periods: int = PERIODS
+    spare: float = 1.0
+
+    def stop(self, frequency):
+        """End of a run that holds the periods after the settle whatever the ring's phase there."""
+        return self.settle + (self.periods + self.spare) / frequency
+
+
+FULL = RingTiming()
+
+# The band grid times one period from 0.7 ns on. In the 1.0 ns runs at tt, slow and fast that period
+# was within 0.06 % of the frequency they gave; bands 0 to 7 settle slowest, at fast. A spare of 1.1
+# periods keeps a point whose period is a little longer than its band's estimate from being run again
+# longer. The 3 ps step runs the ring slow, so the grid carries a correction measured at 2 ps on a few
+# of its points.
+GRID = RingTiming(step=3e-12, settle=0.7e-9, periods=1, spare=1.1)
+
 KEYS = ("generated_by", "corner", "vdd", "temp", "rscale", "cscale", "wire_scale", "tref_s",
         "vctrl_min", "vctrl_max", "search_vctrl", "bands", "icp_a", "r_ohm", "c1_f", "c2_f",
         "pfd_reset_s", "div_delay_s", "restart_offset_s", "vswing_v", "cnode_f")
@@ -266,27 +288,28 @@ def ring_deck(points, name, extra="", saved=RING_SAVED, step=STEP, start=0, indi
     return ring_body(points[0].vctrl, extra, start) + ring_control(points, name, saved, step, indices)
 
 
-def ring_frequency(t, diff, start):
+def ring_frequency(t, diff, start, periods=PERIODS):
     """Mean frequency of the differential ring output over the whole periods after start."""
     edges = measure.crossings(t, diff, 0.0, "rise")
     edges = edges[edges >= start]
-    if edges.size < PERIODS + 1:
-        raise ValueError(f"{max(edges.size - 1, 0)} whole periods after {start:g} s, need {PERIODS}")
+    if edges.size < periods + 1:
+        raise ValueError(f"{max(edges.size - 1, 0)} whole periods after {start:g} s, need {periods}")
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def ring_point(data, stop):
+def ring_point(data, stop, timing=FULL):
     t = data["time"]
     if t[-1] < 0.999 * stop:
         raise ValueError(f"ring run ended at {t[-1]:.4g} s, before {stop:.4g} s")
-    frequency = ring_frequency(t, data["v(r3p)"] - data["v(r3n)"], SETTLE)
-    node = data["v(r0p)"][t >= SETTLE]
+    frequency = ring_frequency(t, data["v(r3p)"] - data["v(r3n)"], timing.settle, timing.periods)
+    node = data["v(r0p)"][t >= timing.settle]
     return {"f": frequency, "swing": float(node.max() - node.min())}
 
 
 # Retries of a point that fails: other starting states, then a 1 ps step. With the gate-capacitor
 # bank a few band and Vctrl pairs stop with "Timestep too small" at 2 ps and run through at 1 ps.
-RETRIES = ((1, STEP), (2, STEP), (3, STEP), (3, 1e-12), (0, 1e-12))
+def retries(step=STEP):
+    return ((1, step), (2, step), (3, step), (3, 1e-12), (0, 1e-12))
 
 
 def complete(path, stop):
@@ -296,8 +319,8 @@ def complete(path, stop):
     return data["time"][-1] >= 0.999 * stop
 
 
-def run_alone(spice, name, point):
-    for start, step in RETRIES:
+def run_alone(spice, name, point, timing=FULL):
+    for start, step in retries(timing.step):
         label = f"{name}_{start}_{round(step * 1e12)}p"
         try:
             spice.run(label, ring_deck([point], label, step=step, start=start))
@@ -305,17 +328,17 @@ def run_alone(spice, name, point):
             continue
         path = spice.folder / f"{label}_0.dat"
         if complete(path, point.stop):
-            return path
+            return path, step
     raise RuntimeError(f"ring at band {point.band} and {point.vctrl:.4f} V: no retry runs through")
 
 
-def run_ring(spice, name, points, parts=1, strict=True):
+def run_ring(spice, name, points, parts=1, strict=True, timing=FULL):
     """Frequency and swing at each point, from parts ngspice runs side by side.
 
     Each run takes every parts-th point and writes NAME_K.dat for point K, so the split leaves the
-    files and the figures as one run would. A point that fails is run again alone as RETRIES lists,
+    files and the figures as one run would. A point that fails is run again alone as retries lists,
     but when no point at all wrote its table the call fails at once, unless strict is off.
-    A point short of whole periods is run again longer.
+    A point short of whole periods is run again longer. Each result names the step it ran at.
     """
     for stale in spice.folder.glob(f"{name}_*.dat"):
         stale.unlink()
@@ -324,7 +347,7 @@ def run_ring(spice, name, points, parts=1, strict=True):
         indices = list(range(part, len(points), parts))
         deck = name if parts == 1 else f"{name}_part{part}"
         try:
-            spice.run(deck, ring_deck([points[k] for k in indices], name, indices=indices))
+            spice.run(deck, ring_deck([points[k] for k in indices], name, step=timing.step, indices=indices))
         except RuntimeError as error:
             return error
         return None
@@ -336,14 +359,17 @@ def run_ring(spice, name, points, parts=1, strict=True):
     if strict and failures and not any(path.is_file() for path in paths.values()):
         raise failures[0]
     failed = [index for index, point in enumerate(points) if not complete(paths[index], point.stop)]
-    again = side_by_side(*[partial(run_alone, spice, f"{name}_alone_{index}", points[index]) for index in failed])
-    paths.update(zip(failed, again))
+    again = side_by_side(*[partial(run_alone, spice, f"{name}_alone_{index}", points[index], timing)
+                           for index in failed])
+    steps = {index: timing.step for index in range(len(points))}
+    for index, (path, step) in zip(failed, again):
+        paths[index], steps[index] = path, step
 
     results, short = {}, []
     for index, point in enumerate(points):
         try:
-            results[index] = ring_point(measure.read_table(paths[index], need=["v(r3p)", "v(r3n)", "v(r0p)"]),
-                                        point.stop)
+            results[index] = {**ring_point(measure.read_table(paths[index], need=["v(r3p)", "v(r3n)", "v(r0p)"]),
+                                           point.stop, timing), "step": steps[index]}
         except ValueError as error:
             if "whole periods" not in str(error):
                 raise
@@ -352,40 +378,93 @@ def run_ring(spice, name, points, parts=1, strict=True):
     def run_longer(index):
         point = points[index]
         longer = RingPoint(point.band, point.vctrl, 2.5 * point.stop, point.cextra)
-        spice.run(f"{name}_longer_{index}", ring_deck([longer], f"{name}_longer_{index}"))
-        return ring_point(spice.table(f"{name}_longer_{index}_0.dat"), longer.stop)
+        spice.run(f"{name}_longer_{index}", ring_deck([longer], f"{name}_longer_{index}", step=timing.step))
+        return {**ring_point(spice.table(f"{name}_longer_{index}_0.dat"), longer.stop, timing), "step": timing.step}
 
     results.update(zip(short, side_by_side(*[partial(run_longer, index) for index in short])))
     return [results[index] for index in range(len(points))]
 
 
-def stop_for(frequency):
-    return SETTLE + (PERIODS + 1.0) / frequency
+def stop_for(frequency, timing=FULL):
+    return timing.stop(frequency)
 
 
-def band_stops(spice, levels):
-    """Stop time of each band's ring runs, from runs of the slowest and fastest bands.
+def ring_ends(spice, levels, timing=FULL):
+    """The slowest and fastest bands at the lowest level, run long enough for any ring we expect."""
+    periods = timing.periods + timing.spare + 0.3
+    return run_ring(spice, "ring_ends", [RingPoint(0, levels[0], timing.settle + periods / 0.8e9),
+                                         RingPoint(BANDS - 1, levels[0], timing.settle + periods / 2e9)],
+                    parts=2, timing=timing)
+
+
+def stops_between(ends, timing=FULL):
+    """Stop time of each band's ring runs, with the period interpolated between the end bands.
 
     Each band runs for the period it has at the lowest level, which is long for the higher ones.
     """
-    ends = run_ring(spice, "ring_ends", [RingPoint(0, levels[0], SETTLE + 4.3 / 0.8e9),
-                                         RingPoint(BANDS - 1, levels[0], SETTLE + 4.3 / 2e9)], parts=2)
     period_low, period_high = 1 / ends[0]["f"], 1 / ends[1]["f"]
-    return [stop_for(1 / (period_low + (period_high - period_low) * band / (BANDS - 1))) for band in range(BANDS)]
+    return [stop_for(1 / (period_low + (period_high - period_low) * band / (BANDS - 1)), timing)
+            for band in range(BANDS)]
 
 
-def measure_bands(spice, levels):
-    """Ring frequency of every band at each Vctrl level."""
-    stops = band_stops(spice, levels)
+def band_stops(spice, levels, timing=FULL):
+    return stops_between(ring_ends(spice, levels, timing), timing)
+
+
+# grid points run again at STEP for the grid's step correction, as (band, level index)
+STEP_CHECKS = ((BANDS // 4, 1), (BANDS - 4, 3))
+
+
+def step_coefficient(coarse, fine):
+    """Mean a of f(h) = f0 (1 - a h^2 f0^2) over pairs of runs of the same points at two steps.
+
+    coarse and fine are ring results with their frequency and step. Trapezoidal integration runs a
+    ring slow by a fraction that grows as the square of the step over its stage delay, so one a
+    holds for every band, level and step. Pairs at one step tell nothing and are left out.
+    """
+    if len(coarse) != len(fine):
+        raise ValueError(f"need pairs of runs, got {len(coarse)} coarse and {len(fine)} fine")
+    values = [(slow["f"] / quick["f"] - 1) / (quick["f"] ** 2 * (quick["step"] ** 2 - slow["step"] ** 2))
+              for quick, slow in zip(coarse, fine) if quick["step"] != slow["step"]]
+    if not values:
+        raise ValueError("no pair of runs at two steps for the step correction")
+    return float(np.mean(values))
+
+
+def at_step(result, coefficient, step=STEP):
+    """Frequency of a ring result moved to the given step."""
+    return result["f"] * (1 + coefficient * (result["step"] ** 2 - step ** 2) * result["f"] ** 2)
+
+
+def measure_bands(spice, levels, timing=FULL):
+    """Ring frequency of every band at each Vctrl level, moved to STEP where the grid runs coarser.
+
+    Returns the bands and the step correction's coefficient (zero when every point ran at STEP).
+    """
+    ends = ring_ends(spice, levels, timing)
+    stops = stops_between(ends, timing)
     points = [RingPoint(band, level, stops[band]) for band in range(BANDS) for level in levels]
-    results = run_ring(spice, "ring_bands", points, parts=RING_PARTS)
+
+    # the end bands' runs are grid points already
+    first, last = 0, (BANDS - 1) * len(levels)
+    rest = [index for index in range(len(points)) if index not in (first, last)]
+    checks = [band * len(levels) + level for band, level in STEP_CHECKS] if timing.step != STEP else []
+    calls = [partial(run_ring, spice, "ring_bands", [points[index] for index in rest], parts=RING_PARTS, timing=timing)]
+    if checks:
+        calls.append(partial(run_ring, spice, "ring_check", [points[index] for index in checks],
+                             timing=RingTiming(STEP, timing.settle, timing.periods, timing.spare)))
+    found = side_by_side(*calls)
+    results = {first: ends[0], last: ends[1], **dict(zip(rest, found[0]))}
+    coefficient = step_coefficient([results[index] for index in checks], found[1]) if checks else 0.0
 
     bands = []
     for band in range(BANDS):
-        chunk = results[band * len(levels):(band + 1) * len(levels)]
-        bands.append({"band": band, "vctrl": [float(v) for v in levels], "f_hz": [point["f"] for point in chunk],
+        chunk = [results[band * len(levels) + k] for k in range(len(levels))]
+        bands.append({"band": band, "vctrl": [float(v) for v in levels],
+                      "f_hz": [at_step(point, coefficient) for point in chunk],
+                      "f_run_hz": [point["f"] for point in chunk], "step_s": [point["step"] for point in chunk],
                       "swing_v": [point["swing"] for point in chunk]})
-    return bands
+    return bands, coefficient
 
 
 def node_capacitance(f_bare, f_loaded, extra):
@@ -902,8 +981,8 @@ def characterise(corner, folder):
 
     # the dividers over three clock phases need nothing from the ring, so they run beside it
     phases = [k * T_REF / 16 / 3 for k in range(3)]
-    bands, divider = side_by_side(partial(measure_bands, spice, levels),
-                                  partial(measure_divider, spice, corner.vdd, phases))
+    (bands, step_c), divider = side_by_side(partial(measure_bands, spice, levels, GRID),
+                                            partial(measure_divider, spice, corner.vdd, phases))
 
     fit = {
         "generated_by": f"benches/model.py characterisation, corner {corner.name}",
@@ -937,7 +1016,7 @@ def characterise(corner, folder):
     fit["pfd_reset_s"] = pfd_reset
     fit["pulse_threshold_s"] = threshold
 
-    details = {"bands": bands, "ring_4g": {"band": top["band"], "vctrl": top["vctrl"], "f_bare": bare["f"],
+    details = {"bands": bands, "ring_step_c": step_c, "ring_4g": {"band": top["band"], "vctrl": top["vctrl"], "f_bare": bare["f"],
                                            "f_loaded": loaded["f"]},
                "pump": [{"code": code, "vctrl": vctrl, **entry} for (code, vctrl), entry in zip(cases, pump[:CODES])]
                + [{"n": n, "code": table[n], "vctrl": locks[n]["vctrl"], **entry}

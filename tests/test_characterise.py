@@ -41,6 +41,85 @@ def test_ring_frequency_needs_whole_periods():
         ch.ring_frequency(t, np.sin(2 * math.pi * 2e9 * t), 1e-9)
 
 
+def test_ring_frequency_over_fewer_periods():
+    t = np.linspace(0, 1.6e-9, 16001)
+    diff = 0.3 * np.sin(2 * math.pi * 3e9 * t + 1.1)
+    assert ch.ring_frequency(t, diff, 0.5e-9, periods=2) == pytest.approx(3e9, rel=1e-5)
+    with pytest.raises(ValueError, match="need 4"):
+        ch.ring_frequency(t, diff, 0.5e-9, periods=4)
+
+
+def test_grid_point_measured_from_its_own_settle():
+    # 20 % fast until 0.65 ns, and too short for three periods after 1 ns
+    t = np.linspace(0, 1.6e-9, 16001)
+    phase = 2 * math.pi * 3e9 * (t + 0.2 * np.minimum(t, 0.65e-9))
+    data = {"time": t, "v(r3p)": 0.35 + 0.15 * np.sin(phase), "v(r3n)": 0.35 - 0.15 * np.sin(phase),
+            "v(r0p)": 0.35 + 0.1 * np.sin(phase)}
+    point = ch.ring_point(data, 1.6e-9, ch.GRID)
+    assert point["f"] == pytest.approx(3e9, rel=1e-4)
+    assert point["swing"] == pytest.approx(0.2, rel=1e-3)
+    with pytest.raises(ValueError, match="ended"):
+        ch.ring_point(data, 2e-9, ch.GRID)
+    with pytest.raises(ValueError, match="whole periods"):
+        ch.ring_point(data, 1.6e-9)
+
+
+# about what the ring shows: 0.05 % slow at 3 ps against 2 ps near 4.5 GHz
+A_STEP = 4.9
+
+
+def at_step(f0, step):
+    return f0 * (1 - A_STEP * step ** 2 * f0 ** 2)
+
+
+def test_step_coefficient_of_known_pairs():
+    truth = [2e9, 4.5e9]
+    coarse = [{"f": at_step(f, 3e-12), "step": 3e-12} for f in truth]
+    fine = [{"f": at_step(f, 2e-12), "step": 2e-12} for f in truth]
+    a = ch.step_coefficient(coarse, fine)
+    assert a == pytest.approx(A_STEP, rel=2e-3)
+    # fine and coarse swapped give the same a, since each run names its own step
+    assert ch.step_coefficient(fine, coarse) == pytest.approx(a, rel=2e-3)
+    # a 3 ps point goes up to its 2 ps frequency, a 1 ps retry comes down to it
+    assert ch.at_step(coarse[1], a) == pytest.approx(fine[1]["f"], rel=1e-6)
+    assert ch.at_step({"f": at_step(truth[1], 1e-12), "step": 1e-12}, a) == pytest.approx(fine[1]["f"], rel=1e-6)
+    assert ch.at_step(fine[0], a) == fine[0]["f"]
+
+
+def test_step_coefficient_needs_pairs_at_two_steps():
+    run = {"f": 3e9, "step": 3e-12}
+    with pytest.raises(ValueError, match="pairs"):
+        ch.step_coefficient([run, run], [run])
+    with pytest.raises(ValueError, match="two steps"):
+        ch.step_coefficient([run], [run])
+    with pytest.raises(ValueError):
+        ch.step_coefficient([], [])
+
+
+def test_band_grid_reuses_the_ends_and_corrects_the_step(monkeypatch, tmp_path):
+    levels = [0.25, 0.3125, 0.40625, 0.5]
+    calls = []
+
+    def truth(point):
+        return 2e9 * 1.06 ** point.band * (1 + 0.8 * (point.vctrl - 0.25))
+
+    def run_ring(spice, name, points, parts=1, strict=True, timing=ch.FULL):
+        calls.append((name, len(points), timing.step))
+        # band 9 at the top level failed at 3 ps and ran at 1 ps
+        steps = [1e-12 if (p.band, p.vctrl) == (9, 0.5) else timing.step for p in points]
+        return [{"f": at_step(truth(p), step), "step": step, "swing": 0.3} for p, step in zip(points, steps)]
+
+    monkeypatch.setattr(ch, "run_ring", run_ring)
+    bands, a = ch.measure_bands(None, levels, ch.GRID)
+    assert sorted(calls) == sorted([("ring_ends", 2, 3e-12), ("ring_bands", 62, 3e-12), ("ring_check", 2, 2e-12)])
+    assert a == pytest.approx(A_STEP, rel=5e-3)
+    for entry in bands:
+        want = [at_step(truth(ch.RingPoint(entry["band"], level, 0)), 2e-12) for level in levels]
+        assert entry["f_hz"] == pytest.approx(want, rel=2e-6)
+        assert entry["f_run_hz"][0] < want[0]
+    assert bands[9]["step_s"] == [3e-12, 3e-12, 3e-12, 1e-12]
+
+
 def test_node_capacitance_from_the_loaded_ring():
     # f C is constant: 10 fF and 1 fF extra slow the ring by 10/11
     assert ch.node_capacitance(4e9, 4e9 * 10 / 11, 1e-15) == pytest.approx(10e-15, rel=1e-9)
