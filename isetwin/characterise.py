@@ -319,8 +319,16 @@ def complete(path, stop):
     return data["time"][-1] >= 0.999 * stop
 
 
-def run_alone(spice, name, point, timing=FULL):
-    for start, step in retries(timing.step):
+def run_alone(spice, name, point, timing=FULL, started=False):
+    """A failed point run alone until one of the retries runs through.
+
+    At fast a 3 ps run can stop part way with "Timestep too small" after its operating point was
+    found, so a point that stopped part way tries its own start at STEP first.
+    """
+    attempts = retries(timing.step)
+    if started and timing.step > STEP:
+        attempts = ((0, STEP),) + attempts
+    for start, step in attempts:
         label = f"{name}_{start}_{round(step * 1e12)}p"
         try:
             spice.run(label, ring_deck([point], label, step=step, start=start))
@@ -359,8 +367,8 @@ def run_ring(spice, name, points, parts=1, strict=True, timing=FULL):
     if strict and failures and not any(path.is_file() for path in paths.values()):
         raise failures[0]
     failed = [index for index, point in enumerate(points) if not complete(paths[index], point.stop)]
-    again = side_by_side(*[partial(run_alone, spice, f"{name}_alone_{index}", points[index], timing)
-                           for index in failed])
+    again = side_by_side(*[partial(run_alone, spice, f"{name}_alone_{index}", points[index], timing,
+                                   paths[index].is_file()) for index in failed])
     steps = {index: timing.step for index in range(len(points))}
     for index, (path, step) in zip(failed, again):
         paths[index], steps[index] = path, step

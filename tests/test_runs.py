@@ -138,6 +138,24 @@ def test_ring_part_indices_name_the_tables():
         ["ring_1.dat", "ring_4.dat", "ring_7.dat"]
 
 
+def test_point_stopped_part_way_at_a_coarse_step_tries_its_own_start_at_step(tmp_path):
+    class PartWay(FakeSpice):
+        """The coarse deck stops part way at point 2: its table is there but short."""
+
+        def run(self, name, body):
+            super().run(name, body)
+            if name == "grid_part2":
+                ring_table(self.folder / "grid_2.dat", 2e9 * 1.4, 0.5e-9)
+
+    spice = PartWay(tmp_path, failing={"grid_5.dat"})
+    found = ch.run_ring(spice, "grid", points(), parts=3, timing=ch.GRID)
+    # 2 stopped part way and reruns its own start at 2 ps; 5 left no table and takes the next start
+    assert "grid_alone_2_0_2p" in spice.decks
+    assert "grid_alone_5_1_3p" in spice.decks and "grid_alone_5_0_2p" not in spice.decks
+    assert (found[2]["step"], found[5]["step"], found[0]["step"]) == (2e-12, 3e-12, 3e-12)
+    assert found[2]["f"] == pytest.approx(2e9 * 1.4, rel=1e-3)
+
+
 def test_lone_point_that_fails_is_run_again_unless_strict(tmp_path):
     spice = FakeSpice(tmp_path, failing={"single_0.dat"})
     with pytest.raises(RuntimeError):
