@@ -117,7 +117,8 @@ def main():
 
     fit, details, cpu = characterise.characterise(corner, folder / "characterisation")
     characterise.write_fit(fit, folder / "fit.json")
-    (folder / "characterisation.json").write_text(json.dumps({**details, "cpu_s": cpu}, indent=1, default=float) + "\n")
+    record = {**details, "cpu_s": cpu}
+    (folder / "characterisation.json").write_text(json.dumps(record, indent=1, default=float) + "\n")
     cpu_characterisation = sum(cpu.values())
 
     codes = characterise.lock_point(fit, 16)

@@ -457,7 +457,8 @@ def measure_bands(spice, levels, timing=FULL):
     first, last = 0, (BANDS - 1) * len(levels)
     rest = [index for index in range(len(points)) if index not in (first, last)]
     checks = [band * len(levels) + level for band, level in STEP_CHECKS] if timing.step != STEP else []
-    calls = [partial(run_ring, spice, "ring_bands", [points[index] for index in rest], parts=RING_PARTS, timing=timing)]
+    grid = [points[index] for index in rest]
+    calls = [partial(run_ring, spice, "ring_bands", grid, parts=RING_PARTS, timing=timing)]
     if checks:
         calls.append(partial(run_ring, spice, "ring_check", [points[index] for index in checks],
                              timing=RingTiming(STEP, timing.settle, timing.periods, timing.spare)))
@@ -1024,8 +1025,8 @@ def characterise(corner, folder):
     fit["pfd_reset_s"] = pfd_reset
     fit["pulse_threshold_s"] = threshold
 
-    details = {"bands": bands, "ring_step_c": step_c, "ring_4g": {"band": top["band"], "vctrl": top["vctrl"], "f_bare": bare["f"],
-                                           "f_loaded": loaded["f"]},
+    details = {"bands": bands, "ring_step_c": step_c,
+               "ring_4g": {"band": top["band"], "vctrl": top["vctrl"], "f_bare": bare["f"], "f_loaded": loaded["f"]},
                "pump": [{"code": code, "vctrl": vctrl, **entry} for (code, vctrl), entry in zip(cases, pump[:CODES])]
                + [{"n": n, "code": table[n], "vctrl": locks[n]["vctrl"], **entry}
                   for n, entry in zip(DIVIDERS, pump[CODES:])],

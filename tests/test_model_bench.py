@@ -29,3 +29,12 @@ def test_lock_currents_need_every_n():
     details["pump"] = details["pump"][1:]
     with pytest.raises(ValueError, match="10"):
         bench.lock_currents(details)
+
+
+def test_step_correction_figure_at_4ghz():
+    fit = synthetic_fit()
+    details = {"pump": [{"up": 5e-6, "dn": 4e-6, "icp": 4.5e-6}], "ring_step_c": 4.9}
+    figures = bench.characterisation_figures(fit, details)
+    # 3 ps against 2 ps at 4 GHz: 4.9 * (9 - 4) ps^2 * 16 GHz^2
+    assert figures["ring_step_correction_4g_pct"] == pytest.approx(100 * 4.9 * 5e-24 * 16e18, rel=1e-3)
+    assert figures["pump_mismatch_max_pct"] == pytest.approx(100 / 4.5, rel=1e-9)
