@@ -49,7 +49,7 @@ class RingTiming:
 FULL = RingTiming()
 
 # The band grid times one period from 0.7 ns on. In the 1.0 ns runs at tt, slow and fast that period
-# was within 0.06 % of the frequency they gave; bands 0 to 7 settle slowest, at fast. A spare of 1.1
+# was within 0.06 % of the frequency they gave, and bands 0 to 7 at fast settle slowest. A spare of 1.1
 # periods keeps a point whose period is a little longer than its band's estimate from being run again
 # longer. The 3 ps step runs the ring slow, so the grid carries a correction measured at 2 ps on a few
 # of its points.

@@ -273,3 +273,149 @@ and 45 minutes is not met by these changes alone.
 - The whole-IP benches' code search runs two 5.6 ns ring runs to read the divider's delay, which only
   the cycles bench uses. The switchover bench could stop them at about 3.5 ns, about a CPU minute
   a corner.
+
+## Third pass: the model bench's band grid
+
+The model bench spent most of its CPU on the ring grid, 16 bands at four Vctrl levels. Each point
+settled for 1.0 ns and then timed three periods at a 2 ps step, so a point ran 2.0 to 2.9 ns. The
+grid's tables held 78,346 time points at tt.
+
+### What was changed
+
+The grid now has its own ring timing (`characterise.GRID`). Each point times one period from 0.7 ns
+on at a 3 ps maximum step, and runs 0.7 ns plus 2.1 periods of its band's slowest level. The extra
+0.1 period keeps a point whose period is slightly longer than its band's estimate from being run
+again longer.
+
+The 3 ps step runs the ring slow, by a share that grows with the square of the step and of the
+frequency. Two grid points (band 4 at the search level and band 12 at 0.50 V) are run again at 2 ps
+beside the grid. From the two pairs we take the coefficient a of f(h) = f0 (1 - a h² f0²) and move
+every grid point to its 2 ps frequency. A point that fell back to a 1 ps retry is moved by its own
+step, so it comes down to the 2 ps figure instead of going further up. The bench prints the
+correction at 4 GHz as ring_step_correction_4g_pct, and characterisation.json keeps each point's
+frequency as run, its step and the CPU of every ngspice run.
+
+The runs that set the stops (band 0 and band 15 at 0.25 V) are grid points already, so the grid
+takes them from there and runs 62 points instead of 64.
+
+The lock bench's characterisation, the node capacitance runs and the jitter runs keep the old timing
+(1.0 ns, three periods, 2 ps). The ring functions take the timing as an argument whose default is
+the old one, so characterise_lock runs exactly as before.
+
+### Checks
+
+Settle. From the tables of the 1.0 ns runs made before the change (2 ps), we timed the first whole
+periods after shorter settles and compared them with the bench's own figure. The worst of the 64
+points at each corner:
+
+| window | tt | slow | fast |
+|---|---|---|---|
+| one period from 0.5 ns | 0.044 % | 0.020 % | 0.125 % |
+| two periods from 0.5 ns | 0.025 % | 0.011 % | 0.069 % |
+| one period from 0.7 ns | 0.025 % | 0.013 % | 0.056 % |
+
+Every window ran slow of the 1.0 ns figure. At fast, bands 0 to 7 settle slowest. They were still
+0.02 to 0.04 % slow from 0.8 ns on, so the 1.0 ns figures of those bands are not settled either.
+Bands 8 to 15 were within 0.003 % from 0.7 ns on. We took 0.7 ns, because 0.5 ns leaves 0.125 %
+at fast.
+
+Step. Six points at tt, each run at 1, 2 and 3 ps with two periods from 0.5 ns (schematic):
+
+| band, Vctrl | 1 ps | 2 ps against 1 ps | 3 ps against 1 ps | a from 3 and 2 ps |
+|---|---|---|---|---|
+| 0, 0.25 V | 2.06373 GHz | -0.0060 % | -0.0163 % | 4.81 |
+| 0, 0.50 V | 2.49914 GHz | -0.0080 % | -0.0219 % | 4.45 |
+| 5, 0.315 V | 2.61340 GHz | -0.0092 % | -0.0257 % | 4.82 |
+| 10, 0.25 V | 3.16979 GHz | -0.0142 % | -0.0372 % | 4.59 |
+| 10, 0.50 V | 3.82621 GHz | -0.0190 % | -0.0505 % | 4.30 |
+| 15, 0.315 V | 4.52207 GHz | -0.0280 % | -0.0778 % | 4.89 |
+
+a lies between 4.30 and 4.89, so one coefficient leaves under 0.004 % at any point. The same six
+points cost 99, 60 and 50 s of CPU at 1, 2 and 3 ps. The 3 ps runs have 33 % fewer time points than
+the 2 ps runs but need more Newton iterations a point.
+
+Figures. The model bench before and after the change at each corner (schematic, the bench's own
+fit). The band change is the largest change of any of the 64 band frequencies in fit.json.
+
+| figure | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| bw_min_mhz | 8.01149 | 8.01336 | 6.51646 | 6.51963 | 10.0861 | 10.1037 |
+| bw_max_mhz | 9.0511 | 9.05729 | 6.80458 | 6.80965 | 10.7233 | 10.7258 |
+| pm_min_deg | 65.6966 | 65.6915 | 67.1775 | 67.1721 | 64.1483 | 64.1473 |
+| retune_us | 0.944 | 0.944 | 1.168 | 1.168 | 0.884 | 0.868 |
+| jitter_ps (estimate) | | | 4.47347 | 4.47342 | | |
+| band_4g, vctrl_4g_v | 13, 0.33338 | 13, 0.33335 | 13, 0.347375 | 13, 0.34738 | 13, 0.349423 | 13, 0.349425 |
+| kvco_4g_ghz_v | 3.10941 | 3.10882 | 2.5339 | 2.53432 | 3.57208 | 3.57209 |
+| lock_room_pct | 4.46378 | 4.47006 | 2.71768 | 2.71827 | 6.43219 | 6.4347 |
+| largest band change | | -0.018 % | | -0.0095 % | | -0.041 % |
+| ring_step_correction_4g_pct | | 0.0358 | | 0.0284 | | 0.0403 |
+
+Every other printed figure moved by less than 0.11 %. The divider, PFD and preset figures did not
+move, and the node capacitance and swing moved by under 0.002 % with the lock point. Two figures
+moved by more, both at fast.
+bw_n10_mhz went from 10.0861 to 10.1037 MHz (+0.17 %), because N = 10 locks in band 5 there, one of
+the bands whose 1.0 ns figures were still drifting, and its KVCO rose by 0.24 %. retune_us went from
+0.884 to 0.868 µs (-1.8 %). The retune's output settles to 0.1 % of 4.0 GHz, so a fit that moves by
+0.04 % can move the last time it leaves that window by a reference period or more.
+
+The lock bench's own characterisation was run at tt alone, before and after the change. It gave
+band 13, pump code 11, Vctrl 0.33338 V (equal to the last bit), KVCO 3.1094 GHz/V, the search point
+0.314989 V, 25.679 fF and 0.32304 V of node capacitance and swing, the same 16 pump currents and
+the same nine ring points, at 221 and 217 s of CPU. Its results now also carry the step of each
+ring point.
+
+### Cost
+
+CPU is ngspice's own time as the bench prints it. These runs shared the machine with three other
+benches at a load of about 7.5 on 8 cores, which inflates CPU by a varying amount. The divider deck,
+which did not change, took 33.6 s in one tt run and 47.2 s in the next. Time points do not depend
+on the load, so we also give the ngspice work as time points times the devices of each deck (245
+for the ring, 92 for the pump, 209 for the divider and 198 for the PFD).
+
+| corner | characterise_cpu_s | model_cpu_s | device time points | retried ring runs |
+|---|---|---|---|---|
+| tt before | 864.8 | 898.2 | 23.79 M | 7 |
+| tt after | 661.3 | 698.0 | 11.72 M | 6 |
+| slow before | 895.8 | 1167.3 | 23.32 M | 0 |
+| slow after | 727.8 | 1035.3 | 11.55 M | 0 |
+| fast before | 1163.0 | 1202.1 | 24.47 M | 27 |
+| fast after | 1120.8 | 1166.1 | 15.03 M | 54 |
+
+The grid's time points fell from 78,346 to 30,524 at tt. A 3 ps point needs more Newton iterations
+than a 2 ps one, so the grid's CPU falls less than its time points. A first tt run with one period
+from 0.5 ns took 423 s for the characterisation, at the lower load of that run.
+
+At tt the characterisation's CPU went to the grid (500 s), the divider (47 s), the end bands (36 s),
+the pump (31 s), the node capacitance (24 s), the 2 ps checks (18 s) and the PFD (5 s). The noise run
+at slow was not changed and took 256 s (231 s before).
+
+At fast the 3 ps step saves nothing yet. It stops 13 or 14 grid points part way with "Timestep
+too small" after their operating point was found, and more points fail their first time step from
+a given start than at 2 ps. The first fast run after the change retried 60 runs against 27 and
+took 1134 s. A point that stops part way now runs its own start at 2 ps first, and the step
+correction takes it at its own step. That run retried 54 runs and took 1121 s, against 1163 s
+before, although its device time points fell by 39 %. Neither rule touches tt or slow, where no
+point stopped part way. The table's fast row is the second run.
+
+### Left
+
+The bench is not within 10 CPU minutes a corner yet. Scaled by the device time points and the
+3 ps points' extra iterations, the characterisation at tt and slow should take about 57 % of its
+CPU before, so about 13 minutes at tt in the sign-off run, and about 19 at slow with the noise run.
+Fast stays near its 25 minutes. These levers remain.
+
+- The grid's step at fast. At 2 ps the fast grid would keep the shorter settle and single period
+  (about half the time points) without the step failures. The cycles bench already keeps 2 ps at
+  fast. Every corner at 2 ps would also drop the correction, at about 20 % more grid CPU at tt and
+  slow.
+- Failed operating points. A grid point whose operating point fails from the first starting state
+  costs about 10 s of CPU before its retry (about two whole points), mostly in gmin stepping.
+  On one such point at fast, skipping source stepping saved 1 s of that and a shorter transient
+  operating point 1.7 s more. Six points fail this way at tt and about twenty at fast. A starting state that works for every point
+  would save up to 60 s at tt and 200 s at fast.
+- One run a band. The four levels of a band could run in one transient with Vctrl stepped, so each
+  band pays one operating point and one settle. We estimate about 20 % of the grid, but the step
+  response of the bias must be checked first.
+- The noise run at slow (ISF, bias slopes and the noise decks) is unchanged. It is a quarter of the
+  slow bench, and the ISF's two 13.6 ns transients are most of it.
+- The divider's three phases run at 2 ps over a whole reference period each.
