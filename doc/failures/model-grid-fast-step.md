@@ -1,0 +1,16 @@
+# Band grid at fast on a 3 ps step
+
+The model bench's band grid moved to a 3 ps maximum step with a correction to 2 ps. At tt and slow
+every point that ran at 2 ps also ran at 3 ps. At fast, 13 or 14 of the 62 grid points stopped part
+way with "Timestep too small" (node vctrl, 0.29 to 1.39 ns), after their operating point had been
+found, and more points failed their first time step than at 2 ps.
+
+The retries then walked through the other starting states at 3 ps before reaching 1 ps, so the fast
+bench retried 60 runs against 27 at 2 ps and took 1134 s of CPU against 1163 s (model bench, fast,
+schematic). A point that stops part way now runs its own start at 2 ps first, and the step
+correction takes every point at the step it ran at. With that the bench retried 54 runs and took
+1121 s, and every printed figure stayed within 0.2 % of the 2 ps bench apart from retune_us (0.884 to
+0.868 µs).
+
+The fast grid therefore still costs about what it did. Running it at 2 ps, as the cycles bench does
+at fast, was not tried yet.
