@@ -12,5 +12,6 @@ correction takes every point at the step it ran at. With that the bench retried 
 1121 s, and every printed figure stayed within 0.2 % of the 2 ps bench apart from retune_us (0.884 to
 0.868 µs).
 
-The fast grid therefore still costs about what it did. Running it at 2 ps, as the cycles bench does
-at fast, was not tried yet.
+The fast grid therefore still costs about what it did. Eight points at slow, run side by side with
+the old and new timing, showed that a 3 ps time point costs 39 % more CPU than a 2 ps one, so the
+3 ps step saves little anywhere. Running the grid at 2 ps with the new settle was not tried yet.

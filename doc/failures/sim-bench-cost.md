@@ -385,6 +385,13 @@ The grid's time points fell from 78,346 to 30,524 at tt. A 3 ps point needs more
 than a 2 ps one, so the grid's CPU falls less than its time points. A first tt run with one period
 from 0.5 ns took 423 s for the characterisation, at the lower load of that run.
 
+To compare under one load, eight grid points at slow (bands 0, 5, 10 and 15 at 0.25 and 0.50 V)
+ran side by side with the old timing and with the new one, one ngspice each. The old runs took
+130.5 s for 9,550 time points and the new ones 73.3 s for 3,854, so a grid point now costs 56 % of
+what it did. A 3 ps time point cost 19.0 ms against 13.7 ms at 2 ps, so most of the saving comes from
+the shorter settle and the single period, and the 3 ps step itself saves little. Before the
+correction the new runs were 0.016 to 0.045 % slow of the old ones.
+
 At tt the characterisation's CPU went to the grid (500 s), the divider (47 s), the end bands (36 s),
 the pump (31 s), the node capacitance (24 s), the 2 ps checks (18 s) and the PFD (5 s). The noise run
 at slow was not changed and took 256 s (231 s before).
@@ -404,10 +411,10 @@ The bench is not within 10 CPU minutes a corner yet. Scaled by the device time p
 CPU before, so about 13 minutes at tt in the sign-off run, and about 19 at slow with the noise run.
 Fast stays near its 25 minutes. These levers remain.
 
-- The grid's step at fast. At 2 ps the fast grid would keep the shorter settle and single period
-  (about half the time points) without the step failures. The cycles bench already keeps 2 ps at
-  fast. Every corner at 2 ps would also drop the correction, at about 20 % more grid CPU at tt and
-  slow.
+- The grid's step. At 2 ps the grid would keep the shorter settle and single period without the
+  step failures at fast and without the correction. From the runs above that costs roughly 10 to
+  20 % more grid CPU at tt and slow and should save about 40 % at fast. It needs the bench at all
+  three corners again, which was not run.
 - Failed operating points. A grid point whose operating point fails from the first starting state
   costs about 10 s of CPU before its retry (about two whole points), mostly in gmin stepping.
   On one such point at fast, skipping source stepping saved 1 s of that and a shorter transient
