@@ -413,8 +413,8 @@ Fast stays near its 25 minutes. These levers remain.
 
 - The grid's step. At 2 ps the grid would keep the shorter settle and single period without the
   step failures at fast and without the correction. From the runs above that costs about 8 to
-  20 % more grid CPU at tt and slow and should save about 40 % of the grid at fast. It needs the bench at all
-  three corners again, which was not run.
+  20 % more grid CPU at tt and slow and should save about 40 % of the grid at fast. It needs the
+  bench at all three corners again, which was not run.
 - Failed operating points. A grid point whose operating point fails from the first starting state
   costs about 10 s of CPU before its retry (about two whole points), mostly in gmin stepping.
   On one such point at fast, skipping source stepping saved 1 s of that and a shorter transient
