@@ -19,7 +19,11 @@ TOLERANCE = 10e-12
 # start Vctrl and the edges' interpolation.
 PERIOD_TOLERANCE = 2e-3
 LEAST_PERIODS = 4
-AFTER = 2.0e-9
+
+# A run stops this many periods after its fault. The slowest handover seen (3.08 periods, flip at
+# slow) then still has two aligned output edges and a period to spare before the stop.
+AFTER_PERIODS = 6
+AFTER = AFTER_PERIODS * PERIOD
 TAU = 15e-12
 CHARGE = 5e-15
 
@@ -30,6 +34,9 @@ CHARGE = 5e-15
 CLEAR_UNTIL = 1.3e-9
 ARM_AT = 1.4e-9
 FAULTS_FROM = 1.7e-9
+
+# The probes stop once both strike times and two rising edges of A lie behind them.
+PROBE_PERIODS = 2.25
 
 # The handover waits for an edge of the healthy clock, so the flip's figure depends on where in
 # the ring's period it lands. The flip deck (benches/flip.py, make flip) sweeps eight phases in
@@ -99,8 +106,8 @@ def run_figures(data, t_fault, t_stop, vdd):
     t = data["time"]
     level = vdd / 2
     out = data["v(clk_out)"]
-    if t_stop < t_fault + 8 * PERIOD:
-        raise ValueError(f"stop at {t_stop:.4g} s leaves under 8 periods after the fault")
+    if t_stop < t_fault + AFTER_PERIODS * PERIOD - 1e-15:
+        raise ValueError(f"stop at {t_stop:.4g} s leaves under {AFTER_PERIODS} periods after the fault")
     if t[-1] < t_stop - 1e-3 * PERIOD:
         raise ValueError(f"run ended at {t[-1]:.4g} s, before its stop at {t_stop:.4g} s")
 
@@ -242,7 +249,7 @@ def main():
     corner = wholeip.Corner.from_environment()
     if corner.name not in SPREAD or corner.name not in FLIP_PHASES:
         raise SystemExit(f"no phase spread or flip phases for corner {corner.name}")
-    codes, setup_cpu = wholeip.pick_codes(corner)
+    codes, setup_cpu = wholeip.pick_codes(corner, long_runs=False)
     level = corner.vdd / 2
     results, cpu, lags = {}, {}, {}
 
@@ -262,7 +269,7 @@ def main():
     # strike and flip times, and B's lag the shift that sets it at the spread.
     spread = SPREAD[corner.name]
     aims = {"": 0.0, "_ahead": -spread, "_behind": spread}
-    probe_stop = FAULTS_FROM + 3 * PERIOD
+    probe_stop = FAULTS_FROM + PROBE_PERIODS * PERIOD
     probes = {side: f"probe{side}" for side in ("_ahead", "_behind")}
     clean = characterise.side_by_side(
         *[partial(run, name, None, probe_stop, aims[side] / LAG_PER_VOLT) for side, name in probes.items()])

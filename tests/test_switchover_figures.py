@@ -74,8 +74,16 @@ def test_run_cut_short_fails():
 
 
 def test_stop_too_soon_after_the_fault():
-    with pytest.raises(ValueError, match="under 8 periods"):
-        figures(run_data(switch=3.3e-9, stop=FAULT + 1e-9), stop=FAULT + 1e-9)
+    with pytest.raises(ValueError, match="under 6 periods"):
+        figures(run_data(switch=3.3e-9, stop=FAULT + 1.4e-9), stop=FAULT + 1.4e-9)
+
+
+def test_shortest_run_reads_the_handover():
+    stop = FAULT + switchover.AFTER
+    assert switchover.AFTER == pytest.approx(1.5e-9)
+    result = figures(run_data(switch=3.30e-9, stop=stop), stop=stop)
+    assert result["periods"] == pytest.approx((3.42e-9 - FAULT) / T, abs=0.01)
+    assert result["half_max_pct"] == pytest.approx(90, abs=0.5)
 
 
 def test_missing_column_fails():
