@@ -273,3 +273,94 @@ and 45 minutes is not met by these changes alone.
 - The whole-IP benches' code search runs two 5.6 ns ring runs to read the divider's delay, which only
   the cycles bench uses. The switchover bench could stop them at about 3.5 ns, about a CPU minute
   a corner.
+
+## Third pass: code search and run lengths of the whole-IP benches
+
+The switchover bench cost 2312 CPU seconds at tt in the last sign-off run and the cycles bench 1420,
+against budgets of 20 and 12 minutes a corner. This pass shortens the code search of both benches
+and the switchover bench's runs. No run was taken out, the cycles run keeps its 3 ps step and ten
+judged reference cycles, and the K2 output checks are unchanged.
+
+### What was changed
+
+Switchover code search. The switchover runs stop by 4 ns, and their pre-fault period is read from
+0.5 ns to the fault, which is the span the short ring runs read (0.3 to 1.7 ns). The bench
+therefore takes its Vctrl from the short runs alone and runs no 5.6 ns ring run. Its secant search
+must come within 0.1 % of 4.0 GHz in at most six short runs (0.3 % in four before), or the bench
+fails. The divider's delay is not read, because only the cycles bench uses it.
+
+Second long ring run. The cycles bench still runs the 5.6 ns ring run for the divider's delay and
+the late frequency. The second one is now left out when the first lands within 0.01 % of 4.0 GHz,
+because the short runs' slope error is then a fraction of that. At tt the first one read 3.99997 GHz.
+At slow the same search at 2 ps read 4.00094 GHz in its first long run, so the second run will
+most likely still be made there (the cycles bench's own 3 ps search was not run at slow).
+
+Switchover run lengths. A fault run stops six periods (1.5 ns) after its fault instead of eight,
+and `run_figures` refuses a shorter run as before. The slowest handover seen, 3.08 periods (flip at
+slow), then still has its two aligned output edges and a period to spare. The run is the same deck
+up to its stop, so nothing before 1.5 ns after the fault moves. The two probes stop 2.25 periods
+after 1.7 ns instead of 3, once both strike times and two rising edges of A lie behind them.
+
+### Checks at tt
+
+Both benches were run on the tree before the change and after it at tt (schematic), one ngspice at
+a time each, beside other designers' runs. The machine's load rose between the two switchover
+runs, so time points are given with the CPU.
+
+| figure | switchover before | switchover after |
+|---|---|---|
+| Vctrl | 0.332988 V | 0.333045 V |
+| strike periods, worst (strike_peak_down) | 2.60727 | 2.60707 |
+| strike half-periods | 46.154 to 50.443 % | 46.160 to 50.432 % |
+| flip periods, worst (flip3_behind) | 1.70872 | 1.70868 |
+| flip half-periods | 48.078 to 51.720 % | 48.060 to 51.711 % |
+| path delay before the fault | 183.928 to 183.962 ps | 183.926 to 183.970 ps |
+| pre-fault period error | -0.017 to +0.041 % | -0.021 to +0.037 % |
+| B's lag in the spread runs | -0.286 and +0.307 ps | -0.291 and +0.311 ps |
+
+Every run handed over, and no run's periods moved by more than 0.0003 periods (0.06 ps) or its
+half-periods by more than 0.06 % of a period. The Vctrl moved by 0.057 mV (about 0.17 MHz).
+
+| figure | cycles before | cycles after |
+|---|---|---|
+| Vctrl, divider delay | 0.333506 V, 22.487 ps | 0.333505 V, 22.496 ps |
+| count errors, wrong-sign cycles, switchovers | 0, 0, 0 | 0, 0, 0 |
+| cycles judged | 13 | 13 |
+| power | 8.73006 mW | 8.73006 mW |
+| static phase error | 0.2455 ps | 0.2340 ps |
+| Vctrl ripple, reference spur | 62.19 µV, -68.45 dBc | 62.52 µV, -68.40 dBc |
+
+The cycles run's deck differs only in Vctrl (1 µV), and its figures moved by 0.012 ps and 0.05 dB.
+
+### Cost at tt
+
+CPU is ngspice's own time as the benches print it, and points are rows of each run's table.
+
+| run | points before | points after | CPU before (s) | CPU after (s) |
+|---|---|---|---|---|
+| switchover code search | 10,002 | 4,340 | 413 | 183 |
+| switchover probes (2) | 2,522 | 2,334 | 234 | 240 |
+| switchover strikes (5) | 11,986 | 10,755 | 1050 | 1144 |
+| switchover flips (4) | 9,253 | 8,259 | 763 | 797 |
+| switchover bench | 33,763 | 25,688 | 2460 (wall 42.0 min, one worker) | 2364 (wall 39.9 min, one worker) |
+| cycles code search | 6,719 | 4,822 | 314 | 202 |
+| cycles run | 15,377 | 15,377 | 1520 | 1660 |
+| cycles bench | 22,096 | 20,199 | 1834 (wall 31.4 min) | 1862 (wall 31.3 min) |
+
+The fault runs lost 10 % of their points and the probes 7.5 %, but their CPU moved by -8 to +26 %
+each because the machine was busier. The cycles run took 9 % more CPU for the same 15,377 points. Scaled
+by points from the last sign-off run, the switchover bench comes to about 1840 s at tt (code search
+about 220 s, runs about 1620 s) and the cycles bench to about 1310 s (code search about 270 s, run
+about 1040 s).
+
+### What is left
+
+Neither budget is met. The cycles run alone needs ten reference cycles after the dividers' first
+count, about 45 ns or 15,200 points at 3 ps, and at the sign-off run's 68 ms a point that is about
+1040 s against the 720 s budget. Only a cheaper time point (fewer devices) or a coarser step can
+close that, and 4 ps already failed a probe start in eight.
+
+In the switchover bench the start sets the rest. Each fault run spends about 880 points before
+1.7 ns. The clock detector's flag of the powered-up start stays set until 0.86 ns at tt (probe, 2 ps)
+and 1.07 ns at slow, so the flags are cleared until 1.3 ns. The pre-fault period is read over at
+least four whole periods from 0.5 ns, so a fault much before 1.7 ns would need that check shortened.
