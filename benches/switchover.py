@@ -249,7 +249,7 @@ def main():
     corner = wholeip.Corner.from_environment()
     if corner.name not in SPREAD or corner.name not in FLIP_PHASES:
         raise SystemExit(f"no phase spread or flip phases for corner {corner.name}")
-    codes, setup_cpu = wholeip.pick_codes(corner, long_runs=False)
+    codes, setup_cpu = wholeip.pick_codes(corner)
     level = corner.vdd / 2
     results, cpu, lags = {}, {}, {}
 

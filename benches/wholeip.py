@@ -334,23 +334,15 @@ def ring_point(corner, name, band, vctrl, stop, settle):
     return frequency, delay, vctrl, cpu
 
 
-# Secant search on Vctrl with short runs: how close it must come to the target, and in how many
-# runs. A bench with no long runs takes its Vctrl from the short runs alone, so it searches closer.
-NEAR = 3e-3
-NEARER = 1e-3
-SECANT_RUNS = 4
-SECANT_RUNS_ALONE = 6
 LONG_NEAR = 1e-4
 
 
-def pick_codes(corner, log=None, long_runs=True):
+def pick_codes(corner, log=None):
     """Codes by the logic's rule, measured on the loop's own ring.
 
     The band comes from sign-only trials at the pump's preset level, as characterise.search_band
     runs them, and Vctrl from a secant search in that band. The model's fit comes from a bare ring
     that runs about 2 % away from the loop's loaded one, which is too far to start in lock.
-    Without long_runs the search ends on the short runs, which read the ring over the same first
-    1.7 ns that a switchover run spends before its fault, and gives no divider delay.
     """
     log = log or (lambda text: note(corner, text))
 
@@ -381,8 +373,7 @@ def pick_codes(corner, log=None, long_runs=True):
     # over its last 2.5 ns and only its own error is corrected with the short runs' slope.
     points = [(search, frequency)]
     vctrl = search + (TARGET_HZ - frequency) / 3e9
-    near = NEAR if long_runs else NEARER
-    for step in range(SECANT_RUNS if long_runs else SECANT_RUNS_ALONE):
+    for step in range(4):
         frequency, _, vctrl, seconds = ring_point(corner, f"fit{step}", band, vctrl, short, settle)
         cpu += seconds
         log(f"band {band} at {vctrl:.5f} V: {frequency / 1e9:.5f} GHz")
@@ -395,13 +386,8 @@ def pick_codes(corner, log=None, long_runs=True):
             raise RuntimeError(f"ring frequency does not rise with Vctrl in band {band}")
         f1 = frequency
         vctrl = vctrl + (TARGET_HZ - f1) / kvco
-        if abs(f1 / TARGET_HZ - 1) < near:
+        if abs(f1 / TARGET_HZ - 1) < 3e-3:
             break
-    icp = characterise.pump_table()[N]
-    if not long_runs:
-        if abs(f1 / TARGET_HZ - 1) >= near:
-            raise RuntimeError(f"band {band}: {f1 / 1e9:.5f} GHz after {step + 1} runs, not within {near:.1%}")
-        return Codes(band, vctrl, kvco, icp, None, f1), cpu
 
     # A second long run takes out the short runs' slope error, which left 0.3 % at slow near
     # the top of the Vctrl range. When the first long run already lands within LONG_NEAR, that
@@ -422,6 +408,7 @@ def pick_codes(corner, log=None, long_runs=True):
             break
     if delay is None:
         raise RuntimeError("the long ring run gave no divided edge")
+    icp = characterise.pump_table()[N]
     return Codes(band, vctrl, kvco, icp, delay, frequency), cpu
 
 

@@ -81,7 +81,7 @@ def fake_bench(monkeypatch, tmp_path, failing=(), own=0.0, per_mv=-0.06e-12, cor
 
     corner = type("Corner", (), {"folder": tmp_path, "vdd": VDD, "name": corner_name})()
     monkeypatch.setattr(switchover.wholeip.Corner, "from_environment", staticmethod(lambda: corner))
-    monkeypatch.setattr(switchover.wholeip, "pick_codes", lambda corner, long_runs: (Codes(), 100.0) if not long_runs else None)
+    monkeypatch.setattr(switchover.wholeip, "pick_codes", lambda corner: (Codes(), 100.0))
     monkeypatch.setattr(switchover, "replace", lambda codes, vctrl: codes)
     monkeypatch.setattr(switchover, "deck", lambda corner, codes, name, fault, t_stop, b_shift=0.0: (fault, t_stop, b_shift))
 

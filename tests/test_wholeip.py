@@ -1,6 +1,5 @@
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from benches import wholeip
@@ -61,23 +60,6 @@ def test_second_long_run_only_when_the_first_is_off(monkeypatch, tmp_path):
     calls = fake_ring(monkeypatch, bands, short_bias=1e-3)
     wholeip.pick_codes(corner(tmp_path), log=lambda text: None)
     assert [name for name, _, _ in calls if not name[-1].isdigit()] == ["fit", "fit_again"]
-
-
-def test_short_runs_alone_come_closer_and_give_no_delay(monkeypatch, tmp_path):
-    # short runs read 0.2 % high, which the search without long runs keeps
-    calls = fake_ring(monkeypatch, bands, short_bias=2e-3)
-    codes, cpu = wholeip.pick_codes(corner(tmp_path), log=lambda text: None, long_runs=False)
-    assert bands(13, codes.vctrl) * (1 + 2e-3) == pytest.approx(TARGET, rel=1e-4)
-    assert codes.divider_delay is None
-    assert not any(name.startswith("fit") and not name[3:].isdigit() for name, _, _ in calls)
-    assert cpu == pytest.approx(0.5 + len(calls))
-
-
-def test_short_runs_alone_that_never_come_close_fail(monkeypatch, tmp_path):
-    # a ring whose frequency jumps about with Vctrl never lands within 0.1 %
-    fake_ring(monkeypatch, lambda band, vctrl: bands(band, vctrl) * (1 + 0.01 * np.sin(2e4 * vctrl)))
-    with pytest.raises(RuntimeError, match="not within 0.1%"):
-        wholeip.pick_codes(corner(tmp_path), log=lambda text: None, long_runs=False)
 
 
 def test_top_band_and_bottom_band(monkeypatch, tmp_path):

@@ -283,29 +283,38 @@ judged reference cycles, and the K2 output checks are unchanged.
 
 ### What was changed
 
-Switchover code search. The switchover runs stop by 4 ns, and their pre-fault period is read from
-0.5 ns to the fault, which is the span the short ring runs read (0.3 to 1.7 ns). The bench
-therefore takes its Vctrl from the short runs alone and runs no 5.6 ns ring run. Its secant search
-must come within 0.1 % of 4.0 GHz in at most six short runs (0.3 % in four before), or the bench
-fails. The divider's delay is not read, because only the cycles bench uses it.
-
-Second long ring run. The cycles bench still runs the 5.6 ns ring run for the divider's delay and
-the late frequency. The second one is now left out when the first lands within 0.01 % of 4.0 GHz,
-because the short runs' slope error is then a fraction of that. At tt the first one read 3.99997 GHz.
-At slow the same search at 2 ps read 4.00094 GHz in its first long run, so the second run will
-most likely still be made there (the cycles bench's own 3 ps search was not run at slow).
+Second long ring run. The code search runs a 5.6 ns ring run for the divider's delay and the late
+frequency, and then a second one to take out the short runs' slope error. The second one is now
+left out when the first lands within 0.01 % of 4.0 GHz, because the slope error is then a fraction
+of that. At tt the first one read 3.99997 GHz in the cycles bench (3 ps) and 4.00016 GHz in the
+switchover bench (2 ps), so both leave it out. At slow the switchover bench's search read 4.00094
+GHz, so there the second run is still made.
 
 Switchover run lengths. A fault run stops six periods (1.5 ns) after its fault instead of eight,
 and `run_figures` refuses a shorter run as before. The slowest handover seen, 3.08 periods (flip at
 slow), then still has its two aligned output edges and a period to spare. The run is the same deck
-up to its stop, so nothing before 1.5 ns after the fault moves. The two probes stop 2.25 periods
-after 1.7 ns instead of 3, once both strike times and two rising edges of A lie behind them.
+up to its stop, so nothing before 1.5 ns after the fault moves. A run with no handover now reads 6
+periods instead of 8, which still fails the 3-period rows. The two probes stop 2.25 periods after
+1.7 ns instead of 3, once both strike times and two rising edges of A lie behind them. Read from
+the tt probes of the bench before the change, the shorter probe moves B's lag by 0.007 ps (1.6 %).
+
+### Vctrl from the short ring runs alone, tried and dropped
+
+We first took the switchover bench's Vctrl from the short ring runs alone, with no 5.6 ns run,
+because those runs read the ring over the span that a switchover run spends before its fault. At tt
+that moved Vctrl by 0.057 mV and no figure by more than its noise (tables below). At slow it gave
+0.348230 V against 0.34783 V from the long runs, and the output's period before the fault came out
+at 249.49 ps, 0.20 % fast, so strike_peak_down and strike_peak_up failed the 0.2 % check (switchover
+bench, slow, schematic). The long runs' Vctrl is about 0.025 % slower there, which leaves little
+room either, since the whole IP runs its rings about 0.2 % faster than the ring deck does in those
+first 1.7 ns. The switchover bench therefore searches as the cycles bench does.
 
 ### Checks at tt
 
 Both benches were run on the tree before the change and after it at tt (schematic), one ngspice at
-a time each, beside other designers' runs. The machine's load rose between the two switchover
-runs, so time points are given with the CPU.
+a time each, beside other designers' runs. The switchover run after the change is the version with
+Vctrl from the short runs, so its Vctrl is 0.057 mV above the committed bench's. The machine's load
+rose between the two switchover runs, so time points are given with the CPU.
 
 | figure | switchover before | switchover after |
 |---|---|---|
@@ -319,7 +328,7 @@ runs, so time points are given with the CPU.
 | B's lag in the spread runs | -0.286 and +0.307 ps | -0.291 and +0.311 ps |
 
 Every run handed over, and no run's periods moved by more than 0.0003 periods (0.06 ps) or its
-half-periods by more than 0.06 % of a period. The Vctrl moved by 0.057 mV (about 0.17 MHz).
+half-periods by more than 0.06 % of a period.
 
 | figure | cycles before | cycles after |
 |---|---|---|
@@ -334,7 +343,9 @@ The cycles run's deck differs only in Vctrl (1 µV), and its figures moved by 0.
 
 ### Cost at tt
 
-CPU is ngspice's own time as the benches print it, and points are rows of each run's table.
+CPU is ngspice's own time as the benches print it, and points are rows of each run's table. The
+switchover code search of the committed bench runs the 5.6 ns ring run once at tt, so it takes
+about 7,170 points where the run below took 4,340.
 
 | run | points before | points after | CPU before (s) | CPU after (s) |
 |---|---|---|---|---|
@@ -348,10 +359,11 @@ CPU is ngspice's own time as the benches print it, and points are rows of each r
 | cycles bench | 22,096 | 20,199 | 1834 (wall 31.4 min) | 1862 (wall 31.3 min) |
 
 The fault runs lost 10 % of their points and the probes 7.5 %, but their CPU moved by -8 to +26 %
-each because the machine was busier. The cycles run took 9 % more CPU for the same 15,377 points. Scaled
-by points from the last sign-off run, the switchover bench comes to about 1840 s at tt (code search
-about 220 s, runs about 1620 s) and the cycles bench to about 1310 s (code search about 270 s, run
-about 1040 s).
+each because the machine was busier. The cycles run took 9 % more CPU for the same 15,377 points.
+Scaled by points from the last sign-off run, the committed switchover bench comes to about 1990 s
+at tt (code search about 370 s, runs about 1620 s) and the cycles bench to about 1310 s (code
+search about 270 s, run about 1040 s). At slow the switchover bench's second long run is still made, so
+there its code search saves nothing. Fast was not run.
 
 ### What is left
 
