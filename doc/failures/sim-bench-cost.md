@@ -344,8 +344,10 @@ The cycles run's deck differs only in Vctrl (1 µV), and its figures moved by 0.
 ### Cost at tt
 
 CPU is ngspice's own time as the benches print it, and points are rows of each run's table. The
-switchover code search of the committed bench runs the 5.6 ns ring run once at tt, so it takes
-about 7,170 points where the run below took 4,340.
+switchover code search of the committed bench runs the 5.6 ns ring run once at tt. Run alone at tt,
+it took 7,170 points and 374 s and gave Vctrl 0.332992 V, 4.5 µV above the bench's before the
+change, so the fault runs' figures stand as before but for the shorter runs. At slow it made both
+long runs and gave 0.347832 V from the same ring runs as the search before the change (546 s).
 
 | run | points before | points after | CPU before (s) | CPU after (s) |
 |---|---|---|---|---|
