@@ -334,6 +334,9 @@ def ring_point(corner, name, band, vctrl, stop, settle):
     return frequency, delay, vctrl, cpu
 
 
+LONG_NEAR = 1e-4
+
+
 def pick_codes(corner, log=None):
     """Codes by the logic's rule, measured on the loop's own ring.
 
@@ -387,7 +390,8 @@ def pick_codes(corner, log=None):
             break
 
     # A second long run takes out the short runs' slope error, which left 0.3 % at slow near
-    # the top of the Vctrl range.
+    # the top of the Vctrl range. When the first long run already lands within LONG_NEAR, that
+    # error is a fraction of it, so the second run is left out.
     stop = TSTART + TREF + 0.6e-9
     points = []
     for name in ("fit", "fit_again"):
@@ -400,6 +404,8 @@ def pick_codes(corner, log=None):
             if kvco <= 0:
                 raise RuntimeError(f"ring frequency does not rise with Vctrl in band {band}")
         vctrl += (TARGET_HZ - frequency) / kvco
+        if abs(frequency / TARGET_HZ - 1) < LONG_NEAR:
+            break
     if delay is None:
         raise RuntimeError("the long ring run gave no divided edge")
     icp = characterise.pump_table()[N]

@@ -52,6 +52,16 @@ def test_short_runs_reading_high_leave_the_long_run_in_charge(monkeypatch, tmp_p
     assert bands(13, codes.vctrl) == pytest.approx(TARGET, rel=1e-5)
 
 
+def test_second_long_run_only_when_the_first_is_off(monkeypatch, tmp_path):
+    # short runs that read true leave the first long run on the target
+    calls = fake_ring(monkeypatch, bands)
+    wholeip.pick_codes(corner(tmp_path), log=lambda text: None)
+    assert [name for name, _, _ in calls if not name[-1].isdigit()] == ["fit"]
+    calls = fake_ring(monkeypatch, bands, short_bias=1e-3)
+    wholeip.pick_codes(corner(tmp_path), log=lambda text: None)
+    assert [name for name, _, _ in calls if not name[-1].isdigit()] == ["fit", "fit_again"]
+
+
 def test_top_band_and_bottom_band(monkeypatch, tmp_path):
     fake_ring(monkeypatch, lambda band, vctrl: 0.5 * bands(band, vctrl))
     assert wholeip.pick_codes(corner(tmp_path), log=lambda text: None)[0].band == 15
