@@ -386,6 +386,74 @@ def coverage(results, coincidence):
     return gaps
 
 
+# input paths
+
+# clock input of clkmux on each (sel, pol), and the loop clock whose edge starts the output edge
+PATH_INPUTS = {(0, 0): ("a", "a_d", "clk_a", False), (0, 1): ("a", "an_d", "clkb_a", True),
+               (1, 0): ("b", "b_d", "clk_b", False), (1, 1): ("b", "bn_d", "clkb_b", True)}
+PATH_NAMES = {(0, 0): "a", (0, 1): "an", (1, 0): "b", (1, 1): "bn"}
+PATH_COLUMNS = ["v(clk_out)", "v(clk_a)", "v(clkb_a)", "v(clk_b)", "v(clkb_b)", "v(sel)", "v(pol)",
+                *[f"v(xmux.{node})" for _, node, _, _ in PATH_INPUTS.values()]]
+
+
+def input_paths(table, states, period):
+    """Delay from the loop's true clock to clk_out and the tile's high time less T/2, for each input.
+
+    states holds (start, end, sel, pol) of each held selection. A complement input's delay is taken
+    from the true clock's unlike edge, since the selector retimes on the true clock. Each delay is
+    split at the input's copy in clkmux, so it is known whole and not modulo a period.
+    """
+    t = table["time"]
+    rail = table["v(clk_a)"].max()
+    half = rail / 2
+    out = {kind: crossings(t, table["v(clk_out)"], half, kind) for kind in ("rise", "fall")}
+    flip = {"rise": "fall", "fall": "rise"}
+    result = {}
+    for start, end, sel, pol in states:
+        loop, node, _, complement = PATH_INPUTS[(sel, pol)]
+        if level(table, "v(sel)", (start + end) / 2, rail) != bool(sel) or \
+                level(table, "v(pol)", (start + end) / 2, rail) != bool(pol):
+            raise ValueError(f"sel and pol are not {sel}, {pol} between {start:.4g} and {end:.4g} s")
+        delays = {}
+        for kind in ("rise", "fall"):
+            clock = crossings(t, table[f"v(clk_{loop})"], half, flip[kind] if complement else kind)
+            clock = clock[(clock > start + period / 2) & (clock < end - 1.5 * period)]
+            if clock.size < 2:
+                raise ValueError(f"{clock.size} edges of clk_{loop} while input {node} is held")
+            copy = crossings(t, table[f"v(xmux.{node})"], half, kind)
+            inner = next_after(copy, clock)
+            arrival = next_after(out[kind], inner)
+            if np.any(inner - clock >= period) or np.any(arrival - inner >= period):
+                raise ValueError(f"input {node}: a stage of the path takes a period or more")
+            delays[kind] = float(np.mean(arrival - clock))
+        rises = out["rise"][(out["rise"] > start + period) & (out["rise"] < min(end, out["fall"][-1]))]
+        falls = next_after(out["fall"], rises)
+        highs = (falls - rises)[falls < end]
+        if highs.size < 2:
+            raise ValueError(f"{highs.size} tile clock periods while input {node} is held")
+        result[PATH_NAMES[(sel, pol)]] = {"rise": delays["rise"], "fall": delays["fall"],
+                                          "mean": (delays["rise"] + delays["fall"]) / 2,
+                                          "excess": float(np.mean(highs)) - period / 2}
+    if len(result) != len(PATH_NAMES):
+        raise ValueError(f"inputs {sorted(result)} held, every one of {sorted(PATH_NAMES.values())} needed")
+    return result
+
+
+def path_figures(paths):
+    for name, found in paths.items():
+        print(f"# input {name}: clock to clk_out {found['rise'] * 1e12:.1f} ps on rising and "
+              f"{found['fall'] * 1e12:.1f} ps on falling edges, tile high time less T/2 {found['excess'] * 1e12:+.2f} ps")
+    for name, found in paths.items():
+        print(f"path_{name}_ps = {found['mean'] * 1e12:.1f}")
+    for kind in ("rise", "fall", "mean"):
+        values = [found[kind] for found in paths.values()]
+        label = "" if kind == "mean" else f"_{kind}"
+        print(f"path_spread{label}_ps = {(max(values) - min(values)) * 1e12:.1f}")
+    excess = [found["excess"] for found in paths.values()]
+    print(f"path_excess_min_ps = {min(excess) * 1e12:.2f}")
+    print(f"path_excess_max_ps = {max(excess) * 1e12:.2f}")
+
+
 def sweep_figures(result, period):
     """Figures of the coarse sweep alone, which the sign-off run judges."""
     for kind, count in result["kinds"].items():
@@ -410,6 +478,8 @@ def main(closeups=True):
     table = read_table(run / "sweep.txt", need=COLUMNS)
     result = measure(table, timing)
     period = timing["tclk"]
+    paths = input_paths(read_table(run / "paths.txt", need=PATH_COLUMNS), path_states(), period)
+    path_figures(paths)
     if not closeups:
         sweep_figures(result, period)
         return
@@ -538,7 +608,8 @@ def deck_text(corner, name, wave, offsets, params):
     marker = "* loop clocks\n"
     if marker not in rest:
         raise ValueError("no loop clock section in the mux deck")
-    clocks = [*muxclocks.loop_lines("a", wave, [(0.0, 0.0)]), *muxclocks.loop_lines("b", wave, offsets), ""]
+    clocks = [*muxclocks.bias_lines(RING_4G.vctrl[corner.name], RING_4G.band),
+              *muxclocks.loop_lines("a", wave, [(0.0, 0.0)]), *muxclocks.loop_lines("b", wave, offsets), ""]
     head, tail = rest.split(marker, 1)
     paragraph, tail = tail.split("\n\n", 1)
     control = [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale", "run", "rusage time",
@@ -581,10 +652,52 @@ def closeup_deck(corner, wave, coincidence, centre, start_pol):
     return name, deck_text(corner, name, wave, offsets, params)
 
 
+# The input paths run with sel and pol set from the bench through 1 kohm, each held for PATH_HOLD,
+# while the selector sits on both clocks with no fault. B is late on A by a quarter period.
+PATH_START = 0.8e-9
+PATH_HOLD = 1.0e-9
+PATH_STEP = 2e-12
+PATH_ORDER = ((0, 0), (1, 0), (1, 1), (0, 1))
+
+
+def path_states():
+    return [(PATH_START + index * PATH_HOLD, PATH_START + (index + 1) * PATH_HOLD, sel, pol)
+            for index, (sel, pol) in enumerate(PATH_ORDER)]
+
+
+def steps(values):
+    points = ["0", f"{values[0]}"]
+    for (start, _, _, _), before, after in zip(path_states()[1:], values, values[1:]):
+        points += [f"{start:.4g}", f"{before}", f"{start + 20e-12:.4g}", f"{after}"]
+    return " ".join(points)
+
+
+def paths_deck(corner, wave):
+    sels = [f"{{vdd*{sel}}}" for _, _, sel, _ in path_states()]
+    pols = [f"{{vdd*{pol}}}" for _, _, _, pol in path_states()]
+    stop = path_states()[-1][1]
+    saved = " ".join(PATH_COLUMNS)
+    lines = [f"* mux input paths at {corner.name}", f".include {corner.header}", f".include {corner.netlist}",
+             "Vdd vdd 0 PWL(0 0 20p {vdd})",
+             *muxclocks.bias_lines(RING_4G.vctrl[corner.name], RING_4G.band),
+             *muxclocks.loop_lines("a", wave, [(0.0, 0.0)]),
+             *muxclocks.loop_lines("b", wave, [(0.0, wave["period"] / 4)]), "",
+             "* selection set from the bench, the selector on both clocks with no fault",
+             f"Vsel sels 0 PWL({steps(sels)})", "Rsel sels sel 1k",
+             f"Vpol pols 0 PWL({steps(pols)})", "Rpol pols pol 1k",
+             "Xsel 0 0 0 0 0 0 0 0 clk_a clk_b 0 0 0 sel_s pol_s hold_a hold_b freeze mute_a mute_b vdd 0 selector",
+             "Xmux clk_a clkb_a clk_b clkb_b sel pol mute_a mute_b tile vdd 0 clkmux",
+             "Xout tile clk_out vdd 0 outbuf", "Cload clk_out 0 50f", "",
+             ".options method=trap", ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
+             f"tran {PATH_STEP:.3g} {stop:.4g} 0 {PATH_STEP:.3g} uic", "rusage time",
+             f"wrdata paths.txt {saved}", "echo paths_done", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def run_decks(corner, closeups=True):
     """Record the ring, then run the sweep and the close-ups side by side; returns CPU seconds by run."""
     wave, cpu = record_ring(corner)
-    decks = [("sweep", sweep_deck(corner, wave))]
+    decks = [("sweep", sweep_deck(corner, wave)), ("paths", paths_deck(corner, wave))]
     if closeups:
         decks += [closeup_deck(corner, wave, *closeup) for closeup in CLOSEUPS]
     times = characterise.side_by_side(*[partial(run_ngspice, corner, name, text) for name, text in decks])

@@ -7,13 +7,22 @@ from isetwin.measure import crossings
 HARMONICS = 11
 PERIODS = 4
 
-# loads of a loop's clock outside the selector and clkmux: the divider and the clock detector's
-# input gates, four fins of pmos and four of nmos, as two kit inverters
+# loads of a loop's clock outside the selector and clkmux: the divider and the loop's own clock
+# detector. The detector's delayed input is the replayed ring itself, which is the ring one period
+# later, as the delay line gives it in lock, and its flag is held clear.
 LOADS = """\
 Rrst_{loop} rst_{loop} 0 1k
 Xtspc_{loop} clk_{loop} rst_{loop} half_{loop} halfb_{loop} vdd 0 tspc
-Xdet1_{loop} 0 vdd clk_{loop} det1_{loop} INVx2_ASAP7_75t_R
-Xdet2_{loop} 0 vdd clk_{loop} det2_{loop} INVx2_ASAP7_75t_R"""
+Xdet_{loop} clk_{loop} rp_{loop} rn_{loop} vbn vbp band0 band1 band2 band3 0 clr ckf_det_{loop} vdd 0 clkdet"""
+
+
+def bias_lines(vctrl, band):
+    """Ring bias and band of the clock detectors' width filter, shared by both loops."""
+    lines = [f"Vctrl vctrls 0 {vctrl}", "Rctrl vctrls vctrl 100", "Cctrl vctrl 0 {0.3p*cscale}",
+             "Rclr vdd clr 1k", "Xbias vctrl vbn vbp vdd 0 vcobias"]
+    for bit in range(4):
+        lines.append(f"Rb{bit} {'vdd' if (band >> bit) & 1 else '0'} band{bit} 1k")
+    return lines
 
 
 def ring_wave(t, p, n, start, periods=PERIODS, harmonics=HARMONICS):

@@ -2,20 +2,19 @@
 .subckt clkmux a an b bn sel pol mute_a mute_b out vdd vss
 
 * matched delay of each clock input, held while its loop is muted
-* The complement inputs pass two weak inverters first. A loop's true clock also drives the
-* selector, the divider and the clock detector, so its edges leave the d2s later and slower, and
-* without them the complement path reached clk_out 14.8 ps sooner at slow, 10.5 ps at tt and
-* 8.0 ps at fast. A handover between a true and a complement input added that to the spanning
-* half-period. Gate delays set the difference, so gates take it out at every corner.
+* The complement inputs pass two inverters first, because a loop's true clock also drives the
+* selector, the divider and the clock detector and leaves the d2s later. Without them the
+* complement path reached clk_out 6.3 ps sooner at slow, measured from the true clock's unlike
+* edge with the IP's own loads on both rails.
 Xmutean mute_a mute_an vdd vss clkmux_inv
 Xmutebn mute_b mute_bn vdd vss clkmux_inv
 Xda a a_d mute_a mute_an vdd vss clkmux_match
-Xlan1 an an1 vdd vss clkmux_weak
-Xlan2 an1 an2 vdd vss clkmux_weak
+Xlan1 an an1 vdd vss clkmux_lead
+Xlan2 an1 an2 vdd vss clkmux_lead
 Xdan an2 an_d mute_a mute_an vdd vss clkmux_match
 Xdb b b_d mute_b mute_bn vdd vss clkmux_match
-Xlbn1 bn bn1 vdd vss clkmux_weak
-Xlbn2 bn1 bn2 vdd vss clkmux_weak
+Xlbn1 bn bn1 vdd vss clkmux_lead
+Xlbn2 bn1 bn2 vdd vss clkmux_lead
 Xdbn bn2 bn_d mute_b mute_bn vdd vss clkmux_match
 
 * decode rails
@@ -140,11 +139,11 @@ Np y a vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: as the selector's
 Nn y a vss vss nmos_lvt l=20n nfin=2
 .ends clkmux_inv
 
-* weak inverter, the complement inputs' delay
-.subckt clkmux_weak a y vdd vss
-Np y a vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: the delay that matches the true clock's heavier load
-Nn y a vss vss nmos_lvt l=20n nfin=1
-.ends clkmux_weak
+* complement input's delay
+.subckt clkmux_lead a y vdd vss
+Np y a vdd vdd pmos_lvt l=20n nfin=4 ; 4 fins: 1.9 ps left at slow, against 7.8 ps with 1 fin and 3.4 ps with 2
+Nn y a vss vss nmos_lvt l=20n nfin=4
+.ends clkmux_lead
 
 * inverter with a slow rise, which takes the excess off the tile clock's high time
 .subckt clkmux_skew a y vdd vss

@@ -182,15 +182,52 @@ def closeup_table(centre, start_pol, sample=CLOSE_SAMPLE, stretch=0.0, drop_pol=
             for name, column in columns.items()}
 
 
+# input paths: each copy in clkmux takes PATH_COPY and the rest of the path PATH_REST, so every
+# input's clock-to-clk_out delay is PATH_COPY + PATH_REST unless a test moves it
+PATH_COPY = 180e-12
+PATH_REST = 55e-12
+PATH_PERIOD = 250e-12
+
+
+def paths_table(later=None, stretch=0.0, skew=0.0, drop=None):
+    """The paths deck by the rule. later adds to one input's copy, stretch widens the tile clock's
+    high phase on every input, and skew moves both complement clocks against their true clocks."""
+    later = later or {}
+    states = mux.path_states()
+    t = waves.timebase(states[-1][1])
+    clocks = {"clk_a": waves.square(t, PATH_PERIOD), "clk_b": waves.square(t, PATH_PERIOD, PATH_PERIOD / 4)}
+    clocks["clkb_a"] = waves.square(t, PATH_PERIOD, PATH_PERIOD / 2 + skew)
+    clocks["clkb_b"] = waves.square(t, PATH_PERIOD, 3 * PATH_PERIOD / 4 + skew)
+    columns = {"time": t, "v(clk_out)": np.zeros(t.size), **{f"v({name})": value for name, value in clocks.items()},
+               "v(sel)": np.zeros(t.size), "v(pol)": np.zeros(t.size)}
+    for (sel, pol), (_, node, clock, _) in mux.PATH_INPUTS.items():
+        copy = late(t, clocks[clock] > VDD / 2, PATH_COPY + later.get(node, 0.0))
+        columns[f"v(xmux.{node})"] = VDD * copy.astype(float)
+        for start, end, held_sel, held_pol in states:
+            if (held_sel, held_pol) == (sel, pol):
+                shown = (t >= start + 25e-12) & (t < end + 25e-12)
+                out = late(t, copy, PATH_REST) | (stretch > 0) & late(t, copy, PATH_REST + stretch)
+                if stretch < 0:
+                    out = late(t, copy, PATH_REST) & late(t, copy, PATH_REST - stretch)
+                columns["v(clk_out)"] = np.where(shown, VDD * out, columns["v(clk_out)"])
+                inside = (t >= start + 20e-12) & (t < end + 20e-12)
+                columns["v(sel)"] = np.where(inside, VDD * sel, columns["v(sel)"])
+                columns["v(pol)"] = np.where(inside, VDD * pol, columns["v(pol)"])
+    if drop:
+        del columns[drop]
+    return columns
+
+
 @functools.lru_cache(maxsize=None)
 def nominal_closeups():
     return {mux.closeup_name(coincidence, start_pol): closeup_table(centre, start_pol)
             for coincidence, centre, start_pol in mux.CLOSEUPS}
 
 
-def write_run(folder, table, close=None):
+def write_run(folder, table, close=None, paths=None):
     (folder / "sweep.sp").write_text(small_deck())
     write_table(folder / "sweep.txt", table)
+    write_table(folder / "paths.txt", paths if paths is not None else nominal_paths())
     for coincidence, _, start_pol in mux.CLOSEUPS:
         name = mux.closeup_name(coincidence, start_pol)
         (folder / f"{name}.sp").write_text(closeup_timing(start_pol)[0])
@@ -198,9 +235,14 @@ def write_run(folder, table, close=None):
             write_table(folder / f"{name}.txt", close[name])
 
 
-def figures_of(folder, table, monkeypatch, capsys, close=None):
-    write_run(folder, table, close if close is not None else nominal_closeups())
+def figures_of(folder, table, monkeypatch, capsys, close=None, paths=None):
+    write_run(folder, table, close if close is not None else nominal_closeups(), paths)
     return waves.run_main(mux.main, folder, monkeypatch, capsys)
+
+
+@functools.lru_cache(maxsize=None)
+def nominal_paths():
+    return paths_table()
 
 
 @pytest.fixture(scope="module")
@@ -488,5 +530,63 @@ def test_sweep_alone_needs_no_closeups(tmp_path, monkeypatch, capsys, nominal):
     assert alone["half_min_pct"] == with_closeups["sweep_half_min_pct"]
     assert alone["half_max_pct"] == with_closeups["sweep_half_max_pct"]
     assert "close_half_min_pct" not in alone
+    with pytest.raises(ValueError, match="no such file"):
+        waves.run_main(mux.main, tmp_path, monkeypatch, capsys)
+
+
+# input paths
+
+def path_figures(tmp_path, monkeypatch, capsys, nominal, **changes):
+    return figures_of(tmp_path, nominal, monkeypatch, capsys, paths=paths_table(**changes))
+
+
+def test_path_known_answers(tmp_path, monkeypatch, capsys, nominal):
+    figures = path_figures(tmp_path, monkeypatch, capsys, nominal)
+    for name in ("a", "an", "b", "bn"):
+        assert figures[f"path_{name}_ps"] == pytest.approx(1e12 * (PATH_COPY + PATH_REST), abs=1.1)
+    assert figures["path_spread_ps"] == pytest.approx(0, abs=1.1)
+    assert figures["path_excess_min_ps"] == pytest.approx(0, abs=1.1)
+    assert figures["path_excess_max_ps"] == pytest.approx(0, abs=1.1)
+
+
+@pytest.mark.parametrize("node", ["an_d", "b_d"])
+def test_path_of_one_input_later(tmp_path, monkeypatch, capsys, nominal, node):
+    figures = path_figures(tmp_path, monkeypatch, capsys, nominal, later={node: 12e-12})
+    name = node[:-2]
+    assert figures[f"path_{name}_ps"] == pytest.approx(1e12 * (PATH_COPY + PATH_REST) + 12, abs=1.1)
+    assert figures["path_a_ps"] == pytest.approx(1e12 * (PATH_COPY + PATH_REST), abs=1.1)
+    assert figures["path_spread_ps"] == pytest.approx(12, abs=1.1)
+
+
+def test_path_of_complement_from_the_true_clock(tmp_path, monkeypatch, capsys, nominal):
+    # complement clocks 6 ps early on their true clocks: the complement paths read 6 ps short
+    figures = path_figures(tmp_path, monkeypatch, capsys, nominal, skew=-6e-12)
+    assert figures["path_an_ps"] == pytest.approx(1e12 * (PATH_COPY + PATH_REST) - 6, abs=1.1)
+    assert figures["path_bn_ps"] == pytest.approx(1e12 * (PATH_COPY + PATH_REST) - 6, abs=1.1)
+    assert figures["path_b_ps"] == pytest.approx(1e12 * (PATH_COPY + PATH_REST), abs=1.1)
+
+
+@pytest.mark.parametrize("stretch", [5e-12, -5e-12])
+def test_path_high_time_excess(tmp_path, monkeypatch, capsys, nominal, stretch):
+    figures = path_figures(tmp_path, monkeypatch, capsys, nominal, stretch=stretch)
+    assert figures["path_excess_max_ps"] == pytest.approx(1e12 * stretch, abs=1.1)
+    assert figures["path_excess_min_ps"] == pytest.approx(1e12 * stretch, abs=1.1)
+
+
+def test_path_missing_column_fails(tmp_path, monkeypatch, capsys, nominal):
+    with pytest.raises(ValueError, match="missing columns"):
+        path_figures(tmp_path, monkeypatch, capsys, nominal, drop="v(xmux.bn_d)")
+
+
+def test_path_selection_not_held_fails(tmp_path, monkeypatch, capsys, nominal):
+    paths = paths_table()
+    paths["v(pol)"] = np.zeros(paths["time"].size)
+    with pytest.raises(ValueError, match="sel and pol are not"):
+        figures_of(tmp_path, nominal, monkeypatch, capsys, paths=paths)
+
+
+def test_path_without_its_file_fails(tmp_path, monkeypatch, capsys, nominal):
+    write_run(tmp_path, nominal, nominal_closeups())
+    (tmp_path / "paths.txt").unlink()
     with pytest.raises(ValueError, match="no such file"):
         waves.run_main(mux.main, tmp_path, monkeypatch, capsys)
