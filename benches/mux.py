@@ -10,7 +10,7 @@ import numpy as np
 
 from benches import muxclocks
 from benches.detector import RING_4G, bias_lines, ring_lines
-from benches.wholeip import Corner, note, run_ngspice
+from benches.wholeip import Corner, StartFailure, note, run_ngspice
 from isetwin import characterise
 from isetwin.measure import crossings, half_periods, mean_period, open_span, period_error, read_table
 
@@ -678,7 +678,7 @@ def paths_deck(corner, wave):
     stop = path_states()[-1][1]
     saved = " ".join(PATH_COLUMNS)
     lines = [f"* mux input paths at {corner.name}", f".include {corner.header}", f".include {corner.netlist}",
-             "Vdd vdd 0 PWL(0 0 20p {vdd})",
+             RAMP,
              *muxclocks.bias_lines(RING_4G.vctrl[corner.name], RING_4G.band),
              *muxclocks.loop_lines("a", wave, [(0.0, 0.0)]),
              *muxclocks.loop_lines("b", wave, [(0.0, wave["period"] / 4)]), "",
@@ -694,13 +694,34 @@ def paths_deck(corner, wave):
     return "\n".join(lines) + "\n"
 
 
+# At fast the sweep deck stalled 54 ps into its start with a time step too small on clk_a or on the
+# clock detectors' clear, whatever the rings' phase, with the supply ramped in 20 ps. A 10 ps ramp
+# got past it, so a deck that stalls is run again with the shorter ramp.
+RAMP = "Vdd vdd 0 PWL(0 0 20p {vdd})"
+SHORT_RAMP = "Vdd vdd 0 PWL(0 0 10p {vdd})"
+
+
+def run_started(corner, name, text):
+    """Run a deck, and again with the supply ramped in 10 ps if it stalls; returns CPU seconds."""
+    if text.count(RAMP) != 1:
+        raise ValueError(f"{name}: the supply ramp is not found once in the deck")
+    try:
+        return run_ngspice(corner, name, text)
+    except StartFailure as failure:
+        log = corner.folder / f"{name}.log"
+        if log.is_file():
+            log.rename(corner.folder / f"{name}.stalled.log")
+        note(corner, f"{failure}, run again with the supply ramped in 10 ps")
+        return failure.cpu + run_ngspice(corner, name, text.replace(RAMP, SHORT_RAMP))
+
+
 def run_decks(corner, closeups=True):
     """Record the ring, then run the sweep and the close-ups side by side; returns CPU seconds by run."""
     wave, cpu = record_ring(corner)
     decks = [("sweep", sweep_deck(corner, wave)), ("paths", paths_deck(corner, wave))]
     if closeups:
         decks += [closeup_deck(corner, wave, *closeup) for closeup in CLOSEUPS]
-    times = characterise.side_by_side(*[partial(run_ngspice, corner, name, text) for name, text in decks])
+    times = characterise.side_by_side(*[partial(run_started, corner, name, text) for name, text in decks])
     return {"record": cpu, **{name: value for (name, _), value in zip(decks, times)}}
 
 

@@ -76,3 +76,17 @@ def test_loop_lines_name_the_loop(wave):
     lines = "\n".join(muxclocks.loop_lines("b", wave, [(0.0, 0.0)]))
     assert "Xd2s_b rp_b rn_b clk_b clkb_b vdd 0 d2s" in lines
     assert "Xtspc_b clk_b rst_b" in lines
+
+
+def test_bias_sets_the_band_bits():
+    lines = muxclocks.bias_lines(0.347, 13)
+    bands = {line.split()[0]: line.split()[1] for line in lines if line.startswith("Rb")}
+    assert bands == {"Rb0": "vdd", "Rb1": "0", "Rb2": "vdd", "Rb3": "vdd"}
+    assert "Vctrl vctrls 0 0.347" in lines
+
+
+def test_each_loop_has_its_own_clock_detector(wave):
+    lines = "\n".join(muxclocks.loop_lines("b", wave, [(0.0, 0.0)]))
+    detector = [line for line in lines.splitlines() if line.endswith(" clkdet")]
+    assert len(detector) == 1
+    assert detector[0].split()[1:4] == ["clk_b", "rp_b", "rn_b"]

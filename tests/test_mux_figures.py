@@ -590,3 +590,41 @@ def test_path_without_its_file_fails(tmp_path, monkeypatch, capsys, nominal):
     (tmp_path / "paths.txt").unlink()
     with pytest.raises(ValueError, match="no such file"):
         waves.run_main(mux.main, tmp_path, monkeypatch, capsys)
+
+
+# stalled starts
+
+class FakeCorner:
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def test_stalled_deck_runs_again_with_a_short_ramp(tmp_path, monkeypatch):
+    texts = []
+
+    def fake_run(corner, name, text):
+        texts.append(text)
+        if len(texts) == 1:
+            raise mux.StartFailure("timestep too small", 3.0)
+        return 5.0
+
+    monkeypatch.setattr(mux, "run_ngspice", fake_run)
+    monkeypatch.setattr(mux, "note", lambda corner, text: None)
+    deck = f"* deck\n{mux.RAMP}\nR1 a 0 1k\n"
+    assert mux.run_started(FakeCorner(tmp_path), "sweep", deck) == 8.0
+    assert texts == [deck, f"* deck\n{mux.SHORT_RAMP}\nR1 a 0 1k\n"]
+
+
+def test_deck_that_stalls_twice_fails(tmp_path, monkeypatch):
+    def fake_run(corner, name, text):
+        raise mux.StartFailure("timestep too small", 1.0)
+
+    monkeypatch.setattr(mux, "run_ngspice", fake_run)
+    monkeypatch.setattr(mux, "note", lambda corner, text: None)
+    with pytest.raises(mux.StartFailure):
+        mux.run_started(FakeCorner(tmp_path), "sweep", f"{mux.RAMP}\n")
+
+
+def test_deck_without_the_ramp_fails(tmp_path):
+    with pytest.raises(ValueError, match="supply ramp"):
+        mux.run_started(FakeCorner(tmp_path), "sweep", "Vdd vdd 0 0.7\n")

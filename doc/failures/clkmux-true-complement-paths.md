@@ -21,3 +21,9 @@ Each complement input of clkmux now passes two 1-fin inverters ahead of its copy
 The difference comes from gate delays, and the inverters follow it over the corners. An RC stage in the copies would not, because its delay per kilohm changes by under 10 % from fast to slow (0.59 and 0.64 ps per kilohm in the same deck), while the difference grows 1.85 times.
 
 In the whole mux bench at slow the paths through the four inputs then lie within 1.2 ps of each other, and the close-ups near like edges give 45.4 to 97.9 % against 47.9 to 103.4 % before (schematic). The runt near unlike edges stayed (`selector-handover-slow.md`).
+
+## Later
+
+The kit inverters that stood for the clock detector in this bench were three times its load, so
+the 1-fin inverters made the complement path 12.9 ps slower in the whole IP. The bench now carries
+the real clock detector and the inverters have 4 fins (`clkmux-complement-path-ip.md`).

@@ -3,29 +3,50 @@
 The sign-off run's mux bench at slow (coarse sweep, the corner's ring replayed through each loop's
 d2s, schematic) gave a shortest half-period of 77.0 ps (31.0 %) against the 40 % row. tt gave 41.3 %.
 The same sweep on the hand-over branch alone, before the selector's fault path was changed, gave
-42.4 % at slow.
+42.4 % at slow. The unchanged bench run again at slow gave 31.0 to 97.4 % (mux bench, slow,
+schematic).
 
 ## The case
 
-It is a handover from A to B with pol = 0 at 47.5 ns, with B's rising edges about 60 ps ahead of A's.
+It is a handover from A to B at 47.5 ns, with B's rising edges about 60 ps ahead of A's.
 Times in ps, mid-rail crossings:
 
 | net | event | time |
 |---|---|---|
-| clk_b | edge that the request is sampled on | 47432.2 |
-| clk_a | old clock's edge | 47492.3 |
-| sel | rises | 47508.5 |
-| clk_out | edge from A's old edge, 14 ps earlier than A's path delay | 47590.5 |
-| clk_out | B's next edge | 47667.5 |
+| clk_a | falls | 47368.1 |
+| clk_b | falls | 47307.5 |
+| p1 of side B | sample closes, f_a high, so A is seen high | 47391.0 |
+| p2 of side B | flops act | 47440.8 |
+| sel | rises, pol stays low | 47508.5 |
+| tile | falls, B's low level | 47547.3 |
+| clk_out | falls | 47590.5 |
+| clk_out | rises from B's next edge | 47667.5 |
 
-A's edge 60 ps after the sampled instant reached the tile as the switch landed, and B's next edge
-followed 77 ps later. The sample's lag and the copy of the retiming path in clkmux are meant to land
-the switch at the sampled instant, so an old edge that late should be cut off. The fault gates and
-the request latch were made faster for the flipped-flop case in the same change, which moves the
-edge that samples each request; whether that or the clkmux changes let this edge through has not
-been traced yet.
+The sample was right. At B's falling edge A was high, so the output's level was high and B's new
+level low, and the handover needed pol to turn to 1 along with sel. Only sel moved, and it moved
+67.7 ps after the end of the update pulse, while every other handover of the sweep moved sel 33.1
+to 47.1 ps after it (median 35.9 ps). With sel on B and pol at 0, the tile took B's low level at
+once, and B's next rising edge followed 77 ps later.
+
+## Cause
+
+The request reached side B's sample latch r as the sample pulse closed. The update pulse opens at
+that same instant, so a slow r leaves the steering gate go moving while both flops' masters are
+open. The selection flop took the request, late, and the polarity flop did not. This is the same
+split as the lone polarity move of `selector-polarity-without-selection.md`, the other way round.
+Neither the clock sample's lag nor the clkmux paths caused it. One more handover of the same sweep
+moved sel 83.5 ps after its update pulse (58.19 ns), with the clock sample itself 4.8 ps from its
+edge, and left a 106.8 ps half-period.
+
+The sweep steps B by 6.1 ps a round trip with the request at a fixed phase of A, so whether a run
+meets the aperture is a matter of chance. A bench change that moves the clocks' phases, such as the
+clock detector's real load, can hide the runt without mending it.
 
 ## Not mended yet
 
-The mux rows stand in ``signoff/pending`` with these figures. The sample's lag, the resolve stage
-and its copy are to be set by design against the loops' own edges (case-handover-sample-slow).
+The request latch and both flops must take one decision. Two ways are open. The request could be
+sampled one stage earlier than the clock, by a latch that is closed through both pulses, which
+gives r the whole sample pulse to resolve before the flops' masters open. Or the polarity flop could
+take its steering from the selection flop's master, so that a late decision moves both or neither.
+Either change moves the flip latency and needs the flip deck at slow. The mux rows stay in
+``signoff/pending``.

@@ -273,3 +273,33 @@ and 45 minutes is not met by these changes alone.
 - The whole-IP benches' code search runs two 5.6 ns ring runs to read the divider's delay, which only
   the cycles bench uses. The switchover bench could stop them at about 3.5 ns, about a CPU minute
   a corner.
+
+## Mux bench with the clock detector's real load
+
+The mux bench now loads each replayed loop clock with the loop's own clock detector in place of two
+kit inverters, because the stand-in put three times the detector's load on clk and sized clkmux's
+complement inputs wrongly (`clkmux-complement-path-ip.md`). It also runs a 4.8 ns deck that holds
+each clkmux input in turn and prints the four path delays. Both add CPU, and nothing was taken out,
+so the bench is further from its 14 minutes than before.
+
+The runs below were made on a machine shared with other benches, and the unchanged bench at slow
+took 1,287 s for its sweep where the sign-off run had 969 s. Figures from one column are
+comparable with each other only.
+
+| run (slow, schematic) | record (s) | sweep (s) | paths (s) | whole bench (s) | rows (%) |
+|---|---|---|---|---|---|
+| before, kit inverters as the detector | 36.1 | 1,286.8 | | 1,322.9 | 31.0 to 97.4 |
+| after, the detector's own cell | 30.2 | 1,572.3 | 103.2 | 1,705.7 | 43.6 to 97.5 |
+
+The detector adds 87 devices a loop and its bias 12, about 20 % of the sweep deck, and the sweep
+took 22 % more CPU. The paths deck runs at the sweep's 2 ps step, whose figures at slow lay within
+0.5 ps of a 1 ps run (208.6 s for 6.8 ns at 1 ps against 103.2 s).
+
+### Levers left
+
+- A 3 ps step in the sweep, as the whole-IP benches have, would take about a quarter off. The mux
+  deck still stalled at fast on its start before this change, so the step needs its own check
+  against a 1 ps run at every corner.
+- The coarse sweep spends 62.5 ns slipping B through one period at 1 ps a period, and 8 ns on the
+  freeze cases. A faster slip coarsens the 6.1 ps steps of the sweep, which is what the row judges,
+  so it was not taken.
