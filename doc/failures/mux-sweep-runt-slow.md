@@ -42,6 +42,15 @@ The sweep steps B by 6.1 ps a round trip with the request at a fixed phase of A,
 meets the aperture is a matter of chance. A bench change that moves the clocks' phases, such as the
 clock detector's real load, can hide the runt without mending it.
 
+## Runs after the clkmux change
+
+With the clock detector's real load on the replayed clocks and the resized complement inputs, the
+same bench gave 43.6 to 97.5 % at slow and 44.5 to 97.6 % at tt (mux bench, schematic). The slow
+sweep still had one handover whose sel moved 61.7 ps after its update pulse, 25.8 ps later than
+the median, and this time pol had no need to turn, so no runt followed. At tt every handover moved
+sel 24.9 to 28.4 ps after its update pulse. The rows are met in these runs, but the split that
+made the runt is still there.
+
 ## Not mended yet
 
 The request latch and both flops must take one decision. Two ways are open. The request could be

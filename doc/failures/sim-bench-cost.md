@@ -291,6 +291,9 @@ comparable with each other only.
 | before, kit inverters as the detector | 36.1 | 1,286.8 | | 1,322.9 | 31.0 to 97.4 |
 | after, the detector's own cell | 30.2 | 1,572.3 | 103.2 | 1,705.7 | 43.6 to 97.5 |
 
+At tt the bench with the detector took 1,923.6 s (record 33.7, sweep 1,778.4, paths 111.4) and gave
+44.5 to 97.6 %, against 1,036 s and 41.3 to 97.6 % in the sign-off run before the change.
+
 The detector adds 87 devices a loop and its bias 12, about 20 % of the sweep deck, and the sweep
 took 22 % more CPU. The paths deck runs at the sweep's 2 ps step, whose figures at slow lay within
 0.5 ps of a 1 ps run (208.6 s for 6.8 ns at 1 ps against 103.2 s).
