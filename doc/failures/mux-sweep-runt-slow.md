@@ -51,6 +51,12 @@ the median, and this time pol had no need to turn, so no runt followed. At tt ev
 sel 24.9 to 28.4 ps after its update pulse. The rows are met in these runs, but the split that
 made the runt is still there.
 
+At fast the sweep deck now starts with the supply ramped in 10 ps, after the 20 ps ramp stalled at
+54.4 ps whatever the rings' phase, and gives 43.0 to 98.2 % (mux bench, schematic). The close-up
+from pol = 1 near unlike edges at slow (0.5 ps steps within 15 ps of the coincidence) gives 106.9 ps
+(42.7 %) at its shortest, where it gave a 23.9 ps runt before, and 251.4 ps (100.5 %) at its
+longest, with B 0.8 ps late on A's unlike edge (schematic). The other close-ups were not run again.
+
 ## Not mended yet
 
 The request latch and both flops must take one decision. Two ways are open. The request could be

@@ -293,6 +293,8 @@ comparable with each other only.
 
 At tt the bench with the detector took 1,923.6 s (record 33.7, sweep 1,778.4, paths 111.4) and gave
 44.5 to 97.6 %, against 1,036 s and 41.3 to 97.6 % in the sign-off run before the change.
+At fast it took 2,180.6 s (record 42.0, sweep 2,005.2 with its stalled start, paths 133.4) and gave
+43.0 to 98.2 %, where the sign-off run's sweep had stalled.
 
 The detector adds 87 devices a loop and its bias 12, about 20 % of the sweep deck, and the sweep
 took 22 % more CPU. The paths deck runs at the sweep's 2 ps step, whose figures at slow lay within
