@@ -209,10 +209,12 @@ def b_lag(data, level, before, span=0.5e-9):
     t = data["time"]
     a = crossings(t, data["v(xip.clk_a)"], level, "rise")
     b = crossings(t, data["v(xip.clk_b)"], level, "rise")
-    a = a[(a >= before - span) & (a < before)]
+    inside = np.count_nonzero((a >= before - span) & (a < before))
     b = b[(b >= before - span) & (b < before)]
-    if a.size < 2 or b.size < 2:
-        raise ValueError(f"{a.size} edges of A and {b.size} of B in the {span * 1e9:g} ns before {before:.4g} s")
+    if inside < 2 or b.size < 2:
+        raise ValueError(f"{inside} edges of A and {b.size} of B in the {span * 1e9:g} ns before {before:.4g} s")
+
+    # B's first edge in the span can have its partner just before it, so every edge of A is a candidate
     nearest = a[np.abs(a[None, :] - b[:, None]).argmin(axis=1)]
     lags = b - nearest
     if np.max(np.abs(lags)) > PERIOD / 4:

@@ -25,6 +25,12 @@ def test_lag_across_a_whole_period_is_the_nearest_edge():
     assert switchover.b_lag(clocks(T - 2e-12), LEVEL, 3.0e-9) == pytest.approx(-2e-12, abs=0.05e-12)
 
 
+def test_lag_pairs_an_edge_whose_partner_is_before_the_span():
+    # the span opens between A's edge at 2.030 ns and B's at 2.032 ns
+    assert switchover.b_lag(clocks(2e-12), LEVEL, 2.531e-9) == pytest.approx(2e-12, abs=0.05e-12)
+    assert switchover.b_lag(clocks(-2e-12), LEVEL, 2.529e-9) == pytest.approx(-2e-12, abs=0.05e-12)
+
+
 def test_lag_reads_only_the_span_before_the_fault():
     data = clocks(2e-12)
     late = data["time"] > 2.0e-9
