@@ -209,10 +209,13 @@ def b_lag(data, level, before, span=0.5e-9):
     t = data["time"]
     a = crossings(t, data["v(xip.clk_a)"], level, "rise")
     b = crossings(t, data["v(xip.clk_b)"], level, "rise")
-    inside = np.count_nonzero((a >= before - span) & (a < before))
-    b = b[(b >= before - span) & (b < before)]
+    # A run that stops at the time can hold an edge of B whose partner in A comes after the stop,
+    # so the span then ends a quarter period early.
+    end = min(before, t[-1] - PERIOD / 4)
+    inside = np.count_nonzero((a >= end - span) & (a < end))
+    b = b[(b >= end - span) & (b < end)]
     if inside < 2 or b.size < 2:
-        raise ValueError(f"{inside} edges of A and {b.size} of B in the {span * 1e9:g} ns before {before:.4g} s")
+        raise ValueError(f"{inside} edges of A and {b.size} of B in the {span * 1e9:g} ns before {end:.4g} s")
 
     # B's first edge in the span can have its partner just before it, so every edge of A is a candidate
     nearest = a[np.abs(a[None, :] - b[:, None]).argmin(axis=1)]

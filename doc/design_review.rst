@@ -423,17 +423,22 @@ then. Figures are from the schematic unless marked as model, and name their benc
        either way (0.3 / 4.2 / 1.5 ps). The mux bench drives the selector with the corner's own
        ring replayed through each loop's d2s, and its close-ups step the offset 0.5 ps apart over
        both polarities within 15 ps of both coincidences (``make mux-close``). In clkmux the
-       resolve stage's copy is split around the sample point's inverter and each complement input
-       passes two weak inverters, so the tile's high time is within 1.2 ps of T/2 at slow (it was
-       8.6 ps over) but still 0.7 to 2.4 ps over at tt and fast, and in the mux bench the four
-       input paths agree within 1.2 ps (the complement path was 14.8 ps faster). In the whole IP
-       the complement path came out 12.9 ps slower at slow instead, because the mux bench's
-       stand-in loads differ from the IP's. Open: the sample's lag is not yet set by design and the tristate cut-off is
-       unchanged. The close-ups at slow still show a 23.9 ps runt (9.5 %) on a handover to B near
-       unlike edges, because the sample's lag moves by more than 8 ps with the sampled edge's
-       direction (``case-handover-sample-slow`` in ``signoff/pending``).
-     - switchover rows at the loops' own phase and the spread: strikes 2.61 / 1.93 periods and flips 1.71 / 1.58 at tt / fast, half-periods 46.2 to 51.7 % (sign-off run); no figure at slow, where two strike runs hand over through a complement path 12.9 ps too slow (pending, ``doc/failures/clkmux-complement-path-ip.md``); mux rows (coarse sweep) 41.3 to 97.6 % at
-       tt, a 31.0 % runt at slow and no figure at fast (pending, sign-off run); mux close-ups at slow 9.5 to 100.1 %, schematic
+       resolve stage's copy is split around the sample point's inverter. Each complement input
+       passes two 4-fin inverters, sized with the real clock detector on each replayed clock. The
+       mux bench's paths deck puts the four input paths within 2.4 ps of each other at every
+       corner (234.3 ps through A and B, 236.3 ps through /A and /B at slow) and the tile's high
+       time within 0.9 ps of T/2. The first sizing used two kit inverters in place of the
+       clock detector, 24 fins on clk where the detector has 8, and left /B 12.9 ps slower than
+       A in the whole IP at slow (``doc/failures/clkmux-complement-path-ip.md``). Open: the
+       sample's lag is not yet set by design and the tristate cut-off is unchanged. At slow a
+       request that arrives as the sample closes can move sel 62 to 68 ps after the update pulse
+       (33 to 47 ps otherwise) without pol, which gave a 31.0 % runt in an earlier sweep
+       (``doc/failures/mux-sweep-runt-slow.md``), and the close-up near unlike edges from
+       pol = 1 holds the output 100.5 % (``case-handover-sample-slow`` in ``signoff/pending``).
+     - switchover rows at the loops' own phase and the spread: strikes @STRIKES@ periods and flips
+       @FLIPS@ at tt / slow / fast, half-periods @HALVES@ (sign-off run); mux rows (coarse sweep)
+       @MUX@ (sign-off run); mux close-up near unlike edges from pol = 1 at slow 42.7 to 100.5 %
+       (``make mux-close``, one of the four close-ups), all schematic
    * - K2
      - A tile clock that stops after the handover passed. The switchover and mux figures judged
        only spans between output edges, the quiet run counted only sel, and the rows divided by

@@ -31,6 +31,11 @@ def test_lag_pairs_an_edge_whose_partner_is_before_the_span():
     assert switchover.b_lag(clocks(-2e-12), LEVEL, 2.529e-9) == pytest.approx(-2e-12, abs=0.05e-12)
 
 
+def test_lag_of_a_run_that_stops_between_a_pair():
+    # B's edge at 2.528 ns has its partner in A at 2.530 ns, after the run's end
+    assert switchover.b_lag(clocks(-2e-12, stop=2.529e-9), LEVEL, 2.529e-9) == pytest.approx(-2e-12, abs=0.05e-12)
+
+
 def test_lag_reads_only_the_span_before_the_fault():
     data = clocks(2e-12)
     late = data["time"] > 2.0e-9

@@ -39,23 +39,23 @@ corner. Every row that is not met stands in `signoff/pending` with its reason.
 | band set, lowest frequency, at -40 and 125 °C | at most 2.5 GHz | 1.89, 2.35 GHz | 1.78, 2.23 GHz | 1.89, 2.34 GHz | vco |
 | band set, highest frequency, at -40 and 125 °C | at least 4.0 GHz | 4.97, 5.61 GHz | 4.34, 4.87 GHz | 5.35, 6.05 GHz | vco |
 | adjacent band overlap, at -40 and 125 °C | at least 10 % | 71.5, 64.6 % | 74.3, 62.2 % | 66.4, 59.6 % | vco |
-| bandwidth over N, least and greatest | 5 to 15 MHz | 8.01, 9.05 MHz | 6.52, 6.80 MHz | 10.09, 10.72 MHz | model (model) |
+| bandwidth over N, least and greatest | 5 to 15 MHz | 8.01, 9.06 MHz | 6.52, 6.81 MHz | 10.10, 10.73 MHz | model (model) |
 | phase margin | at least 55° | 65.7° | 67.2° | 64.1° | model (model) |
-| 2.5 to 4.0 GHz change, search included | at most 2 µs | 0.94 µs | 1.17 µs | 0.88 µs | model (model) |
+| 2.5 to 4.0 GHz change, search included | at most 2 µs | 0.94 µs | 1.17 µs | 0.87 µs | model (model) |
 | jitter at 4.0 GHz, 1 to 125 MHz | at most 5 ps | | 4.47 ps | | model (estimate) |
 | lock from 0.2 ns, worst of the last 10 cycles | at most 50 ps | 12.5 ps | 9.8 ps | 2.4 ps | lock |
 | lock, drift between groups of 5 cycles | at most 5 ps | 2.3 ps | 1.5 ps | 0.6 ps | lock |
-| model against transistors through the lock | at most 20 % | 3.5 % | 5.7 % | **no figure** | lock |
-| 5 fC ring strike, periods to the healthy loop | at most 3 | 2.61 | **no figure** | 1.93 | switchover |
-| 5 fC ring strike, half-periods after it | 40 to 100 % | 46.2 to 50.4 % | **no figure** | 49.6 to 50.6 % | switchover |
-| flipped PFD flop, periods to the healthy loop, at the flip deck's worst phases | at most 3 | 1.71 | **no figure** | 1.58 | switchover |
-| flipped PFD flop, half-periods after it | 40 to 100 % | 48.1 to 51.7 % | **no figure** | 48.6 to 51.3 % | switchover |
-| count errors, wrong-sign cycles, switchovers and flags | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | **no figure** | cycles |
+| model against transistors through the lock | at most 20 % | 3.5 % | 5.7 % | 3.0 % | lock |
+| 5 fC ring strike, periods to the healthy loop | at most 3 | 2.59 | 2.82 | @SF@ | switchover |
+| 5 fC ring strike, half-periods after it | 40 to 100 % | 46.2 to 50.5 % | 47.4 to 50.2 % | @SHF@ | switchover |
+| flipped PFD flop, periods to the healthy loop, at the flip deck's worst phases | at most 3 | 1.71 | 2.48 | @FF@ | switchover |
+| flipped PFD flop, half-periods after it | 40 to 100 % | 48.1 to 51.7 % | 47.5 to 53.4 % | @FHF@ | switchover |
+| count errors, wrong-sign cycles, switchovers and flags | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | @CF@ | cycles |
 | power at 4.0 GHz | at most 40 mW | 8.73 mW | | | cycles |
-| half-periods through a handover, coarse sweep on the loops' own clocks | 40 to 100 % | 41.3 to 97.6 % | **31.0** to 97.4 % | **no figure** | mux |
+| half-periods through a handover, coarse sweep on the loops' own clocks | 40 to 100 % | @MT@ | @MS@ | @MF@ | mux |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic (RTL) |
-| static phase error (stretch) | at most 10 ps | 0.2 ps | 3.1 ps | | cycles |
-| reference spur (stretch) | at most -35 dBc | -68.5 dBc | -64.8 dBc | | cycles |
+| static phase error (stretch) | at most 10 ps | 0.2 ps | 3.1 ps | @SPF@ | cycles |
+| reference spur (stretch) | at most -35 dBc | -68.4 dBc | -64.8 dBc | @SPUR@ | cycles |
 | reference loss, detectors under mismatch, logic flow | | not built | | | |
 
 Every figure is from the sign-off run of `signoff/isetwin.toml` at the nominal wire load on a
