@@ -248,9 +248,9 @@ reason.
      - vco
    * - bandwidth over N = 10 to 16, least and greatest
      - 5 to 15 MHz
-     - 8.01, 9.05 MHz
-     - 6.52, 6.80 MHz
-     - 10.09, 10.72 MHz
+     - 8.01, 9.06 MHz
+     - 6.52, 6.81 MHz
+     - 10.10, 10.73 MHz
      - model (model)
    * - least phase margin
      - ≥ 55°
@@ -262,7 +262,7 @@ reason.
      - ≤ 2 µs
      - 0.94 µs
      - 1.17 µs
-     - 0.88 µs
+     - 0.87 µs
      - model (model)
    * - integrated jitter at 4.0 GHz, 1 to 125 MHz
      - ≤ 5 ps
@@ -286,30 +286,30 @@ reason.
      - ≤ 20 %
      - 3.5 %
      - 5.7 %
-     - **no figure**
+     - 3.0 %
      - lock
    * - 5 fC ring strike: periods to the healthy loop
      - ≤ 3
-     - 2.61
-     - **no figure**
+     - 2.59
+     - 2.82
      - 1.93
      - switchover
    * - 5 fC ring strike: half-periods after it
      - 40 to 100 %
-     - 46.2 to 50.4 %
-     - **no figure**
+     - 46.2 to 50.5 %
+     - 47.4 to 50.2 %
      - 49.6 to 50.6 %
      - switchover
    * - flipped PFD flop: periods to the healthy loop, at the flip deck's worst phases
      - ≤ 3
      - 1.71
-     - **no figure**
+     - 2.48
      - 1.58
      - switchover
    * - flipped PFD flop: half-periods after it
      - 40 to 100 %
      - 48.1 to 51.7 %
-     - **no figure**
+     - 47.5 to 53.4 %
      - 48.6 to 51.3 %
      - switchover
    * - divided cycles that are not N ring cycles
@@ -338,27 +338,27 @@ reason.
      - cycles
    * - half-periods through a handover, coarse sweep over a whole period on the loops' own clocks, A to B to A from both polarities
      - 40 to 100 %
-     - 41.3 to 97.6 %
-     - **31.0** to 97.4 %
-     - **no figure**
+     - 44.5 to 97.6 %
+     - 43.6 to 97.5 %
+     - 43.0 to 98.2 %
      - mux
    * - static phase error (stretch)
      - ≤ 10 ps
-     - 0.25 ps
-     - 3.11 ps
+     - 0.24 ps
+     - 3.13 ps
      - 
      - cycles
    * - reference spur (stretch)
      - ≤ -35 dBc
-     - -68.5 dBc
+     - -68.4 dBc
      - -64.8 dBc
      - 
      - cycles
    * - ring and filter strike of 0.3 fC, model against transistors (stretch)
      - ≤ 20 %
-     - **32.3**, 3.5 %
-     - 15.3, 3.8 %
-     - 
+     - **23.1**, 3.8 %
+     - 16.0, 3.8 %
+     - **38.2**, 5.4 %
      - lock
    * - logic bench failures, unknown outputs after reset
      - 0, 0
@@ -369,22 +369,24 @@ reason.
 
 The reference-loss rows, the detectors under mismatch and the logic's flow are not built yet. Power
 is a row at tt only; the slow figure is printed for reference. Every figure comes from one sign-off
-run on a clean clone. Three benches stopped at fast in that run. The cycles run stalled at its
-powered-up start at the 3 ps step and now keeps 2 ps at fast. The lock bench printed its lock
-figures and then stopped on a pulse margin it could not form, because every armed unmatched part
-fell between two saved points; it now takes the run's largest time step as the least width. The
-mux bench's sweep deck stalled at 54 ps, which is open (``signoff/pending``). The fast column's
-blanks wait for the next run.
+run on a clean clone. Two benches gave no figure at fast in that run. The switchover bench stopped
+in its probe, because it read loop B's lag against the wrong edge of A where the probe's span
+opened or closed between a pair of edges. That is mended, and the fast switchover figures come from
+the bench run again alone (``signoff sim``, schematic). The cycles run at 2 ps ran past its
+60-minute time-out under the sign-off run's load, which is now 90 minutes.
 
 The switchover runs start both loops from the same held ring stages, so their edges come out
 together, as two loops locked to one reference run. The flip runs go at the two phases where the flip
 deck found its worst cases (``make flip``: eight phases in half a period, both PFD flops, both
 directions), and the worse of them runs again with loop B 0.3 / 4.2 / 1.5 ps ahead of and behind A,
-the loops' static phase spread at tt / slow / fast. At slow the bench gave no figure. After two of the
-strikes the output followed /B 12.9 ps later than A's path delay, beyond the row's 10 ps match,
-because clkmux's complement inputs were matched on the mux bench's stand-in loads and not on the
-IP's own (``doc/failures/clkmux-complement-path-ip.md``). The other seven runs at slow gave
-strikes of 2.06 to 2.31 periods and flips of 1.93 to 2.48, with half-periods of 47.4 to 53.4 %.
+the loops' static phase spread at tt / slow / fast. Each complement input of clkmux passes two
+4-fin inverters, sized with the loop's real clock detector on each clock in the mux bench. With the
+first sizing, on two kit inverters standing in for the detector, the output followed /B 12.9 ps
+later than A's path at slow, beyond the row's 10 ps match
+(``doc/failures/clkmux-complement-path-ip.md``). The mux bench's paths deck now gives 234.3 ps
+through A and B and 236.3 ps through /A and /B at slow, 184.2 and 185.7 ps at tt, and 149.9 and
+151.2 ps at fast, and the tile's high time lies within 0.9 ps of T/2 at every corner (sign-off run,
+schematic). The slowest strike at slow, strike_peak_down, takes 2.82 periods.
 
 A flipped flop now reaches the request at the healthy side 212.9 ps after the flip at slow, against
 391.4 ps before, because the pulse detector times only the unmatched part of a pulse (threshold and
@@ -543,7 +545,9 @@ CPU time
 CPU minutes of one bench at one corner, summed over its ngspice runs (one thread each), from the
 sign-off run on a clean clone with 8 cores. signoff keeps 8 bench jobs going and the model, lock,
 switchover and mux benches run up to three ngspice runs each, so up to 24 runs shared the 8 cores
-and every time here carries that contention. A dash marks a bench that stopped at that corner.
+and every time here carries that contention. The lock bench's main run took the same 69,000 time
+points at tt as in the run before, and 29 % more CPU. A dash marks a bench that stopped at that
+corner, and the vco and detector benches print no CPU, so their wall time is given.
 
 .. list-table::
    :header-rows: 1
@@ -557,49 +561,49 @@ and every time here carries that contention. A dash marks a bench that stopped a
    * - vco
      - 16 bands at two Vctrl levels, at -40 and 125 °C (two runs a corner), each run sized from
        the band's own speed
-     - about 4 min a run
-     - about 4 min a run
-     - about 4 min a run
+     - 12.1, 10.5 min wall
+     - 12.5, 10.9 min wall
+     - 12.0, 10.4 min wall
      - 5 min
    * - model
-     - characterisation (three ring decks side by side), then the model and the retune through
-       the RTL
-     - 21.9 min
-     - 28.4 min (jitter included)
-     - 25.3 min
-     - 8 min
+     - characterisation (the band grid over one period from 0.7 ns at 3 ps, corrected to 2 ps),
+       then the model and the retune through the RTL
+     - 12.9 min
+     - 18.1 min (jitter included)
+     - 21.1 min
+     - 10 min
    * - lock
-     - the ring points of its own band search, the pump codes, about 195 ns of one whole loop at
-       3 ps, then clean, ring-strike and filter-strike runs at 2 ps
-     - 54.6 min
-     - 51.8 min
-     - \-
-     - 30 min
+     - the ring points of its own band search, the pump codes, about 203 ns of one whole loop at
+       3 ps, beside clean, ring-strike and filter-strike runs at 2 ps from a settled state
+     - 68.9 min (64.2 min wall)
+     - 65.0 min (61.2 min wall)
+     - 78.7 min (73.0 min wall)
+     - 25 min
    * - cycles
      - own codes, 45.6 ns of the whole IP at 3 ps (2 ps at fast)
-     - 23.7 min
-     - 21.5 min
-     - \-
-     - 15 min
+     - 31.4 min
+     - 29.7 min
+     - \- (past its 60-minute time-out)
+     - 12 min
    * - switchover
      - own codes, two clean probe runs, five strikes and four flips of the whole IP at 2 ps,
        three at a time
-     - 38.5 min
-     - \-
-     - 39.3 min
-     - 8 min
-   * - mux
-     - the corner's ring recorded, then one coarse sweep of 82 handovers and the freeze cases,
-       both loops' clocks through their own d2s
-     - 17.3 min
-     - 16.7 min
+     - 37.3 min
+     - 36.3 min
      - \-
      - 20 min
+   * - mux
+     - the corner's ring recorded, the four input paths, then one coarse sweep of 82 handovers and
+       the freeze cases, both loops' clocks through their own d2s and clock detector
+     - 34.3 min
+     - 32.4 min
+     - 34.6 min
+     - 14 min
    * - detector
      - the lone clock detectors, then one shared transient of one ring with 40 strikes
-     - 6.8 min
-     - 6.9 min
-     - 7.3 min
+     - 11.9 min wall
+     - 11.2 min wall
+     - 12.5 min wall
      - 15 min
    * - logic
      - Verilator build, 138 cases, Icarus reset test
@@ -608,19 +612,19 @@ and every time here carries that contention. A dash marks a bench that stopped a
      -
      - 10 min
 
-The whole ``.ci/run`` took 82.8 minutes of wall and 560 CPU minutes on 8 cores, 3 minutes of it in
-the tests, against 55.3 minutes and 364 CPU minutes for the tree before. It misses the 45 minutes and 300 CPU minutes asked of it
-(``ci-time`` in ``signoff/pending``). The vco bench now runs twice a corner, the switchover bench
-runs eleven whole-IP runs instead of nine, and the mux bench drives both loops' clocks through their
-own d2s. The cycles run moved to a 3 ps step, which matched 2 ps at slow (counts, sign and
-switchovers equal, power within 0.05 %, static phase within 0.04 ps), and saves 27 % there
-(``doc/failures/sim-bench-cost.md``). The flip deck (``make flip``, 37 to 46 CPU minutes a
-corner on a loaded machine) and the mux close-ups (``make mux-close``, 49 more at slow) run outside
-the sign-off run. The lock run is at a 3 ps maximum step with its preset raised by the coarse
-step's own frequency offset (0.7 to 0.8 mV), which matches a 1 ps run within 0.34 to 0.87 ps over
-its first 25 ns at every corner. Its strike runs and the other whole-IP decks stay at 2 ps, because
-at 3 ps the output path through clkmux and outbuf is 1 to 2 ps off a 1 ps run even with the drift
-taken out (``doc/failures/sim-step-check.md``).
+The whole ``.ci/run`` took 107.4 minutes of wall and 640 CPU minutes on 8 cores, against 82.8 and 560
+for the tree before. It misses the 45 minutes and 300 CPU minutes asked of it (``ci-time`` in
+``signoff/pending``). The mux bench now loads each replayed clock with the loop's real clock detector,
+which made its sweep about twice as dear. The lock bench's strike runs go beside its main run, the
+model bench's grid points are shorter, and the whole-IP fault runs stop six periods after the fault
+(``doc/failures/sim-bench-cost.md``). Those savings were smaller than the extra contention. The tests
+now run beside the sign-off run. The flip deck (``make flip``, 37 to 46 CPU minutes a corner on a
+loaded machine) and the mux close-ups (``make mux-close``) run outside the sign-off run. The lock run
+is at a 3 ps maximum step with its preset raised by the coarse step's own frequency offset (0.7 to
+0.8 mV), which matches a 1 ps run within 0.34 to 0.87 ps over its first 25 ns at every corner. Its
+strike runs and the other whole-IP decks stay at 2 ps, because at 3 ps the output path through clkmux
+and outbuf is 1 to 2 ps off a 1 ps run even with the drift taken out
+(``doc/failures/sim-step-check.md``).
 
 Simulation notes
 ----------------

@@ -435,9 +435,9 @@ then. Figures are from the schematic unless marked as model, and name their benc
        (33 to 47 ps otherwise) without pol, which gave a 31.0 % runt in an earlier sweep
        (``doc/failures/mux-sweep-runt-slow.md``), and the close-up near unlike edges from
        pol = 1 holds the output 100.5 % (``case-handover-sample-slow`` in ``signoff/pending``).
-     - switchover rows at the loops' own phase and the spread: strikes @STRIKES@ periods and flips
-       @FLIPS@ at tt / slow / fast, half-periods @HALVES@ (sign-off run); mux rows (coarse sweep)
-       @MUX@ (sign-off run); mux close-up near unlike edges from pol = 1 at slow 42.7 to 100.5 %
+     - switchover rows at the loops' own phase and the spread: strikes 2.59 / 2.82 / 1.93 periods and flips
+       1.71 / 2.48 / 1.58 at tt / slow / fast, half-periods 46.2 to 53.4 % (sign-off run; fast from the bench run alone after the lag pairing was mended); mux rows (coarse sweep)
+       44.5 to 97.6 / 43.6 to 97.5 / 43.0 to 98.2 % (sign-off run); mux close-up near unlike edges from pol = 1 at slow 42.7 to 100.5 %
        (``make mux-close``, one of the four close-ups), all schematic
    * - K2
      - A tile clock that stops after the handover passed. The switchover and mux figures judged

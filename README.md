@@ -46,37 +46,38 @@ corner. Every row that is not met stands in `signoff/pending` with its reason.
 | lock from 0.2 ns, worst of the last 10 cycles | at most 50 ps | 12.5 ps | 9.8 ps | 2.4 ps | lock |
 | lock, drift between groups of 5 cycles | at most 5 ps | 2.3 ps | 1.5 ps | 0.6 ps | lock |
 | model against transistors through the lock | at most 20 % | 3.5 % | 5.7 % | 3.0 % | lock |
-| 5 fC ring strike, periods to the healthy loop | at most 3 | 2.59 | 2.82 | @SF@ | switchover |
-| 5 fC ring strike, half-periods after it | 40 to 100 % | 46.2 to 50.5 % | 47.4 to 50.2 % | @SHF@ | switchover |
-| flipped PFD flop, periods to the healthy loop, at the flip deck's worst phases | at most 3 | 1.71 | 2.48 | @FF@ | switchover |
-| flipped PFD flop, half-periods after it | 40 to 100 % | 48.1 to 51.7 % | 47.5 to 53.4 % | @FHF@ | switchover |
-| count errors, wrong-sign cycles, switchovers and flags | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | @CF@ | cycles |
+| 5 fC ring strike, periods to the healthy loop | at most 3 | 2.59 | 2.82 | 1.93 | switchover |
+| 5 fC ring strike, half-periods after it | 40 to 100 % | 46.2 to 50.5 % | 47.4 to 50.2 % | 49.6 to 50.6 % | switchover |
+| flipped PFD flop, periods to the healthy loop, at the flip deck's worst phases | at most 3 | 1.71 | 2.48 | 1.58 | switchover |
+| flipped PFD flop, half-periods after it | 40 to 100 % | 48.1 to 51.7 % | 47.5 to 53.4 % | 48.6 to 51.3 % | switchover |
+| count errors, wrong-sign cycles, switchovers and flags | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | **no figure** | cycles |
 | power at 4.0 GHz | at most 40 mW | 8.73 mW | | | cycles |
-| half-periods through a handover, coarse sweep on the loops' own clocks | 40 to 100 % | @MT@ | @MS@ | @MF@ | mux |
+| half-periods through a handover, coarse sweep on the loops' own clocks | 40 to 100 % | 44.5 to 97.6 % | 43.6 to 97.5 % | 43.0 to 98.2 % | mux |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic (RTL) |
-| static phase error (stretch) | at most 10 ps | 0.2 ps | 3.1 ps | @SPF@ | cycles |
-| reference spur (stretch) | at most -35 dBc | -68.4 dBc | -64.8 dBc | @SPUR@ | cycles |
+| static phase error (stretch) | at most 10 ps | 0.2 ps | 3.1 ps | | cycles |
+| reference spur (stretch) | at most -35 dBc | -68.4 dBc | -64.8 dBc | | cycles |
 | reference loss, detectors under mismatch, logic flow | | not built | | | |
 
 Every figure is from the sign-off run of `signoff/isetwin.toml` at the nominal wire load on a
-clean clone; bold marks a row that is not met. The range rows are judged at -40 and 125 °C at every
-corner. The switchover runs start both loops at the phase they take when locked to one reference,
-and the worst flip phase runs again with loop B at the loops' static phase spread either way. The
-flip runs go at the worst phases of the flip deck (`make flip`), which sweeps eight phases in half a
-period, both PFD flops and both directions. The pulse detector now times only the unmatched part of
-a pulse, so its threshold is 33.5 / 45.5 ps at tt / slow instead of 128.6 / 171.9 ps, and the chain
-from a flip to the request at the healthy side is 212.9 ps at slow instead of 391.4 ps (flip deck).
-At slow the switchover bench gave no figure. Two strike runs handed over to /B, whose path through
-clkmux is 12.9 ps longer than A's in the whole IP, beyond the row's 10 ps match. The other seven runs
-at slow gave 2.06 to 2.48 periods (`doc/failures/clkmux-complement-path-ip.md`). The mux bench now
-replays the corner's own ring through each loop's d2s. Its close-ups through both coincidences run
-outside the sign-off run (`make mux-close`) and still show a 9.5 % runt at slow. The detector bench
-(one ring at 4.0 GHz, 16 strike timings in each sign in one shared transient, one nominal sample)
-catches every 5 fC strike at every corner, and its rows wait for the 20 mismatch seeds. At fast the
-cycles run stalled at its start at the 3 ps step (it now keeps 2 ps there), the lock bench stopped
-on a pulse margin it could not form after printing its lock figures (now mended), and the mux
-sweep deck stalled at its start (open). The runs
-with wire loads doubled, the crossed corners and the mismatch seeds are not run yet.
+clean clone, except the switchover figures at fast (see below); bold marks a row that is not met.
+The range rows are judged at -40 and 125 °C at every corner. The switchover runs start both loops
+at the phase they take when locked to one reference, and the worst flip phase runs again with loop B
+at the loops' static phase spread either way. The flip runs go at the worst phases of the flip deck
+(`make flip`), which sweeps eight phases in half a period, both PFD flops and both directions. The
+pulse detector times only the unmatched part of a pulse, so the chain from a flip to the request
+at the healthy side is 212.9 ps at slow (flip deck). Each complement input of clkmux passes two
+4-fin inverters, sized with the real clock detector on each loop's clock. The mux bench's paths
+deck then puts the four input paths within 2.4 ps of each other and the tile's high time within
+0.9 ps of T/2 at every corner. The mux bench replays the corner's own ring through each loop's d2s
+and clock detector. Its close-ups run outside the sign-off run (`make mux-close`), and near unlike
+edges from pol = 1 at slow one still holds the output for 100.5 % of the period. In the sign-off run
+the switchover bench stopped at fast before its faults, because it read loop B's lag in its probe
+against the wrong edge of A. That is mended, and the fast figures come from the bench run again
+alone (`signoff sim`, schematic). The cycles run at fast (2 ps) ran past its 60-minute time-out
+under the sign-off run's load, so that column has no figure; the time-out is now 90 minutes. The detector bench (one ring at 4.0 GHz, 16 strike timings in
+each sign in one shared transient, one nominal sample) catches every 5 fC strike at every corner,
+and its rows wait for the 20 mismatch seeds. The runs with wire loads doubled, the crossed corners
+and the mismatch seeds are not run yet.
 
 The datasheet (`doc/datasheet.rst`) has the block figures, the CPU time of every bench and the
 simulation notes; `doc/design_review.rst` lists every finding of the reviews with the run that
@@ -93,8 +94,9 @@ make signoff     # sign-off of the IP: signoff run signoff/isetwin.toml
 make test        # the tests (.ci/run calls this)
 ```
 
-`make test` takes about three minutes. `make signoff` runs every bench at tt, slow and fast and took
-80 minutes on 8 cores (560 CPU minutes) in the last clean-clone run; its report lands in `build/signoff/isetwin/report.json`. `signoff` judges
+`make test` takes about three minutes, and `.ci/run` runs it beside the sign-off run. `make signoff` runs every bench at tt, slow and fast and took
+107 minutes on 8 cores (640 CPU minutes) in the last clean-clone run, against the 45 minutes and
+300 CPU minutes asked of it (`ci-time` in `signoff/pending`); its report lands in `build/signoff/isetwin/report.json`. `signoff` judges
 every row of the specification from the benches' printed figures. Its last line is the verdict,
 and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is listed in
 `signoff/pending` with its reason.
