@@ -37,16 +37,18 @@ def duty(t, v, level):
 
 
 def settled(t, clk, level):
-    """Rising edges of the settled cycles and the samples from the last one before them.
+    """Rising edges of an even number of settled cycles, and the samples from the last one before them.
 
     The ring's first cycle after the held start runs up to 2 % short when hot, so every figure
-    starts at the second rising edge and needs two whole cycles after it.
+    starts at the second rising edge and needs two whole cycles after it. Consecutive periods
+    differ by about 0.25 % in a pattern that repeats every two periods, so we drop the last cycle
+    of an odd count.
     """
     rises = measure.crossings(t, clk, level, "rise")
     if rises.size < 4:
         raise ValueError(f"{rises.size} rising edges, need 4 for two settled periods")
     first = max(int(np.searchsorted(t, rises[1])) - 1, 0)
-    return rises[1:], np.arange(t.size) >= first
+    return rises[1:rises.size - rises.size % 2], np.arange(t.size) >= first
 
 
 def measure_point(path):

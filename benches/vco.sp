@@ -162,8 +162,10 @@ alterparam level = $&vlock
 reset
 
 * that band's 4 GHz point at the deck's own temperature, then at each end of the range it is not at
-* The ends only need a frequency, and 4.2 periods of 325 ps cover a lock point 27 % below 4 GHz.
-tran 1p 2.6n 0 1p
+* The lock point ran at 3.955 to 3.974 GHz at -40 C, so 1.6 ns hold its sixth rising edge and four
+* settled periods. The ends only need a frequency, and 4.2 periods of 325 ps cover a lock point 27 %
+* below 4 GHz.
+tran 1p 1.6n 0 1p
 wrdata vco_lock.dat $lock_columns
 * The temperature is kept as a variable, because a vector belongs to the plot of the run before it.
 let own = v(temp_mark)[0]

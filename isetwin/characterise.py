@@ -40,6 +40,7 @@ class RingTiming:
     settle: float = SETTLE
     periods: int = PERIODS
     spare: float = 1.0
+    start: int = 0
 
     def stop(self, frequency):
         """End of a run that holds the periods after the settle whatever the ring's phase there."""
@@ -52,8 +53,10 @@ FULL = RingTiming()
 # was within 0.06 % of the frequency they gave, and bands 0 to 7 at fast settle slowest. A spare of 1.1
 # periods keeps a point whose period is a little longer than its band's estimate from being run again
 # longer. The 3 ps step runs the ring slow, so the grid carries a correction measured at 2 ps on a few
-# of its points.
-GRID = RingTiming(step=3e-12, settle=0.7e-9, periods=1, spare=1.1)
+# of its points. The grid starts from one held node with KLU and the firmer shunt, because from the
+# first start 19 of the 64 points at fast failed their first time point, and with the points that
+# stopped part way the retries took 426 of the characterisation's 1007 CPU seconds there.
+GRID = RingTiming(step=3e-12, settle=0.7e-9, periods=1, spare=1.1, start=3)
 
 KEYS = ("generated_by", "corner", "vdd", "temp", "rscale", "cscale", "wire_scale", "tref_s",
         "vctrl_min", "vctrl_max", "search_vctrl", "bands", "icp_a", "r_ohm", "c1_f", "c2_f",
@@ -308,8 +311,9 @@ def ring_point(data, stop, timing=FULL):
 
 # Retries of a point that fails: other starting states, then a 1 ps step. With the gate-capacitor
 # bank a few band and Vctrl pairs stop with "Timestep too small" at 2 ps and run through at 1 ps.
-def retries(step=STEP):
-    return ((1, step), (2, step), (3, step), (3, 1e-12), (0, 1e-12))
+def retries(step=STEP, first=0):
+    others = tuple((start, step) for start in range(len(RING_STARTS)) if start != first)
+    return others + ((3, 1e-12), (0, 1e-12))
 
 
 def complete(path, stop):
@@ -325,9 +329,9 @@ def run_alone(spice, name, point, timing=FULL, started=False):
     At fast a 3 ps run can stop part way with "Timestep too small" after its operating point was
     found, so a point that stopped part way tries its own start at STEP first.
     """
-    attempts = retries(timing.step)
+    attempts = retries(timing.step, timing.start)
     if started and timing.step > STEP:
-        attempts = ((0, STEP),) + attempts
+        attempts = ((timing.start, STEP),) + attempts
     for start, step in attempts:
         label = f"{name}_{start}_{round(step * 1e12)}p"
         try:
@@ -355,7 +359,8 @@ def run_ring(spice, name, points, parts=1, strict=True, timing=FULL):
         indices = list(range(part, len(points), parts))
         deck = name if parts == 1 else f"{name}_part{part}"
         try:
-            spice.run(deck, ring_deck([points[k] for k in indices], name, step=timing.step, indices=indices))
+            spice.run(deck, ring_deck([points[k] for k in indices], name, step=timing.step, start=timing.start,
+                                      indices=indices))
         except RuntimeError as error:
             return error
         return None
@@ -386,7 +391,8 @@ def run_ring(spice, name, points, parts=1, strict=True, timing=FULL):
     def run_longer(index):
         point = points[index]
         longer = RingPoint(point.band, point.vctrl, 2.5 * point.stop, point.cextra)
-        spice.run(f"{name}_longer_{index}", ring_deck([longer], f"{name}_longer_{index}", step=timing.step))
+        spice.run(f"{name}_longer_{index}", ring_deck([longer], f"{name}_longer_{index}", step=timing.step,
+                                                      start=timing.start))
         return {**ring_point(spice.table(f"{name}_longer_{index}_0.dat"), longer.stop, timing), "step": timing.step}
 
     results.update(zip(short, side_by_side(*[partial(run_longer, index) for index in short])))
@@ -461,7 +467,7 @@ def measure_bands(spice, levels, timing=FULL):
     calls = [partial(run_ring, spice, "ring_bands", grid, parts=RING_PARTS, timing=timing)]
     if checks:
         calls.append(partial(run_ring, spice, "ring_check", [points[index] for index in checks],
-                             timing=RingTiming(STEP, timing.settle, timing.periods, timing.spare)))
+                             timing=RingTiming(STEP, timing.settle, timing.periods, timing.spare, timing.start)))
     found = side_by_side(*calls)
     results = {first: ends[0], last: ends[1], **dict(zip(rest, found[0]))}
     coefficient = step_coefficient([results[index] for index in checks], found[1]) if checks else 0.0
@@ -1009,9 +1015,12 @@ def characterise(corner, folder):
     table = pump_table()
     locks = {n: lock_point(fit, n) for n in DIVIDERS}
     cases = [(code, top["vctrl"]) for code in range(CODES)] + [(table[n], locks[n]["vctrl"]) for n in DIVIDERS]
+    # Both node runs share one Vctrl, whose operating point can fail from the first start, so a
+    # failed pair is retried from the others instead of failing the bench.
     ring, pump, (pfd_reset, threshold) = side_by_side(
         partial(run_ring, spice, "ring_node", [RingPoint(top["band"], top["vctrl"], stop),
-                                               RingPoint(top["band"], top["vctrl"], stop, EXTRA_NODE_C)], 2),
+                                               RingPoint(top["band"], top["vctrl"], stop, EXTRA_NODE_C)], 2,
+                strict=False),
         partial(measure_pump, spice, "pump", cases),
         partial(measure_pfd, spice, corner.vdd, top["vctrl"]))
 

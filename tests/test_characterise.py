@@ -104,14 +104,16 @@ def test_band_grid_reuses_the_ends_and_corrects_the_step(monkeypatch, tmp_path):
         return 2e9 * 1.06 ** point.band * (1 + 0.8 * (point.vctrl - 0.25))
 
     def run_ring(spice, name, points, parts=1, strict=True, timing=ch.FULL):
-        calls.append((name, len(points), timing.step))
+        calls.append((name, len(points), timing.step, timing.start))
         # band 9 at the top level failed at 3 ps and ran at 1 ps
         steps = [1e-12 if (p.band, p.vctrl) == (9, 0.5) else timing.step for p in points]
         return [{"f": at_step(truth(p), step), "step": step, "swing": 0.3} for p, step in zip(points, steps)]
 
     monkeypatch.setattr(ch, "run_ring", run_ring)
     bands, a = ch.measure_bands(None, levels, ch.GRID)
-    assert sorted(calls) == sorted([("ring_ends", 2, 3e-12), ("ring_bands", 62, 3e-12), ("ring_check", 2, 2e-12)])
+    start = ch.GRID.start
+    assert sorted(calls) == sorted([("ring_ends", 2, 3e-12, start), ("ring_bands", 62, 3e-12, start),
+                                    ("ring_check", 2, 2e-12, start)])
     assert a == pytest.approx(A_STEP, rel=5e-3)
     for entry in bands:
         want = [at_step(truth(ch.RingPoint(entry["band"], level, 0)), 2e-12) for level in levels]

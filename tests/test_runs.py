@@ -93,11 +93,13 @@ class FakeSpice:
         self.folder = folder
         self.failing = set(failing)
         self.decks = []
+        self.bodies = {}
         self.guard = threading.Lock()
 
     def run(self, name, body):
         with self.guard:
             self.decks.append(name)
+            self.bodies[name] = body
         lines = body.splitlines()
         for index, line in enumerate(lines):
             if line.startswith("wrdata"):
@@ -149,11 +151,25 @@ def test_point_stopped_part_way_at_a_coarse_step_tries_its_own_start_at_step(tmp
 
     spice = PartWay(tmp_path, failing={"grid_5.dat"})
     found = ch.run_ring(spice, "grid", points(), parts=3, timing=ch.GRID)
-    # 2 stopped part way and reruns its own start at 2 ps; 5 left no table and takes the next start
-    assert "grid_alone_2_0_2p" in spice.decks
-    assert "grid_alone_5_1_3p" in spice.decks and "grid_alone_5_0_2p" not in spice.decks
+    # 2 stopped part way and reruns the grid's own start at 2 ps; 5 left no table and takes the next start
+    own = ch.GRID.start
+    assert f"grid_alone_2_{own}_2p" in spice.decks
+    assert "grid_alone_5_0_3p" in spice.decks and f"grid_alone_5_{own}_2p" not in spice.decks
     assert (found[2]["step"], found[5]["step"], found[0]["step"]) == (2e-12, 3e-12, 3e-12)
     assert found[2]["f"] == pytest.approx(2e9 * 1.4, rel=1e-3)
+
+    # the grid's decks carry its own start, the retry from the first start carries that one
+    ic, options = ch.RING_STARTS[own]
+    assert f"{ic}\n" in spice.bodies["grid_part0"] and f".options {options}\n" in spice.bodies["grid_part0"]
+    assert f"{ch.RING_STARTS[0][0]}\n" in spice.bodies["grid_alone_5_0_3p"]
+
+
+def test_default_runs_keep_the_first_start_and_its_retries(tmp_path):
+    spice = FakeSpice(tmp_path, failing={"ring_5.dat"})
+    ch.run_ring(spice, "ring", points(), parts=3)
+    assert f"{ch.RING_STARTS[0][0]}\n" in spice.bodies["ring_part0"]
+    assert ch.retries() == ((1, 2e-12), (2, 2e-12), (3, 2e-12), (3, 1e-12), (0, 1e-12))
+    assert ch.retries(3e-12, 3) == ((0, 3e-12), (1, 3e-12), (2, 3e-12), (3, 1e-12), (0, 1e-12))
 
 
 def test_lone_point_that_fails_is_run_again_unless_strict(tmp_path):

@@ -187,6 +187,31 @@ def test_point_duty_swing_and_replica(tmp_path):
     assert point["trip"] == pytest.approx(0.09, abs=1e-6)
 
 
+def alternating_table(frequency, share, periods):
+    """One run whose settled periods alternate between (1 + share) and (1 - share) of 1 / frequency."""
+    period = 1 / frequency
+    lengths = np.array([FIRST_CYCLE] + [1 + share if k % 2 == 0 else 1 - share for k in range(periods)]) * period
+    rises = FIRST_RISE + np.concatenate([[0], np.cumsum(lengths)])
+    edges = np.ravel(np.column_stack([rises, rises + 0.5 * np.append(lengths, period)]))[:-1]
+    t = timebase(rises[-1] + 0.3 * period, edges)
+    clk = wave(t, edges)
+    columns = {"time": t, "v(clk)": clk, "v(clkb)": wave(t, edges, start_high=True),
+               "v(r0p)": VDD - 0.3 + 0.3 * clk / VDD, "v(vctrl)": np.full_like(t, 0.25),
+               "v(vdd)": np.full_like(t, VDD), "v(temp_mark)": np.full_like(t, TEMP)}
+    return columns
+
+
+@pytest.mark.parametrize("periods", [2, 3, 4, 5])
+def test_alternating_periods_read_over_an_even_count(tmp_path, periods):
+    # an odd count of periods 2 % apart would read 0.4 to 0.7 % off
+    path = tmp_path / "vco_band3_0.25.dat"
+    write_table(path, alternating_table(3.0e9, 0.01, periods))
+    point = vco.measure_point(path)
+    assert point["f"] == pytest.approx(3.0e9, rel=1e-5)
+    assert point["drift"] == pytest.approx(0.02, abs=1e-4)
+    assert point["duty_clk"] == pytest.approx(0.5, abs=2e-3)
+
+
 def test_bank_unit_from_probe(tmp_path):
     path = tmp_path / "vco_band0_0.25.dat"
     write_table(path, point_table(2.0e9))

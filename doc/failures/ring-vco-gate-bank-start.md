@@ -9,3 +9,5 @@ The transient then stopped with "Timestep too small" at fast and tt near 0.7 ns 
 The whole loop is as fragile. The lock deck's start (one ring node held, KLU, 1 Gohm shunt) failed its operating point at slow for bands 13 and 3, with these cells and with the previous ones, and at fast for band 13 with the final bank sizes. At fast the same deck converged once the ring node was not held, or without KLU. At tt the loop ran 5 ns from that start at a 2 ps step without a stall (operating point and short transients only, schematic). No start that converges at every corner and band has been found for the loop. A power-up from zero (uic, vbn preset) started six vco bench points that had failed, at the cost of the bias settling time.
 
 We also tried a 2 ps step with trap damped by xmu = 0.4, and the bank built from 105 nm gates with four times the fins. Both still stalled at fast.
+
+A 2 ps maximum step was tried again on the present cells, at fast and -40 C, with the deck unchanged otherwise. The first run (band 15 at 0.25 V) stopped at 0.631 ns with "Timestep too small", naming node vctrl, so the deck gave no figure (vco bench, fast, -40 C, schematic). Since signoff voids a deck run on any ngspice error, the deck cannot fall back to 1 ps for a run that stalls, and it stays at 1 ps.
