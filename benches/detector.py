@@ -2,11 +2,13 @@
 
 import sys
 from dataclasses import dataclass
+from functools import partial
 
 import numpy as np
 
 from benches.wholeip import Corner, note, run_ngspice
 from isetwin import detector
+from isetwin.characterise import side_by_side
 from isetwin.measure import read_table
 
 
@@ -344,10 +346,9 @@ def strike_run(corner, ring, plan, name="strikes", netlist=None, first_pause=FIR
 def main():
     corner = Corner.from_environment()
 
-    cpu, (lone_flags, step_missed) = lone_run(corner, RING_4G)
-    more, results = strike_run(corner, RING_4G, PLAN)
-    cpu += more
-    note(corner, f"ngspice CPU {cpu:.1f} s")
+    (cpu, (lone_flags, step_missed)), (more, results) = side_by_side(
+        partial(lone_run, corner, RING_4G), partial(strike_run, corner, RING_4G, PLAN))
+    note(corner, f"ngspice CPU {cpu + more:.1f} s, lone run {cpu:.1f} s, strike run {more:.1f} s")
     check_recovery(results, PLAN)
 
     figures = {
@@ -355,6 +356,7 @@ def main():
         "clean_flags": int(results["clean_flag"]) + lone_flags,
         "step_missed": step_missed,
         **detector.strike_figures(PLAN, results["delays"]),
+        "cpu_s": cpu + more,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -709,3 +709,151 @@ took 22 % more CPU. The paths deck runs at the sweep's 2 ps step, whose figures 
 - The coarse sweep spends 62.5 ns slipping B through one period at 1 ps a period, and 8 ns on the
   freeze cases. A faster slip coarsens the 6.1 ps steps of the sweep, which is what the row judges,
   so it was not taken.
+
+## Fourth pass: the vco, model and detector benches
+
+In the last sign-off run the vco bench took 11 to 12 minutes a deck (six decks), the model bench
+776 / 1086 / 1265 CPU seconds at tt / slow / fast, and the detector bench about 12 minutes of wall a
+corner. The model bench's band grid now starts from the state that the vco bench uses, which takes a
+third off the model bench at tt, a fifth at slow (whose noise run did not change) and nearly half at
+fast. The vco bench reads its bands over an even
+number of periods and runs a shorter 4 GHz point, and the detector bench runs its two transients side
+by side. The vco and detector benches save little, for the reasons given below.
+
+### Model bench: the grid's start
+
+The grid's 62 points, its two end runs and its two 2 ps step checks now start from one held ring node
+with KLU and a 1 Gohm shunt (the fourth of `RING_STARTS`) instead of two held nodes with the default
+solver and a 1e14 ohm shunt. A point that fails is retried from the other starts as before. The node
+capacitance runs keep the first start, but a failure of both is now retried like any failed ring point,
+because at tt the new lock point's Vctrl failed their operating point from the first start. The lock
+bench's characterisation keeps the first start and its retry order.
+
+The start was not the only saving. At slow no point failed from either start and the grid's time
+points were the same, yet the grid took 36 % less CPU. On one grid point at tt (band 10 at 0.406 V,
+3 ps, 436 time points) KLU took 3.14 s of analysis against 4.50 s with the default solver, and 1,788
+Newton iterations against 2,356. The 1 Gohm shunt took that to 2.78 s, and with the default solver
+it gave 4.34 s. Each ngspice run also spends about 4 s reading the models before its analysis.
+
+| | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| grid points failing their first time point | 6 | 0 | 0 | 0 | 19 | 0 |
+| grid points stopping part way at 3 ps | 0 | 0 | 0 | 0 | 14 | 19 |
+| retried runs | 6 | 2 (node capacitance) | 0 | 0 | 54 | 19 |
+| grid time points, every table written | 30,524 | 30,520 | 29,869 | 29,869 | 43,000 | 39,771 |
+| grid CPU (ring_bands, s) | 417.0 | 237.3 | 489.2 | 314.5 | 455.9 | 270.7 |
+| retries CPU (s) | 35.3 | 23.7 | 0 | 0 | 425.9 | 143.1 |
+| characterise_cpu_s | 582.5 | 370.1 | 634.0 | 437.9 | 1006.7 | 525.9 |
+| noise_cpu_s | | | 198.6 | 227.0 | | |
+| model_cpu_s | 613.5 | 408.8 | 877.1 | 697.8 | 1041.3 | 558.8 |
+| wall, one worker (min) | 10.1 | 6.7 | 15.8 | 12.8 | 17.4 | 9.4 |
+
+All six are `signoff sim` runs with ISETWIN_WORKERS=1, schematic, at a load of about 6.5 to 7 on 8
+cores. The slow and fast pairs ran side by side, the tt pair one after the other. The noise run did
+not change, and its 14 % spread between the two slow runs is the load's. At fast the time points
+include the runs that stopped part way, and every such point ran through at 2 ps from the same start,
+which the step correction takes into account as before.
+
+The figures that moved, model bench, schematic:
+
+| figure | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| bw_min_mhz | 8.01336 | 8.01003 | 6.51963 | 6.51697 | 10.1037 | 10.0905 |
+| bw_max_mhz | 9.05729 | 9.05848 | 6.80965 | 6.79941 | 10.7258 | 10.7244 |
+| pm_min_deg | 65.6915 | 65.6905 | 67.1721 | 67.1830 | 64.1473 | 64.1478 |
+| retune_us | 0.944 | 0.944 | 1.168 | 1.152 | 0.868 | 0.880 |
+| jitter_ps (estimate) | | | 4.47342 | 4.47318 | | |
+| vctrl_4g_v | 0.33335 | 0.333425 | 0.34738 | 0.347364 | 0.349425 | 0.349442 |
+| kvco_4g_ghz_v | 3.10882 | 3.11213 | 2.53432 | 2.53382 | 3.57209 | 3.57194 |
+| lock_room_pct | 4.47006 | 4.45949 | 2.71827 | 2.71802 | 6.4347 | 6.43071 |
+| bw_n10_mhz | 9.05729 | 9.05848 | 6.80965 | 6.79941 | 10.1037 | 10.0905 |
+| bw_n16_mhz | 8.48659 | 8.49519 | 6.62966 | 6.62842 | 10.2419 | 10.2415 |
+| ring_step_correction_4g_pct | 0.0358 | 0.0361 | 0.0284 | 0.0292 | 0.0403 | 0.0390 |
+| largest band change in fit.json | | +0.018 % (band 6) | | +0.015 % (band 1) | | +0.036 % (band 7) |
+
+Every band frequency that moved by more than 0.005 % lies in bands 0 to 7, which the previous pass
+found still settling at 0.7 ns, and nearly all moved up. Bands 8 to 15 moved by under 0.005 %. The
+figures that moved most follow from the low bands. bw_n10_mhz (N = 10 locks in band 5) fell by
+0.13 % at fast and 0.15 % at slow, which is more than the grid change of the previous pass moved it
+at slow (+0.07 %), so we count it as the start's effect on an unsettled band rather than noise. It
+stays well inside 5 to 15 MHz. KVCO at the 4 GHz lock point rose by 0.11 % at tt, and the retune
+settled one reference period later at fast (0.880 against 0.868 µs) and four earlier at slow (1.152
+against 1.168 µs), as the last pass found that a 0.04 % move of the fit can do. The jitter estimate
+moved by 0.24 fs. The pump, divider, PFD, preset and search figures did not move, and nothing else
+moved by more than 0.25 % of itself.
+
+### vco bench
+
+The deck stays at 1 ps and keeps its run lengths. We looked for a cheaper run in three ways, and none
+holds the 1 ps figures within 0.1 %.
+
+- A 2 ps step stopped at fast and -40 C in the first run (band 15 at 0.25 V) at 0.631 ns with
+  "Timestep too small" on node vctrl. signoff voids a deck run on any ngspice error, so the deck cannot
+  fall back to 1 ps for a run that stalls (`ring-vco-gate-bank-start.md`).
+- Shorter windows. The clock's consecutive periods differ by about 0.25 % in a pattern that repeats
+  every two periods (`vco-odd-period-count.md`), so a single period from the second rising edge read
+  up to 0.15 % high at tt and fast, -40 C. Two periods from the first rising edge read up to 0.07 %
+  (tt) and 0.105 % (fast) high at -40 C, and the first cycle runs up to 2 % short when hot. Both are
+  from the waveforms of the runs below.
+- All 16 bands of one level in one transient, switching the band code every 3.3 periods, would save
+  the 15 operating points (about 0.9 s of 9.8 s a run) and about a fifth of the simulated time. At
+  fast and -40 C, at 0.25 V, only four bands held two periods after the second rising edge that
+  followed their switch. Bands 13, 10 and 4 read within 0.025 % of their own runs, but band 7 after
+  band 8, where all four bits change, read 0.53 % high (one transient of 20.3 ns, 18,564 time points,
+  120 s of analysis). A longer settle after the switch takes the saving back, so it was not taken.
+
+What changed is small. The post script reads an even number of periods (`vco-odd-period-count.md`),
+and the 4 GHz point runs 1.6 ns instead of 2.6 ns, which holds its sixth rising edge and four settled
+periods. It ran at 3.955 to 3.974 GHz at -40 C, and at 3.6 GHz the fourth rising edge would still
+fall inside the run. Its figures moved by under 0.003 % on the same
+waveforms. In the decks below only `fmax_ghz` among the rows moved, and the even rule moved it.
+
+| figure | tt -40 C before | after | slow -40 C before | after | fast -40 C before | after (same waveforms) |
+|---|---|---|---|---|---|---|
+| fmin_ghz | 1.887 | 1.887 | 1.782 | 1.782 | 1.891 | 1.891 |
+| fmax_ghz | 4.971 | 4.968 | 4.342 | 4.340 | 5.354 | 5.351 |
+| overlap_pct | 71.54 | 71.54 | 74.33 | 74.48 | 66.36 | 66.36 |
+| drift_pct | 19.59 | 19.59 | 16.39 | 16.39 | 19.11 | 19.11 |
+| f_4g_ghz | 3.955 | 3.955 | 3.973 | 3.974 | 3.956 | 3.956 |
+| duty_4g_min_pct, max | 49.99, 50.21 | 49.99, 50.21 | 49.93, 50.16 | 49.93, 50.16 | 50.05, 50.28 | 50.06, 50.28 |
+| step_4g_pct | 7.39 | 7.347 | 5.527 | 5.49 | 7.751 | 7.751 |
+| cnode_4g_ff | 12.72 | 12.8 | 10.33 | 10.41 | 17.27 | 17.27 |
+| settle_drift_pct | 0.3027 | 0.3027 | 0.253 | 0.2738 | 0.2817 | 0.2962 |
+| time points, all runs | 52,305 | 51,305 | 56,239 | 55,239 | 51,263 | |
+| ngspice CPU (s) | 341 | 350 | 368 | 430 | 337 | |
+
+CPU is the ngspice process's own user and system time, read from the process table once a second
+while it ran, since the deck prints none. The after runs met a load of about 7 on 8 cores against 5 to 6 for the before runs, so
+their CPU rose although their time points fell by 1,000 (1.9 %). At slow the overlap moved with band
+15, which is the 4 GHz band there. The 125 C decks were not run.
+
+### Detector bench
+
+The lone clock detectors and the shared strike run now run side by side, and the bench prints the
+CPU of both as `cpu_s`. At tt the lone run took 43.7 s and the strike run 458.6 s of CPU, so the
+lone run no longer adds to the wall. Every printed figure and every strike's line in the bench's log
+(timing, flag delay and the mean's offset) came out the same as before (detector bench, tt,
+schematic).
+
+| | before | after |
+|---|---|---|
+| ngspice CPU (s) | 589.3 | 502.3 |
+| wall (min) | 9.9 | 7.8 |
+
+The two runs met different loads, and the decks did not change, so the CPU difference is the
+machine's. The strike run itself was left as it is. A 2 ps step already failed its charge check
+(`detector-step-check.md`). Three periods between strikes instead of four would leave the sensor's
+mean about 0.7 mV off at slow, by our estimate from the decay in `detector-shared-runs.md`, against
+the bench's own 0.5 mV check, so that was not run.
+
+### What is left
+
+- vco bench. Its 34 runs each start from an operating point of about 0.9 s against about 9 s of
+  transient, and every run carries the two bank-unit probe devices that only band 0's first run
+  reads (2 of 241 devices). Band 15's first run is sized from a 3 GHz guess, which at fast and
+  -40 C ran 6.1 periods where 4.2 would do. A command bench could run 2 ps where it runs and fall
+  back to 1 ps where it stalls, but each 2 ps band would still need its own check against 1 ps.
+- model bench. The divider, pump and PFD decks (about 60 to 85 s a corner) still use the default
+  solver, and KLU was not tried on them. The noise run's ISF transients and the lock bench's own ring
+  points start from the first start with the default solver, and those files were outside this pass.
+- The datasheet's tuning plot (`isetwin/plots.py`) reads band 15 at -40 C over the odd count.
