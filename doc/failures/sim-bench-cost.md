@@ -716,9 +716,9 @@ In the last sign-off run the vco bench took 11 to 12 minutes a deck (six decks),
 776 / 1086 / 1265 CPU seconds at tt / slow / fast, and the detector bench about 12 minutes of wall a
 corner. The model bench's band grid now starts from the state that the vco bench uses, which takes a
 third off the model bench at tt, a fifth at slow (whose noise run did not change) and nearly half at
-fast. The vco bench reads its bands over an even
-number of periods and runs a shorter 4 GHz point, and the detector bench runs its two transients side
-by side. The vco and detector benches save little, for the reasons given below.
+fast. The vco bench reads its bands over an even number of periods and runs a shorter 4 GHz point,
+and the detector bench runs its two transients side by side. The vco and detector benches save
+little, for the reasons given below.
 
 ### Model bench: the grid's start
 
@@ -766,21 +766,20 @@ The figures that moved, model bench, schematic:
 | vctrl_4g_v | 0.33335 | 0.333425 | 0.34738 | 0.347364 | 0.349425 | 0.349442 |
 | kvco_4g_ghz_v | 3.10882 | 3.11213 | 2.53432 | 2.53382 | 3.57209 | 3.57194 |
 | lock_room_pct | 4.47006 | 4.45949 | 2.71827 | 2.71802 | 6.4347 | 6.43071 |
-| bw_n10_mhz | 9.05729 | 9.05848 | 6.80965 | 6.79941 | 10.1037 | 10.0905 |
 | bw_n16_mhz | 8.48659 | 8.49519 | 6.62966 | 6.62842 | 10.2419 | 10.2415 |
 | ring_step_correction_4g_pct | 0.0358 | 0.0361 | 0.0284 | 0.0292 | 0.0403 | 0.0390 |
 | largest band change in fit.json | | +0.018 % (band 6) | | +0.015 % (band 1) | | +0.036 % (band 7) |
 
 Every band frequency that moved by more than 0.005 % lies in bands 0 to 7, which the previous pass
 found still settling at 0.7 ns, and nearly all moved up. Bands 8 to 15 moved by under 0.005 %. The
-figures that moved most follow from the low bands. bw_n10_mhz (N = 10 locks in band 5) fell by
-0.13 % at fast and 0.15 % at slow, which is more than the grid change of the previous pass moved it
-at slow (+0.07 %), so we count it as the start's effect on an unsettled band rather than noise. It
-stays well inside 5 to 15 MHz. KVCO at the 4 GHz lock point rose by 0.11 % at tt, and the retune
+figures that moved most follow from the low bands. The bandwidth at N = 10, which locks in band 5
+and gives bw_max_mhz at tt and slow and bw_min_mhz at fast, fell by 0.13 % at fast and 0.15 % at
+slow. That is more than the grid change of the previous pass moved it at slow (+0.07 %), so we take
+it as the start's effect on an unsettled band. It stays well inside 5 to 15 MHz. KVCO at the 4 GHz lock point rose by 0.11 % at tt, and the retune
 settled one reference period later at fast (0.880 against 0.868 µs) and four earlier at slow (1.152
 against 1.168 µs), as the last pass found that a 0.04 % move of the fit can do. The jitter estimate
-moved by 0.24 fs. The pump, divider, PFD, preset and search figures did not move, and nothing else
-moved by more than 0.25 % of itself.
+moved by 0.24 fs. The pump, divider, PFD, preset and search figures did not move, and apart from the
+CPU figures nothing else moved by more than 0.25 % of itself.
 
 ### vco bench
 
@@ -793,8 +792,8 @@ holds the 1 ps figures within 0.1 %.
 - Shorter windows. The clock's consecutive periods differ by about 0.25 % in a pattern that repeats
   every two periods (`vco-odd-period-count.md`), so a single period from the second rising edge read
   up to 0.15 % high at tt and fast, -40 C. Two periods from the first rising edge read up to 0.07 %
-  (tt) and 0.105 % (fast) high at -40 C, and the first cycle runs up to 2 % short when hot. Both are
-  from the waveforms of the runs below.
+  (tt) and 0.105 % (fast) high at -40 C, and 0.53 to 0.88 % high at fast and 125 C, where the first
+  cycle runs short. Both are from the waveforms of the runs below.
 - All 16 bands of one level in one transient, switching the band code every 3.3 periods, would save
   the 15 operating points (about 0.9 s of 9.8 s a run) and about a fifth of the simulated time. At
   fast and -40 C, at 0.25 V, only four bands held two periods after the second rising edge that
@@ -805,27 +804,30 @@ holds the 1 ps figures within 0.1 %.
 What changed is small. The post script reads an even number of periods (`vco-odd-period-count.md`),
 and the 4 GHz point runs 1.6 ns instead of 2.6 ns, which holds its sixth rising edge and four settled
 periods. It ran at 3.955 to 3.974 GHz at -40 C, and at 3.6 GHz the fourth rising edge would still
-fall inside the run. Its figures moved by under 0.003 % on the same
-waveforms. In the decks below only `fmax_ghz` among the rows moved, and the even rule moved it.
+fall inside the run. Its figures moved by under 0.003 % on the same waveforms. In the decks below
+only `fmax_ghz` among the rows moved, and the even rule moved it.
 
-| figure | tt -40 C before | after | slow -40 C before | after | fast -40 C before | after (same waveforms) |
-|---|---|---|---|---|---|---|
-| fmin_ghz | 1.887 | 1.887 | 1.782 | 1.782 | 1.891 | 1.891 |
-| fmax_ghz | 4.971 | 4.968 | 4.342 | 4.340 | 5.354 | 5.351 |
-| overlap_pct | 71.54 | 71.54 | 74.33 | 74.48 | 66.36 | 66.36 |
-| drift_pct | 19.59 | 19.59 | 16.39 | 16.39 | 19.11 | 19.11 |
-| f_4g_ghz | 3.955 | 3.955 | 3.973 | 3.974 | 3.956 | 3.956 |
-| duty_4g_min_pct, max | 49.99, 50.21 | 49.99, 50.21 | 49.93, 50.16 | 49.93, 50.16 | 50.05, 50.28 | 50.06, 50.28 |
-| step_4g_pct | 7.39 | 7.347 | 5.527 | 5.49 | 7.751 | 7.751 |
-| cnode_4g_ff | 12.72 | 12.8 | 10.33 | 10.41 | 17.27 | 17.27 |
-| settle_drift_pct | 0.3027 | 0.3027 | 0.253 | 0.2738 | 0.2817 | 0.2962 |
-| time points, all runs | 52,305 | 51,305 | 56,239 | 55,239 | 51,263 | |
-| ngspice CPU (s) | 341 | 350 | 368 | 430 | 337 | |
+| figure | tt -40 C before | after | slow -40 C before | after | fast -40 C before | after (same waveforms) | fast 125 C before | after |
+|---|---|---|---|---|---|---|---|---|
+| fmin_ghz | 1.887 | 1.887 | 1.782 | 1.782 | 1.891 | 1.891 | 2.339 | 2.339 |
+| fmax_ghz | 4.971 | 4.968 | 4.342 | 4.340 | 5.354 | 5.351 | 6.046 | 6.046 |
+| overlap_pct | 71.54 | 71.54 | 74.33 | 74.48 | 66.36 | 66.36 | 59.6 | 59.6 |
+| drift_pct | 19.59 | 19.59 | 16.39 | 16.39 | 19.11 | 19.11 | 15.59 | 15.6 |
+| f_4g_ghz | 3.955 | 3.955 | 3.973 | 3.974 | 3.956 | 3.956 | 3.986 | 3.986 |
+| duty_4g_min_pct, max | 49.99, 50.21 | 49.99, 50.21 | 49.93, 50.16 | 49.93, 50.16 | 50.05, 50.28 | 50.06, 50.28 | 50.33, 50.56 | 50.33, 50.56 |
+| step_4g_pct | 7.39 | 7.347 | 5.527 | 5.49 | 7.751 | 7.751 | 5.995 | 5.995 |
+| cnode_4g_ff | 12.72 | 12.8 | 10.33 | 10.41 | 17.27 | 17.27 | 19.82 | 19.82 |
+| settle_drift_pct | 0.3027 | 0.3027 | 0.253 | 0.2738 | 0.2817 | 0.2962 | 0.3377 | 0.3393 |
+| time points, all runs | 52,305 | 51,305 | 56,239 | 55,239 | 51,263 | | 43,961 | 42,961 |
+| ngspice CPU (s) | 341 | 350 | 368 | 430 | 337 | | 363 | 326 |
 
 CPU is the ngspice process's own user and system time, read from the process table once a second
-while it ran, since the deck prints none. The after runs met a load of about 7 on 8 cores against 5 to 6 for the before runs, so
-their CPU rose although their time points fell by 1,000 (1.9 %). At slow the overlap moved with band
-15, which is the 4 GHz band there. The 125 C decks were not run.
+while it ran, since the deck prints none. The first before runs started on a nearly idle machine and
+the after runs met a load of about 7 on 8 cores, so their CPU rose although their time points fell
+by 1,000 (1.9 %). The fast 125 C pair ran one after the other at about the same load, and the after
+run took 10 % less CPU for 2.3 % fewer time points, so most of that is the load's as well. At slow the overlap moved with band 15, which is the 4 GHz band there. At
+fast and 125 C drift_pct moved because the cold end's run held three periods. The other 125 C decks
+were not run.
 
 ### Detector bench
 
@@ -854,6 +856,7 @@ the bench's own 0.5 mV check, so that was not run.
   -40 C ran 6.1 periods where 4.2 would do. A command bench could run 2 ps where it runs and fall
   back to 1 ps where it stalls, but each 2 ps band would still need its own check against 1 ps.
 - model bench. The divider, pump and PFD decks (about 60 to 85 s a corner) still use the default
-  solver, and KLU was not tried on them. The noise run's ISF transients and the lock bench's own ring
+  solver. One divider phase at tt took 38.1 s of analysis with KLU against 47.3 s without, for the
+  same 2,691 time points, but its figures were not compared and the bench was not run with it. The noise run's ISF transients and the lock bench's own ring
   points start from the first start with the default solver, and those files were outside this pass.
 - The datasheet's tuning plot (`isetwin/plots.py`) reads band 15 at -40 C over the odd count.

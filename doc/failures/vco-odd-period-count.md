@@ -27,7 +27,9 @@ post script now agree on band 15 as well.
 The changes are from the same waveforms read both ways (vco bench, schematic). At tt and slow the
 figures that come from the difference of neighbouring bands moved more, because band 15 sets the node
 capacitance and step of band 14 and 15: at slow, where 4 GHz locks in band 15, `cnode_4g_ff` went from
-10.33 to 10.41 fF and `step_4g_pct` from 5.527 to 5.490 %. The 125 C runs were not read again.
+10.33 to 10.41 fF and `step_4g_pct` from 5.527 to 5.490 %. At fast and 125 C `fmax_ghz` did not
+move, and `drift_pct` went from 15.59 to 15.60 %, because the run at the cold end held three periods.
+The other 125 C decks were not run again.
 
 `isetwin/plots.py` reads the band runs for the datasheet's tuning plot with its own copy of the old
 rule, so the plot's band 15 points at -40 C still carry the odd count.
