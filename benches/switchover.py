@@ -27,6 +27,11 @@ AFTER = AFTER_PERIODS * PERIOD
 TAU = 15e-12
 CHARGE = 5e-15
 
+# Each vertex of a fault's PWL is a breakpoint, after which ngspice cuts its step tenfold, so the
+# tail has a vertex every 3 ps as in the flip deck instead of every 1 ps. The vertices still carry
+# exactly the charge.
+FAULT_STEP = 3e-12
+
 # The rings run within 0.3 % of their period from 0.5 ns on, but the start holds the clock
 # detector's flag set until 1.07 ns (slow), so the flags are cleared until 1.3 ns and both loops
 # armed at 1.4 ns. Faults come from 1.7 ns on, and the clean runs check that no flag rises after
@@ -227,7 +232,7 @@ def b_lag(data, level, before, span=0.5e-9):
 
 def fault_source(node_from, node_to, charge, start):
     """5 fC with a 1 ps rise and a 15 ps decay, as vertices that carry the charge at any step."""
-    return f"I{{name}} {node_from} {node_to} {stimulus.strike_pwl(charge, start, tau=TAU)}"
+    return f"I{{name}} {node_from} {node_to} {stimulus.strike_pwl(charge, start, tau=TAU, step=FAULT_STEP)}"
 
 
 def deck(corner, codes, name, fault, t_stop, b_shift=0.0, step=None):

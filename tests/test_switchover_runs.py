@@ -175,3 +175,18 @@ def test_a_flag_in_a_clean_run_fails(monkeypatch, tmp_path):
     with pytest.raises(RuntimeError, match="probe_behind: v.ckf_b. rise"):
         switchover.main()
     assert not any(run.startswith(("strike", "flip")) for run in started)
+
+
+# fault sources
+
+def test_fault_source_carries_the_charge_on_coarse_vertices():
+    line = switchover.fault_source("xip.xa.r1p", "0", 5e-15, 1.9e-9)
+    name, node_from, node_to, *_ = line.split()
+    assert (name, node_from, node_to) == ("I{name}", "xip.xa.r1p", "0")
+    values = np.array(line[line.index("pwl(") + 4:-1].split(), dtype=float)
+    times, current = values[0::2], values[1::2]
+    assert np.trapezoid(current, times) == pytest.approx(5e-15, rel=1e-6)
+    assert times[np.argmax(current > 0)] == pytest.approx(1.901e-9)
+    tail = np.diff(times[times > 1.901e-9])
+    assert tail[:-1] == pytest.approx(3e-12)
+    assert 25 < times.size < 40
