@@ -175,10 +175,11 @@ def deck(corner, codes, tshift, t_stop, step=None, name="cycles"):
     lines += wholeip.instance()
     bias, _ = wholeip.bias_point(corner, codes.vctrl, codes.icp)
     lines += wholeip.start_in_lock(codes.vctrl, bias)
-    if step is None and corner.name in FIRST_TSTEP:
-        tran = f".tran {FIRST_TSTEP[corner.name]:g} {t_stop:g} 0 {corner.step:g} uic"
+    step = step or corner.step
+    if step > FIRST_TSTEP.get(corner.name, step):
+        tran = f".tran {FIRST_TSTEP[corner.name]:g} {t_stop:g} 0 {step:g} uic"
     else:
-        tran = f".tran {step or corner.step:g} {t_stop:g} uic"
+        tran = f".tran {step:g} {t_stop:g} uic"
     lines += [wholeip.options(corner), tran, ""]
     saved = " ".join(COLUMNS[1:] + ["v(pol)"])
     lines += wholeip.run_and_write(name, saved)

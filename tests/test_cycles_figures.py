@@ -243,5 +243,5 @@ def test_first_step_only_where_the_start_needs_it(monkeypatch, tmp_path, name, t
     codes = wholeip.Codes(13, 0.34, 3e9, 11, 22e-12, 4e9)
     lines = cycles.deck(corner, codes, 2e-12, 45.6e-9).splitlines()
     assert [line for line in lines if line.startswith(".tran")] == [tran]
-    step_check = cycles.deck(corner, codes, 2e-12, 6e-9, step=1e-12).splitlines()
-    assert ".tran 1e-12 6e-09 uic" in step_check
+    fine = cycles.deck(corner, codes, 2e-12, 6e-9, step=1e-12).splitlines()
+    assert ".tran 1e-12 6e-09 uic" in fine
