@@ -8,3 +8,28 @@ no fast value.
 The fast corner now keeps the 2 ps step the other whole-IP decks use (``STEPS`` in
 ``benches/cycles.py``). A single-bench run at fast with that step got past the start and was still in
 its 45.6 ns transient after 30 CPU minutes when this was written, so its figures are not known yet.
+
+## The start at 3 ps on the current cells
+
+The bench at fast with 3 ps everywhere (its own code search at 3 ps gave Vctrl 0.34926 V from the
+long ring run) stalled again at every nudge, at 39.59 ps with the trouble now at node refin, after
+singular matrices at the strike sensors' inner nodes (m2, e2) and at an inner node of a bank device
+of ring stage 2. We ran the same deck for its first 0.1 ns with one thing changed at a time
+(cycles deck, fast, schematic):
+
+| change | start |
+|---|---|
+| none (first step 0.3 ps) | stalls at 39.59 ps |
+| itl4 100 or 400 | stalls at 39.59 ps |
+| held ring stages' low side at vdd - 0.25, 0.28, 0.29, 0.31 or 0.32 V | stalls at 39.59 ps |
+| held ring stages' low side at vdd - 0.35 V | gets through |
+| tstep 1 ps with tmax 3 ps (first step 0.1 ps) | stalls at 39.75 ps |
+| tstep 2 ps with tmax 3 ps (first step 0.2 ps) | gets through |
+| the 2 ps run's deck (Vctrl 0.348858 V) at 3 ps, stopped at 0.1 or 0.2 ns (first step 0.1 or 0.2 ps) | gets through |
+| the same deck stopped at 45.6 ns (first step 0.3 ps) | stalls |
+
+The stall depends on the first steps of the powered-up start far more than on Vctrl or the ring's
+held phase, and it is not monotonic in the first step, since 0.1 ps stalled where 0.2 ps got
+through. The bench at fast now starts with a 2 ps tstep and keeps the 3 ps maximum step
+(``FIRST_TSTEP`` in ``benches/cycles.py``), and the Vctrl nudges stay behind it. The other corners
+keep their deck as it was.

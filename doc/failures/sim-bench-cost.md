@@ -709,3 +709,62 @@ took 22 % more CPU. The paths deck runs at the sweep's 2 ps step, whose figures 
 - The coarse sweep spends 62.5 ns slipping B through one period at 1 ps a period, and 8 ns on the
   freeze cases. A faster slip coarsens the 6.1 ps steps of the sweep, which is what the row judges,
   so it was not taken.
+
+## Fourth pass: the switchover bench's fault currents and the cycles bench at fast
+
+The switchover bench cost about 2,200 s of CPU a corner in the last sign-off run and the cycles
+bench about 1,800 s, against 20 and 12 minutes. This pass thins the fault currents' vertices and
+moves the cycles bench at fast to the 3 ps step. Every run the benches had is still made, and the
+K2 output checks are unchanged.
+
+### What was changed
+
+Fault vertices. Each strike and flip is a PWL current with a vertex every 1 ps over its 90 ps tail.
+Every vertex is a breakpoint, after which ngspice cuts its step tenfold, so a fault run placed about
+360 points inside the tail, about four a picosecond. The tail now has a vertex every 3 ps, as the flip
+deck's has, and the vertices still carry exactly 5 fC.
+
+Cycles at fast. The deck now runs at 3 ps at every corner. At fast its powered-up start stalled at
+39.6 ps (time step too small, after singular matrices at the strike sensors' and a bank device's
+inner nodes), on the current cells as in the sign-off run. ngspice's first step is a tenth of the
+lesser of tstep and tstop/100, 0.3 ps here, and a first step of 0.2 ps (a 2 ps tstep with tmax
+3 ps) gets through. `cycles-fast-coarse-step.md` has the tries.
+
+### Tried and dropped
+
+Snapshots. One start up to 1.69 ns, saved with `snsave` and continued by every unshifted fault run
+with `snload`, would have saved about a third of each fault run. ngspice does not continue the whole
+IP from a snapshot: the bias nodes jump by up to 0.47 mV at the first new point and the ring runs
+0.25 % fast, which moved strike_peak_down from 2.59058 to 2.58635 periods (tt, schematic). See
+`sim-snapshot-resume.md`.
+
+### Switchover at tt, before and after
+
+Both runs are `signoff sim` at tt with one worker (schematic), on a machine loaded to about 8 on 8
+cores by other runs, so their CPU carries 15 % or more of noise. The code search did not change, and
+it took 286 s in the first run and 333 s in the second. Points are the rows of each run's table.
+
+| run | points before | points after | CPU before (s) | CPU after (s) | periods before | periods after | half-periods before (%) | half-periods after (%) |
+|---|---|---|---|---|---|---|---|---|
+| strike_peak_down | 2,131 | 1,774 | 178.3 | 186.5 | 2.59058 | 2.59074 | 49.806 to 50.062 | 49.850 to 50.039 |
+| strike_peak_up | 2,131 | 1,776 | 199.8 | 206.9 | 2.08220 | 2.08235 | 46.153 to 50.480 | 46.164 to 50.448 |
+| strike_null_down | 2,164 | 1,804 | 199.5 | 173.2 | 1.83310 | 1.83321 | 49.754 to 50.368 | 49.747 to 50.384 |
+| strike_null_up | 2,163 | 1,804 | 194.7 | 171.1 | 2.34093 | 2.34108 | 46.645 to 50.060 | 46.656 to 50.062 |
+| strike_null_up_r1n | 2,163 | 1,804 | 195.9 | 199.9 | 1.83311 | 1.83321 | 49.749 to 50.381 | 49.748 to 50.384 |
+| flip3 | 2,050 | 1,697 | 200.7 | 183.0 | 1.70759 | 1.70761 | 49.714 to 50.450 | 49.749 to 50.462 |
+| flip3_ahead | 2,050 | 1,698 | 189.5 | 166.9 | 1.70621 | 1.70638 | 49.730 to 50.426 | 49.743 to 50.420 |
+| flip3_behind | 2,050 | 1,697 | 189.3 | 178.2 | 1.70894 | 1.70890 | 49.719 to 50.541 | 49.742 to 50.552 |
+| flip47 | 2,106 | 1,756 | 192.2 | 176.3 | 1.28594 | 1.28592 | 48.085 to 51.711 | 48.087 to 51.656 |
+| probes (2) | 2,336 | 2,336 | 233.9 | 237.8 | | | | |
+| all runs | 21,184 | 18,142 | 1,973.8 | 1,879.9 | | | | |
+| bench | | | 2,260 (wall 38.0 min) | 2,213 (wall 37.5 min) | | | | |
+
+The rows came out at 2.59074 periods and 46.164 to 50.448 % for the strikes, and 1.70890 periods and
+48.087 to 51.656 % for the flips. The periods moved by at most 0.00017 (0.04 ps) and the half-periods
+by at most 0.055 % of a period, within the 0.0003 periods and 0.06 % that a 4.5 µV change of Vctrl
+gave in the third pass. The pre-fault period errors, path delays and B's lags came out equal to the
+last digit printed, because the decks are equal up to the fault.
+
+The fault runs lost 16.6 to 17.2 % of their points but only about 5 % of their CPU. The points taken
+out were the short steps after each vertex, which converge in fewer Newton iterations than a full
+2 ps step.
