@@ -43,16 +43,12 @@ HOLDS = ["v(hold_a)", "v(hold_b)", "v(freeze)"]
 
 # Maximum time step. The codes are searched at the same step, which takes out the coarse step's
 # slower ring. The figures come from the loops' own edges, and the output's only from its mean
-# period, which a coarse step's constant delay through the output path does not move.
-STEPS = {}
+# period, which a coarse step's constant delay through the output path does not move. At fast the
+# 3 ps run stalled with a time step too small, at its powered-up start and, with a smaller first
+# step, again at 21.05 ns just after a reference edge, so fast keeps the 2 ps step that the
+# whole-IP decks use.
+STEPS = {"fast": 2e-12}
 STEP = 3e-12
-
-# At fast the powered-up start stalled at 39.6 ps on the 3 ps step (time step too small after
-# singular matrices at the strike sensors' and the bank's inner nodes), at every Vctrl nudge and
-# at four of five held ring levels tried. ngspice takes a tenth of the lesser of tstep and tstop/100
-# as its first step, so a 2 ps tstep starts the run at 0.2 ps instead of 0.3 ps, and the start then
-# gets through. The maximum step stays at the bench's own.
-FIRST_TSTEP = {"fast": 2e-12}
 
 COLUMNS = [
     "time", "v(xip.ref_a)", "v(xip.div_a)", "v(xip.clk_a)", "v(xip.ref_b)", "v(xip.div_b)",
@@ -176,11 +172,7 @@ def deck(corner, codes, tshift, t_stop, step=None, name="cycles"):
     bias, _ = wholeip.bias_point(corner, codes.vctrl, codes.icp)
     lines += wholeip.start_in_lock(codes.vctrl, bias)
     step = step or corner.step
-    if step > FIRST_TSTEP.get(corner.name, step):
-        tran = f".tran {FIRST_TSTEP[corner.name]:g} {t_stop:g} 0 {step:g} uic"
-    else:
-        tran = f".tran {step:g} {t_stop:g} uic"
-    lines += [wholeip.options(corner), tran, ""]
+    lines += [wholeip.options(corner), f".tran {step:g} {t_stop:g} uic", ""]
     saved = " ".join(COLUMNS[1:] + ["v(pol)"])
     lines += wholeip.run_and_write(name, saved)
     return "\n".join(lines) + "\n"

@@ -227,21 +227,3 @@ def test_edges_of_the_powered_up_start_are_left_out():
     result = figures(data)
     assert result["initial_phase_ps"] == pytest.approx(20, abs=0.05)
     assert result["count_errors"] == 0
-
-
-# deck
-
-@pytest.mark.parametrize("name, tran", [
-    ("fast", ".tran 2e-12 4.56e-08 0 3e-12 uic"),
-    ("tt", ".tran 3e-12 4.56e-08 uic"),
-])
-def test_first_step_only_where_the_start_needs_it(monkeypatch, tmp_path, name, tran):
-    from benches import wholeip
-    monkeypatch.setattr(wholeip, "bias_point", lambda *args, **kwargs: ({"vbn": 0.4}, 0.0))
-    corner = wholeip.Corner(name, VDD, 1.0, tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice",
-                            max_step=cycles.STEP)
-    codes = wholeip.Codes(13, 0.34, 3e9, 11, 22e-12, 4e9)
-    lines = cycles.deck(corner, codes, 2e-12, 45.6e-9).splitlines()
-    assert [line for line in lines if line.startswith(".tran")] == [tran]
-    fine = cycles.deck(corner, codes, 2e-12, 6e-9, step=1e-12).splitlines()
-    assert ".tran 1e-12 6e-09 uic" in fine

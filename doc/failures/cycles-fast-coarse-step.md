@@ -30,6 +30,13 @@ of ring stage 2. We ran the same deck for its first 0.1 ns with one thing change
 
 The stall depends on the first steps of the powered-up start far more than on Vctrl or the ring's
 held phase, and it is not monotonic in the first step, since 0.1 ps stalled where 0.2 ps got
-through. The bench at fast now starts with a 2 ps tstep and keeps the 3 ps maximum step
-(``FIRST_TSTEP`` in ``benches/cycles.py``), and the Vctrl nudges stay behind it. The other corners
-keep their deck as it was.
+through. With a 2 ps tstep and tmax 3 ps the whole bench at fast got through the start, and then
+stalled at 21.05 ns, 40 ps after the sixth reference edge, with a time step too small at node refin
+again (cycles bench, fast, schematic, about 14 minutes into the run). The next Vctrl nudge starts the
+whole run again, so a stall late in the run costs as much as the 2 ps run it was to save.
+
+The fast corner therefore keeps the 2 ps step. The bench at fast with 2 ps (current tree, one worker
+on a loaded machine) gave 0 count errors, 0 wrong-sign cycles and 0 switchovers with 16 cycles
+judged, 12.505 mW, a static phase error of 1.44 ps and a reference spur of -71.0 dBc (Vctrl ripple
+39.6 µV). The run took 22,963 points and 2,467 s of CPU, the code search 536 s, and the bench
+3,015 s and 50.8 minutes of wall.

@@ -713,9 +713,8 @@ took 22 % more CPU. The paths deck runs at the sweep's 2 ps step, whose figures 
 ## Fourth pass: the switchover bench's fault currents and the cycles bench at fast
 
 The switchover bench cost about 2,200 s of CPU a corner in the last sign-off run and the cycles
-bench about 1,800 s, against 20 and 12 minutes. This pass thins the fault currents' vertices and
-moves the cycles bench at fast to the 3 ps step. Every run the benches had is still made, and the
-K2 output checks are unchanged.
+bench about 1,800 s, against 20 and 12 minutes. This pass thins the fault currents' vertices. Every
+run the benches had is still made, and the K2 output checks are unchanged.
 
 ### What was changed
 
@@ -724,12 +723,6 @@ Every vertex is a breakpoint, after which ngspice cuts its step tenfold, so a fa
 360 points inside the tail, about four a picosecond. The tail now has a vertex every 3 ps, as the flip
 deck's has, and the vertices still carry exactly 5 fC.
 
-Cycles at fast. The deck now runs at 3 ps at every corner. At fast its powered-up start stalled at
-39.6 ps (time step too small, after singular matrices at the strike sensors' and a bank device's
-inner nodes), on the current cells as in the sign-off run. ngspice's first step is a tenth of the
-lesser of tstep and tstop/100, 0.3 ps here, and a first step of 0.2 ps (a 2 ps tstep with tmax
-3 ps) gets through. `cycles-fast-coarse-step.md` has the tries.
-
 ### Tried and dropped
 
 Snapshots. One start up to 1.69 ns, saved with `snsave` and continued by every unshifted fault run
@@ -737,6 +730,11 @@ with `snload`, would have saved about a third of each fault run. ngspice does no
 IP from a snapshot: the bias nodes jump by up to 0.47 mV at the first new point and the ring runs
 0.25 % fast, which moved strike_peak_down from 2.59058 to 2.58635 periods (tt, schematic). See
 `sim-snapshot-resume.md`.
+
+Cycles at fast on 3 ps. Its powered-up start stalled at 39.6 ps on the current cells too. A 2 ps
+tstep under the 3 ps maximum (a first step of 0.2 ps instead of 0.3 ps) got it through the start,
+but the run then stalled at 21.05 ns, just after a reference edge, and the Vctrl nudge starts it
+again from zero. Fast keeps 2 ps. `cycles-fast-coarse-step.md` has the tries and the 2 ps figures.
 
 ### Switchover at tt, before and after
 
@@ -765,6 +763,32 @@ by at most 0.055 % of a period, within the 0.0003 periods and 0.06 % that a 4.5 
 gave in the third pass. The pre-fault period errors, path delays and B's lags came out equal to the
 last digit printed, because the decks are equal up to the fault.
 
-The fault runs lost 16.6 to 17.2 % of their points but only about 5 % of their CPU. The points taken
-out were the short steps after each vertex, which converge in fewer Newton iterations than a full
-2 ps step.
+The fault runs lost 16.6 to 17.2 % of their points but only about 5 % of their CPU in these two
+runs, whose load differed. The points taken out were the short steps after each vertex, which
+converge in fewer Newton iterations than a full 2 ps step. ngspice's own count on the
+strike_peak_down deck of each run (`rusage`, tt, schematic) gave 2,133 points and 8,080 iterations
+before and 1,776 points and 7,125 iterations after, with 91 % of the time in device load in both, so
+a fault run costs about 12 % less at equal load. Over the nine fault runs that is about 210 s at
+tt at the sign-off run's speed, about 8 % of the bench.
+
+### What is left
+
+Neither budget is met. Scaled from the last sign-off run, the switchover bench now takes about
+2,350 s at tt (code search about 360 s, probes 250 s, fault runs about 1,750 s) and the cycles bench
+is unchanged at about 2,150 s at tt and 3,000 s at fast (2 ps).
+
+- In a fault run about 880 of its 1,700 to 1,800 points now lie before the faults at 1.7 ns, so
+  the powered-up start is half of each run. Only an earlier fault or a start shared between runs
+  can cut it. ngspice's snapshots do not continue the deck, and faulting earlier than 1.7 ns needs
+  the pre-fault period check (four whole periods from 0.5 ns) and the clear at 1.3 ns moved with it,
+  which moves every figure and needs all three corners checked.
+- The code search (7,200 to 10,000 points of the one-loop ring deck) runs in both benches at every
+  corner, about 260 to 540 s each. Its band trials need 1.7 ns because the ring's bias still settles,
+  so a shorter trial reads the ring fast, and the second long run is made only when the first
+  lands more than 0.01 % off.
+- The cycles run needs ten reference cycles, about 45 ns, and 3 ps is the coarsest step that runs
+  at tt and slow. At fast 3 ps stalls part way, so the fast run at 2 ps stays the longest whole-IP
+  job (22,963 points).
+- The lock bench's ring and filter strike runs use the same 1 ps strike vertices and would gain the
+  same way, but their rows compare the transistors with the model on the strike's shape, so that
+  needs its own check.
