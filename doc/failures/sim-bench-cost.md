@@ -719,9 +719,10 @@ run the benches had is still made, and the K2 output checks are unchanged.
 ### What was changed
 
 Fault vertices. Each strike and flip is a PWL current with a vertex every 1 ps over its 90 ps tail.
-Every vertex is a breakpoint, after which ngspice cuts its step tenfold, so a fault run placed about
-360 points inside the tail, about four a picosecond. The tail now has a vertex every 3 ps, as the flip
-deck's has, and the vertices still carry exactly 5 fC.
+Every vertex is a breakpoint, after which ngspice cuts its step tenfold, so a fault run placed 418
+points in the 95 ps from the fault's start (strike_peak_down, tt), over four a picosecond. The tail
+now has a vertex every 3 ps, as the flip deck's has, and the same 95 ps hold 61 points. The vertices
+still carry exactly 5 fC.
 
 ### Tried and dropped
 
@@ -768,8 +769,8 @@ runs, whose load differed. The points taken out were the short steps after each 
 converge in fewer Newton iterations than a full 2 ps step. ngspice's own count on the
 strike_peak_down deck of each run (`rusage`, tt, schematic) gave 2,133 points and 8,080 iterations
 before and 1,776 points and 7,125 iterations after, with 91 % of the time in device load in both, so
-a fault run costs about 12 % less at equal load. Over the nine fault runs that is about 210 s at
-tt at the sign-off run's speed, about 8 % of the bench.
+a fault run costs about 12 % less at equal load. Over the nine fault runs that is about 230 s at
+tt at the sign-off run's speed, about 9 % of the bench.
 
 ### What is left
 
