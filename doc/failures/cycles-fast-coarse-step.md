@@ -32,8 +32,9 @@ The stall depends on the first steps of the powered-up start far more than on Vc
 held phase, and it is not monotonic in the first step, since 0.1 ps stalled where 0.2 ps got
 through. With a 2 ps tstep and tmax 3 ps the whole bench at fast got through the start, and then
 stalled at 21.05 ns, 40 ps after the sixth reference edge, with a time step too small at node refin
-again (cycles bench, fast, schematic, about 14 minutes into the run). The next Vctrl nudge starts the
-whole run again, so a stall late in the run costs as much as the 2 ps run it was to save.
+again (cycles bench, fast, schematic, about 14 minutes into the run). The next Vctrl nudge (+0.2 mV)
+ran the whole run again and stalled at 21.04 ns, and we stopped the bench during the third. A stall
+this late costs more than the 2 ps run it was to save.
 
 The fast corner therefore keeps the 2 ps step. The bench at fast with 2 ps (current tree, one worker
 on a loaded machine) gave 0 count errors, 0 wrong-sign cycles and 0 switchovers with 16 cycles
