@@ -755,7 +755,7 @@ it took 286 s in the first run and 333 s in the second. Points are the rows of e
 | flip3_behind | 2,050 | 1,697 | 189.3 | 178.2 | 1.70894 | 1.70890 | 49.719 to 50.541 | 49.742 to 50.552 |
 | flip47 | 2,106 | 1,756 | 192.2 | 176.3 | 1.28594 | 1.28592 | 48.085 to 51.711 | 48.087 to 51.656 |
 | probes (2) | 2,336 | 2,336 | 233.9 | 237.8 | | | | |
-| all runs | 21,184 | 18,142 | 1,973.8 | 1,879.9 | | | | |
+| all runs | 21,344 | 18,146 | 1,973.8 | 1,879.9 | | | | |
 | bench | | | 2,260 (wall 38.0 min) | 2,213 (wall 37.5 min) | | | | |
 
 The rows came out at 2.59074 periods and 46.164 to 50.448 % for the strikes, and 1.70890 periods and
