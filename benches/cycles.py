@@ -44,8 +44,9 @@ HOLDS = ["v(hold_a)", "v(hold_b)", "v(freeze)"]
 # Maximum time step. The codes are searched at the same step, which takes out the coarse step's
 # slower ring. The figures come from the loops' own edges, and the output's only from its mean
 # period, which a coarse step's constant delay through the output path does not move. At fast the
-# powered-up start stalled at 3 ps with a time step too small on every Vctrl nudge (sign-off run),
-# so fast keeps the 2 ps step that the whole-IP decks use.
+# 3 ps run stalled with a time step too small, at its powered-up start and, with a smaller first
+# step, again at 21.05 ns just after a reference edge, so fast keeps the 2 ps step that the
+# whole-IP decks use.
 STEPS = {"fast": 2e-12}
 STEP = 3e-12
 

@@ -860,3 +860,87 @@ the bench's own 0.5 mV check, so that was not run.
   same 2,691 time points, but its figures were not compared and the bench was not run with it. The noise run's ISF transients and the lock bench's own ring
   points start from the first start with the default solver, and those files were outside this pass.
 - The datasheet's tuning plot (`isetwin/plots.py`) reads band 15 at -40 C over the odd count.
+
+## Fourth pass: the switchover bench's fault currents and the cycles bench at fast
+
+The switchover bench cost about 2,200 s of CPU a corner in the last sign-off run and the cycles
+bench about 1,800 s, against 20 and 12 minutes. This pass thins the fault currents' vertices. Every
+run the benches had is still made, and the K2 output checks are unchanged.
+
+### What was changed
+
+Fault vertices. Each strike and flip is a PWL current with a vertex every 1 ps over its 90 ps tail.
+Every vertex is a breakpoint, after which ngspice cuts its step tenfold, so a fault run placed 418
+points in the 95 ps from the fault's start (strike_peak_down, tt), over four a picosecond. The tail
+now has a vertex every 3 ps, as the flip deck's has, and the same 95 ps hold 61 points. The vertices
+still carry exactly 5 fC.
+
+### Tried and dropped
+
+Snapshots. One start up to 1.69 ns, saved with `snsave` and continued by every unshifted fault run
+with `snload`, would have saved about a third of each fault run. ngspice does not continue the whole
+IP from a snapshot: the bias nodes jump by up to 0.47 mV at the first new point and the ring runs
+0.25 % fast, which moved strike_peak_down from 2.59058 to 2.58635 periods (tt, schematic). See
+`sim-snapshot-resume.md`.
+
+Cycles at fast on 3 ps. Its powered-up start stalled at 39.6 ps on the current cells too. A 2 ps
+tstep under the 3 ps maximum (a first step of 0.2 ps instead of 0.3 ps) got it through the start,
+but the run then stalled at 21.05 ns, just after a reference edge, and the Vctrl nudge starts it
+again from zero. Fast keeps 2 ps. `cycles-fast-coarse-step.md` has the tries and the 2 ps figures.
+
+### Switchover at tt, before and after
+
+Both runs are `signoff sim` at tt with one worker (schematic), on a machine loaded to about 8 on 8
+cores by other runs, so their CPU carries 15 % or more of noise. The code search did not change, and
+it took 286 s in the first run and 333 s in the second. Points are the rows of each run's table.
+
+| run | points before | points after | CPU before (s) | CPU after (s) | periods before | periods after | half-periods before (%) | half-periods after (%) |
+|---|---|---|---|---|---|---|---|---|
+| strike_peak_down | 2,131 | 1,774 | 178.3 | 186.5 | 2.59058 | 2.59074 | 49.806 to 50.062 | 49.850 to 50.039 |
+| strike_peak_up | 2,131 | 1,776 | 199.8 | 206.9 | 2.08220 | 2.08235 | 46.153 to 50.480 | 46.164 to 50.448 |
+| strike_null_down | 2,164 | 1,804 | 199.5 | 173.2 | 1.83310 | 1.83321 | 49.754 to 50.368 | 49.747 to 50.384 |
+| strike_null_up | 2,163 | 1,804 | 194.7 | 171.1 | 2.34093 | 2.34108 | 46.645 to 50.060 | 46.656 to 50.062 |
+| strike_null_up_r1n | 2,163 | 1,804 | 195.9 | 199.9 | 1.83311 | 1.83321 | 49.749 to 50.381 | 49.748 to 50.384 |
+| flip3 | 2,050 | 1,697 | 200.7 | 183.0 | 1.70759 | 1.70761 | 49.714 to 50.450 | 49.749 to 50.462 |
+| flip3_ahead | 2,050 | 1,698 | 189.5 | 166.9 | 1.70621 | 1.70638 | 49.730 to 50.426 | 49.743 to 50.420 |
+| flip3_behind | 2,050 | 1,697 | 189.3 | 178.2 | 1.70894 | 1.70890 | 49.719 to 50.541 | 49.742 to 50.552 |
+| flip47 | 2,106 | 1,756 | 192.2 | 176.3 | 1.28594 | 1.28592 | 48.085 to 51.711 | 48.087 to 51.656 |
+| probes (2) | 2,336 | 2,336 | 233.9 | 237.8 | | | | |
+| all runs | 21,344 | 18,146 | 1,973.8 | 1,879.9 | | | | |
+| bench | | | 2,260 (wall 38.0 min) | 2,213 (wall 37.5 min) | | | | |
+
+The rows came out at 2.59074 periods and 46.164 to 50.448 % for the strikes, and 1.70890 periods and
+48.087 to 51.656 % for the flips. The periods moved by at most 0.00017 (0.04 ps) and the half-periods
+by at most 0.055 % of a period, within the 0.0003 periods and 0.06 % that a 4.5 µV change of Vctrl
+gave in the third pass. The pre-fault period errors, path delays and B's lags came out equal to the
+last digit printed, because the decks are equal up to the fault.
+
+The fault runs lost 16.6 to 17.2 % of their points but only about 5 % of their CPU in these two
+runs, whose load differed. The points taken out were the short steps after each vertex, which
+converge in fewer Newton iterations than a full 2 ps step. ngspice's own count on the
+strike_peak_down deck of each run (`rusage`, tt, schematic) gave 2,133 points and 8,080 iterations
+before and 1,776 points and 7,125 iterations after, with 91 % of the time in device load in both, so
+a fault run costs about 12 % less at equal load. Over the nine fault runs that is about 230 s at
+tt at the sign-off run's speed, about 9 % of the bench.
+
+### What is left
+
+Neither budget is met. Scaled from the last sign-off run, the switchover bench now takes about
+2,350 s at tt (code search about 360 s, probes 250 s, fault runs about 1,750 s) and the cycles bench
+is unchanged at about 2,150 s at tt and 3,000 s at fast (2 ps).
+
+- In a fault run about 880 of its 1,700 to 1,800 points now lie before the faults at 1.7 ns, so
+  the powered-up start is half of each run. Only an earlier fault or a start shared between runs
+  can cut it. ngspice's snapshots do not continue the deck, and faulting earlier than 1.7 ns needs
+  the pre-fault period check (four whole periods from 0.5 ns) and the clear at 1.3 ns moved with it,
+  which moves every figure and needs all three corners checked.
+- The code search (7,200 to 10,000 points of the one-loop ring deck) runs in both benches at every
+  corner, about 260 to 540 s each. Its band trials need 1.7 ns because the ring's bias still settles,
+  so a shorter trial reads the ring fast, and the second long run is made only when the first
+  lands more than 0.01 % off.
+- The cycles run needs ten reference cycles, about 45 ns, and 3 ps is the coarsest step that runs
+  at tt and slow. At fast 3 ps stalls part way, so the fast run at 2 ps stays the longest whole-IP
+  job (22,963 points).
+- The lock bench's ring and filter strike runs use the same 1 ps strike vertices and would gain the
+  same way, but their rows compare the transistors with the model on the strike's shape, so that
+  needs its own check.
