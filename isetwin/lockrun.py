@@ -19,8 +19,11 @@ N = 16
 TARGET_HZ = 4.0e9
 STEP_S = 0.2e-9
 STOP_S = 160e-9
-MAX_STEP_S = 3e-12
 FINE_STEP_S = 1e-12
+
+# At 4 ps the first 25 ns moved the reference edges by 1.14 ps (tt) and the divided edges by 1.70 ps
+# (slow) against a 1 ps run, and the run stopped at 0.39 ns at fast, so the main run stays at 3 ps.
+MAX_STEP_S = 3e-12
 
 # A strike is read as the difference of two runs. At 3 ps their time points part after the strike
 # and the edges of the two runs scatter by 0.2 ps against each other, so the strike runs use 2 ps.
@@ -547,6 +550,11 @@ Q_STRIKE = 0.3e-15
 STRIKE_CYCLE = 1
 STRIKE_AFTER = 3
 
+# The ring strike's displacement peaks at the first compared edge after it, and its largest
+# difference from the model fell within the first two at every corner, so its run stops one
+# cycle sooner. The filter strike still rises at the third edge at slow.
+RING_AFTER = 2
+
 # The current's charge is centred about tau after its onset, so the onset leads the node's crossing.
 STRIKE_LEAD = 15e-12
 
@@ -586,8 +594,12 @@ def strikes(fit, codes, loop, folder, header, netlist, pre, locked):
     # the free first divided edge moves with the start frequency, 16 ring periods of it
     first_div = pre["first_div"] + loop.n * (1 / f_lock - 1 / pre["f_start"])
     tshift = first_div - locked["error"] - pre["release"] - t_ref
-    cycles = STRIKE_CYCLE + 1 + STRIKE_AFTER
-    stop = pre["release"] + cycles * t_ref + tshift + 0.6 * t_ref
+
+    def stop_after(after):
+        return pre["release"] + (STRIKE_CYCLE + 1 + after) * t_ref + tshift + 0.6 * t_ref
+
+    stop = stop_after(STRIKE_AFTER)
+    ring_stop = stop_after(RING_AFTER)
     mid_cycle = pre["release"] + (STRIKE_CYCLE + 1) * t_ref + tshift + t_ref / 2
     base = dict(vlock=locked["vctrl"], vzero=locked["zero"], tshift=tshift, tstop=stop, tmax=STRIKE_STEP_S)
     codes = dict(codes, vctrl=locked["vctrl"])
@@ -598,7 +610,8 @@ def strikes(fit, codes, loop, folder, header, netlist, pre, locked):
         clean = read_run(folder / "clean", vdd, stop)
         t_ring = falling_crossing(clean["t"], clean["data"]["v(xl.r1p)"], mid_cycle)
         ring_cpu = ngspice(folder / "ring", "lock", deck_text(
-            deck_values(codes, qring=Q_STRIKE, tring=t_ring - STRIKE_LEAD, **base), header, netlist, start=start))
+            deck_values(codes, qring=Q_STRIKE, tring=t_ring - STRIKE_LEAD, **dict(base, tstop=ring_stop)),
+            header, netlist, start=start))
         return start, clean_cpu, ring_cpu, clean, t_ring
 
     def filter_run(start):
@@ -626,12 +639,16 @@ def strikes(fit, codes, loop, folder, header, netlist, pre, locked):
     kick = model.ring_strike_phase(Q_STRIKE, fit["vswing_v"], fit["cnode_f"]) / (2 * math.pi)
     figures = {"strike_vctrl_v": locked["vctrl"], "strike_clean_cpu_s": clean_cpu, "strike_ring_cpu_s": ring_cpu,
                "strike_filter_cpu_s": filter_cpu, "strike_clean_points": clean["t"].size}
-    for name, strike_time, kicks in (("ring", t_ring, {"ring_kicks": [(t_ring - times[0], kick)]}),
-                                     ("filter", mid_cycle, {"filter_kicks": [(mid_cycle - times[0], Q_STRIKE)]})):
-        struck = read_run(folder / name, vdd, stop)
-        _, struck_errors = paired_errors(struck["ref"], struck["div"], t_ref, stop)
-        moved = (struck_errors - errors)[after]
-        modelled = (model.simulate(loop, times.size, phase_error=errors[0], **kicks).errors - model_clean)[after]
+    for name, end, kicks in (("ring", ring_stop, {"ring_kicks": [(t_ring - times[0], kick)]}),
+                             ("filter", stop, {"filter_kicks": [(mid_cycle - times[0], Q_STRIKE)]})):
+        struck = read_run(folder / name, vdd, end)
+        _, struck_errors = paired_errors(struck["ref"], struck["div"], t_ref, end)
+        count = struck_errors.size
+        if count > errors.size or count <= np.count_nonzero(~after):
+            raise ValueError(f"{name} strike run: {count} compared edges against {errors.size} clean ones")
+        moved = (struck_errors - errors[:count])[after[:count]]
+        modelled = (model.simulate(loop, times.size, phase_error=errors[0], **kicks).errors
+                    - model_clean)[:count][after[:count]]
         figures[f"{name}_strike_ps"] = float(moved[np.argmax(np.abs(moved))]) * 1e12
         figures[f"{name}_strike_model_ps"] = float(modelled[np.argmax(np.abs(modelled))]) * 1e12
         figures[f"{name}_strike_error_pct"] = displacement_error_pct(moved, modelled)
@@ -640,27 +657,50 @@ def strikes(fit, codes, loop, folder, header, netlist, pre, locked):
 
 # step check
 
-def step_check(fit, workdir, codes=None, stop=24e-9, steps=(1e-12, MAX_STEP_S)):
-    """Largest change of divided and ring edges between the two maximum steps, in seconds."""
+EDGES = ("ref", "div", "clk")
+
+
+def edges_moved(fine, coarse, t_ref, until):
+    """Largest shift of every reference, divided and ring edge, and of every divided minus
+    reference error, between two runs of one deck up to until, in seconds.
+
+    Both runs must have the same edges before until, so a lost or extra edge fails.
+    """
+    moved = {}
+    for key in EDGES:
+        a, b = (np.asarray(run[key], dtype=float) for run in (fine, coarse))
+        a, b = a[a < until], b[b < until]
+        if a.size != b.size or a.size == 0:
+            raise ValueError(f"{key} edges before {until * 1e9:.3f} ns differ in number: {a.size} and {b.size}")
+        moved[f"{key}_edge_s"] = float(np.max(np.abs(a - b)))
+    errors = []
+    for run in (fine, coarse):
+        ref = run["ref"][run["ref"] < until]
+        errors.append(paired_errors(ref, run["div"][run["div"] < ref[-1] + t_ref / 2], t_ref, ref[-1] + t_ref / 2)[1])
+    if errors[0].size != errors[1].size:
+        raise ValueError(f"{errors[0].size} and {errors[1].size} compared edges before {until * 1e9:.3f} ns")
+    moved["error_s"] = float(np.max(np.abs(errors[0] - errors[1])))
+    return moved
+
+
+def step_check(fit, workdir, codes=None, stop=26e-9, steps=(FINE_STEP_S, MAX_STEP_S)):
+    """Largest shift of every edge between the fine step and a coarse one, each run trimmed as the
+    lock run trims it, in seconds, with the CPU of each run."""
     header, netlist = environment()
     codes = normalise_codes(codes) if codes is not None else pick(fit)
     vdd = float(fit["vdd"])
     t_ref = float(fit["tref_s"])
+    kvco = loop_at(fit, codes).kvco
     folder = Path(workdir)
-    pre = prerun(codes, folder / "lock_start", header, netlist, vdd, t_ref)
-    tshift = pre["first_div"] - STEP_S - pre["release"] - t_ref
+    starts = start_runs(codes, folder, header, netlist, vdd, t_ref,
+                        {f"start_{step * 1e12:g}ps": step for step in steps})
+    fine_start = starts[f"start_{steps[0] * 1e12:g}ps"]
+    tshift = fine_start["first_div"] - STEP_S - fine_start["release"] - t_ref
     runs, cpu = [], {}
     for step in steps:
         name = f"step_{step * 1e12:g}ps"
-        values = deck_values(codes, tshift=tshift, tstop=stop, tmax=step)
-        cpu[name] = ngspice(folder / name, "lock", deck_text(values, header, netlist, start=pre["start"]))
+        preset = codes["vctrl"] + step_trim(fine_start, starts[f"start_{step * 1e12:g}ps"], kvco)
+        values = deck_values(codes, vlock=preset, vzero=preset, tshift=tshift, tstop=stop, tmax=step)
+        cpu[name] = ngspice(folder / name, "lock", deck_text(values, header, netlist, start=fine_start["start"]))
         runs.append(read_run(folder / name, vdd, stop))
-
-    def moved(key):
-        a, b = runs[0][key], runs[1][key]
-        count = min(a.size, b.size)
-        if abs(a.size - b.size) > 1:
-            raise ValueError(f"{key} edges differ in number: {a.size} and {b.size}")
-        return float(np.max(np.abs(a[:count] - b[:count])))
-
-    return {"div_edge_s": moved("div"), "clk_edge_s": moved("clk"), "cpu_s": cpu}
+    return {**edges_moved(runs[0], runs[1], t_ref, stop - t_ref / 2), "cpu_s": cpu}

@@ -709,3 +709,80 @@ took 22 % more CPU. The paths deck runs at the sweep's 2 ps step, whose figures 
 - The coarse sweep spends 62.5 ns slipping B through one period at 1 ps a period, and 8 ns on the
   freeze cases. A faster slip coarsens the 6.1 ps steps of the sweep, which is what the row judges,
   so it was not taken.
+
+## Fourth pass: the lock bench's main step and strike runs
+
+In the sign-off run of d43ea4c, whose lock code is the one this pass started from, the lock bench
+took 4134 / 3901 / 4724 s of CPU and 64 / 61 / 73 minutes of wall at tt / slow / fast, the longest
+job and the largest CPU of that run. Its aim is 25 CPU minutes and 30 minutes of wall a corner. We
+tried a 4 ps step for the main run and shorter strike runs. Only the shorter ring strike run is
+kept, and it saves about 2,000 time points a corner, under 2 % of the bench.
+
+### A 4 ps main run, tried and dropped
+
+The sign-off run's main deck at each corner was run for 26 ns at 1 ps with the untrimmed preset,
+and at 4 ps with the preset raised by the trim that a 4 ps start run gives (the sign-off run's 3 ps
+start deck at 4 ps). The 3 ps rows are the first 25.5 ns of the sign-off run's own main run. The
+table gives the largest shift against the 1 ps run of every rising edge before 25.5 ns (7 reference
+edges, 6 divided edges and about 100 ring edges) and of every divided minus reference error
+(schematic, `lockrun.edges_moved`).
+
+| corner | step | trim (mV) | reference (ps) | divided (ps) | ring (ps) | divided minus reference (ps) | points |
+|---|---|---|---|---|---|---|---|
+| tt | 3 ps | 0.787 | 0.49 | 0.42 | 0.52 | 0.58 | 8,625 |
+| tt | 4 ps | 1.435 | 1.14 | 1.02 | 0.44 | 1.02 | 6,581 |
+| slow | 3 ps | 0.751 | 0.42 | 0.51 | 0.21 | 0.09 | 8,590 |
+| slow | 4 ps | 1.326 | 0.87 | 1.70 | 1.25 | 0.83 | 6,460 |
+| fast | 3 ps | 0.732 | 0.71 | 0.65 | 0.40 | 0.74 | 8,598 |
+| fast | 4 ps | | stopped at 0.385 ns | | | | |
+
+At tt every reference edge of the 4 ps run comes 1.14 ps late, a fixed offset on the reference
+buffer's fast output edge, against 0.49 ps at 3 ps. At slow the divided edges move by 1.70 ps and the
+ring edges by 1.25 ps, so the trim no longer holds the ring's frequency there. At fast the 4 ps
+start run stopped with "Timestep too small" at 0.385 ns, and the main deck at 4 ps, trimmed by the
+square law from the 1 and 3 ps start runs (1.373 mV), stopped at the same time. That is the stop the
+whole-IP probe showed once in eight starts. The main run therefore stays at 3 ps, and no full run was
+made at 4 ps. The 3 ps step keeps every edge and error within 0.74 ps of the 1 ps run at every corner.
+
+The 1 ps runs took 589 / 610 / 645 s of CPU for 25,585 points (tt / slow / fast). The 4 ps windows
+took 262 s (tt) and 200 s (slow), and the 4 ps start runs 53 s and 48 s for about 1,375 points. The
+4 ps start frequency lay 1.82 (tt) and 1.76 (slow) times the 1 to 3 ps difference from the 1 ps one,
+against 1.875 from the square law, so the 3 ps start run still sets the strike runs' Vctrl.
+
+### The ring strike run stops a cycle sooner
+
+Read from the strike tables of the sign-off run (schematic), the displacement of each compared edge
+after the strike and the model's own are as follows (ps).
+
+| corner | strike | first edge | second edge | third edge | error (%) |
+|---|---|---|---|---|---|
+| tt | ring, transistors and model | -0.773, -0.628 | -0.639, -0.526 | -0.505, -0.411 | 23.06 |
+| tt | filter, transistors and model | -1.066, -1.137 | -1.834, -1.863 | -1.836, -1.797 | 3.78 |
+| slow | ring | -1.023, -0.881 | -0.916, -0.790 | -0.772, -0.670 | 16.04 |
+| slow | filter | -0.789, -0.846 | -1.568, -1.637 | -1.740, -1.803 | 3.81 |
+| fast | ring | -0.600, -0.450 | -0.517, -0.345 | -0.385, -0.248 | 38.21 |
+| fast | filter | -1.355, -1.393 | -1.701, -1.798 | -1.524, -1.508 | 5.36 |
+
+The ring displacement peaks at the first edge, and its largest difference from the model lies at
+the first edge at tt and slow and at the second at fast. The ring run now stops 0.6 of a period after
+the second edge (`RING_AFTER`), and the clean and filter runs keep their three edges, because the
+filter displacement still rises at the third edge at slow. The ring run is the same deck up to its
+new stop. The sign-off run's tables cut at that stop give the same six strike figures at all three
+corners. The run at slow is in the table below.
+
+### The strike one cycle sooner, tried and dropped
+
+Striking in the first compared cycle instead of the second, with the shorter ring run, cut the
+three strike runs from 36,189 to 28,144 time points at tt. The strike runs were made from the
+sign-off run's start runs (slow and fast, alone) and in the tt bench (schematic).
+
+| figure | tt before | tt sooner | slow before | slow sooner | fast before | fast sooner |
+|---|---|---|---|---|---|---|
+| ring strike, transistors (ps) | -0.773 | -0.831 | -1.023 | -1.022 | -0.600 | -0.528 |
+| ring strike error (%) | 23.06 | 32.29 | 16.04 | 15.96 | 38.21 | 27.53 |
+| filter strike, transistors (ps) | -1.836 | -1.817 | -1.740 | -1.743 | -1.701 | -1.733 |
+| filter strike error (%) | 3.78 | 2.68 | 3.81 | 3.75 | 5.36 | 3.58 |
+
+The model's figures did not move. The transistors' ring displacement moved by 0.058 ps at tt and
+0.072 ps at fast, against 0.001 ps at slow, so the loop's state at the strike still matters there,
+as in the third pass. This saving moves a figure by more than we can call noise, so it was dropped.
