@@ -786,3 +786,55 @@ sign-off run's start runs (slow and fast, alone) and in the tt bench (schematic)
 The model's figures did not move. The transistors' ring displacement moved by 0.058 ps at tt and
 0.072 ps at fast, against 0.001 ps at slow, so the loop's state at the strike still matters there,
 as in the third pass. This saving moves a figure by more than we can call noise, so it was dropped.
+
+### Checks and cost
+
+The lock bench ran at tt with one worker, with the sooner strike of the last section (`signoff
+sim`, schematic). Its characterisation, its start runs and its main run came out as in the sign-off
+run: characterisation.json, the main run's table and track.csv are byte for byte equal, and so are
+the 35 figures it prints outside the strike runs (phase error 12.5213 ps, drift 2.27561 ps, model
+agreement 3.52324 %, pulse margin 3.04441), as well as the strike runs' Vctrl and both model
+displacements. At slow the three strike runs of the committed code ran alone from the
+sign-off run's start runs. The clean and filter tables are byte for byte those of the sign-off run,
+every row of the shorter ring table but its last (which falls on the new stop) equals the sign-off
+run's row, and the six strike figures are equal to the last printed digit.
+
+CPU is ngspice's own time as the bench prints it, and points are rows of each run's table. The
+sign-off run had 8 jobs on 8 cores. The runs of this pass shared the machine with other benches at
+a load of about 8, but the same 68,958 points of the tt main run took 2073 s here against 2547 s in
+the sign-off run, so compare points across columns and CPU within a column.
+
+| run | tt, sign-off run | tt, this pass (sooner strike) | slow, sign-off run | slow, this pass |
+|---|---|---|---|---|
+| characterisation | 245.6 s | 213.0 s | 239.0 s | |
+| start, 1 ps | 5,420 points, 146.9 s | 5,420, 120.2 s | 5,420, 142.2 s | |
+| start, 3 ps | 1,832, 65.2 s | 1,832, 56.0 s | 1,821, 56.0 s | |
+| main run, 3 ps | 68,958, 2547.3 s | 68,958, 2072.8 s | 71,127, 2387.8 s | |
+| clean strike | 11,821, 362.9 s | 9,807, 298.7 s | 11,820, 340.6 s | 11,820, 349.8 s |
+| ring strike | 12,184, 395.5 s | 8,160, 217.8 s | 12,181, 380.9 s | 10,169, 281.6 s |
+| filter strike | 12,184, 367.1 s | 10,177, 304.4 s | 12,184, 351.1 s | 12,184, 334.2 s |
+| bench CPU (lock_cpu_s) | 4133.7 s | 3285.8 s | 3900.8 s | |
+| bench wall | 64.2 min, 3 workers | 55.3 min, 1 worker | 61.2 min, 3 workers | |
+
+With the committed code the bench runs 112,541 points at slow against 114,553 (1.8 % fewer), and
+the tt ring run loses about as many. The wall does not move, because the strike runs go beside the main
+run. In the sign-off run the wall is the characterisation, the 1 ps start run and the main run one
+after another, about 3, 3 and 43 minutes at tt.
+
+### What is left
+
+Neither aim is met, and none of the levers of this pass reaches it. The main run alone is 2073 to
+2547 s of CPU at tt and 35 to 43 minutes of wall, depending on the load, against 25 CPU minutes and
+30 minutes of wall for the whole bench. Its length is set by the arm at the logic's lock count and
+its step by the 1 ps check, and 4 ps failed that check at every corner.
+
+- A step between 3 and 4 ps was not tried. From 3 to 4 ps the reference edges' shift grew from 0.49
+  to 1.14 ps at tt, faster than the square of the step, so 3.5 ps would sit near the 1 ps limit and
+  would need the same check at three corners.
+- The pump deck of `characterise_lock` measures all 16 codes, while the lock bench reads codes 0,
+  11 and 15. Three codes would save about 25 s of CPU a corner, beside the ring runs, so no wall.
+- Strike runs on a shared time grid. A clean run with a zero-charge copy of a strike's source shares
+  that struck run's grid and could run at 3 ps, but the ring strike's time comes from a clean run, so
+  that takes four runs at 3 ps, about as many points as three at 2 ps.
+- `.option acct` was not run in this pass. The third pass found 3.6 Newton iterations a point and
+  no tolerance that saves any.
