@@ -740,8 +740,8 @@ At tt every reference edge of the 4 ps run comes 1.14 ps late, a fixed offset on
 buffer's fast output edge, against 0.49 ps at 3 ps. At slow the divided edges move by 1.70 ps and the
 ring edges by 1.25 ps, so the trim no longer holds the ring's frequency there. At fast the 4 ps
 start run stopped with "Timestep too small" at 0.385 ns, and the main deck at 4 ps, trimmed by the
-square law from the 1 and 3 ps start runs (1.373 mV), stopped at the same time. That is the stop the
-whole-IP probe showed once in eight starts. The main run therefore stays at 3 ps, and no full run was
+square law from the 1 and 3 ps start runs (1.373 mV), stopped at the same time. On the whole IP,
+4 ps had failed one probe start in eight. The main run therefore stays at 3 ps, and no full run was
 made at 4 ps. The 3 ps step keeps every edge and error within 0.74 ps of the 1 ps run at every corner.
 
 The 1 ps runs took 589 / 610 / 645 s of CPU for 25,585 points (tt / slow / fast). The 4 ps windows
