@@ -795,26 +795,28 @@ run: characterisation.json, the main run's table and track.csv are byte for byte
 the 35 figures it prints outside the strike runs (phase error 12.5213 ps, drift 2.27561 ps, model
 agreement 3.52324 %, pulse margin 3.04441), as well as the strike runs' Vctrl and both model
 displacements. At slow the three strike runs of the committed code ran alone from the
-sign-off run's start runs. The clean and filter tables are byte for byte those of the sign-off run,
-every row of the shorter ring table but its last (which falls on the new stop) equals the sign-off
-run's row, and the six strike figures are equal to the last printed digit.
+sign-off run's start runs, and then the whole bench ran at slow with one worker on the committed
+code. The clean and filter tables are byte for byte those of the sign-off run, every row of the
+shorter ring table but its last (which falls on the new stop) equals the sign-off run's row, and
+the bench printed every one of its 43 figures other than CPU and wall as the sign-off run did. Its
+characterisation.json, main run table and track.csv are byte for byte equal as well.
 
 CPU is ngspice's own time as the bench prints it, and points are rows of each run's table. The
 sign-off run had 8 jobs on 8 cores. The runs of this pass shared the machine with other benches at
 a load of about 8, but the same 68,958 points of the tt main run took 2073 s here against 2547 s in
 the sign-off run, so compare points across columns and CPU within a column.
 
-| run | tt, sign-off run | tt, this pass (sooner strike) | slow, sign-off run | slow, this pass |
+| run | tt, sign-off run | tt, this pass (sooner strike) | slow, sign-off run | slow, this pass (committed) |
 |---|---|---|---|---|
-| characterisation | 245.6 s | 213.0 s | 239.0 s | |
-| start, 1 ps | 5,420 points, 146.9 s | 5,420, 120.2 s | 5,420, 142.2 s | |
-| start, 3 ps | 1,832, 65.2 s | 1,832, 56.0 s | 1,821, 56.0 s | |
-| main run, 3 ps | 68,958, 2547.3 s | 68,958, 2072.8 s | 71,127, 2387.8 s | |
-| clean strike | 11,821, 362.9 s | 9,807, 298.7 s | 11,820, 340.6 s | 11,820, 349.8 s |
-| ring strike | 12,184, 395.5 s | 8,160, 217.8 s | 12,181, 380.9 s | 10,169, 281.6 s |
-| filter strike | 12,184, 367.1 s | 10,177, 304.4 s | 12,184, 351.1 s | 12,184, 334.2 s |
-| bench CPU (lock_cpu_s) | 4133.7 s | 3285.8 s | 3900.8 s | |
-| bench wall | 64.2 min, 3 workers | 55.3 min, 1 worker | 61.2 min, 3 workers | |
+| characterisation | 245.6 s | 213.0 s | 239.0 s | 217.3 s |
+| start, 1 ps | 5,420 points, 146.9 s | 5,420, 120.2 s | 5,420, 142.2 s | 5,420, 152.0 s |
+| start, 3 ps | 1,832, 65.2 s | 1,832, 56.0 s | 1,821, 56.0 s | 1,821, 62.6 s |
+| main run, 3 ps | 68,958, 2547.3 s | 68,958, 2072.8 s | 71,127, 2387.8 s | 71,127, 2081.6 s |
+| clean strike | 11,821, 362.9 s | 9,807, 298.7 s | 11,820, 340.6 s | 11,820, 303.6 s |
+| ring strike | 12,184, 395.5 s | 8,160, 217.8 s | 12,181, 380.9 s | 10,169, 323.9 s |
+| filter strike | 12,184, 367.1 s | 10,177, 304.4 s | 12,184, 351.1 s | 12,184, 361.3 s |
+| bench CPU (lock_cpu_s) | 4133.7 s | 3285.8 s | 3900.8 s | 3506.1 s |
+| bench wall | 64.2 min, 3 workers | 55.3 min, 1 worker | 61.2 min, 3 workers | 59.3 min, 1 worker |
 
 With the committed code the bench runs 112,541 points at slow against 114,553 (1.8 % fewer), and
 the tt ring run loses about as many. The wall does not move, because the strike runs go beside the main
