@@ -28,13 +28,10 @@ Xselt sel sel_t vdd vss clkmux_pass
 Xpolt pol pol_t vdd vss clkmux_pass
 
 * decode
-* The enables and disables are about twice as strong as the copy's decode gate, so an old input
-* is cut off within a few picoseconds of its selection's change. An old edge that arrives while
-* its input is being cut off gets through late and shortens the half-period after it.
-Xena sel_t pol_t en_a vdd vss clkmux_enable
-Xenan sel_t pol_n en_an vdd vss clkmux_enable
-Xenb sel_n pol_t en_b vdd vss clkmux_enable
-Xenbn sel_n pol_n en_bn vdd vss clkmux_enable
+Xena sel_t pol_t en_a vdd vss clkmux_nor2
+Xenan sel_t pol_n en_an vdd vss clkmux_nor2
+Xenb sel_n pol_t en_b vdd vss clkmux_nor2
+Xenbn sel_n pol_n en_bn vdd vss clkmux_nor2
 Xdia sel_n pol_n dis_a vdd vss clkmux_nand2
 Xdian sel_n pol_t dis_an vdd vss clkmux_nand2
 Xdib sel_t pol_n dis_b vdd vss clkmux_nand2
@@ -182,21 +179,12 @@ Cw_m m vss {cwire*wire_scale}
 .ends clkmux_nor2
 
 .subckt clkmux_nand2 a b y vdd vss
-Npa y a vdd vdd pmos_lvt l=20n nfin=2 ; 2 fins: the old input's pmos off within a few ps
-Npb y b vdd vdd pmos_lvt l=20n nfin=2
-Nna y a m vss nmos_lvt l=20n nfin=5 ; 5 fins: stack of two into 5 fins of tristate pmos, the new input on as fast as the old goes off
-Nnb m b vss vss nmos_lvt l=20n nfin=5
+Npa y a vdd vdd pmos_lvt l=20n nfin=1 ; 1 fin: a slow disable lands with the other input's enable
+Npb y b vdd vdd pmos_lvt l=20n nfin=1
+Nna y a m vss nmos_lvt l=20n nfin=4 ; 4 fins: stack of two into 5 fins of tristate pmos
+Nnb m b vss vss nmos_lvt l=20n nfin=4
 Cw_m m vss {cwire*wire_scale}
 .ends clkmux_nand2
-
-* decode gate of a tristate's nmos
-.subckt clkmux_enable a b y vdd vss
-Npa m a vdd vdd pmos_lvt l=20n nfin=4 ; 4 fins: stack of two, the new input on as fast as the old goes off
-Npb y b m vdd pmos_lvt l=20n nfin=4
-Nna y a vss vss nmos_lvt l=20n nfin=2 ; 2 fins: the old input's nmos off within a few ps
-Nnb y b vss vss nmos_lvt l=20n nfin=2
-Cw_m m vss {cwire*wire_scale}
-.ends clkmux_enable
 
 * tristate inverter, data next to the rails
 .subckt clkmux_tri a y en dis vdd vss

@@ -133,10 +133,11 @@ Cw_pol pol vss {cwire*wire_scale}
 .ends selector
 
 * retiming side of one loop clock
-* c0, c1 and c2 follow the clock through an inverter and two delay stages. The other side samples
-* f_out, an inverter behind c1, which keeps the latch's kickback off the stage. The sample latch
-* closes at the end of p1, four inverters after c1. p2 = c1 ^ c2 opens before that, and the flops
-* act at its end, one resolve stage later. The request latch is closed from c0 to c2, through both
+* c0, c1 and c2 follow the clock through an inverter and two delay stages. p1 = c0 ^ c1 is a short
+* pulse after every clock edge, and the clock sample closes at its end. p2 = c1 ^ c2 follows it,
+* and the flops act at its end, one resolve stage later. The other side samples f_out, an inverter
+* behind c1, which keeps the latch's kickback off the stage. The other clock is then taken a few
+* picoseconds after this clock's edge. The request latch is closed from c0 to c2, through both
 * pulses.
 * The flops toggle u when the request points here while the other loop is selected (sel_other
 * low), and toggle t as well when the sampled clock and this clock's new level differ (x high).
@@ -149,21 +150,8 @@ Xs2 c1 c2 vdd vss selector_stage r=40k
 Xc2n c2 c2n vdd vss selector_inv
 Xf c1 f_out vdd vss selector_inv
 
-* sample lag
-* The sample closes four inverters after c1, while f_out is one inverter behind it, so the other
-* clock is taken well after this clock's edge. Closing at c1 itself put the sample between 2.8 ps
-* ahead of the edge and 5.7 ps after it with the loops' own clocks at slow, depending on the
-* direction of the edges, and an old edge just after the sample then held the tile for more than
-* a period. The lag must stay above the loops' offset spread plus the tile's excess high time, and
-* under about 20 ps, because a seen old edge that the switch cuts off ends the half-period before
-* it early, by up to the lag less the switch's own delay.
-Xc1e c1n c1e vdd vss selector_inv
-Xc1f c1e c1f vdd vss selector_inv
-Xc1d c1f c1d vdd vss selector_inv
-Xc1dn c1d c1dn vdd vss selector_inv
-
 * sample pulse, update pulse, and the request's hold over both
-Xp1 c0 c0n c1d c1dn p1 p1n vdd vss selector_sample_pulse
+Xp1 c0 c0n c1 c1n p1 p1n vdd vss selector_pulse
 Xp2 c1 c1n c2 c2n p2 p2n vdd vss selector_pulse
 Xpr c0 c0n c2 c2n pr prn vdd vss selector_pulse
 
@@ -203,10 +191,6 @@ Cw_c1 c1 vss {cwire*wire_scale}
 Cw_c1n c1n vss {cwire*wire_scale}
 Cw_c2 c2 vss {cwire*wire_scale}
 Cw_c2n c2n vss {cwire*wire_scale}
-Cw_c1e c1e vss {cwire*wire_scale}
-Cw_c1f c1f vss {cwire*wire_scale}
-Cw_c1d c1d vss {cwire*wire_scale}
-Cw_c1dn c1dn vss {cwire*wire_scale}
 Cw_p1 p1 vss {cwire*wire_scale}
 Cw_p1n p1n vss {cwire*wire_scale}
 Cw_p2 p2 vss {cwire*wire_scale}
@@ -316,22 +300,6 @@ Npp p pn vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins: two latch or flop gates and the
 Nnp p pn vss vss nmos_lvt l=20n nfin=3
 Cw_x x vss {cwire*wire_scale}
 .ends selector_pulse
-
-* sample pulse p = a ^ b, closing on an edge of b
-* p and pn each come one inverter from their own pass-gate node (a ^ b and its complement), so
-* the latch's nmos and pmos turn off together, whichever way the sampled clock moves.
-.subckt selector_sample_pulse a an b bn p pn vdd vss
-Xa a x bn b vdd vss selector_tg
-Xan an x b bn vdd vss selector_tg
-Xb a xb b bn vdd vss selector_tg
-Xbn an xb bn b vdd vss selector_tg
-Npn pn x vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins: as Npp, so both rails of the pulse keep in step
-Nnn pn x vss vss nmos_lvt l=20n nfin=3
-Npp p xb vdd vdd pmos_lvt l=20n nfin=3 ; 3 fins: two latch gates and the keepers
-Nnp p xb vss vss nmos_lvt l=20n nfin=3
-Cw_x x vss {cwire*wire_scale}
-Cw_xb xb vss {cwire*wire_scale}
-.ends selector_sample_pulse
 
 * sampling latch, open while en is high
 * The keeper is clocked, so it never fights the data while the latch is open. An unclocked one
