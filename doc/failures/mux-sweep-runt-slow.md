@@ -65,3 +65,12 @@ gives r the whole sample pulse to resolve before the flops' masters open. Or the
 take its steering from the selection flop's master, so that a late decision moves both or neither.
 Either change moves the flip latency and needs the flip deck at slow. The mux rows stay in
 ``signoff/pending``.
+
+## Request latch held through both pulses
+
+The first of the two ways is built. The request latch closes at c0 and opens again at c2, so r
+has the whole sample pulse to resolve before the flops' masters open
+(`selector-sample-lag-direction.md`). In the coarse sweep at slow, with a later clock sample that
+was taken out again afterwards, every one of the 82 handovers moved sel 33.5 to 37.1 ps after its
+update pulse (mux bench, slow, schematic, commit ad91fc1). The flip deck's worst case at slow rose
+from 2.46 to 2.66 periods with it.

@@ -71,7 +71,28 @@ now closes at c0, one stage ahead of the clock sample, and opens again at c2 onc
 acted, so a late request has the whole sample pulse to resolve before the masters open. With it
 (and the third attempt above) every one of the 82 handovers of the sweep moved sel 33.5 to
 37.1 ps after the end of p2 (mux bench, slow, schematic). The request is now taken one stage
-earlier, which adds up to that stage's delay to the worst flip latency.
+earlier, which adds to the worst flip latency. The flip deck at slow gave 2.66 periods at its
+worst phase (the UP flop of A at its 70.0 ps phase) against 2.46 before, with the chain from
+the flip to the request at side B at 207.7 ps (flip deck, slow, schematic, commit ad91fc1).
+
+## With the request latch alone
+
+The close-ups near unlike edges at slow were run again on the committed circuit, the sample at c1
+and the request latch held through both pulses (mux bench close-up decks run alone, slow,
+schematic, commit 10c2c52).
+
+| run | shortest | longest |
+|---|---|---|
+| near unlike edges, from pol = 0 | 104.4 ps (41.7 %) | 249.7 ps (99.9 %) |
+| near unlike edges, from pol = 1 | 105.9 ps (42.3 %) | 251.2 ps (100.5 %) |
+| near like edges, from pol = 0 | 113.6 ps (45.4 %) | 248.2 ps (99.3 %) |
+
+The longest comes on a return to A with B 0.8 ps late on A's unlike edge, as before. Near unlike
+edges the sample now lies between 0.8 and 1.2 ps after the healthy edge on a return to A and
+between 2.8 and 3.8 ps after it on a handover to B. The 10 ps over which seen and missed edges
+had overlapped on a handover to B is down to 1.1 ps, which suggests that the late request, and
+not the clock sample, caused most of it. The held half-period still exceeds T by 1.2 ps there. Near like edges the sample
+lies 4.1 to 5.7 ps after the healthy edge, and the longest half-period keeps 1.8 ps of room.
 
 ## Open
 
