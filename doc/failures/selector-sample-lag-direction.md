@@ -83,9 +83,11 @@ commit 10c2c52).
 
 | run | shortest | longest |
 |---|---|---|
+| coarse sweep | 102.6 ps (41.0 %) | 245.0 ps (98.0 %) |
 | near unlike edges, from pol = 0 | 104.4 ps (41.7 %) | 249.7 ps (99.9 %) |
 | near unlike edges, from pol = 1 | 105.9 ps (42.3 %) | 251.2 ps (100.5 %) |
 | near like edges, from pol = 0 | 113.6 ps (45.4 %) | 248.2 ps (99.3 %) |
+| near like edges, from pol = 1 | 115.5 ps (46.2 %) | 248.6 ps (99.4 %) |
 
 The longest comes on a return to A with B 0.8 ps late on A's unlike edge, as before. Near unlike
 edges the sample now lies between 0.8 and 1.2 ps after the healthy edge on a return to A and between
@@ -94,6 +96,10 @@ overlapped on a handover to B is down to 1.1 ps, which suggests that the late re
 clock sample, caused most of it. The held half-period still exceeds T by 1.1 ps there. Near like
 edges the sample lies 4.1 to 5.7 ps after the healthy edge, and the longest half-period keeps 1.9 ps
 of room.
+
+In the sweep every one of the 82 handovers moved sel 33.3 to 36.6 ps after its update pulse, and
+every freeze case passed. Its shortest half-period, 41.0 % on a return to A, is 2.6 points under
+the 43.6 % of the last run before the change and is not traced yet.
 
 ## Open
 
