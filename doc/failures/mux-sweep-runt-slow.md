@@ -74,3 +74,4 @@ has the whole sample pulse to resolve before the flops' masters open
 was taken out again afterwards, every one of the 82 handovers moved sel 33.5 to 37.1 ps after its
 update pulse (mux bench, slow, schematic, commit ad91fc1). The flip deck's worst case at slow rose
 from 2.46 to 2.66 periods with it.
+That change is not in the committed selector; `selector-sample-lag-direction.md` says why.

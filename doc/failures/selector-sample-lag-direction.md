@@ -108,3 +108,13 @@ it. Two ways are left. The latch could sample the old clock through a gate whose
 where the latch resolves, for both directions. Or the side could sample the old clock's true and
 complement outputs and use the one whose edge runs the same way as its own, so that every decision
 is made near like edges, where the latch's spread is under 2 ps.
+
+## State of the committed selector
+
+The request latch change is taken out of `cells/selector.sp` again, so the committed request latch
+still closes at the end of p1. It costs 0.2 periods of flip latency at slow and moves the flip
+deck's worst phase from 116.8 to 69.9 ps, where the switchover bench's flip runs do not go yet, and
+it took the sweep's shortest half-period from 43.6 to 41.0 % for a reason not traced. The switchover
+bench at slow and the close-ups at tt and fast have not run with it. It comes back together with a
+sample whose lag does not depend on the edges' directions, with the flip runs aimed at the new
+worst phase.
