@@ -243,13 +243,13 @@ reason.
    * - least overlap of adjacent bands in 2.5 to 4.0 GHz, at -40 and 125 °C
      - ≥ 10 %
      - 71.5, 64.6 %
-     - 74.3, 62.2 %
+     - 74.5, 62.2 %
      - 66.4, 59.6 %
      - vco
    * - bandwidth over N = 10 to 16, least and greatest
      - 5 to 15 MHz
      - 8.01, 9.06 MHz
-     - 6.52, 6.81 MHz
+     - 6.52, 6.80 MHz
      - 10.10, 10.73 MHz
      - model (model)
    * - least phase margin
@@ -261,8 +261,8 @@ reason.
    * - 2.5 to 4.0 GHz change, band search included
      - ≤ 2 µs
      - 0.94 µs
-     - 1.17 µs
-     - 0.87 µs
+     - 1.15 µs
+     - 0.88 µs
      - model (model)
    * - integrated jitter at 4.0 GHz, 1 to 125 MHz
      - ≤ 5 ps
@@ -316,25 +316,25 @@ reason.
      - 0
      - 0
      - 0
-     - **no figure**
+     - 0
      - cycles
    * - cycles whose pump charge has the wrong sign
      - 0
      - 0
      - 0
-     - **no figure**
+     - 0
      - cycles
    * - switchovers, detector flags, holds and freeze in the strike-free run
      - 0
      - 0
      - 0
-     - **no figure**
+     - 0
      - cycles
    * - power of the whole IP at 4.0 GHz
      - ≤ 40 mW
      - 8.73 mW
      - 6.64 mW
-     - 
+     - 12.51 mW
      - cycles
    * - half-periods through a handover, coarse sweep over a whole period on the loops' own clocks, A to B to A from both polarities
      - 40 to 100 %
@@ -346,13 +346,13 @@ reason.
      - ≤ 10 ps
      - 0.24 ps
      - 3.13 ps
-     - 
+     - 1.44 ps
      - cycles
    * - reference spur (stretch)
      - ≤ -35 dBc
      - -68.4 dBc
      - -64.8 dBc
-     - 
+     - -71.0 dBc
      - cycles
    * - ring and filter strike of 0.3 fC, model against transistors (stretch)
      - ≤ 20 %
@@ -368,12 +368,8 @@ reason.
      - logic (RTL)
 
 The reference-loss rows, the detectors under mismatch and the logic's flow are not built yet. Power
-is a row at tt only; the slow figure is printed for reference. Every figure comes from one sign-off
-run on a clean clone. Two benches gave no figure at fast in that run. The switchover bench stopped
-in its probe, because it read loop B's lag against the wrong edge of A where the probe's span
-opened or closed between a pair of edges. That is mended, and the fast switchover figures come from
-the bench run again alone (``signoff sim``, schematic). The cycles run at 2 ps ran past its
-60-minute time-out under the sign-off run's load, which is now 90 minutes.
+is a row at tt only; the slow and fast figures are printed for reference. Every figure comes from
+one sign-off run on a clean clone, every bench giving its figures at every corner.
 
 The switchover runs start both loops from the same held ring stages, so their edges come out
 together, as two loops locked to one reference run. The flip runs go at the two phases where the flip
@@ -449,7 +445,7 @@ N (``rtl/pump_table.svh``).
      - slow
      - fast
    * - unity-gain bandwidth over N = 10 to 16 (model)
-     - 8.01 to 9.05 MHz
+     - 8.01 to 9.06 MHz
      - 6.52 to 6.80 MHz
      - 10.09 to 10.72 MHz
    * - least phase margin, sampling delay included (model)
@@ -457,9 +453,9 @@ N (``rtl/pump_table.svh``).
      - 67.2°
      - 64.1°
    * - 2.5 to 4.0 GHz change to 0.1 %, band search included (model with the RTL in Verilator)
-     - 0.93 µs
-     - 1.12 µs
-     - 0.87 µs
+     - 0.94 µs
+     - 1.15 µs
+     - 0.88 µs
    * - pump unit current
      - 2.41 µA
      - 2.05 µA
@@ -545,9 +541,8 @@ CPU time
 CPU minutes of one bench at one corner, summed over its ngspice runs (one thread each), from the
 sign-off run on a clean clone with 8 cores. signoff keeps 8 bench jobs going and the model, lock,
 switchover and mux benches run up to three ngspice runs each, so up to 24 runs shared the 8 cores
-and every time here carries that contention. The lock bench's main run took the same 69,000 time
-points at tt as in the run before, and 29 % more CPU. A dash marks a bench that stopped at that
-corner, and the vco and detector benches print no CPU, so their wall time is given.
+and every time here carries that contention. The vco bench prints no CPU, so its wall time is
+given.
 
 .. list-table::
    :header-rows: 1
@@ -561,49 +556,49 @@ corner, and the vco and detector benches print no CPU, so their wall time is giv
    * - vco
      - 16 bands at two Vctrl levels, at -40 and 125 °C (two runs a corner), each run sized from
        the band's own speed
-     - 12.1, 10.5 min wall
-     - 12.5, 10.9 min wall
-     - 12.0, 10.4 min wall
+     - 9.9, 9.2 min wall
+     - 10.5, 9.1 min wall
+     - 9.5, 8.3 min wall
      - 5 min
    * - model
-     - characterisation (the band grid over one period from 0.7 ns at 3 ps, corrected to 2 ps),
-       then the model and the retune through the RTL
-     - 12.9 min
-     - 18.1 min (jitter included)
-     - 21.1 min
+     - characterisation (the band grid over one period from 0.7 ns at 3 ps, corrected to 2 ps,
+       each point started from one held node with KLU), then the model and the retune through the RTL
+     - 8.8 min
+     - 12.4 min (jitter included)
+     - 10.8 min
      - 10 min
    * - lock
      - the ring points of its own band search, the pump codes, about 203 ns of one whole loop at
        3 ps, beside clean, ring-strike and filter-strike runs at 2 ps from a settled state
-     - 68.9 min (64.2 min wall)
-     - 65.0 min (61.2 min wall)
-     - 78.7 min (73.0 min wall)
+     - 59.9 min (55.8 min wall)
+     - 56.9 min (53.4 min wall)
+     - 66.2 min (62.1 min wall)
      - 25 min
    * - cycles
      - own codes, 45.6 ns of the whole IP at 3 ps (2 ps at fast)
-     - 31.4 min
-     - 29.7 min
-     - \- (past its 60-minute time-out)
+     - 26.8 min
+     - 25.9 min
+     - 33.6 min
      - 12 min
    * - switchover
      - own codes, two clean probe runs, five strikes and four flips of the whole IP at 2 ps,
        three at a time
-     - 37.3 min
-     - 36.3 min
-     - \-
+     - 31.6 min
+     - 29.1 min
+     - 32.7 min
      - 20 min
    * - mux
      - the corner's ring recorded, the four input paths, then one coarse sweep of 82 handovers and
        the freeze cases, both loops' clocks through their own d2s and clock detector
-     - 34.3 min
-     - 32.4 min
-     - 34.6 min
+     - 25.1 min
+     - 23.2 min
+     - 26.4 min
      - 14 min
    * - detector
      - the lone clock detectors, then one shared transient of one ring with 40 strikes
-     - 11.9 min wall
-     - 11.2 min wall
-     - 12.5 min wall
+     - 8.6 min (8.4 min wall)
+     - 8.3 min (7.7 min wall)
+     - 8.4 min (8.4 min wall)
      - 15 min
    * - logic
      - Verilator build, 138 cases, Icarus reset test
@@ -612,13 +607,15 @@ corner, and the vco and detector benches print no CPU, so their wall time is giv
      -
      - 10 min
 
-The whole ``.ci/run`` took 107.4 minutes of wall and 640 CPU minutes on 8 cores, against 82.8 and 560
+The whole ``.ci/run`` took 85.2 minutes of wall and 586 CPU minutes on 8 cores, against 107.4 and 640
 for the tree before. It misses the 45 minutes and 300 CPU minutes asked of it (``ci-time`` in
-``signoff/pending``). The mux bench now loads each replayed clock with the loop's real clock detector,
-which made its sweep about twice as dear. The lock bench's strike runs go beside its main run, the
-model bench's grid points are shorter, and the whole-IP fault runs stop six periods after the fault
-(``doc/failures/sim-bench-cost.md``). Those savings were smaller than the extra contention. The tests
-now run beside the sign-off run. The flip deck (``make flip``, 37 to 46 CPU minutes a corner on a
+``signoff/pending``). The model bench's grid starts each point from one held node with KLU, which
+ended most of its retried starts at fast, the switchover bench's fault currents have a vertex every
+3 ps in their tail in place of every 1 ps, the lock bench's ring-strike run stops one cycle sooner,
+and the detector bench runs its two transients side by side. A 4 ps main step for the lock run was
+1.0 to 1.7 ps off a 1 ps run at tt and slow and stalled at fast, and the cycles run at fast stalled
+at 3 ps even with a 2 ps first step (``doc/failures/sim-bench-cost.md``). The tests run beside the
+sign-off run. The flip deck (``make flip``, 37 to 46 CPU minutes a corner on a
 loaded machine) and the mux close-ups (``make mux-close``) run outside the sign-off run. The lock run
 is at a 3 ps maximum step with its preset raised by the coarse step's own frequency offset (0.7 to
 0.8 mV), which matches a 1 ps run within 0.34 to 0.87 ps over its first 25 ns at every corner. Its

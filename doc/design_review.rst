@@ -430,13 +430,17 @@ then. Figures are from the schematic unless marked as model, and name their benc
        time within 0.9 ps of T/2. The first sizing used two kit inverters in place of the
        clock detector, 24 fins on clk where the detector has 8, and left /B 12.9 ps slower than
        A in the whole IP at slow (``doc/failures/clkmux-complement-path-ip.md``). Open: the
-       sample's lag is not yet set by design and the tristate cut-off is unchanged. At slow a
+       sample's lag is not yet set by design and the tristate cut-off is unchanged. The sample
+       latch needs 17.7 to 19.5 ps from the old clock's crossing to the close of its pulse near
+       like edges and 26.4 to 30.8 ps near unlike edges, so three attempts at a fixed later
+       sample moved it unevenly and were taken out again
+       (``doc/failures/selector-sample-lag-direction.md``). At slow a
        request that arrives as the sample closes can move sel 62 to 68 ps after the update pulse
        (33 to 47 ps otherwise) without pol, which gave a 31.0 % runt in an earlier sweep
        (``doc/failures/mux-sweep-runt-slow.md``), and the close-up near unlike edges from
        pol = 1 holds the output 100.5 % (``case-handover-sample-slow`` in ``signoff/pending``).
      - switchover rows at the loops' own phase and the spread: strikes 2.59 / 2.82 / 1.93 periods and flips
-       1.71 / 2.48 / 1.58 at tt / slow / fast, half-periods 46.2 to 53.4 % (sign-off run; fast from the bench run alone after the lag pairing was mended); mux rows (coarse sweep)
+       1.71 / 2.48 / 1.58 at tt / slow / fast, half-periods 46.2 to 53.4 % (sign-off run); mux rows (coarse sweep)
        44.5 to 97.6 / 43.6 to 97.5 / 43.0 to 98.2 % (sign-off run); mux close-up near unlike edges from pol = 1 at slow 42.7 to 100.5 %
        (``make mux-close``, one of the four close-ups), all schematic
    * - K2

@@ -38,10 +38,10 @@ corner. Every row that is not met stands in `signoff/pending` with its reason.
 |---|---|---|---|---|---|
 | band set, lowest frequency, at -40 and 125 °C | at most 2.5 GHz | 1.89, 2.35 GHz | 1.78, 2.23 GHz | 1.89, 2.34 GHz | vco |
 | band set, highest frequency, at -40 and 125 °C | at least 4.0 GHz | 4.97, 5.61 GHz | 4.34, 4.87 GHz | 5.35, 6.05 GHz | vco |
-| adjacent band overlap, at -40 and 125 °C | at least 10 % | 71.5, 64.6 % | 74.3, 62.2 % | 66.4, 59.6 % | vco |
-| bandwidth over N, least and greatest | 5 to 15 MHz | 8.01, 9.06 MHz | 6.52, 6.81 MHz | 10.10, 10.73 MHz | model (model) |
+| adjacent band overlap, at -40 and 125 °C | at least 10 % | 71.5, 64.6 % | 74.5, 62.2 % | 66.4, 59.6 % | vco |
+| bandwidth over N, least and greatest | 5 to 15 MHz | 8.01, 9.06 MHz | 6.52, 6.80 MHz | 10.10, 10.73 MHz | model (model) |
 | phase margin | at least 55° | 65.7° | 67.2° | 64.1° | model (model) |
-| 2.5 to 4.0 GHz change, search included | at most 2 µs | 0.94 µs | 1.17 µs | 0.87 µs | model (model) |
+| 2.5 to 4.0 GHz change, search included | at most 2 µs | 0.94 µs | 1.15 µs | 0.88 µs | model (model) |
 | jitter at 4.0 GHz, 1 to 125 MHz | at most 5 ps | | 4.47 ps | | model (estimate) |
 | lock from 0.2 ns, worst of the last 10 cycles | at most 50 ps | 12.5 ps | 9.8 ps | 2.4 ps | lock |
 | lock, drift between groups of 5 cycles | at most 5 ps | 2.3 ps | 1.5 ps | 0.6 ps | lock |
@@ -50,16 +50,16 @@ corner. Every row that is not met stands in `signoff/pending` with its reason.
 | 5 fC ring strike, half-periods after it | 40 to 100 % | 46.2 to 50.5 % | 47.4 to 50.2 % | 49.6 to 50.6 % | switchover |
 | flipped PFD flop, periods to the healthy loop, at the flip deck's worst phases | at most 3 | 1.71 | 2.48 | 1.58 | switchover |
 | flipped PFD flop, half-periods after it | 40 to 100 % | 48.1 to 51.7 % | 47.5 to 53.4 % | 48.6 to 51.3 % | switchover |
-| count errors, wrong-sign cycles, switchovers and flags | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | **no figure** | cycles |
+| count errors, wrong-sign cycles, switchovers and flags | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | cycles |
 | power at 4.0 GHz | at most 40 mW | 8.73 mW | | | cycles |
 | half-periods through a handover, coarse sweep on the loops' own clocks | 40 to 100 % | 44.5 to 97.6 % | 43.6 to 97.5 % | 43.0 to 98.2 % | mux |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic (RTL) |
-| static phase error (stretch) | at most 10 ps | 0.2 ps | 3.1 ps | | cycles |
-| reference spur (stretch) | at most -35 dBc | -68.4 dBc | -64.8 dBc | | cycles |
+| static phase error (stretch) | at most 10 ps | 0.2 ps | 3.1 ps | 1.4 ps | cycles |
+| reference spur (stretch) | at most -35 dBc | -68.4 dBc | -64.8 dBc | -71.0 dBc | cycles |
 | reference loss, detectors under mismatch, logic flow | | not built | | | |
 
 Every figure is from the sign-off run of `signoff/isetwin.toml` at the nominal wire load on a
-clean clone, except the switchover figures at fast (see below); bold marks a row that is not met.
+clean clone; bold marks a row that is not met.
 The range rows are judged at -40 and 125 °C at every corner. The switchover runs start both loops
 at the phase they take when locked to one reference, and the worst flip phase runs again with loop B
 at the loops' static phase spread either way. The flip runs go at the worst phases of the flip deck
@@ -70,11 +70,10 @@ at the healthy side is 212.9 ps at slow (flip deck). Each complement input of cl
 deck then puts the four input paths within 2.4 ps of each other and the tile's high time within
 0.9 ps of T/2 at every corner. The mux bench replays the corner's own ring through each loop's d2s
 and clock detector. Its close-ups run outside the sign-off run (`make mux-close`), and near unlike
-edges from pol = 1 at slow one still holds the output for 100.5 % of the period. In the sign-off run
-the switchover bench stopped at fast before its faults, because it read loop B's lag in its probe
-against the wrong edge of A. That is mended, and the fast figures come from the bench run again
-alone (`signoff sim`, schematic). The cycles run at fast (2 ps) ran past its 60-minute time-out
-under the sign-off run's load, so that column has no figure; the time-out is now 90 minutes. The detector bench (one ring at 4.0 GHz, 16 strike timings in
+edges from pol = 1 at slow one still holds the output for 100.5 % of the period, because the
+selector's sample latch resolves an old edge 7 to 13 ps later near unlike edges than near like
+ones (`doc/failures/selector-sample-lag-direction.md`). The cycles run at fast goes at 2 ps,
+because at 3 ps its start stalls. The detector bench (one ring at 4.0 GHz, 16 strike timings in
 each sign in one shared transient, one nominal sample) catches every 5 fC strike at every corner,
 and its rows wait for the 20 mismatch seeds. The runs with wire loads doubled, the crossed corners
 and the mismatch seeds are not run yet.
@@ -95,7 +94,7 @@ make test        # the tests (.ci/run calls this)
 ```
 
 `make test` takes about three minutes, and `.ci/run` runs it beside the sign-off run. `make signoff` runs every bench at tt, slow and fast and took
-107 minutes on 8 cores (640 CPU minutes) in the last clean-clone run, against the 45 minutes and
+85 minutes on 8 cores (586 CPU minutes) in the last clean-clone run, against the 45 minutes and
 300 CPU minutes asked of it (`ci-time` in `signoff/pending`); its report lands in `build/signoff/isetwin/report.json`. `signoff` judges
 every row of the specification from the benches' printed figures. Its last line is the verdict,
 and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is listed in
