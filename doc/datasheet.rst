@@ -613,8 +613,8 @@ for the tree before. It misses the 45 minutes and 300 CPU minutes asked of it (`
 ended most of its retried starts at fast, the switchover bench's fault currents have a vertex every
 3 ps in their tail in place of every 1 ps, the lock bench's ring-strike run stops one cycle sooner,
 and the detector bench runs its two transients side by side. A 4 ps main step for the lock run was
-1.0 to 1.7 ps off a 1 ps run at tt and slow and stalled at fast, and the cycles run at fast stalled
-at 3 ps even with a 2 ps first step (``doc/failures/sim-bench-cost.md``). The tests run beside the
+1.0 to 1.7 ps off a 1 ps run at tt and slow and stalled at fast (lock deck, first 25 ns, schematic),
+and the cycles run at fast stalled at 3 ps even with a 2 ps first step (cycles bench, schematic) (``doc/failures/sim-bench-cost.md``). The tests run beside the
 sign-off run. The flip deck (``make flip``, 37 to 46 CPU minutes a corner on a
 loaded machine) and the mux close-ups (``make mux-close``) run outside the sign-off run. The lock run
 is at a 3 ps maximum step with its preset raised by the coarse step's own frequency offset (0.7 to

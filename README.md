@@ -72,7 +72,7 @@ deck then puts the four input paths within 2.4 ps of each other and the tile's h
 and clock detector. Its close-ups run outside the sign-off run (`make mux-close`), and near unlike
 edges from pol = 1 at slow one still holds the output for 100.5 % of the period, because the
 selector's sample latch resolves an old edge 7 to 13 ps later near unlike edges than near like
-ones (`doc/failures/selector-sample-lag-direction.md`). The cycles run at fast goes at 2 ps,
+ones (mux bench close-ups at slow, schematic, `doc/failures/selector-sample-lag-direction.md`). The cycles run at fast goes at 2 ps,
 because at 3 ps its start stalls. The detector bench (one ring at 4.0 GHz, 16 strike timings in
 each sign in one shared transient, one nominal sample) catches every 5 fC strike at every corner,
 and its rows wait for the 20 mismatch seeds. The runs with wire loads doubled, the crossed corners
