@@ -134,10 +134,11 @@ Cw_pol pol vss {cwire*wire_scale}
 
 * retiming side of one loop clock
 * c0, c1 and c2 follow the clock through an inverter and two delay stages. p1 = c0 ^ c1 is a short
-* pulse after every clock edge, and the sample latches close at its end. p2 = c1 ^ c2 follows it,
+* pulse after every clock edge, and the clock sample closes at its end. p2 = c1 ^ c2 follows it,
 * and the flops act at its end, one resolve stage later. The other side samples f_out, an inverter
 * behind c1, which keeps the latch's kickback off the stage. The other clock is then taken a few
-* picoseconds after this clock's edge.
+* picoseconds after this clock's edge. The request latch is closed from c0 to c2, through both
+* pulses.
 * The flops toggle u when the request points here while the other loop is selected (sel_other
 * low), and toggle t as well when the sampled clock and this clock's new level differ (x high).
 .subckt selector_side clk f_in req_d sel_other f_out u u_n t t_n vdd vss
@@ -149,13 +150,18 @@ Xs2 c1 c2 vdd vss selector_stage r=40k
 Xc2n c2 c2n vdd vss selector_inv
 Xf c1 f_out vdd vss selector_inv
 
-* sample pulse and update pulse
+* sample pulse, update pulse, and the request's hold over both
 Xp1 c0 c0n c1 c1n p1 p1n vdd vss selector_pulse
 Xp2 c1 c1n c2 c2n p2 p2n vdd vss selector_pulse
+Xpr c0 c0n c2 c2n pr prn vdd vss selector_pulse
 
 * samples of the other clock and of the request
+* The request latch closes at c0, a stage ahead of the clock sample, and opens again only after
+* the flops have acted. A request that arrives as it closes then has the whole sample pulse to
+* resolve before the flops' masters open. With both latches on p1, r could still be moving when
+* p2 opened, and at slow the selection flop took a late request that the polarity flop missed.
 Xx f_in p1 p1n xs xs_n vdd vss selector_latch
-Xr req_d p1 p1n r r_n vdd vss selector_latch
+Xr req_d prn pr r r_n vdd vss selector_latch
 
 * the other clock against this clock's new level, the output's level to keep
 Xx0 xs x c1 c1n vdd vss selector_tg
@@ -189,6 +195,8 @@ Cw_p1 p1 vss {cwire*wire_scale}
 Cw_p1n p1n vss {cwire*wire_scale}
 Cw_p2 p2 vss {cwire*wire_scale}
 Cw_p2n p2n vss {cwire*wire_scale}
+Cw_pr pr vss {cwire*wire_scale}
+Cw_prn prn vss {cwire*wire_scale}
 Cw_xs xs vss {cwire*wire_scale}
 Cw_xs_n xs_n vss {cwire*wire_scale}
 Cw_r r vss {cwire*wire_scale}
