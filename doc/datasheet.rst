@@ -154,7 +154,10 @@ Figures come from each block's own bench at the corners named (schematic).
        the pair's common mode, about 25 mV above and 20 mV below the ring's own mean, taken
        through 100 kΩ resistors with 1.5 fF across each. All are ORed into ``trip``.
      - 5 fC at 16 timings in each sign, all flagged within 58 / 66 / 107 ps; 0.3 fC and clean
-       runs quiet (detector, ring at 4.0 GHz in band 13, one nominal sample, tt / slow / fast)
+       runs quiet (detector, ring at 4.0 GHz in band 13, one nominal sample, tt / slow / fast).
+       Under the specification's 15 mV sigma threshold mismatch the common-mode window lies
+       inside its comparators' offset spread, so the sensor trips in clean lock on most samples
+       and detector_quiet fails. The 20-seed bench is not built.
    * - d2s
      - 22
      - Two mirror-load amplifiers with swapped inputs, restoring inverters and a weak
@@ -183,8 +186,10 @@ Figures come from each block's own bench at the corners named (schematic).
      - Times only the unmatched part of a pulse (UP and not DN, DN and not UP) against one copy of
        the PFD reset path, so the threshold tracks the reset delay while a locked pulse, whose two
        sides rise within a few ps, never reaches it. A sticky latch on each side.
-     - threshold 33.5 / 45.5 ps on a lone UP pulse (pfd bench, tt / slow; the pfd bench does not
-       start at fast); 3.0 / 3.8 times the widest armed unmatched part (lock, tt / slow)
+     - timing copy's delay 33.5 / 45.5 ps (pfd bench, tt / slow; the pfd bench does not start at
+       fast). A lone pulse must outlast it by the flag latch's set time, and one 30 ps longer is
+       flagged. The copy's delay is 3.0 / 3.8 times the widest armed unmatched part (lock, tt /
+       slow)
    * - selector
      - 416
      - Armed faults, a one-stage RC coincidence window, a request latch gated by the freeze, and set-dominant
@@ -246,7 +251,7 @@ reason.
      - 74.5, 62.2 %
      - 66.4, 59.6 %
      - vco
-   * - bandwidth over N = 10 to 16, least and greatest
+   * - unity-gain bandwidth over N = 10 to 16, least and greatest
      - 5 to 15 MHz
      - 8.01, 9.06 MHz
      - 6.52, 6.80 MHz
@@ -294,7 +299,7 @@ reason.
      - 2.82
      - 1.93
      - switchover
-   * - 5 fC ring strike: half-periods after it
+   * - 5 fC ring strike: half-periods after its own
      - 40 to 100 %
      - 46.2 to 50.5 %
      - 47.4 to 50.2 %
@@ -367,9 +372,17 @@ reason.
      -
      - logic (RTL)
 
+The range rows are judged at the three corners, which pair slow devices with R and C 20 % high and
+fast devices with R and C 20 % low. With slow devices and R and C 20 % low, band 0 runs above
+2.5 GHz over the whole control range, so the band set misses 2.5 GHz at that crossing. It fails and
+is not mended.
+
 The reference-loss rows, the detectors under mismatch and the logic's flow are not built yet. Power
 is a row at tt only; the slow and fast figures are printed for reference. Every figure comes from
 one sign-off run on a clean clone, every bench giving its figures at every corner.
+
+The half-period that a strike lands in is held by the mute from the clock flag until the healthy
+loop's first edge, so it can last up to the periods to the healthy loop given above.
 
 The switchover runs start both loops from the same held ring stages, so their edges come out
 together, as two loops locked to one reference run. The flip runs go at the two phases where the flip
@@ -409,7 +422,7 @@ time grid, so the widest of them is a multiple of 3 ps.
      - tt
      - slow
      - fast
-   * - pulse threshold, widest armed unmatched part
+   * - pulse detector's timing-copy delay, widest armed unmatched part
      - 36.5 ps, 12.0 ps
      - 45.2 ps, 12.0 ps
      - 27.7 ps, below the run's 3 ps grid

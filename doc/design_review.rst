@@ -462,8 +462,8 @@ then. Figures are from the schematic unless marked as model, and name their benc
        phases.
      - high
      - The pulse detector times only the unmatched part of a pulse (UP and not DN, DN and not UP)
-       against one copy of the PFD reset path, so its threshold is 33.5 / 45.5 ps at tt / slow
-       (pfd bench) against about 4 ps of locked unmatched pulse, and it has 72 devices instead of
+       against one copy of the PFD reset path, so its timing copy's delay is 33.5 / 45.5 ps at tt /
+       slow (pfd bench) against about 4 ps of locked unmatched pulse, and it has 72 devices instead of
        156. The window is one RC stage between fast gates, 49.5 / 56.6 / 43.5 ps, against a 0.1 to
        0.3 ps skew of the two loops' flags when the reference stops (flip deck). The chain to the
        request is 212.9 ps at slow. The flip deck sweeps eight phases in half a period, both flops

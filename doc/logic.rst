@@ -186,9 +186,10 @@ at the new N, then locked and armed. The selector has no request input, so the l
 the selected loop, and the selector hands the output to the spare as the only armed loop, with the
 usual retimed handover. swreq is raised as well until the synchronised sel shows the spare. The other
 loop is then cleared, searched at the new N, locked and armed. The output only ever sees the
-handover. The output is within 0.1 % of 4.0 GHz 1.02, 0.82 and 0.89 us after a write from N = 10
-to N = 16 at tt, slow and fast (``isetwin.logicsim.retune_us``, model, run by the model bench on its
-own characterisation at each corner).
+handover. The time from a write from N = 10 to N = 16 until the output is within 0.1 % of 4.0 GHz is
+the row "2.5 to 4.0 GHz change to 0.1 %, band search included" of the datasheet's Loop parameters
+(``isetwin.logicsim.retune_us``, model, run by the model bench on its own characterisation at each
+corner).
 
 Special cases
 -------------

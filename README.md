@@ -5,7 +5,8 @@ charge-pump PLLs lock to one 250 MHz reference and run at 2.5 to 4.0 GHz on ASAP
 Each loop watches its own output with a clock detector and a strike sensor on every ring pair,
 and its own PFD with a pulse detector. A selector hands the tile's clock to the healthy loop
 within three output periods, retimed on both edges of the healthy clock, with every half-period
-across the handover between 40 % and 100 % of the period. When every armed loop faults at once
+after the one that the fault lands in between 40 % and 100 % of the period. Through that one the
+tile holds its level until the healthy loop's first edge. When every armed loop faults at once
 the reference is taken as lost, both pumps hold and the selection freezes. The control logic
 (isetwin_ctrl, SystemVerilog) runs on the selected loop's divided clock. It searches each loop's
 band, locks and arms it, and runs every frequency change as a swap through the spare loop.
@@ -39,7 +40,7 @@ corner. Every row that is not met stands in `signoff/pending` with its reason.
 | band set, lowest frequency, at -40 and 125 °C | at most 2.5 GHz | 1.89, 2.35 GHz | 1.78, 2.23 GHz | 1.89, 2.34 GHz | vco |
 | band set, highest frequency, at -40 and 125 °C | at least 4.0 GHz | 4.97, 5.61 GHz | 4.34, 4.87 GHz | 5.35, 6.05 GHz | vco |
 | adjacent band overlap, at -40 and 125 °C | at least 10 % | 71.5, 64.6 % | 74.5, 62.2 % | 66.4, 59.6 % | vco |
-| bandwidth over N, least and greatest | 5 to 15 MHz | 8.01, 9.06 MHz | 6.52, 6.80 MHz | 10.10, 10.73 MHz | model (model) |
+| unity-gain bandwidth over N, least and greatest | 5 to 15 MHz | 8.01, 9.06 MHz | 6.52, 6.80 MHz | 10.10, 10.73 MHz | model (model) |
 | phase margin | at least 55° | 65.7° | 67.2° | 64.1° | model (model) |
 | 2.5 to 4.0 GHz change, search included | at most 2 µs | 0.94 µs | 1.15 µs | 0.88 µs | model (model) |
 | jitter at 4.0 GHz, 1 to 125 MHz | at most 5 ps | | 4.47 ps | | model (estimate) |
@@ -47,7 +48,7 @@ corner. Every row that is not met stands in `signoff/pending` with its reason.
 | lock, drift between groups of 5 cycles | at most 5 ps | 2.3 ps | 1.5 ps | 0.6 ps | lock |
 | model against transistors through the lock | at most 20 % | 3.5 % | 5.7 % | 3.0 % | lock |
 | 5 fC ring strike, periods to the healthy loop | at most 3 | 2.59 | 2.82 | 1.93 | switchover |
-| 5 fC ring strike, half-periods after it | 40 to 100 % | 46.2 to 50.5 % | 47.4 to 50.2 % | 49.6 to 50.6 % | switchover |
+| 5 fC ring strike, half-periods after its own | 40 to 100 % | 46.2 to 50.5 % | 47.4 to 50.2 % | 49.6 to 50.6 % | switchover |
 | flipped PFD flop, periods to the healthy loop, at the flip deck's worst phases | at most 3 | 1.71 | 2.48 | 1.58 | switchover |
 | flipped PFD flop, half-periods after it | 40 to 100 % | 48.1 to 51.7 % | 47.5 to 53.4 % | 48.6 to 51.3 % | switchover |
 | count errors, wrong-sign cycles, switchovers and flags | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | cycles |
