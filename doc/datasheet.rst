@@ -157,7 +157,8 @@ Figures come from each block's own bench at the corners named (schematic).
        runs quiet (detector, ring at 4.0 GHz in band 13, one nominal sample, tt / slow / fast).
        Under the specification's 15 mV sigma threshold mismatch the common-mode window lies
        inside its comparators' offset spread, so the sensor trips in clean lock on most samples
-       and detector_quiet fails. The 20-seed bench is not built.
+       and detector_quiet fails (one-loop ring deck outside the detector bench, tt / slow / fast,
+       schematic, ``doc/failures/strike-sensor-mismatch.md``). The 20-seed bench is not built.
    * - d2s
      - 22
      - Two mirror-load amplifiers with swapped inputs, restoring inverters and a weak
@@ -188,8 +189,8 @@ Figures come from each block's own bench at the corners named (schematic).
        sides rise within a few ps, never reaches it. A sticky latch on each side.
      - timing copy's delay 33.5 / 45.5 ps (pfd bench, tt / slow; the pfd bench does not start at
        fast). A lone pulse must outlast it by the flag latch's set time, and one 30 ps longer is
-       flagged. The copy's delay is 3.0 / 3.8 times the widest armed unmatched part (lock, tt /
-       slow)
+       flagged (pfd bench, tt / slow). The copy's delay is 3.0 / 3.8 times the widest armed
+       unmatched part (lock, tt / slow)
    * - selector
      - 416
      - Armed faults, a one-stage RC coincidence window, a request latch gated by the freeze, and set-dominant
@@ -375,14 +376,16 @@ reason.
 The range rows are judged at the three corners, which pair slow devices with R and C 20 % high and
 fast devices with R and C 20 % low. With slow devices and R and C 20 % low, band 0 runs above
 2.5 GHz over the whole control range, so the band set misses 2.5 GHz at that crossing. It fails and
-is not mended.
+is not mended (the loop's ring with Vctrl from a source, slow devices at 125 °C, a deck outside the
+vco bench, schematic, ``doc/failures/ring-band-crossed-passives.md``).
 
 The reference-loss rows, the detectors under mismatch and the logic's flow are not built yet. Power
 is a row at tt only; the slow and fast figures are printed for reference. Every figure comes from
 one sign-off run on a clean clone, every bench giving its figures at every corner.
 
 The half-period that a strike lands in is held by the mute from the clock flag until the healthy
-loop's first edge, so it can last up to the periods to the healthy loop given above.
+loop's first edge, so it can last up to the periods to the healthy loop given above. The switchover
+bench does not judge that half-period, because it is the fault's own.
 
 The switchover runs start both loops from the same held ring stages, so their edges come out
 together, as two loops locked to one reference run. The flip runs go at the two phases where the flip

@@ -478,7 +478,9 @@ then. Figures are from the schematic unless marked as model, and name their benc
      - high
      - Later work: an offset trimmed or auto-zeroed in clean lock, or a window with several sigma
        of room, and the detector's residue checked over the seeds.
-     - not yet run; ``isetwin:spec:detector_quiet`` and ``isetwin:spec:detector_catch`` in ``signoff/pending``
+     - a one-loop ring deck outside the detector bench tripped in clean lock on most samples at
+       tt, slow and fast (schematic, ``doc/failures/strike-sensor-mismatch.md``); the 20-seed bench
+       is not built; ``isetwin:spec:detector_quiet`` and ``isetwin:spec:detector_catch`` in ``signoff/pending``
    * - K5
      - The ring's slowest point is cold. At slow and -40 °C the vco deck's runs, sized from the
        slow corner's speed, ended before their third edge and gave no figure. Stretched, band 15

@@ -77,7 +77,10 @@ ones (mux bench close-ups at slow, schematic, `doc/failures/selector-sample-lag-
 because at 3 ps its start stalls. The detector bench (one ring at 4.0 GHz, 16 strike timings in
 each sign in one shared transient, one nominal sample) catches every 5 fC strike at every corner,
 and its rows wait for the 20 mismatch seeds. The runs with wire loads doubled, the crossed corners
-and the mismatch seeds are not run yet.
+and the mismatch seeds are not built as benches yet. Two decks outside the benches (schematic) show
+that the strike sensor trips in clean lock under the specification's threshold mismatch and that
+band 0 stays above 2.5 GHz with slow devices and R and C 20 % low. Both fail and are not mended
+(`doc/failures/strike-sensor-mismatch.md`, `doc/failures/ring-band-crossed-passives.md`).
 
 The datasheet (`doc/datasheet.rst`) has the block figures, the CPU time of every bench and the
 simulation notes; `doc/design_review.rst` lists every finding of the reviews with the run that
